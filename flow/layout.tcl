@@ -1,0 +1,22 @@
+#!/usr/bin/env tclsh
+# flow/layout.tcl -- run the Magic generator.
+# usage: tclsh flow/layout.tcl ?--fault NAME? ?--out DIR?   (default build/layout)
+# Prints PASS with the bounding box and area (limit 0.015 mm^2), else FAIL.
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root flow lib.tcl]
+set fault none; set out [file join $root build layout]
+foreach {k v} $argv {
+    switch -- $k { --fault {set fault $v} --out {set out $v} default {fail "unknown option $k"} }
+}
+file mkdir $out
+set ::env(IX_FAULT) $fault
+set ::env(IX_OUT) [file normalize $out]
+set log [run_magic [file join $root layout ixsteer.tcl] [file join $out layout.log]]
+if {![regexp {BBOX_UM (\S+) (\S+) (\S+) (\S+)} $log -> x1 y1 x2 y2]} {
+    fail "generator did not finish, see [file join $out layout.log]"
+}
+if {![file exists [file join $out ixsteer.gds]]} { fail "no GDS written" }
+set area [expr {($x2-$x1)*($y2-$y1)*1e-6}]
+set msg [format "bbox %.2f x %.2f um, area %.5f mm^2 (fault %s)" [expr {$x2-$x1}] [expr {$y2-$y1}] $area $fault]
+if {$area > 0.015} { fail "area over 0.015 mm^2: $msg" }
+puts "PASS layout $msg -> $out/ixsteer.gds"

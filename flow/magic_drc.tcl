@@ -1,0 +1,17 @@
+# magic_drc.tcl -- Magic side of flow/drc.tcl: read the GDS back, full DRC.
+# env IX_GDS (input), IX_CELL (top cell).  Prints DRC_TOTAL n and DRC_WHY lines.
+snap internal
+drc off
+gds read $env(IX_GDS)
+load $env(IX_CELL)
+select top cell
+drc style drc(full)
+drc on
+drc check
+drc catchup
+set n [drc list count total]
+puts "DRC_TOTAL $n"
+foreach {why boxes} [drc listall why] {
+    puts "DRC_WHY [llength $boxes] $why"; puts "DRC_AT [lrange $boxes 0 2]"
+}
+quit -noprompt

@@ -1,0 +1,25 @@
+# magic_rc.tcl -- Magic side of flow/extract.tcl: flattened R+C extraction.
+# env IX_GDS, IX_CELL; writes ./${IX_CELL}_rc.spice in the cwd.
+snap internal
+drc off
+gds read $env(IX_GDS)
+set cell $env(IX_CELL)
+# flattened copy carrying the original name (extresist needs a flat cell)
+flatten ${cell}_flat
+load ${cell}_flat
+cellname delete $cell
+cellname rename ${cell}_flat $cell
+load $cell
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist
+ext2spice lvs
+ext2spice cthresh 0.1
+ext2spice extresist on
+ext2spice -o ${cell}_rc.spice
+puts "RC_DONE"
+quit -noprompt

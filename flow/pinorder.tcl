@@ -1,0 +1,36 @@
+#!/usr/bin/env tclsh
+# flow/pinorder.tcl SCHEM.spice EXTRACTED.spice ?CELL? -- compare the port
+# lists of .subckt CELL (default ixsteer) in both files, position by position.
+# netgen matches pins by name, so a swapped port order in the extracted
+# netlist would pass LVS but break every bench that instantiates it.
+proc fail {msg} { puts "FAIL $msg"; exit 1 }
+proc ports {file cell} {
+    if {![file exists $file]} { fail "missing $file" }
+    set f [open $file]; set txt [read $f]; close $f
+    # join SPICE continuation lines
+    regsub -all {\n\+} $txt { } txt
+    foreach line [split $txt \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
+            set p {}
+            foreach t [lrange $w 2 end] {
+                if {[string match *=* $t]} break
+                lappend p $t
+            }
+            return $p
+        }
+    }
+    fail "no .subckt $cell in $file"
+}
+lassign $argv sch ext cell
+if {$ext eq ""} { fail "usage: pinorder.tcl SCHEM.spice EXTRACTED.spice ?CELL?" }
+if {$cell eq ""} { set cell ixsteer }
+set a [ports $sch $cell]; set b [ports $ext $cell]
+set n [expr {max([llength $a], [llength $b])}]
+for {set i 0} {$i < $n} {incr i} {
+    set x [lindex $a $i]; set y [lindex $b $i]
+    if {![string equal -nocase $x $y]} {
+        fail "port position [expr {$i+1}]: schematic '$x', extracted '$y'"
+    }
+}
+puts "PASS pin order $cell: $a"

@@ -1,0 +1,86 @@
+#!/usr/bin/env tclsh
+# flow/run_corners.tcl -- characterise one view over a set of corners.
+#   tclsh flow/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
+#         [-form full|short] [-out build/char] [-jobs N]
+# One ngspice process per corner (models loaded once), corners in parallel.
+# Appends rows "view corner temp metric value" to <out>/results.tsv for this
+# view (replacing earlier rows of the same view). A run that crashes, does
+# not converge or does not reach its end marker gets the row run_ok 0 and
+# the reason in <out>/<view>/<corner>_<temp>/FAIL; the checker fails it.
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] metrics.tcl]
+
+array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0}
+array set opt $argv
+ix::need ngspice
+if {$opt(-dut) eq ""} { set opt(-dut) [file join $ix::root netlist ixsteer.spice] }
+if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
+set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+set jobs $opt(-jobs)
+if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
+
+set queue {}
+foreach ct $corners {
+    lassign $ct c t
+    set dir [file normalize [file join $opt(-out) $opt(-view) ${c}_$t]]
+    file delete -force $dir
+    deck::write $dir $opt(-dut) $c $t $opt(-form)
+    lappend queue [list $c $t $dir]
+}
+
+set running 0; set done 0; set total [llength $queue]
+proc start_next {} {
+    global queue running
+    if {![llength $queue]} return
+    set job [lindex $queue 0]; set queue [lrange $queue 1 end]
+    lassign $job c t dir
+    set cmd [list sh -c "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -b deck.spice > ngspice.log 2>&1"]
+    set ch [open "|$cmd" r]
+    fconfigure $ch -blocking 0
+    fileevent $ch readable [list job_done $ch $job [clock seconds]]
+    incr running
+}
+proc job_done {ch job t0} {
+    global running done total
+    if {![eof $ch]} { read $ch; return }
+    fconfigure $ch -blocking 1
+    set rc [catch {close $ch} msg]
+    lassign $job c t dir
+    set log [ix::slurp [file join $dir ngspice.log]]
+    set why {}
+    if {$rc} { lappend why "ngspice exited with error" }
+    if {![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
+    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
+        if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
+    }
+    if {[llength $why]} { ix::spit [file join $dir FAIL] "[join $why {; }]\n" }
+    incr running -1; incr done
+    puts [format "  %-3s %4s C  %s  (%d s)%s" $c $t [expr {[llength $why] ? "FAIL" : "done"}] \
+        [expr {[clock seconds] - $t0}] [expr {[llength $why] ? "  [join $why {; }]" : ""}]]
+    start_next
+}
+
+puts "characterising view '$opt(-view)' ($opt(-form) form) at $total corners, $jobs in parallel"
+set t0 [clock seconds]
+for {set i 0} {$i < $jobs} {incr i} { start_next }
+while {$done < $total} { vwait done }
+
+# collect metrics
+set tsv [file join $opt(-out) results.tsv]
+set keep {}
+if {[file exists $tsv]} {
+    foreach line [split [string trim [ix::slurp $tsv]] \n] {
+        if {$line ne "" && [lindex [split $line \t] 0] ne $opt(-view)} { lappend keep $line }
+    }
+}
+foreach ct $corners {
+    lassign $ct c t
+    set dir [file join $opt(-out) $opt(-view) ${c}_$t]
+    set ok [expr {![file exists [file join $dir FAIL]]}]
+    lappend keep [join [list $opt(-view) $c $t run_ok $ok] \t]
+    if {!$ok} continue
+    dict for {m v} [metrics::of_run $dir] { lappend keep [join [list $opt(-view) $c $t $m $v] \t] }
+}
+ix::spit $tsv "[join $keep \n]\n"
+puts "results: $tsv ([expr {[clock seconds] - $t0}] s)"

@@ -1,0 +1,122 @@
+# array.tcl -- 8x8 array of pfet W14 L5 sources, gate straps, drain lanes,
+# n-well and n-tap guard ring.  Local origin: gate of device (0,0) at (0,0).
+namespace eval ix {}
+set ix::PX 6.0
+set ix::PY 15.0
+# drain lane (metal2, 0.3 wide) of the device in array row r, centre x
+# column x; a 1.0 um gap between columns 3 and 4 holds an n-tap strip
+# (latch-up rule LU.3: every pdiff within 15 um of an n-tap)
+proc ix::colx {c} { return [expr {$c * $ix::PX + ($c >= 4 ? 1.0 : 0.0)}] }
+proc ix::lane {r} { return [expr {1.05 + 0.6 * ($r - 1)}] }
+
+# one source device with its gate at (x0,y0); W along y, L along x
+proc ix::bigp {x0 y0} {
+    ix::at $x0 $y0 {
+        ix::strip {type p y0 0 w 14 l 5 segs {{c -0.29} {g 0} {c 5}}}
+        ix::R poly 0 -0.13 5 0
+        ix::R poly 0 14 5 14.485
+        ix::R polycont 0.08 14.235 4.92 14.405
+        ix::R locali 0 14.235 5 14.405
+        ix::R viali 0.3 14.235 4.7 14.405
+        ix::R metal1 0.24 14.175 4.76 14.465
+        foreach xs {-0.145 5.145} {
+            ix::R viali [expr {$xs-0.085}] 0.06 [expr {$xs+0.085}] 13.94
+            ix::R metal1 [expr {$xs-0.145}] 0 [expr {$xs+0.145}] 14
+        }
+        # source to the column VDD rail (metal2 over the source strip)
+        foreach y {1.0 4.0 7.0 10.0 13.0} { ix::v1 -0.145 $y }
+    }
+}
+
+# the array; opts: fault name.  Returns nothing.
+proc ix::array {fault} {
+    for {set r 0} {$r < 8} {incr r} {
+        for {set c 0} {$c < 8} {incr c} {
+            set x0 [ix::colx $c]; set y0 [expr {$r * $ix::PY}]
+            ix::bigp $x0 $y0
+            set k [ix::cell $r $c]
+            ix::at $x0 $y0 {
+                if {$k eq "X"} {
+                    # dummy: drain, gate, source tied together (VDD)
+                    ix::R metal1 -0.29 14 5.29 14.465
+                } elseif {$k eq "R"} {
+                    # reference: drain tied to its gate bar (IREF)
+                    ix::R metal1 5.0 14 5.29 14.465
+                } else {
+                    # unit: drain jog on metal1 to its lane, via1
+                    set lx [ix::lane $r]
+                    ix::R metal1 [expr {$lx - 0.16}] 6.85 5.29 7.15
+                    if {!($fault eq "drain_open" && $r == 1 && $c == 2)} {
+                        ix::v1 $lx 7.0
+                    }
+                }
+            }
+        }
+    }
+    # IREF gate bars (metal1) of rows 1..6, joined by two metal2 spines
+    for {set r 1} {$r <= 6} {incr r} {
+        set c0 [expr {($r == 1 || $r == 6) ? 2 : 1}]
+        set c1 [expr {7 - $c0}]
+        set y [expr {$r * $ix::PY}]
+        ix::R metal1 [expr {[ix::colx $c0] - 0.29}] [expr {$y+14.175}] \
+            [expr {[ix::colx $c1] + 5.29}] [expr {$y+14.465}]
+        foreach c {3 4} { ix::v1 [expr {[ix::colx $c] + 0.35}] [expr {$y+14.32}] }
+    }
+    set ytop [expr {8*$ix::PY + 1.6}]
+    foreach c {3 4} {
+        set x [expr {[ix::colx $c] + 0.35}]
+        ix::R metal2 [expr {$x-0.15}] [expr {$ix::PY+14.2}] [expr {$x+0.15}] $ytop
+    }
+    ix::R metal2 [expr {[ix::colx 3]+0.2}] [expr {$ytop-0.4}] [expr {[ix::colx 4]+0.5}] $ytop
+    # lanes (metal2) from each unit's drain jog down below the array
+    for {set r 1} {$r <= 6} {incr r} {
+        for {set c 1} {$c <= 6} {incr c} {
+            set k [ix::cell $r $c]
+            if {$k eq "X" || $k eq "R"} continue
+            set x [expr {[ix::colx $c] + [ix::lane $r]}]
+            ix::R metal2 [expr {$x-0.15}] [ix::sutap_y $r] [expr {$x+0.15}] \
+                [expr {$r*$ix::PY + 7.0}]
+        }
+    }
+    ix::ring $fault
+}
+
+# n-tap guard ring around the array and the n-well (fault knobs applied)
+proc ix::ring {fault} {
+    set xl -1.34; set xr [expr {[ix::colx 7] + 5.29 + 1.05}]; set yb -1.18; set yt 120.535; set t 0.5
+    if {$fault ne "no_guardring"} {
+        foreach {a b c d} [list $xl $yb $xr [expr {$yb+$t}] \
+                                $xl [expr {$yt-$t}] $xr $yt \
+                                $xl $yb [expr {$xl+$t}] $yt \
+                                [expr {$xr-$t}] $yb $xr $yt] {
+            ix::R nsubdiff $a $b $c $d
+            set h [expr {($t - 0.17)/2}]
+            # contact kept 0.4 short of the corners (li.5 end enclosure)
+            if {$c - $a > $d - $b} { set ex 0.4; set ey 0 } else { set ex 0; set ey 0.4 }
+            ix::R nsubdiffcont [expr {$a+$h+$ex}] [expr {$b+$h+$ey}] [expr {$c-$h-$ex}] [expr {$d-$h-$ey}]
+            ix::R locali [expr {$a+$h}] [expr {$b+$h}] [expr {$c-$h}] [expr {$d-$h}]
+            ix::R viali [expr {$a+$h}] [expr {$b+$h}] [expr {$c-$h}] [expr {$d-$h}]
+            ix::R metal1 [expr {$a+0.08}] [expr {$b+0.08}] [expr {$c-0.08}] [expr {$d-0.08}]
+        }
+    }
+    if {$fault ne "no_guardring"} {
+        # n-tap strip in the centre gap, joined to the ring
+        set xm [expr {[ix::colx 4] - 1.0}]
+        ix::R nsubdiff [expr {$xm-0.205}] $yb [expr {$xm+0.205}] $yt
+        ix::R nsubdiffcont [expr {$xm-0.085}] [expr {$yb+0.75}] [expr {$xm+0.085}] [expr {$yt-0.75}]
+        ix::R locali [expr {$xm-0.085}] [expr {$yb+0.1}] [expr {$xm+0.085}] [expr {$yt-0.1}]
+    }
+    # column VDD rails (metal2 over the source strips) tied to the ring
+    for {set c 0} {$c < 8} {incr c} {
+        set x [expr {[ix::colx $c] - 0.145}]
+        ix::R metal2 [expr {$x-0.16}] [expr {$yb+0.09}] [expr {$x+0.16}] [expr {$yt-0.09}]
+        ix::v1 $x [expr {$yb+0.25}]
+        ix::v1 $x [expr {$yt-0.25}]
+    }
+    if {$fault eq "no_nwell_overlap"} {
+        # well stops inside the ring: the ring's nsdm is no longer covered
+        ix::R nwell [expr {$xl+0.5}] [expr {$yb+0.5}] [expr {$xr-0.5}] [expr {$yt-0.5}]
+    } else {
+        ix::R nwell [expr {$xl-0.4}] [expr {$yb-0.4}] [expr {$xr+0.4}] [expr {$yt+0.4}]
+    }
+}

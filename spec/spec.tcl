@@ -1,0 +1,74 @@
+# spec/spec.tcl -- the ixsteer specification table, one row per figure.
+# Fixed at milestone M1 (see docs/hand_analysis.md for every derived limit).
+# Fields of a row:
+#   metric   name in build/char/results.tsv
+#   brief    the customer's figure, verbatim ("-" where the brief is silent)
+#   min/max  our limit ({} = none); abs 1 = limit applies to |value|
+#   unit     unit of value and limits
+#   where    which views/corners hold it: all = every characterised corner,
+#            typ = tt 27 C only, mc = the Monte Carlo study, layout = layout
+#   cond     test conditions
+#   bench    the bench (or flow step) that measures it
+#   reason   why our limit differs from / adds to the brief
+namespace eval spec { variable rows {} }
+
+proc spec::row {args} {
+    variable rows
+    set r [dict merge {min {} max {} abs 0 where all brief - reason {}} $args]
+    lappend rows $r
+}
+
+# ---- the brief's rows (every one stays) -----------------------------------
+spec::row metric lsb_ua unit uA min 9.0 max 11.0 bench dc_transfer \
+    brief "10 uA +-10 % over corners" \
+    cond "IREF = 10 uA, VDD 1.8 V, 2 kOhm loads, (I31-I0)/31"
+spec::row metric fs_ua unit uA min 279.0 max 341.0 bench dc_transfer \
+    brief "310 uA +-10 % over corners" cond "code 31, I(OUTP), VDD 1.8 V"
+spec::row metric dnl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+    brief "|DNL| <= 0.25 LSB at typical" cond "endpoint fit, all 31 steps" \
+    reason "brief holds it at typical; we hold it at every corner (stricter)"
+spec::row metric inl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+    brief "|INL| <= 0.25 LSB at typical" cond "endpoint fit, all 32 codes" \
+    reason "brief holds it at typical; we hold it at every corner (stricter)"
+spec::row metric mc_worst_lsb unit LSB max 0.5 abs 1 where mc bench mc \
+    brief "30-run fixed-seed MC, every run within 0.5 LSB" \
+    cond "tt_mm, 27 C, worst of |DNL| and |INL| over all runs"
+spec::row metric settle_ns unit ns max 15.0 bench transient \
+    brief "+-0.5 LSB within 15 ns into 2 kOhm || 1 pF at 50 MS/s" \
+    cond "steps 0->31, 31->0, 15->16, 16->15, each output, to the DC value"
+spec::row metric sndr_db unit dB min 29.0 bench transient \
+    brief ">= 29 dB, coherent 64-point FFT" \
+    cond "fin = 3/64 x 50 MS/s, differential, no window; ideal record 31.4 dB"
+spec::row metric idd_ma unit mA max 0.4 bench dc_transfer \
+    brief "<= 0.4 mA" cond "DC, worst code, includes the 10 uA reference"
+spec::row metric area_mm2 unit mm2 max 0.015 where layout bench layout \
+    brief "<= 0.015 mm2" cond "bounding box of the generated layout"
+
+# ---- rows a designer expects of this block (limits: hand analysis) --------
+spec::row metric compliance_v unit V min 0.75 bench compliance \
+    cond "code 31, v(OUTP) where I_FS has dropped 0.5 LSB" \
+    reason "0.62 V FS into 2 kOhm, +10 % current and +10 % load -> 0.75 V"
+spec::row metric offset_lsb unit LSB max 0.1 abs 1 bench dc_transfer \
+    cond "I(OUTP) at code 0 / LSB" \
+    reason "off-switch leakage; 0.1 LSB = 1 nA, below the INL budget"
+spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
+    cond "(I31 - I0 - 31 IREF) / 31 IREF" \
+    reason "mirror Vds mismatch (0.5 V x lambda ~0.02/V) plus margin"
+spec::row metric glitch_pvs unit pV.s max 20.0 bench transient \
+    cond "15<->16, area outside the monotonic path, each output" \
+    reason "1 LSB x 1 ns (20 mV x 1 ns) into the 2 kOhm || 1 pF load"
+spec::row metric sfdr_db unit dB min 35.0 bench transient \
+    cond "same record as SNDR" \
+    reason "ideal 5-bit record gives 37.3 dB; 2.3 dB left for nonlinearity"
+spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
+    cond "average supply current during the 50 MS/s record"
+foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
+    spec::row metric lsb_ua$sfx unit uA min 9.0 max 11.0 bench dc_transfer \
+        cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
+    spec::row metric fs_ua$sfx unit uA min 279.0 max 341.0 bench dc_transfer \
+        cond "as full scale, VDD $v V" reason "supply-limit check of the FS row"
+    spec::row metric dnl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+        cond "as DNL, VDD $v V" reason "supply-limit check of the DNL row"
+    spec::row metric inl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+        cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
+}
