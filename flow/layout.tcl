@@ -18,5 +18,9 @@ if {![regexp {BBOX_UM (\S+) (\S+) (\S+) (\S+)} $log -> x1 y1 x2 y2]} {
 if {![file exists [file join $out ixsteer.gds]]} { fail "no GDS written" }
 set area [expr {($x2-$x1)*($y2-$y1)*1e-6}]
 set msg [format "bbox %.2f x %.2f um, area %.5f mm^2 (fault %s)" [expr {$x2-$x1}] [expr {$y2-$y1}] $area $fault]
+# the area row of the spec table is held by flow/check.tcl from this file
+set f [open [file join $out results.tsv] w]
+puts $f [join [list layout - - area_mm2 $area] \t]
+close $f
 if {$area > 0.015} { fail "area over 0.015 mm^2: $msg" }
 puts "PASS layout $msg -> $out/ixsteer.gds"

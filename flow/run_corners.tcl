@@ -2,6 +2,7 @@
 # flow/run_corners.tcl -- characterise one view over a set of corners.
 #   tclsh flow/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
 #         [-form full|short] [-out build/char] [-jobs N]
+#         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}]
 # One ngspice process per corner (models loaded once), corners in parallel.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
 # view (replacing earlier rows of the same view). A run that crashes, does
@@ -11,12 +12,14 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 
-array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0}
+array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {}}
 array set opt $argv
 ix::need ngspice
 if {$opt(-dut) eq ""} { set opt(-dut) [file join $ix::root netlist ixsteer.spice] }
 if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
 set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+if {$opt(-corners) ne ""} { set corners $opt(-corners) }
+if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
 set jobs $opt(-jobs)
 if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
 

@@ -1,0 +1,83 @@
+# ixsteer -- front door. Everything generated goes to build/.
+#   make signoff      full sign-off: 15 corners, schematic + extracted, MC,
+#                     DRC, LVS, views, datasheet
+#   make test         CI short form (tt 27, ss 125, ff -40), faults, views
+#   make faults       planted faults, one row per fault
+#   make mc RUNS=N SEED=S
+SHELL   := /bin/bash
+TCLSH   := tclsh
+B       := build
+GDS     := $(B)/layout/ixsteer.gds
+RC      := $(B)/layout/rc/ixsteer_rc.spice
+LVSNET  := $(B)/layout/lvs/ixsteer.spice
+SCH     := netlist/ixsteer.spice
+SET     ?= full
+FORM    ?= $(SET)
+RUNS    ?= 30
+SEED    ?= 1
+
+.PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
+        char-sch char-ext check mc faults views datasheet clean
+
+signoff: SET = full
+signoff: setup lint layout drc lvs wellcheck extract pinorder lef char-sch char-ext mc check views datasheet
+	@echo "signoff complete: see $(B)/check.txt and docs/datasheet.md"
+
+test:
+	$(TCLSH) tests/run.tcl
+
+setup:
+	$(TCLSH) flow/setup.tcl
+
+lint:
+	$(TCLSH) flow/lint.tcl netlist/*.spice bench/*.spice
+
+layout:
+	$(TCLSH) flow/layout.tcl --out $(B)/layout
+
+drc: layout
+	$(TCLSH) flow/drc.tcl $(GDS)
+
+lvs: layout
+	$(TCLSH) flow/lvs.tcl $(GDS) $(SCH)
+
+wellcheck: layout
+	$(TCLSH) flow/wellcheck.tcl $(GDS)
+
+extract: layout
+	$(TCLSH) flow/extract.tcl $(GDS)
+
+# the extracted pin order must equal the schematic's before any bench runs
+pinorder: lvs extract
+	$(TCLSH) flow/pinorder.tcl $(SCH) $(LVSNET)
+	$(TCLSH) flow/pinorder.tcl $(SCH) $(RC)
+
+lef: layout
+	$(TCLSH) flow/lef.tcl $(GDS)
+
+png: layout
+	$(TCLSH) flow/png.tcl $(GDS) docs/layout.png
+
+char-sch:
+	$(TCLSH) flow/run_corners.tcl -view sch -dut $(SCH) -set $(SET) -form $(FORM)
+
+char-ext: pinorder
+	$(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM)
+
+check:
+	$(TCLSH) flow/check.tcl -views {sch ext} -set $(SET) -require {mc layout} -report $(B)/check.txt
+
+mc:
+	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
+
+faults:
+	$(TCLSH) flow/faults.tcl
+
+views:
+	$(TCLSH) flow/views.tcl
+
+datasheet:
+	$(TCLSH) flow/datasheet.tcl
+
+clean:
+	rm -rf $(B)

@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# flow/check.tcl -- hold measured figures against spec/spec.tcl.
+#   tclsh flow/check.tcl -results build/char/results.tsv -views {sch ext} \
+#         -set full|short [-require {mc layout}] [-report FILE]
+#         [-metrics {dnl_lsb ...}]   (only these rows)
+# Prints one line per spec row and view: brief figure, our limit, worst value
+# over the corners, where it occurs and the margin. Exit 1 on any violation,
+# on any missing metric (a corner that did not report it), and on any run
+# that failed (run_ok 0). Nothing missing is ever counted as a pass.
+source [file join [file dirname [info script]] common.tcl]
+source [file join $ix::root spec spec.tcl]
+
+array set opt {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {}}
+array set opt $argv
+
+# results: dict view -> "corner temp" -> metric -> value
+proc load_results {paths} {
+    set r [dict create]
+    foreach path $paths {
+    if {![file exists $path]} continue
+    foreach line [split [ix::slurp $path] \n] {
+        set f [split $line \t]
+        if {[llength $f] != 5} continue
+        lassign $f view c t m v
+        dict set r $view "$c $t" $m $v
+    }
+    }
+    return $r
+}
+
+proc fmtv {v} { return [expr {$v eq {} ? "-" : [format %.4g $v]}] }
+proc limit_text {row} {
+    set min [dict get $row min]; set max [dict get $row max]
+    set a [expr {[dict get $row abs] ? "|x|" : "x"}]
+    if {$min ne {} && $max ne {}} { return "[fmtv $min]..[fmtv $max]" }
+    if {$min ne {}} { return "$a>=[fmtv $min]" }
+    return "$a<=[fmtv $max]"
+}
+
+# corners expected for a view/where combination
+proc expected_corners {view where} {
+    if {$where eq "typ"} { return {{tt 27}} }
+    if {$where in {mc layout}} { return {} }
+    return [expr {$::opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+}
+
+# margin: positive = inside the limit; relative to the limit's magnitude
+proc evaluate {row v} {
+    set x [expr {[dict get $row abs] ? abs($v) : $v}]
+    set min [dict get $row min]; set max [dict get $row max]
+    set m {}
+    if {$max ne {}} { set m [expr {$max - $x}] }
+    if {$min ne {}} { set mm [expr {$x - $min}]; set m [expr {$m eq {} ? $mm : min($m, $mm)}] }
+    return $m
+}
+
+set res [load_results $opt(-results)]
+set fails 0; set lines {}
+set hdr [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
+lappend lines $hdr [string repeat - [string length $hdr]]
+
+set views $opt(-views)
+foreach row $spec::rows {
+    set metric [dict get $row metric]; set where [dict get $row where]
+    if {$opt(-metrics) ne "" && $metric ni $opt(-metrics)} continue
+    set rviews [expr {$where eq "mc" ? {mc} : ($where eq "layout" ? {layout} : $views)}]
+    if {$where in {mc layout} && $where ni $opt(-require)} continue
+    foreach view $rviews {
+        set worst {}; set at -; set why {}
+        set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
+        set cl [expected_corners $view $where]
+        if {$where in {mc layout}} { set cl [dict keys $vd] }
+        if {![llength $cl]} { lappend why "no results for view '$view'" }
+        foreach ct $cl {
+            set ct [join $ct " "]
+            if {![dict exists $vd $ct]} { lappend why "no run at $ct"; continue }
+            set cd [dict get $vd $ct]
+            if {[dict exists $cd run_ok] && ![dict get $cd run_ok]} { lappend why "run failed at $ct"; continue }
+            if {![dict exists $cd $metric]} { lappend why "missing at $ct"; continue }
+            set v [dict get $cd $metric]
+            if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; continue }
+            set m [evaluate $row $v]
+            if {$worst eq {} || $m < [lindex $worst 1]} { set worst [list $v $m]; set at $ct }
+        }
+        if {[llength $why]} {
+            set verdict "FAIL ([join [lrange $why 0 2] {; }][expr {[llength $why] > 3 ? {; ...} : {}}])"
+        } elseif {[lindex $worst 1] < 0} {
+            set verdict FAIL
+        } else { set verdict pass }
+        if {$verdict ne "pass"} { incr fails }
+        set mtxt [expr {$worst eq {} ? "-" : [fmtv [lindex $worst 1]]}]
+        lappend lines [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
+            [string range [dict get $row brief] 0 29] [limit_text $row] \
+            [fmtv [lindex $worst 0]] $at $mtxt $verdict]
+    }
+}
+lappend lines "" "spec check: [expr {[llength $lines] - 2 - $fails}] rows pass, $fails rows fail"
+set text [join $lines \n]
+puts $text
+if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }
+exit [expr {$fails ? 1 : 0}]

@@ -1,0 +1,22 @@
+#!/usr/bin/env tclsh
+# flow/lint.tcl -- netlist lint: every W or L must be a plain number of
+# microns (the kit's .option scale=1e-6); a unit suffix such as "3.5u"
+# would be scaled a second time. Reports file:line for every offence.
+#   tclsh flow/lint.tcl FILE...
+set bad 0
+foreach path $argv {
+    set f [open $path]; set n 0
+    while {[gets $f line] >= 0} {
+        incr n
+        if {[regexp {^\s*\*} $line]} continue
+        foreach {all key val} [regexp -all -inline -nocase {\m(w|l)\s*=\s*([^\s]+)} $line] {
+            if {[regexp -nocase {^[0-9.e+-]+[a-z]} $val] || [regexp -nocase {[0-9.]u} $val]} {
+                puts "FAIL lint $path:$n: $key=$val carries a unit suffix (write microns without suffix)"
+                incr bad
+            }
+        }
+    }
+    close $f
+}
+if {$bad} { puts "FAIL lint: $bad W/L value(s) with a unit suffix"; exit 1 }
+puts "PASS lint: [llength $argv] file(s), no W/L with a unit suffix"
