@@ -3,6 +3,7 @@
 #   tclsh flow/check.tcl -results build/char/results.tsv -views {sch ext} \
 #         -set full|short [-require {mc layout}] [-report FILE]
 #         [-metrics {dnl_lsb ...}]   (only these rows)
+#         [-corners {{tt 27} ...}]  (instead of the set's corners)
 # Prints one line per spec row and view: brief figure, our limit, worst value
 # over the corners, where it occurs and the margin. Exit 1 on any violation,
 # on any missing metric (a corner that did not report it), and on any run
@@ -10,7 +11,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $ix::root spec spec.tcl]
 
-array set opt {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {}}
+array set opt {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {}}
 array set opt $argv
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -41,6 +42,7 @@ proc limit_text {row} {
 proc expected_corners {view where} {
     if {$where eq "typ"} { return {{tt 27}} }
     if {$where in {mc layout}} { return {} }
+    if {$::opt(-corners) ne ""} { return $::opt(-corners) }
     return [expr {$::opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
 }
 

@@ -5,7 +5,11 @@
 # I(OUTN) of 100 uA.  Writes OUTDIR/ixsteer_rc.spice (default: next to GDS).
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow lib.tcl]
+# --full: extract the resistance of every net (default: not VDD/VSS)
+set ignore {VDD VSS}
+if {[set i [lsearch $argv --full]] >= 0} { set ignore {}; set argv [lreplace $argv $i $i] }
 lassign $argv gds dir
+set ::env(IX_RES_IGNORE) $ignore
 if {$gds eq "" || ![file exists $gds]} { fail "usage: extract.tcl GDS ?OUTDIR? (GDS missing)" }
 set gds [file normalize $gds]
 if {$dir eq ""} { set dir [file join [file dirname $gds] rc] }

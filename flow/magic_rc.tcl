@@ -16,6 +16,12 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+# IX_RES_IGNORE: nets whose resistance is not extracted (their capacitance
+# still is). The sign-off view ignores the VDD/VSS meshes: see
+# docs/extraction.md for the measured effect (flow/rcfull_compare.tcl).
+if {[info exists env(IX_RES_IGNORE)] && $env(IX_RES_IGNORE) ne ""} {
+    foreach n $env(IX_RES_IGNORE) { extresist ignore $n }
+}
 extresist
 ext2spice lvs
 ext2spice cthresh 0.1

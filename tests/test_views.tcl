@@ -1,0 +1,62 @@
+#!/usr/bin/env tclsh
+# tests/test_views.tcl -- hand-over views (issue M5): the symbol, its xschem
+# bench and the Verilog model must pass flow/views.tcl, and planted faults
+# (symbol pins swapped, model bit order reversed, missing characterisation)
+# must make it FAIL. One PASS/FAIL line per case; exit 1 on any failure.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set work [file join $root build tests views]
+file delete -force $work
+file mkdir $work
+set nfail 0
+
+# run flow/views.tcl with args; returns {exitcode output}
+proc views {args} {
+    set rc [catch {exec tclsh flow/views.tcl {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [lindex [dict get $opts -errorcode] 0]
+        set code [expr {$ec eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}]
+    } else { set code 0 }
+    return [list $code $out]
+}
+proc check {name ok detail} {
+    global nfail
+    puts "[expr {$ok ? {PASS} : {FAIL}}] $name${detail}"
+    if {!$ok} { incr nfail }
+}
+proc has {out line} { expr {[string first $line $out] >= 0} }
+
+# 1. the real views pass
+set t0 [clock seconds]
+lassign [views -out [file join $work good]] code out
+puts $out
+check views.good [expr {$code == 0 && [has $out "PASS sym.op"] && [has $out "PASS model.icarus"]}] \
+    " (exit $code, [expr {[clock seconds] - $t0}] s)"
+
+# 2. symbol with OUTP/OUTN pins swapped in the pin order
+set d [file join $work swapsym]; file mkdir $d
+set lines [split [read [set f [open views/ixsteer.sym]]] \n]; close $f
+set ip [lsearch -regexp $lines {^B 5 .*name=OUTP}]
+set in [lsearch -regexp $lines {^B 5 .*name=OUTN}]
+set a [lindex $lines $ip]; lset lines $ip [lindex $lines $in]; lset lines $in $a
+set f [open [file join $d ixsteer.sym] w]; puts -nonewline $f [join $lines \n]; close $f
+lassign [views -only sym -symdir $d -out [file join $work swapsym_out]] code out
+check views.fault.swapped_pins [expr {$code == 1 && [has $out "FAIL sym.pins"] && [has $out "FAIL sym.xline"]}] \
+    " (exit $code; must report FAIL sym.pins and sym.xline)"
+
+# 3. model with the D bus bit-reversed (D4 taken as LSB)
+set m [file join $work ixsteer_bitrev.v]
+set f [open views/ixsteer.v]; set src [read $f]; close $f
+set n [regsub -all {(ip_of|in_of)\(D\)} $src {\1({D[0],D[1],D[2],D[3],D[4]})} src]
+set f [open $m w]; puts -nonewline $f $src; close $f
+lassign [views -only model -model $m -out [file join $work bitrev_out]] code out
+check views.fault.bit_order [expr {$n == 2 && $code == 1 && [has $out "FAIL model.icarus"]}] \
+    " (exit $code, $n substitutions; must report FAIL model.icarus)"
+
+# 4. no characterisation results: FAIL, never a silent pass
+lassign [views -only model -char [file join $work nochar] -out [file join $work nochar_out]] code out
+check views.missing_inputs [expr {$code == 1 && [has $out "FAIL model.inputs"]}] \
+    " (exit $code; must report FAIL model.inputs)"
+
+puts "test_views: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
+exit [expr {$nfail ? 1 : 0}]
