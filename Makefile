@@ -65,7 +65,7 @@ char-ext: pinorder
 	$(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM)
 
 check:
-	$(TCLSH) flow/check.tcl -views {sch ext} -set $(SET) -require {mc layout} -report $(B)/check.txt
+	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -report $(B)/check.txt
 
 mc:
 	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
@@ -77,7 +77,7 @@ views:
 	$(TCLSH) flow/views.tcl
 
 datasheet:
-	$(TCLSH) flow/datasheet.tcl
+	$(TCLSH) flow/datasheet.tcl -set $(SET)
 
 clean:
 	rm -rf $(B)
