@@ -17,10 +17,10 @@ RUNS    ?= 30
 SEED    ?= 1
 
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
-        char-sch char-ext check mc faults views datasheet clean
+        char-sch char-ext check mc faults views datasheet rcfull clean
 
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder lef char-sch char-ext mc check views datasheet
+signoff: setup lint layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext mc check views datasheet
 	@echo "signoff complete: see $(B)/check.txt and docs/datasheet.md"
 
 test:
@@ -54,6 +54,11 @@ pinorder: lvs extract
 
 lef: layout
 	$(TCLSH) flow/lef.tcl $(GDS)
+
+# the sign-off extraction leaves out VDD/VSS mesh resistance: measure what
+# that leaves out against a full-R extraction (docs/extraction.md)
+rcfull: extract
+	$(TCLSH) flow/rcfull_compare.tcl $(GDS)
 
 png: layout
 	$(TCLSH) flow/png.tcl $(GDS) docs/layout.png

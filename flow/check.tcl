@@ -77,8 +77,14 @@ foreach row $spec::rows {
             set ct [join $ct " "]
             if {![dict exists $vd $ct]} { lappend why "no run at $ct"; continue }
             set cd [dict get $vd $ct]
-            if {[dict exists $cd run_ok] && ![dict get $cd run_ok]} { lappend why "run failed at $ct"; continue }
-            if {![dict exists $cd $metric]} { lappend why "missing at $ct"; continue }
+            set rerr {}
+            if {[dict exists $cd run_ok] && ![dict get $cd run_ok]} {
+                set rerr [expr {[dict exists $cd run_error] ? [dict get $cd run_error] : "?"}]
+            }
+            if {![dict exists $cd $metric]} {
+                lappend why "missing at $ct[expr {$rerr ne {} ? " (run failed: $rerr)" : {}}]"; continue
+            }
+            if {$rerr ne {}} { lappend why "run failed at $ct: $rerr"; continue }
             set v [dict get $cd $metric]
             if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; continue }
             set m [evaluate $row $v]
@@ -96,7 +102,7 @@ foreach row $spec::rows {
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }
 }
-lappend lines "" "spec check: [expr {[llength $lines] - 2 - $fails}] rows pass, $fails rows fail"
+lappend lines "" "[expr {$fails ? {FAIL} : {PASS}}] spec check: [expr {[llength $lines] - 2 - $fails}] rows pass, $fails rows fail"
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }

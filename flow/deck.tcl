@@ -7,6 +7,8 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval deck {
     # benches run in this order; transient last (it reuses nothing else)
     variable benches {dc_transfer compliance transient}
+    # where bench files are read (a fault test may point at a patched copy)
+    variable benchdir [file join $ix::root bench]
     # transient time step: full form and CI short form (coarser step).
     # 1pF||2k has tau = 2 ns; 20 ps (full) / 100 ps (short) resolve the
     # 15 ns settling point to 1 % or better (the step is adaptive anyway).
@@ -29,11 +31,11 @@ proc deck::split_bench {path} {
 # dut: path of a netlist defining .subckt ixsteer with the contract pins
 # lib: corner name given to .lib (tt, ss, ..., tt_mm)
 proc deck::build {dut lib temp form} {
-    variable benches; variable tr_max
-    set circ "\n* ==== bench/fixture.spice ====\n[ix::slurp [file join $ix::root bench fixture.spice]]"
+    variable benches; variable tr_max; variable benchdir
+    set circ "\n* ==== bench/fixture.spice ====\n[ix::slurp [file join $benchdir fixture.spice]]"
     set ctrl {}
     foreach b $benches {
-        lassign [deck::split_bench [file join $ix::root bench $b.spice]] c k
+        lassign [deck::split_bench [file join $benchdir $b.spice]] c k
         append circ "\n* ==== bench/$b.spice ====\n$c\n"
         append ctrl "\n$k\n"
     }

@@ -8,6 +8,11 @@ source [file join $root flow lib.tcl]
 # --full: extract the resistance of every net (default: not VDD/VSS)
 set ignore {VDD VSS}
 if {[set i [lsearch $argv --full]] >= 0} { set ignore {}; set argv [lreplace $argv $i $i] }
+# --nores: capacitance only; --nosmoke: skip the smoke simulation (both for
+# planted faults only, see flow/faults.tcl)
+set ::env(IX_NORES) 0; set smoke 1
+if {[set i [lsearch $argv --nores]] >= 0} { set ::env(IX_NORES) 1; set argv [lreplace $argv $i $i] }
+if {[set i [lsearch $argv --nosmoke]] >= 0} { set smoke 0; set argv [lreplace $argv $i $i] }
 lassign $argv gds dir
 set ::env(IX_RES_IGNORE) $ignore
 if {$gds eq "" || ![file exists $gds]} { fail "usage: extract.tcl GDS ?OUTDIR? (GDS missing)" }
@@ -32,6 +37,7 @@ puts "parasitics: $nr resistors, $nc capacitors"
 if {$nc == 0} { fail "no parasitic capacitors in $net" }
 set want {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
 set extra [lrange $plist 10 end]
+if {!$smoke} { puts "PASS extract $net (no smoke run)"; exit 0 }
 if {[lrange $plist 0 9] ne $want} { fail "port order differs: $plist" }
 # smoke simulation
 set sp [file join $dir smoke.spice]

@@ -11,10 +11,14 @@ cellname delete $cell
 cellname rename ${cell}_flat $cell
 load $cell
 select top cell
-extract do resistance
+# IX_NORES=1: capacitance only (used for planted faults whose shorted ports
+# crash Magic's extresist); the sign-off view always has extresist
+set nores [expr {[info exists env(IX_NORES)] && $env(IX_NORES)}]
+if {!$nores} { extract do resistance }
 extract all
 ext2sim labels on
 ext2sim
+if {!$nores} {
 extresist tolerance 10
 # IX_RES_IGNORE: nets whose resistance is not extracted (their capacitance
 # still is). The sign-off view ignores the VDD/VSS meshes: see
@@ -23,9 +27,10 @@ if {[info exists env(IX_RES_IGNORE)] && $env(IX_RES_IGNORE) ne ""} {
     foreach n $env(IX_RES_IGNORE) { extresist ignore $n }
 }
 extresist
+}
 ext2spice lvs
 ext2spice cthresh 0.1
-ext2spice extresist on
+if {!$nores} { ext2spice extresist on }
 ext2spice -o ${cell}_rc.spice
 puts "RC_DONE"
 quit -noprompt

@@ -2,7 +2,7 @@
 # flow/run_corners.tcl -- characterise one view over a set of corners.
 #   tclsh flow/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
 #         [-form full|short] [-out build/char] [-jobs N]
-#         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}]
+#         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}] [-benchdir DIR]
 # One ngspice process per corner (models loaded once), corners in parallel.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
 # view (replacing earlier rows of the same view). A run that crashes, does
@@ -12,7 +12,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 
-array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {}}
+array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {}}
 array set opt $argv
 ix::need ngspice
 if {$opt(-dut) eq ""} { set opt(-dut) [file join $ix::root netlist ixsteer.spice] }
@@ -20,6 +20,7 @@ if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
 set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
 if {$opt(-corners) ne ""} { set corners $opt(-corners) }
 if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
+if {$opt(-benchdir) ne ""} { set deck::benchdir [file normalize $opt(-benchdir)] }
 set jobs $opt(-jobs)
 if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
 
@@ -82,7 +83,11 @@ foreach ct $corners {
     set dir [file join $opt(-out) $opt(-view) ${c}_$t]
     set ok [expr {![file exists [file join $dir FAIL]]}]
     lappend keep [join [list $opt(-view) $c $t run_ok $ok] \t]
-    if {!$ok} continue
+    # metrics of a failed run are still collected (so the checker can name
+    # what is missing), but run_ok 0 fails every row of that corner anyway
+    if {!$ok} {
+        lappend keep [join [list $opt(-view) $c $t run_error [string trim [ix::slurp [file join $dir FAIL]]]] \t]
+    }
     dict for {m v} [metrics::of_run $dir] { lappend keep [join [list $opt(-view) $c $t $m $v] \t] }
 }
 ix::spit $tsv "[join $keep \n]\n"

@@ -25,12 +25,12 @@ set steps {
     extract        {make extract}
     pinorder       {make pinorder}
     lef            {make lef}
+    rcfull         {make rcfull}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
     mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1}
     mc_repro       {tclsh tests/test_mc_repro.tcl}
     spec_check     {make check SET=short}
-    layout_faults  {tclsh tests/layout_faults.tcl}
     faults         {make faults}
     views          {tclsh tests/test_views.tcl}
     datasheet      {tclsh tests/test_datasheet.tcl}
