@@ -125,7 +125,7 @@ foreach ct $corners {
     if {$d eq {}} { row $c $t run_ok 0; row $c $t mc_runs 0; continue }
     set rl [list "# run\tlsb_ua\tmax_dnl\tmax_inl\tworst\tdnl_16\tinl_15\tinl_16"]
     set ll [list "# run\tkind\tvalues (DNL: steps 1..31, INL: codes 0..31), LSB"]
-    set dnls {}; set inls {}; set worst 0.0; set lsbs {}
+    set dnls {}; set inls {}; set worst 0.0; set lsbs {}; set wdnl 0.0; set winl 0.0
     dict for {r codes} $d {
         set iv {}
         for {set k 0} {$k < 32} {incr k} { lappend iv [lindex [dict get $codes $k] 0] }
@@ -133,6 +133,7 @@ foreach ct $corners {
         set dnl [dict get $lin dnl]; set inl [dict get $lin inl]
         set md [metrics::maxabs $dnl]; set mi [metrics::maxabs $inl]
         set w [expr {max($md, $mi)}]; set worst [expr {max($worst, $w)}]
+        set wdnl [expr {max($wdnl, $md)}]; set winl [expr {max($winl, $mi)}]
         lappend dnls $dnl; lappend inls $inl; lappend lsbs [dict get $lin lsb]
         lappend rl [join [list $r [f6 [expr {[dict get $lin lsb] * 1e6}]] [f6 $md] [f6 $mi] [f6 $w] \
             [f6 [lindex $dnl 15]] [f6 [lindex $inl 15]] [f6 [lindex $inl 16]]] \t]
@@ -146,6 +147,8 @@ foreach ct $corners {
     row $c $t run_ok 1
     row $c $t mc_runs $n
     row $c $t mc_worst_lsb [g $worst]
+    row $c $t mc_worst_dnl [g $wdnl]
+    row $c $t mc_worst_inl [g $winl]
     row $c $t sigma_dnl_16 [g [lindex $sd 15]]
     row $c $t sigma_dnl_16_ci_lo [g $lo]
     row $c $t sigma_dnl_16_ci_hi [g $hi]
@@ -156,12 +159,21 @@ foreach ct $corners {
     row $c $t sigma_inl_max_ci_lo [g $lo]
     row $c $t sigma_inl_max_ci_hi [g $hi]
     row $c $t sigma_inl_15 [g [lindex $si 15]]
-    row $c $t sigma_lsb_pct [g [expr {100 * [mcstat::std $lsbs] / [mcstat::mean $lsbs]}]]
+    set sl [expr {100 * [mcstat::std $lsbs] / [mcstat::mean $lsbs]}]
+    lassign [mcstat::sigma_ci $sl $n] lo hi
+    row $c $t sigma_lsb_pct [g $sl]
+    row $c $t sigma_lsb_ci_lo_pct [g $lo]
+    row $c $t sigma_lsb_ci_hi_pct [g $hi]
     if {[dict exists $unit "$c $t"]} {
         set s [dict get $unit "$c $t"]
         row $c $t pred_sigma_dnl_16 [g [mcpred::sigma_dnl16 $s]]
         row $c $t pred_sigma_inl_max [g [mcpred::sigma_inl_max $s]]
-        lassign [mcpred::expected_worst $s $opt(-runs)] ed ei pd pi
+        # the reference has the unit's size and bias: its spread is taken
+        # equal to the unit's at every corner (checked at tt_mm 27 C)
+        row $c $t pred_sigma_lsb_pct [g [expr {100 * [mcpred::sigma_lsb $s $s]}]]
+        lassign [mcpred::expected_worst $s $opt(-runs)] ed ei pd pi qd qi
+        row $c $t pred_worst_dnl_p10 [g $qd]
+        row $c $t pred_worst_inl_p10 [g $qi]
         row $c $t pred_worst_dnl [g $ed]
         row $c $t pred_worst_inl [g $ei]
         row $c $t pred_worst_dnl_p90 [g $pd]

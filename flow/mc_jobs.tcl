@@ -1,35 +1,40 @@
 # flow/mc_jobs.tcl -- run ngspice decks in parallel (one process per deck).
 # jobs: list of {name dir}; each dir holds deck.spice. Returns dict
-# name -> {rc seconds}. The log goes to <dir>/ngspice.log.
-namespace eval mcjobs { variable queue {}; variable running 0; variable done 0; variable res {} }
+# name -> {rc seconds}. The log goes to <dir>/ngspice.log, the exit code to
+# <dir>/ngspice.rc. Jobs run in the background and are polled through
+# their rc file (no pipes: a pipe's EOF can be held back by a later child).
+source [file join [file dirname [info script]] common.tcl]
+namespace eval mcjobs { variable poll_ms 500 }
 
-proc mcjobs::start_next {} {
-    variable queue; variable running
-    if {![llength $queue]} return
-    lassign [lindex $queue 0] name dir
-    set queue [lrange $queue 1 end]
-    set cmd [list sh -c "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -b deck.spice > ngspice.log 2>&1"]
-    set ch [open "|$cmd" r]
-    fconfigure $ch -blocking 0
-    fileevent $ch readable [list mcjobs::finish $ch $name [clock milliseconds]]
-    incr running
-}
-
-proc mcjobs::finish {ch name t0} {
-    variable running; variable done; variable res
-    if {![eof $ch]} { read $ch; return }
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch}]
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-    dict set res $name [list $rc $dt]
-    puts [format "  %-22s %s (%.0f s)" $name [expr {$rc ? "ngspice error" : "finished"}] $dt]
-    incr running -1; incr done
-    mcjobs::start_next
+proc mcjobs::start {name dir} {
+    file delete [file join $dir ngspice.rc]
+    set sh "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice > ngspice.log 2>&1; echo \$? > ngspice.rc.tmp && mv ngspice.rc.tmp ngspice.rc"
+    exec sh -c $sh < /dev/null > /dev/null 2> /dev/null &
+    return [clock milliseconds]
 }
 
 proc mcjobs::run {jobs njobs} {
-    variable queue $jobs; variable running 0; variable done 0; variable res {}
-    for {set i 0} {$i < $njobs} {incr i} { mcjobs::start_next }
-    while {$done < [llength $jobs]} { vwait mcjobs::done }
+    variable poll_ms
+    set queue $jobs; set active [dict create]; set res [dict create]
+    while {[llength $queue] || [dict size $active]} {
+        while {[llength $queue] && [dict size $active] < $njobs} {
+            lassign [lindex $queue 0] name dir
+            set queue [lrange $queue 1 end]
+            dict set active $name [list $dir [mcjobs::start $name $dir]]
+        }
+        after $poll_ms
+        dict for {name v} $active {
+            lassign $v dir t0
+            set rcf [file join $dir ngspice.rc]
+            if {![file exists $rcf]} continue
+            set rc [string trim [ix::slurp $rcf]]
+            if {![string is integer -strict $rc]} { set rc 255 }
+            set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+            dict set res $name [list $rc $dt]
+            dict unset active $name
+            puts [format "  %-22s %s (%.0f s)" $name [expr {$rc ? "ngspice exit $rc" : "finished"}] $dt]
+            flush stdout
+        }
+    }
     return $res
 }

@@ -13,6 +13,8 @@ namespace eval mcpred {}
 
 proc mcpred::sigma_inl {s k} { return [expr {$s * sqrt($k * (31.0 - $k) / 31.0)}] }
 proc mcpred::sigma_inl_max {s} { return [mcpred::sigma_inl $s 15] }
+# relative LSB (gain) spread: reference device r plus the mean of 31 units
+proc mcpred::sigma_lsb {s r} { return [expr {sqrt($r * $r + $s * $s / 31.0)}] }
 proc mcpred::sigma_dnl16 {s} { return [expr {$s * sqrt((16 * 900.0 + 15 * 1024.0) / 961.0)}] }
 
 # gaussian from the Tcl generator (Box-Muller), for the model Monte Carlo
@@ -23,7 +25,8 @@ proc mcpred::gauss {} {
 
 # Expected worst-of-R-runs max|DNL| and max|INL| (all codes) of the linear
 # model with unit sigma s, by a fixed-seed model Monte Carlo of T trials of
-# R runs: returns {E[worst dnl] E[worst inl] p90[worst dnl] p90[worst inl]}
+# R runs: returns {E[worst dnl] E[worst inl] p90[worst dnl] p90[worst inl]
+# p10[worst dnl] p10[worst inl]}
 proc mcpred::expected_worst {s R {T 400} {seed 12345}} {
     expr {srand($seed)}
     set wd {}; set wi {}
@@ -55,7 +58,7 @@ proc mcpred::expected_worst {s R {T 400} {seed 12345}} {
         lappend wd $md; lappend wi $mi
     }
     set wd [lsort -real $wd]; set wi [lsort -real $wi]
-    set p [expr {int(0.9 * $T)}]
+    set p [expr {int(0.9 * $T)}]; set q [expr {int(0.1 * $T)}]
     return [list [expr {[tcl::mathop::+ {*}$wd] / $T}] [expr {[tcl::mathop::+ {*}$wi] / $T}] \
-                 [lindex $wd $p] [lindex $wi $p]]
+                 [lindex $wd $p] [lindex $wi $p] [lindex $wd $q] [lindex $wi $q]]
 }

@@ -18,7 +18,7 @@ proc metrics::parse_log {log} {
         if {[regexp {^@@raw dc (\S+) (\d+) (\S+) (\S+) (\S+)} $line -> v k ip in idd]} {
             # the bench prints currents in nA
             dict lappend raw $v [list $k [expr {$ip * 1e-9}] [expr {$in * 1e-9}] [expr {$idd * 1e-9}]]
-        } elseif {[regexp {^@@ (\w+) (\S+)\s*$} $line -> name val]} {
+        } elseif {[regexp {^@@ ([\w.]+) (\S+)\s*$} $line -> name val]} {
             if {[string is double -strict $val]} { dict set scalars $name $val }
         }
     }
@@ -226,8 +226,9 @@ proc metrics::of_run {dir} {
     lassign [metrics::parse_log $log] raw scalars
     set out [metrics::dc $raw]
     set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
-    foreach k {compliance_v idd_tran_avg_ma} {
-        if {[dict exists $scalars $k]} { dict set out $k [dict get $scalars $k] }
+    foreach {k from} {compliance_v compliance_v_1.8 compliance_v_1v62 compliance_v_1.62
+                      idd_tran_avg_ma idd_tran_avg_ma} {
+        if {[dict exists $scalars $from]} { dict set out $k [dict get $scalars $from] }
     }
     return $out
 }

@@ -88,18 +88,30 @@ append d "  linear model, maximised over $runs runs, averaged over 400 model tri
 append d "  model Monte Carlo in `flow/mc_predict.tcl`); the 90th percentile is listed too.\n\n"
 
 append d "## 4. Full Monte Carlo: measured vs predicted ($runs runs per corner, seed $seed)\n\n"
-append d "| corner | s unit (%) | sigma DNL16 pred | sigma DNL16 meas \[95 % CI\] | sigma INL max pred | sigma INL max meas (code) \[95 % CI\] | sigma LSB (%) | worst DNL pred mean / p90 | worst INL pred mean / p90 | worst max(\\|DNL\\|,\\|INL\\|) meas |\n"
-append d "|---|---|---|---|---|---|---|---|---|---|\n"
+append d "### 4a. Spread (1 sigma; measured with 95 % chi-square interval over $runs runs)\n\n"
+append d "| corner | s unit (%) | sigma DNL16 pred | sigma DNL16 meas | sigma INL max pred (code 15/16) | sigma INL max meas (code) | sigma LSB pred (%) | sigma LSB meas (%) |\n"
+append d "|---|---|---|---|---|---|---|---|\n"
 set outside {}
+proc ci {ct m lo hi} { return "[f [v $ct $m]] \[[f [v $ct $lo]]..[f [v $ct $hi]]\]" }
 foreach ct $corners {
-    set pd [v $ct pred_sigma_dnl_16]; set pi [v $ct pred_sigma_inl_max]
-    append d "| $ct C | [f [v $ct unit_sigma_pct] 3] | [f $pd] | [f [v $ct sigma_dnl_16]] \[[f [v $ct sigma_dnl_16_ci_lo]]..[f [v $ct sigma_dnl_16_ci_hi]]\] "
+    set pd [v $ct pred_sigma_dnl_16]; set pi [v $ct pred_sigma_inl_max]; set pl [v $ct pred_sigma_lsb_pct]
+    append d "| $ct C | [f [v $ct unit_sigma_pct] 3] | [f $pd] | [ci $ct sigma_dnl_16 sigma_dnl_16_ci_lo sigma_dnl_16_ci_hi] "
     append d "| [f $pi] | [f [v $ct sigma_inl_max]] ([v $ct sigma_inl_max_code]) \[[f [v $ct sigma_inl_max_ci_lo]]..[f [v $ct sigma_inl_max_ci_hi]]\] "
-    append d "| [f [v $ct sigma_lsb_pct] 3] | [f [v $ct pred_worst_dnl]] / [f [v $ct pred_worst_dnl_p90]] | [f [v $ct pred_worst_inl]] / [f [v $ct pred_worst_inl_p90]] | [f [v $ct mc_worst_lsb]] |\n"
-    if {$pd < [v $ct sigma_dnl_16_ci_lo] || $pd > [v $ct sigma_dnl_16_ci_hi]} { lappend outside "sigma DNL16 at $ct C" }
-    if {$pi < [v $ct sigma_inl_max_ci_lo] || $pi > [v $ct sigma_inl_max_ci_hi]} { lappend outside "sigma INL max at $ct C" }
+    append d "| [f $pl 3] | [f [v $ct sigma_lsb_pct] 3] \[[f [v $ct sigma_lsb_ci_lo_pct] 3]..[f [v $ct sigma_lsb_ci_hi_pct] 3]\] |\n"
+    foreach {p m lo hi what} [list $pd sigma_dnl_16 sigma_dnl_16_ci_lo sigma_dnl_16_ci_hi "sigma DNL16" \
+                                   $pi sigma_inl_max sigma_inl_max_ci_lo sigma_inl_max_ci_hi "sigma INL max" \
+                                   $pl sigma_lsb_pct sigma_lsb_ci_lo_pct sigma_lsb_ci_hi_pct "sigma LSB"] {
+        if {$p < [v $ct $lo] || $p > [v $ct $hi]} { lappend outside "$what at $ct C" }
+    }
 }
-append d "\nAll values in LSB unless marked. Limit: every run within 0.5 LSB (spec row `mc_worst_lsb`).\n"
+append d "\n### 4b. Worst case over the $runs runs (LSB)\n\n"
+append d "| corner | worst \\|DNL\\| pred p10 / mean / p90 | worst \\|DNL\\| meas | worst \\|INL\\| pred p10 / mean / p90 | worst \\|INL\\| meas | mc_worst_lsb (limit 0.5) |\n"
+append d "|---|---|---|---|---|---|\n"
+foreach ct $corners {
+    append d "| $ct C | [f [v $ct pred_worst_dnl_p10]] / [f [v $ct pred_worst_dnl]] / [f [v $ct pred_worst_dnl_p90]] | [f [v $ct mc_worst_dnl]] "
+    append d "| [f [v $ct pred_worst_inl_p10]] / [f [v $ct pred_worst_inl]] / [f [v $ct pred_worst_inl_p90]] | [f [v $ct mc_worst_inl]] | [f [v $ct mc_worst_lsb]] |\n"
+}
+append d "\nLimit: every run within 0.5 LSB (spec row `mc_worst_lsb`).\n"
 set worst 0.0
 foreach ct $corners { set worst [expr {max($worst, [v $ct mc_worst_lsb])}] }
 append d "Worst run over all corners: [f $worst] LSB, [expr {$worst <= 0.5 ? "inside" : "OUTSIDE"}] the 0.5 LSB limit.\n\n"

@@ -8,7 +8,9 @@
 *      3.5/5 needs |Vgs| = 1.73 V at ss/-40 C for 10 uA, which leaves no room
 *      for the IREF sink at VDD = 1.62 V (docs/hand_analysis.md, section 1).
 *      W x4 lowers |Vgs| by about 0.3 V; L = 5 keeps the output resistance
-*      high and the area (70 um^2) keeps sigma(I)/I near 0.4 %.
+*      high. The kit models only Vt mismatch (A_VT 5.856 mV um), so
+*      sigma(I)/I = gm/Id x A_VT / sqrt(WL) stays near 0.4 % from 3.5/5 to
+*      14/5: the larger gate area pays for the larger gm/Id.
 * MSP/MSN differential switch pair, minimum length for speed; W = 1 keeps
 *      the gate charge (glitch) small; each carries only 10 uA.
 * MI1/MI2 local inverters: DB = not D drives MSP, DD = D drives MSN, so the

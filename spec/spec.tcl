@@ -48,12 +48,15 @@ spec::row metric area_mm2 unit mm2 max 0.015 where layout bench layout \
 spec::row metric compliance_v unit V min 0.75 bench compliance \
     cond "code 31, v(OUTP) where I_FS has dropped 0.5 LSB" \
     reason "0.62 V FS into 2 kOhm, +10 % current and +10 % load -> 0.75 V"
+spec::row metric compliance_v_1v62 unit V min 0.75 bench compliance \
+    cond "as compliance, VDD 1.62 V (worst case)" \
+    reason "same derivation as compliance at 1.8 V"
 spec::row metric offset_lsb unit LSB max 0.1 abs 1 bench dc_transfer \
     cond "I(OUTP) at code 0 / LSB" \
-    reason "off-switch leakage; 0.1 LSB = 1 nA, below the INL budget"
+    reason "off-switch leakage ~4 pA/unit (2e-5 LSB); 0.1 LSB catches a switch that does not turn off"
 spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
     cond "(I31 - I0 - 31 IREF) / 31 IREF" \
-    reason "mirror Vds mismatch (0.5 V x lambda ~0.02/V) plus margin"
+    reason "mirror Vds mismatch 0.6-0.9 V x lambda 0.010-0.018/V (~1.1 %) + 3 sigma mismatch (1.3 %)"
 spec::row metric glitch_pvs unit pV.s max 20.0 bench transient \
     cond "15<->16, area outside the monotonic path, each output" \
     reason "1 LSB x 1 ns (20 mV x 1 ns) into the 2 kOhm || 1 pF load"

@@ -60,5 +60,6 @@ foreach {name cmd} $steps {
     if {$name eq "spec_check"} { puts $out }
 }
 puts "total [expr {[clock seconds] - $t00}] s"
+set f [open [file join $logdir summary.txt] w]; puts $f "$pass passed, $fail failed"; close $f
 puts "$pass passed, $fail failed"
 exit [expr {$fail ? 1 : 0}]

@@ -1,0 +1,70 @@
+# ixsteer — 5-bit binary-weighted current-steering DAC on SKY130
+
+One IP block carried from a written specification to extracted sign-off:
+31 unit cells (pfet_01v8 source W/L 14/5, differential pfet switch pair,
+local complementary drive), a diode-connected reference, a common-centroid
+8×8 source array with a ring of dummies, 1.8 V, all devices 1.8 V.
+
+```
+.subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
+```
+IREF: 10 µA drawn out of the pin by the user. D0 is the LSB; code 31 steers
+all 31 units (310 µA nominal) to OUTP.
+
+## Set-up: two commands
+
+Prerequisites on the machine: `PDK_ROOT` pointing at a directory holding
+`sky130A`, and ngspice, magic, netgen, klayout, xschem, iverilog, tclsh on
+PATH. Debian packages the project needs (gnuplot) are installed by the
+project's own set-up step (`flow/setup.tcl`, run by both commands, as root).
+
+```
+make signoff     # full: 15 corners, schematic + extracted, MC, DRC, LVS, views, datasheet
+make test        # CI short form: tt 27 / ss 125 / ff -40, short MC, faults, views
+```
+
+Other targets: `make faults` (planted faults, one row each),
+`make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
+(`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
+
+## Where things are
+| folder | what |
+|---|---|
+| `spec/spec.tcl` | the specification table: brief figure beside our limit, reason for each added/revised limit |
+| `netlist/` | hand-written SPICE: `ixsteer_unit.spice`, `ixsteer.spice` (the top) |
+| `bench/` | ngspice decks: `fixture.spice` (one DUT, loads, ideal sources), `dc_transfer`, `compliance`, `transient` |
+| `flow/` | tclsh: corner engine (`run_corners.tcl`, `deck.tcl`, `metrics.tcl`, `stimulus.tcl`), checker (`check.tcl`), lint, layout/DRC/LVS/extraction/pin-order/well checks, faults, MC, views, datasheet |
+| `layout/` | Magic Tcl generator of the layout (parameters, one proc per device) |
+| `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |
+| `docs/` | hand analysis, mismatch study, layout map, extraction note, datasheet |
+| `tests/` | test runner (`run.tcl`) and unit tests; `tests/cases/` our own inputs |
+
+Everything generated goes to `build/` (git-ignored): GDS, .mag, .ext,
+extracted netlists, waveforms, logs, `build/char/results.tsv`
+(view, corner, temp, metric, value) and `build/check.txt`.
+
+## How the characterisation runs
+For each corner (tt, ss, ff, sf, fs × −40, 27, 125 °C) `flow/deck.tcl` writes
+one deck that loads the models once and runs every bench on one DUT
+instance; corners run in parallel, one ngspice process each
+(`OMP_NUM_THREADS=1`, KLU solver). `flow/metrics.tcl` turns the printed
+`.meas`/raw lines and the waveform into figures; `flow/check.tcl` holds
+them against `spec/spec.tcl` and prints brief figure, our limit, worst value,
+corner and margin. A crashed or non-converged run, a missing metric or an
+unparsable value is a FAIL naming corner and bench.
+
+The extracted view (`flow/extract.tcl`: Magic, flattened, extresist) is
+checked for pin order (`flow/pinorder.tcl`) before any bench uses it. It
+leaves out the resistance of the VDD/VSS meshes (28 000 of 36 000 resistors);
+`make rcfull` measures what that leaves out against a full-R extraction
+(docs/extraction.md).
+
+## Tools and substitutions
+All tools named in the brief are used as named (ngspice, Magic, netgen,
+KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
+
+## Timing (measured on this machine, 4 cores)
+See "Run times" below; CI (`.ci/run`) is measured there too.
+
+## Run times
+(filled in from measured runs)

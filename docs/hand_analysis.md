@@ -1,0 +1,409 @@
+# ixsteer -- hand analysis (issue M1, item 3)
+
+Hand formulas first; the device numbers they need come from small
+device-level ngspice runs of the kit's models, not from guesses. Everything
+quoted as "device sim" is reproduced by
+
+    tclsh docs/hand/device_params.tcl          # all studies, ~3 min
+    tclsh docs/hand/device_params.tcl 2 6      # only studies 2 and 6
+
+which writes its decks and logs to `build/hand/` and exits 1 if any value is
+missing. Studies: (1) diode-connected pfet at 10 uA, three sizes, 15 corners;
+(2) one `ixsteer_unit` fed by its 14/5 diode, OUTP held at 0.62 V, 7 corners
+x 3 supplies; (3) off-switch leakage; (4) unit compliance sweep; (5) driver
+delays; (6) switch Cgd/Cgg by AC; (7) tt_mm Monte Carlo, 100 draws.
+Block-level figures ("char") are from `docs/datasheet.md` (tt 27 C unless
+stated).
+
+Kit parameters used (sky130A, `libs.tech/combined`):
+
+| parameter | value | where from |
+|---|---|---|
+| pfet_01v8 Vth mismatch | `sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03` (V.um), applied as `delvto += 5.856e-3 * AGAUSS(0,1,1) / sqrt(l*w*mult)` with l, w in um | `continuous/models_global.spice` line 68, `continuous/models_fet.spice` (subckt `sky130_fd_pr__pfet_01v8`) |
+| pfet_01v8 beta / tox mismatch | none: the `deltox` (sw_mm_tox_lv) line is commented out in the pfet_01v8 subckt | `continuous/models_fet.spice` |
+| nfet_01v8 Vth mismatch | 3.356e-03 V.um (not needed here) | `models_global.spice` |
+| corners | kit's `tt ss ff sf fs`; note: for pfet_01v8 the kit's **sf** gives the *highest* \|Vth\| (1.196 V at -40 C vs 1.169 ss), although the library header calls sf "slow N / fast P" | study 1 |
+
+So for this kit A_VT(single device) = 5.86 mV.um (8.28 mV.um for the
+difference of a pair) and A_beta = 0. sigma(I)/I of one device is then
+purely (gm/Id) x sigma(Vth).
+
+---------------------------------------------------------------------------
+
+## 1. Unit source bias; why 14/5 and not 3.5/5
+
+Diode-connected pfet_01v8, L = 5, 10 uA (study 1; |Vgs| / |Vth| / Vdsat / gm/Id):
+
+| corner | 3.5/5 | 7/5 | 14/5 |
+|---|---|---|---|
+| tt 27 | 1.685 / 1.036 / 0.562 / 2.87 | 1.496 / 1.054 / 0.390 / 4.19 | 1.361 / 1.058 / 0.279 / 5.96 |
+| ss -40 | 1.727 / 1.146 / 0.498 / 3.24 | 1.560 / 1.166 / 0.342 / 4.75 | 1.440 / 1.169 / 0.243 / 6.78 |
+| sf -40 (worst) | 1.754 / 1.175 / 0.495 / 3.25 | 1.587 / 1.193 / 0.341 / 4.75 | 1.467 / 1.196 / 0.244 / 6.77 |
+| ff 125 | 1.612 / 0.881 / 0.642 / 2.50 | 1.396 / 0.896 / 0.450 / 3.64 | 1.241 / 0.900 / 0.322 / 5.17 |
+
+At 3.5/5 the device is in strong inversion (Vov = |Vgs| - |Vth| = 0.58..0.65 V,
+gm/Id only 2.9). Two headroom failures follow at VDD = 1.62 V:
+
+* **IREF pin**: V(IREF) = VDD - |Vgs| = 1.62 - 1.754 = **-0.13 V** (sf -40;
+  -0.107 V at ss -40). The user's 10 uA sink would need a negative supply.
+* **Unit source**: it needs V(NS) <= VDD - Vdsat = 1.62 - 0.50 = 1.12 V, but
+  NS sits one switch |Vgs| above the switch gate, which is at 0 V: NS = 1.21 V (sf -40,
+  study 2). The 3.5/5 unit would be in triode even at 0 V output.
+
+Square law: |Vgs| = |Vth| + sqrt(2 I L / (mu Cox W)), so W x4 halves Vov:
+0.65 -> 0.32 V expected at tt 27, device sim 0.30 V. 14/5 gives V(IREF)
+>= 0.153 V at sf -40 / 1.62 V (study 2) and source Vds = 0.41 V against
+Vdsat 0.244 V (0.16 V margin). 14/5 at tt 27: **|Vgs| 1.361 V, Vdsat 0.279 V,
+gm/Id 5.96 /V, gds/Id 0.0127 /V at Vds 0.75 V**.
+
+Headroom left for the user's sink is still only 0.15 V at the worst corner:
+the datasheet should tell the user that the IREF sink must stay saturated
+at 150 mV (e.g. a wide nfet in moderate inversion). Going to 28/5 would buy
+only ~0.08 V more (Vov 0.27 -> 0.19 V) for twice the array area (section 8:
+that breaks the 0.015 mm^2 limit), so 14/5 is the right point.
+
+**Mismatch is not a reason for 14/5.** With A_beta = 0 in the kit and the
+device in strong inversion, sigma(I)/I = (gm/Id) A_VT / sqrt(WL) = 2 A_VT /
+(Vov sqrt(WL)) is independent of W at fixed I and L (Vov ~ 1/sqrt(W) cancels
+sqrt(W)). See section 7: 3.5/5 and 14/5 give the same ~0.4 %. The
+`ixsteer_unit.spice` comment ("the area keeps sigma(I)/I near 0.4 %") is
+true but implies a benefit that the kit model does not show; suggest
+rewording it. A real beta term (not modelled by the kit) would favour 14/5
+by sqrt(4) = 2 x; I cannot quantify it from the kit.
+
+## 2. Headroom and compliance (0.62 V FS into 2 kOhm)
+
+Stack, from VDD down: source MCS (Vds >= Vdsat), switch MSP (gate at 0 V,
+so V(NS) = its |Vgs| at 10 uA with body effect, Vsb = VDD - NS), output.
+
+Study 2, OUTP at 0.62 V (code 31 into 2 kOhm):
+
+| corner / VDD | V(IREF) | source Vds | source Vdsat | NS = switch Vsg | switch \|Vth\| | switch Vdsat | switch Vsd = NS - 0.62 | unit I (uA) | unit compliance (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 / 1.8 | 0.439 | 0.751 | 0.279 | 1.049 | 0.820 | 0.239 | 0.43 | 9.937 | 1.413 |
+| tt 27 / 1.62 | 0.259 | 0.585 | 0.279 | 1.035 | 0.802 | 0.240 | 0.42 | 9.913 | 1.226 |
+| ss -40 / 1.62 | 0.180 | 0.437 | 0.243 | 1.183 | 0.966 | 0.214 | 0.56 | 9.864 | 1.242 |
+| sf -40 / 1.62 | 0.153 | 0.406 | 0.244 | 1.214 | 1.012 | 0.201 | 0.59 | 9.850 | 1.230 |
+| ss 125 / 1.62 | 0.356 | 0.659 | 0.325 | 0.961 | 0.687 | 0.289 | 0.34 | 9.937 | **1.176** |
+| ff 125 / 1.62 | 0.379 | 0.767 | 0.322 | 0.853 | 0.571 | 0.288 | 0.23 | 9.953 | 1.193 |
+
+Both devices are saturated at full scale in every corner at 1.62 V: source
+margin Vds - Vdsat >= 0.16 V (sf -40), switch margin Vsd - Vdsat >= 0.2 V
+(0.59 - 0.20 at sf -40; 0.23 - 0.29 = -0.06 V at ff 125, i.e. the switch is
+just at the saturation edge there, which costs nothing because the source
+still holds the current).
+
+Compliance by hand: the output may rise until the *source* leaves
+saturation. The switch goes triode first at Vout = NS - Vdsat,sw (0.57..1.01 V),
+after which NS follows Vout up with a small triode drop Vsd ~ I/(beta_sw Vov)
+~ 0.05..0.1 V (beta_sw ~ 0.4 mA/V^2 for W/L 1/0.15). The current drops
+noticeably once NS > VDD - Vdsat,src, so
+
+    Vout,max ~ VDD - Vdsat,src - Vsd,sw(triode) ~ 1.62 - 0.33 - 0.1 = 1.19 V (ss 125, 1.62 V)
+                                                 1.8 - 0.28 - 0.1 = 1.42 V (tt 27, 1.8 V)
+
+Unit sweep (study 4: Vout where the unit's current has dropped 0.5/31 =
+1.6 %): 1.176 V worst (ss 125, 1.62 V); 1.413 V at tt 27 / 1.8 V, equal to
+the block's measured compliance (1.413 V). The block is 31 identical units
+in parallel, so the unit sweep is the block's compliance.
+
+## 3. Switch sizing and drive levels
+
+* W/L 1/0.15: minimum L for speed and charge; W = 1 gives Vsd,sat 0.19..0.29 V
+  at 10 uA, enough to keep NS ~1 V (below VDD - Vdsat,src, section 2). A
+  wider switch would lower NS slightly (weak function, sub-/moderate
+  inversion) but add Cgd charge per unit (section 10.4).
+* Drive: full-swing CMOS from two local inverters (p 1/0.15, n 0.5/0.15).
+  On: gate 0 V, Vsg = NS = 0.85..1.23 V, overdrive 0.2..0.3 V. Off: gate at
+  VDD, Vsg = NS - VDD = -0.41 V (sf -40, 1.62 V) .. -0.94 V: the off switch
+  is >= 1.4 V below threshold; subthreshold current at S ~ 90..120 mV/dec
+  is < 1e-15 A (negligible). A reduced-swing driver is not needed.
+* Timing (study 5, 100 ps data edge, switch gates as load): D->DB 36..61 ps,
+  DB->DD 18..29 ps. Rising D: MSP turns on before MSN turns off
+  (make-before-break). Falling D: MSP turns off ~20 ps before MSN turns on
+  (break-before-make): NS rises while both are partly off. NS moves
+  0.94..1.19 V (tt 27, 1.8 V), 1.08..1.31 V (ss -40); the source stays
+  saturated (VDD - Vdsat = 1.52 V). Hand check: 10 uA x 20 ps / C_NS
+  (~10 fF: source Cgd + Cdb, two switch Cgs) = 20 mV from the current,
+  the rest is gate feedthrough through the two switch Cgs (~1 fF each,
+  1.8 V swing, ~0.2 V on 10 fF). Recovers within tens of ps.
+* Switch capacitances (study 6, AC at 10 MHz, drain 0.62 V): Cgd 0.38 fF
+  on, 0.07 fF off; Cgg 1.07 fF on, 0.63..0.72 fF off. Charge moved onto
+  the drain by one full gate swing: Q ~ 0.2 fF (average) x 1.8 V ~ 0.4 fC.
+
+## 4. Settling time constant and the 15 ns budget
+
+Single pole: tau = R_L (C_L + C_par) = 2 kOhm x 1 pF = 2.0 ns (schematic;
+31 switch drains add ~20..30 fF, 2..3 %).
+Settling of a full-scale step (31 LSB) to +-0.5 LSB:
+
+    t_s = tau ln(31 / 0.5) = tau ln 62 = 4.127 tau = 8.25 ns
+        + driver delay ~0.05 ns + half the 100 ps bench edge  ->  ~8.35 ns
+
+Measured 8.48 ns (sch tt 27), 8.41..8.48 over the corners run.
+Budget: 15 ns -> tau <= (15 - 0.15) / 4.127 = 3.6 ns -> C_L + C_par <= 1.8 pF,
+i.e. at most **0.8 pF** of on-chip parasitic per output.
+
+Extracted (`build/layout/rc/ixsteer_rc.spice`): OUTP to VSS 85 fF, to VDD
+13 fF, to OUTN 39 fF (counts twice for a complementary step: 78 fF), to
+internal nodes ~15 fF, to data lines ~7 fF, plus device drains ~25 fF:
+C_par ~ 0.22 pF -> tau ~ 2.45 ns -> t_s ~ 10.1 + 0.15 = 10.3 ns. Measured
+10.81 ns (ext tt 27); the remaining ~0.5 ns is consistent with the
+data-line kick of section 10.4 that has to decay too. Margin 4.2 ns.
+At the SNDR sampling instant (1 ns before the next update, 19 ns after the
+edge) the residual of a 31 LSB step is 31 e^(-19/2) = 0.002 LSB (sch),
+0.013 LSB (ext, tau 2.45 ns).
+
+## 5. SNDR: 31.9 dB ideal vs the record's 31.37 dB
+
+Textbook: SNR = 6.02 N + 1.76 = 31.86 dB for N = 5, full-scale sine of
+amplitude 2^N / 2 = 16 LSB and uniform quantisation noise LSB^2/12.
+
+The record (`flow/stimulus.tcl`): codes round(15.5 + 15.5 sin(2 pi M n / N)),
+N = 64, M = 3, fin = M/N x 50 MS/s = 2.34375 MHz.
+
+* The amplitude is 15.5 LSB, not 16 (a 5-bit DAC spans 31 LSB): 20 log(15.5/16)
+  = **-0.28 dB**.
+* 64 deterministic samples are not "uniform noise": after removing DC their
+  rounding error is 0.296 LSB rms vs 1/sqrt(12) = 0.289: **-0.21 dB**.
+* 31.86 - 0.28 - 0.21 = 31.37 dB, which is what `metrics::ideal_sndr_sfdr`
+  returns (31.367 dB; SFDR 37.35 dB). The spec row's "ideal record 31.4 dB"
+  is right; 31.9 dB is not reachable with this record.
+
+Why coherent: M = 3 whole cycles in N = 64 samples put all signal energy in
+bin 3 with zero leakage, so a rectangular window (no window) is exact and no
+window-induced signal spreading or noise-bandwidth penalty (e.g. 1.5 x for
+Hann) has to be corrected. M odd and coprime with 64 makes all 64 samples
+fall on different phases of the sine, so the quantisation error does not
+repeat within the record (M = 4 would give only 16 distinct samples and
+the error would pile into a few harmonics). With only 64 points the
+quantisation error still forms deterministic spurs; the largest is bin 1
+(-37.35 dBc, not a harmonic), then bin 15 (-37.6) and bin 9 (-40.7). The
+result is the same for M = 1, 5, 7, 11 (checked), so M = 3 is not a lucky pick.
+
+What eats the 29 dB margin (2.37 dB): allowed extra error power
+= P_sig (10^-2.9 - 10^-3.137) = 120 LSB^2 x 5.3e-4 = 0.064 LSB^2, i.e.
+**0.25 LSB rms** of extra, uncorrelated error. Budget users:
+static INL (mismatch, sigma(INL) <= 0.012 LSB, section 7; systematic 0.007
+LSB) ~0.01 LSB rms; settling residual at the sample instant 0.002..0.013 LSB;
+glitches do not enter (the record samples 1 ns before the next update, ~7 tau
+after the glitch); gain error does not enter (it scales signal and error
+together). Thermal noise of 31 x 10 uA into 2 kOhm is ~uV. So the margin is
+almost untouched: char 31.39 dB (sch), 31.44 dB (ext). Small errors can
+even *raise* SNDR above the ideal record (they partly cancel the fixed
+rounding pattern), so SNDR > 31.37 is not a sign of a bad measurement.
+
+## 6. Supply current
+
+DC, worst code (every code draws the same from VDD; the switch only picks
+the output):
+
+    IDD = IREF + 31 I_unit + drivers(static)
+        = 10 + 31 x 9.937 + ~0 = 318.0 uA   (tt 27, char: 318.2 uA)
+
+Worst corner: I_unit up to 9.988 uA (ff 125, 1.98 V, study 2) -> 319.6 uA.
+Inverters draw only leakage statically (pA).
+Dynamic: each unit toggle charges one inverter output (DB or DD) to VDD;
+C_DB ~ switch Cgg 1 fF + inverter-2 gate ~2 fF + drains ~1.5 fF, C_DD ~
+2.5 fF; ~3.5 fF average. The transient record toggles 8.5 units per update
+(621 unit toggles over 73 updates): 8.5 x 50 MHz x 3.5 fF x 1.8 V = 2.7 uA
+(char: transient average 0.3198 mA - DC 0.3182 = 1.6 uA; same order).
+Worst pattern (0 <-> 31 every 20 ns, 31 toggles per update):
+31 x 50 MHz x 3.5 fF x 1.98 V ~ 11 uA.
+Worst total: 319.6 + 11 = **0.331 mA** against 0.4 mA (17 % margin; with a
+user IREF 10 % high: 0.363 mA, still inside).
+
+## 7. Matching: Pelgrom estimate vs Monte Carlo
+
+sigma(Vth) = A_VT / sqrt(WL) = 5.856 mV / sqrt(70) = 0.70 mV (14/5).
+sigma(I)/I = (gm/Id) sigma(Vth) (A_beta = 0 in the kit):
+
+| W/L | sigma(Vth) Pelgrom | sigma(\|Vgs\|) tt_mm (study 7) | gm/Id | sigma(I)/I Pelgrom | sigma(I)/I tt_mm |
+|---|---|---|---|---|---|
+| 3.5/5 | 1.40 mV | 1.59 mV | 2.87 | 0.40 % | 0.46 % |
+| 7/5 | 0.99 mV | 1.16 mV | 4.19 | 0.42 % | 0.49 % |
+| 14/5 | 0.70 mV | 0.66 mV | 5.96 | 0.42 % | 0.39 % |
+
+100 draws give sigma to +-7 % (1 standard error). Pelgrom and Monte
+Carlo agree to within 2 standard errors, and the three sizes are equal
+to within that scatter. The measured
+0.39 % for 14/5 is reproduced. The earlier figure "7/5 ~ 0.58 %" is not: a
+single 7/5 gives 0.49 %. 0.58 % is close to what a *mirror pair* gives
+(sqrt(2) x 0.42 = 0.59 %; study 7 measures 0.61 % for a 14/5 ref + copy).
+It was probably measured as a pair.
+
+Within the DAC all units share one reference, so the reference's error is
+a common gain error and sigma_u = 0.39..0.42 % per unit sets linearity
+(LSB units, endpoint fit, N = 31):
+
+* DNL at the MSB transition 15 -> 16 compares 16 units against 15:
+  sigma(DNL) = sqrt(31) sigma_u = **0.022..0.023 LSB**.
+* INL at code k: sigma = sigma_u sqrt(k (N - k) / N), max at k = 15/16:
+  2.78 sigma_u = **0.011..0.012 LSB**.
+* 30-run MC worst: E[max |x|] over 30 normal draws ~ 2.4 sigma, so about
+  0.055 LSB (DNL), ~0.05 LSB (INL over all codes) against the 0.5 LSB
+  limit: ~9 x margin. For 0.25 LSB at 3 sigma, sigma_u could be 1.5 %, i.e.
+  WL >= 5 um^2. Matching does not set the size.
+* Gain error from mismatch: sigma = sigma_u sqrt(1 + 1/31) = 0.42 %.
+
+Systematic INL (finite unit output resistance R_u; the OUTP voltage grows
+with code): I_k = k I / (1 + k R_L / R_u), bow from the endpoint line
+INL_max = N^2 R_L / (4 R_u). With r_o,src = 1 / (gds) = 1 / (0.0127 x 9.94 uA)
+= 7.9 MOhm and the switch's cascode gain g_m r_o ~ 8 (L = 0.15):
+R_u ~ 70 MOhm -> INL ~ 961 x 2k / (4 x 70M) = 0.007 LSB. Char: 0.0067 LSB
+(tt 27), 0.009 LSB at 1.62 V. Systematic DNL is below 0.002 LSB.
+
+## 8. Area
+
+Gate area: 64 sources (31 units + 1 reference + 32 dummies, 8 x 8) x 70 um^2
+= 4480 um^2. The array pitch (6.0 x 15.0 um per device: W + S/D contacts +
+spacing, L + poly contact bar + drain lane) makes 8 x 6 x 8 x 15 ~
+48 x 120 um = 5760 um^2 (78 % gate utilisation), plus guard ring and
+n-well overlap (~2 um each side) and the 31 switch/inverter cells
+(~31 x 10 um^2) and routing below the array: ~50 x 170 um =
+**0.0085 mm^2**. Generated: 51.48 x 170.60 um = 0.00878 mm^2 (limit
+0.015 mm^2, 41 % margin). At 3.5/5 the array would be about 4 x smaller
+(~0.003 mm^2); at 28/5 it would be ~0.016 mm^2, over the limit.
+
+## 9. Brief's rows: derivations behind the checks
+
+* LSB 9..11 uA: LSB = I_unit = IREF x (1 - lambda dVds). Systematic
+  -0.3..-1.5 % (study 2: 9.850..9.988 uA over 7 corners x 3 supplies) plus
+  mismatch (gain sigma 0.42 %, not in the corner runs): well inside +-10 %.
+* FS = 31 LSB: same percentages: 305..310 uA.
+* DNL/INL <= 0.25 LSB at every corner: corner runs have no mismatch, so the
+  systematic 0.007..0.012 LSB (section 7) is what they can see; 20 x
+  margin.
+
+## 10. Our added rows
+
+### 10.1 Compliance >= 0.75 V
+
+The user's load must be able to develop the full-scale voltage with the
+tolerances we allow: FS current +10 % (the brief's FS window) and a load
++10 % above 2 kOhm: 310 uA x 1.1 x 2 kOhm x 1.1 = 0.750 V. Hand estimate
+(section 2): 1.19 V worst (ss 125, 1.62 V), 1.42 V typical; unit sweep
+1.176..1.449 V. **The limit is justified.** One gap: `bench/compliance.spice`
+runs at 1.8 V only, and the worst case is at 1.62 V (-0.19 V). I suggest the
+bench also run at 1.62 V (same limit). The hand analysis says it passes with
+0.43 V margin.
+
+### 10.2 Offset <= 0.1 LSB
+
+Code 0: OUTP sees 31 off switches (Vsg = -0.4..-0.9 V: no channel current,
+section 3) and their drain junctions. Study 3 (VDD 1.98, OUTP 0 V, gmin
+1e-18): 4.0 pA per unit (5.7 pA ff), the same at 27 and 125 C. That makes
+it a field-driven (GIDL-like, Vdg = 1.98 V) term of the model, not a
+diffusion leakage. x31 = 0.13..0.18 nA = **1.3..1.8e-5 LSB**. Char 0.85..1.2e-5
+LSB. A physical junction leakage of the ~0.3 um^2 drains would be fA at
+27 C and at most pA at 125 C, also negligible. The 0.1 LSB = 1 nA limit is
+therefore not a tight leakage budget but a fence: it fails a switch that
+does not turn off (a stuck or inverted driver gives >= 1 LSB). At 0.1 LSB
+it also stays below the 0.25 LSB INL budget. **Justified as a fence**; the
+reason text could say "expected 2e-5 LSB".
+
+### 10.3 Gain error <= 3 %
+
+Gain error = (I31 - I0 - 31 IREF) / (31 IREF). Systematic part: the
+reference runs at Vds = |Vgs| (1.24..1.47 V), each unit at
+Vds = VDD - NS (0.41..1.1 V). First order:
+
+    dI/I = -(gds/Id) (Vds,ref - Vds,unit)
+    tt 27 1.8 V: -0.0127 /V x (1.361 - 0.751) V = -0.78 %   (unit sim -0.63 %, char -0.63 %)
+    sf -40 1.8 V: -0.0184 x (1.467 - 0.569) = -1.65 %        (unit sim -1.06 %)
+    sf -40 1.62 V: unit sim -1.50 %
+
+(The hand figure overestimates because gds/Id is taken at the lower Vds,
+where it is largest.) Random part: 3 x 0.42 % = 1.3 % (the MC study does
+not check this row, the corner runs do). Worst at 1.8 V: 1.1 + 1.3 =
+2.4 % < 3 %. **The limit holds, but its reason text ("0.5 V x lambda
+~0.02/V") understates dVds.** dVds is 0.6..0.9 V, lambda = gds/Id =
+0.010..0.018 /V. I would keep 3 % and restate the reason as "systematic
+<= 1.1 % (lambda 0.013..0.018 /V x dVds 0.6..0.9 V) + 3 sigma mismatch 1.3 %".
+
+### 10.4 Glitch <= 20 pV.s
+
+Requirement: 1 LSB x 1 ns = 20 mV x 1 ns = 20 pV.s. Why it is a sensible
+size: a glitch of area G shifts that update's average output by
+G / T = 20 pV.s / 20 ns = 1 mV = 0.05 LSB, one fifth of the 0.25 LSB
+linearity budget, so code-dependent glitches stay below the static error
+budget in continuous-time use (bias trim, test stimulus). **Justified.**
+
+Hand estimate for 15 <-> 16 on one output. A charge Q dumped into
+R_L || C_L gives area Q R_L, whatever the time constant.
+
+* Switch feedthrough: 16 gates swing one way, 15 the other; per switch
+  Q = ∫ Cgd dV ~ 0.4 fC (section 3). Net (16 - 15) x 0.4 fC x 2 kOhm =
+  **0.8 pV.s**. The gross one-sided value, 16 x 0.4 fC x 2 kOhm = 13 pV.s,
+  appears only if the two groups are skewed by more than ~tau.
+* Timing skew between the MSB group and bits 0..3: a 15 LSB current error
+  for dt gives 15 x 20 mV x dt = 0.3 V x dt. The local inverters are
+  identical, so the schematic skew is only load-dependent, ~5..10 ps:
+  1.5..3 pV.s.
+* NS bounce at break-before-make (~20 ps, 10 uA): <= 0.2 fC per unit,
+  returned within the same period: < 1 pV.s.
+
+Schematic total ~2..5 pV.s; char 2.5..3.8 pV.s. This matches.
+
+**Extracted: 33.4 pV.s, FAIL.** The cell cannot produce this; the layout
+can. The extracted netlist shows data-line to output coupling
+C(D4, OUTN) = 24.1 fF and C(D0, OUTP) = 6.6 fF (all other D-OUT couplings
+< 0.8 fF). A 1.8 V edge on D4 through 24 fF is Q = 43 fC -> up to
+43 fC x 2 kOhm = 87 pV.s on OUTN if nothing cancels it, and D0 adds
+12 fC -> 24 pV.s on OUTP. Partial cancellation by the opposite-going
+internal DB/DD edges brings this to the measured 33 pV.s. The fix belongs
+in the layout: move D4 away from OUTN and D0 away from OUTP, or shield
+them with a grounded metal line. Keeping the injected area below
+~5 pV.s needs < 1.4 fF per data line per output. Keep the limit.
+
+### 10.5 SFDR >= 35 dB
+
+The ideal record gives 37.35 dB. The worst spur is bin 1 at -37.35 dBc from
+the rounding pattern (section 5). A DAC error spur of amplitude a adding in
+phase to that bin reaches -35 dBc when a = 15.5 LSB x (10^(-35/20) -
+10^(-37.35/20)) = 15.5 x 0.0042 = **0.065 LSB**. A third-harmonic-shaped INL
+bow of peak b gives HD3 of ~b/2 (order of magnitude). So 35 dB tolerates
+~0.1 LSB of smooth INL, 10 x the expected 0.011 LSB (sigma) + 0.007 LSB
+(systematic). The 2.35 dB allowance matches the 2.37 dB SNDR allowance
+(31.37 -> 29). **Justified.** Char: 37.35 (sch), 37.36 (ext).
+
+### 10.6 Average transient supply current <= 0.4 mA
+
+Section 6: 0.318 mA DC + 2..3 uA dynamic on the record; worst 0.331 mA.
+The brief's 0.4 mA applied to the average. Justified.
+
+## 11. Summary
+
+| row | brief | our limit | hand estimate (worst where stated) | char (tt 27 sch / ext) |
+|---|---|---|---|---|
+| lsb_ua | 10 uA +-10 % | 9..11 uA | 9.85..9.99 uA systematic (-1.5..-0.1 %); mismatch 0.42 % sigma | 9.937 / 9.941 |
+| fs_ua | 310 uA +-10 % | 279..341 uA | 305..310 uA | 308.1 / 308.2 |
+| dnl_lsb (all corners) | <= 0.25 typ | <= 0.25 | < 0.002 systematic; sigma(15->16) 0.023 with mismatch | 0.0009 / 0.0011 |
+| inl_lsb (all corners) | <= 0.25 typ | <= 0.25 | 0.007 systematic (N^2 R_L / 4 R_u); sigma 0.012 with mismatch | 0.0067 / 0.0073 |
+| mc_worst_lsb | every run < 0.5 | <= 0.5 | ~0.055 (2.4 sigma of DNL 15->16 over 30 runs) | not yet run |
+| settle_ns | 15 ns | <= 15 | 8.35 (sch), 10.3 (ext, C_par 0.22 pF); budget allows C_par <= 0.8 pF | 8.48 / 10.81 |
+| sndr_db | >= 29 | >= 29 | 31.37 ideal record (31.86 - 0.28 - 0.21); extra error < 0.02 LSB rms vs 0.25 allowed | 31.39 / 31.44 |
+| idd_ma | <= 0.4 | <= 0.4 | 0.318 typ, 0.320 worst corner | 0.318 / 0.318 |
+| area_mm2 | <= 0.015 | <= 0.015 | ~0.0085 | 0.00878 (layout) |
+| compliance_v | - | >= 0.75 | 1.19 V worst (ss 125, 1.62 V; bench runs only 1.8 V), 1.42 V typ | 1.413 / 1.407 |
+| offset_lsb | - | <= 0.1 | 2e-5 (model GIDL-like floor); real leakage negligible | 1.0e-5 / 1.0e-5 |
+| gain_err_pct | - | <= 3 | -0.78 typ, -1.1 worst corner (1.8 V) systematic, +-1.3 % 3 sigma mismatch | -0.63 / -0.59 |
+| glitch_pvs | - | <= 20 | 2..5 pV.s from the cell; layout D4-OUTN 24 fF / D0-OUTP 6.6 fF add up to 87 / 24 pV.s | 2.9 / **33.4** |
+| sfdr_db | - | >= 35 | 37.35 ideal record; 35 dB allows a 0.065 LSB spur (~0.1 LSB smooth INL) | 37.35 / 37.36 |
+| idd_tran_avg_ma | - | <= 0.4 | 0.321 (record), 0.331 worst pattern/corner | 0.320 / 0.321 |
+| *_1v62 / *_1v98 | - | as above | LSB 9.85..9.99 uA; INL 0.009 at 1.62 V | 9.913 / 9.957 (LSB) |
+
+No limit in `spec/spec.tcl` is wrong. Items for the lead:
+
+1. **Extracted glitch 33.4 pV.s > 20** comes from layout coupling
+   (C(D4,OUTN) 24 fF, C(D0,OUTP) 6.6 fF). This is a layout fix, not a
+   limit change.
+2. The gain-error reason text should state dVds 0.6..0.9 V and lambda
+   0.010..0.018 /V (limit 3 % stays).
+3. Compliance is measured at 1.8 V only; the worst case is 1.62 V
+   (hand 1.19 V, still > 0.75 V). Suggest adding a 1.62 V point.
+4. The unit netlist comment credits the 70 um^2 area with the 0.4 %
+   matching. Per the kit model, 3.5/5 matches equally well (A_beta = 0).
+   Headroom (section 1) is the only reason for 14/5.
+5. Tell the user in the datasheet that the IREF pin can sit as low as
+   0.15 V (sf -40 C, 1.62 V), so their sink must saturate below that.
