@@ -17,10 +17,10 @@ RUNS    ?= 30
 SEED    ?= 1
 
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
-        char-sch char-ext check mc faults views datasheet rcfull clean
+        char-sch char-ext check mc faults views datasheet rcfull coupling clean
 
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext mc check views datasheet
+signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull char-sch char-ext mc check views datasheet
 	@echo "signoff complete: see $(B)/check.txt and docs/datasheet.md"
 
 test:
@@ -51,6 +51,10 @@ extract: layout
 pinorder: lvs extract
 	$(TCLSH) flow/pinorder.tcl $(SCH) $(LVSNET)
 	$(TCLSH) flow/pinorder.tcl $(SCH) $(RC)
+
+# data-to-output coupling on the extracted netlist (glitch budget)
+coupling: extract
+	$(TCLSH) flow/coupling.tcl $(RC)
 
 lef: layout
 	$(TCLSH) flow/lef.tcl $(GDS)

@@ -139,7 +139,7 @@ proc f_missing_meas {} {
     set d [file join $::B missing_meas]; file delete -force $d; file mkdir $d/bench
     foreach f [glob $::R/bench/*.spice] { file copy $f $d/bench }
     set t [ix::slurp $d/bench/compliance.spice]
-    regsub -line {^meas dc cp_vcomp .*$} $t {* (planted fault: .meas removed)} t
+    regsub -line {^\s*meas dc cp_vcomp .*$} $t {* (planted fault: .meas removed)} t
     ix::spit $d/bench/compliance.spice $t
     set r [step tclsh $::R/flow/run_corners.tcl -view sch -benches compliance -benchdir $d/bench \
         -corners {{tt 27}} -out $d/char]

@@ -38,11 +38,25 @@ proc ix::block {fault ybot} {
             ix::v1 [ix::strapx VDD] 6.5
             ix::R metal1 [expr {$xr-0.1}] 6.355 [expr {[ix::strapx VDD]+0.16}] 6.645
             # metal3 buses and their straps
+            # D buses run from their left straps only as far as the last
+            # cell's D via, OUT buses from the first cell's OUT vias to
+            # their right straps: no metal4 strap of one family crosses a
+            # bus of the other.  The two VSS shield tracks span the whole
+            # row and are tied to the VSS strap (metal2) at the left.
             foreach b {D0 D1 D2 D3 D4 OUTN OUTP} {
                 set y [ix::busy $b]; set sx [ix::strapx $b]
-                if {[string match D* $b]} { set a $sx; set e $xr } else { set a $xl; set e $sx }
+                if {[string match D* $b]} {
+                    set a $sx; set e [expr {[ix::colx 6] + 0.75}]
+                } else {
+                    set a [expr {[ix::colx 1] + 4.25}]; set e $sx
+                }
                 ix::R metal3 [expr {$a-0.25}] [expr {$y-0.25}] [expr {$e+0.25}] [expr {$y+0.25}]
                 ix::v3 $sx $y
+            }
+            foreach s {SH1 SH2} {
+                set y [ix::busy $s]
+                ix::R metal3 [expr {[ix::strapx VSS]-0.25}] [expr {$y-0.25}] $xr [expr {$y+0.25}]
+                ix::v2 [ix::strapx VSS] $y
             }
             if {$fault eq "gate_short_b34" && $r == 3} {
                 ix::R metal3 20.0 [ix::busy D3] 20.5 [ix::busy D4]

@@ -7,10 +7,13 @@ namespace eval ix {}
 set ix::SUH 7.4
 proc ix::subase {r} { return [expr {-3.0 - $ix::SUH * $r}] }
 proc ix::sutap_y {r} { return [expr {[ix::subase $r] + 4.9 - 0.16}] }
-# metal3 bus centre lines inside a SU row: D0..D4, OUTN, OUTP
+# metal3 track centre lines inside a SU row (all 0.5 wide, 0.3 apart):
+# D0..D4 at 0.8 pitch, then a VSS shield SH1 between D4 and OUTN, OUTN,
+# OUTP, and a VSS shield SH2 on top, between OUTP and the D0 bus of the
+# next row up.  No D track is adjacent to an OUT track.
 proc ix::busy {name} {
-    set i [lsearch {D0 D1 D2 D3 D4 OUTN OUTP} $name]
-    return [expr {0.6 + 0.85 * $i}]
+    return [dict get {D0 0.5 D1 1.3 D2 2.1 D3 2.9 D4 3.7
+                      SH1 4.5 OUTN 5.3 OUTP 6.1 SH2 6.9} $name]
 }
 
 # poly gate with its contact pad: gate x [gx,gx+0.15], diff [dy0,dy1],

@@ -16,6 +16,7 @@ set steps {
     unit_check     {tclsh tests/test_check.tcl}
     unit_metrics   {tclsh tests/test_metrics.tcl}
     unit_pinorder  {tclsh tests/test_pinorder.tcl}
+    unit_coupling  {tclsh tests/test_coupling.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
     layout         {make layout}
@@ -24,6 +25,7 @@ set steps {
     wellcheck      {make wellcheck}
     extract        {make extract}
     pinorder       {make pinorder}
+    coupling       {make coupling}
     lef            {make lef}
     rcfull         {make rcfull}
     char_sch       {make char-sch SET=short}

@@ -36,9 +36,11 @@ Generator: `layout/ixsteer.tcl` (Magic Tcl, headless; sources `prims.tcl`,
   pfet n-well with its own n-tap VDD rail, and a **p-tap ring (VSS)** around
   the nfet row (lower rail with metal1 VSS, upper rail, end closures). Gate
   signals cross the upper rail on li/metal1, never on poly.
-* Buses: per block row metal3 D0..D4, OUTN, OUTP; metal4 straps at the left
-  (D0..D4) and right (OUTN, OUTP); metal2 straps VSS (left) and VDD (right,
-  also tied to the guard ring).
+* Buses: per block row nine metal3 tracks, 0.5 wide, 0.3 apart, bottom to
+  top: D0 D1 D2 D3 D4 (0.8 pitch), **SH1 (VSS shield)**, OUTN, OUTP,
+  **SH2 (VSS shield)**; metal4 straps at the left (D0..D4) and right (OUTN,
+  OUTP); metal2 straps VSS (left) and VDD (right, also tied to the guard
+  ring). See "Data/output shielding" below.
 
 Ports (`port make` 1..10): VDD (met2, bottom right), VSS (met2, bottom left),
 IREF (met2, top), D0..D4 (met4, bottom left), OUTP, OUTN (met4, bottom
@@ -83,6 +85,52 @@ on the switch source) per unit is the same for bits 1..4 (bit0: row 4).
 Switch cells are identical; each cell's D input reaches its bit bus through
 an identical stub/via2.
 
+## Data/output shielding
+
+A data edge (1.8 V) coupling into OUTP/OUTN through C injects a charge
+C * 1.8 V straight into the 2 kOhm || 1 pF load, so every D<k> <-> OUT
+capacitance adds directly to the glitch (24 fF ~ 87 pV.s, against a 20 pV.s
+limit). The bus tracks are therefore arranged so that no D line is ever
+next to, over or under an OUT line:
+
+* Within a block row, SH1 (metal3, VSS) lies between D4 and OUTN. Above
+  OUTP, SH2 (metal3, VSS) lies between OUTP and the D0 track of the next
+  row up. Both shields span the whole row (x 4.65 .. 43.2) and are tied by
+  a via2 to the VSS metal2 strap at x 4.9 in every row.
+* The D buses run only from their metal4 straps (x 0.6..4.2) to just past
+  the last cell's D via (column 6, x 37.75). The OUT buses run only from
+  the first cell's OUT vias (x 10.0) to their metal4 straps (x 44.5, 45.4).
+  So the D metal4 straps cross no OUT bus and the OUT metal4 straps cross
+  no D bus. (Before this change the D4 strap overlapped the start of the OUT
+  buses.)
+* Inside a cell the D stub (metal2, x 0.3) reaches only D tracks, and the
+  OUT stubs (metal2, x 4.6 / 5.2) reach only the OUT tracks above SH1. The
+  local DB/DD drive (poly/li/metal1) ends at y 4.63, under SH1 (4.25..4.75);
+  nothing of it lies under an OUT track (OUTN starts at 5.05).
+* Every D track has the same neighbours in every row (D1..D3 between D
+  tracks, D4 between D3 and SH1, D0 above SH2 of the row below; only the
+  bottom row's D0 has nothing below), and every cell reaches its buses
+  through the same stubs and vias, so the routing is the same per bit.
+
+Coupling from D<k> and from each bit's DB/DD to OUTP/OUTN in the extracted
+netlist (`build/layout/rc/ixsteer_rc.spice`, fF, summed over all the
+resistor-split subnodes of each net; ext2spice `cthresh` 0.1 fF). DB/DD
+were found as the nfet inverter outputs driven by D<k> and by DB<k>.
+
+| net | OUTP before | OUTN before | OUTP after | OUTN after |
+|---|---|---|---|---|
+| D0 | 6.626 | 0.166 | 0 | 0 |
+| D1 | 0 | 0.138 | 0 | 0 |
+| D2 | 0 | 0.159 | 0 | 0 |
+| D3 | 0.160 | 0.240 | 0 | 0 |
+| D4 | 0.738 | 24.094 | 0.294 | 0.308 |
+| DB0..DB4, DD0..DD4 | 0 | 0 | 0 | 0 |
+
+"0" means no capacitor of 0.1 fF or more between the two nets in the
+netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/run_corners.tcl
+-view ext -form short`): 33.43 pV.s before, 9.31 pV.s after (limit 20;
+schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
+
 ## Checks and fault knobs
 
 | knob (`flow/layout.tcl --fault`) | what it does | caught by |
@@ -93,7 +141,7 @@ an identical stub/via2.
 | `no_guardring` | no n-tap ring / centre strip | `flow/wellcheck.tcl` |
 | `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/wellcheck.tcl` |
 
-`tests/layout_faults.tcl` builds the default and every knob and asserts the
+`flow/faults.tcl` builds the default and every knob and asserts the
 default passes DRC, LVS and wellcheck and each knob fails the intended check
 with the intended reason.
 
