@@ -9,10 +9,12 @@ namespace eval deck {
     variable benches {dc_transfer compliance transient}
     # where bench files are read (a fault test may point at a patched copy)
     variable benchdir [file join $ix::root bench]
-    # transient time step: full form and CI short form (coarser step).
-    # 1pF||2k has tau = 2 ns; 20 ps (full) / 100 ps (short) resolve the
-    # 15 ns settling point to 1 % or better (the step is adaptive anyway).
-    variable tr_max  {full 20p short 100p}
+    # transient maximum step: full form and CI short form. 1pF||2k has
+    # tau = 2 ns. Measured at tt 27 (schematic), 100 ps vs 20 ps: settling
+    # 8.478 vs 8.493 ns (0.2 %), glitch 2.94 vs 2.73 pV.s (7 %), SNDR equal
+    # to 1e-4 dB. Sign-off uses 50 ps (half the glitch error at ~2x the
+    # time of the short form; 20 ps costs 5x).
+    variable tr_max  {full 50p short 100p}
 }
 
 # split a bench file into {circuit control}
