@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 source [file join [file dirname [info script]] mc_variant.tcl]
 source [file join [file dirname [info script]] mc_deck.tcl]
-source [file join [file dirname [info script]] mc_jobs.tcl]
+source [file join [file dirname [info script]] jobs.tcl]
 source [file join [file dirname [info script]] mc_stats.tcl]
 source [file join [file dirname [info script]] mc_predict.tcl]
 
@@ -182,9 +182,9 @@ foreach ct $corners {
     if {$n != $opt(-runs)} { incr failed; puts "FAIL: $name: $n runs of $opt(-runs)" }
     puts [format "  %-10s runs %d/%d  worst max(|DNL|,|INL|) %.4f LSB  sigma DNL16 %.4f  sigma INL(max) %.4f" \
         $name $n $opt(-runs) $worst [lindex $sd 15] [lindex $si $kmax]]
-    if {$worst > 0.5} { puts "FAIL: $name: worst $worst LSB > 0.5 LSB" }
+    if {$worst > 0.5} { incr failed; puts "FAIL: $name: worst $worst LSB > 0.5 LSB" }
 }
 
 ix::spit [file join $out results.tsv] "[join $rows \n]\n"
 puts [format "MC done in %.0f s; results in %s" [expr {([clock milliseconds] - $t0) / 1000.0}] [file join $out results.tsv]]
-if {$failed} { puts "FAIL: $failed ngspice job(s) failed or were short"; exit 1 }
+if {$failed} { puts "FAIL: $failed job(s) failed, were short or exceeded 0.5 LSB"; exit 1 }

@@ -39,7 +39,7 @@ proc mchist::plot {data png wdir} {
         }
         lappend plots $title [join $series ", "]
     }
-    set gp "set terminal pngcairo size 960,400 font 'Sans,10'\nset output '$png'\n"
+    set gp "set terminal pngcairo noenhanced size 960,400 font 'Sans,10'\nset offsets 0, 0, graph 0.2, 0\nset output '$png'\n"
     append gp "set multiplot layout 1,2\nset style fill solid 0.6 border -1\nset boxwidth [expr {$bin / 4.0}] absolute\n"
     append gp "set xlabel 'LSB'\nset ylabel 'runs'\nset yrange \[0:*\]\nset key top right\n"
     foreach {title series} $plots { append gp "set title '$title'\nplot $series\n" }

@@ -70,7 +70,7 @@ append d "the interval is about +/-[f [expr {100 * 1.96 / sqrt(2.0 * $k)}] 0] % 
 append d "to the same +/-[f [expr {100 * 1.96 / sqrt(2.0 * $k)}] 0] %; the predicted worst error is more than 10x below the\n"
 append d "0.5 LSB limit, so a tighter estimate could not change a verdict. The earlier quick\n"
 set q [expr {0.39 >= [v {tt_mm 27} unit_sigma_ci_lo_pct] && 0.39 <= [v {tt_mm 27} unit_sigma_ci_hi_pct]}]
-append d "figure (0.39 % at 10 uA, tt_mm) lies [expr {$q ? "inside" : "OUTSIDE"}] the tt_mm 27 C interval.\n\n"
+append d "figure (0.39 % at 10 uA, tt_mm) lies [expr {$q ? "inside" : "OUTSIDE"}] the tt_mm 27 C interval[expr {$q ? "." : "; that run's draw\ncount and bias were not recorded, so this study (at the real operating point) supersedes it."}]\n\n"
 
 append d "## 3. Hand prediction\n\n"
 append d "Unit i carries I(1+e_i), e_i independent with sigma s (table above); bit k has 2^k\n"
@@ -85,7 +85,7 @@ append d "  That is a gain error (sigma of LSB = ref spread, plus s/sqrt(31) fro
 append d "  units); the endpoint fit divides it out, so it adds nothing to DNL or INL.\n"
 append d "* Worst over $runs runs: the per-run worst |DNL| (all steps) and |INL| (all codes) of this\n"
 append d "  linear model, maximised over $runs runs, averaged over 400 model trials (fixed-seed\n"
-append d "  model Monte Carlo in `flow/mc_predict.tcl`); the 90th percentile is listed too.\n\n"
+append d "  model Monte Carlo in `flow/mc_predict.tcl`); the 10th and 90th percentiles are listed too.\n\n"
 
 append d "## 4. Full Monte Carlo: measured vs predicted ($runs runs per corner, seed $seed)\n\n"
 append d "### 4a. Spread (1 sigma; measured with 95 % chi-square interval over $runs runs)\n\n"
@@ -117,7 +117,48 @@ foreach ct $corners { set worst [expr {max($worst, [v $ct mc_worst_lsb])}] }
 append d "Worst run over all corners: [f $worst] LSB, [expr {$worst <= 0.5 ? "inside" : "OUTSIDE"}] the 0.5 LSB limit.\n\n"
 append d "Predictions outside the measured 95 % interval: [expr {[llength $outside] ? [join $outside {, }] : "none"}].\n\n"
 
-append d "## 5. Distribution\n\n![worst |DNL| and |INL| per run](img/[file tail $opt(-png)])\n\n"
+# ---- discussion: numbers computed here, wording fixed ---------------------
+source [file join [file dirname [info script]] mc_stats.tcl]
+set refv {}
+foreach line [split [ix::slurp [file join $in ref_tt_mm_27 draws.tsv]] \n] {
+    if {[regexp {^\d+\t(\S+)} $line -> x]} { lappend refv $x }
+}
+set r30 [expr {100 * [mcstat::std [lrange $refv 0 [expr {$runs - 1}]]] / [mcstat::mean [lrange $refv 0 [expr {$runs - 1}]]]}]
+set ct {tt_mm 27}
+set lsb0 {}
+foreach line [split [ix::slurp [file join $in tt_mm_27 runs.tsv]] \n] {
+    if {[regexp {^0\t(\S+)} $line -> lsb0]} break
+}
+if {$lsb0 eq {}} { ix::die "tt_mm_27/runs.tsv has no run 0" }
+set u [expr {[v $ct unit_sigma_pct] / 100.0}]
+set l30 [expr {sqrt($r30 * $r30 + 1e4 * $u * $u / 31.0)}]
+set ratio {}
+foreach c $corners { lappend ratio [f [expr {[v $c mc_worst_dnl] / [v $c sigma_dnl_16]}] 2] }
+append d "### 4c. Discussion\n\n"
+set bad [lsearch -all -inline -regexp $outside {DNL|INL}]
+append d "* DNL at 15 -> 16 and INL spread: [expr {[llength $bad] ? "prediction OUTSIDE the measured interval for [join $bad {, }]" : "every prediction lies inside the measured 95 % interval"}];\n"
+append d "  both scale with the unit spread of the corner (table 2). The measured largest INL sigma falls on\n"
+append d "  code [v $ct sigma_inl_max_code] rather than 15/16: k(31-k)/31 is flat in the middle (code 11 gives\n"
+append d "  0.95 of the code-15 sigma) and with $runs runs each sigma is known to about\n"
+append d "  +/-[f [expr {100 * 1.96 / sqrt(2.0 * ($runs - 1))}] 0] %, so the position of the maximum is sampling noise; sigma INL at code\n"
+append d "  15 measures [f [v $ct sigma_inl_15]] LSB at tt_mm (prediction [f [v $ct pred_sigma_inl_max]]).\n"
+append d "* LSB (gain) spread: the reference transistor sets it (prediction: its own spread plus\n"
+append d "  s/sqrt(31) from the mean of the units). The random stream is consumed in the same order\n"
+append d "  whether or not a device sits in the wrapper, so the first $runs draws of the reference\n"
+append d "  study are the very reference draws of the full MC at tt_mm 27 C (run 0: I_FS [f [lindex $refv 0] 2] uA\n"
+append d "  in the study, LSB x 31 = [f [expr {31 * $lsb0}] 2] uA in the MC). Those $runs draws have a spread of [f $r30 3] % instead of\n"
+append d "  the [f [v $ct ref_sigma_pct] 3] % of all $draws draws; with it the prediction becomes [f $l30 3] %,\n"
+set in30 [expr {$l30 >= [v $ct sigma_lsb_ci_lo_pct] && $l30 <= [v $ct sigma_lsb_ci_hi_pct]}]
+append d "  next to the measured [f [v $ct sigma_lsb_pct] 3] %[expr {$in30 ? " (inside its interval). A gap on this line is\n  therefore the sample, not an extra mechanism" : ": still OUTSIDE its interval, unexplained"}]. It is a gain error only: the endpoint fit\n"
+append d "  removes it from DNL and INL.\n"
+append d "* Worst case: all corners use seed $seed and the same sequence of normalised draws, so the\n"
+append d "  three corners are one sample scaled by the corner's unit spread, not three independent\n"
+append d "  samples: worst |DNL| / sigma DNL16 is [join $ratio {, }] at the three corners. A measured\n"
+set below [expr {[v $ct mc_worst_dnl] < [v $ct pred_worst_dnl_p10]}]
+append d "  worst |DNL| [expr {$below ? "below the model's 10th percentile (as here) is one event of less than\n  1-in-10 probability, seen three times" : "inside the model's 10th..90th percentile band is expected"}]. The worst |INL| lies [expr {[v $ct mc_worst_inl] <= [v $ct pred_worst_inl_p90] && [v $ct mc_worst_inl] >= [v $ct pred_worst_inl_p10] ? "inside" : "outside"}] its band.\n"
+append d "* The committed schematic netlist is simulated: layout gradients (handled by the\n"
+append d "  common-centroid placement, docs/layout.md) and wiring IR drop are not in this study.\n\n"
+append d "## 5. Distribution\n\n!\[worst |DNL| and |INL| per run\](img/[file tail $opt(-png)])\n\n"
 append d "Per-run data: `build/mc/<corner>_<temp>/runs.tsv` (worst values, DNL16, INL15/16, LSB)\n"
 append d "and `lin.tsv` (all DNL/INL values of every run).\n"
 

@@ -11,6 +11,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
+source [file join [file dirname [info script]] jobs.tcl]
 
 array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {}}
 array set opt $argv
@@ -33,42 +34,26 @@ foreach ct $corners {
     lappend queue [list $c $t $dir]
 }
 
-set running 0; set done 0; set total [llength $queue]
-proc start_next {} {
-    global queue running
-    if {![llength $queue]} return
-    set job [lindex $queue 0]; set queue [lrange $queue 1 end]
-    lassign $job c t dir
-    set cmd [list sh -c "cd [list $dir] && OMP_NUM_THREADS=1 exec ngspice -b deck.spice > ngspice.log 2>&1"]
-    set ch [open "|$cmd" r]
-    fconfigure $ch -blocking 0
-    fileevent $ch readable [list job_done $ch $job [clock seconds]]
-    incr running
-}
-proc job_done {ch job t0} {
-    global running done total
-    if {![eof $ch]} { read $ch; return }
-    fconfigure $ch -blocking 1
-    set rc [catch {close $ch} msg]
+# one ngspice process per corner, polled through its exit-code file
+puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners, $jobs in parallel"
+set t0 [clock seconds]
+set jl {}
+foreach job $queue { lassign $job c t dir; lappend jl [list "$c $t" $dir] }
+set res [mcjobs::run $jl $jobs]
+foreach job $queue {
     lassign $job c t dir
     set log [ix::slurp [file join $dir ngspice.log]]
     set why {}
-    if {$rc} { lappend why "ngspice exited with error" }
+    if {[lindex [dict get $res "$c $t"] 0] != 0} { lappend why "ngspice exited with error" }
     if {![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
     foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
         if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
     }
-    if {[llength $why]} { ix::spit [file join $dir FAIL] "[join $why {; }]\n" }
-    incr running -1; incr done
-    puts [format "  %-3s %4s C  %s  (%d s)%s" $c $t [expr {[llength $why] ? "FAIL" : "done"}] \
-        [expr {[clock seconds] - $t0}] [expr {[llength $why] ? "  [join $why {; }]" : ""}]]
-    start_next
+    if {[llength $why]} {
+        ix::spit [file join $dir FAIL] "[join $why {; }]\n"
+        puts "  FAIL $c $t: [join $why {; }]"
+    }
 }
-
-puts "characterising view '$opt(-view)' ($opt(-form) form) at $total corners, $jobs in parallel"
-set t0 [clock seconds]
-for {set i 0} {$i < $jobs} {incr i} { start_next }
-while {$done < $total} { vwait done }
 
 # collect metrics
 set tsv [file join $opt(-out) results.tsv]

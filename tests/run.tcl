@@ -31,7 +31,7 @@ set steps {
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
     mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1}
-    mc_repro       {tclsh tests/test_mc_repro.tcl}
+    mc_repro       {tclsh tests/test_mc_repro.tcl -ref build/mc}
     spec_check     {make check SET=short}
     faults         {make faults}
     views          {tclsh tests/test_views.tcl}

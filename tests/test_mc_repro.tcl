@@ -8,7 +8,15 @@ ix::pdk
 set root $ix::root
 set base [file join $root build test_mc_repro]
 set fails {}
-foreach tag {a b} {
+# -ref DIR: an existing short MC (e.g. build/mc from the CI's mc_short step)
+# serves as the first run, so CI pays for one repeat only
+set tags {a b}
+if {[lindex $argv 0] eq "-ref" && [file exists [file join [lindex $argv 1] results.tsv]]} {
+    file delete -force [file join $base a]; file mkdir $base
+    file copy [file normalize [lindex $argv 1]] [file join $base a]
+    set tags {b}
+}
+foreach tag $tags {
     set dir [file join $base $tag]
     if {[catch {exec tclsh [file join $root flow mc.tcl] -runs 10 -seed 1 -short 1 -out $dir >@ stdout 2>@ stderr}]} {
         lappend fails "mc.tcl run '$tag' failed"

@@ -1,4 +1,4 @@
-# flow/mc_jobs.tcl -- run ngspice decks in parallel (one process per deck).
+# flow/jobs.tcl -- run ngspice decks in parallel (one process per deck).
 # jobs: list of {name dir}; each dir holds deck.spice. Returns dict
 # name -> {rc seconds}. The log goes to <dir>/ngspice.log, the exit code to
 # <dir>/ngspice.rc. Jobs run in the background and are polled through
