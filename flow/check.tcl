@@ -29,14 +29,8 @@ proc load_results {paths} {
     return $r
 }
 
-proc fmtv {v} { return [expr {$v eq {} ? "-" : [format %.4g $v]}] }
-proc limit_text {row} {
-    set min [dict get $row min]; set max [dict get $row max]
-    set a [expr {[dict get $row abs] ? "|x|" : "x"}]
-    if {$min ne {} && $max ne {}} { return "[fmtv $min]..[fmtv $max]" }
-    if {$min ne {}} { return "$a>=[fmtv $min]" }
-    return "$a<=[fmtv $max]"
-}
+proc fmtv {v} { spec::fmt $v }
+proc limit_text {row} { spec::limit_text $row }
 
 # corners expected for a view/where combination
 proc expected_corners {view where} {

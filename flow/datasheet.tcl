@@ -72,13 +72,7 @@ if {![dict size $verdict]} { puts "datasheet: flow/check.tcl gave no verdicts:\n
 # markdown table cell: escape the column bar
 proc md {s} { string map {| \\|} $s }
 # ---- spec table ----------------------------------------------------------------
-proc limit_text {row} {
-    set min [dict get $row min]; set max [dict get $row max]
-    set a [expr {[dict get $row abs] ? "|x|" : "x"}]
-    if {$min ne {} && $max ne {}} { return "[fmtv $min] .. [fmtv $max]" }
-    if {$min ne {}} { return "$a >= [fmtv $min]" }
-    return "$a <= [fmtv $max]"
-}
+proc limit_text {row} { spec::limit_text $row { } }
 # min / typ / max of a metric over the expected corners of one view
 proc stats {view m} {
     global corners

@@ -12,6 +12,16 @@
 #   reason   why our limit differs from / adds to the brief
 namespace eval spec { variable rows {} }
 
+# limit as text, e.g. "9..11", "|x|<=0.25"; sep goes around the operator
+proc spec::fmt {v} { return [expr {$v eq {} ? "-" : [format %.4g $v]}] }
+proc spec::limit_text {row {sep {}}} {
+    set min [dict get $row min]; set max [dict get $row max]
+    set a [expr {[dict get $row abs] ? "|x|" : "x"}]
+    if {$min ne {} && $max ne {}} { return "[spec::fmt $min]$sep..$sep[spec::fmt $max]" }
+    if {$min ne {}} { return "$a$sep>=$sep[spec::fmt $min]" }
+    return "$a$sep<=$sep[spec::fmt $max]"
+}
+
 proc spec::row {args} {
     variable rows
     set r [dict merge {min {} max {} abs 0 where all brief - reason {}} $args]
