@@ -16,6 +16,7 @@ FORM    ?= $(SET)
 RUNS    ?= 30
 SEED    ?= 1
 
+.DELETE_ON_ERROR:
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
         char-sch char-ext check mc faults views datasheet rcfull coupling clean
 
@@ -32,8 +33,15 @@ setup:
 lint:
 	$(TCLSH) flow/lint.tcl netlist/*.spice bench/*.spice
 
-layout:
+# file targets: the layout and its extraction are remade only when their
+# sources change (every check below reads the same GDS)
+$(GDS): $(wildcard layout/*.tcl) flow/layout.tcl flow/lib.tcl
 	$(TCLSH) flow/layout.tcl --out $(B)/layout
+
+$(RC): $(GDS) flow/extract.tcl flow/magic_rc.tcl
+	$(TCLSH) flow/extract.tcl $(GDS)
+
+layout: $(GDS)
 
 drc: layout
 	$(TCLSH) flow/drc.tcl $(GDS)
@@ -44,8 +52,7 @@ lvs: layout
 wellcheck: layout
 	$(TCLSH) flow/wellcheck.tcl $(GDS)
 
-extract: layout
-	$(TCLSH) flow/extract.tcl $(GDS)
+extract: $(RC)
 
 # the extracted pin order must equal the schematic's before any bench runs
 pinorder: lvs extract

@@ -8,6 +8,11 @@ namespace eval mcjobs { variable poll_ms 500 }
 
 proc mcjobs::start {name dir} {
     file delete [file join $dir ngspice.rc]
+    # ngspice built with OpenMP runs 2 threads by default and ignores
+    # OMP_NUM_THREADS; with several decks in parallel the spinning threads
+    # oversubscribe the cores (measured: 2 decks on 2 cores 415 s each with
+    # 2 threads, 41 s each with 1). Parallelism is across decks.
+    ix::spit [file join $dir .spiceinit] "set num_threads=1\n"
     set sh "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice > ngspice.log 2>&1; echo \$? > ngspice.rc.tmp && mv ngspice.rc.tmp ngspice.rc"
     exec sh -c $sh < /dev/null > /dev/null 2> /dev/null &
     return [clock milliseconds]
