@@ -63,8 +63,14 @@ leaves out the resistance of the VDD/VSS meshes (28 000 of 36 000 resistors);
 All tools named in the brief are used as named (ngspice, Magic, netgen,
 KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 
-## Timing (measured on this machine, 4 cores)
-See "Run times" below; CI (`.ci/run`) is measured there too.
+## Run times (measured here)
+| what | machine | wall time |
+|---|---|---|
+| `make signoff` from a clean `build/` | 4 cores | 21 min (schematic 15 corners 4.6 min, extracted 15 corners 8.5 min, MC 30 runs × 3 corners 5 min, layout/DRC/LVS/extraction/rcfull ≈ 2 min) |
+| `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | see below |
 
-## Run times
-(filled in from measured runs)
+A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
+extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and
+KLayout, LVS unique match; see `docs/datasheet.md`.
+
+Notes on what we noticed and left alone: `docs/notes.md`.

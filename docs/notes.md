@@ -1,0 +1,30 @@
+# Notes: what we noticed and left alone
+
+- **IREF headroom for the user's sink.** The reference is a diode-connected
+  14/5 pfet: the IREF pin sits at VDD − |Vgs| ≈ 0.44 V (tt 27, 1.8 V) and
+  only about 0.15 V at sf −40 °C, VDD 1.62 V (docs/hand_analysis.md). The
+  user's 10 µA sink must work with 0.15 V across it (e.g. an nfet mirror in
+  weak inversion, or a resistor from a higher rail). The benches use an ideal
+  source. A wider reference (28/5) would gain only ~0.08 V and cost area.
+- **LSB accuracy is the mirror's, not IREF's.** Every figure assumes IREF =
+  10 µA exactly; an IREF error scales LSB and full scale one-to-one.
+- **ngspice threads.** The installed ngspice is built with OpenMP and runs 2
+  threads per process whatever OMP_NUM_THREADS says; with several decks in
+  parallel the spinning threads oversubscribe the cores (two decks on two
+  cores: 415 s each instead of 41 s). flow/jobs.tcl writes a `.spiceinit`
+  with `set num_threads=1` into every run directory.
+- **Magic extresist and shorted ports.** Magic 8.3 segfaults in the resistance
+  extraction of a layout whose ports are shorted (the gates-of-bits-3-and-4
+  fault); that fault netlist is extracted with C only (docs/extraction.md).
+- **VDD/VSS mesh resistance** is not in the sign-off extracted view; its effect
+  (≤ 0.021 LSB) is measured on every run (`make rcfull`).
+- **Monte Carlo on the schematic.** The MC draws device mismatch on the
+  schematic netlist; layout gradients (which the common-centroid array
+  cancels to first order, docs/layout.md) and IR drop are not in it.
+- **DRC runs on the GDS read-back** (Magic drc(full) and KLayout
+  sky130A_mr.drc); the .mag itself is not checked separately in the flow.
+- **Behavioural Verilog model is static**: no settling, glitch or compliance
+  behaviour; its per-code currents come from the tt 27 °C schematic run.
+- **Not started (the brief's "Later")**: the segmented 6-bit option and its
+  thermometer decoder, d_cosim/Verilator co-simulation, the klayout-pex
+  comparison. No issue asks for them yet.
