@@ -16,17 +16,25 @@ set dir [file join [file dirname $gds] drc]
 file mkdir $dir
 set p [pdk]
 
-# --- Magic -------------------------------------------------------------
+# --- Magic: GDS read-back, then the generated .mag beside it ------------
 set ::env(IX_GDS) $gds; set ::env(IX_CELL) $cell
-set cwd [pwd]; cd $dir
-set out [run_magic [file join $root flow magic_drc.tcl] [file join $dir magic_drc.log]]
-cd $cwd
-if {![regexp {DRC_TOTAL (\d+)} $out -> mtot]} { fail "Magic DRC did not report a count (see $dir/magic_drc.log)" }
-set mwhy {}
-set msum 0
-foreach {- n why} [regexp -all -inline -line {^DRC_WHY (\d+) (.*)$} $out] { lappend mwhy "$n x $why"; incr msum $n }
-# "drc list count total" counts per cell; the error boxes are the finer count
-if {$msum > $mtot} { set mtot $msum }
+set mag [file join [file dirname $gds] $cell.mag]
+if {![file exists $mag]} { fail "no $mag beside the GDS (the .mag is checked too)" }
+set mtot 0; set mwhy {}
+foreach src {gds mag} {
+    set ::env(IX_MAG) [expr {$src eq "mag" ? [file rootname $mag] : ""}]
+    set cwd [pwd]; cd $dir
+    set out [run_magic [file join $root flow magic_drc.tcl] [file join $dir magic_drc_$src.log]]
+    cd $cwd
+    if {![regexp {DRC_TOTAL (\d+)} $out -> n]} { fail "Magic DRC ($src) did not report a count (see $dir/magic_drc_$src.log)" }
+    set msum 0
+    foreach {- k why} [regexp -all -inline -line {^DRC_WHY (\d+) (.*)$} $out] { lappend mwhy "$k x $why ($src)"; incr msum $k }
+    # "drc list count total" counts per cell; the error boxes are the finer count
+    if {$msum > $n} { set n $msum }
+    puts "Magic drc(full) on [expr {$src eq "gds" ? "GDS read-back" : ".mag"}]: $n"
+    incr mtot $n
+}
+set ::env(IX_MAG) ""
 
 # --- KLayout -------------------------------------------------------------
 set deck [file join $p libs.tech klayout drc sky130A_mr.drc]
@@ -48,7 +56,7 @@ if {$nitems != $ktot} { fail "KLayout report parse mismatch ($nitems items, $kto
 set kwhy {}
 foreach c [lsort [array names kc]] { lappend kwhy "$kc($c) x $c" }
 
-puts "Magic drc(full) on GDS read-back: $mtot"
+puts "Magic drc(full) total, GDS read-back + .mag: $mtot"
 foreach w $mwhy { puts "  magic: $w" }
 puts "KLayout sky130A_mr.drc: $ktot"
 foreach w $kwhy { puts "  klayout: $w" }

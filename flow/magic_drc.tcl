@@ -1,9 +1,15 @@
 # magic_drc.tcl -- Magic side of flow/drc.tcl: read the GDS back, full DRC.
-# env IX_GDS (input), IX_CELL (top cell).  Prints DRC_TOTAL n and DRC_WHY lines.
+# env IX_GDS (input), IX_CELL (top cell), IX_MAG (optional: check the
+# generated .mag at this path instead of the GDS read-back; the two can
+# differ).  Prints DRC_TOTAL n and DRC_WHY lines.
 snap internal
 drc off
-gds read $env(IX_GDS)
-load $env(IX_CELL)
+if {[info exists env(IX_MAG)] && $env(IX_MAG) ne ""} {
+    load $env(IX_MAG)
+} else {
+    gds read $env(IX_GDS)
+    load $env(IX_CELL)
+}
 select top cell
 drc style drc(full)
 drc on

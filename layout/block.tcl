@@ -23,7 +23,9 @@ proc ix::block {fault ybot} {
             ix::R psubdiff $xl 2.1 $xr 2.5
             foreach x [list $xl [expr {$xr-0.4}]] {
                 ix::R psubdiff $x 0 [expr {$x+0.4}] 2.5
-                ix::R psubdiffcont [expr {$x+0.115}] 0.4 [expr {$x+0.285}] 2.2
+                # 0.455 = rail contact top 0.285 + licon.2 spacing 0.17 (Magic checks
+                # contact areas in the .mag, not only the cuts of the GDS)
+                ix::R psubdiffcont [expr {$x+0.115}] 0.455 [expr {$x+0.285}] 2.2
                 ix::R locali [expr {$x+0.115}] 0.115 [expr {$x+0.285}] 2.385
             }
             # n-well and VDD n-tap rail over the pfet rows

@@ -21,8 +21,11 @@
 - **Monte Carlo on the schematic.** The MC draws device mismatch on the
   schematic netlist; layout gradients (which the common-centroid array
   cancels to first order, docs/layout.md) and IR drop are not in it.
-- **DRC runs on the GDS read-back** (Magic drc(full) and KLayout
-  sky130A_mr.drc); the .mag itself is not checked separately in the flow.
+- **Magic DRC on the .mag differs from the GDS round-trip.** The .mag showed
+  36 licon.2 errors (p-tap end-closure contact area 0.115 µm from the rail's)
+  that the GDS read-back and KLayout did not, because the written cuts were
+  far enough apart. The generator now keeps the contact areas 0.17 µm apart,
+  and flow/drc.tcl checks the .mag as well as the GDS (both must be 0).
 - **Behavioural Verilog model is static**: no settling, glitch or compliance
   behaviour; its per-code currents come from the tt 27 °C schematic run.
 - **Not started (the brief's "Later")**: the segmented 6-bit option and its
