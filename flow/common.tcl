@@ -27,6 +27,18 @@ proc ix::need {args} {
     }
 }
 
+# why an ngspice log is not a complete run (empty list = fine): non-zero
+# exit, no "@@end" marker (when asked for), or a convergence/error message
+proc ix::log_problems {log rc {endmark 1}} {
+    set why {}
+    if {$rc} { lappend why "ngspice exited with error" }
+    if {$endmark && ![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
+    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
+        if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
+    }
+    return $why
+}
+
 proc ix::slurp {path} { set f [open $path]; set s [read $f]; close $f; return $s }
 proc ix::spit {path text} {
     file mkdir [file dirname $path]

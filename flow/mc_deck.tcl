@@ -51,12 +51,7 @@ proc mcdeck::parse {log} {
 
 # why a log is not a complete run (empty list = fine)
 proc mcdeck::problems {log runs ncodes rc} {
-    set why {}
-    if {$rc} { lappend why "ngspice exited with error" }
-    if {![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
-    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
-        if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
-    }
+    set why [ix::log_problems $log $rc]
     set d [mcdeck::parse $log]
     set ok 0
     dict for {r codes} $d { if {[dict size $codes] == $ncodes} { incr ok } }

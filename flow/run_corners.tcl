@@ -43,12 +43,7 @@ set res [mcjobs::run $jl $jobs]
 foreach job $queue {
     lassign $job c t dir
     set log [ix::slurp [file join $dir ngspice.log]]
-    set why {}
-    if {[lindex [dict get $res "$c $t"] 0] != 0} { lappend why "ngspice exited with error" }
-    if {![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
-    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
-        if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
-    }
+    set why [ix::log_problems $log [lindex [dict get $res "$c $t"] 0]]
     if {[llength $why]} {
         ix::spit [file join $dir FAIL] "[join $why {; }]\n"
         puts "  FAIL $c $t: [join $why {; }]"

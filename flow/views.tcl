@@ -109,9 +109,8 @@ proc step_sym {} {
     if {![regexp -line {^@@op (\S+) (\S+) (\S+) (\S+)} $slog -> ip in idd vop]} {
         verdict 0 sym.sim "no @@op line in [file join $out ngspice.log] (ngspice rc $rcode)"; return
     }
-    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
-        if {[string match -nocase $pat $slog]} { verdict 0 sym.sim "ngspice log contains '[string trim $pat *]'"; return }
-    }
+    set why [ix::log_problems $slog 0 0]
+    if {[llength $why]} { verdict 0 sym.sim "ngspice [lindex $why 0]"; return }
     # hold the currents (nA) against the LSB spec row scaled to the code
     set r {}
     foreach row $spec::rows { if {[dict get $row metric] eq "lsb_ua"} { set r $row } }

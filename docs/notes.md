@@ -31,3 +31,8 @@
 - **Not started (the brief's "Later")**: the segmented 6-bit option and its
   thermometer decoder, d_cosim/Verilator co-simulation, the klayout-pex
   comparison. No issue asks for them yet.
+- **Two small flow libraries.** `flow/common.tcl` (engine: `ix::die`, `ix::pdk`,
+  `ix::log_problems`) and `flow/lib.tcl` (layout/DRC/LVS scripts: `fail`,
+  `pdk`, `run_magic`) grew in parallel and overlap in the PDK check and the
+  failure print (stdout `FAIL msg` vs stderr `FAIL: msg`); merging them means
+  touching every layout-side script's output format, left for a later change.
