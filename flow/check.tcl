@@ -11,8 +11,9 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $ix::root spec spec.tcl]
 
-array set opt {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {}}
-array set opt $argv
+array set opt [ix::opts {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {}} \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST?"]
+if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
 proc load_results {paths} {

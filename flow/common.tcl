@@ -1,4 +1,10 @@
-# flow/common.tcl -- paths, prerequisites and corner lists shared by the flow.
+# flow/common.tcl -- the one library of the flow/ scripts (tclsh 8.6):
+# paths, corner lists, prerequisites, option parsing, the failure format,
+# Magic batch runs and the ngspice log check.
+#
+# One failure format everywhere: a line "FAIL <script>: <reason>" on stdout
+# and exit 1 (ix::die). Verdict lines of a check start with "PASS " or
+# "FAIL "; flow/faults.tcl and tests/run.tcl read them.
 namespace eval ix {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     # the 15 sign-off corners and the CI subset (typical + two extremes)
@@ -7,9 +13,57 @@ namespace eval ix {
     variable corners_short {{tt 27} {ss 125} {ff -40}}
 }
 
-proc ix::die {msg} { puts stderr "FAIL: $msg"; exit 1 }
+# name of the running script (flow/lvs.tcl -> lvs), for the failure line
+proc ix::me {} {
+    set s [expr {[info exists ::argv0] ? $::argv0 : [info script]}]
+    return [file rootname [file tail $s]]
+}
+proc ix::die {msg} { puts "FAIL [ix::me]: $msg"; flush stdout; exit 1 }
 
-# PDK_ROOT must be set and hold sky130A: every script calls this first.
+# ---- options ----------------------------------------------------------------
+# Every script checks its whole command line before it touches anything: an
+# unknown option, a missing value or a stray word prints one usage line and
+# exits 1. "-h", "-help" and "--help" print the usage and exit 0.
+proc ix::usage {usage {why ""}} {
+    puts "FAIL [ix::me]: [expr {$why eq "" ? "" : "$why; "}]usage: $usage"
+    flush stdout; exit 1
+}
+proc ix::helpreq {usage} {
+    if {[lsearch -exact -nocase {-h -help --help} [lindex $::argv 0]] >= 0} {
+        puts "usage: $usage"; exit 0
+    }
+}
+# "-key value" options: returns the defaults dict overridden by argv
+proc ix::opts {defaults usage} {
+    ix::helpreq $usage
+    if {[llength $::argv] % 2} {
+        ix::usage $usage "option '[lindex $::argv end]' has no value"
+    }
+    foreach {k v} $::argv {
+        if {![dict exists $defaults $k]} { ix::usage $usage "unknown option '$k'" }
+    }
+    return [dict merge $defaults $::argv]
+}
+# positional arguments plus value-less flags (e.g. --full): returns
+# {flags positional}; flags is a dict flag -> 0/1. min/max: positional count.
+proc ix::posargs {usage min max {flags {}}} {
+    ix::helpreq $usage
+    set f [dict create]; foreach k $flags { dict set f $k 0 }
+    set pos {}
+    foreach a $::argv {
+        if {[string match -* $a]} {
+            if {$a ni $flags} { ix::usage $usage "unknown option '$a'" }
+            dict set f $a 1
+        } else { lappend pos $a }
+    }
+    if {[llength $pos] < $min || ($max >= 0 && [llength $pos] > $max)} {
+        ix::usage $usage "[llength $pos] argument(s) given"
+    }
+    return [list $f $pos]
+}
+
+# ---- prerequisites ----------------------------------------------------------
+# PDK_ROOT must be set and hold sky130A: returns PDK_ROOT.
 proc ix::pdk {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         ix::die "PDK_ROOT is not set (expected e.g. /opt/pdk holding sky130A)"
@@ -18,13 +72,23 @@ proc ix::pdk {} {
     if {![file exists $lib]} { ix::die "model library not found: $lib" }
     return $::env(PDK_ROOT)
 }
-
-proc ix::models {} { return [file join [ix::pdk] sky130A libs.tech combined sky130.lib.spice] }
+# the kit directory $PDK_ROOT/sky130A
+proc ix::kit {} { return [file join [ix::pdk] sky130A] }
+proc ix::models {} { return [file join [ix::kit] libs.tech combined sky130.lib.spice] }
 
 proc ix::need {args} {
     foreach t $args {
         if {[auto_execok $t] eq ""} { ix::die "required tool '$t' not on PATH" }
     }
+}
+
+# run a Magic Tcl script headless; returns stdout+stderr, also saved to log
+proc ix::run_magic {script log} {
+    ix::need magic
+    set rc [file join [ix::kit] libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} out
+    ix::spit $log "$out\n"
+    return $out
 }
 
 # why an ngspice log is not a complete run (empty list = fine): non-zero

@@ -5,8 +5,10 @@
 # OUTP/OUTN, over the resistor-split subnodes of each net. FAIL above 2 fF:
 # a 1.8 V data edge through 2 fF into 2 kOhm gives 2 fF x 1.8 V x 2 kOhm =
 # 7.2 pV.s, about a third of the 20 pV.s glitch limit (docs/layout.md).
-if {[llength $argv] != 1 || ![file exists [lindex $argv 0]]} { puts "FAIL usage: coupling.tcl RC.spice (file missing)"; exit 1 }
-set f [open [lindex $argv 0]]; set txt [read $f]; close $f
+source [file join [file dirname [info script]] common.tcl]
+set rcnet [lindex [ix::posargs "tclsh flow/coupling.tcl RC.spice" 1 1] 1 0]
+if {![file exists $rcnet]} { ix::die "no extracted netlist $rcnet" }
+set txt [ix::slurp $rcnet]
 proc find {n} { global P; while {[info exists P($n)] && $P($n) ne $n} { set n $P($n) }; return $n }
 proc uni {a b} { global P; set a [find $a]; set b [find $b]; if {$a ne $b} { set P($a) $b } }
 set caps {}; set devs {}

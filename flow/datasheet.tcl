@@ -15,9 +15,9 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 source [file join $ix::root spec spec.tcl]
 
-array set opt {-set full -out docs/datasheet.md -img docs/img -char build/char
-               -mc build/mc -layout build/layout -work build/datasheet}
-array set opt $argv
+array set opt [ix::opts {-set full -out docs/datasheet.md -img docs/img -char build/char
+               -mc build/mc -layout build/layout -work build/datasheet} \
+    "tclsh flow/datasheet.tcl ?-set full|short? ?-out FILE? ?-img DIR? ?-char DIR? ?-mc DIR? ?-layout DIR? ?-work DIR?"]
 if {$opt(-set) ni {full short}} { ix::die "-set must be full or short" }
 set plot::work $opt(-work)
 file mkdir $opt(-work) $opt(-img)

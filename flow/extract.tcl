@@ -3,42 +3,42 @@
 # cell, then a smoke simulation of the extracted subcircuit in ngspice (tt):
 # IREF = 10 uA, code 21 -> I(OUTP) must be within 10 % of 210 uA and
 # I(OUTN) of 100 uA.  Writes OUTDIR/ixsteer_rc.spice (default: next to GDS).
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root flow lib.tcl]
+source [file join [file dirname [info script]] common.tcl]
+set root $ix::root
 # --full: extract the resistance of every net (default: not VDD/VSS)
-set ignore {VDD VSS}
-if {[set i [lsearch $argv --full]] >= 0} { set ignore {}; set argv [lreplace $argv $i $i] }
 # --nores: capacitance only; --nosmoke: skip the smoke simulation (both for
 # planted faults only, see flow/faults.tcl)
-set ::env(IX_NORES) 0; set smoke 1
-if {[set i [lsearch $argv --nores]] >= 0} { set ::env(IX_NORES) 1; set argv [lreplace $argv $i $i] }
-if {[set i [lsearch $argv --nosmoke]] >= 0} { set smoke 0; set argv [lreplace $argv $i $i] }
-lassign $argv gds dir
+lassign [ix::posargs "tclsh flow/extract.tcl ?--full? ?--nores? ?--nosmoke? GDS ?OUTDIR?" 1 2 \
+    {--full --nores --nosmoke}] fl pos
+lassign $pos gds dir
+set ignore [expr {[dict get $fl --full] ? {} : {VDD VSS}}]
+set ::env(IX_NORES) [dict get $fl --nores]
+set smoke [expr {![dict get $fl --nosmoke]}]
 set ::env(IX_RES_IGNORE) $ignore
-if {$gds eq "" || ![file exists $gds]} { fail "usage: extract.tcl GDS ?OUTDIR? (GDS missing)" }
+if {![file exists $gds]} { ix::die "no GDS $gds" }
 set gds [file normalize $gds]
 if {$dir eq ""} { set dir [file join [file dirname $gds] rc] }
 file mkdir $dir; set dir [file normalize $dir]
-set p [pdk]; set cell ixsteer
+set p [ix::kit]; set cell ixsteer
 set ::env(IX_GDS) $gds; set ::env(IX_CELL) $cell
 set cwd [pwd]; cd $dir
 file delete -force ${cell}_rc.spice
-set out [run_magic [file join $root flow magic_rc.tcl] [file join $dir extract.log]]
+set out [ix::run_magic [file join $root flow magic_rc.tcl] [file join $dir extract.log]]
 cd $cwd
 set net [file join $dir ${cell}_rc.spice]
-if {![string match *RC_DONE* $out] || ![file exists $net]} { fail "RC extraction failed (see $dir/extract.log)" }
+if {![string match *RC_DONE* $out] || ![file exists $net]} { ix::die "RC extraction failed (see $dir/extract.log)" }
 set f [open $net]; set txt [read $f]; close $f
 regsub -all {\n\+} $txt { } j
-if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> plist]} { fail "no .subckt ixsteer in $net" }
+if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> plist]} { ix::die "no .subckt ixsteer in $net" }
 set plist [regexp -all -inline {\S+} $plist]
 set nr [regexp -all -line {^R\S*} $txt]; set nc [regexp -all -line {^C\S*} $txt]
 puts "extracted ports: $plist"
 puts "parasitics: $nr resistors, $nc capacitors"
-if {$nc == 0} { fail "no parasitic capacitors in $net" }
+if {$nc == 0} { ix::die "no parasitic capacitors in $net" }
 set want {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
 set extra [lrange $plist 10 end]
 if {!$smoke} { puts "PASS extract $net (no smoke run)"; exit 0 }
-if {[lrange $plist 0 9] ne $want} { fail "port order differs: $plist" }
+if {[lrange $plist 0 9] ne $want} { ix::die "port order differs: $plist" }
 # smoke simulation
 set sp [file join $dir smoke.spice]
 set f [open $sp w]
@@ -68,9 +68,9 @@ close $f
 catch {exec ngspice -b $sp 2>@1} sim
 set f [open [file join $dir smoke.log] w]; puts $f $sim; close $f
 if {![regexp -line {^ip = ([-0-9.eE+]+)} $sim -> ip] || ![regexp -line {^in = ([-0-9.eE+]+)} $sim -> in]} {
-    fail "smoke simulation gave no currents (see $dir/smoke.log)"
+    ix::die "smoke simulation gave no currents (see $dir/smoke.log)"
 }
 puts [format "smoke tt code 21: I(OUTP) = %.2f uA, I(OUTN) = %.2f uA" [expr {$ip*1e6}] [expr {$in*1e6}]]
-if {abs($ip - 210e-6) > 21e-6 || abs($in - 100e-6) > 10e-6} { fail "smoke currents off" }
+if {abs($ip - 210e-6) > 21e-6 || abs($in - 100e-6) > 10e-6} { ix::die "smoke currents off" }
 set note [expr {[llength $extra] ? " (extra ports after OUTN: $extra, tied to VSS in smoke)" : ""}]
 puts "PASS extract $net$note"

@@ -2,25 +2,24 @@
 # flow/layout.tcl -- run the Magic generator.
 # usage: tclsh flow/layout.tcl ?--fault NAME? ?--out DIR?   (default build/layout)
 # Prints PASS with the bounding box and area (limit 0.015 mm^2), else FAIL.
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root flow lib.tcl]
-set fault none; set out [file join $root build layout]
-foreach {k v} $argv {
-    switch -- $k { --fault {set fault $v} --out {set out $v} default {fail "unknown option $k"} }
-}
+source [file join [file dirname [info script]] common.tcl]
+set root $ix::root
+set o [ix::opts [list --fault none --out [file join $root build layout]] \
+    "tclsh flow/layout.tcl ?--fault NAME? ?--out DIR?"]
+set fault [dict get $o --fault]; set out [dict get $o --out]
 file mkdir $out
 set ::env(IX_FAULT) $fault
 set ::env(IX_OUT) [file normalize $out]
-set log [run_magic [file join $root layout ixsteer.tcl] [file join $out layout.log]]
+set log [ix::run_magic [file join $root layout ixsteer.tcl] [file join $out layout.log]]
 if {![regexp {BBOX_UM (\S+) (\S+) (\S+) (\S+)} $log -> x1 y1 x2 y2]} {
-    fail "generator did not finish, see [file join $out layout.log]"
+    ix::die "generator did not finish, see [file join $out layout.log]"
 }
-if {![file exists [file join $out ixsteer.gds]]} { fail "no GDS written" }
+if {![file exists [file join $out ixsteer.gds]]} { ix::die "no GDS written" }
 set area [expr {($x2-$x1)*($y2-$y1)*1e-6}]
 set msg [format "bbox %.2f x %.2f um, area %.5f mm^2 (fault %s)" [expr {$x2-$x1}] [expr {$y2-$y1}] $area $fault]
 # the area row of the spec table is held by flow/check.tcl from this file
 set f [open [file join $out results.tsv] w]
 puts $f [join [list layout - - area_mm2 $area] \t]
 close $f
-if {$area > 0.015} { fail "area over 0.015 mm^2: $msg" }
+if {$area > 0.015} { ix::die "area over 0.015 mm^2: $msg" }
 puts "PASS layout $msg -> $out/ixsteer.gds"

@@ -1,24 +1,25 @@
 #!/usr/bin/env tclsh
 # flow/lef.tcl GDS ?--update? -- write the LEF abstract with Magic "lef write"
 # and compare it with the committed views/ixsteer.lef (--update copies it).
-set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root flow lib.tcl]
-lassign $argv gds upd
-if {$gds eq "" || ![file exists $gds]} { fail "usage: lef.tcl GDS ?--update? (GDS missing)" }
+source [file join [file dirname [info script]] common.tcl]
+set root $ix::root
+lassign [ix::posargs "tclsh flow/lef.tcl GDS ?--update?" 1 1 --update] fl pos
+set gds [lindex $pos 0]; set upd [expr {[dict get $fl --update] ? "--update" : ""}]
+if {![file exists $gds]} { ix::die "no GDS $gds" }
 set gds [file normalize $gds]
 set dir [file join [file dirname $gds] lef]; file mkdir $dir
 set ::env(IX_GDS) $gds; set ::env(IX_CELL) ixsteer
 set cwd [pwd]; cd $dir; file delete -force ixsteer.lef
-set out [run_magic [file join $root flow magic_lef.tcl] [file join $dir lef.log]]
+set out [ix::run_magic [file join $root flow magic_lef.tcl] [file join $dir lef.log]]
 cd $cwd
 set new [file join $dir ixsteer.lef]
-if {![string match *LEF_DONE* $out] || ![file exists $new]} { fail "lef write failed (see $dir/lef.log)" }
+if {![string match *LEF_DONE* $out] || ![file exists $new]} { ix::die "lef write failed (see $dir/lef.log)" }
 set ref [file join $root views ixsteer.lef]
 if {$upd eq "--update"} { file copy -force $new $ref; puts "PASS LEF written to $ref"; exit 0 }
-if {![file exists $ref]} { fail "no committed $ref (run with --update once)" }
+if {![file exists $ref]} { ix::die "no committed $ref (run with --update once)" }
 proc rd {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 if {[rd $new] ne [rd $ref]} {
     catch {exec diff $ref $new} d
-    fail "LEF differs from views/ixsteer.lef:\n[join [lrange [split $d \n] 0 20] \n]"
+    ix::die "LEF differs from views/ixsteer.lef:\n[join [lrange [split $d \n] 0 20] \n]"
 }
 puts "PASS LEF matches views/ixsteer.lef"

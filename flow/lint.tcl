@@ -3,8 +3,11 @@
 # microns (the kit's .option scale=1e-6); a unit suffix such as "3.5u"
 # would be scaled a second time. Reports file:line for every offence.
 #   tclsh flow/lint.tcl FILE...
+source [file join [file dirname [info script]] common.tcl]
+set files [lindex [ix::posargs "tclsh flow/lint.tcl FILE..." 1 -1] 1]
+foreach path $files { if {![file exists $path]} { ix::die "no file $path" } }
 set bad 0
-foreach path $argv {
+foreach path $files {
     set f [open $path]; set n 0
     while {[gets $f line] >= 0} {
         incr n
@@ -19,4 +22,4 @@ foreach path $argv {
     close $f
 }
 if {$bad} { puts "FAIL lint: $bad W/L value(s) with a unit suffix"; exit 1 }
-puts "PASS lint: [llength $argv] file(s), no W/L with a unit suffix"
+puts "PASS lint: [llength $files] file(s), no W/L with a unit suffix"

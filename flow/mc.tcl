@@ -20,8 +20,8 @@ source [file join [file dirname [info script]] jobs.tcl]
 source [file join [file dirname [info script]] mc_stats.tcl]
 source [file join [file dirname [info script]] mc_predict.tcl]
 
-array set opt {-runs 30 -seed 1 -short 0 -draws 150 -jobs 0 -out build/mc -unit XU0_0}
-array set opt $argv
+array set opt [ix::opts {-runs 30 -seed 1 -short 0 -draws 150 -jobs 0 -out build/mc -unit XU0_0} \
+    "tclsh flow/mc.tcl ?-runs N? ?-seed S? ?-short 0|1? ?-draws D? ?-jobs J? ?-out DIR? ?-unit XUb_n?"]
 ix::pdk
 ix::need ngspice
 foreach k {-runs -seed -draws} {
@@ -81,7 +81,7 @@ proc load_job {name} {
     set why [mcdeck::problems $log $n $ncodes [lindex [dict get $res $name] 0]]
     if {[llength $why]} {
         ix::spit [file join $dir FAIL] "[join $why {; }]\n"
-        puts "FAIL: $name: [join $why {; }]"
+        puts "FAIL mc: $name: [join $why {; }]"
         incr failed
         return {}
     }
@@ -179,12 +179,12 @@ foreach ct $corners {
         row $c $t pred_worst_dnl_p90 [g $pd]
         row $c $t pred_worst_inl_p90 [g $pi]
     }
-    if {$n != $opt(-runs)} { incr failed; puts "FAIL: $name: $n runs of $opt(-runs)" }
+    if {$n != $opt(-runs)} { incr failed; puts "FAIL mc: $name: $n runs of $opt(-runs)" }
     puts [format "  %-10s runs %d/%d  worst max(|DNL|,|INL|) %.4f LSB  sigma DNL16 %.4f  sigma INL(max) %.4f" \
         $name $n $opt(-runs) $worst [lindex $sd 15] [lindex $si $kmax]]
-    if {$worst > 0.5} { incr failed; puts "FAIL: $name: worst $worst LSB > 0.5 LSB" }
+    if {$worst > 0.5} { incr failed; puts "FAIL mc: $name: worst $worst LSB > 0.5 LSB" }
 }
 
 ix::spit [file join $out results.tsv] "[join $rows \n]\n"
 puts [format "MC done in %.0f s; results in %s" [expr {([clock milliseconds] - $t0) / 1000.0}] [file join $out results.tsv]]
-if {$failed} { puts "FAIL: $failed job(s) failed, were short or exceeded 0.5 LSB"; exit 1 }
+if {$failed} { puts "FAIL mc: $failed job(s) failed, were short or exceeded 0.5 LSB"; exit 1 }

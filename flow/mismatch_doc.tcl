@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] mc_predict.tcl]
 source [file join [file dirname [info script]] mc_hist.tcl]
 
-array set opt {-in build/mc -doc docs/mismatch.md -png docs/img/mc_hist.png}
-array set opt $argv
+array set opt [ix::opts {-in build/mc -doc docs/mismatch.md -png docs/img/mc_hist.png} \
+    "tclsh flow/mismatch_doc.tcl ?-in DIR? ?-doc FILE? ?-png FILE?"]
 set in [file normalize $opt(-in)]
 set tsv [file join $in results.tsv]
 if {![file exists $tsv]} { ix::die "no $tsv: run 'tclsh flow/mc.tcl -runs 30 -seed 1' first" }

@@ -3,9 +3,9 @@
 # lists of .subckt CELL (default ixsteer) in both files, position by position.
 # netgen matches pins by name, so a swapped port order in the extracted
 # netlist would pass LVS but break every bench that instantiates it.
-proc fail {msg} { puts "FAIL $msg"; exit 1 }
+source [file join [file dirname [info script]] common.tcl]
 proc ports {file cell} {
-    if {![file exists $file]} { fail "missing $file" }
+    if {![file exists $file]} { ix::die "missing $file" }
     set f [open $file]; set txt [read $f]; close $f
     # join SPICE continuation lines
     regsub -all {\n\+} $txt { } txt
@@ -20,17 +20,16 @@ proc ports {file cell} {
             return $p
         }
     }
-    fail "no .subckt $cell in $file"
+    ix::die "no .subckt $cell in $file"
 }
-lassign $argv sch ext cell
-if {$ext eq ""} { fail "usage: pinorder.tcl SCHEM.spice EXTRACTED.spice ?CELL?" }
+lassign [lindex [ix::posargs "tclsh flow/pinorder.tcl SCHEM.spice EXTRACTED.spice ?CELL?" 2 3] 1] sch ext cell
 if {$cell eq ""} { set cell ixsteer }
 set a [ports $sch $cell]; set b [ports $ext $cell]
 set n [expr {max([llength $a], [llength $b])}]
 for {set i 0} {$i < $n} {incr i} {
     set x [lindex $a $i]; set y [lindex $b $i]
     if {![string equal -nocase $x $y]} {
-        fail "port position [expr {$i+1}]: schematic '$x', extracted '$y'"
+        ix::die "port position [expr {$i+1}]: schematic '$x', extracted '$y'"
     }
 }
 puts "PASS pin order $cell: $a"

@@ -7,8 +7,8 @@
 # difference is below 0.05 LSB (500 nA), a fifth of the 0.25 LSB DNL/INL
 # limit, so the reduced view cannot hide a DNL/INL failure.
 source [file join [file dirname [info script]] common.tcl]
-set gds [file normalize [lindex $argv 0]]
-if {![file exists $gds]} { ix::die "usage: rcfull_compare.tcl GDS" }
+set gds [file normalize [lindex [ix::posargs "tclsh flow/rcfull_compare.tcl GDS" 1 1] 1 0]]
+if {![file exists $gds]} { ix::die "no GDS $gds" }
 set b [file join $ix::root build layout]
 if {[catch {exec tclsh [file join $ix::root flow extract.tcl] --full $gds $b/rcfull 2>@1} out]} {
     ix::die "full-R extraction failed: [lindex [split $out \n] end]"

@@ -13,8 +13,10 @@ source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 source [file join [file dirname [info script]] jobs.tcl]
 
-array set opt {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {}}
-array set opt $argv
+array set opt [ix::opts {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {}} \
+    "tclsh flow/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR?"]
+foreach k {-set -form} { if {$opt($k) ni {full short}} { ix::usage "tclsh flow/run_corners.tcl ... $k full|short" "$k '$opt($k)'" } }
+if {![string is integer -strict $opt(-jobs)]} { ix::usage "tclsh flow/run_corners.tcl ... -jobs N" "-jobs '$opt(-jobs)'" }
 ix::need ngspice
 if {$opt(-dut) eq ""} { set opt(-dut) [file join $ix::root netlist ixsteer.spice] }
 if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }

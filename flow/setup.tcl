@@ -2,6 +2,7 @@
 # flow/setup.tcl -- check prerequisites, install the Debian packages the
 # project needs (gnuplot for the datasheet plots), fail with one line.
 source [file join [file dirname [info script]] common.tcl]
+ix::posargs "tclsh flow/setup.tcl" 0 0
 ix::pdk
 foreach t {ngspice magic netgen klayout iverilog xschem} {
     if {[auto_execok $t] eq ""} { ix::die "required tool '$t' not on PATH (see README, Prerequisites)" }

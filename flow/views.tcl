@@ -16,8 +16,9 @@ source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 source [file join $ix::root spec spec.tcl]
 
-array set opt {-only {sym model} -view sch -char build/char -out build/views -symdir {} -model {}}
-array set opt $argv
+array set opt [ix::opts {-only {sym model} -view sch -char build/char -out build/views -symdir {} -model {}} \
+    "tclsh flow/views.tcl ?-only {sym model}? ?-view sch|ext? ?-char DIR? ?-out DIR? ?-symdir DIR? ?-model FILE.v?"]
+foreach s $opt(-only) { if {$s ni {sym model}} { ix::usage "tclsh flow/views.tcl ?-only {sym model}? ..." "unknown step '$s'" } }
 set out [file normalize $opt(-out)]
 set symdir [file normalize [expr {$opt(-symdir) eq "" ? [file join $ix::root views] : $opt(-symdir)}]]
 set model [file normalize [expr {$opt(-model) eq "" ? [file join $ix::root views ixsteer.v] : $opt(-model)}]]

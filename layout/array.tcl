@@ -9,18 +9,23 @@ set ix::PY 15.0
 proc ix::colx {c} { return [expr {$c * $ix::PX + ($c >= 4 ? 1.0 : 0.0)}] }
 proc ix::lane {r} { return [expr {1.05 + 0.6 * ($r - 1)}] }
 
-# one source device with its gate at (x0,y0); W along y, L along x
-proc ix::bigp {x0 y0} {
+# one source device with its gate at (x0,y0); W along y, L along x.
+# w: drawn width (14; fault knob dummy_w12 draws one dummy at 12, the
+# gate poly then runs on from the diffusion top to the contact bar);
+# gcon 0: no gate contact (fault knob gate_open_msb: the gate floats)
+proc ix::bigp {x0 y0 {w 14} {gcon 1}} {
     ix::at $x0 $y0 {
-        ix::strip {type p y0 0 w 14 l 5 segs {{c -0.29} {g 0} {c 5}}}
+        ix::strip [list type p y0 0 w $w l 5 segs {{c -0.29} {g 0} {c 5}}]
         ix::R poly 0 -0.13 5 0
-        ix::R poly 0 14 5 14.485
-        ix::R polycont 0.08 14.235 4.92 14.405
-        ix::R locali 0 14.235 5 14.405
-        ix::R viali 0.3 14.235 4.7 14.405
+        ix::R poly 0 $w 5 14.485
+        if {$gcon} {
+            ix::R polycont 0.08 14.235 4.92 14.405
+            ix::R locali 0 14.235 5 14.405
+            ix::R viali 0.3 14.235 4.7 14.405
+        }
         ix::R metal1 0.24 14.175 4.76 14.465
         foreach xs {-0.145 5.145} {
-            ix::R viali [expr {$xs-0.085}] 0.06 [expr {$xs+0.085}] 13.94
+            ix::R viali [expr {$xs-0.085}] 0.06 [expr {$xs+0.085}] [expr {$w-0.06}]
             ix::R metal1 [expr {$xs-0.145}] 0 [expr {$xs+0.145}] 14
         }
         # source to the column VDD rail (metal2 over the source strip)
@@ -33,10 +38,20 @@ proc ix::array {fault} {
     for {set r 0} {$r < 8} {incr r} {
         for {set c 0} {$c < 8} {incr c} {
             set x0 [ix::colx $c]; set y0 [expr {$r * $ix::PY}]
-            ix::bigp $x0 $y0
             set k [ix::cell $r $c]
+            # fault knobs: dummy (0,0) drawn W 12; MSB unit (1,2) without
+            # its gate contact (open gate)
+            set w [expr {$fault eq "dummy_w12" && $r == 0 && $c == 0 ? 12 : 14}]
+            set gcon [expr {!($fault eq "gate_open_msb" && $r == 1 && $c == 2)}]
+            ix::bigp $x0 $y0 $w $gcon
             ix::at $x0 $y0 {
-                if {$k eq "X"} {
+                if {$k eq "X" && $fault eq "dummy_gate_bias" && $r == 1 && $c == 1} {
+                    # fault: dummy (1,1) with its gate bar run on to the
+                    # row-1 IREF bar; drain tied down to the VDD tie of the
+                    # dummy (0,1) below instead of to its own gate
+                    ix::R metal1 4.7 14.175 5.8 14.465
+                    ix::R metal1 5.0 -0.6 5.29 0
+                } elseif {$k eq "X"} {
                     # dummy: drain, gate, source tied together (VDD)
                     ix::R metal1 -0.29 14 5.29 14.465
                 } elseif {$k eq "R"} {

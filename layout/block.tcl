@@ -63,6 +63,10 @@ proc ix::block {fault ybot} {
             if {$fault eq "gate_short_b34" && $r == 3} {
                 ix::R metal3 20.0 [ix::busy D3] 20.5 [ix::busy D4]
             }
+            if {$fault eq "short_d2d3" && $r == 4} {
+                # metal3 bridge between the D2 and D3 buses
+                ix::R metal3 26.0 [ix::busy D2] 26.5 [ix::busy D3]
+            }
             for {set c 1} {$c <= 6} {incr c} {
                 set k [ix::cell $r $c]
                 if {$k eq "X" || $k eq "R"} continue

@@ -2,14 +2,16 @@
 # Environment: IX_OUT (output directory, required), IX_FAULT (fault knob or
 # "none").  Writes $IX_OUT/ixsteer.mag and $IX_OUT/ixsteer.gds.
 # Fault knobs (for CI only, default none): drain_open gate_short_b34
-# poly_space_cut no_guardring no_nwell_overlap
+# poly_space_cut no_guardring no_nwell_overlap dummy_w12 dummy_gate_bias
+# short_d2d3 gate_open_msb outpn_labels (flow/faults.tcl says what each is)
 snap internal
 set here [file dirname [info script]]
 foreach f {prims map array su block} { source [file join $here $f.tcl] }
 
 set fault [expr {[info exists env(IX_FAULT)] ? $env(IX_FAULT) : "none"}]
 set out $env(IX_OUT)
-set knobs {none drain_open gate_short_b34 poly_space_cut no_guardring no_nwell_overlap}
+set knobs {none drain_open gate_short_b34 poly_space_cut no_guardring no_nwell_overlap
+           dummy_w12 dummy_gate_bias short_d2d3 gate_open_msb outpn_labels}
 if {[lsearch $knobs $fault] < 0} { puts "FAIL unknown fault knob $fault"; exit 1 }
 
 cd $out
@@ -37,6 +39,10 @@ foreach b {VDD VSS} {
 lappend pins IREF metal2 [expr {[ix::colx 3]+0.2}] 121.2 [expr {[ix::colx 4]+0.5}] 121.6
 set order {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
 foreach {n l a b c d} $pins { set P($n) [list $l $a $b $c $d] }
+if {$fault eq "outpn_labels"} {
+    # fault: the OUTP and OUTN labels (and ports) sit on each other's strap
+    set t $P(OUTP); set P(OUTP) $P(OUTN); set P(OUTN) $t
+}
 set i 0
 foreach n $order {
     incr i
