@@ -4,6 +4,10 @@
 #   make test         CI short form (tt 27, ss 125, ff -40), faults, views
 #   make faults       planted faults, one row per fault
 #   make mc RUNS=N SEED=S
+# Every target builds what it needs: file targets (GDS, extracted netlists,
+# stamp files of the characterisation and MC runs) are remade only when
+# missing or older than their sources, so `make faults` or `make check` on
+# a clean clone first builds their inputs.
 SHELL   := /bin/bash
 TCLSH   := tclsh
 B       := build
@@ -15,13 +19,21 @@ SET     ?= full
 FORM    ?= $(SET)
 RUNS    ?= 30
 SEED    ?= 1
+RCFULL  := $(B)/layout/rcfull/compare.log
+CHARSRC := $(wildcard netlist/*.spice) $(wildcard bench/*.spice) flow/run_corners.tcl flow/deck.tcl \
+           flow/metrics.tcl flow/stimulus.tcl flow/common.tcl
+# stamps: one characterisation per view and corner set, one MC run
+SCHOK   := $(B)/char/sch.$(SET).ok
+EXTOK   := $(B)/char/ext.$(SET).ok
+MCOK    := $(B)/mc/results.tsv
 
 .DELETE_ON_ERROR:
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
-        char-sch char-ext check mc faults views datasheet rcfull coupling clean
+        char-sch char-ext check mc faults views datasheet rcfull coupling clean \
+        extraction-doc
 
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull char-sch char-ext mc check views datasheet
+signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc check views datasheet
 	@echo "signoff complete: see $(B)/check.txt and docs/datasheet.md"
 
 test:
@@ -35,11 +47,14 @@ lint:
 
 # file targets: the layout and its extraction are remade only when their
 # sources change (every check below reads the same GDS)
-$(GDS): $(wildcard layout/*.tcl) flow/layout.tcl flow/lib.tcl
+$(GDS): $(wildcard layout/*.tcl) flow/layout.tcl flow/common.tcl
 	$(TCLSH) flow/layout.tcl --out $(B)/layout
 
 $(RC): $(GDS) flow/extract.tcl flow/magic_rc.tcl
 	$(TCLSH) flow/extract.tcl $(GDS)
+
+$(RCFULL): $(RC) flow/rcfull_compare.tcl
+	$(TCLSH) flow/rcfull_compare.tcl $(GDS)
 
 layout: $(GDS)
 
@@ -71,28 +86,46 @@ lef: layout
 rcfull: extract
 	$(TCLSH) flow/rcfull_compare.tcl $(GDS)
 
+# docs/extraction.md is written from the extracted netlists (sign-off
+# rewrites it; `make test` checks that the committed one still matches)
+extraction-doc: $(RCFULL)
+	$(TCLSH) flow/extraction_doc.tcl
+
 png: layout
 	$(TCLSH) flow/png.tcl $(GDS) docs/layout.png
 
+# char-sch / char-ext always run; the stamps let check, views and the
+# datasheet run them only when their results are missing or stale
+CHAR_SCH = $(TCLSH) flow/run_corners.tcl -view sch -dut $(SCH) -set $(SET) -form $(FORM) && touch $(SCHOK)
+CHAR_EXT = $(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM) && touch $(EXTOK)
 char-sch:
-	$(TCLSH) flow/run_corners.tcl -view sch -dut $(SCH) -set $(SET) -form $(FORM)
+	$(CHAR_SCH)
+$(SCHOK): $(CHARSRC)
+	$(CHAR_SCH)
 
 char-ext: pinorder
-	$(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM)
+	$(CHAR_EXT)
+$(EXTOK): $(RC) $(CHARSRC)
+	$(MAKE) pinorder
+	$(CHAR_EXT)
 
-check:
+check: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
 	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -report $(B)/check.txt
 
 mc:
 	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
+$(MCOK): $(CHARSRC) $(wildcard flow/mc*.tcl)
+	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
 
-faults:
+# the planted faults build their own fault layouts; the pin-swap fault
+# edits a copy of the real extracted netlist
+faults: $(RC)
 	$(TCLSH) flow/faults.tcl
 
-views:
+views: $(SCHOK)
 	$(TCLSH) flow/views.tcl
 
-datasheet:
+datasheet: check
 	$(TCLSH) flow/datasheet.tcl -set $(SET)
 
 clean:

@@ -15,6 +15,8 @@ namespace eval deck {
     # to 1e-4 dB. Sign-off uses 50 ps (half the glitch error at ~2x the
     # time of the short form; 20 ps costs 5x).
     variable tr_max  {full 50p short 100p}
+    # bench leakage of every node to ground (see deck::build)
+    variable rshunt 1e12
 }
 
 # split a bench file into {circuit control}
@@ -47,6 +49,14 @@ proc deck::build {dut lib temp form} {
     # KLU: the extracted netlist has tens of thousands of R nodes, where
     # ngspice's default SPARSE solver takes ~40 s per operating point
     append text ".options klu\n"
+    # every node held to ground by 1 TOhm (ngspice rshunt), a bench-side
+    # leakage: a node left floating by a layout fault (an opened gate) then
+    # has a defined DC value and the run measures the fault instead of
+    # stopping at a singular matrix. Cost to the good design: a node at
+    # 1.8 V leaks 1.8 pA; the ~2000 extracted output-net nodes at <= 0.7 V
+    # leak < 1.4 nA in total, 1.4e-4 LSB, below the reported resolution of
+    # every DC figure. Never in the block: the netlists stay as drawn.
+    append text ".options rshunt=$deck::rshunt\n"
     append text ".include [file normalize $dut]\n"
     append text $circ
     append text ".control\n"

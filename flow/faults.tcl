@@ -1,187 +1,353 @@
 #!/usr/bin/env tclsh
-# flow/faults.tcl -- plant every fault of the brief into a copy of the design
-# (generator knobs or patches under build/faults/, never the committed
-# design), run the checks, and require that the named check fails for the
-# named reason. A crash or a missing file is NOT counted as caught: each
-# step must print its own FAIL verdict. One row per fault; exit 1 unless
-# every fault is caught.
-#   tclsh flow/faults.tcl [-only NAME]
+# flow/faults.tcl -- plant each fault into a copy of the design (a generator
+# knob or a patched netlist under build/faults/<name>/, never the committed
+# design), run the named checks and require each to end the way the fault
+# table says, for the named reason:
+#   fail REGEXP  the check exits 1 with its own verdict line (FAIL <check>:)
+#                and that line matches REGEXP (the netgen finding, the DRC
+#                rule, the spec row with its measured value and code step);
+#   pass         the check passes: documents what that check cannot see.
+# A crash, a non-converged or singular run, a missing file or a value that
+# was never measured is an ERROR of the fault test, never a catch.
+# One row per fault; exit 1 unless every fault ends as its table says.
+#   tclsh flow/faults.tcl ?-only NAME? ?-jobs N?
+# Adding a fault = one `fault` entry below (plus a layout knob in
+# layout/ixsteer.tcl or a netlist patch proc here).
 source [file join [file dirname [info script]] common.tcl]
-array set opt {-only {}}
-array set opt $argv
+set o [ix::opts {-only {} -jobs 3 -child 0} "tclsh flow/faults.tcl ?-only NAME? ?-jobs N?"]
+if {![string is integer -strict [dict get $o -jobs]] || [dict get $o -jobs] < 1} {
+    ix::usage "tclsh flow/faults.tcl ?-only NAME? ?-jobs N?" "-jobs must be a positive integer"
+}
 set R $ix::root
 set B [file join $R build faults]
+set SCH [file join $R netlist ixsteer.spice]
 
-# run a flow step; returns {rc verdict-line output}
+# ---- the fault table -----------------------------------------------------
+# fault NAME DESCRIPTION SOURCE CHECKS
+#   SOURCE: {layout KNOB ?-merged {A B}?}  generator knob (-merged: the knob
+#           shorts two ports; its extraction is C-only and the bench drives
+#           the merged port from both drivers through 100 Ohm each), or
+#           {proc NAME}  f_NAME builds the faulty copy, returns a context
+#   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
+#           lint, pinorder, {spec VIEW METRICS ?STEP?} or {checker METRIC}
+set ::faults {}
+proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
+
+fault msb_w25 "MSB 16 units' sources at W 2.5 (schematic)" {proc msb_w25} {
+    {{spec sch dnl_lsb 16} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 16$}}
+}
+fault drain_open "one unit's drain via opened (layout)" {layout drain_open} {
+    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8 S/D\)}}
+    {{spec ext dnl_lsb} fail {^dnl_lsb ext \S+ FAIL }}
+}
+fault gate_short_b34 "data buses D3 and D4 shorted on metal3 (layout)" {layout gate_short_b34 -merged {D3 D4}} {
+    {lvs fail {^FAIL lvs: LVS kit setup: net D4: nfet_01v8 gate 24 layout vs 16 schematic.*schematic net D3 has no layout net}}
+    {{spec ext inl_lsb} fail {^inl_lsb ext \S+ FAIL }}
+}
+fault poly_space_cut "poly spacing 0.17 below one source (layout)" {layout poly_space_cut} {
+    {drc fail {^FAIL drc: DRC magic=[1-9]\d* klayout=[1-9]\d* rules: .*poly\.2}}
+}
+fault no_guardring "n-tap guard ring removed (layout)" {layout no_guardring} {
+    {wellcheck fail {^FAIL wellcheck: guard ring missing: no n-tap}}
+}
+fault no_nwell_overlap "n-well pulled inside the ring's nsdm (layout)" {layout no_nwell_overlap} {
+    {wellcheck fail {^FAIL wellcheck: nsdm not covered: .*enclosure short}}
+}
+fault lint_w_u "W=14u in a netlist" {proc lint_w_u} {
+    {lint fail {^FAIL lint: 1 W/L value\(s\) with a unit suffix: \S*/ixsteer_unit\.spice:\d+: w=14u carries a unit suffix}}
+}
+fault pins_swapped "extracted .subckt port order OUTP/OUTN swapped" {proc pins_swapped} {
+    {pinorder fail {^FAIL pinorder: port position 9: schematic 'OUTP', extracted 'OUTN'}}
+}
+fault missing_meas "compliance .meas and its echo removed (bench)" {proc missing_meas} {
+    {{checker compliance_v} fail {^compliance_v sch .*FAIL \(missing at tt 27\)$}}
+}
+fault dummy_w12 "one dummy drawn W 12 instead of 14 (layout)" {layout dummy_w12} {
+    {lvs fail {^FAIL lvs: LVS devices setup: property w: layout pfet_01v8 X\d+ at \(0\.00,0\.00\) um w=12 vs schematic MDUM\d+ w=14}}
+    {wellcheck pass {}}
+}
+fault dummy_gate_bias "a dummy's gate tied to IREF, the bias net (layout)" {layout dummy_gate_bias} {
+    {lvs fail {^FAIL lvs: LVS kit setup: net IREF: pfet_01v8 gate 33 layout vs 32 schematic}}
+}
+fault short_d2d3 "metal3 short between the D2 and D3 buses (layout)" {layout short_d2d3 -merged {D2 D3}} {
+    {lvs fail {^FAIL lvs: LVS kit setup: net D3: .*gate 12 layout vs 8 schematic.*schematic net D2 has no layout net}}
+    {{spec ext {inl_lsb dnl_lsb}} fail {^inl_lsb ext \S+ FAIL .*dnl_lsb ext \S+ FAIL }}
+}
+fault gate_open_msb "one MSB unit's gate contact removed: floating gate (layout)" {layout gate_open_msb} {
+    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8 gate\); net IREF: pfet_01v8 gate 31 layout vs 32 schematic}}
+    {{spec ext dnl_lsb 16} fail {^dnl_lsb ext \S+ FAIL .*dnl_worst_step 16$}}
+}
+fault outpn_labels "OUTP and OUTN pin labels swapped (layout)" {layout outpn_labels} {
+    {lvs fail {^FAIL lvs: LVS kit setup: pin: layout 'OUTN' vs schematic 'OUTP'; pin: layout 'OUTP' vs schematic 'OUTN'}}
+    {{spec ext {lsb_ua offset_lsb}} fail {^lsb_ua ext -\S+ FAIL .*offset_lsb ext -\S+ FAIL }}
+    {pinorder pass {}}
+}
+
+# ---- running a flow step ---------------------------------------------------
+# returns {rc verdict output}: verdict = the last line starting PASS/FAIL
 proc step {args} {
     set rc [catch {exec {*}$args 2>@1} out]
     set v ""
     foreach l [split $out \n] { if {[regexp {^(PASS|FAIL)} $l]} { set v $l } }
     return [list $rc $v $out]
 }
-# a check "caught" the fault when it exited 1 with a FAIL line matching pat
-proc caught {res pat} {
+# a check script's outcome: pass (rc 0, a PASS line), fail (rc 1, a FAIL
+# line of that script), else error (crash, no verdict)
+proc outcome {res script} {
     lassign $res rc v out
-    return [expr {$rc != 0 && [string match FAIL* $v] && [regexp -- $pat $out]}]
-}
-# DC transfer (tt 27) of a netlist, then the checker on the given rows
-proc dc_check {dut dir view metrics} {
-    file delete -force $dir
-    set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches dc_transfer \
-        -corners {{tt 27}} -out $dir]
-    if {[lindex $r 0]} { return [list 0 "DC run crashed" {}] }
-    set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views $view \
-        -corners {{tt 27}} -metrics $metrics]
-    # a failed run (run_ok 0) is a crash, not a caught fault
-    if {[regexp {run failed} [lindex $chk 2]]} { return [list 0 "DC run failed" {}] }
-    return $chk
-}
-proc layout_fault {knob} {
-    set dir [file join $::B $knob]
-    set r [step tclsh $::R/flow/layout.tcl --fault $knob --out $dir]
-    if {[lindex $r 0]} { error "generator failed for $knob: [lindex $r 1]" }
-    return $dir/ixsteer.gds
+    if {$rc == 0 && [string match PASS* $v]} { return [list pass $v] }
+    if {$rc != 0 && [string match "FAIL $script:*" $v]} { return [list fail $v] }
+    set last [lindex [split [string trim $out] \n] end]
+    return [list error "exit $rc, no verdict line: [string range $last 0 150]"]
 }
 
-# ---- the faults ---------------------------------------------------------
-# each proc returns a list of {check caught? detail}
-proc f_msb_w25 {} {
-    # schematic: the 16 MSB units' sources at W 2.5 (patched copy)
-    set d [file join $::B msb_w25]; file mkdir $d
+# ---- fault sources -------------------------------------------------------
+# each returns a context dict: dir, and gds | net (schematic) | file | rc
+proc src_layout {name knob args} {
+    set dir [file join $::B $name]
+    file delete -force $dir
+    set r [step tclsh $::R/flow/layout.tcl --fault $knob --out $dir]
+    if {[lindex $r 0]} { error "generator failed for $knob: [lindex $r 1]" }
+    set ctx [dict create dir $dir gds $dir/ixsteer.gds]
+    if {[lindex $args 0] eq "-merged"} { dict set ctx merged [lindex $args 1] }
+    return $ctx
+}
+proc f_msb_w25 {dir} {
+    # the 16 MSB units' sources at W 2.5 (patched copy of the schematic)
     set unit [ix::slurp $::R/netlist/ixsteer_unit.spice]
     regsub {\.subckt ixsteer_unit } $unit {.subckt ixsteer_unit_w25 } u2
     regsub {(XMCS [^\n]*)w=14} $u2 {\1w=2.5} u2
     regsub {\.ends ixsteer_unit} $u2 {.ends ixsteer_unit_w25} u2
-    ix::spit $d/ixsteer_unit.spice "$unit\n$u2"
-    set top [ix::slurp $::R/netlist/ixsteer.spice]
+    ix::spit $dir/ixsteer_unit.spice "$unit\n$u2"
+    set top [ix::slurp $::SCH]
     regsub -all -line {^(XU4_\d+ .*) ixsteer_unit$} $top {\1 ixsteer_unit_w25} top
-    ix::spit $d/ixsteer.spice $top
-    set c [dc_check $d/ixsteer.spice $d/char sch dnl_lsb]
-    set step {}
-    catch { regexp -line {dnl_worst_step\t(\S+)} [ix::slurp $d/char/results.tsv] -> step }
-    set ok [expr {[caught $c {dnl_lsb\s+sch.*FAIL}] && $step == 16}]
-    return [list [list DNL $ok "worst DNL at step ${step}"]]
+    ix::spit $dir/ixsteer.spice $top
+    return [dict create dir $dir net $dir/ixsteer.spice]
 }
-proc f_drain_open {} {
-    set gds [layout_fault drain_open]
-    set lvs [step tclsh $::R/flow/lvs.tcl $gds $::R/netlist/ixsteer.spice]
-    set ex [step tclsh $::R/flow/extract.tcl $gds]
-    set dn [list 0 "extraction failed" {}]
-    if {![lindex $ex 0] || [file exists [file dirname $gds]/rc/ixsteer_rc.spice]} {
-        set dn [dc_check [file dirname $gds]/rc/ixsteer_rc.spice [file dirname $gds]/char ext dnl_lsb]
-    }
-    return [list [list LVS [caught $lvs {do not match|pin matching|FAIL}] [lindex $lvs 1]] \
-                 [list DNL [caught $dn {dnl_lsb\s+ext.*FAIL}] [lindex $dn 1]]]
-}
-proc f_gate_short_b34 {} {
-    set gds [layout_fault gate_short_b34]
-    set d [file dirname $gds]
-    set lvs [step tclsh $::R/flow/lvs.tcl $gds $::R/netlist/ixsteer.spice]
-    # Magic's extresist segfaults on the shorted ports: this fault netlist is
-    # extracted with capacitance only (--nores)
-    set ex [step tclsh $::R/flow/extract.tcl --nores --nosmoke $gds]
-    set dn [list 0 "extraction failed: [lindex $ex 1]" {}]
-    set net $d/rc/ixsteer_rc.spice
-    if {![lindex $ex 0] && [file exists $net]} {
-        # the short merges D3 into D4, so the extracted cell has 9 ports.
-        # Bench adapter: the D3 and D4 drivers (100 Ohm output resistance,
-        # a CMOS driver's order) both drive the merged gate net.
-        set t [ix::slurp $net]
-        regsub -all {\mixsteer\M} $t ixsteer_flt t
-        ix::spit $d/ixsteer_flt.spice "$t\n.subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
-Xf VDD VSS IREF D0 D1 D2 D34 OUTP OUTN ixsteer_flt
-Rdrv3 D3 D34 100
-Rdrv4 D4 D34 100
-.ends ixsteer\n"
-        set dn [dc_check $d/ixsteer_flt.spice $d/char ext inl_lsb]
-    }
-    return [list [list LVS [caught $lvs {do not match|pin matching|FAIL}] [lindex $lvs 1]] \
-                 [list INL [caught $dn {inl_lsb\s+ext.*FAIL}] [lindex $dn 1]]]
-}
-proc f_poly_space_cut {} {
-    set gds [layout_fault poly_space_cut]
-    set drc [step tclsh $::R/flow/drc.tcl $gds]
-    return [list [list DRC [caught $drc {poly\.2}] [lindex $drc 1]]]
-}
-proc f_no_guardring {} {
-    set gds [layout_fault no_guardring]
-    set w [step tclsh $::R/flow/wellcheck.tcl $gds]
-    return [list [list wellcheck [caught $w {guard ring}] [lindex $w 1]]]
-}
-proc f_no_nwell_overlap {} {
-    set gds [layout_fault no_nwell_overlap]
-    set w [step tclsh $::R/flow/wellcheck.tcl $gds]
-    return [list [list wellcheck [caught $w {nsdm}] [lindex $w 1]]]
-}
-proc f_lint_w_u {} {
-    # a W with a unit suffix planted in a copy of the unit netlist
-    set d [file join $::B lint]; file mkdir $d
+proc f_lint_w_u {dir} {
     set t [ix::slurp $::R/netlist/ixsteer_unit.spice]
     regsub {(XMCS [^\n]*)w=14} $t {\1w=14u} t
-    ix::spit $d/ixsteer_unit.spice $t
-    set l [step tclsh $::R/flow/lint.tcl $d/ixsteer_unit.spice]
-    return [list [list lint [caught $l {w=14u}] [lindex $l 1]]]
+    ix::spit $dir/ixsteer_unit.spice $t
+    return [dict create dir $dir file $dir/ixsteer_unit.spice]
 }
-proc f_pins_swapped {} {
+proc f_pins_swapped {dir} {
     # two pins of the real extracted netlist swapped (OUTP <-> OUTN)
     set src $::R/build/layout/rc/ixsteer_rc.spice
-    if {![file exists $src]} { return [list [list pinorder 0 "no extracted netlist (run make extract)"]] }
-    set d [file join $::B pins]; file mkdir $d
+    if {![file exists $src]} { error "no extracted netlist $src (make faults builds it: make extract)" }
     set t [ix::slurp $src]
-    regsub {(\.subckt ixsteer [^\n]*)OUTP OUTN} $t {\1OUTN OUTP} t
-    ix::spit $d/ixsteer_rc.spice $t
-    set p [step tclsh $::R/flow/pinorder.tcl $::R/netlist/ixsteer.spice $d/ixsteer_rc.spice]
-    return [list [list pinorder [caught $p {position 9}] [lindex $p 1]]]
+    if {![regsub {(\.subckt ixsteer [^\n]*)OUTP OUTN} $t {\1OUTN OUTP} t]} { error "no 'OUTP OUTN' in the .subckt line of $src" }
+    ix::spit $dir/ixsteer_rc.spice $t
+    return [dict create dir $dir rc $dir/ixsteer_rc.spice]
 }
-proc f_missing_meas {} {
-    # the compliance bench with its .meas removed: the checker must report
-    # compliance_v missing (FAIL), not pass
-    set d [file join $::B missing_meas]; file delete -force $d; file mkdir $d/bench
-    foreach f [glob $::R/bench/*.spice] { file copy $f $d/bench }
-    set t [ix::slurp $d/bench/compliance.spice]
-    regsub -line {^\s*meas dc cp_vcomp .*$} $t {* (planted fault: .meas removed)} t
-    ix::spit $d/bench/compliance.spice $t
-    set r [step tclsh $::R/flow/run_corners.tcl -view sch -benches compliance -benchdir $d/bench \
-        -corners {{tt 27}} -out $d/char]
-    set c [step tclsh $::R/flow/check.tcl -results $d/char/results.tsv -views sch \
-        -corners {{tt 27}} -metrics compliance_v]
-    return [list [list checker [caught $c {compliance_v.*missing at tt 27}] [lindex $c 1]]]
+proc f_missing_meas {dir} {
+    # the compliance bench with its .meas (and the lines that print its
+    # result) removed: the run completes, the value is simply never
+    # measured, and the checker must report compliance_v missing (FAIL)
+    file mkdir $dir/bench
+    foreach f [glob $::R/bench/*.spice] { file copy $f $dir/bench }
+    set t [ix::slurp $dir/bench/compliance.spice]
+    foreach pat {{^\s*meas dc cp_vcomp .*$} {^\s*let vcomp = cp_vcomp.*$} {^\s*echo "@@ compliance_v_.*$}} {
+        if {![regsub -line $pat $t {* (planted fault: removed)} t]} {
+            error "no line '$pat' in bench/compliance.spice"
+        }
+    }
+    ix::spit $dir/bench/compliance.spice $t
+    return [dict create dir $dir benchdir $dir/bench]
 }
 
-set faults {
-    msb_w25          "MSB 16 units at W 2.5 (schematic)"        DNL
-    drain_open       "one unit's drain opened (layout)"          {LVS DNL}
-    gate_short_b34   "gates of bits 3 and 4 shorted (layout)"    {LVS INL}
-    poly_space_cut   "one poly spacing cut (layout)"             DRC
-    no_guardring     "guard ring removed (layout)"               wellcheck
-    no_nwell_overlap "n-well overlap of ring nsdm removed"       wellcheck
-    lint_w_u         "W=14u in a netlist"                        lint
-    pins_swapped     "extracted OUTP/OUTN swapped"               pinorder
-    missing_meas     "a .meas result missing"                    checker
+# ---- checks ----------------------------------------------------------------
+# each returns {outcome line}; outcome pass | fail | error
+proc need {ctx key what} {
+    if {![dict exists $ctx $key]} { error "this fault has no $what for the check" }
+    return [dict get $ctx $key]
 }
-file mkdir $B
-set rows {}; set missed 0
-foreach {name desc expect} $faults {
-    if {$opt(-only) ne "" && $name ne $opt(-only)} continue
-    set t0 [clock seconds]
-    if {[catch {f_$name} res]} { set res [list [list error 0 $res]] }
-    set got {}; set ok 1; set det {}
-    foreach e $expect {
-        set hit 0
-        foreach r $res { if {[lindex $r 0] eq $e && [lindex $r 1]} { set hit 1 } }
-        if {$hit} { lappend got $e } else { set ok 0 }
+proc chk_lvs {ctx} { outcome [step tclsh $::R/flow/lvs.tcl [need $ctx gds GDS] $::SCH] lvs }
+proc chk_drc {ctx} { outcome [step tclsh $::R/flow/drc.tcl [need $ctx gds GDS]] drc }
+proc chk_wellcheck {ctx} { outcome [step tclsh $::R/flow/wellcheck.tcl [need $ctx gds GDS]] wellcheck }
+proc chk_lint {ctx} { outcome [step tclsh $::R/flow/lint.tcl [need $ctx file "netlist file"]] lint }
+proc chk_pinorder {ctx} {
+    upvar 1 ctx c
+    outcome [step tclsh $::R/flow/pinorder.tcl $::SCH [extracted c]] pinorder
+}
+# the extracted netlist of the fault (extracted once per fault); C-only with
+# a bench adapter when the fault merges two ports
+proc extracted {ctxvar} {
+    upvar 1 $ctxvar ctx
+    if {[dict exists $ctx rc]} { return [dict get $ctx rc] }
+    set gds [need $ctx gds "GDS or extracted netlist"]
+    set dir [dict get $ctx dir]
+    set merged [expr {[dict exists $ctx merged] ? [dict get $ctx merged] : {}}]
+    set fl [expr {[llength $merged] ? {--nores --nosmoke} : {--nosmoke}}]
+    set r [step tclsh $::R/flow/extract.tcl {*}$fl $gds $dir/rc]
+    set net $dir/rc/ixsteer_rc.spice
+    if {[lindex $r 0] || ![file exists $net]} { error "extraction failed: [lindex $r 1]" }
+    if {[llength $merged]} { set net [adapter $net $merged $dir/ixsteer_adapted.spice] }
+    dict set ctx rc $net
+    return $net
+}
+# the short merges two ports into one (the extracted cell has one pin less).
+# Bench adapter: both bench drivers (100 Ohm output resistance, a CMOS
+# driver's order) drive the merged net.
+proc adapter {net merged out} {
+    set t [ix::slurp $net]
+    regsub -all {\n\+} $t { } j
+    if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> pl]} { error "no .subckt ixsteer in $net" }
+    set pl [regexp -all -inline {\S+} $pl]
+    set live [lmap m $merged {expr {$m in $pl ? $m : [continue]}}]
+    if {[llength $live] != 1} { error "expected one of {$merged} among the extracted pins {$pl}" }
+    set nodes [lmap p $pl {expr {$p eq $live ? "DM" : $p}}]
+    regsub -all {\mixsteer\M} $t ixsteer_flt t
+    set a "$t\n.subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN\nXf $nodes ixsteer_flt\n"
+    foreach m $merged { append a "Rdrv$m $m DM 100\n" }
+    ix::spit $out "$a.ends ixsteer\n"
+    return $out
+}
+# DC transfer at tt 27 of the schematic or extracted fault, then the
+# checker on the given rows. fail: every row FAIL on a measured value (and
+# the worst DNL at the given code step); a failed run or missing value is
+# an error.
+proc chk_spec {ctx view metrics {wantstep {}}} {
+    upvar 1 ctx c
+    set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
+    set dir [file join [dict get $ctx dir] char]
+    file delete -force $dir
+    set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches dc_transfer \
+        -corners {{tt 27}} -out $dir -jobs 1]
+    if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
+    set res [dict create]
+    foreach l [split [ix::slurp $dir/results.tsv] \n] {
+        set f [split $l \t]
+        if {[llength $f] == 5} { dict set res [lindex $f 3] [lindex $f 4] }
     }
-    foreach r $res { lappend det "[lindex $r 0]: [string range [lindex $r 2] 0 70]" }
-    if {!$ok} { incr missed }
-    lappend rows [format "%-17s %-40s %-14s %-14s %-4s %3ds  %s" $name $desc [join $expect +] \
-        [expr {$got eq {} ? "-" : [join $got +]}] [expr {$ok ? "yes" : "NO"}] \
-        [expr {[clock seconds] - $t0}] [join $det { | }]]
-    puts [lindex $rows end]
+    if {![dict exists $res run_ok] || ![dict get $res run_ok]} {
+        return [list error "DC run failed: [expr {[dict exists $res run_error] ? [dict get $res run_error] : {no run_ok}}]"]
+    }
+    set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views $view \
+        -corners {{tt 27}} -metrics $metrics]
+    set parts {}; set all 1
+    foreach m $metrics {
+        set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
+        if {![regexp {\s(\S+)\s+tt 27\s+\S+\s+(pass|FAIL.*)$} $row -> v verdict]} {
+            return [list error "no checker row for $m: [string range $row 0 100]"]
+        }
+        if {$verdict ne "FAIL" && $verdict ne "pass"} { return [list error "$m: $verdict"] }
+        if {$verdict ne "FAIL"} { set all 0 }
+        lappend parts "$m $view $v $verdict at tt 27"
+    }
+    set line [join $parts "; "]
+    if {$wantstep ne {}} {
+        set s [expr {[dict exists $res dnl_worst_step] ? [dict get $res dnl_worst_step] : "missing"}]
+        append line "; dnl_worst_step $s"
+        if {$s ne $wantstep} { set all 0 }
+    }
+    return [list [expr {$all ? "fail" : "pass"}] $line]
 }
-set text [format "%-17s %-40s %-14s %-14s %-4s %4s  %s\n" fault description "must fail" "failed" caught time detail]
-append text [join $rows \n]\n
-append text "\nfaults: [expr {[llength $rows] - $missed}] of [llength $rows] caught\n"
+# the checker itself on a run whose bench lost its .meas
+proc chk_checker {ctx metric} {
+    set dir [file join [dict get $ctx dir] char]
+    file delete -force $dir
+    set r [step tclsh $::R/flow/run_corners.tcl -view sch -benches compliance \
+        -benchdir [need $ctx benchdir "bench directory"] -corners {{tt 27}} -out $dir -jobs 1]
+    if {[lindex $r 0]} { return [list error "run did not complete: [lindex $r 1]"] }
+    set c [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views sch \
+        -corners {{tt 27}} -metrics $metric]
+    set row [lsearch -inline -regexp [split [lindex $c 2] \n] "^$metric\\s+sch\\s"]
+    if {[lindex $c 0] == 0 || $row eq ""} { return [list pass $row] }
+    regsub -all {\s+} $row { } row
+    return [list fail $row]
+}
+
+# ---- one fault ---------------------------------------------------------------
+# returns {ok row}: ok 1 when every check ended as the table says
+proc run_fault {entry} {
+    lassign $entry name desc source checks
+    set t0 [clock seconds]
+    set dir [file join $::B $name]
+    set ok 1; set got {}; set det {}
+    if {[catch {
+        if {[lindex $source 0] eq "layout"} {
+            set ctx [src_layout $name {*}[lrange $source 1 end]]
+        } else {
+            file delete -force $dir; file mkdir $dir
+            set ctx [f_[lindex $source 1] $dir]
+        }
+    } err]} {
+        set ctx {}; set srcerr $err
+    }
+    foreach ch $checks {
+        lassign $ch check expect reason
+        set cname [lindex $check 0]
+        if {[info exists srcerr]} {
+            set oc [list error "fault not built: $srcerr"]
+        } elseif {[catch {chk_$cname $ctx {*}[lrange $check 1 end]} oc]} {
+            set oc [list error $oc]
+        }
+        lassign $oc st line
+        regsub -all {\s+} [string trim $line] { } line
+        if {$expect eq "pass"} {
+            set hit [expr {$st eq "pass"}]
+            set tag [expr {$hit ? "passes" : ($st eq "error" ? "ERROR" : "FAILS")}]
+        } else {
+            set hit [expr {$st eq "fail" && [regexp -- $reason $line]}]
+            set tag [expr {$hit ? "caught" : ($st eq "error" ? "ERROR" : ($st eq "fail" ? "WRONG-REASON" : "MISSED"))}]
+        }
+        if {!$hit} { set ok 0 }
+        lappend got "$cname:$tag"
+        lappend det "$cname: [string range $line 0 [expr {$hit ? 160 : 400}]]"
+    }
+    set exp [join [lmap ch $checks {expr {[lindex $ch 1] eq "pass" ? "[lindex $ch 0 0](pass)" : [lindex $ch 0 0]}}] +]
+    set row [format "%-17s %-4s %-58s %-22s %4ds  %s\n%17s      %s" $name [expr {$ok ? "yes" : "NO"}] \
+        $desc $exp [expr {[clock seconds] - $t0}] [join $got " "] "" [join $det "\n                       "]]
+    return [list $ok $row]
+}
+
+file mkdir $B
+set sel [lmap f $::faults {expr {[dict get $o -only] eq "" || [lindex $f 0] eq [dict get $o -only] ? $f : [continue]}}]
+if {![llength $sel]} { ix::die "no fault named '[dict get $o -only]' (faults: [lmap f $::faults {lindex $f 0}])" }
+
+# child mode: one fault, its result in <B>/<name>.row
+if {[dict get $o -child]} {
+    lassign [run_fault [lindex $sel 0]] ok row
+    ix::spit [file join $B [lindex $sel 0 0].row] "$ok\n$row\n"
+    exit 0
+}
+# faults in parallel, -jobs at a time (each runs at most one ngspice)
+ix::pdk
+set pending [lmap f $sel {lindex $f 0}]
+set running {}
+set t00 [clock seconds]
+while {[llength $pending] || [llength $running]} {
+    while {[llength $running] < [dict get $o -jobs] && [llength $pending]} {
+        set n [lindex $pending 0]; set pending [lrange $pending 1 end]
+        file delete -force [file join $B $n.row] [file join $B $n.done]
+        exec sh -c "tclsh [list $R/flow/faults.tcl] -only $n -child 1 > [list $B/$n.log] 2>&1; echo \$? > [list $B/$n.done]" &
+        lappend running $n
+    }
+    after 500
+    set still {}
+    foreach n $running {
+        if {[file exists [file join $B $n.done]]} { puts "  done: $n" } else { lappend still $n }
+    }
+    set running $still
+}
+set rows {}; set bad 0
+foreach f $sel {
+    set n [lindex $f 0]
+    set rf [file join $B $n.row]
+    if {![file exists $rf]} {
+        incr bad
+        lappend rows [format "%-17s %-4s fault test crashed: %s" $n NO [string range [ix::slurp [file join $B $n.log]] 0 300]]
+        continue
+    }
+    set t [ix::slurp $rf]
+    set ok [string index $t 0]
+    if {!$ok} { incr bad }
+    lappend rows [string trimright [string range $t 2 end]]
+}
+set hdr [format "%-17s %-4s %-58s %-22s %5s  %s" fault ok description "checks (must fail)" time "outcome"]
+set text "$hdr\n[string repeat - [string length $hdr]]\n[join $rows \n]\n"
+append text "\nfaults: [expr {[llength $rows] - $bad}] of [llength $rows] end as the table says ([expr {[clock seconds] - $t00}] s)\n"
 ix::spit [file join $B faults.txt] $text
 puts "\n$text"
-if {$missed} { puts "FAIL faults: $missed not caught"; exit 1 }
-puts "PASS faults: all [llength $rows] caught"
+if {$bad} { puts "FAIL faults: $bad of [llength $rows] not caught as the table says (see $B/<name>.log)"; exit 1 }
+puts "PASS faults: all [llength $rows] caught by the named check for the named reason"

@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] common.tcl]
 set files [lindex [ix::posargs "tclsh flow/lint.tcl FILE..." 1 -1] 1]
 foreach path $files { if {![file exists $path]} { ix::die "no file $path" } }
-set bad 0
+set offences {}
 foreach path $files {
     set f [open $path]; set n 0
     while {[gets $f line] >= 0} {
@@ -14,12 +14,13 @@ foreach path $files {
         if {[regexp {^\s*\*} $line]} continue
         foreach {all key val} [regexp -all -inline -nocase {\m(w|l)\s*=\s*([^\s]+)} $line] {
             if {[regexp -nocase {^[0-9.e+-]+[a-z]} $val] || [regexp -nocase {[0-9.]u} $val]} {
-                puts "FAIL lint $path:$n: $key=$val carries a unit suffix (write microns without suffix)"
-                incr bad
+                set msg "$path:$n: $key=$val carries a unit suffix (write microns without suffix)"
+                puts "  $msg"
+                lappend offences $msg
             }
         }
     }
     close $f
 }
-if {$bad} { puts "FAIL lint: $bad W/L value(s) with a unit suffix"; exit 1 }
+if {[llength $offences]} { ix::die "[llength $offences] W/L value(s) with a unit suffix: [join $offences {; }]" }
 puts "PASS lint: [llength $files] file(s), no W/L with a unit suffix"
