@@ -19,6 +19,8 @@ SET     ?= full
 FORM    ?= $(SET)
 RUNS    ?= 30
 SEED    ?= 1
+# ngspice processes at once (the machine is shared)
+JOBS    ?= 3
 RCFULL  := $(B)/layout/rcfull/compare.log
 CHARSRC := $(wildcard netlist/*.spice) $(wildcard bench/*.spice) flow/run_corners.tcl flow/deck.tcl \
            flow/metrics.tcl flow/stimulus.tcl flow/common.tcl
@@ -96,8 +98,8 @@ png: layout
 
 # char-sch / char-ext always run; the stamps let check, views and the
 # datasheet run them only when their results are missing or stale
-CHAR_SCH = $(TCLSH) flow/run_corners.tcl -view sch -dut $(SCH) -set $(SET) -form $(FORM) && touch $(SCHOK)
-CHAR_EXT = $(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM) && touch $(EXTOK)
+CHAR_SCH = $(TCLSH) flow/run_corners.tcl -view sch -dut $(SCH) -set $(SET) -form $(FORM) -jobs $(JOBS) && touch $(SCHOK)
+CHAR_EXT = $(TCLSH) flow/run_corners.tcl -view ext -dut $(RC) -set $(SET) -form $(FORM) -jobs $(JOBS) && touch $(EXTOK)
 char-sch:
 	$(CHAR_SCH)
 $(SCHOK): $(CHARSRC)
@@ -113,14 +115,14 @@ check: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
 	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -report $(B)/check.txt
 
 mc:
-	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
+	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
 $(MCOK): $(CHARSRC) $(wildcard flow/mc*.tcl)
-	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED)
+	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
 
 # the planted faults build their own fault layouts; the pin-swap fault
 # edits a copy of the real extracted netlist
 faults: $(RC)
-	$(TCLSH) flow/faults.tcl
+	$(TCLSH) flow/faults.tcl -jobs $(JOBS)
 
 views: $(SCHOK)
 	$(TCLSH) flow/views.tcl

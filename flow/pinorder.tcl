@@ -3,6 +3,12 @@
 # lists of .subckt CELL (default ixsteer) in both files, position by position.
 # netgen matches pins by name, so a swapped port order in the extracted
 # netlist would pass LVS but break every bench that instantiates it.
+# What it cannot see: which strap a label sits on. With the OUTP and OUTN
+# labels exchanged in the layout, the extracted port list is still in the
+# contract order (the ports' `port make` indices set it), so this check
+# passes; LVS catches that fault (netgen: the pins do not correspond, "Top
+# level cell failed pin matching") and so does the spec (LSB -9.9 uA, offset
+# -31 LSB on the extracted view). flow/faults.tcl: outpn_labels.
 source [file join [file dirname [info script]] common.tcl]
 proc ports {file cell} {
     if {![file exists $file]} { ix::die "missing $file" }

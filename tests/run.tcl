@@ -28,6 +28,7 @@ set steps {
     coupling       {make coupling}
     lef            {make lef}
     rcfull         {make rcfull}
+    extraction_doc {tclsh flow/extraction_doc.tcl -check 1}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
     mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1}

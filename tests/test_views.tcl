@@ -53,7 +53,16 @@ lassign [views -only model -model $m -out [file join $work bitrev_out]] code out
 check views.fault.bit_order [expr {$n == 2 && $code == 1 && [has $out "FAIL model.icarus"]}] \
     " (exit $code, $n substitutions; must report FAIL model.icarus)"
 
-# 4. no characterisation results: FAIL, never a silent pass
+# 4. model whose committed parameter block is stale (one INL value changed)
+set m [file join $work ixsteer_stale.v]
+set f [open views/ixsteer.v]; set src [read $f]; close $f
+set n [regsub {(5'd16: ix_inlp = )(-?)0\.} $src {\1\21.} src]
+set f [open $m w]; puts -nonewline $f $src; close $f
+lassign [views -only model -model $m -out [file join $work stale_out]] code out
+check views.fault.stale_params [expr {$n == 1 && $code == 1 && [has $out "FAIL model.params"]}] \
+    " (exit $code, $n substitution; must report FAIL model.params)"
+
+# 5. no characterisation results: FAIL, never a silent pass
 lassign [views -only model -char [file join $work nochar] -out [file join $work nochar_out]] code out
 check views.missing_inputs [expr {$code == 1 && [has $out "FAIL model.inputs"]}] \
     " (exit $code; must report FAIL model.inputs)"
