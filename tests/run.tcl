@@ -31,7 +31,7 @@ set steps {
     extraction_doc {tclsh flow/extraction_doc.tcl -check 1}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
-    mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1}
+    mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
     mc_repro       {tclsh tests/test_mc_repro.tcl -ref build/mc}
     spec_check     {make check SET=short}
     faults         {make faults}

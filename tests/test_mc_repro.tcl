@@ -18,7 +18,7 @@ if {[lindex $argv 0] eq "-ref" && [file exists [file join [lindex $argv 1] resul
 }
 foreach tag $tags {
     set dir [file join $base $tag]
-    if {[catch {exec tclsh [file join $root flow mc.tcl] -runs 10 -seed 1 -short 1 -out $dir >@ stdout 2>@ stderr}]} {
+    if {[catch {exec tclsh [file join $root flow mc.tcl] -runs 10 -seed 1 -short 1 -jobs 3 -out $dir >@ stdout 2>@ stderr}]} {
         lappend fails "mc.tcl run '$tag' failed"
     }
 }

@@ -23,9 +23,19 @@ make signoff     # full: 15 corners, schematic + extracted, MC, DRC, LVS, views,
 make test        # CI short form: tt 27 / ss 125 / ff -40, short MC, faults, views
 ```
 
-Other targets: `make faults` (planted faults, one row each),
-`make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
-(`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
+Other targets: `make faults` (14 planted faults, one row each: each must be
+caught by its named check for its named reason), `make mc RUNS=N SEED=S`,
+`make datasheet`, and each step alone (`layout drc lvs wellcheck extract
+pinorder lef rcfull extraction-doc char-sch char-ext check views`). Every
+target builds what it needs (file and stamp targets under `build/`), so any
+of them works on a clean clone. `JOBS=N` (default 3) limits the ngspice
+processes at once. Every `flow/` script rejects an unknown option with one
+usage line and exit 1 before it touches anything.
+
+The customer's views in `views/` work by themselves: `iverilog -g2012
+views/ixsteer.v` compiles (its characterised parameters sit in a generated
+block of the file; `flow/views.tcl` regenerates and compares it, `-update 1`
+rewrites it).
 
 ## Where things are
 | folder | what |
@@ -56,8 +66,16 @@ unparsable value is a FAIL naming corner and bench.
 The extracted view (`flow/extract.tcl`: Magic, flattened, extresist) is
 checked for pin order (`flow/pinorder.tcl`) before any bench uses it. It
 leaves out the resistance of the VDD/VSS meshes (28 000 of 36 000 resistors);
-`make rcfull` measures what that leaves out against a full-R extraction
-(docs/extraction.md).
+`make rcfull` measures what that leaves out against a full-R extraction.
+`docs/extraction.md` is generated from the extracted netlists
+(`make extraction-doc`; `make test` fails when it no longer matches): which
+nets keep resistance (IREF, D3, D4, OUTP, OUTN at `extresist tolerance 10`),
+resistors and capacitors per net.
+
+LVS (`flow/lvs.tcl`) runs netgen twice: with the kit's setup as it is, and
+with `flow/netgen_setup.tcl` (the kit setup plus no parallel merging of MOS
+devices), so every device, dummies included, is compared one to one and a
+failure names the device, its location and both sizes.
 
 ## Tools and substitutions
 All tools named in the brief are used as named (ngspice, Magic, netgen,

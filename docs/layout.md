@@ -133,17 +133,23 @@ schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
 
 ## Checks and fault knobs
 
-| knob (`flow/layout.tcl --fault`) | what it does | caught by |
+| knob (`flow/layout.tcl --fault`) | what it does | caught by (reason) |
 |---|---|---|
-| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/lvs.tcl` (Netlists do not match) |
-| `gate_short_b34` | metal3 bridge between D3 and D4 buses (block row 3) | `flow/lvs.tcl` (pin matching fails) |
+| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
+| `gate_short_b34` | metal3 bridge between D3 and D4 buses (block row 3) | `flow/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
+| `short_d2d3` | metal3 bridge between D2 and D3 buses (block row 4) | `flow/lvs.tcl` (net D3 has 12 gates vs 8; schematic D2 unmatched), INL and DNL (extracted) |
 | `poly_space_cut` | poly piece 0.17 um below device (0,0) | `flow/drc.tcl` (Magic + KLayout poly.2) |
-| `no_guardring` | no n-tap ring / centre strip | `flow/wellcheck.tcl` |
-| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/wellcheck.tcl` |
+| `no_guardring` | no n-tap ring / centre strip | `flow/wellcheck.tcl` (guard ring missing) |
+| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/wellcheck.tcl` (nsdm not covered, enclosure short) |
+| `dummy_w12` | dummy (0,0) drawn W 12 instead of 14 | `flow/lvs.tcl` device-by-device run (property w: layout X.. at (0,0) w=12 vs schematic MDUM.. w=14); the kit-setup run alone passes it (parallel dummies merge, 446 vs 448 is inside 1 %) |
+| `dummy_gate_bias` | dummy (1,1)'s gate bar run on to the IREF bar, its drain tied to the VDD tie below | `flow/lvs.tcl` (net IREF has 33 gates vs 32); no DC effect, so no spec row sees it |
+| `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
+| `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/pinorder.tcl` passes: the port order by name is intact |
 
-`flow/faults.tcl` builds the default and every knob and asserts the
-default passes DRC, LVS and wellcheck and each knob fails the intended check
-with the intended reason.
+`flow/faults.tcl` (`make faults`) builds every knob and requires each check
+of the fault table to end FAIL with the named reason; a crash, a singular
+matrix or a missing file is an ERROR, not a catch. The default layout passes
+DRC, LVS (both runs) and wellcheck in `make test`.
 
 DRC options: Magic `drc(full)` on the cell read back from the GDS; KLayout
 `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 seal=0 floating_met=0` (the

@@ -31,8 +31,15 @@
 - **Not started (the brief's "Later")**: the segmented 6-bit option and its
   thermometer decoder, d_cosim/Verilator co-simulation, the klayout-pex
   comparison. No issue asks for them yet.
-- **Two small flow libraries.** `flow/common.tcl` (engine: `ix::die`, `ix::pdk`,
-  `ix::log_problems`) and `flow/lib.tcl` (layout/DRC/LVS scripts: `fail`,
-  `pdk`, `run_magic`) grew in parallel and overlap in the PDK check and the
-  failure print (stdout `FAIL msg` vs stderr `FAIL: msg`); merging them means
-  touching every layout-side script's output format, left for a later change.
+- **One flow library (M7).** `flow/lib.tcl` was merged into `flow/common.tcl`:
+  every script fails with one line `FAIL <script>: <reason>` on stdout and
+  exit 1, and checks its whole command line (unknown option, missing value,
+  stray word: one usage line, exit 1, nothing touched).
+- **Bench leakage (M7).** Every characterisation deck sets `.options
+  rshunt=1e12` (flow/deck.tcl): 1 TΩ from each node to ground, so a node
+  that a layout fault leaves floating (an opened gate) has a DC value and the
+  spec rows measure the fault; without it the run stops at a singular
+  matrix, which is an error, not a catch. Cost to the good design,
+  measured (extracted, tt 27, with vs without): LSB +0.005 %, full scale
+  +24 nA (0.0024 LSB), INL/DNL per code <= 1.3e-4 LSB. In silicon a floating gate
+  sits anywhere between the rails; the bench's 0 V is one such value.
