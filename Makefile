@@ -127,7 +127,8 @@ faults: $(RC)
 views: $(SCHOK)
 	$(TCLSH) flow/views.tcl
 
-datasheet: check
+# the datasheet is written whatever the verdicts (check.tcl is the gate)
+datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
 	$(TCLSH) flow/datasheet.tcl -set $(SET)
 
 clean:

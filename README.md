@@ -85,6 +85,8 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 | what | machine | wall time |
 |---|---|---|
 | `make signoff` from a clean `build/` | 4 cores | 19–21 min (18 min 46 s last run) (schematic 15 corners 4.6 min, extracted 15 corners 8.5 min, MC 30 runs × 3 corners 5 min, layout/DRC/LVS/extraction/rcfull ≈ 2 min) |
+| `make faults` alone on a fresh clone (M7, 14 faults, `JOBS=3`) | 8 cores shared with other jobs | 65 s (layout + extraction 10 s, faults 55 s) |
+| `make test` on a fresh clone (M7 branch, 27 steps) | 8 cores shared with ~5 other sessions | 751 s (char_ext 211 s, mc_short 148 s, mc_repro 123 s, faults 94 s, char_sch 80 s) |
 | `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | 6.8–9.0 min (406 s and 539 s in two runs): 26 steps, the slowest extracted short form 157 s, schematic 96 s, MC short 79 s + repeat 52 s, rcfull 52 s, faults 48 s |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
