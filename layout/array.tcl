@@ -1,5 +1,6 @@
-# array.tcl -- 8x8 array of pfet W14 L5 sources, gate straps, drain lanes,
-# n-well and n-tap guard ring.  Local origin: gate of device (0,0) at (0,0).
+# array.tcl -- 8x8 array of low-Vt pfet (pfet_01v8_lvt) W14 L5 sources,
+# gate straps, drain lanes, n-well and n-tap guard ring, and the replica
+# switch of the reference branch above the array.  Local origin: gate of device (0,0) at (0,0).
 namespace eval ix {}
 set ix::PX 6.0
 set ix::PY 15.0
@@ -12,7 +13,7 @@ proc ix::lane {r} { return [expr {1.05 + 0.6 * ($r - 1)}] }
 # one source device with its gate at (x0,y0); W along y, L along x
 proc ix::bigp {x0 y0} {
     ix::at $x0 $y0 {
-        ix::strip {type p y0 0 w 14 l 5 segs {{c -0.29} {g 0} {c 5}}}
+        ix::strip {type plvt y0 0 w 14 l 5 segs {{c -0.29} {g 0} {c 5}}}
         ix::R poly 0 -0.13 5 0
         ix::R poly 0 14 5 14.485
         ix::R polycont 0.08 14.235 4.92 14.405
@@ -39,10 +40,9 @@ proc ix::array {fault} {
                 if {$k eq "X"} {
                     # dummy: drain, gate, source tied together (VDD)
                     ix::R metal1 -0.29 14 5.29 14.465
-                } elseif {$k eq "R"} {
-                    # reference: drain tied to its gate bar (IREF)
-                    ix::R metal1 5.0 14 5.29 14.465
                 } else {
+                    # unit, and the reference (its drain NSR goes up to the
+                    # replica switch): drain jog on metal1 to its lane, via1
                     # unit: drain jog on metal1 to its lane, via1
                     set lx [ix::lane $r]
                     ix::R metal1 [expr {$lx - 0.16}] 6.85 5.29 7.15
@@ -68,6 +68,7 @@ proc ix::array {fault} {
         ix::R metal2 [expr {$x-0.15}] [expr {$ix::PY+14.2}] [expr {$x+0.15}] $ytop
     }
     ix::R metal2 [expr {[ix::colx 3]+0.2}] [expr {$ytop-0.4}] [expr {[ix::colx 4]+0.5}] $ytop
+    ix::replica $fault $ytop
     # lanes (metal2) from each unit's drain jog down below the array
     for {set r 1} {$r <= 6} {incr r} {
         for {set c 1} {$c <= 6} {incr c} {
@@ -79,6 +80,44 @@ proc ix::array {fault} {
         }
     }
     ix::ring $fault
+}
+
+# Replica switch XMRS (pfet_01v8 W 1 L 0.15, gate VSS) above the array,
+# in series between the reference's drain (NSR) and IREF. NSR comes up on
+# the reference's lane (metal2, column 4, lane of row 3, from the drain jog
+# to the top); the replica's drain joins the IREF metal2 at the pin; its
+# gate goes to VSS by a metal3 line down column 4 (over the device's drain
+# side, away from the lanes) to the top shield track SH2 of the switch
+# block. The array n-well is extended over the replica (body = VDD).
+proc ix::replica {fault ytop} {
+    set rr -1; set rc -1
+    for {set r 0} {$r < 8} {incr r} { for {set c 0} {$c < 8} {incr c} {
+        if {[ix::cell $r $c] eq "R"} { set rr $r; set rc $c } } }
+    set xc [ix::colx $rc]
+    set xl [expr {$xc + [ix::lane $rr]}]
+    # device: drain contact | gate | source contact, diff y 122..123
+    set x0 [expr {$xl - 1.0}]
+    set y0 [expr {$ytop + 0.4}]; set y1 [expr {$y0 + 1.0}]
+    ix::strip [list type p y0 $y0 w 1 l 0.15 segs [list [list c $x0] [list g [expr {$x0+0.29}]] [list c [expr {$x0+0.44}]]]]
+    set xd [expr {$x0 + 0.145}]; set xs [expr {$x0 + 0.585}]; set xg [expr {$x0 + 0.365}]
+    ix::gate [expr {$x0+0.29}] $y0 $y1 $xg [expr {$y1 + 0.45}]
+    ix::R nwell [expr {$x0-0.6}] [expr {$ytop-1.0}] [expr {$xl+0.6}] [expr {$y1+0.9}]
+    # drain (IREF): mcon low, via1, metal2 down to the IREF join at the pin
+    ix::mcon $xd [expr {$y0+0.25}]
+    ix::v1 $xd [expr {$y0+0.25}]
+    ix::R metal2 [expr {$xd-0.16}] [expr {$ytop-0.4}] [expr {$xd+0.16}] [expr {$y0+0.25}]
+    ix::R metal2 [expr {$xc+0.4}] [expr {$ytop-0.4}] [expr {$xd+0.16}] $ytop
+    # source (NSR): mcon high, metal1 to the lane's via1
+    ix::mcon $xs [expr {$y0+0.75}]
+    ix::R metal1 [expr {$xs-0.145}] [expr {$y0+0.59}] [expr {$xl+0.16}] [expr {$y0+0.91}]
+    ix::v1 $xl [expr {$y0+0.75}]
+    ix::R metal2 [expr {$xl-0.15}] [expr {$rr*$ix::PY + 7.0}] [expr {$xl+0.15}] [expr {$y0+0.91}]
+    # gate (VSS): poly contact, mcon, via1, via2 to metal3
+    set yg [expr {$y1 + 0.45}]
+    ix::mcon $xg $yg; ix::v12 $xg $yg
+    set xv [expr {$xc + 4.65}]
+    ix::R metal3 [expr {$xg-0.25}] [expr {$yg-0.25}] [expr {$xv+0.25}] [expr {$yg+0.25}]
+    ix::R metal3 [expr {$xv-0.25}] [expr {[ix::subase 1] + [ix::busy SH2]}] [expr {$xv+0.25}] [expr {$yg+0.25}]
 }
 
 # n-tap guard ring around the array and the n-well (fault knobs applied)

@@ -40,7 +40,7 @@ proc ix::v3   {x y} { ix::sq metal3 $x $y 0.5;  ix::sq metal4 $x $y 0.5; ix::sq 
 proc ix::v12  {x y} { ix::v1 $x $y; ix::v2 $x $y }
 
 # MOS strip along x with gates.  dict keys:
-#   type p|n, y0 (diff bottom), w (diff height), l (gate length),
+#   type p|n|plvt (plvt = low-Vt pfet, pfet_01v8_lvt), y0 (diff bottom), w (diff height), l (gate length),
 #   segs: segments left to right; {c x ?w?} = contacted diffusion of width w
 #   (default 0.29) starting at x, contact centred; {g x} = gate starting at x
 # Returns nothing; paints diff, gate type, contacts (li only).
@@ -48,9 +48,9 @@ proc ix::strip {d} {
     set t [dict get $d type]; set y0 [dict get $d y0]; set w [dict get $d w]
     set l [dict get $d l]
     set y1 [expr {$y0 + $w}]
-    set diff [expr {$t eq "p" ? "pdiff" : "ndiff"}]
-    set dc   [expr {$t eq "p" ? "pdiffc" : "ndiffc"}]
-    set fet  [expr {$t eq "p" ? "pfet" : "nfet"}]
+    set diff [expr {$t eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$t eq "n" ? "ndiffc" : "pdiffc"}]
+    set fet  [dict get {p pfet n nfet plvt pfetlvt} $t]
     foreach seg [dict get $d segs] {
         lassign $seg k x cw
         if {$k eq "c"} {
