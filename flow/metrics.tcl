@@ -8,6 +8,10 @@ source [file join [file dirname [info script]] stimulus.tcl]
 namespace eval metrics {
     variable Rload 2000.0
     variable Iref 10e-6
+    # the supplies every DC bench runs at, and their metric suffixes
+    variable supplies {1.8 {} 1.62 _1v62 1.98 _1v98}
+    # load for the Rout-caused INL figure (bench/rout.spice)
+    variable Rl_inl 10000.0
 }
 
 # ---- DC transfer -------------------------------------------------------
@@ -218,6 +222,145 @@ proc metrics::tran {wavefile raw} {
     return $out
 }
 
+# ---- IREF interface and the designer's rows (hand analysis section 12) ---
+# raw lines of bench/iref.spice, rout.spice, iref_sens.spice:
+#   @@raw sink <vdd> <code> <I(OUTP) nA> <V(IREF)> <I(sink) nA>
+#   @@raw rout <vdd> <code> <G_out nS>
+#   @@raw sens <vdd> <iref uA> <code> <I(OUTP) nA>
+# returns dict kind -> list of fields (strings as printed)
+proc metrics::parse_extra {log} {
+    set x [dict create sink {} rout {} sens {}]
+    foreach line [split $log \n] {
+        if {[regexp {^@@raw (sink|rout|sens) (.*)$} $line -> kind rest]} {
+            set f [regexp -all -inline {\S+} $rest]
+            set ok 1
+            foreach v $f { if {![string is double -strict $v]} { set ok 0 } }
+            if {$ok} { dict lappend x $kind $f }
+        }
+    }
+    return $x
+}
+
+# number-keyed lookup: first row of rows whose leading fields equal key
+proc metrics::find_row {rows key} {
+    set n [llength $key]
+    foreach r $rows {
+        set hit 1
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $r $i] != [lindex $key $i]} { set hit 0; break }
+        }
+        if {$hit} { return [lrange $r $n end] }
+    }
+    return {}
+}
+
+# endpoint INL (max |x|, LSB) of the OUTP currents into a load Rl, from the
+# currents into the bench's load (ip, A) and the output conductance G (S)
+# at that operating point: Norton I_N = I (1 + Rload G), I_L = I_N / (1 + Rl G)
+proc metrics::inl_into {ip g Rl} {
+    variable Rload
+    set il {}
+    foreach i $ip gg $g { lappend il [expr {$i * (1 + $Rload * $gg) / (1 + $Rl * $gg)}] }
+    return [metrics::maxabs [dict get [metrics::linearity $il] inl]]
+}
+
+proc metrics::iface {raw scalars x} {
+    variable Iref; variable supplies; variable Rl_inl
+    set out [dict create]
+    # pin voltage with the contract's 10 uA: lowest and highest over supplies
+    set vi {}
+    foreach {v sfx} $supplies {
+        if {[dict exists $scalars iref_v_$v]} { lappend vi [dict get $scalars iref_v_$v] }
+    }
+    if {[llength $vi] == 3} {
+        dict set out iref_v [tcl::mathfunc::min {*}$vi]
+        dict set out iref_v_hi [tcl::mathfunc::max {*}$vi]
+    }
+    # LSB and full scale with the transistor sink
+    foreach {v sfx} $supplies {
+        set r0 [metrics::find_row [dict get $x sink] [list $v 0]]
+        set r31 [metrics::find_row [dict get $x sink] [list $v 31]]
+        if {$r0 eq {} || $r31 eq {}} continue
+        set i0 [expr {[lindex $r0 0] * 1e-9}]; set i31 [expr {[lindex $r31 0] * 1e-9}]
+        dict set out lsb_sink_ua$sfx [expr {($i31 - $i0) / 31.0 * 1e6}]
+        dict set out fs_sink_ua$sfx [expr {$i31 * 1e6}]
+        dict set out isink_ua$sfx [expr {[lindex $r31 2] * 1e-3}]
+        dict set out iref_sink_v$sfx [lindex $r31 1]
+    }
+    # PSRR: worst of the three supplies
+    foreach f {dc 1m} {
+        set p {}
+        foreach {v sfx} $supplies {
+            if {[dict exists $scalars psrr_${f}_$v]} { lappend p [dict get $scalars psrr_${f}_$v] }
+        }
+        if {[llength $p] == 3} { dict set out psrr_${f}_db [tcl::mathfunc::min {*}$p] }
+    }
+    # output resistance at full scale (lowest over supplies) and the INL
+    # that Rout causes into 10 kOhm (highest over supplies)
+    set rfs {}; set inl {}
+    foreach {v sfx} $supplies {
+        set rows [metrics::codes_of $raw $v]
+        if {$rows eq {}} continue
+        set ip {}; set g {}
+        foreach r $rows {
+            set gr [metrics::find_row [dict get $x rout] [list $v [lindex $r 0]]]
+            if {$gr eq {}} break
+            lappend ip [lindex $r 1]; lappend g [expr {[lindex $gr 0] * 1e-9}]
+        }
+        if {[llength $g] != 32} continue
+        if {[lindex $g 31] <= 0} continue
+        lappend rfs [expr {1e-6 / [lindex $g 31]}]
+        lappend inl [metrics::inl_into $ip $g $Rl_inl]
+        if {$sfx ne {}} {
+            dict set out rout_fs_mohm$sfx [lindex $rfs end]
+            dict set out inl_10k_lsb$sfx [lindex $inl end]
+        }
+    }
+    if {[llength $rfs] == 3} {
+        dict set out rout_fs_mohm [tcl::mathfunc::min {*}$rfs]
+        dict set out inl_10k_lsb [tcl::mathfunc::max {*}$inl]
+    }
+    # LSB sensitivity to IREF: S = (dLSB/LSB) / (dIREF/IREF) between 9 and
+    # 11 uA around 10 uA; the value farthest from 1 over the supplies
+    set ss {}
+    foreach {v sfx} $supplies {
+        set lsb {}
+        foreach ir {9 10 11} {
+            set a [metrics::find_row [dict get $x sens] [list $v $ir 0]]
+            set b [metrics::find_row [dict get $x sens] [list $v $ir 31]]
+            if {$a eq {} || $b eq {}} break
+            lappend lsb [expr {([lindex $b 0] - [lindex $a 0]) / 31.0}]
+        }
+        if {[llength $lsb] != 3} continue
+        lassign $lsb l9 l10 l11
+        set s [expr {(($l11 - $l9) / $l10) / (2.0 / 10.0)}]
+        if {$sfx ne {}} { dict set out iref_sens$sfx $s }
+        lappend ss $s
+    }
+    if {[llength $ss] == 3} {
+        set w [lindex $ss 0]
+        foreach s $ss { if {abs($s - 1) > abs($w - 1)} { set w $s } }
+        dict set out iref_sens $w
+    }
+    # systematic gain error at each supply (the unit's Vds moves with VDD,
+    # the reference's follows it through the replica switch): worst |x|
+    set ge {}
+    foreach {v sfx} $supplies {
+        set rows [metrics::codes_of $raw $v]
+        if {$rows eq {}} continue
+        set i0 [lindex $rows 0 1]; set i31 [lindex $rows 31 1]
+        set e [expr {($i31 - $i0 - 31 * $Iref) / (31 * $Iref) * 100}]
+        if {$sfx ne {}} { dict set out gain_err_pct$sfx $e }
+        lappend ge $e
+    }
+    if {[llength $ge] == 3} {
+        set w [lindex $ge 0]
+        foreach e $ge { if {abs($e) > abs($w)} { set w $e } }
+        dict set out gain_sys_pct $w
+    }
+    return $out
+}
+
 # All metrics of one run directory (log + waveform)
 proc metrics::of_run {dir} {
     set logf [file join $dir ngspice.log]
@@ -226,6 +369,7 @@ proc metrics::of_run {dir} {
     lassign [metrics::parse_log $log] raw scalars
     set out [metrics::dc $raw]
     set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
+    set out [dict merge $out [metrics::iface $raw $scalars [metrics::parse_extra $log]]]
     foreach {k from} {compliance_v compliance_v_1.8 compliance_v_1v62 compliance_v_1.62
                       idd_tran_avg_ma idd_tran_avg_ma} {
         if {[dict exists $scalars $from]} { dict set out $k [dict get $scalars $from] }

@@ -85,3 +85,35 @@ foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
     spec::row metric inl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
         cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
 }
+
+# ---- IREF interface and what a designer asks next (issue M6 items 4-5;
+# limits: docs/hand_analysis.md section 12) ---------------------------------
+spec::row metric iref_v unit V min 0.45 bench iref \
+    cond "V(IREF) with 10 uA drawn, lowest of VDD 1.62/1.8/1.98 V" \
+    reason "a user's nfet_01v8 4/2 sink at 10 uA leaves saturation (1 % below its saturation line) at 0.38 V worst (fs 125 C); +70 mV for the user's ground drop"
+foreach {sfx v} {{} 1.8 _1v62 1.62 _1v98 1.98} {
+    spec::row metric lsb_sink_ua$sfx unit uA min 9.0 max 11.0 bench iref \
+        cond "IREF drawn by an nfet_01v8 4/2 mirror (its diode fed 10 uA), VDD $v V" \
+        reason "the LSB row with a transistor sink instead of an ideal source"
+    spec::row metric fs_sink_ua$sfx unit uA min 279.0 max 341.0 bench iref \
+        cond "code 31, IREF drawn by the nfet 4/2 mirror, VDD $v V" \
+        reason "the FS row with a transistor sink instead of an ideal source"
+}
+spec::row metric psrr_dc_db unit dB min 45.0 bench psrr \
+    cond "code 16, differential, AC on VDD (and the data high level) at 10 Hz, worst of 1.62/1.8/1.98 V" \
+    reason "the 0.36 V supply range may move the mid-scale output by 0.1 LSB (2 mV): 20 log(0.36/0.002)"
+spec::row metric psrr_1m_db unit dB min 34.0 bench psrr \
+    cond "as psrr_dc_db at 1 MHz" \
+    reason "100 mV of 1 MHz supply ripple may move the mid-scale output by 0.1 LSB (2 mV): 20 log(0.1/0.002)"
+spec::row metric rout_fs_mohm unit MOhm min 0.155 bench rout \
+    cond "small-signal Rout of OUTP at code 31 into 2 kOhm, lowest of 1.62/1.8/1.98 V" \
+    reason "INL from Rout into 10 kOhm = N^2 R_L / (4 R_u) <= 0.5 LSB -> R_u >= 4.8 MOhm, Rout(31) = R_u/31"
+spec::row metric inl_10k_lsb unit LSB max 0.5 abs 1 bench rout \
+    cond "INL (endpoint) that the measured Rout(code) causes into 10 kOhm, linear model, worst supply" \
+    reason "N-bit integral accuracy (|INL| <= 1/2 LSB) into a load 5 x the brief's 2 kOhm"
+spec::row metric iref_sens unit - min 0.95 max 1.05 bench iref_sens \
+    cond "S = (dLSB/LSB)/(dIREF/IREF), IREF 9..11 uA, farthest from 1 over 1.62/1.8/1.98 V" \
+    reason "the gain is IREF's: a +-10 % IREF trim must set the gain to 0.5 % (1 sigma of the mismatch gain spread)"
+spec::row metric gain_sys_pct unit % max 1.5 abs 1 bench dc_transfer \
+    cond "gain error at VDD 1.62, 1.8, 1.98 V (unit Vds moves with VDD), worst |x|" \
+    reason "3 % gain budget minus 3 sigma mismatch (3 x 0.49 %): the mirror's drain-voltage difference may cost 1.5 %"
