@@ -43,6 +43,103 @@ proc layout_fault {knob} {
     return $dir/ixsteer.gds
 }
 
+# ---- schematic faults of issue M6 (IREF interface, designer's rows) ------
+# Copy netlist/ixsteer.spice and ixsteer_unit.spice to build/faults/<name>/
+# and apply edits {file regexp replacement}: every edit must hit at least
+# once (a patch that silently misses would leave the design unfaulted).
+proc patch_netlist {name edits} {
+    set d [file join $::B $name]; file delete -force $d; file mkdir $d
+    foreach f {ixsteer.spice ixsteer_unit.spice} { set T($f) [ix::slurp $::R/netlist/$f] }
+    foreach e $edits {
+        lassign $e f re sub
+        set n [regsub -all -line -- $re $T($f) $sub T($f)]
+        if {$n < 1} { error "fault $name: patch '$re' does not match netlist/$f" }
+    }
+    foreach f {ixsteer.spice ixsteer_unit.spice} { ix::spit [file join $d $f] $T($f) }
+    return [file join $d ixsteer.spice]
+}
+# run the named benches at the named corners, then the checker on rows
+proc bench_check {dut dir benches corners metrics} {
+    file delete -force $dir
+    set r [step tclsh $::R/flow/run_corners.tcl -view sch -dut $dut -benches $benches \
+        -corners $corners -out $dir -jobs 3]
+    if {[lindex $r 0]} { return [list 0 "run crashed" {}] }
+    set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views sch \
+        -corners $corners -metrics $metrics]
+    if {[regexp {run failed} [lindex $chk 2]]} { return [list 0 "run failed" {}] }
+    return $chk
+}
+# the row failed on its value (verdict exactly FAIL, not "FAIL (missing ...)")
+proc row_failed {res metric} {
+    lassign $res rc v out
+    return [expr {$rc != 0 && [regexp -line -- "^$metric\\s+sch\\s.*\\sFAIL\$" $out]}]
+}
+proc row_line {res metric} {
+    foreach l [split [lindex $res 2] \n] { if {[regexp "^$metric\\s" $l]} { return [regsub -all {\s+} $l { }] } }
+    return "$metric: no line ([lindex $res 1])"
+}
+proc f_iref_std_vt {} {
+    # the M5 design's standard-Vt sources and reference: IREF pin at 0.15 V
+    set dut [patch_netlist iref_std_vt {
+        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}
+        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}}]
+    set c [bench_check $dut [file dirname $dut]/char iref {{sf -40}} iref_v]
+    return [list [list iref_v [row_failed $c iref_v] [row_line $c iref_v]]]
+}
+proc f_ref_2to1 {} {
+    # reference drawn twice the unit's width (a 2:1 mirror): with the
+    # transistor sink the LSB and full scale are half the contract's
+    set dut [patch_netlist ref_2to1 {
+        {ixsteer.spice {^(XMREF .*)w=14 } {\1w=28 }}}]
+    set c [bench_check $dut [file dirname $dut]/char iref {{tt 27}} {lsb_sink_ua fs_sink_ua}]
+    return [list [list lsb_sink [row_failed $c lsb_sink_ua] [row_line $c lsb_sink_ua]] \
+                 [list fs_sink [row_failed $c fs_sink_ua] [row_line $c fs_sink_ua]]]
+}
+proc f_no_replica {} {
+    # reference diode-connected directly: its Vds = |Vgs|, the units' = VDD - NS
+    set dut [patch_netlist no_replica {
+        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
+        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}]
+    set c [bench_check $dut [file dirname $dut]/char dc_transfer {{sf -40}} gain_sys_pct]
+    return [list [list gain_sys [row_failed $c gain_sys_pct] [row_line $c gain_sys_pct]]]
+}
+proc f_brief_start {} {
+    # the brief's starting point: pfet_01v8 3.5/5 sources and reference,
+    # reference diode-connected directly: the units leave saturation at 1.62 V
+    set dut [patch_netlist brief_start {
+        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
+        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
+        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
+        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}]
+    set c [bench_check $dut [file dirname $dut]/char {dc_transfer psrr} {{sf -40}} psrr_dc_db]
+    return [list [list psrr_dc [row_failed $c psrr_dc_db] [row_line $c psrr_dc_db]]]
+}
+proc f_bias_decap_vss {} {
+    # a bias decoupling MOS capacitor on IREF tied to VSS instead of VDD
+    # (nfet_01v8 80/20, ~14 pF): at 1 MHz VBP no longer follows VDD
+    set dut [patch_netlist bias_decap_vss {
+        {ixsteer.spice {^\.ends ixsteer$} "XMDCAP VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20\n.ends ixsteer"}}]
+    set c [bench_check $dut [file dirname $dut]/char {dc_transfer psrr} {{tt 27}} psrr_1m_db]
+    return [list [list psrr_1m [row_failed $c psrr_1m_db] [row_line $c psrr_1m_db]]]
+}
+proc f_short_source_l {} {
+    # sources, reference and dummies shrunk to L 0.5 at the same W/L (1.4/0.5)
+    set dut [patch_netlist short_source_l {
+        {ixsteer.spice {w=14 l=5} {w=1.4 l=0.5}}
+        {ixsteer_unit.spice {w=14 l=5} {w=1.4 l=0.5}}}]
+    set c [bench_check $dut [file dirname $dut]/char {dc_transfer rout} {{tt 27}} {rout_fs_mohm inl_10k_lsb}]
+    return [list [list rout [row_failed $c rout_fs_mohm] [row_line $c rout_fs_mohm]] \
+                 [list inl_10k [row_failed $c inl_10k_lsb] [row_line $c inl_10k_lsb]]]
+}
+proc f_iref_leaker {} {
+    # a pull-down keeper on IREF (to define an unconnected pin) steals
+    # reference current: the LSB no longer scales with IREF
+    set dut [patch_netlist iref_leaker {
+        {ixsteer.spice {^\.ends ixsteer$} "XMLEAK IREF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20\n.ends ixsteer"}}]
+    set c [bench_check $dut [file dirname $dut]/char iref_sens {{tt 27}} iref_sens]
+    return [list [list iref_sens [row_failed $c iref_sens] [row_line $c iref_sens]]]
+}
+
 # ---- the faults ---------------------------------------------------------
 # each proc returns a list of {check caught? detail}
 proc f_msb_w25 {} {
@@ -158,6 +255,13 @@ set faults {
     lint_w_u         "W=14u in a netlist"                        lint
     pins_swapped     "extracted OUTP/OUTN swapped"               pinorder
     missing_meas     "a .meas result missing"                    checker
+    iref_std_vt      "standard-Vt sources/reference (IREF pin)"  iref_v
+    ref_2to1         "reference W 28: a 2:1 mirror"              {lsb_sink fs_sink}
+    no_replica       "replica switch removed (mirror Vds)"       gain_sys
+    brief_start      "brief's 3.5/5 std-Vt sources, no replica"  psrr_dc
+    bias_decap_vss   "IREF decap tied to VSS, not VDD"           psrr_1m
+    short_source_l   "sources at L 0.5 (same W/L)"               {rout inl_10k}
+    iref_leaker      "pull-down keeper on IREF"                  iref_sens
 }
 file mkdir $B
 set rows {}; set missed 0
