@@ -1,7 +1,8 @@
 # flow/mc_variant.tcl -- build-time variants of the committed netlist for the
 # mismatch study. Text substitution only: netlist/ixsteer*.spice are read,
 # never written. Every pfet/nfet instance is redirected to the mismatch-free
-# wrappers (netlist/pfet_nomm.spice, nfet_nomm.spice) except the devices
+# wrappers (netlist/pfet_nomm.spice, pfet_lvt_nomm.spice, nfet_nomm.spice)
+# except the devices
 # named in `keep`:
 #   XMREF        the reference (mirror) transistor in ixsteer
 #   XU<b>_<n>    the source XMCS of that one unit (its switches and
@@ -16,14 +17,15 @@ proc mcvar::write {dir keep} {
     set net [file join $ix::root netlist]
     if {$keep eq "all"} { return [file join $net ixsteer.spice] }
     file mkdir $dir
-    set nomm "* mismatch-free wrappers\n.include [file join $net pfet_nomm.spice]\n.include [file join $net nfet_nomm.spice]\n"
-    set map [list sky130_fd_pr__pfet_01v8 pfet_nomm sky130_fd_pr__nfet_01v8 nfet_nomm]
+    set nomm "* mismatch-free wrappers\n.include [file join $net pfet_nomm.spice]\n.include [file join $net pfet_lvt_nomm.spice]\n.include [file join $net nfet_nomm.spice]\n"
+    # the low-Vt name first: string map takes the first key that matches
+    set map [list sky130_fd_pr__pfet_01v8_lvt pfet_lvt_nomm sky130_fd_pr__pfet_01v8 pfet_nomm sky130_fd_pr__nfet_01v8 nfet_nomm]
     # unit: all devices wrapped; the _mm copy keeps XMCS with mismatch
     set unit [ix::slurp [file join $net ixsteer_unit.spice]]
     set uall [string map $map $unit]
     set umm {}
     foreach line [split $uall \n] {
-        if {[regexp {^XMCS } $line]} { set line [string map {pfet_nomm sky130_fd_pr__pfet_01v8} $line] }
+        if {[regexp {^XMCS } $line]} { set line [string map {pfet_lvt_nomm sky130_fd_pr__pfet_01v8_lvt pfet_nomm sky130_fd_pr__pfet_01v8} $line] }
         lappend umm $line
     }
     set umm [string map {ixsteer_unit ixsteer_unit_mm} [join $umm \n]]
