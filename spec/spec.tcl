@@ -114,6 +114,6 @@ spec::row metric inl_10k_lsb unit LSB max 0.5 abs 1 bench rout \
 spec::row metric iref_sens unit - min 0.95 max 1.05 bench iref_sens \
     cond "S = (dLSB/LSB)/(dIREF/IREF), IREF 9..11 uA, farthest from 1 over 1.62/1.8/1.98 V" \
     reason "the gain is IREF's: a +-10 % IREF trim must set the gain to 0.5 % (1 sigma of the mismatch gain spread)"
-spec::row metric gain_sys_pct unit % max 1.5 abs 1 bench dc_transfer \
+spec::row metric gain_sys_pct unit % max 1.4 abs 1 bench dc_transfer \
     cond "gain error at VDD 1.62, 1.8, 1.98 V (unit Vds moves with VDD), worst |x|" \
-    reason "3 % gain budget minus 3 sigma mismatch (3 x 0.49 %): the mirror's drain-voltage difference may cost 1.5 %"
+    reason "3 % gain budget minus 3 sigma mismatch (3 x 0.53 %): the mirror's drain-voltage difference may cost 1.4 %"

@@ -1,5 +1,13 @@
 # ixsteer -- hand analysis (issue M1, item 3)
 
+**Sections 1-11 analyse the M1 design** (standard-Vt pfet_01v8 14/5 sources,
+reference diode-connected directly). **Section 12 analyses the M6 change**
+(low-Vt pfet_01v8_lvt sources, reference and dummies; a replica of the
+unit's on-switch in the reference branch) and the rows it added; where it
+changes a figure of sections 1-11, section 12 says so. Studies 2-5 of the
+script still run the M1 unit (a copy with the standard device) so that the
+tables below stay reproducible; studies 8-11 run the M6 design.
+
 Hand formulas first; the device numbers they need come from small
 device-level ngspice runs of the kit's models, not from guesses. Everything
 quoted as "device sim" is reproduced by
@@ -407,3 +415,232 @@ No limit in `spec/spec.tcl` is wrong. Items for the lead:
    Headroom (section 1) is the only reason for 14/5.
 5. Tell the user in the datasheet that the IREF pin can sit as low as
    0.15 V (sf -40 C, 1.62 V), so their sink must saturate below that.
+
+
+---------------------------------------------------------------------------
+
+## 12. M6: the IREF interface and what a designer asks next
+
+Studies 8-11 of `docs/hand/device_params.tcl`; block figures from
+`flow/run_corners.tcl` (benches `iref`, `psrr`, `rout`, `iref_sens`,
+`dc_transfer`), schematic, 15 corners x VDD 1.62 / 1.8 / 1.98 V unless stated.
+
+### 12.1 What the user's sink needs, and why the M1 pin fails
+
+The user draws 10 uA out of IREF with an on-chip sink. A sensible one is a
+kit nfet_01v8 mirror: W/L 4/2 (L = 2 for matching and output resistance,
+Vov ~ 0.2 V, moderate-to-strong inversion; 8 um^2 per device). Study 9,
+15 corners: Vgs 0.70..0.81 V, BSIM Vdsat 0.14..0.23 V, gds/Id
+0.048..0.064 /V. Where it leaves saturation, defined as the Vds at which
+its current falls 1 % below its own saturation line (through Vds = Vgs and
+Vgs + 0.2 V, so channel-length modulation does not count as loss of
+saturation): **0.30..0.38 V, worst 0.380 V at fs 125 C** (5 % below:
+0.24 V). The limit adds 70 mV for the user's ground: a sink tied to a VSS
+that sits 50 mV above ours under load plus routing IR:
+
+    V(IREF) >= 0.38 + 0.07 = 0.45 V      (spec row iref_v, all corners x 3 supplies)
+
+M1: V(IREF) = VDD - |Vgs(14/5 std)| = 1.62 - 1.467 = **0.153 V** (sf -40,
+1.62 V; study 8 right column): the row fails by 0.30 V, and no nfet
+sink at 10 uA is saturated there (at 0.15 V the 4/2 mirror is 5 %
+below its line already at 0.24 V).
+
+### 12.2 The fix: a low-Vt reference and units
+
+The options of the issue, with numbers:
+
+* **Wider reference branch**: the reference must be the unit's device and
+  size (the mirror ratio is the LSB); a wider reference alone divides the
+  LSB. Widening both (28/5) buys ~0.08 V (section 1) and breaks the area.
+* **Input mirror** (IREF flows into the pin, an nfet diode inside): works
+  (pin at an nfet Vgs ~0.75 V), but changes the contract, adds a second
+  mirror's mismatch (sqrt(2) more gain spread) and a pin-direction change
+  in every view.
+* **Low Vt (chosen)**: pfet_01v8_lvt 14/5, same layout pitch. Study 8:
+  |Vgs| at 10 uA = 0.64..1.04 V (std: 1.21..1.47 V): **V(IREF) >= 0.580 V
+  at sf -40 C, 1.62 V** (block: 0.577 V), 0.13 V above the limit. The
+  contract stays: 10 uA drawn out of IREF.
+
+Device facts checked in the kit: pfet_01v8_lvt bins span W 7..1010 um at
+L 4..8 um (model plowvt_model.2), so W = 14, L = 5, nf = 1 is one bin;
+Magic's device type is `pfetlvt` (the LVTN implant, GDS 125/44, is
+generated from it: grow 0.18, merged over the array); lvtn.3a/3b (spacing
+to non-LVT FETs) are met by 2.8 um between the array and the replica
+switch; netgen's sky130A setup treats pfet_01v8_lvt as its own device
+class (64 -> 33 after merging parallel dummies; unique match); the guard
+ring / well check counts gates by poly AND diff area (70 um^2), which the
+low-Vt device keeps.
+
+Headroom of the unit (study 11, OUTP at 0.62 V): source Vds = VDD - NS =
+0.404 V against Vdsat 0.240 V at sf -40 / 1.62 V (the low-Vt Vdsat is the
+std one's, 0.244 V: same W/L, same margin 0.16 V as M1). Unit compliance
+(0.5 LSB drop) 1.04..1.55 V (block: compliance_v_1v62 >= 1.04 V at
+fs 125; M1 1.18 V): the low-Vt source has a higher Vdsat at hot/fast
+corners (0.42 V at fs 125 C vs 0.32 V std), which costs ~0.1 V of
+compliance; limit 0.75 V.
+
+### 12.3 The mirror's drain voltages: the replica switch
+
+Each unit's source runs at Vds = VDD - NS, NS = |Vgs| of its on-switch
+(gate at 0 V): 0.40..1.12 V, moving 1:1 with VDD. A reference
+diode-connected directly runs at Vds = |Vgs(ref)|, fixed. The systematic
+ratio error is (gds/Id) x (Vds,ref - Vds,unit); for the low-Vt 14/5,
+gds/Id = 0.012..0.09 /V (study 11: large at low Vds, sf -40 1.62 V).
+
+Fix: **XMRS**, an always-on copy of the switch (pfet_01v8 1/0.15, gate on
+VSS, body VDD) between the reference's drain NSR and IREF; the diode is
+closed from IREF to the gate. XMRS carries the same 10 uA at the same
+gate voltage, so NSR = NS and Vds,ref = Vds,unit as long as XMRS is
+saturated: NSR - V(IREF) >= Vdsat,sw, i.e.
+VDD <= |Vgs(ref)| + |Vgs(sw)| - Vdsat,sw (1.67 V tt 27; 2.0 V sf -40;
+1.28 V ff 125). Below that VDD it replicates exactly; above it XMRS goes
+triode, NSR ~ V(IREF) and Vds,ref -> |Vgs(ref)|: it can never do worse
+than the plain diode, and V(IREF) is unchanged (the diode closes at IREF).
+
+Study 11 (Vds ref / unit): tt 27: 0.566/0.584 (1.62 V), 0.687/0.750 (1.8),
+0.756/0.918 (1.98); sf -40: 0.409/0.404, 0.552/0.568, 0.696/0.735;
+fs 125: 0.553/0.776, 0.576/0.945, 0.589/1.115 (XMRS triode).
+
+Block gain error, 15 corners x 3 supplies (schematic):
+
+| design | gain error range | worst at | tt 27: 1.62 / 1.8 / 1.98 V |
+|---|---|---|---|
+| M1 (std Vt, plain diode) | -1.50 .. -0.09 % | sf -40, 1.62 V | -0.87 / -0.63 / -0.43 % |
+| low Vt, plain diode | -1.81 .. +0.95 % | sf -40, 1.62 V | -0.62 / -0.19 / +0.10 % |
+| **low Vt + replica (M6)** | **-0.04 .. +1.23 %** | fs 125, 1.98 V | +0.07 / +0.14 / +0.28 % |
+
+The positive residue at hot fast corners and high VDD is the XMRS-triode
+region (Vds,ref < Vds,unit by up to 0.53 V, gds/Id 0.012 /V: +0.6 %) plus
+the units' higher Vds raising their current. Supply slope at tt 27:
+0.58 %/V (plain diode: 2.0 %/V).
+
+**Limit (row gain_sys_pct, worst |gain error| over the three supplies):**
+the 3 % gain budget (section 10.3) minus 3 sigma of the mismatch gain
+spread (12.4: 3 x 0.53 % = 1.6 %) leaves **1.4 %** for the drain-voltage
+difference. M6 worst 1.23 %; the low-Vt design without the replica fails
+it (-1.81 %, planted fault `no_replica`). The 1.8 V row gain_err_pct
+(limit 3 %, section 10.3) stays.
+
+### 12.4 Matching with the low-Vt device
+
+The kit's low-Vt Vth mismatch is `sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt =
+1.089e-2` V.um (standard 5.856e-3): Pelgrom 10.89 / sqrt(70) = 1.30 mV.
+Study 10 (tt_mm, 200 draws) measures sigma(|Vgs|) = **0.91 mV** (the kit's
+model does not give the full parameter value; I report what it does) and
+a mirror pair sigma(I)/I = 0.77 % -> single device 0.54 %; with gm/Id 5.49
+(tt 27), 0.91 mV gives 0.50 %. I take **sigma_u = 0.52 %** (std 14/5:
+0.39 %; x1.33).
+
+* sigma(DNL 15->16) = sqrt(31) sigma_u = 0.029 LSB; sigma(INL max) =
+  2.78 sigma_u = 0.014 LSB; expected worst of 30 MC runs ~0.07 LSB against
+  0.5 LSB. Short MC (10 runs x 3 corners): worst 0.043 LSB.
+* Gain: sigma = sigma_u sqrt(1 + 1/31) = 0.53 %, 3 sigma = 1.6 %.
+
+### 12.5 Transistor sink: LSB and full scale with it
+
+Bench `iref`: the nfet 4/2 mirror (diode fed by an ideal 10 uA) draws IREF.
+Its copy sits at Vds = V(IREF), its diode at Vgs ~0.75 V, so with
+gds/Id ~0.05 /V it delivers 10 uA x (1 + 0.05 (V(IREF) - Vgs)): 9.88 uA at
+V(IREF) = 0.58 V (sf -40, 1.62 V) .. 10.27 uA at 1.34 V (fs 125, 1.98 V).
+The LSB follows it 1:1 (the gain is IREF's): lsb_sink_ua 9.88..10.38 uA,
+fs_sink_ua 306..322 uA over 15 corners x 3 supplies; limits as the brief's
+LSB/FS rows (9..11, 279..341 uA). The error is the user's sink's, and the
+datasheet says so. Planted fault `ref_2to1` (reference W 28, a 2:1 mirror)
+fails both rows; `iref_std_vt` (the M1 devices) fails iref_v (0.151 V).
+With the M1 pin (0.15 V) the same sink still gives 9.12 uA at 1.62 V: the
+LSB row alone would not have caught the headroom problem; the pin row does.
+
+### 12.6 LSB sensitivity to IREF
+
+LSB = IREF x ratio, ratio = (1 + lambda dVds) with the replica; both
+devices stay saturated from 9 to 11 uA, so S = (dLSB/LSB)/(dIREF/IREF) = 1
++ d ln(ratio)/d ln(IREF) ~ 1 - (small: Vgs, NS and Vdsat move with IREF).
+Measured 0.991..0.997. **Limit 0.95..1.05**: a user who trims the gain
+through IREF over +-10 % must land within 0.5 % (1 sigma of the mismatch
+gain spread, 12.4): |S - 1| x 10 % <= 0.5 %. Planted fault `iref_leaker`
+(a pull-down keeper nfet 0.42/20 on IREF, the kind added to define an
+unconnected pin) steals ~4 uA of reference current: S = 0.73.
+
+### 12.7 PSRR of the differential output at mid-scale
+
+Code 16 (OUTP 16 units, OUTN 15), 1 V AC on VDD and on the data high
+level (the drivers share the supply), ideal 10 uA at IREF.
+
+*DC.* All units move together with VDD; the differential output sees one
+unit's change: dVdiff/dVDD = R_L x I_u x s, s = the gain's supply slope.
+With s = 0.58 %/V (12.3): 2 kOhm x 10 uA x 0.0058 = 0.12 mV/V -> **79 dB**
+(tt 27; measured 78.8 dB at 1.8 V). Worst measured 73.0 dB (fs -40).
+**Limit 45 dB**: the whole 0.36 V supply range may move the mid-scale
+output by at most 0.1 LSB = 2 mV: 20 log(0.36 / 0.002) = 45.1 dB.
+Planted fault `brief_start` (the brief's starting point: std pfet 3.5/5
+sources in strong inversion, plain diode): at sf -40 C the units leave
+saturation at 1.62 V and the reference does not: 39.0 dB, FAIL.
+
+*1 MHz.* VBP must follow VDD. It is held to VDD by the gate capacitance of
+the 64 sources (Cgs + Cgb ~ 0.4 pF each, ~25 pF) and to ground-referenced
+nodes only by the units' Cgd to their NS nodes (~4 fF each, 0.13 pF):
+tracking error ~0.13/25 = 0.5 % -> dI_u = gm x 0.005 = 0.28 uA/V ->
+0.55 mV/V at 2 kOhm -> ~65 dB. Measured 57..67 dB (schematic), 50..52 dB
+extracted (short corners: the layout adds VDD-to-output coupling).
+**Limit 34 dB**: 100 mV of 1 MHz ripple (5 % of 1.8 V, shared digital
+supply) may move the mid-scale output by 0.1 LSB (2 mV): 20 log(0.1/0.002)
+= 34 dB. Planted fault `bias_decap_vss` (a 14 pF nfet 80/20 decoupling
+cap on IREF tied to VSS instead of VDD): VBP stays at ground at 1 MHz, the
+whole ripple lands on Vsg: 25.8 dB, FAIL.
+
+### 12.8 Output resistance versus code, and the INL it causes into 10 kOhm
+
+One unit: R_u = r_o,src (1 + (gm + gmb)_sw r_o,sw) + r_o,sw (the on-switch
+cascodes the source). Study 11 at 1.62 V: tt 27 2.74 MOhm x 7.3 ->
+22.9 MOhm; sf -40 1.10 MOhm x 7.9 -> 9.9 MOhm (source Vds 0.40 V, near
+its knee); fs 125 4.47 MOhm x 1.9 -> 13.0 MOhm (the 0.15 um switch has
+almost no intrinsic gain at 125 C). At code k, Rout(k) ~ R_u / k; bench
+`rout` measures G_out(k) = 1/Rout(k) at every code by a 1 mHz AC source in
+the load's return, at the 2 kOhm operating point.
+
+Into a load R_L the k units deliver I_k = I_N(k) / (1 + R_L G(k)); with
+G(k) = k / R_u the endpoint INL bow is N^2 R_L / (4 R_u). For R_L =
+10 kOhm: 961 x 10 k / (4 x 9.9 M) = 0.24 LSB (sf -40, 1.62 V). The bench
+figure uses the measured G(k) (Norton current I_N = I(1 + 2k G) from the
+2 kOhm point, then into 10 kOhm); it is larger where G grows faster than k
+(the switch loses cascode gain as the output rises with code): worst
+**0.348 LSB at fs 125 C, 1.62 V**; 0.12 LSB at tt 27. 10 kOhm x full scale
+(3.1 V) exceeds the compliance, so the figure is the linear effect of Rout
+on a load 5 x the brief's, not a measurement into a real 10 kOhm load.
+
+**Limit 0.5 LSB** (inl_10k_lsb): N-bit integral accuracy (|INL| <= 1/2 LSB)
+into 10 kOhm. This is looser than the brief's 0.25 LSB, which holds at the
+brief's 2 kOhm load (where the Rout part is <= 0.05 LSB); I state the
+trade openly: the M1 standard-Vt source gives 0.17 LSB worst, the low-Vt
+source has half its r_o (study 11 vs M1: 1.10 vs 2.12 MOhm at sf -40)
+and gives 0.35 LSB. A 0.25 LSB limit would have kept the 0.15 V IREF pin
+or needed L >= 8 sources (array 1.6 x wider in x: over the 0.015 mm^2
+area with this floorplan). The lever that does not cost area is the
+switch's intrinsic gain (L 0.15 -> 0.3 gives 0.03 LSB at sf -40), but a
+longer switch also raises NS: in a quick test (switch and replica at
+1/0.3) the sources collapsed at sf -40, 1.62 V (LSB 0.49 uA). That belongs
+to the switch cell's own analysis. Derived Rout row: R_u >= N^2 R_L /
+(4 x 0.5) = 4.8 MOhm -> **Rout(31) >= 0.155 MOhm** (rout_fs_mohm);
+measured >= 0.320 MOhm (sf -40, 1.62 V). Planted fault `short_source_l`
+(sources at L 0.5, W 1.4, the same W/L): Rout(31) 0.076 MOhm, INL 1.09
+LSB, both rows FAIL.
+
+### 12.9 Summary of the M6 rows (schematic, 15 corners x 3 supplies)
+
+| row | limit | hand | measured worst (where) | planted fault |
+|---|---|---|---|---|
+| iref_v | >= 0.45 V | 0.580 V | 0.577 V (sf -40, 1.62 V); M1: 0.153 V | iref_std_vt: 0.151 V |
+| lsb_sink_ua (x3 VDD) | 9..11 uA | 9.88..10.3 | 9.88..10.38 | ref_2to1: 5.09 uA |
+| fs_sink_ua (x3 VDD) | 279..341 uA | 306..320 | 306.2..321.8 | ref_2to1: 158 uA |
+| psrr_dc_db | >= 45 dB | 79 (tt) | 73.0 (fs -40) | brief_start: 39.0 dB |
+| psrr_1m_db | >= 34 dB | ~65 | 57.3 (sf -40); ext ~50 | bias_decap_vss: 25.8 dB |
+| rout_fs_mohm | >= 0.155 MOhm | 0.32 (sf -40) | 0.320 (sf -40, 1.62 V) | short_source_l: 0.076 |
+| inl_10k_lsb | <= 0.5 LSB | 0.24 (uniform) | 0.348 (fs 125, 1.62 V) | short_source_l: 1.09 |
+| iref_sens | 0.95..1.05 | ~0.99 | 0.991 (sf -40) | iref_leaker: 0.73 |
+| gain_sys_pct | <= 1.4 % | -0.04..+1.2 | 1.23 (fs 125, 1.98 V) | no_replica: -1.81 % |
+
+Changes to figures of sections 1-11: IREF pin 0.58..1.34 V (was
+0.15..~0.8 V); unit sigma 0.52 % (was 0.39 %); gain error range
+-0.04..+1.23 % over all supplies (was -1.5..-0.1 %); compliance at
+1.62 V >= 1.04 V (was 1.18 V); INL into 2 kOhm <= 0.041 LSB at 1.62 V
+(sf -40; was ~0.02): all inside their limits.
