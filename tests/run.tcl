@@ -17,6 +17,7 @@ set steps {
     unit_metrics   {tclsh tests/test_metrics.tcl}
     unit_pinorder  {tclsh tests/test_pinorder.tcl}
     unit_coupling  {tclsh tests/test_coupling.tcl}
+    unit_replica   {tclsh tests/test_replica.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
     layout         {make layout}

@@ -1,15 +1,19 @@
 # ixsteer — 5-bit binary-weighted current-steering DAC on SKY130
 
 One IP block carried from a written specification to extracted sign-off:
-31 unit cells (pfet_01v8 source W/L 14/5, differential pfet switch pair,
-local complementary drive), a diode-connected reference, a common-centroid
-8×8 source array with a ring of dummies, 1.8 V, all devices 1.8 V.
+31 unit cells (low-Vt pfet_01v8_lvt source W/L 14/5, differential pfet
+switch pair, local complementary drive), a diode-connected low-Vt reference
+with a replica of the on-switch in its branch, a common-centroid 8×8 source
+array with a ring of dummies, 1.8 V, all devices 1.8 V.
 
 ```
 .subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
 ```
-IREF: 10 µA drawn out of the pin by the user. D0 is the LSB; code 31 steers
-all 31 units (310 µA nominal) to OUTP.
+IREF: 10 µA drawn out of the pin by the user; the pin sits at 0.58..1.34 V
+over corners and VDD 1.62..1.98 V (the user's sink must stay saturated at
+0.58 V; an nfet_01v8 4/2 mirror needs 0.38 V). The gain is IREF's:
+LSB = IREF × (1 + gain error). D0 is the LSB; code 31 steers all 31 units
+(310 µA nominal) to OUTP.
 
 ## Set-up: two commands
 
@@ -32,7 +36,7 @@ Other targets: `make faults` (planted faults, one row each),
 |---|---|
 | `spec/spec.tcl` | the specification table: brief figure beside our limit, reason for each added/revised limit |
 | `netlist/` | hand-written SPICE: `ixsteer_unit.spice`, `ixsteer.spice` (the top) |
-| `bench/` | ngspice decks: `fixture.spice` (one DUT, loads, ideal sources), `dc_transfer`, `compliance`, `transient` |
+| `bench/` | ngspice decks: `fixture.spice` (one DUT, loads, ideal sources), `dc_transfer`, `compliance`, `iref` (pin voltage, nfet-mirror sink), `psrr`, `rout`, `iref_sens`, `transient` |
 | `flow/` | tclsh: corner engine (`run_corners.tcl`, `deck.tcl`, `metrics.tcl`, `stimulus.tcl`), checker (`check.tcl`), lint, layout/DRC/LVS/extraction/pin-order/well checks, faults, MC, views, datasheet |
 | `layout/` | Magic Tcl generator of the layout (parameters, one proc per device) |
 | `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |

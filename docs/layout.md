@@ -3,14 +3,15 @@
 Generator: `layout/ixsteer.tcl` (Magic Tcl, headless; sources `prims.tcl`,
 `map.tcl`, `array.tcl`, `su.tcl`, `block.tcl`). All devices are painted
 (pdiff/pfet/poly/contacts), no kit cell is instantiated. Output goes to
-`build/` only. Bounding box 51.48 x 170.60 um = **0.00878 mm^2** (limit
+`build/` only. Bounding box 51.48 x 172.90 um = **0.00890 mm^2** (limit
 0.015 mm^2); `flow/layout.tcl` fails if it is over.
 
 ![layout](layout.png)
 
 ## Floorplan
 
-* **Source array** (top): 8 x 8 pfet W14 L5, column pitch 6.0 um, row pitch
+* **Source array** (top): 8 x 8 low-Vt pfet (Magic `pfetlvt`,
+  sky130_fd_pr__pfet_01v8_lvt) W14 L5, one LVTN implant over the array, column pitch 6.0 um, row pitch
   15.0 um; gate poly horizontal at the top of each device (poly contact bar).
   Between columns 3 and 4 there is an extra 1.0 um holding an n-tap strip:
   without it the centre pdiff is ~24 um from the ring and Magic flags LU.3
@@ -23,8 +24,14 @@ Generator: `layout/ixsteer.tcl` (Magic Tcl, headless; sources `prims.tcl`,
 * Sources: metal1 strip per device, metal2 VDD rail over every source column,
   tied to the ring at top and bottom. Gates: metal1 bar per row (rows 1..6)
   = IREF; the bars are joined by two metal2 spines (columns 3 and 4) that
-  leave the array at the top: pin IREF. Reference: drain strapped to its own
-  gate bar. Dummies: drain, gate and source strapped together on metal1
+  leave the array at the top: pin IREF. Reference: its drain (NSR) leaves
+  on a metal1 jog to its own lane (column 4, the lane of row 3) and runs
+  **up** to the replica switch XMRS (pfet_01v8 1/0.15) drawn above the
+  top guard ring, in an extension of the array n-well; XMRS's drain joins
+  the IREF metal2 at the pin, its gate is on VSS through a metal3 line down
+  column 4 (over the device's drain side, clear of the lanes) to the top
+  VSS shield track SH2 of the switch block. The LVTN implant ends 2.8 um
+  from XMRS (lvtn.3a/3b). Dummies: drain, gate and source strapped together on metal1
   (VDD); body = n-well = VDD.
 * Drains: each unit's drain leaves on a metal1 jog to its own metal2 **lane**
   over the gate of its column (lane x = 1.05 + 0.6 (r-1) um, r = array row)

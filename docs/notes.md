@@ -1,13 +1,22 @@
 # Notes: what we noticed and left alone
 
-- **IREF headroom for the user's sink.** The reference is a diode-connected
-  14/5 pfet: the IREF pin sits at VDD − |Vgs| ≈ 0.44 V (tt 27, 1.8 V) and
-  only about 0.15 V at sf −40 °C, VDD 1.62 V (docs/hand_analysis.md). The
-  user's 10 µA sink must work with 0.15 V across it (e.g. an nfet mirror in
-  weak inversion, or a resistor from a higher rail). The benches use an ideal
-  source. A wider reference (28/5) would gain only ~0.08 V and cost area.
-- **LSB accuracy is the mirror's, not IREF's.** Every figure assumes IREF =
-  10 µA exactly; an IREF error scales LSB and full scale one-to-one.
+- **IREF headroom for the user's sink (fixed in M6).** The M1 reference (a
+  diode-connected standard-Vt 14/5 pfet) left the IREF pin at 0.15 V at
+  sf −40 °C, VDD 1.62 V, where no realistic sink is saturated. M6 moved the
+  sources, the reference and the dummies to pfet_01v8_lvt (same W/L): the
+  pin sits at 0.58..1.34 V; the spec row iref_v holds ≥ 0.45 V (an nfet
+  4/2 mirror's saturation knee, 0.38 V, + 70 mV), and bench/iref.spice
+  runs the block from such a sink (docs/hand_analysis.md section 12). Costs:
+  unit sigma 0.52 % instead of 0.39 % (the kit's low-Vt A_VT is 1.9 ×), and
+  half the source r_o: the Rout-caused INL into 10 kΩ is 0.35 LSB worst
+  (fs 125 °C, 1.62 V) against 0.17 for the M1 device (limit 0.5 LSB).
+- **The replica switch XMRS must follow the unit's switch.** If the switch
+  pair's device, W or L change, XMRS in netlist/ixsteer.spice and the
+  replica in layout/array.tcl must change with it (tests/test_replica.tcl
+  fails otherwise).
+- **The gain is IREF's.** Every figure assumes IREF = 10 µA exactly; an IREF
+  error scales LSB and full scale one-to-one (measured sensitivity
+  0.991..0.997, row iref_sens), and the datasheet says so.
 - **ngspice threads.** The installed ngspice is built with OpenMP and runs 2
   threads per process whatever OMP_NUM_THREADS says; with several decks in
   parallel the spinning threads oversubscribe the cores (two decks on two
