@@ -1,7 +1,7 @@
 * ixsteer -- 5-bit binary-weighted current-steering DAC, SKY130, 1.8 V.
 * Interface contract (pin order): VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
 *   IREF  10 uA drawn OUT of this pin by the user (diode-connected reference);
-*         the pin sits at VDD - |Vgs(ref)|: 0.58..1.30 V over corners and
+*         the pin sits at VDD - |Vgs(ref)|: 0.58..1.34 V over corners and
 *         1.62..1.98 V (docs/hand_analysis.md, section 12)
 *   D0    LSB; code 31 steers all 31 units to OUTP
 * 31 real unit instances: bit k has 2^k units (ngspice m= on subcircuits is

@@ -12,7 +12,8 @@
 *      (docs/hand_analysis.md, sections 1 and 12). W/L 14/5 stays: the
 *      array pitch and area do not change, L = 5 keeps the output
 *      resistance high. The kit's low-Vt Vt mismatch is 10.89 mV um
-*      (standard 5.856): sigma(I)/I ~ 0.7 % per unit, see section 12.4.
+*      (standard 5.856): sigma(I)/I = 0.52 % per unit (0.39 % standard Vt),
+*      see section 12.4.
 * MSP/MSN differential switch pair, minimum length for speed; W = 1 keeps
 *      the gate charge (glitch) small; each carries only 10 uA.
 * MI1/MI2 local inverters: DB = not D drives MSP, DD = D drives MSN, so the
