@@ -27,17 +27,20 @@ set SCH [file join $R netlist ixsteer.spice]
 #   SOURCE: {layout KNOB ?-merged {A B}?}  generator knob (-merged: the knob
 #           shorts two ports; its extraction is C-only and the bench drives
 #           the merged port from both drivers through 100 Ohm each), or
-#           {proc NAME}  f_NAME builds the faulty copy, returns a context
+#           {proc NAME}  f_NAME builds the faulty copy, returns a context, or
+#           {patch EDITS}  copies of the schematic netlists with edits
+#           {file regexp replacement}, each of which must hit
 #   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
-#           lint, pinorder, {spec VIEW METRICS ?STEP?} or {checker METRIC}
+#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-benches B? ?-corner {C T}?}
+#           or {checker METRIC}
 set ::faults {}
 proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
 
 fault msb_w25 "MSB 16 units' sources at W 2.5 (schematic)" {proc msb_w25} {
-    {{spec sch dnl_lsb 16} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 16$}}
+    {{spec sch dnl_lsb -step 16} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 16$}}
 }
 fault drain_open "one unit's drain via opened (layout)" {layout drain_open} {
-    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8 S/D\)}}
+    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8_lvt S/D\)}}
     {{spec ext dnl_lsb} fail {^dnl_lsb ext \S+ FAIL }}
 }
 fault gate_short_b34 "data buses D3 and D4 shorted on metal3 (layout)" {layout gate_short_b34 -merged {D3 D4}} {
@@ -63,24 +66,60 @@ fault missing_meas "compliance .meas and its echo removed (bench)" {proc missing
     {{checker compliance_v} fail {^compliance_v sch .*FAIL \(missing at tt 27\)$}}
 }
 fault dummy_w12 "one dummy drawn W 12 instead of 14 (layout)" {layout dummy_w12} {
-    {lvs fail {^FAIL lvs: LVS devices setup: property w: layout pfet_01v8 X\d+ at \(0\.00,0\.00\) um w=12 vs schematic MDUM\d+ w=14}}
+    {lvs fail {^FAIL lvs: LVS devices setup: property w: layout pfet_01v8_lvt X\d+ at \(0\.00,0\.00\) um w=12 vs schematic MDUM\d+ w=14}}
     {wellcheck pass {}}
 }
 fault dummy_gate_bias "a dummy's gate tied to IREF, the bias net (layout)" {layout dummy_gate_bias} {
-    {lvs fail {^FAIL lvs: LVS kit setup: net IREF: pfet_01v8 gate 33 layout vs 32 schematic}}
+    {lvs fail {^FAIL lvs: LVS kit setup: net IREF: pfet_01v8_lvt gate 33 layout vs 32 schematic}}
 }
 fault short_d2d3 "metal3 short between the D2 and D3 buses (layout)" {layout short_d2d3 -merged {D2 D3}} {
     {lvs fail {^FAIL lvs: LVS kit setup: net D3: .*gate 12 layout vs 8 schematic.*schematic net D2 has no layout net}}
     {{spec ext {inl_lsb dnl_lsb}} fail {^inl_lsb ext \S+ FAIL .*dnl_lsb ext \S+ FAIL }}
 }
 fault gate_open_msb "one MSB unit's gate contact removed: floating gate (layout)" {layout gate_open_msb} {
-    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8 gate\); net IREF: pfet_01v8 gate 31 layout vs 32 schematic}}
-    {{spec ext dnl_lsb 16} fail {^dnl_lsb ext \S+ FAIL .*dnl_worst_step 16$}}
+    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8_lvt gate\); net IREF: pfet_01v8_lvt gate 31 layout vs 32 schematic}}
+    {{spec ext dnl_lsb -step 16} fail {^dnl_lsb ext \S+ FAIL .*dnl_worst_step 16$}}
 }
 fault outpn_labels "OUTP and OUTN pin labels swapped (layout)" {layout outpn_labels} {
     {lvs fail {^FAIL lvs: LVS kit setup: pin: layout 'OUTN' vs schematic 'OUTP'; pin: layout 'OUTP' vs schematic 'OUTN'}}
     {{spec ext {lsb_ua offset_lsb}} fail {^lsb_ua ext -\S+ FAIL .*offset_lsb ext -\S+ FAIL }}
     {pinorder pass {}}
+}
+
+# M6: the IREF interface and the designer's rows (schematic patches)
+fault iref_std_vt "standard-Vt sources and reference (the M5 devices)" {patch {
+        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}
+        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}}} {
+    {{spec sch iref_v -benches iref -corner {sf -40}} fail {^iref_v sch \S+ FAIL at sf -40}}
+}
+fault ref_2to1 "reference drawn W 28: a 2:1 mirror" {patch {
+        {ixsteer.spice {^(XMREF .*)w=14 } {\1w=28 }}}} {
+    {{spec sch {lsb_sink_ua fs_sink_ua} -benches iref} fail {^lsb_sink_ua sch \S+ FAIL .*fs_sink_ua sch \S+ FAIL }}
+}
+fault no_replica "replica switch removed: reference Vds = |Vgs|" {patch {
+        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
+        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}} {
+    {{spec sch gain_sys_pct -corner {sf -40}} fail {^gain_sys_pct sch -\S+ FAIL at sf -40}}
+}
+fault brief_start "brief's 3.5/5 std-Vt sources, no replica" {patch {
+        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
+        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
+        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
+        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}} {
+    {{spec sch psrr_dc_db -benches {dc_transfer psrr} -corner {sf -40}} fail {^psrr_dc_db sch \S+ FAIL at sf -40}}
+}
+fault bias_decap_vss "IREF decoupling cap tied to VSS, not VDD" {patch {
+        {ixsteer.spice {^\.ends ixsteer$} "XMDCAP VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20\n.ends ixsteer"}}} {
+    {{spec sch psrr_1m_db -benches {dc_transfer psrr}} fail {^psrr_1m_db sch \S+ FAIL }}
+}
+fault short_source_l "sources at L 0.5, same W/L (low output resistance)" {patch {
+        {ixsteer.spice {w=14 l=5} {w=1.4 l=0.5}}
+        {ixsteer_unit.spice {w=14 l=5} {w=1.4 l=0.5}}}} {
+    {{spec sch {rout_fs_mohm inl_10k_lsb} -benches {dc_transfer rout}} fail {^rout_fs_mohm sch \S+ FAIL .*inl_10k_lsb sch \S+ FAIL }}
+}
+fault iref_leaker "pull-down keeper on IREF steals reference current" {patch {
+        {ixsteer.spice {^\.ends ixsteer$} "XMLEAK IREF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20\n.ends ixsteer"}}} {
+    {{spec sch iref_sens -benches iref_sens} fail {^iref_sens sch \S+ FAIL }}
 }
 
 # ---- running a flow step ---------------------------------------------------
@@ -123,6 +162,18 @@ proc f_msb_w25 {dir} {
     regsub -all -line {^(XU4_\d+ .*) ixsteer_unit$} $top {\1 ixsteer_unit_w25} top
     ix::spit $dir/ixsteer.spice $top
     return [dict create dir $dir net $dir/ixsteer.spice]
+}
+# copies of netlist/ixsteer.spice and ixsteer_unit.spice with edits
+# {file regexp replacement}: every edit must hit at least once (a patch that
+# silently misses would leave the design unfaulted)
+proc src_patch {dir edits} {
+    foreach f {ixsteer.spice ixsteer_unit.spice} { set T($f) [ix::slurp $::R/netlist/$f] }
+    foreach e $edits {
+        lassign $e f re sub
+        if {[regsub -all -line -- $re $T($f) $sub T($f)] < 1} { error "patch '$re' does not match netlist/$f" }
+    }
+    foreach f {ixsteer.spice ixsteer_unit.spice} { ix::spit [file join $dir $f] $T($f) }
+    return [dict create dir $dir net [file join $dir ixsteer.spice]]
 }
 proc f_lint_w_u {dir} {
     set t [ix::slurp $::R/netlist/ixsteer_unit.spice]
@@ -206,13 +257,15 @@ proc adapter {net merged out} {
 # checker on the given rows. fail: every row FAIL on a measured value (and
 # the worst DNL at the given code step); a failed run or missing value is
 # an error.
-proc chk_spec {ctx view metrics {wantstep {}}} {
+proc chk_spec {ctx view metrics args} {
     upvar 1 ctx c
+    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27}} $args]
+    set wantstep [dict get $a -step]; set ct [dict get $a -corner]
     set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
-    set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches dc_transfer \
-        -corners {{tt 27}} -out $dir -jobs 1]
+    set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches [dict get $a -benches] \
+        -corners [list $ct] -out $dir -jobs 1]
     if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
     set res [dict create]
     foreach l [split [ix::slurp $dir/results.tsv] \n] {
@@ -223,16 +276,16 @@ proc chk_spec {ctx view metrics {wantstep {}}} {
         return [list error "DC run failed: [expr {[dict exists $res run_error] ? [dict get $res run_error] : {no run_ok}}]"]
     }
     set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views $view \
-        -corners {{tt 27}} -metrics $metrics]
+        -corners [list $ct] -metrics $metrics]
     set parts {}; set all 1
     foreach m $metrics {
         set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
-        if {![regexp {\s(\S+)\s+tt 27\s+\S+\s+(pass|FAIL.*)$} $row -> v verdict]} {
+        if {![regexp "\\s(\\S+)\\s+$ct\\s+\\S+\\s+(pass|FAIL.*)\$" $row -> v verdict]} {
             return [list error "no checker row for $m: [string range $row 0 100]"]
         }
         if {$verdict ne "FAIL" && $verdict ne "pass"} { return [list error "$m: $verdict"] }
         if {$verdict ne "FAIL"} { set all 0 }
-        lappend parts "$m $view $v $verdict at tt 27"
+        lappend parts "$m $view $v $verdict at $ct"
     }
     set line [join $parts "; "]
     if {$wantstep ne {}} {
@@ -269,7 +322,11 @@ proc run_fault {entry} {
             set ctx [src_layout $name {*}[lrange $source 1 end]]
         } else {
             file delete -force $dir; file mkdir $dir
-            set ctx [f_[lindex $source 1] $dir]
+            if {[lindex $source 0] eq "patch"} {
+                set ctx [src_patch $dir [lindex $source 1]]
+            } else {
+                set ctx [f_[lindex $source 1] $dir]
+            }
         }
     } err]} {
         set ctx {}; set srcerr $err
