@@ -18,4 +18,20 @@ if {[llength $need]} {
         ix::die "apt-get install $need failed: [lindex [split $e \n] end]"
     }
 }
-puts "PASS setup: PDK_ROOT=$::env(PDK_ROOT), tools present"
+# klayout-pex (second extractor, M10) needs Python >= 3.12: a venv in
+# build/ with the pinned version and what it depends on (pip resolves them)
+source [file join [file dirname [info script]] kpex_env.tcl]
+if {[kpexenv::version] ne $kpexenv::pin} {
+    set py [kpexenv::python]
+    if {$py eq ""} { ix::die "klayout-pex needs Python >= 3.12: none found (/root/.pyenv/versions/3.12.1/bin/python, python3.12+ on PATH)" }
+    set log [file join $ix::root build kpex-venv-install.log]
+    file mkdir [file dirname $log]
+    file delete -force $kpexenv::venv
+    puts "setup: installing klayout-pex==$kpexenv::pin into $kpexenv::venv ($py)"
+    if {[catch {exec $py -m venv $kpexenv::venv >& $log} e] ||
+        [catch {exec [file join $kpexenv::venv bin pip] install -q --disable-pip-version-check klayout-pex==$kpexenv::pin >>& $log} e]} {
+        ix::die "could not install klayout-pex==$kpexenv::pin into $kpexenv::venv (see $log)"
+    }
+    if {[kpexenv::version] ne $kpexenv::pin} { ix::die "klayout-pex $kpexenv::pin not importable after install (see $log)" }
+}
+puts "PASS setup: PDK_ROOT=$::env(PDK_ROOT), tools present, klayout-pex [kpexenv::version]"

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# flow/kpex_flow.tcl -- `make kpex`: Magic against klayout-pex on one block.
+#   tclsh flow/kpex_flow.tcl -cell CELL -gds GDS -sch SCHEM.spice -rc MAGIC_RC.spice
+#        [-out build/kpex] [-doc docs/extraction_compare.md] [-explain FILE]
+#        [-form full|short] [-jobs 3] [-corners {{tt 27} {ss 125} {ff -40}}]
+# Steps (each prints PASS/FAIL; the first FAIL stops the flow):
+#  1. kpex 2.5D extraction of the GDS and conversion (flow/kpex.tcl)
+#  2. pin order of the kpex netlist against the schematic (flow/pinorder.tcl)
+#     -- before any bench uses it, like the Magic netlist
+#  3. Magic capacitance-only extraction of the same GDS (the comparison's
+#     middle column: Magic's capacitance model without extresist)
+#  4. every bench at the corners on the Magic netlist (view ext) and on the
+#     kpex netlist (view kpex), into OUT/char/results.tsv (not build/char:
+#     the sign-off results stay untouched)
+#  5. the checker on the kpex view (its report goes into the document)
+#  6. the comparison document (flow/pexcompare.tcl)
+# Nothing here knows the number of bits: the cell, its netlists and its
+# explanation file are parameters.
+source [file join [file dirname [info script]] common.tcl]
+
+array set opt [list -cell {} -gds {} -sch {} -rc {} -out build/kpex -doc {} -explain {} \
+    -form full -jobs 3 -corners $ix::corners_short -mode RC]
+array set opt $argv
+foreach k {-cell -gds -sch -rc} {
+    if {$opt($k) eq ""} { ix::die "kpex_flow.tcl: $k missing" }
+}
+set cell $opt(-cell)
+set out [file normalize $opt(-out)]
+if {$opt(-doc) eq ""} { set opt(-doc) [file join $ix::root docs extraction_compare.md] }
+if {$opt(-explain) eq ""} { set opt(-explain) [file join $ix::root docs hand ${cell}_pex_explain.tcl] }
+file mkdir $out
+set flow [file join $ix::root flow]
+set times {}
+
+proc step {name args} {
+    set t0 [clock milliseconds]
+    set rc [catch {exec tclsh {*}$args 2>@1} o]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    ix::spit [file join $::out log $name.log] "$o\n"
+    set last [lindex [split [string trim $o] \n] end]
+    if {$rc} {
+        puts [format "FAIL %-12s %6.1f s  %s" $name $dt $last]
+        puts "FAIL kpex flow: step $name (log $::out/log/$name.log)"
+        exit 1
+    }
+    puts [format "PASS %-12s %6.1f s  %s" $name $dt $last]
+    return $dt
+}
+
+set knet [file join $out ${cell}_kpex.spice]
+set tk [step kpex [file join $flow kpex.tcl] -gds $opt(-gds) -cell $cell -sch $opt(-sch) -out $out -mode $opt(-mode)]
+step pinorder [file join $flow pinorder.tcl] $opt(-sch) $knet $cell
+set tm [step magic_c [file join $flow extract.tcl] --nores --nosmoke $opt(-gds) [file join $out magic_c]]
+# the sign-off Magic R+C extraction time (make extract), measured here too
+set tr [step magic_rc [file join $flow extract.tcl] $opt(-gds) [file join $out magic_rc]]
+set char [file join $out char]
+set te [step char_ext [file join $flow run_corners.tcl] -view ext -dut $opt(-rc) -set short -form $opt(-form) \
+    -corners $opt(-corners) -out $char -jobs $opt(-jobs)]
+set tkc [step char_kpex [file join $flow run_corners.tcl] -view kpex -dut $knet -set short -form $opt(-form) \
+    -corners $opt(-corners) -out $char -jobs $opt(-jobs)]
+# the checker's verdict on the kpex view goes into the document; a failing
+# row is a finding the comparison must show, and it fails `make kpex`
+set crc [catch {exec tclsh [file join $flow check.tcl] -results [file join $char results.tsv] -views kpex \
+    -set short -corners $opt(-corners) -report [file join $out check_kpex.txt] 2>@1} co]
+set tf [format %.0f [string trim [ix::slurp [file join $out time.txt]]]]
+ix::spit [file join $out times.tsv] [join [list \
+    [join [list "extraction time (this run)" [format "%.0f s R+C (extract + extresist + ext2spice), %.0f s C only" $tr $tm] "$tf s ($opt(-mode) mode)"] \t] \
+    [join [list "[llength $opt(-corners)] corners, $opt(-form) form, $opt(-jobs) jobs" [format "%.0f s" $te] [format "%.0f s" $tkc]] \t] \
+    ] \n]\n
+set prc [catch {exec tclsh [file join $flow pexcompare.tcl] -cell $cell -magic $opt(-rc) \
+    -magicc [file join $out magic_c ${cell}_rc.spice] -kpex $knet -char [file join $char results.tsv] \
+    -corners $opt(-corners) -explain $opt(-explain) -check [file join $out check_kpex.txt] \
+    -times [file join $out times.tsv] -out $opt(-doc) 2>@1} po]
+puts $po
+if {$crc} { puts "FAIL kpex view fails the spec check (see $out/check_kpex.txt)"; exit 1 }
+if {$prc} { exit 1 }
+puts "PASS kpex flow: $opt(-doc)"
