@@ -4,6 +4,8 @@
 #   make test         CI short form (tt 27, ss 125, ff -40), faults, views
 #   make faults       planted faults, one row per fault
 #   make mc RUNS=N SEED=S
+#   make kpex         second extractor (klayout-pex) against Magic:
+#                     docs/extraction_compare.md
 SHELL   := /bin/bash
 TCLSH   := tclsh
 B       := build
@@ -18,7 +20,7 @@ SEED    ?= 1
 
 .DELETE_ON_ERROR:
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
-        char-sch char-ext check mc faults views datasheet rcfull coupling clean
+        char-sch char-ext check mc faults views datasheet rcfull coupling kpex clean
 
 signoff: SET = full
 signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull char-sch char-ext mc check views datasheet
@@ -94,6 +96,12 @@ views:
 
 datasheet:
 	$(TCLSH) flow/datasheet.tcl -set $(SET)
+
+# second extractor: klayout-pex (2.5D) on the same GDS, compared with Magic
+# net by net, device by device and figure by figure (flow/kpex_flow.tcl)
+kpex: setup $(RC)
+	$(TCLSH) flow/kpex_flow.tcl -cell ixsteer -gds $(GDS) -sch $(SCH) -rc $(RC) \
+	    -out $(B)/kpex -doc docs/extraction_compare.md -explain docs/hand/ixsteer_pex_explain.tcl
 
 clean:
 	rm -rf $(B)

@@ -2,7 +2,8 @@
 # flow/kpex.tcl -- second extraction of the same GDS with klayout-pex (kpex),
 # its 2.5D analytical engine, and conversion of its netlist for the benches.
 #   tclsh flow/kpex.tcl -gds GDS -cell CELL -sch SCHEM.spice -out DIR
-#                       [-mode RC|CC] [-subst VSS]
+#                       [-mode CC|RC] [-halo UM] [-subst VSS]
+#                       [-raw KPEX_NETLIST]  (convert only: no extraction; tests)
 # Writes DIR/CELL_kpex.spice: .subckt CELL with the schematic's ports.
 #
 # What the conversion does, and why each step is safe:
@@ -22,40 +23,52 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] kpex_env.tcl]
 
-array set opt {-gds {} -cell {} -sch {} -out {} -mode RC -subst VSS -substname sky130_gnd}
+array set opt {-gds {} -cell {} -sch {} -out {} -mode CC -halo {} -subst VSS -substname sky130_gnd -raw {}}
 array set opt $argv
-foreach k {-gds -cell -sch -out} {
-    if {$opt($k) eq ""} { ix::die "usage: kpex.tcl -gds GDS -cell CELL -sch SCHEM.spice -out DIR \[-mode RC|CC\] ($k missing)" }
-}
-if {![file exists $opt(-gds)]} { ix::die "GDS not found: $opt(-gds) (run make layout)" }
-if {![file exists $opt(-sch)]} { ix::die "schematic not found: $opt(-sch)" }
-if {$opt(-mode) ni {RC CC}} { ix::die "-mode must be RC or CC" }
-ix::pdk
-set kpex [kpexenv::exe]
-set out [file normalize $opt(-out)]
-set cell $opt(-cell)
-file mkdir $out
-set run [file join $out run]
-file delete -force $run
+if {$opt(-raw) ne ""} {
+    foreach k {-cell -sch -out} {
+        if {$opt($k) eq ""} { ix::die "usage: kpex.tcl -raw NETLIST -cell CELL -sch SCHEM.spice -out DIR ($k missing)" }
+    }
+    if {![file exists $opt(-raw)]} { ix::die "raw kpex netlist not found: $opt(-raw)" }
+    set raw $opt(-raw); set out [file normalize $opt(-out)]; set cell $opt(-cell); file mkdir $out
+    set opt(-gds) $raw; set dt 0.0
+    if {![file exists $opt(-sch)]} { ix::die "schematic not found: $opt(-sch)" }
+} else {
+    foreach k {-gds -cell -sch -out} {
+        if {$opt($k) eq ""} { ix::die "usage: kpex.tcl -gds GDS -cell CELL -sch SCHEM.spice -out DIR \[-mode RC|CC\] ($k missing)" }
+    }
+    if {![file exists $opt(-gds)]} { ix::die "GDS not found: $opt(-gds) (run make layout)" }
+    if {![file exists $opt(-sch)]} { ix::die "schematic not found: $opt(-sch)" }
+    if {$opt(-mode) ni {RC CC}} { ix::die "-mode must be RC or CC" }
+    ix::pdk
+    set kpex [kpexenv::exe]
+    set out [file normalize $opt(-out)]
+    set cell $opt(-cell)
+    file mkdir $out
+    set run [file join $out run]
+    file delete -force $run
 
-# ---- extraction -------------------------------------------------------------
-# kpex's 2.5D engine with its own sky130A technology (package data of
-# klayout-pex: process stack and the area/fringe/sidewall coefficients);
-# connectivity and devices from KLayout's LVS deck shipped with kpex. No
-# schematic is given: kpex then compares against a dummy schematic, and the
-# device list is compared with Magic's in flow/pexcompare.tcl instead.
-set t0 [clock milliseconds]
-set cmd [list $kpex extract --pdk sky130A --gds [file normalize $opt(-gds)] --cell $cell \
-    --2.5D --mode $opt(-mode) --out-dir $run --log-level info]
-set rc [catch {exec env KPEX_KLAYOUT_EXE=[auto_execok klayout] {*}$cmd >& [file join $out kpex.log]} err]
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
-set raw [file join $run ${cell}__$cell ${cell}_k25d_pex_netlist.spice]
-if {$rc || ![file exists $raw]} {
-    set tail [lrange [split [string trim [ix::slurp [file join $out kpex.log]]] \n] end-2 end]
-    ix::die "kpex 2.5D extraction failed after [format %.0f $dt] s (see $out/kpex.log): [join $tail { | }]"
+    # ---- extraction -------------------------------------------------------------
+    # kpex's 2.5D engine with its own sky130A technology (package data of
+    # klayout-pex: process stack and the area/fringe/sidewall coefficients);
+    # connectivity and devices from KLayout's LVS deck shipped with kpex. No
+    # schematic is given: kpex then compares against a dummy schematic, and the
+    # device list is compared with Magic's in flow/pexcompare.tcl instead.
+    set t0 [clock milliseconds]
+    set cmd [list $kpex extract --pdk sky130A --gds [file normalize $opt(-gds)] --cell $cell \
+        --2.5D --mode $opt(-mode) --out-dir $run --log-level info]
+    # -halo: a smaller sidewall/fringe halo than the technology's 8 um, for the
+    # quick form in make test only (the comparison always uses the full halo)
+    if {$opt(-halo) ne ""} { lappend cmd --halo $opt(-halo) }
+    set rc [catch {exec env KPEX_KLAYOUT_EXE=[auto_execok klayout] {*}$cmd >& [file join $out kpex.log]} err]
+    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set raw [file join $run ${cell}__$cell ${cell}_k25d_pex_netlist.spice]
+    if {$rc || ![file exists $raw]} {
+        set tail [lrange [split [string trim [ix::slurp [file join $out kpex.log]]] \n] end-2 end]
+        ix::die "kpex 2.5D extraction failed after [format %.0f $dt] s (see $out/kpex.log): [join $tail { | }]"
+    }
+    puts [format "kpex 2.5D (%s mode) on %s: %.0f s" $opt(-mode) [file tail $opt(-gds)] $dt]
 }
-puts [format "kpex 2.5D (%s mode) on %s: %.0f s" $opt(-mode) [file tail $opt(-gds)] $dt]
-
 # ---- conversion ---------------------------------------------------------------
 proc sch_ports {file cell} {
     set txt [ix::slurp $file]
@@ -103,7 +116,7 @@ foreach l $body {
 }
 if {$nc == 0} { ix::die "kpex netlist has no capacitors: $raw" }
 if {$opt(-mode) eq "RC" && $nr == 0} { ix::die "kpex RC netlist has no resistors: $raw" }
-set hdr "* $cell extracted by klayout-pex [kpexenv::version] (2.5D engine, $opt(-mode) mode)
+set hdr "* $cell extracted by klayout-pex [expr {$opt(-raw) eq {} ? [kpexenv::version] : {(converted only)}}] (2.5D engine, $opt(-mode) mode)
 * generated by flow/kpex.tcl from [file tail $opt(-gds)] -- do not edit
 * kpex port order: $got
 * ports put into the schematic's order by name; substrate $opt(-substname) -> $opt(-subst)

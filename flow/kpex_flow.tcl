@@ -14,12 +14,17 @@
 #     the sign-off results stay untouched)
 #  5. the checker on the kpex view (its report goes into the document)
 #  6. the comparison document (flow/pexcompare.tcl)
+# -quick 1 (make test): kpex with a 1 um halo instead of the technology's
+# 8 um (4x faster; capacitances then are not the ones compared), pin order,
+# the device comparison, and the kpex view at tt 27 (short form) through the
+# checker. It guards the plumbing and the device list; the comparison
+# itself is `make kpex`.
 # Nothing here knows the number of bits: the cell, its netlists and its
 # explanation file are parameters.
 source [file join [file dirname [info script]] common.tcl]
 
 array set opt [list -cell {} -gds {} -sch {} -rc {} -out build/kpex -doc {} -explain {} \
-    -form full -jobs 3 -corners $ix::corners_short -mode RC]
+    -form full -jobs 3 -corners $ix::corners_short -mode CC -halo {} -quick 0]
 array set opt $argv
 foreach k {-cell -gds -sch -rc} {
     if {$opt($k) eq ""} { ix::die "kpex_flow.tcl: $k missing" }
@@ -48,16 +53,50 @@ proc step {name args} {
 }
 
 set knet [file join $out ${cell}_kpex.spice]
-set tk [step kpex [file join $flow kpex.tcl] -gds $opt(-gds) -cell $cell -sch $opt(-sch) -out $out -mode $opt(-mode)]
+if {$opt(-quick)} {
+    set t00 [clock seconds]
+    step kpex [file join $flow kpex.tcl] -gds $opt(-gds) -cell $cell -sch $opt(-sch) -out $out -mode CC -halo 1
+    step pinorder [file join $flow pinorder.tcl] $opt(-sch) $knet $cell
+    step devices [file join $flow pexcompare.tcl] -only devices -cell $cell -magic $opt(-rc) -kpex $knet \
+        -explain $opt(-explain) -out [file join $out devices.md]
+    set char [file join $out char]
+    step char_kpex [file join $flow run_corners.tcl] -view kpex -dut $knet -set short -form short \
+        -corners {{tt 27}} -out $char -jobs 1
+    step check_kpex [file join $flow check.tcl] -results [file join $char results.tsv] -views kpex \
+        -set short -corners {{tt 27}} -report [file join $out check_kpex.txt]
+    puts "PASS kpex quick form ([expr {[clock seconds] - $t00}] s)"
+    exit 0
+}
+set tk [step kpex [file join $flow kpex.tcl] -gds $opt(-gds) -cell $cell -sch $opt(-sch) -out $out -mode $opt(-mode) -halo $opt(-halo)]
 step pinorder [file join $flow pinorder.tcl] $opt(-sch) $knet $cell
 set tm [step magic_c [file join $flow extract.tcl] --nores --nosmoke $opt(-gds) [file join $out magic_c]]
+set cnet [file join $out magic_c ${cell}_rc.spice]
+step pinorder_c [file join $flow pinorder.tcl] $opt(-sch) $cnet $cell
+step pinorder_rc [file join $flow pinorder.tcl] $opt(-sch) $opt(-rc) $cell
 # the sign-off Magic R+C extraction time (make extract), measured here too
 set tr [step magic_rc [file join $flow extract.tcl] $opt(-gds) [file join $out magic_rc]]
 set char [file join $out char]
 set te [step char_ext [file join $flow run_corners.tcl] -view ext -dut $opt(-rc) -set short -form $opt(-form) \
     -corners $opt(-corners) -out $char -jobs $opt(-jobs)]
+# the kpex netlist without its capacitors below Magic's `ext2spice cthresh`
+# (0.1 fF, flow/magic_rc.tcl): shows how much of a figure's difference is
+# the many small couplings Magic leaves out, not the capacitance model
+source [file join $flow pexnet.tcl]
+set cth 0.1
+set tnet [file join $out ${cell}_kpex_cth.spice]
+set kept {}; set dropped 0
+foreach line [split [ix::slurp $knet] \n] {
+    if {[regexp -nocase {^c\S*\s+\S+\s+\S+\s+(\S+)} $line -> v] && [pexnet::num $v] < $cth * 1e-15} { incr dropped; continue }
+    lappend kept $line
+}
+ix::spit $tnet "* kpex netlist without its [set dropped] capacitors below $cth fF (flow/kpex_flow.tcl)\n[join $kept \n]\n"
+step pinorder_th [file join $flow pinorder.tcl] $opt(-sch) $tnet $cell
+set tc [step char_extc [file join $flow run_corners.tcl] -view extc -dut $cnet -set short -form $opt(-form) \
+    -corners $opt(-corners) -out $char -jobs $opt(-jobs)]
 set tkc [step char_kpex [file join $flow run_corners.tcl] -view kpex -dut $knet -set short -form $opt(-form) \
     -corners $opt(-corners) -out $char -jobs $opt(-jobs)]
+step char_kpexth [file join $flow run_corners.tcl] -view kpexth -dut $tnet -set short -form $opt(-form) \
+    -corners $opt(-corners) -out $char -jobs $opt(-jobs)
 # the checker's verdict on the kpex view goes into the document; a failing
 # row is a finding the comparison must show, and it fails `make kpex`
 set crc [catch {exec tclsh [file join $flow check.tcl] -results [file join $char results.tsv] -views kpex \
@@ -65,7 +104,7 @@ set crc [catch {exec tclsh [file join $flow check.tcl] -results [file join $char
 set tf [format %.0f [string trim [ix::slurp [file join $out time.txt]]]]
 ix::spit [file join $out times.tsv] [join [list \
     [join [list "extraction time (this run)" [format "%.0f s R+C (extract + extresist + ext2spice), %.0f s C only" $tr $tm] "$tf s ($opt(-mode) mode)"] \t] \
-    [join [list "[llength $opt(-corners)] corners, $opt(-form) form, $opt(-jobs) jobs" [format "%.0f s" $te] [format "%.0f s" $tkc]] \t] \
+    [join [list "benches at [llength $opt(-corners)] corners, $opt(-form) form, $opt(-jobs) jobs" [format "%.0f s (R+C), %.0f s (C only)" $te $tc] [format "%.0f s" $tkc]] \t] \
     ] \n]\n
 set prc [catch {exec tclsh [file join $flow pexcompare.tcl] -cell $cell -magic $opt(-rc) \
     -magicc [file join $out magic_c ${cell}_rc.spice] -kpex $knet -char [file join $char results.tsv] \

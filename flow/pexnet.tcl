@@ -198,16 +198,20 @@ proc pexnet::devsig {net} {
     return $out
 }
 
-# summed diffusion geometry per model/W/L -> dict "model W L" -> {n as ad ps pd}
+# summed diffusion geometry per device signature (see devsig)
+#   -> dict signature -> {n as ad ps pd}
 proc pexnet::diffsum {net} {
+    set label [dict get $net label]
     set out [dict create]
     foreach d [dict get $net devs] {
         lassign $d name model dn gn sn bn w l as ad ps pd
-        set key "$model W=[pexnet::fmtnum $w] L=[pexnet::fmtnum $l]"
+        set sd [lsort [list [dict get $label $dn] [dict get $label $sn]]]
+        set key [format "%s W=%s L=%s g=%s sd=%s b=%s" $model [pexnet::fmtnum $w] [pexnet::fmtnum $l] \
+            [dict get $label $gn] [join $sd ,] [dict get $label $bn]]
         if {![dict exists $out $key]} { dict set out $key {0 0.0 0.0 0.0 0.0} }
-        lassign [dict get $out $key] n sa sd sp sq
+        lassign [dict get $out $key] n sa sd2 sp sq
         foreach v {as ad ps pd} { if {[set $v] eq ""} { set $v 0 } }
-        dict set out $key [list [incr n] [expr {$sa+$as}] [expr {$sd+$ad}] [expr {$sp+$ps}] [expr {$sq+$pd}]]
+        dict set out $key [list [incr n] [expr {$sa+$as}] [expr {$sd2+$ad}] [expr {$sp+$ps}] [expr {$sq+$pd}]]
     }
     return $out
 }

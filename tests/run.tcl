@@ -17,6 +17,7 @@ set steps {
     unit_metrics   {tclsh tests/test_metrics.tcl}
     unit_pinorder  {tclsh tests/test_pinorder.tcl}
     unit_coupling  {tclsh tests/test_coupling.tcl}
+    unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
     layout         {make layout}
@@ -28,6 +29,7 @@ set steps {
     coupling       {make coupling}
     lef            {make lef}
     rcfull         {make rcfull}
+    kpex_quick     {tclsh flow/kpex_flow.tcl -quick 1 -cell ixsteer -gds build/layout/ixsteer.gds -sch netlist/ixsteer.spice -rc build/layout/rc/ixsteer_rc.spice -out build/kpex_quick}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
     mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1}

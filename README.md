@@ -23,7 +23,8 @@ make signoff     # full: 15 corners, schematic + extracted, MC, DRC, LVS, views,
 make test        # CI short form: tt 27 / ss 125 / ff -40, short MC, faults, views
 ```
 
-Other targets: `make faults` (planted faults, one row each),
+Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
+`docs/extraction_compare.md`), `make faults` (planted faults, one row each),
 `make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
 (`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
 
