@@ -13,13 +13,16 @@ if {[set i [lsearch $argv --full]] >= 0} { set ignore {}; set argv [lreplace $ar
 set ::env(IX_NORES) 0; set smoke 1
 if {[set i [lsearch $argv --nores]] >= 0} { set ::env(IX_NORES) 1; set argv [lreplace $argv $i $i] }
 if {[set i [lsearch $argv --nosmoke]] >= 0} { set smoke 0; set argv [lreplace $argv $i $i] }
+# --cell NAME: the top cell (default ixsteer; the smoke run knows only ixsteer)
+set cell ixsteer
+if {[set i [lsearch $argv --cell]] >= 0} { set cell [lindex $argv $i+1]; set argv [lreplace $argv $i $i+1] }
 lassign $argv gds dir
 set ::env(IX_RES_IGNORE) $ignore
 if {$gds eq "" || ![file exists $gds]} { fail "usage: extract.tcl GDS ?OUTDIR? (GDS missing)" }
 set gds [file normalize $gds]
 if {$dir eq ""} { set dir [file join [file dirname $gds] rc] }
 file mkdir $dir; set dir [file normalize $dir]
-set p [pdk]; set cell ixsteer
+set p [pdk]
 set ::env(IX_GDS) $gds; set ::env(IX_CELL) $cell
 set cwd [pwd]; cd $dir
 file delete -force ${cell}_rc.spice
@@ -29,7 +32,7 @@ set net [file join $dir ${cell}_rc.spice]
 if {![string match *RC_DONE* $out] || ![file exists $net]} { fail "RC extraction failed (see $dir/extract.log)" }
 set f [open $net]; set txt [read $f]; close $f
 regsub -all {\n\+} $txt { } j
-if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> plist]} { fail "no .subckt ixsteer in $net" }
+if {![regexp -line "^\\.subckt $cell (.*)\$" $j -> plist]} { fail "no .subckt $cell in $net" }
 set plist [regexp -all -inline {\S+} $plist]
 set nr [regexp -all -line {^R\S*} $txt]; set nc [regexp -all -line {^C\S*} $txt]
 puts "extracted ports: $plist"

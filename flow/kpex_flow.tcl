@@ -69,12 +69,12 @@ if {$opt(-quick)} {
 }
 set tk [step kpex [file join $flow kpex.tcl] -gds $opt(-gds) -cell $cell -sch $opt(-sch) -out $out -mode $opt(-mode) -halo $opt(-halo)]
 step pinorder [file join $flow pinorder.tcl] $opt(-sch) $knet $cell
-set tm [step magic_c [file join $flow extract.tcl] --nores --nosmoke $opt(-gds) [file join $out magic_c]]
+set tm [step magic_c [file join $flow extract.tcl] --nores --nosmoke --cell $cell $opt(-gds) [file join $out magic_c]]
 set cnet [file join $out magic_c ${cell}_rc.spice]
 step pinorder_c [file join $flow pinorder.tcl] $opt(-sch) $cnet $cell
 step pinorder_rc [file join $flow pinorder.tcl] $opt(-sch) $opt(-rc) $cell
 # the sign-off Magic R+C extraction time (make extract), measured here too
-set tr [step magic_rc [file join $flow extract.tcl] $opt(-gds) [file join $out magic_rc]]
+set tr [step magic_rc [file join $flow extract.tcl] --cell $cell $opt(-gds) [file join $out magic_rc]]
 set char [file join $out char]
 set te [step char_ext [file join $flow run_corners.tcl] -view ext -dut $opt(-rc) -set short -form $opt(-form) \
     -corners $opt(-corners) -out $char -jobs $opt(-jobs)]

@@ -119,7 +119,7 @@ set nm [llength [dict get $N(mag) devs]]; set nk [llength [dict get $N(kpx) devs
 out "Each device is reduced to its model, W, L and the net class on each terminal"
 out "(source and drain sorted). Net classes: a port by its name; `~G` the output"
 out "of an inverter with input G; `\[a|b\]` another internal net, by the gates of"
-out "the devices on it (so `\[IREF|~D4|~~D4\]` is the common source node of a bit-4"
+out "the devices on it (in ixsteer `\[IREF|~D4|~~D4\]` is the common source node of a bit-4"
 out "switch pair, `~D4` drives its OUTP switch, `~~D4` its OUTN switch)."
 out ""
 out "| model | W | L | gate | source/drain | bulk | Magic | kpex |"
