@@ -104,6 +104,13 @@ if {$opt(-times) ne "" && [file exists $opt(-times)]} {
 }
 out ""
 
+foreach k [lsort [array names ::EXPL intro,*]] {
+    out "### [string range $k 6 end]"
+    out ""
+    out [why intro [string range $k 6 end]]
+    out ""
+}
+
 # ---- devices ----------------------------------------------------------------------
 out "## Devices"
 out ""
@@ -377,7 +384,7 @@ if {$opt(-check) ne "" && [file exists $opt(-check)]} {
 }
 # stale explanations: an entry that explains nothing any more
 foreach k [array names ::EXPL] {
-    if {[string match general,* $k] || $opt(-only) eq "devices"} continue
+    if {[string match general,* $k] || [string match intro,* $k] || $opt(-only) eq "devices"} continue
     if {$opt(-only) eq "nets" && [string match figure,* $k]} continue
     if {![info exists ::USED($k)]} { lappend fails "stale explanation '$k' (no such difference now)" }
 }

@@ -7,6 +7,28 @@
 # entry fails too. Numbers quoted here are from the run of 2026-12-16
 # (klayout-pex 0.6.12, Magic 8.3.629); the tables above them are regenerated.
 
+# ---- which engine -----------------------------------------------------------
+explain intro {Which klayout-pex engine, and why} {
+klayout-pex 0.6.12 offers four engines for sky130A. **Used: KPEX/2.5D**, the
+analytical engine inside KLayout (overlap, sidewall and fringe capacitance
+from the process stack and coefficients that klayout-pex ships for sky130A,
+devices and connectivity from the KLayout LVS deck it ships; the kit under
+`$PDK_ROOT` is not touched). It runs in **CC mode** (capacitance only):
+about 3 to 5 minutes here, all of it one Python thread evaluating fringe
+edges. Its **RC mode** was tried and had not finished after 38 CPU-minutes
+(45 min wall, stopped). Where that time goes was not profiled; unlike the
+Magic flow it has no way to leave a net out, so it must build the resistor
+networks of the large VDD (n-well, rails) and VSS meshes that the Magic
+sign-off view leaves without R (docs/extraction.md). So the kpex view has no resistors; the *Magic C-only*
+netlist (same Magic, no extresist) is therefore carried along, so that a
+difference can be split into "resistance and extresist" and "capacitance
+model". **Not used: FasterCap and FastCap2** (field solvers): kpex calls
+external executables (`FasterCap`, `fastcap`) that are not installed here
+and that `apt-cache search` does not find. **Not used: kpex's MAGIC
+engine**: it drives the same Magic with the same sky130A tech file, so it is
+no second opinion.
+}
+
 # ---- the four mechanisms (each entry below refers to them) ----------------
 explain general {The four mechanisms behind every difference} {
 **(A) Magic's `extresist` counts coupling capacitance twice** (Magic issue
