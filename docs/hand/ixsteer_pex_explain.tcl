@@ -31,8 +31,8 @@ no second opinion.
 
 # ---- the four mechanisms (each entry below refers to them) ----------------
 explain general {The four mechanisms behind every difference} {
-**(A) Magic's `extresist` counts coupling capacitance twice** (Magic issue
-#550, open). For every net that `extresist` turns into a resistor network
+**(A) Magic's `extresist` counts coupling capacitance twice** (Magic
+issue 550 on its public tracker, open). For every net that `extresist` turns into a resistor network
 (all nets except VDD and VSS, which the sign-off view leaves without R,
 docs/extraction.md), `ResReadCapacitor` adds each coupling capacitor to the
 node's capacitance to substrate, and `ext2spice` then writes both the

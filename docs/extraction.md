@@ -46,3 +46,25 @@ For the gates-of-bits-3-and-4 fault, Magic 8.3 segfaults in `extract do
 resistance` on the shorted ports; that fault netlist is extracted with
 capacitance only (`flow/extract.tcl --nores`) and its merged D3/D4 port is
 driven by the two bench drivers through 100 Ω each (flow/faults.tcl).
+
+## Second extractor: klayout-pex (`make kpex`, M10)
+`flow/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
+capacitance only) and writes `docs/extraction_compare.md`: device lists
+(equal), net capacitances, and every spec figure at tt 27 / ss 125 / ff −40
+on the Magic netlist, a Magic capacitance-only netlist and the kpex netlist.
+Two findings concern this sign-off view:
+
+* Magic's `extresist` writes the coupling capacitance of every
+  resistor-extracted net a second time, to VSS (Magic issue 550): IREF
+  carries 394 fF instead of 204 fF, OUTP 162 fF instead of 93 fF. This makes
+  the signed-off settling time about 0.5 ns pessimistic (the output pole)
+  and changes no DC figure.
+* `ext2spice cthresh 0.1` drops the per-unit couplings below 0.1 fF; on the
+  31-unit array they add up to ~1.7 fF from the drive nets into OUTP. kpex
+  keeps them; they move single glitch lobes by up to 2.9 pV·s, and kpex's
+  glitch figure is up to 1.5 pV·s (7 % of the 20 pV·s limit) above Magic's.
+
+Both are explained with numbers in the comparison; neither changes a
+verdict. klayout-pex also halves same-layer sidewall coupling against Magic
+8.3.629 (a convention change, see there; Magic's value is the credible one
+at these spacings).
