@@ -69,6 +69,7 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 |---|---|---|
 | `make signoff` from a clean `build/` | 4 cores | 19–21 min (18 min 46 s last run) (schematic 15 corners 4.6 min, extracted 15 corners 8.5 min, MC 30 runs × 3 corners 5 min, layout/DRC/LVS/extraction/rcfull ≈ 2 min) |
 | `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | 6.8–9.0 min (406 s and 539 s in two runs): 26 steps, the slowest extracted short form 157 s, schematic 96 s, MC short 79 s + repeat 52 s, rcfull 52 s, faults 48 s |
+| `make kpex` on a fresh clone | 8 cores shared with other jobs (load 6–10) | 12.9–13.8 min: klayout-pex venv install ~0.5 min, kpex 2.5D extraction 184–269 s (one Python thread), benches on 4 netlists × 3 corners 2–3.5 min each; its quick form in `make test` (`kpex_quick`) 91 s |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
 extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and
