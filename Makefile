@@ -8,6 +8,8 @@
 # stamp files of the characterisation and MC runs) are remade only when
 # missing or older than their sources, so `make faults` or `make check` on
 # a clean clone first builds their inputs.
+#   make kpex         second extractor (klayout-pex) against Magic:
+#                     docs/extraction_compare.md
 SHELL   := /bin/bash
 TCLSH   := tclsh
 B       := build
@@ -32,7 +34,7 @@ MCOK    := $(B)/mc/results.tsv
 .DELETE_ON_ERROR:
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
         char-sch char-ext check mc faults views datasheet rcfull coupling clean \
-        extraction-doc
+        extraction-doc kpex
 
 signoff: SET = full
 signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc check views datasheet
@@ -130,6 +132,12 @@ views: $(SCHOK)
 # the datasheet is written whatever the verdicts (check.tcl is the gate)
 datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
 	$(TCLSH) flow/datasheet.tcl -set $(SET)
+
+# second extractor: klayout-pex (2.5D) on the same GDS, compared with Magic
+# net by net, device by device and figure by figure (flow/kpex_flow.tcl)
+kpex: setup $(RC)
+	$(TCLSH) flow/kpex_flow.tcl -cell ixsteer -gds $(GDS) -sch $(SCH) -rc $(RC) \
+	    -out $(B)/kpex -doc docs/extraction_compare.md -explain docs/hand/ixsteer_pex_explain.tcl
 
 clean:
 	rm -rf $(B)

@@ -46,12 +46,19 @@ proc ix::opts {defaults usage} {
 }
 # positional arguments plus value-less flags (e.g. --full): returns
 # {flags positional}; flags is a dict flag -> 0/1. min/max: positional count.
-proc ix::posargs {usage min max {flags {}}} {
+proc ix::posargs {usage min max {flags {}} {valopts {}}} {
     ix::helpreq $usage
     set f [dict create]; foreach k $flags { dict set f $k 0 }
+    set f [dict merge $f $valopts]
     set pos {}
-    foreach a $::argv {
+    for {set i 0} {$i < [llength $::argv]} {incr i} {
+        set a [lindex $::argv $i]
         if {[string match -* $a]} {
+            if {[dict exists $valopts $a]} {
+                if {$i + 1 >= [llength $::argv]} { ix::usage $usage "option '$a' needs a value" }
+                dict set f $a [lindex $::argv [incr i]]
+                continue
+            }
             if {$a ni $flags} { ix::usage $usage "unknown option '$a'" }
             dict set f $a 1
         } else { lappend pos $a }

@@ -8,18 +8,20 @@ set root $ix::root
 # --full: extract the resistance of every net (default: not VDD/VSS)
 # --nores: capacitance only; --nosmoke: skip the smoke simulation (both for
 # planted faults only, see flow/faults.tcl)
-lassign [ix::posargs "tclsh flow/extract.tcl ?--full? ?--nores? ?--nosmoke? GDS ?OUTDIR?" 1 2 \
-    {--full --nores --nosmoke}] fl pos
+lassign [ix::posargs "tclsh flow/extract.tcl ?--full? ?--nores? ?--nosmoke? ?--cell NAME? GDS ?OUTDIR?" 1 2 \
+    {--full --nores --nosmoke} {--cell ixsteer}] fl pos
 lassign $pos gds dir
 set ignore [expr {[dict get $fl --full] ? {} : {VDD VSS}}]
 set ::env(IX_NORES) [dict get $fl --nores]
 set smoke [expr {![dict get $fl --nosmoke]}]
+# --cell NAME: the top cell (the smoke run knows only ixsteer)
+set cell [dict get $fl --cell]
 set ::env(IX_RES_IGNORE) $ignore
 if {![file exists $gds]} { ix::die "no GDS $gds" }
 set gds [file normalize $gds]
 if {$dir eq ""} { set dir [file join [file dirname $gds] rc] }
 file mkdir $dir; set dir [file normalize $dir]
-set p [ix::kit]; set cell ixsteer
+set p [ix::kit]
 set ::env(IX_GDS) $gds; set ::env(IX_CELL) $cell
 set cwd [pwd]; cd $dir
 file delete -force ${cell}_rc.spice
@@ -29,7 +31,7 @@ set net [file join $dir ${cell}_rc.spice]
 if {![string match *RC_DONE* $out] || ![file exists $net]} { ix::die "RC extraction failed (see $dir/extract.log)" }
 set f [open $net]; set txt [read $f]; close $f
 regsub -all {\n\+} $txt { } j
-if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> plist]} { ix::die "no .subckt ixsteer in $net" }
+if {![regexp -line "^\\.subckt $cell (.*)\$" $j -> plist]} { ix::die "no .subckt $cell in $net" }
 set plist [regexp -all -inline {\S+} $plist]
 set nr [regexp -all -line {^R\S*} $txt]; set nc [regexp -all -line {^C\S*} $txt]
 puts "extracted ports: $plist"

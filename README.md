@@ -40,6 +40,10 @@ The customer's views in `views/` work by themselves: `iverilog -g2012
 views/ixsteer.v` compiles (its characterised parameters sit in a generated
 block of the file; `flow/views.tcl` regenerates and compares it, `-update 1`
 rewrites it).
+Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
+`docs/extraction_compare.md`), `make faults` (planted faults, one row each),
+`make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
+(`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
 
 ## Where things are
 | folder | what |
@@ -93,6 +97,7 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 | `make test` on a fresh clone (M7 branch, 27 steps) | 8 cores shared with ~5 other sessions | 751 s (char_ext 211 s, mc_short 148 s, mc_repro 123 s, faults 94 s, char_sch 80 s) |
 | `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | 6.8–9.0 min (406 s and 539 s in two runs): 26 steps, the slowest extracted short form 157 s, schematic 96 s, MC short 79 s + repeat 52 s, rcfull 52 s, faults 48 s |
 | `make test` on branch m6-iref (IREF benches and 7 more faults added) | 8 cores shared with ~5 other helpers' jobs | 12.5 min (747 s): char-sch 100 s, char-ext 187 s, faults 191 s, MC short 97 s + repeat 73 s |
+| `make kpex` on a fresh clone | 8 cores shared with other jobs (load 6–10) | 12.9–13.8 min: klayout-pex venv install ~0.5 min, kpex 2.5D extraction 184–269 s (one Python thread), benches on 4 netlists × 3 corners 2–3.5 min each; its quick form in `make test` (`kpex_quick`) 91 s |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
 extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and

@@ -52,3 +52,25 @@
   measured (extracted, tt 27, with vs without): LSB +0.005 %, full scale
   +24 nA (0.0024 LSB), INL/DNL per code <= 1.3e-4 LSB. In silicon a floating gate
   sits anywhere between the rails; the bench's 0 V is one such value.
+
+## Findings of the second extractor (klayout-pex, `make kpex`)
+`flow/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
+capacitance only) and writes `docs/extraction_compare.md`: device lists
+(equal), net capacitances, and every spec figure at tt 27 / ss 125 / ff −40
+on the Magic netlist, a Magic capacitance-only netlist and the kpex netlist.
+Two findings concern this sign-off view:
+
+* Magic's `extresist` writes the coupling capacitance of every
+  resistor-extracted net a second time, to VSS (Magic issue 550): IREF
+  carries 394 fF instead of 204 fF, OUTP 162 fF instead of 93 fF. This makes
+  the signed-off settling time about 0.5 ns pessimistic (the output pole)
+  and changes no DC figure.
+* `ext2spice cthresh 0.1` drops the per-unit couplings below 0.1 fF; on the
+  31-unit array they add up to ~1.7 fF from the drive nets into OUTP. kpex
+  keeps them; they move single glitch lobes by up to 2.9 pV·s, and kpex's
+  glitch figure is up to 1.5 pV·s (7 % of the 20 pV·s limit) above Magic's.
+
+Both are explained with numbers in the comparison; neither changes a
+verdict. klayout-pex also halves same-layer sidewall coupling against Magic
+8.3.629 (a convention change, see there; Magic's value is the credible one
+at these spacings).
