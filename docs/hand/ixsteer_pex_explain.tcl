@@ -85,7 +85,7 @@ their effect on the figures.
 }
 
 # ---- devices -----------------------------------------------------------------
-explain device {sky130_fd_pr__pfet_01v8 W=14 L=5 g=VDD sd=VDD,VDD b=VDD} {
+explain device {sky130_fd_pr__pfet_01v8_lvt W=14 L=5 g=VDD sd=VDD,VDD b=VDD} {
 the 32 dummies of the array ring. Magic's ext2spice assigns the area and
 perimeter of a diffusion node once, to one device terminal: all dummy
 sources are one VDD node with the n-tap ring next to them, so one dummy gets
