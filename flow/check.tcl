@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# flow/check.tcl -- hold measured figures against spec/spec.tcl.
+# flow/check.tcl -- hold measured figures against blocks/<block>/spec.tcl.
 #   tclsh flow/check.tcl -results build/char/results.tsv -views {sch ext} \
 #         -set full|short [-require {mc layout}] [-report FILE]
 #         [-metrics {dnl_lsb ...}]   (only these rows)
@@ -9,9 +9,9 @@
 # on any missing metric (a corner that did not report it), and on any run
 # that failed (run_ok 0). Nothing missing is ever counted as a pass.
 source [file join [file dirname [info script]] common.tcl]
-source [file join $ix::root spec spec.tcl]
+source [ix::tool spec.tcl]
 
-array set opt [ix::opts {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {}} \
+array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {}] \
     "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST?"]
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 

@@ -13,7 +13,66 @@ namespace eval ix {
     variable corners_short {{tt 27} {ss 125} {ff -40}}
 }
 
-# name of the running script (flow/lvs.tcl -> lvs), for the failure line
+# ---- blocks -------------------------------------------------------------------
+# A block is a folder blocks/<name>/ holding what is its own (block.tcl: the
+# descriptor below; spec.tcl: its specification table; netlist/; layout
+# parameters; faults.tcl; views/; its generated datasheet and reports).
+# The flow is shared. Every script works on one block: "-block NAME" on its
+# command line, else $BLOCK, else the first block (ixsteer). The block is
+# loaded when this library is sourced, so defaults can name its paths.
+#   descriptor keys (blocks/<name>/block.tcl sets ix::desc):
+#     subckt  name of the top .subckt      pins   its pin order (the contract)
+#     bits    resolution                   unary  MSBs thermometer-decoded
+#     clock   clock pin ("" = unclocked)    lsb    nominal LSB current (A)
+#     netlist top netlist (under netlist/)  iref   reference current (A)
+proc ix::blocks {} {
+    variable root
+    set l {}
+    foreach f [lsort [glob -nocomplain [file join $root blocks * block.tcl]]] {
+        lappend l [file tail [file dirname $f]]
+    }
+    # ixsteer first: it is the default block
+    return [concat [lsearch -all -inline -exact $l ixsteer] [lsearch -all -inline -not -exact $l ixsteer]]
+}
+proc ix::use_block {name} {
+    variable root; variable block; variable desc
+    set f [file join $root blocks $name block.tcl]
+    if {![file exists $f]} { ix::die "no block '$name' (blocks: [join [ix::blocks] {, }])" }
+    set desc {}
+    source $f
+    foreach k {subckt pins bits unary clock lsb iref netlist} {
+        if {![dict exists $desc $k]} { ix::die "blocks/$name/block.tcl: no '$k'" }
+    }
+    set block $name
+}
+# a key of the block's descriptor, and what follows from it
+proc ix::b {key} {
+    variable desc
+    switch -- $key {
+        ncodes { return [expr {1 << [dict get $desc bits]}] }
+        fscode { return [expr {(1 << [dict get $desc bits]) - 1}] }
+        data   { set l {}; for {set i 0} {$i < [dict get $desc bits]} {incr i} { lappend l D$i }; return $l }
+        default { return [dict get $desc $key] }
+    }
+}
+# paths: the block's own folder, its top netlist, its build folder
+proc ix::bpath {args} { variable root; variable block; return [file join $root blocks $block {*}$args] }
+proc ix::bnet {} { return [ix::bpath netlist [ix::b netlist]] }
+proc ix::bld {args} { variable root; variable block; return [file join $root build $block {*}$args] }
+
+# path of a flow script by its file name (flow/ is grouped by stage:
+# char/, mc/, phys/, kpex/, views/; the library and drivers sit at the top)
+proc ix::tool {name} {
+    variable root
+    if {[file extension $name] eq ""} { append name .tcl }
+    foreach d {. char mc phys kpex views} {
+        set p [file join $root flow $d $name]
+        if {[file exists $p]} { return [file normalize $p] }
+    }
+    error "no flow script $name"
+}
+
+# name of the running script (flow/phys/lvs.tcl -> lvs), for the failure line
 proc ix::me {} {
     set s [expr {[info exists ::argv0] ? $::argv0 : [info script]}]
     return [file rootname [file tail $s]]
@@ -36,6 +95,8 @@ proc ix::helpreq {usage} {
 # "-key value" options: returns the defaults dict overridden by argv
 proc ix::opts {defaults usage} {
     ix::helpreq $usage
+    # every script takes -block (read at load time, see ix::use_block)
+    set defaults [dict merge [list -block $ix::block] $defaults]
     if {[llength $::argv] % 2} {
         ix::usage $usage "option '[lindex $::argv end]' has no value"
     }
@@ -48,6 +109,7 @@ proc ix::opts {defaults usage} {
 # {flags positional}; flags is a dict flag -> 0/1. min/max: positional count.
 proc ix::posargs {usage min max {flags {}} {valopts {}}} {
     ix::helpreq $usage
+    set valopts [dict merge [list -block $ix::block] $valopts]
     set f [dict create]; foreach k $flags { dict set f $k 0 }
     set f [dict merge $f $valopts]
     set pos {}
@@ -115,3 +177,14 @@ proc ix::spit {path text} {
     file mkdir [file dirname $path]
     set f [open $path w]; puts -nonewline $f $text; close $f
 }
+
+# load the block named on the command line (-block NAME), else $BLOCK, else
+# the default; an unknown block fails before the script touches anything
+apply {{} {
+    set name [expr {[info exists ::env(BLOCK)] && $::env(BLOCK) ne "" ? $::env(BLOCK) : "ixsteer"}]
+    if {[info exists ::argv]} {
+        set i [lsearch -exact $::argv -block]
+        if {$i >= 0 && $i + 1 < [llength $::argv]} { set name [lindex $::argv [expr {$i + 1}]] }
+    }
+    ix::use_block $name
+}}

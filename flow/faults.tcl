@@ -19,8 +19,8 @@ if {![string is integer -strict [dict get $o -jobs]] || [dict get $o -jobs] < 1}
     ix::usage "tclsh flow/faults.tcl ?-only NAME? ?-jobs N?" "-jobs must be a positive integer"
 }
 set R $ix::root
-set B [file join $R build faults]
-set SCH [file join $R netlist ixsteer.spice]
+set B [ix::bld faults]
+set SCH [ix::bnet]
 
 # ---- the fault table -----------------------------------------------------
 # fault NAME DESCRIPTION SOURCE CHECKS
@@ -145,7 +145,7 @@ proc outcome {res script} {
 proc src_layout {name knob args} {
     set dir [file join $::B $name]
     file delete -force $dir
-    set r [step tclsh $::R/flow/layout.tcl --fault $knob --out $dir]
+    set r [step tclsh [ix::tool layout.tcl] --fault $knob --out $dir]
     if {[lindex $r 0]} { error "generator failed for $knob: [lindex $r 1]" }
     set ctx [dict create dir $dir gds $dir/ixsteer.gds]
     if {[lindex $args 0] eq "-merged"} { dict set ctx merged [lindex $args 1] }
@@ -153,7 +153,7 @@ proc src_layout {name knob args} {
 }
 proc f_msb_w25 {dir} {
     # the 16 MSB units' sources at W 2.5 (patched copy of the schematic)
-    set unit [ix::slurp $::R/netlist/ixsteer_unit.spice]
+    set unit [ix::slurp [ix::bpath netlist]/ixsteer_unit.spice]
     regsub {\.subckt ixsteer_unit } $unit {.subckt ixsteer_unit_w25 } u2
     regsub {(XMCS [^\n]*)w=14} $u2 {\1w=2.5} u2
     regsub {\.ends ixsteer_unit} $u2 {.ends ixsteer_unit_w25} u2
@@ -167,7 +167,7 @@ proc f_msb_w25 {dir} {
 # {file regexp replacement}: every edit must hit at least once (a patch that
 # silently misses would leave the design unfaulted)
 proc src_patch {dir edits} {
-    foreach f {ixsteer.spice ixsteer_unit.spice} { set T($f) [ix::slurp $::R/netlist/$f] }
+    foreach f {ixsteer.spice ixsteer_unit.spice} { set T($f) [ix::slurp [ix::bpath netlist]/$f] }
     foreach e $edits {
         lassign $e f re sub
         if {[regsub -all -line -- $re $T($f) $sub T($f)] < 1} { error "patch '$re' does not match netlist/$f" }
@@ -176,14 +176,14 @@ proc src_patch {dir edits} {
     return [dict create dir $dir net [file join $dir ixsteer.spice]]
 }
 proc f_lint_w_u {dir} {
-    set t [ix::slurp $::R/netlist/ixsteer_unit.spice]
+    set t [ix::slurp [ix::bpath netlist]/ixsteer_unit.spice]
     regsub {(XMCS [^\n]*)w=14} $t {\1w=14u} t
     ix::spit $dir/ixsteer_unit.spice $t
     return [dict create dir $dir file $dir/ixsteer_unit.spice]
 }
 proc f_pins_swapped {dir} {
     # two pins of the real extracted netlist swapped (OUTP <-> OUTN)
-    set src $::R/build/layout/rc/ixsteer_rc.spice
+    set src [ix::bld layout rc ixsteer_rc.spice]
     if {![file exists $src]} { error "no extracted netlist $src (make faults builds it: make extract)" }
     set t [ix::slurp $src]
     if {![regsub {(\.subckt ixsteer [^\n]*)OUTP OUTN} $t {\1OUTN OUTP} t]} { error "no 'OUTP OUTN' in the .subckt line of $src" }
@@ -212,13 +212,13 @@ proc need {ctx key what} {
     if {![dict exists $ctx $key]} { error "this fault has no $what for the check" }
     return [dict get $ctx $key]
 }
-proc chk_lvs {ctx} { outcome [step tclsh $::R/flow/lvs.tcl [need $ctx gds GDS] $::SCH] lvs }
-proc chk_drc {ctx} { outcome [step tclsh $::R/flow/drc.tcl [need $ctx gds GDS]] drc }
-proc chk_wellcheck {ctx} { outcome [step tclsh $::R/flow/wellcheck.tcl [need $ctx gds GDS]] wellcheck }
-proc chk_lint {ctx} { outcome [step tclsh $::R/flow/lint.tcl [need $ctx file "netlist file"]] lint }
+proc chk_lvs {ctx} { outcome [step tclsh [ix::tool lvs.tcl] [need $ctx gds GDS] $::SCH] lvs }
+proc chk_drc {ctx} { outcome [step tclsh [ix::tool drc.tcl] [need $ctx gds GDS]] drc }
+proc chk_wellcheck {ctx} { outcome [step tclsh [ix::tool wellcheck.tcl] [need $ctx gds GDS]] wellcheck }
+proc chk_lint {ctx} { outcome [step tclsh [ix::tool lint.tcl] [need $ctx file "netlist file"]] lint }
 proc chk_pinorder {ctx} {
     upvar 1 ctx c
-    outcome [step tclsh $::R/flow/pinorder.tcl $::SCH [extracted c]] pinorder
+    outcome [step tclsh [ix::tool pinorder.tcl] $::SCH [extracted c]] pinorder
 }
 # the extracted netlist of the fault (extracted once per fault); C-only with
 # a bench adapter when the fault merges two ports
@@ -229,7 +229,7 @@ proc extracted {ctxvar} {
     set dir [dict get $ctx dir]
     set merged [expr {[dict exists $ctx merged] ? [dict get $ctx merged] : {}}]
     set fl [expr {[llength $merged] ? {--nores --nosmoke} : {--nosmoke}}]
-    set r [step tclsh $::R/flow/extract.tcl {*}$fl $gds $dir/rc]
+    set r [step tclsh [ix::tool extract.tcl] {*}$fl $gds $dir/rc]
     set net $dir/rc/ixsteer_rc.spice
     if {[lindex $r 0] || ![file exists $net]} { error "extraction failed: [lindex $r 1]" }
     if {[llength $merged]} { set net [adapter $net $merged $dir/ixsteer_adapted.spice] }
@@ -264,7 +264,7 @@ proc chk_spec {ctx view metrics args} {
     set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
-    set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches [dict get $a -benches] \
+    set r [step tclsh [ix::tool run_corners.tcl] -view $view -dut $dut -benches [dict get $a -benches] \
         -corners [list $ct] -out $dir -jobs 1]
     if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
     set res [dict create]
@@ -275,7 +275,7 @@ proc chk_spec {ctx view metrics args} {
     if {![dict exists $res run_ok] || ![dict get $res run_ok]} {
         return [list error "DC run failed: [expr {[dict exists $res run_error] ? [dict get $res run_error] : {no run_ok}}]"]
     }
-    set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views $view \
+    set chk [step tclsh [ix::tool check.tcl] -results $dir/results.tsv -views $view \
         -corners [list $ct] -metrics $metrics]
     set parts {}; set all 1
     foreach m $metrics {
@@ -299,10 +299,10 @@ proc chk_spec {ctx view metrics args} {
 proc chk_checker {ctx metric} {
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
-    set r [step tclsh $::R/flow/run_corners.tcl -view sch -benches compliance \
+    set r [step tclsh [ix::tool run_corners.tcl] -view sch -benches compliance \
         -benchdir [need $ctx benchdir "bench directory"] -corners {{tt 27}} -out $dir -jobs 1]
     if {[lindex $r 0]} { return [list error "run did not complete: [lindex $r 1]"] }
-    set c [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views sch \
+    set c [step tclsh [ix::tool check.tcl] -results $dir/results.tsv -views sch \
         -corners {{tt 27}} -metrics $metric]
     set row [lsearch -inline -regexp [split [lindex $c 2] \n] "^$metric\\s+sch\\s"]
     if {[lindex $c 0] == 0 || $row eq ""} { return [list pass $row] }
@@ -377,7 +377,7 @@ while {[llength $pending] || [llength $running]} {
     while {[llength $running] < [dict get $o -jobs] && [llength $pending]} {
         set n [lindex $pending 0]; set pending [lrange $pending 1 end]
         file delete -force [file join $B $n.row] [file join $B $n.done]
-        exec sh -c "tclsh [list $R/flow/faults.tcl] -only $n -child 1 > [list $B/$n.log] 2>&1; echo \$? > [list $B/$n.done]" &
+        exec sh -c "tclsh [list [ix::tool faults.tcl]] -only $n -child 1 > [list $B/$n.log] 2>&1; echo \$? > [list $B/$n.done]" &
         lappend running $n
     }
     after 500

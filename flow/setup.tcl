@@ -21,7 +21,7 @@ if {[llength $need]} {
 }
 # klayout-pex (second extractor, M10) needs Python >= 3.12: a venv in
 # build/ with the pinned version and what it depends on (pip resolves them)
-source [file join [file dirname [info script]] kpex_env.tcl]
+source [file join [file dirname [info script]] kpex kpex_env.tcl]
 if {[kpexenv::version] ne $kpexenv::pin} {
     set py [kpexenv::python]
     if {$py eq ""} { ix::die "klayout-pex needs Python >= 3.12: none found (/root/.pyenv/versions/3.12.1/bin/python, python3.12+ on PATH)" }

@@ -1,15 +1,20 @@
 #!/usr/bin/env tclsh
 # tests/run.tcl -- the CI short form (make test). Runs every step, keeps
 # going after a failure, and ends with the line "N passed, N failed".
-# Each step is a command that prints PASS/FAIL and exits 0/1; its full
-# output goes to build/test/<name>.log.
+#   tclsh tests/run.tcl ?-block NAME? ?PATTERN?
+# Steps of the project (set-up, lint, unit tests) run once; the steps of a
+# block run for every block in blocks/ (or the one named), as
+# "<block>:<step>", with BLOCK set in their environment. PATTERN (glob)
+# selects steps by name. Each step is a command that prints PASS/FAIL and
+# exits 0/1; its full output goes to build/test/<name>.log.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root flow common.tcl]
 set logdir [file join build test]
 file mkdir $logdir
 
-# name  command   (short set: tt 27, ss 125, ff -40)
-set steps {
+# project steps
+set common {
     setup          {make setup}
     lint           {make lint}
     unit_lint      {tclsh tests/test_lint.tcl}
@@ -21,6 +26,9 @@ set steps {
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
+}
+# block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>
+set perblock {
     layout         {make layout}
     drc            {make drc}
     lvs            {make lvs}
@@ -30,40 +38,53 @@ set steps {
     coupling       {make coupling}
     lef            {make lef}
     rcfull         {make rcfull}
-    extraction_doc {tclsh flow/extraction_doc.tcl -check 1}
-    kpex_quick     {tclsh flow/kpex_flow.tcl -quick 1 -cell ixsteer -gds build/layout/ixsteer.gds -sch netlist/ixsteer.spice -rc build/layout/rc/ixsteer_rc.spice -out build/kpex_quick}
+    extraction_doc {tclsh flow/phys/extraction_doc.tcl -check 1}
+    kpex_quick     {make kpex-quick}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
-    mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
-    mc_repro       {tclsh tests/test_mc_repro.tcl -ref build/mc}
+    mc_short       {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
+    mc_repro       {tclsh tests/test_mc_repro.tcl -ref @B@/mc}
     spec_check     {make check SET=short}
     faults         {make faults}
     views          {tclsh tests/test_views.tcl}
     datasheet      {tclsh tests/test_datasheet.tcl}
 }
+set blocks [ix::blocks]; set only ""
+if {[lindex $argv 0] eq "-block"} {
+    set blocks [list [lindex $argv 1]]; set argv [lrange $argv 2 end]
+    if {[lindex $blocks 0] ni [ix::blocks]} { puts "FAIL run: no block '[lindex $blocks 0]'"; exit 1 }
+}
+if {[llength $argv] > 1} { puts "FAIL run: usage: tclsh tests/run.tcl ?-block NAME? ?PATTERN?"; exit 1 }
 set only [lindex $argv 0]
+set steps {}
+foreach {name cmd} $common { lappend steps $name $cmd {} }
+foreach b $blocks {
+    foreach {name cmd} $perblock { lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b }
+}
+
 set pass 0; set fail 0; set t00 [clock seconds]
-foreach {name cmd} $steps {
-    if {$only ne "" && ![string match $only $name]} continue
+foreach {name cmd blk} $steps {
+    if {$only ne "" && ![string match $only $name] && ![string match $only [lindex [split $name :] end]]} continue
     set t0 [clock seconds]
     set first [lindex $cmd 1]
+    if {$blk ne ""} { set ::env(BLOCK) $blk } else { unset -nocomplain ::env(BLOCK) }
     if {[lindex $cmd 0] eq "tclsh" && ![file exists $first]} {
         set rc 1; set out "test script $first does not exist"
     } else {
         set rc [catch {exec {*}$cmd 2>@1} out]
     }
-    set f [open [file join $logdir $name.log] w]; puts $f $out; close $f
+    set f [open [file join $logdir [string map {: _} $name].log] w]; puts $f $out; close $f
     set dt [expr {[clock seconds] - $t0}]
     if {$rc} {
         incr fail
         set why [lrange [lsearch -all -inline -regexp [split $out \n] {FAIL|rror}] end-2 end]
         if {$why eq ""} { set why [lrange [split $out \n] end-2 end] }
-        puts [format "FAIL %-15s %4d s  %s" $name $dt [join $why " | "]]
+        puts [format "FAIL %-24s %4d s  %s" $name $dt [join $why " | "]]
     } else {
         incr pass
-        puts [format "PASS %-15s %4d s" $name $dt]
+        puts [format "PASS %-24s %4d s" $name $dt]
     }
-    if {$name eq "spec_check"} { puts $out }
+    if {[string match *spec_check $name]} { puts $out }
 }
 puts "total [expr {[clock seconds] - $t00}] s"
 set f [open [file join $logdir summary.txt] w]; puts $f "$pass passed, $fail failed"; close $f

@@ -3,7 +3,7 @@
 # failed run, naming the row.  Results are synthesised in build/test/.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow common.tcl]
-source [file join $root spec spec.tcl]
+source [ix::tool spec.tcl]
 
 # an in-limit value for a row: midpoint, or half the max, or min + 1
 proc good {row} {
@@ -29,7 +29,7 @@ proc write_results {path {drop {}} {override {}} {runfail {}}} {
     ix::spit $path "[join $lines \n]\n"
 }
 proc check {path} {
-    set rc [catch {exec tclsh $::root/flow/check.tcl -results $path -views sch -set short 2>@1} out]
+    set rc [catch {exec tclsh [ix::tool check.tcl] -results $path -views sch -set short 2>@1} out]
     return [list $rc $out]
 }
 set d [file join $root build test]; file mkdir $d

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tests/test_datasheet.tcl -- flow/datasheet.tcl (issue M5).
+# tests/test_datasheet.tcl -- flow/views/datasheet.tcl (issue M5).
 # 1. the generator runs on the current results (into build/, docs/ is left
 #    alone) and the document has every spec row, every contract pin, the
 #    plot sections and exactly one generated-stamp line;
@@ -10,8 +10,9 @@
 # One PASS/FAIL line per check; exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source [file join $root spec spec.tcl]
-set work [file join $root build tests datasheet]
+source [file join $root flow common.tcl]
+source [ix::tool spec.tcl]
+set work [ix::bld tests datasheet]
 file delete -force $work
 file mkdir $work
 set nfail 0
@@ -22,7 +23,7 @@ proc check {name ok {detail ""}} {
 }
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 proc gen {dir args} {
-    set rc [catch {exec tclsh flow/datasheet.tcl -set short -out [file join $dir datasheet.md] \
+    set rc [catch {exec tclsh flow/views/datasheet.tcl -set short -out [file join $dir datasheet.md] \
         -img [file join $dir img] -work [file join $dir work] {*}$args 2>@1} out]
     return [list $rc $out]
 }
@@ -54,7 +55,7 @@ foreach r $spec::rows {
     if {$l eq {} || [string first [string map {| \\|} [dict get $r brief]] $l] < 0} { lappend missing [dict get $r metric] }
 }
 check datasheet.spec_rows [expr {![llength $missing]}] \
-    " ([llength $spec::rows] rows in spec/spec.tcl; absent or without the brief's figure: [expr {[llength $missing] ? $missing : {none}}])"
+    " ([llength $spec::rows] rows in blocks/<block>/spec.tcl; absent or without the brief's figure: [expr {[llength $missing] ? $missing : {none}}])"
 set nope {}
 foreach p {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN} {
     if {![regexp -line "^\\| \\d+ \\| $p \\| " $text]} { lappend nope $p }
@@ -79,7 +80,7 @@ foreach {- f} [regexp -all -inline {!\[[^]]*\]\(([^)]+)\)} $text] {
 check datasheet.links [expr {![llength $bad]}] " (broken: [expr {[llength $bad] ? $bad : {none}}])"
 
 # the typ column is the tt 27 C value of results.tsv (schematic view)
-set tsv build/char/results.tsv
+set tsv [ix::bld char results.tsv]
 set wrong {}; set n 0
 if {[file exists $tsv]} {
     foreach line [split [slurp $tsv] \n] {

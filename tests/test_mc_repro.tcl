@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
 # tests/test_mc_repro.tcl -- the short Monte Carlo is reproducible: two runs
-# of `flow/mc.tcl -runs 10 -seed 1 -short 1` into separate directories must
+# of `flow/mc/mc.tcl -runs 10 -seed 1 -short 1` into separate directories must
 # give bit-for-bit identical per-run numbers (runs.tsv, lin.tsv) and
 # results.tsv for every MC corner. Prints PASS/FAIL, exits 0/1.
 source [file join [file dirname [info script]] .. flow common.tcl]
 ix::pdk
 set root $ix::root
-set base [file join $root build test_mc_repro]
+set base [ix::bld test_mc_repro]
 set fails {}
 # -ref DIR: an existing short MC (e.g. build/mc from the CI's mc_short step)
 # serves as the first run, so CI pays for one repeat only
@@ -18,7 +18,7 @@ if {[lindex $argv 0] eq "-ref" && [file exists [file join [lindex $argv 1] resul
 }
 foreach tag $tags {
     set dir [file join $base $tag]
-    if {[catch {exec tclsh [file join $root flow mc.tcl] -runs 10 -seed 1 -short 1 -jobs 3 -out $dir >@ stdout 2>@ stderr}]} {
+    if {[catch {exec tclsh [ix::tool mc.tcl] -runs 10 -seed 1 -short 1 -jobs 3 -out $dir >@ stdout 2>@ stderr}]} {
         lappend fails "mc.tcl run '$tag' failed"
     }
 }

@@ -2,7 +2,7 @@
 # answers: an ideal ramp, a ramp with a planted step error, the ideal
 # quantised record, an RC step for settling.
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root flow metrics.tcl]
+source [file join $root flow char metrics.tcl]
 set bad 0
 proc near {name got want tol} {
     if {abs($got - $want) > $tol} { puts "FAIL $name: got $got, want $want +- $tol"; set ::bad 1 }

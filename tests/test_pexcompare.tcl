@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# tests/test_pexcompare.tcl -- the kpex netlist conversion (flow/kpex.tcl
-# -raw) and the Magic/kpex comparison (flow/pexcompare.tcl -only nets) on a
+# tests/test_pexcompare.tcl -- the kpex netlist conversion (flow/kpex/kpex.tcl
+# -raw) and the Magic/kpex comparison (flow/kpex/pexcompare.tcl -only nets) on a
 # small hand-written inverter block, with planted faults: each must FAIL
 # for the right reason, and the clean case must PASS.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -57,7 +57,7 @@ set ok [raw raw_ok.spice "Y A VSS VDD sky130_gnd" $caps]
 set conv [file join $dir conv]
 
 # conversion
-expect convert pass "PASS kpex" flow/kpex.tcl -raw $ok -cell blk -sch $sch -out $conv
+expect convert pass "PASS kpex" flow/kpex/kpex.tcl -raw $ok -cell blk -sch $sch -out $conv
 set net [file join $conv blk_kpex.spice]
 set txt ""
 if {[file exists $net]} { set f [open $net]; set txt [read $f]; close $f }
@@ -66,21 +66,21 @@ set txt [join [lsearch -all -inline -not -glob [split $txt \n] {\**}] \n]
 if {![string match "*.subckt blk VDD VSS A Y*" $txt] || [string match {*$*} $txt] || [string match *sky130_gnd* $txt]} {
     puts "FAIL convert: header/names/substrate not converted"; incr fails
 } else { puts "ok   convert output (schematic order, no \$, substrate -> VSS)" }
-expect pinorder_conv pass "PASS pin order" flow/pinorder.tcl $sch $net blk
-expect pinorder_raw fail "port position 1" flow/pinorder.tcl $sch $ok blk
-expect convert_missing fail "schematic port A" flow/kpex.tcl -raw [raw raw_miss.spice "Y VSS VDD sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c2
-expect convert_extra fail "kpex port Z" flow/kpex.tcl -raw [raw raw_extra.spice "Y A VSS VDD Z sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c3
-expect convert_nocap fail "no capacitors" flow/kpex.tcl -raw [raw raw_nocap.spice "Y A VSS VDD sky130_gnd" ""] -cell blk -sch $sch -out $dir/c4
+expect pinorder_conv pass "PASS pin order" flow/phys/pinorder.tcl $sch $net blk
+expect pinorder_raw fail "port position 1" flow/phys/pinorder.tcl $sch $ok blk
+expect convert_missing fail "schematic port A" flow/kpex/kpex.tcl -raw [raw raw_miss.spice "Y VSS VDD sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c2
+expect convert_extra fail "kpex port Z" flow/kpex/kpex.tcl -raw [raw raw_extra.spice "Y A VSS VDD Z sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c3
+expect convert_nocap fail "no capacitors" flow/kpex/kpex.tcl -raw [raw raw_nocap.spice "Y A VSS VDD sky130_gnd" ""] -cell blk -sch $sch -out $dir/c4
 
 # comparison (devices and nets)
-set cmp [list flow/pexcompare.tcl -only nets -cell blk -magic $mag -out $dir/cmp.md]
+set cmp [list flow/kpex/pexcompare.tcl -only nets -cell blk -magic $mag -out $dir/cmp.md]
 expect compare_equal pass "PASS pexcompare" {*}$cmp -kpex $net
 # planted: a device of another width
-exec tclsh flow/kpex.tcl -raw [raw raw_w.spice "Y A VSS VDD sky130_gnd" $caps 2] -cell blk -sch $sch -out $dir/cw
+exec tclsh flow/kpex/kpex.tcl -raw [raw raw_w.spice "Y A VSS VDD sky130_gnd" $caps 2] -cell blk -sch $sch -out $dir/cw
 expect compare_device fail "device lists differ" {*}$cmp -kpex $dir/cw/blk_kpex.spice
 # planted: Y to substrate doubled -> unexplained, then explained, then stale
 set cy [string map {"Y sky130_gnd 2.0f" "Y sky130_gnd 5.0f"} $caps]
-exec tclsh flow/kpex.tcl -raw [raw raw_c.spice "Y A VSS VDD sky130_gnd" $cy] -cell blk -sch $sch -out $dir/cc
+exec tclsh flow/kpex/kpex.tcl -raw [raw raw_c.spice "Y A VSS VDD sky130_gnd" $cy] -cell blk -sch $sch -out $dir/cc
 expect compare_unexplained fail "net Y differs" {*}$cmp -kpex $dir/cc/blk_kpex.spice
 set ex [spit explain.tcl {explain net Y {planted: Y to substrate raised from 2 to 5 fF}
 explain net VSS {same planted change, seen from VSS}

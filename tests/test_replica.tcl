@@ -41,8 +41,8 @@ proc replica_problems {top unit} {
     if {$b ne "VDD"} { lappend why "XMRS body on $b, not VDD" }
     return $why
 }
-set top [ix::slurp [file join $ix::root netlist ixsteer.spice]]
-set unit [ix::slurp [file join $ix::root netlist ixsteer_unit.spice]]
+set top [ix::slurp [ix::bnet]]
+set unit [ix::slurp [ix::bpath netlist ixsteer_unit.spice]]
 set fails 0
 set p [replica_problems $top $unit]
 if {[llength $p]} { puts "FAIL replica: [join $p {; }]"; incr fails } else { puts "PASS replica: XMRS matches XMSP/XMSN, gate VSS, body VDD" }

@@ -1,18 +1,19 @@
 #!/usr/bin/env tclsh
 # tests/test_views.tcl -- hand-over views (issue M5): the symbol, its xschem
-# bench and the Verilog model must pass flow/views.tcl, and planted faults
+# bench and the Verilog model must pass flow/views/views.tcl, and planted faults
 # (symbol pins swapped, model bit order reversed, missing characterisation)
 # must make it FAIL. One PASS/FAIL line per case; exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-set work [file join $root build tests views]
+source [file join $root flow common.tcl]
+set work [ix::bld tests views]
 file delete -force $work
 file mkdir $work
 set nfail 0
 
-# run flow/views.tcl with args; returns {exitcode output}
+# run flow/views/views.tcl with args; returns {exitcode output}
 proc views {args} {
-    set rc [catch {exec tclsh flow/views.tcl {*}$args 2>@1} out opts]
+    set rc [catch {exec tclsh flow/views/views.tcl {*}$args 2>@1} out opts]
     if {$rc} {
         set ec [lindex [dict get $opts -errorcode] 0]
         set code [expr {$ec eq "CHILDSTATUS" ? [lindex [dict get $opts -errorcode] 2] : 99}]

@@ -1,0 +1,13 @@
+# blocks/ixsteer/block.tcl -- what the shared flow needs to know of ixsteer
+# (keys: flow/common.tcl, ix::use_block). 5-bit binary-weighted, unclocked:
+# the data pins steer the units directly (31 units, 10 uA each).
+set ix::desc {
+    subckt  ixsteer
+    pins    {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
+    bits    5
+    unary   0
+    clock   {}
+    lsb     10e-6
+    iref    10e-6
+    netlist ixsteer.spice
+}

@@ -1,0 +1,93 @@
+# blocks/ixsteer/spec.tcl -- the ixsteer specification table, one row per
+# figure (row format: flow/spec.tcl). Fixed at milestone M1 (see
+# docs/hand_analysis.md for every derived limit).
+
+# ---- the brief's rows (every one stays) -----------------------------------
+spec::row metric lsb_ua unit uA min 9.0 max 11.0 bench dc_transfer \
+    brief "10 uA +-10 % over corners" \
+    cond "IREF = 10 uA, VDD 1.8 V, 2 kOhm loads, (I31-I0)/31"
+spec::row metric fs_ua unit uA min 279.0 max 341.0 bench dc_transfer \
+    brief "310 uA +-10 % over corners" cond "code 31, I(OUTP), VDD 1.8 V"
+spec::row metric dnl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+    brief "|DNL| <= 0.25 LSB at typical" cond "endpoint fit, all 31 steps" \
+    reason "brief holds it at typical; we hold it at every corner (stricter)"
+spec::row metric inl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+    brief "|INL| <= 0.25 LSB at typical" cond "endpoint fit, all 32 codes" \
+    reason "brief holds it at typical; we hold it at every corner (stricter)"
+spec::row metric mc_worst_lsb unit LSB max 0.5 abs 1 where mc bench mc \
+    brief "30-run fixed-seed MC, every run within 0.5 LSB" \
+    cond "tt_mm, 27 C, worst of |DNL| and |INL| over all runs"
+spec::row metric settle_ns unit ns max 15.0 bench transient \
+    brief "+-0.5 LSB within 15 ns into 2 kOhm || 1 pF at 50 MS/s" \
+    cond "steps 0->31, 31->0, 15->16, 16->15, each output, to the DC value"
+spec::row metric sndr_db unit dB min 29.0 bench transient \
+    brief ">= 29 dB, coherent 64-point FFT" \
+    cond "fin = 3/64 x 50 MS/s, differential, no window; ideal record 31.4 dB"
+spec::row metric idd_ma unit mA max 0.4 bench dc_transfer \
+    brief "<= 0.4 mA" cond "DC, worst code, includes the 10 uA reference"
+spec::row metric area_mm2 unit mm2 max 0.015 where layout bench layout \
+    brief "<= 0.015 mm2" cond "bounding box of the generated layout"
+
+# ---- rows a designer expects of this block (limits: hand analysis) --------
+spec::row metric compliance_v unit V min 0.75 bench compliance \
+    cond "code 31, v(OUTP) where I_FS has dropped 0.5 LSB" \
+    reason "0.62 V FS into 2 kOhm, +10 % current and +10 % load -> 0.75 V"
+spec::row metric compliance_v_1v62 unit V min 0.75 bench compliance \
+    cond "as compliance, VDD 1.62 V (worst case)" \
+    reason "same derivation as compliance at 1.8 V"
+spec::row metric offset_lsb unit LSB max 0.1 abs 1 bench dc_transfer \
+    cond "I(OUTP) at code 0 / LSB" \
+    reason "off-switch leakage ~4 pA/unit (2e-5 LSB); 0.1 LSB catches a switch that does not turn off"
+spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
+    cond "(I31 - I0 - 31 IREF) / 31 IREF" \
+    reason "mirror Vds mismatch 0.6-0.9 V x lambda 0.010-0.018/V (~1.1 %) + 3 sigma mismatch (1.3 %)"
+spec::row metric glitch_pvs unit pV.s max 20.0 bench transient \
+    cond "15<->16, area outside the monotonic path, each output" \
+    reason "1 LSB x 1 ns (20 mV x 1 ns) into the 2 kOhm || 1 pF load"
+spec::row metric sfdr_db unit dB min 35.0 bench transient \
+    cond "same record as SNDR" \
+    reason "ideal 5-bit record gives 37.3 dB; 2.3 dB left for nonlinearity"
+spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
+    cond "average supply current during the 50 MS/s record"
+foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
+    spec::row metric lsb_ua$sfx unit uA min 9.0 max 11.0 bench dc_transfer \
+        cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
+    spec::row metric fs_ua$sfx unit uA min 279.0 max 341.0 bench dc_transfer \
+        cond "as full scale, VDD $v V" reason "supply-limit check of the FS row"
+    spec::row metric dnl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+        cond "as DNL, VDD $v V" reason "supply-limit check of the DNL row"
+    spec::row metric inl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+        cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
+}
+
+# ---- IREF interface and what a designer asks next (issue M6 items 4-5;
+# limits: docs/hand_analysis.md section 12) ---------------------------------
+spec::row metric iref_v unit V min 0.45 bench iref \
+    cond "V(IREF) with 10 uA drawn, lowest of VDD 1.62/1.8/1.98 V" \
+    reason "a user's nfet_01v8 4/2 sink at 10 uA leaves saturation (1 % below its saturation line) at 0.38 V worst (fs 125 C); +70 mV for the user's ground drop"
+foreach {sfx v} {{} 1.8 _1v62 1.62 _1v98 1.98} {
+    spec::row metric lsb_sink_ua$sfx unit uA min 9.0 max 11.0 bench iref \
+        cond "IREF drawn by an nfet_01v8 4/2 mirror (its diode fed 10 uA), VDD $v V" \
+        reason "the LSB row with a transistor sink instead of an ideal source"
+    spec::row metric fs_sink_ua$sfx unit uA min 279.0 max 341.0 bench iref \
+        cond "code 31, IREF drawn by the nfet 4/2 mirror, VDD $v V" \
+        reason "the FS row with a transistor sink instead of an ideal source"
+}
+spec::row metric psrr_dc_db unit dB min 45.0 bench psrr \
+    cond "code 16, differential, AC on VDD (and the data high level) at 10 Hz, worst of 1.62/1.8/1.98 V" \
+    reason "the 0.36 V supply range may move the mid-scale output by 0.1 LSB (2 mV): 20 log(0.36/0.002)"
+spec::row metric psrr_1m_db unit dB min 34.0 bench psrr \
+    cond "as psrr_dc_db at 1 MHz" \
+    reason "100 mV of 1 MHz supply ripple may move the mid-scale output by 0.1 LSB (2 mV): 20 log(0.1/0.002)"
+spec::row metric rout_fs_mohm unit MOhm min 0.155 bench rout \
+    cond "small-signal Rout of OUTP at code 31 into 2 kOhm, lowest of 1.62/1.8/1.98 V" \
+    reason "INL from Rout into 10 kOhm = N^2 R_L / (4 R_u) <= 0.5 LSB -> R_u >= 4.8 MOhm, Rout(31) = R_u/31"
+spec::row metric inl_10k_lsb unit LSB max 0.5 abs 1 bench rout \
+    cond "INL (endpoint) that the measured Rout(code) causes into 10 kOhm, linear model, worst supply" \
+    reason "N-bit integral accuracy (|INL| <= 1/2 LSB) into a load 5 x the brief's 2 kOhm"
+spec::row metric iref_sens unit - min 0.95 max 1.05 bench iref_sens \
+    cond "S = (dLSB/LSB)/(dIREF/IREF), IREF 9..11 uA, farthest from 1 over 1.62/1.8/1.98 V" \
+    reason "the gain is IREF's: a +-10 % IREF trim must set the gain to 0.5 % (1 sigma of the mismatch gain spread)"
+spec::row metric gain_sys_pct unit % max 1.4 abs 1 bench dc_transfer \
+    cond "gain error at VDD 1.62, 1.8, 1.98 V (unit Vds moves with VDD), worst |x|" \
+    reason "3 % gain budget minus 3 sigma mismatch (3 x 0.53 %): the mirror's drain-voltage difference may cost 1.4 %"

@@ -1,0 +1,378 @@
+# flow/char/metrics.tcl -- figures of merit from one ngspice run's output.
+# Inputs: the run log (lines "@@raw dc ..." and "@@ name value") and the
+# transient waveform tr_wave.txt.  Output: a dict metric -> value.
+# Nothing here invents a value: a missing input leaves the metric out and
+# the checker reports it as missing (FAIL).
+source [file join [file dirname [info script]] stimulus.tcl]
+
+namespace eval metrics {
+    variable Rload 2000.0
+    variable Iref 10e-6
+    # the supplies every DC bench runs at, and their metric suffixes
+    variable supplies {1.8 {} 1.62 _1v62 1.98 _1v98}
+    # load for the Rout-caused INL figure (bench/rout.spice)
+    variable Rl_inl 10000.0
+}
+
+# ---- DC transfer -------------------------------------------------------
+# raw: dict vsup -> list of {code ip in idd}
+proc metrics::parse_log {log} {
+    set raw [dict create]; set scalars [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^@@raw dc (\S+) (\d+) (\S+) (\S+) (\S+)} $line -> v k ip in idd]} {
+            # the bench prints currents in nA
+            dict lappend raw $v [list $k [expr {$ip * 1e-9}] [expr {$in * 1e-9}] [expr {$idd * 1e-9}]]
+        } elseif {[regexp {^@@ ([\w.]+) (\S+)\s*$} $line -> name val]} {
+            if {[string is double -strict $val]} { dict set scalars $name $val }
+        }
+    }
+    return [list $raw $scalars]
+}
+
+# Per-code currents of one supply, sorted by code; error if incomplete.
+proc metrics::codes_of {raw vsup} {
+    if {![dict exists $raw $vsup]} { return {} }
+    set rows [lsort -integer -index 0 [dict get $raw $vsup]]
+    if {[llength $rows] != 32} { return {} }
+    return $rows
+}
+
+# Linearity of one current vector I(0..31): endpoint fit.
+proc metrics::linearity {ivec} {
+    set i0 [lindex $ivec 0]; set i31 [lindex $ivec 31]
+    set lsb [expr {($i31 - $i0) / 31.0}]
+    set dnl {}; set inl {}
+    for {set k 0} {$k < 32} {incr k} {
+        lappend inl [expr {([lindex $ivec $k] - $i0) / $lsb - $k}]
+        if {$k > 0} {
+            lappend dnl [expr {([lindex $ivec $k] - [lindex $ivec [expr {$k-1}]]) / $lsb - 1}]
+        }
+    }
+    return [dict create lsb $lsb dnl $dnl inl $inl]
+}
+
+proc metrics::maxabs {l} { set m 0.0; foreach x $l { set m [expr {max($m, abs($x))}] }; return $m }
+proc metrics::argmaxabs {l} {
+    set m -1.0; set at 0; set i 0
+    foreach x $l { if {abs($x) > $m} { set m [expr {abs($x)}]; set at $i }; incr i }
+    return $at
+}
+
+proc metrics::dc {raw} {
+    variable Iref
+    set out [dict create]
+    foreach {vsup suf} {1.8 {} 1.62 _1v62 1.98 _1v98} {
+        set rows [metrics::codes_of $raw $vsup]
+        if {$rows eq {}} continue
+        set ip {}; set idd {}
+        foreach r $rows { lappend ip [lindex $r 1]; lappend idd [lindex $r 3] }
+        set lin [metrics::linearity $ip]
+        set lsb [dict get $lin lsb]
+        dict set out lsb_ua$suf [expr {$lsb * 1e6}]
+        dict set out fs_ua$suf [expr {[lindex $ip 31] * 1e6}]
+        dict set out dnl_lsb$suf [metrics::maxabs [dict get $lin dnl]]
+        dict set out inl_lsb$suf [metrics::maxabs [dict get $lin inl]]
+        if {$suf eq {}} {
+            dict set out dnl_worst_step [expr {[metrics::argmaxabs [dict get $lin dnl]] + 1}]
+            dict set out offset_lsb [expr {[lindex $ip 0] / $lsb}]
+            dict set out gain_err_pct [expr {([lindex $ip 31] - [lindex $ip 0] - 31 * $Iref) / (31 * $Iref) * 100}]
+            dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}]
+        }
+    }
+    return $out
+}
+
+# ---- transient -----------------------------------------------------------
+# wrdata columns: t v(outp) t v(outn) t i(vdd)
+proc metrics::read_wave {path} {
+    set t {}; set p {}; set n {}
+    set f [open $path]
+    while {[gets $f line] >= 0} {
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] < 4 || ![string is double -strict [lindex $w 0]]} continue
+        lappend t [lindex $w 0]; lappend p [lindex $w 1]; lappend n [lindex $w 3]
+    }
+    close $f
+    return [list $t $p $n]
+}
+
+# linear interpolation of y(t) at time x (t ascending)
+proc metrics::interp {t y x} {
+    set lo 0; set hi [expr {[llength $t] - 1}]
+    if {$x <= [lindex $t 0]} { return [lindex $y 0] }
+    if {$x >= [lindex $t $hi]} { return [lindex $y $hi] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $t $mid] <= $x} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $t $lo]; set t1 [lindex $t $hi]
+    if {$t1 == $t0} { return [lindex $y $lo] }
+    return [expr {[lindex $y $lo] + ([lindex $y $hi] - [lindex $y $lo]) * ($x - $t0) / ($t1 - $t0)}]
+}
+
+# time after t0 at which y last leaves [target-band, target+band] within
+# one period; returns T (or more) when it is still outside at the end
+proc metrics::settle_time {t y t0 T target band} {
+    set last $t0; set i 0
+    foreach tt $t yy $y {
+        if {$tt < $t0} continue
+        if {$tt > $t0 + $T} break
+        if {abs($yy - $target) > $band} { set last $tt }
+    }
+    return [expr {$last - $t0}]
+}
+
+# glitch area: integral of the part of y outside the band [vi, vf] (the
+# monotonic path between old and new value) over one period, in V*s
+proc metrics::glitch_area {t y t0 T vi vf} {
+    set lo [expr {min($vi, $vf)}]; set hi [expr {max($vi, $vf)}]
+    set area 0.0; set tp {}; set ep 0.0
+    foreach tt $t yy $y {
+        if {$tt < $t0} continue
+        if {$tt > $t0 + $T} break
+        set e [expr {$yy > $hi ? $yy - $hi : ($yy < $lo ? $lo - $yy : 0.0)}]
+        if {$tp ne {}} { set area [expr {$area + 0.5 * ($e + $ep) * ($tt - $tp)}] }
+        set tp $tt; set ep $e
+    }
+    return $area
+}
+
+# DFT of a real record: list of power per bin 0..N/2
+proc metrics::power_spectrum {x} {
+    set N [llength $x]; set pi [expr {acos(-1)}]
+    set mean [expr {[tcl::mathop::+ {*}$x] / double($N)}]
+    set P {}
+    for {set k 0} {$k <= $N / 2} {incr k} {
+        set re 0.0; set im 0.0; set n 0
+        foreach v $x {
+            set a [expr {2 * $pi * $k * $n / $N}]
+            set re [expr {$re + ($v - $mean) * cos($a)}]
+            set im [expr {$im - ($v - $mean) * sin($a)}]
+            incr n
+        }
+        lappend P [expr {$re * $re + $im * $im}]
+    }
+    return $P
+}
+
+# SNDR and SFDR (dB) with the signal in bin M, DC excluded
+proc metrics::sndr_sfdr {x M} {
+    set P [metrics::power_spectrum $x]
+    set sig [lindex $P $M]; set nd 0.0; set spur 0.0
+    for {set k 1} {$k < [llength $P]} {incr k} {
+        if {$k == $M} continue
+        set nd [expr {$nd + [lindex $P $k]}]
+        set spur [expr {max($spur, [lindex $P $k])}]
+    }
+    if {$nd <= 0 || $spur <= 0} { return {} }
+    return [list [expr {10 * log10($sig / $nd)}] [expr {10 * log10($sig / $spur)}]]
+}
+
+# ideal figures of the quantised record itself (what a perfect DAC gives)
+proc metrics::ideal_sndr_sfdr {} { return [metrics::sndr_sfdr [stim::sine_codes] $stim::M] }
+
+# Record samples: differential voltage 1 ns before each update
+proc metrics::record {t p n} {
+    set T $stim::T; set rs [stim::record_start]; set x {}
+    for {set i 0} {$i < $stim::N} {incr i} {
+        set ts [expr {($rs + $i + 1) * $T - 1e-9}]
+        lappend x [expr {[metrics::interp $t $p $ts] - [metrics::interp $t $n $ts]}]
+    }
+    return $x
+}
+
+proc metrics::tran {wavefile raw} {
+    variable Rload
+    set out [dict create]
+    if {![file exists $wavefile]} { return $out }
+    lassign [metrics::read_wave $wavefile] t p n
+    if {[llength $t] < 100} { return $out }
+    set rows [metrics::codes_of $raw 1.8]
+    if {$rows eq {}} { return $out }
+    # DC targets of each code on each output, and the LSB in volts
+    set vp {}; set vn {}
+    foreach r $rows { lappend vp [expr {[lindex $r 1] * $Rload}]; lappend vn [expr {[lindex $r 2] * $Rload}] }
+    set vlsb [expr {([lindex $vp 31] - [lindex $vp 0]) / 31.0}]
+    set codes [stim::codes]; set T $stim::T
+    set worst 0.0; set gl 0.0
+    foreach s $stim::settle_steps {
+        lassign $s idx name
+        set t0 [expr {$idx * $T}]
+        set cnew [lindex $codes $idx]; set cold [lindex $codes [expr {$idx - 1}]]
+        set ts 0.0
+        foreach y [list $p $n] tv [list $vp $vn] {
+            set st [metrics::settle_time $t $y $t0 $T [lindex $tv $cnew] [expr {0.5 * $vlsb}]]
+            set ts [expr {max($ts, $st)}]
+            if {$name in {15to16 16to15}} {
+                set g [metrics::glitch_area $t $y $t0 $T [lindex $tv $cold] [lindex $tv $cnew]]
+                set gl [expr {max($gl, $g)}]
+            }
+        }
+        dict set out settle_${name}_ns [expr {$ts * 1e9}]
+        set worst [expr {max($worst, $ts)}]
+    }
+    dict set out settle_ns [expr {$worst * 1e9}]
+    dict set out glitch_pvs [expr {$gl * 1e12}]
+    set x [metrics::record $t $p $n]
+    set r [metrics::sndr_sfdr $x $stim::M]
+    if {$r ne {}} {
+        dict set out sndr_db [lindex $r 0]
+        dict set out sfdr_db [lindex $r 1]
+    }
+    return $out
+}
+
+# ---- IREF interface and the designer's rows (hand analysis section 12) ---
+# raw lines of bench/iref.spice, rout.spice, iref_sens.spice:
+#   @@raw sink <vdd> <code> <I(OUTP) nA> <V(IREF)> <I(sink) nA>
+#   @@raw rout <vdd> <code> <G_out nS>
+#   @@raw sens <vdd> <iref uA> <code> <I(OUTP) nA>
+# returns dict kind -> list of fields (strings as printed)
+proc metrics::parse_extra {log} {
+    set x [dict create sink {} rout {} sens {}]
+    foreach line [split $log \n] {
+        if {[regexp {^@@raw (sink|rout|sens) (.*)$} $line -> kind rest]} {
+            set f [regexp -all -inline {\S+} $rest]
+            set ok 1
+            foreach v $f { if {![string is double -strict $v]} { set ok 0 } }
+            if {$ok} { dict lappend x $kind $f }
+        }
+    }
+    return $x
+}
+
+# number-keyed lookup: first row of rows whose leading fields equal key
+proc metrics::find_row {rows key} {
+    set n [llength $key]
+    foreach r $rows {
+        set hit 1
+        for {set i 0} {$i < $n} {incr i} {
+            if {[lindex $r $i] != [lindex $key $i]} { set hit 0; break }
+        }
+        if {$hit} { return [lrange $r $n end] }
+    }
+    return {}
+}
+
+# endpoint INL (max |x|, LSB) of the OUTP currents into a load Rl, from the
+# currents into the bench's load (ip, A) and the output conductance G (S)
+# at that operating point: Norton I_N = I (1 + Rload G), I_L = I_N / (1 + Rl G)
+proc metrics::inl_into {ip g Rl} {
+    variable Rload
+    set il {}
+    foreach i $ip gg $g { lappend il [expr {$i * (1 + $Rload * $gg) / (1 + $Rl * $gg)}] }
+    return [metrics::maxabs [dict get [metrics::linearity $il] inl]]
+}
+
+proc metrics::iface {raw scalars x} {
+    variable Iref; variable supplies; variable Rl_inl
+    set out [dict create]
+    # pin voltage with the contract's 10 uA: lowest and highest over supplies
+    set vi {}
+    foreach {v sfx} $supplies {
+        if {[dict exists $scalars iref_v_$v]} { lappend vi [dict get $scalars iref_v_$v] }
+    }
+    if {[llength $vi] == 3} {
+        dict set out iref_v [tcl::mathfunc::min {*}$vi]
+        dict set out iref_v_hi [tcl::mathfunc::max {*}$vi]
+    }
+    # LSB and full scale with the transistor sink
+    foreach {v sfx} $supplies {
+        set r0 [metrics::find_row [dict get $x sink] [list $v 0]]
+        set r31 [metrics::find_row [dict get $x sink] [list $v 31]]
+        if {$r0 eq {} || $r31 eq {}} continue
+        set i0 [expr {[lindex $r0 0] * 1e-9}]; set i31 [expr {[lindex $r31 0] * 1e-9}]
+        dict set out lsb_sink_ua$sfx [expr {($i31 - $i0) / 31.0 * 1e6}]
+        dict set out fs_sink_ua$sfx [expr {$i31 * 1e6}]
+        dict set out isink_ua$sfx [expr {[lindex $r31 2] * 1e-3}]
+        dict set out iref_sink_v$sfx [lindex $r31 1]
+    }
+    # PSRR: worst of the three supplies
+    foreach f {dc 1m} {
+        set p {}
+        foreach {v sfx} $supplies {
+            if {[dict exists $scalars psrr_${f}_$v]} { lappend p [dict get $scalars psrr_${f}_$v] }
+        }
+        if {[llength $p] == 3} { dict set out psrr_${f}_db [tcl::mathfunc::min {*}$p] }
+    }
+    # output resistance at full scale (lowest over supplies) and the INL
+    # that Rout causes into 10 kOhm (highest over supplies)
+    set rfs {}; set inl {}
+    foreach {v sfx} $supplies {
+        set rows [metrics::codes_of $raw $v]
+        if {$rows eq {}} continue
+        set ip {}; set g {}
+        foreach r $rows {
+            set gr [metrics::find_row [dict get $x rout] [list $v [lindex $r 0]]]
+            if {$gr eq {}} break
+            lappend ip [lindex $r 1]; lappend g [expr {[lindex $gr 0] * 1e-9}]
+        }
+        if {[llength $g] != 32} continue
+        if {[lindex $g 31] <= 0} continue
+        lappend rfs [expr {1e-6 / [lindex $g 31]}]
+        lappend inl [metrics::inl_into $ip $g $Rl_inl]
+        if {$sfx ne {}} {
+            dict set out rout_fs_mohm$sfx [lindex $rfs end]
+            dict set out inl_10k_lsb$sfx [lindex $inl end]
+        }
+    }
+    if {[llength $rfs] == 3} {
+        dict set out rout_fs_mohm [tcl::mathfunc::min {*}$rfs]
+        dict set out inl_10k_lsb [tcl::mathfunc::max {*}$inl]
+    }
+    # LSB sensitivity to IREF: S = (dLSB/LSB) / (dIREF/IREF) between 9 and
+    # 11 uA around 10 uA; the value farthest from 1 over the supplies
+    set ss {}
+    foreach {v sfx} $supplies {
+        set lsb {}
+        foreach ir {9 10 11} {
+            set a [metrics::find_row [dict get $x sens] [list $v $ir 0]]
+            set b [metrics::find_row [dict get $x sens] [list $v $ir 31]]
+            if {$a eq {} || $b eq {}} break
+            lappend lsb [expr {([lindex $b 0] - [lindex $a 0]) / 31.0}]
+        }
+        if {[llength $lsb] != 3} continue
+        lassign $lsb l9 l10 l11
+        set s [expr {(($l11 - $l9) / $l10) / (2.0 / 10.0)}]
+        if {$sfx ne {}} { dict set out iref_sens$sfx $s }
+        lappend ss $s
+    }
+    if {[llength $ss] == 3} {
+        set w [lindex $ss 0]
+        foreach s $ss { if {abs($s - 1) > abs($w - 1)} { set w $s } }
+        dict set out iref_sens $w
+    }
+    # systematic gain error at each supply (the unit's Vds moves with VDD,
+    # the reference's follows it through the replica switch): worst |x|
+    set ge {}
+    foreach {v sfx} $supplies {
+        set rows [metrics::codes_of $raw $v]
+        if {$rows eq {}} continue
+        set i0 [lindex $rows 0 1]; set i31 [lindex $rows 31 1]
+        set e [expr {($i31 - $i0 - 31 * $Iref) / (31 * $Iref) * 100}]
+        if {$sfx ne {}} { dict set out gain_err_pct$sfx $e }
+        lappend ge $e
+    }
+    if {[llength $ge] == 3} {
+        set w [lindex $ge 0]
+        foreach e $ge { if {abs($e) > abs($w)} { set w $e } }
+        dict set out gain_sys_pct $w
+    }
+    return $out
+}
+
+# All metrics of one run directory (log + waveform)
+proc metrics::of_run {dir} {
+    set logf [file join $dir ngspice.log]
+    if {![file exists $logf]} { return {} }
+    set f [open $logf]; set log [read $f]; close $f
+    lassign [metrics::parse_log $log] raw scalars
+    set out [metrics::dc $raw]
+    set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
+    set out [dict merge $out [metrics::iface $raw $scalars [metrics::parse_extra $log]]]
+    foreach {k from} {compliance_v compliance_v_1.8 compliance_v_1v62 compliance_v_1.62
+                      idd_tran_avg_ma idd_tran_avg_ma} {
+        if {[dict exists $scalars $from]} { dict set out $k [dict get $scalars $from] }
+    }
+    return $out
+}

@@ -1,0 +1,76 @@
+#!/usr/bin/env tclsh
+# flow/char/run_corners.tcl -- characterise one view over a set of corners.
+#   tclsh flow/char/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
+#         [-form full|short] [-out build/char] [-jobs N]
+#         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}] [-benchdir DIR]
+# One ngspice process per corner (models loaded once), corners in parallel.
+# Appends rows "view corner temp metric value" to <out>/results.tsv for this
+# view (replacing earlier rows of the same view). A run that crashes, does
+# not converge or does not reach its end marker gets the row run_ok 0 and
+# the reason in <out>/<view>/<corner>_<temp>/FAIL; the checker fails it.
+source [file join [file dirname [info script]] .. common.tcl]
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] metrics.tcl]
+source [file join [file dirname [info script]] .. jobs.tcl]
+
+array set opt [ix::opts [list -view sch -dut {} -set full -form full -out [ix::bld char] -jobs 0 -benches {} -corners {} -benchdir {}] \
+    "tclsh flow/char/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR?"]
+foreach k {-set -form} { if {$opt($k) ni {full short}} { ix::usage "tclsh flow/char/run_corners.tcl ... $k full|short" "$k '$opt($k)'" } }
+if {![string is integer -strict $opt(-jobs)]} { ix::usage "tclsh flow/char/run_corners.tcl ... -jobs N" "-jobs '$opt(-jobs)'" }
+ix::need ngspice
+if {$opt(-dut) eq ""} { set opt(-dut) [ix::bnet] }
+if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
+set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+if {$opt(-corners) ne ""} { set corners $opt(-corners) }
+if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
+if {$opt(-benchdir) ne ""} { set deck::benchdir [file normalize $opt(-benchdir)] }
+set jobs $opt(-jobs)
+if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
+
+set queue {}
+foreach ct $corners {
+    lassign $ct c t
+    set dir [file normalize [file join $opt(-out) $opt(-view) ${c}_$t]]
+    file delete -force $dir
+    deck::write $dir $opt(-dut) $c $t $opt(-form)
+    lappend queue [list $c $t $dir]
+}
+
+# one ngspice process per corner, polled through its exit-code file
+puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners, $jobs in parallel"
+set t0 [clock seconds]
+set jl {}
+foreach job $queue { lassign $job c t dir; lappend jl [list "$c $t" $dir] }
+set res [mcjobs::run $jl $jobs]
+foreach job $queue {
+    lassign $job c t dir
+    set log [ix::slurp [file join $dir ngspice.log]]
+    set why [ix::log_problems $log [lindex [dict get $res "$c $t"] 0]]
+    if {[llength $why]} {
+        ix::spit [file join $dir FAIL] "[join $why {; }]\n"
+        puts "  FAIL $c $t: [join $why {; }]"
+    }
+}
+
+# collect metrics
+set tsv [file join $opt(-out) results.tsv]
+set keep {}
+if {[file exists $tsv]} {
+    foreach line [split [string trim [ix::slurp $tsv]] \n] {
+        if {$line ne "" && [lindex [split $line \t] 0] ne $opt(-view)} { lappend keep $line }
+    }
+}
+foreach ct $corners {
+    lassign $ct c t
+    set dir [file join $opt(-out) $opt(-view) ${c}_$t]
+    set ok [expr {![file exists [file join $dir FAIL]]}]
+    lappend keep [join [list $opt(-view) $c $t run_ok $ok] \t]
+    # metrics of a failed run are still collected (so the checker can name
+    # what is missing), but run_ok 0 fails every row of that corner anyway
+    if {!$ok} {
+        lappend keep [join [list $opt(-view) $c $t run_error [string trim [ix::slurp [file join $dir FAIL]]]] \t]
+    }
+    dict for {m v} [metrics::of_run $dir] { lappend keep [join [list $opt(-view) $c $t $m $v] \t] }
+}
+ix::spit $tsv "[join $keep \n]\n"
+puts "results: $tsv ([expr {[clock seconds] - $t0}] s)"

@@ -1,0 +1,25 @@
+#!/usr/bin/env tclsh
+# flow/phys/layout.tcl -- run the Magic generator.
+# usage: tclsh flow/phys/layout.tcl ?--fault NAME? ?--out DIR?   (default build/layout)
+# Prints PASS with the bounding box and area (limit 0.015 mm^2), else FAIL.
+source [file join [file dirname [info script]] .. common.tcl]
+set root $ix::root
+set o [ix::opts [list --fault none --out [ix::bld layout]] \
+    "tclsh flow/phys/layout.tcl ?--fault NAME? ?--out DIR?"]
+set fault [dict get $o --fault]; set out [dict get $o --out]
+file mkdir $out
+set ::env(IX_FAULT) $fault
+set ::env(IX_OUT) [file normalize $out]
+set log [ix::run_magic [file join $root layout ixsteer.tcl] [file join $out layout.log]]
+if {![regexp {BBOX_UM (\S+) (\S+) (\S+) (\S+)} $log -> x1 y1 x2 y2]} {
+    ix::die "generator did not finish, see [file join $out layout.log]"
+}
+if {![file exists [file join $out [ix::b subckt].gds]]} { ix::die "no GDS written" }
+set area [expr {($x2-$x1)*($y2-$y1)*1e-6}]
+set msg [format "bbox %.2f x %.2f um, area %.5f mm^2 (fault %s)" [expr {$x2-$x1}] [expr {$y2-$y1}] $area $fault]
+# the area row of the spec table is held by flow/check.tcl from this file
+set f [open [file join $out results.tsv] w]
+puts $f [join [list layout - - area_mm2 $area] \t]
+close $f
+if {$area > 0.015} { ix::die "area over 0.015 mm^2: $msg" }
+puts "PASS layout $msg -> $out/[ix::b subckt].gds"
