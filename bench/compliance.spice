@@ -1,4 +1,4 @@
-* bench/compliance.spice -- output compliance at code 31 (all units on
+* bench/compliance.spice -- output compliance at full scale (all units on
 * OUTP), at VDD 1.8 V and at the low supply limit 1.62 V (the worst case:
 * the switch source node sits a fixed |Vgs| above its 0 V gate, so the
 * source loses the 0.18 V). The OUTP load's ammeter is swept upward,
@@ -9,22 +9,20 @@
 * ---- compliance ----
 foreach vsup 1.8 1.62
   alter vvdd dc = $vsup
-  alter vd0 dc = $vsup
-  alter vd1 dc = $vsup
-  alter vd2 dc = $vsup
-  alter vd3 dc = $vsup
-  alter vd4 dc = $vsup
+  foreach b @BITS@
+    alter vd$b dc = $vsup
+  end
   dc vap 0 1.2 0.005
   let iout = i(vap)
   meas dc cp_ifs find iout at=0
-  let drop = cp_ifs * (1 - 0.5 / 31)
+  let drop = cp_ifs * (1 - 0.5 / @FSCODE@)
   meas dc cp_vcomp find v(outp) when iout=$&drop fall=1
   let vcomp = cp_vcomp
   echo "@@ compliance_v_$vsup $&vcomp"
   destroy
 end
 alter vvdd dc = 1.8
-foreach b 0 1 2 3 4
+foreach b @BITS@
   alter vd$b dc = 0
 end
 .endc

@@ -1,4 +1,4 @@
-* bench/dc_transfer.spice -- DC transfer over all 32 codes into the 2 kOhm
+* bench/dc_transfer.spice -- DC transfer over all codes into the 2 kOhm
 * loads of bench/fixture.spice, at VDD 1.8 V and at the supply limits
 * 1.62 V and 1.98 V. One raw line per supply and code:
 *   @@raw dc <vdd> <code> <I(OUTP)> <I(OUTN)> <I(VDD)>
@@ -9,12 +9,12 @@
 foreach vsup 1.8 1.62 1.98
   alter vvdd dc = $vsup
   let k = 0
-  while k < 32
-    alter vd0 dc = $vsup * (k % 2)
-    alter vd1 dc = $vsup * (floor(k / 2) % 2)
-    alter vd2 dc = $vsup * (floor(k / 4) % 2)
-    alter vd3 dc = $vsup * (floor(k / 8) % 2)
-    alter vd4 dc = $vsup * (floor(k / 16) % 2)
+  while k < @NCODES@
+    let r = k
+    foreach b @BITS@
+      alter vd$b dc = $vsup * (r % 2)
+      let r = floor(r / 2)
+    end
     op
     * scale to nA so that echo's 6 significant digits resolve 1e-4 LSB
     let ip = i(vap) * 1e9

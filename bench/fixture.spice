@@ -9,7 +9,7 @@
 vvdd vdd 0 1.8
 iiref iref 0 10u
 .include tr_stim.spice
-Xdut vdd 0 iref d0 d1 d2 d3 d4 outp outn ixsteer
+@DUT@
 Rp outp ap 2k
 vap ap 0 0
 Cp outp 0 1p

@@ -3,7 +3,7 @@
 *    VDD 1.62, 1.8, 1.98 V:  @@ iref_v_<vdd> <V(IREF)>
 * 2. A realistic on-chip sink in place of the ideal source: an nfet_01v8
 *    W/L 4/2 mirror whose diode is fed by an ideal 10 uA from VDD (the user's
-*    own reference; ideal sources live in benches only). Codes 0 and 31 at
+*    own reference; ideal sources live in benches only). Codes 0 and full scale at
 *    the three supplies:
 *    @@raw sink <vdd> <code> <I(OUTP) nA> <V(IREF)> <I(sink) nA>
 *    While the other benches run the sink is off: no current into its
@@ -27,12 +27,12 @@ alter isk dc = 10u
 alter vsks dc = 0
 foreach vsup 1.62 1.8 1.98
   alter vvdd dc = $vsup
-  foreach k 0 31
-    foreach b 0 1 2 3 4
+  foreach k 0 @FSCODE@
+    foreach b @BITS@
       alter vd$b dc = 0
     end
-    if $k = 31
-      foreach b 0 1 2 3 4
+    if $k = @FSCODE@
+      foreach b @BITS@
         alter vd$b dc = $vsup
       end
     end
@@ -48,7 +48,7 @@ alter iiref dc = 10u
 alter isk dc = 0
 alter vsks dc = 1.98
 alter vvdd dc = 1.8
-foreach b 0 1 2 3 4
+foreach b @BITS@
   alter vd$b dc = 0
 end
 .endc

@@ -9,12 +9,12 @@ foreach vsup 1.62 1.8 1.98
   alter vvdd dc = $vsup
   foreach ir 9 10 11
     alter iiref dc = $ir * 1e-6
-    foreach k 0 31
-      foreach b 0 1 2 3 4
+    foreach k 0 @FSCODE@
+      foreach b @BITS@
         alter vd$b dc = 0
       end
-      if $k = 31
-        foreach b 0 1 2 3 4
+      if $k = @FSCODE@
+        foreach b @BITS@
           alter vd$b dc = $vsup
         end
       end
@@ -27,7 +27,7 @@ foreach vsup 1.62 1.8 1.98
 end
 alter iiref dc = 10u
 alter vvdd dc = 1.8
-foreach b 0 1 2 3 4
+foreach b @BITS@
   alter vd$b dc = 0
 end
 .endc

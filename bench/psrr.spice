@@ -8,12 +8,12 @@
 * ---- psrr ----
 foreach vsup 1.62 1.8 1.98
   alter vvdd dc = $vsup
-  foreach b 0 1 2 3
+  foreach b @LOWBITS@
     alter vd$b dc = 0
   end
-  alter vd4 dc = $vsup
+  alter vd@MSB@ dc = $vsup
   alter vvdd ac = 1
-  alter vd4 ac = 1
+  alter vd@MSB@ ac = 1
   ac lin 1 10 10
   let p = -20 * log10(mag(v(outp) - v(outn)))
   echo "@@ psrr_dc_$vsup $&p"
@@ -23,8 +23,8 @@ foreach vsup 1.62 1.8 1.98
   echo "@@ psrr_1m_$vsup $&p"
   destroy
   alter vvdd ac = 0
-  alter vd4 ac = 0
+  alter vd@MSB@ ac = 0
 end
 alter vvdd dc = 1.8
-alter vd4 dc = 0
+alter vd@MSB@ dc = 0
 .endc

@@ -12,12 +12,12 @@ foreach vsup 1.62 1.8 1.98
   alter vvdd dc = $vsup
   alter vap ac = 1
   let k = 0
-  while k < 32
-    alter vd0 dc = $vsup * (k % 2)
-    alter vd1 dc = $vsup * (floor(k / 2) % 2)
-    alter vd2 dc = $vsup * (floor(k / 4) % 2)
-    alter vd3 dc = $vsup * (floor(k / 8) % 2)
-    alter vd4 dc = $vsup * (floor(k / 16) % 2)
+  while k < @NCODES@
+    let r = k
+    foreach b @BITS@
+      alter vd$b dc = $vsup * (r % 2)
+      let r = floor(r / 2)
+    end
     ac lin 1 1e-3 1e-3
     let v = real(v(outp))
     let g = (1 - v) / (2000 * v) * 1e9
@@ -28,7 +28,7 @@ foreach vsup 1.62 1.8 1.98
   alter vap ac = 0
 end
 alter vvdd dc = 1.8
-foreach b 0 1 2 3 4
+foreach b @BITS@
   alter vd$b dc = 0
 end
 .endc

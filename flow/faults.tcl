@@ -11,8 +11,8 @@
 # was never measured is an ERROR of the fault test, never a catch.
 # One row per fault; exit 1 unless every fault ends as its table says.
 #   tclsh flow/faults.tcl ?-only NAME? ?-jobs N?
-# Adding a fault = one `fault` entry below (plus a layout knob in
-# layout/ixsteer.tcl or a netlist patch proc here).
+# The table is the block's: blocks/<block>/faults.tcl (one `fault` entry per
+# fault, plus a layout knob in the block's generator or a patch proc there).
 source [file join [file dirname [info script]] common.tcl]
 set o [ix::opts {-only {} -jobs 3 -child 0} "tclsh flow/faults.tcl ?-only NAME? ?-jobs N?"]
 if {![string is integer -strict [dict get $o -jobs]] || [dict get $o -jobs] < 1} {
@@ -36,91 +36,8 @@ set SCH [ix::bnet]
 set ::faults {}
 proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
 
-fault msb_w25 "MSB 16 units' sources at W 2.5 (schematic)" {proc msb_w25} {
-    {{spec sch dnl_lsb -step 16} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 16$}}
-}
-fault drain_open "one unit's drain via opened (layout)" {layout drain_open} {
-    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8_lvt S/D\)}}
-    {{spec ext dnl_lsb} fail {^dnl_lsb ext \S+ FAIL }}
-}
-fault gate_short_b34 "data buses D3 and D4 shorted on metal3 (layout)" {layout gate_short_b34 -merged {D3 D4}} {
-    {lvs fail {^FAIL lvs: LVS kit setup: net D4: nfet_01v8 gate 24 layout vs 16 schematic.*schematic net D3 has no layout net}}
-    {{spec ext inl_lsb} fail {^inl_lsb ext \S+ FAIL }}
-}
-fault poly_space_cut "poly spacing 0.17 below one source (layout)" {layout poly_space_cut} {
-    {drc fail {^FAIL drc: DRC magic=[1-9]\d* klayout=[1-9]\d* rules: .*poly\.2}}
-}
-fault no_guardring "n-tap guard ring removed (layout)" {layout no_guardring} {
-    {wellcheck fail {^FAIL wellcheck: guard ring missing: no n-tap}}
-}
-fault no_nwell_overlap "n-well pulled inside the ring's nsdm (layout)" {layout no_nwell_overlap} {
-    {wellcheck fail {^FAIL wellcheck: nsdm not covered: .*enclosure short}}
-}
-fault lint_w_u "W=14u in a netlist" {proc lint_w_u} {
-    {lint fail {^FAIL lint: 1 W/L value\(s\) with a unit suffix: \S*/ixsteer_unit\.spice:\d+: w=14u carries a unit suffix}}
-}
-fault pins_swapped "extracted .subckt port order OUTP/OUTN swapped" {proc pins_swapped} {
-    {pinorder fail {^FAIL pinorder: port position 9: schematic 'OUTP', extracted 'OUTN'}}
-}
-fault missing_meas "compliance .meas and its echo removed (bench)" {proc missing_meas} {
-    {{checker compliance_v} fail {^compliance_v sch .*FAIL \(missing at tt 27\)$}}
-}
-fault dummy_w12 "one dummy drawn W 12 instead of 14 (layout)" {layout dummy_w12} {
-    {lvs fail {^FAIL lvs: LVS devices setup: property w: layout pfet_01v8_lvt X\d+ at \(0\.00,0\.00\) um w=12 vs schematic MDUM\d+ w=14}}
-    {wellcheck pass {}}
-}
-fault dummy_gate_bias "a dummy's gate tied to IREF, the bias net (layout)" {layout dummy_gate_bias} {
-    {lvs fail {^FAIL lvs: LVS kit setup: net IREF: pfet_01v8_lvt gate 33 layout vs 32 schematic}}
-}
-fault short_d2d3 "metal3 short between the D2 and D3 buses (layout)" {layout short_d2d3 -merged {D2 D3}} {
-    {lvs fail {^FAIL lvs: LVS kit setup: net D3: .*gate 12 layout vs 8 schematic.*schematic net D2 has no layout net}}
-    {{spec ext {inl_lsb dnl_lsb}} fail {^inl_lsb ext \S+ FAIL .*dnl_lsb ext \S+ FAIL }}
-}
-fault gate_open_msb "one MSB unit's gate contact removed: floating gate (layout)" {layout gate_open_msb} {
-    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8_lvt gate\); net IREF: pfet_01v8_lvt gate 31 layout vs 32 schematic}}
-    {{spec ext dnl_lsb -step 16} fail {^dnl_lsb ext \S+ FAIL .*dnl_worst_step 16$}}
-}
-fault outpn_labels "OUTP and OUTN pin labels swapped (layout)" {layout outpn_labels} {
-    {lvs fail {^FAIL lvs: LVS kit setup: pin: layout 'OUTN' vs schematic 'OUTP'; pin: layout 'OUTP' vs schematic 'OUTN'}}
-    {{spec ext {lsb_ua offset_lsb}} fail {^lsb_ua ext -\S+ FAIL .*offset_lsb ext -\S+ FAIL }}
-    {pinorder pass {}}
-}
-
-# M6: the IREF interface and the designer's rows (schematic patches)
-fault iref_std_vt "standard-Vt sources and reference (the M5 devices)" {patch {
-        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}
-        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt} sky130_fd_pr__pfet_01v8}}} {
-    {{spec sch iref_v -benches iref -corner {sf -40}} fail {^iref_v sch \S+ FAIL at sf -40}}
-}
-fault ref_2to1 "reference drawn W 28: a 2:1 mirror" {patch {
-        {ixsteer.spice {^(XMREF .*)w=14 } {\1w=28 }}}} {
-    {{spec sch {lsb_sink_ua fs_sink_ua} -benches iref} fail {^lsb_sink_ua sch \S+ FAIL .*fs_sink_ua sch \S+ FAIL }}
-}
-fault no_replica "replica switch removed: reference Vds = |Vgs|" {patch {
-        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
-        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}} {
-    {{spec sch gain_sys_pct -corner {sf -40}} fail {^gain_sys_pct sch -\S+ FAIL at sf -40}}
-}
-fault brief_start "brief's 3.5/5 std-Vt sources, no replica" {patch {
-        {ixsteer.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
-        {ixsteer_unit.spice {sky130_fd_pr__pfet_01v8_lvt w=14 l=5} {sky130_fd_pr__pfet_01v8 w=3.5 l=5}}
-        {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}
-        {ixsteer.spice {^XMREF NSR IREF } {XMREF IREF IREF }}}} {
-    {{spec sch psrr_dc_db -benches {dc_transfer psrr} -corner {sf -40}} fail {^psrr_dc_db sch \S+ FAIL at sf -40}}
-}
-fault bias_decap_vss "IREF decoupling cap tied to VSS, not VDD" {patch {
-        {ixsteer.spice {^\.ends ixsteer$} "XMDCAP VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=20\n.ends ixsteer"}}} {
-    {{spec sch psrr_1m_db -benches {dc_transfer psrr}} fail {^psrr_1m_db sch \S+ FAIL }}
-}
-fault short_source_l "sources at L 0.5, same W/L (low output resistance)" {patch {
-        {ixsteer.spice {w=14 l=5} {w=1.4 l=0.5}}
-        {ixsteer_unit.spice {w=14 l=5} {w=1.4 l=0.5}}}} {
-    {{spec sch {rout_fs_mohm inl_10k_lsb} -benches {dc_transfer rout}} fail {^rout_fs_mohm sch \S+ FAIL .*inl_10k_lsb sch \S+ FAIL }}
-}
-fault iref_leaker "pull-down keeper on IREF steals reference current" {patch {
-        {ixsteer.spice {^\.ends ixsteer$} "XMLEAK IREF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20\n.ends ixsteer"}}} {
-    {{spec sch iref_sens -benches iref_sens} fail {^iref_sens sch \S+ FAIL }}
-}
+# the block's own fault table (and its fault-source procs f_NAME)
+source [ix::bpath faults.tcl]
 
 # ---- running a flow step ---------------------------------------------------
 # returns {rc verdict output}: verdict = the last line starting PASS/FAIL
@@ -147,48 +64,33 @@ proc src_layout {name knob args} {
     file delete -force $dir
     set r [step tclsh [ix::tool layout.tcl] --fault $knob --out $dir]
     if {[lindex $r 0]} { error "generator failed for $knob: [lindex $r 1]" }
-    set ctx [dict create dir $dir gds $dir/ixsteer.gds]
+    set ctx [dict create dir $dir gds $dir/[ix::b subckt].gds]
     if {[lindex $args 0] eq "-merged"} { dict set ctx merged [lindex $args 1] }
     return $ctx
 }
-proc f_msb_w25 {dir} {
-    # the 16 MSB units' sources at W 2.5 (patched copy of the schematic)
-    set unit [ix::slurp [ix::bpath netlist]/ixsteer_unit.spice]
-    regsub {\.subckt ixsteer_unit } $unit {.subckt ixsteer_unit_w25 } u2
-    regsub {(XMCS [^\n]*)w=14} $u2 {\1w=2.5} u2
-    regsub {\.ends ixsteer_unit} $u2 {.ends ixsteer_unit_w25} u2
-    ix::spit $dir/ixsteer_unit.spice "$unit\n$u2"
-    set top [ix::slurp $::SCH]
-    regsub -all -line {^(XU4_\d+ .*) ixsteer_unit$} $top {\1 ixsteer_unit_w25} top
-    ix::spit $dir/ixsteer.spice $top
-    return [dict create dir $dir net $dir/ixsteer.spice]
-}
-# copies of netlist/ixsteer.spice and ixsteer_unit.spice with edits
-# {file regexp replacement}: every edit must hit at least once (a patch that
-# silently misses would leave the design unfaulted)
+# copies of the block's netlists (blocks/<block>/netlist/*.spice) with
+# edits {file regexp replacement}: every edit must hit at least once (a
+# patch that silently misses would leave the design unfaulted)
 proc src_patch {dir edits} {
-    foreach f {ixsteer.spice ixsteer_unit.spice} { set T($f) [ix::slurp [ix::bpath netlist]/$f] }
+    set files [lmap p [glob [ix::bpath netlist *.spice]] {file tail $p}]
+    foreach f $files { set T($f) [ix::slurp [ix::bpath netlist $f]] }
     foreach e $edits {
         lassign $e f re sub
+        if {![info exists T($f)]} { error "patch names $f, not a netlist of the block" }
         if {[regsub -all -line -- $re $T($f) $sub T($f)] < 1} { error "patch '$re' does not match netlist/$f" }
     }
-    foreach f {ixsteer.spice ixsteer_unit.spice} { ix::spit [file join $dir $f] $T($f) }
-    return [dict create dir $dir net [file join $dir ixsteer.spice]]
-}
-proc f_lint_w_u {dir} {
-    set t [ix::slurp [ix::bpath netlist]/ixsteer_unit.spice]
-    regsub {(XMCS [^\n]*)w=14} $t {\1w=14u} t
-    ix::spit $dir/ixsteer_unit.spice $t
-    return [dict create dir $dir file $dir/ixsteer_unit.spice]
+    foreach f $files { ix::spit [file join $dir $f] $T($f) }
+    return [dict create dir $dir net [file join $dir [ix::b netlist]]]
 }
 proc f_pins_swapped {dir} {
     # two pins of the real extracted netlist swapped (OUTP <-> OUTN)
-    set src [ix::bld layout rc ixsteer_rc.spice]
+    set c [ix::b subckt]
+    set src [ix::bld layout rc ${c}_rc.spice]
     if {![file exists $src]} { error "no extracted netlist $src (make faults builds it: make extract)" }
     set t [ix::slurp $src]
-    if {![regsub {(\.subckt ixsteer [^\n]*)OUTP OUTN} $t {\1OUTN OUTP} t]} { error "no 'OUTP OUTN' in the .subckt line of $src" }
-    ix::spit $dir/ixsteer_rc.spice $t
-    return [dict create dir $dir rc $dir/ixsteer_rc.spice]
+    if {![regsub "(\\.subckt $c \[^\\n\]*)OUTP OUTN" $t {\1OUTN OUTP} t]} { error "no 'OUTP OUTN' in the .subckt line of $src" }
+    ix::spit $dir/${c}_rc.spice $t
+    return [dict create dir $dir rc $dir/${c}_rc.spice]
 }
 proc f_missing_meas {dir} {
     # the compliance bench with its .meas (and the lines that print its
@@ -230,9 +132,9 @@ proc extracted {ctxvar} {
     set merged [expr {[dict exists $ctx merged] ? [dict get $ctx merged] : {}}]
     set fl [expr {[llength $merged] ? {--nores --nosmoke} : {--nosmoke}}]
     set r [step tclsh [ix::tool extract.tcl] {*}$fl $gds $dir/rc]
-    set net $dir/rc/ixsteer_rc.spice
+    set net $dir/rc/[ix::b subckt]_rc.spice
     if {[lindex $r 0] || ![file exists $net]} { error "extraction failed: [lindex $r 1]" }
-    if {[llength $merged]} { set net [adapter $net $merged $dir/ixsteer_adapted.spice] }
+    if {[llength $merged]} { set net [adapter $net $merged $dir/[ix::b subckt]_adapted.spice] }
     dict set ctx rc $net
     return $net
 }
@@ -242,15 +144,16 @@ proc extracted {ctxvar} {
 proc adapter {net merged out} {
     set t [ix::slurp $net]
     regsub -all {\n\+} $t { } j
-    if {![regexp -line {^\.subckt ixsteer (.*)$} $j -> pl]} { error "no .subckt ixsteer in $net" }
+    set c [ix::b subckt]
+    if {![regexp -line "^\\.subckt $c (.*)\$" $j -> pl]} { error "no .subckt $c in $net" }
     set pl [regexp -all -inline {\S+} $pl]
     set live [lmap m $merged {expr {$m in $pl ? $m : [continue]}}]
     if {[llength $live] != 1} { error "expected one of {$merged} among the extracted pins {$pl}" }
     set nodes [lmap p $pl {expr {$p eq $live ? "DM" : $p}}]
-    regsub -all {\mixsteer\M} $t ixsteer_flt t
-    set a "$t\n.subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN\nXf $nodes ixsteer_flt\n"
+    regsub -all "\\m$c\\M" $t ${c}_flt t
+    set a "$t\n.subckt $c [ix::b pins]\nXf $nodes ${c}_flt\n"
     foreach m $merged { append a "Rdrv$m $m DM 100\n" }
-    ix::spit $out "$a.ends ixsteer\n"
+    ix::spit $out "$a.ends $c\n"
     return $out
 }
 # DC transfer at tt 27 of the schematic or extracted fault, then the

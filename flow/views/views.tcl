@@ -1,21 +1,22 @@
 #!/usr/bin/env tclsh
-# flow/views/views.tcl -- check the hand-over views (issue M5).
-#   tclsh flow/views/views.tcl [-only {sym model}] [-view sch] [-char build/char]
-#                        [-out build/views] [-symdir DIR] [-model FILE.v]
-#   -symdir / -model: check another symbol / model instead of views/ (the
-#   tests feed planted faults through these and expect FAIL)
-# sym:   netlist views/ixsteer_tb.sch headless with xschem, check that the
-#        ixsteer instance's pins follow the .subckt of netlist/ixsteer.spice
-#        (symbol pin names and netlisted nodes), simulate it in ngspice and
-#        hold the operating point (code 21) against the LSB limits.
+# flow/views/views.tcl -- check the hand-over views of a block (issue M5);
+# <cell> = the block's subckt, files in blocks/<block>/views/.
+#   tclsh flow/views/views.tcl [-only {sym model}] [-view sch] [-char DIR]
+#                        [-out DIR] [-symdir DIR] [-model FILE.v] [-update 0|1]
+#   -symdir / -model: check another symbol / model instead of the block's
+#   views/ (the tests feed planted faults through these and expect FAIL)
+# sym:   netlist <cell>_tb.sch headless with xschem, check that the
+#        instance's pins follow the block's .subckt (symbol pin names and
+#        netlisted nodes), simulate it in ngspice and hold the operating
+#        point (code 21) against the LSB limits.
 # model: generate the parameter block of the model (from results.tsv + the
-#        tt 27 log) into build/views/ixsteer_params.gen.vh and compare it
-#        with the block committed inside views/ixsteer.v (between the
-#        "generated parameters" marker lines: the model compiles by itself,
-#        `iverilog -g2012 views/ixsteer.v`); -update 1 rewrites that block.
-#        Write ixsteer_meas.vh (raw per-code currents) and run the Icarus
-#        bench views/ixsteer_tb.v against the committed model: all 32
-#        codes within TOL_LSB.
+#        tt 27 log) into build/<block>/views/<cell>_params.gen.vh and compare
+#        it with the block committed inside <cell>.v (between the "generated
+#        parameters" marker lines: the model compiles by itself,
+#        `iverilog -g2012 <cell>.v`); -update 1 rewrites that block.
+#        Write <cell>_meas.vh (raw per-code currents) and run the Icarus
+#        bench <cell>_tb.v against the committed model: every code within
+#        TOL_LSB.
 # One PASS/FAIL line per check; exit 1 on any FAIL.
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] .. char metrics.tcl]
@@ -26,7 +27,8 @@ array set opt [ix::opts [list -only {sym model} -view sch -char [ix::bld char] -
 foreach s $opt(-only) { if {$s ni {sym model}} { ix::usage "tclsh flow/views/views.tcl ?-only {sym model}? ..." "unknown step '$s'" } }
 set out [file normalize $opt(-out)]
 set symdir [file normalize [expr {$opt(-symdir) eq "" ? [ix::bpath views] : $opt(-symdir)}]]
-set model [file normalize [expr {$opt(-model) eq "" ? [ix::bpath views ixsteer.v] : $opt(-model)}]]
+set cell [ix::b subckt]
+set model [file normalize [expr {$opt(-model) eq "" ? [ix::bpath views $cell.v] : $opt(-model)}]]
 set char [file normalize $opt(-char)]
 file mkdir $out
 set nfail 0
@@ -36,7 +38,7 @@ proc verdict {ok name msg} {
     if {!$ok} { incr nfail }
 }
 set TOL_LSB 0.01   ;# model vs measured, per code (see docs/datasheet.md)
-set CODE 21        ;# the code applied by views/ixsteer_tb.sch
+set CODE 21        ;# the code applied by the block's views/<cell>_tb.sch
 
 # pins of ".subckt NAME ..." in a SPICE file (continuation lines joined)
 proc subckt_pins {path name} {
@@ -65,22 +67,22 @@ proc get {dict key} { expr {[dict exists $dict $key] ? [dict get $dict $key] : {
 
 # ------------------------------------------------------------------ symbol
 proc step_sym {} {
-    global out CODE symdir
+    global out CODE symdir cell
     ix::need xschem ngspice
     set pdk [ix::pdk]
     set spice [ix::bnet]
-    set want [subckt_pins $spice ixsteer]
-    if {![llength $want]} { verdict 0 sym.subckt "no .subckt ixsteer in $spice"; return }
-    set have [sym_pins [file join $symdir ixsteer.sym]]
+    set want [subckt_pins $spice $cell]
+    if {![llength $want]} { verdict 0 sym.subckt "no .subckt $cell in $spice"; return }
+    set have [sym_pins [file join $symdir $cell.sym]]
     verdict [expr {$have eq $want}] sym.pins "symbol {$have} vs .subckt {$want}"
 
     # rc: the kit's xschemrc plus this project's views/ on the library path
     set rc [file join $out xschemrc]
     ix::spit $rc "source [file join $pdk sky130A libs.tech xschem xschemrc]\nset XSCHEM_LIBRARY_PATH $symdir:\$XSCHEM_LIBRARY_PATH\n"
-    set net [file join $out ixsteer_tb.spice]
+    set net [file join $out ${cell}_tb.spice]
     file delete -force $net
     set rcode [catch {exec xschem -n -s -q -x --rcfile $rc -o $out \
-        [ix::bpath views ixsteer_tb.sch] 2>@1} xlog]
+        [ix::bpath views ${cell}_tb.sch] 2>@1} xlog]
     ix::spit [file join $out xschem.log] $xlog
     if {$rcode || ![file exists $net]} {
         verdict 0 sym.netlist "xschem did not write $net (see [file join $out xschem.log])"; return
@@ -95,9 +97,9 @@ proc step_sym {} {
     set xl {}
     foreach line [split $text \n] {
         set w [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $w 0]] && [lindex $w end] eq "ixsteer"} { lappend xl $w }
+        if {[string match -nocase x* [lindex $w 0]] && [lindex $w end] eq $cell} { lappend xl $w }
     }
-    if {[llength $xl] != 1} { verdict 0 sym.xline "expected one X line ending in ixsteer, found [llength $xl]"; return }
+    if {[llength $xl] != 1} { verdict 0 sym.xline "expected one X line ending in $cell, found [llength $xl]"; return }
     set nodes [lrange [lindex $xl 0] 1 end-1]
     set exp {}
     foreach p $want { lappend exp [expr {$p eq "VSS" ? "0" : $p}] }
@@ -109,7 +111,7 @@ proc step_sym {} {
 
     # simulate
     set t0 [clock milliseconds]
-    set rcode [catch {exec sh -c "cd [list $out] && OMP_NUM_THREADS=1 exec ngspice -b ixsteer_tb.spice" 2>@1} slog]
+    set rcode [catch {exec sh -c "cd [list $out] && OMP_NUM_THREADS=1 exec ngspice -b ${cell}_tb.spice" 2>@1} slog]
     ix::spit [file join $out ngspice.log] $slog
     set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {![regexp -line {^@@op (\S+) (\S+) (\S+) (\S+)} $slog -> ip in idd vop]} {
@@ -122,14 +124,15 @@ proc step_sym {} {
     foreach row $spec::rows { if {[dict get $row metric] eq "lsb_ua"} { set r $row } }
     if {$r eq {}} { verdict 0 sym.op "no lsb_ua row in blocks/<block>/spec.tcl"; return }
     set lo [expr {[dict get $r min] * 1e3}]; set hi [expr {[dict get $r max] * 1e3}]
-    set lsbp [expr {$ip / $CODE}]; set lsbn [expr {$in / (31 - $CODE)}]
+    set lsbp [expr {$ip / $CODE}]; set lsbn [expr {$in / ([ix::b fscode] - $CODE)}]
     set ok [expr {$lsbp >= $lo && $lsbp <= $hi && $lsbn >= $lo && $lsbn <= $hi}]
     verdict $ok sym.op [format "code %d: I(OUTP) %.2f uA (%.3f uA/LSB), I(OUTN) %.2f uA (%.3f uA/LSB), limits %.1f..%.1f uA/LSB, %.1f s" \
         $CODE [expr {$ip/1e3}] [expr {$lsbp/1e3}] [expr {$in/1e3}] [expr {$lsbn/1e3}] [expr {$lo/1e3}] [expr {$hi/1e3}] $dt]
-    # current balance: supply = outputs + 10 uA reference (+ leakage)
-    set bal [expr {($idd - $ip - $in - 1e4) / $idd}]
+    # current balance: supply = outputs + the reference (+ leakage)
+    set ir [expr {[ix::b iref] * 1e9}]
+    set bal [expr {($idd - $ip - $in - $ir) / $idd}]
     verdict [expr {abs($bal) < 0.01}] sym.kcl [format "I(VDD) %.2f uA vs outputs + IREF %.2f uA (%.3f %%)" \
-        [expr {$idd/1e3}] [expr {($ip + $in + 1e4)/1e3}] [expr {$bal*100}]]
+        [expr {$idd/1e3}] [expr {($ip + $in + $ir)/1e3}] [expr {$bal*100}]]
 }
 
 # ------------------------------------------------------------------ model
@@ -170,7 +173,8 @@ proc vh_compare {a text} {
 }
 
 proc step_model {} {
-    global out char opt TOL_LSB model
+    global out char opt TOL_LSB model cell
+    set nc [ix::b ncodes]; set fs [ix::b fscode]; set nb [ix::b bits]
     ix::need iverilog vvp
     set view $opt(-view)
     set tsv [file join $char results.tsv]
@@ -191,15 +195,15 @@ proc step_model {} {
     if {![get $res run_ok]} { verdict 0 model.inputs "$view tt 27 run failed"; return }
     lassign [metrics::parse_log [ix::slurp $log]] raw scalars
     set rows [metrics::codes_of $raw 1.8]
-    if {$rows eq {}} { verdict 0 model.inputs "fewer than 32 codes at 1.8 V in $log"; return }
+    if {$rows eq {}} { verdict 0 model.inputs "fewer than $nc codes at 1.8 V in $log"; return }
     set ip {}; set in {}
     foreach r $rows { lappend ip [lindex $r 1]; lappend in [lindex $r 2] }
     set linp [metrics::linearity $ip]
-    # OUTN: endpoint fit from code 31 (all units off OUTN) to code 0
+    # OUTN: endpoint fit from full scale (all units off OUTN) to code 0
     set inr [lreverse $in]
     set linn [metrics::linearity $inr]
     set lsbn [dict get $linn lsb]
-    set iref $metrics::Iref
+    set iref [ix::b iref]
 
     # consistency of the two sources (tsv figures vs the raw log)
     set lsb [expr {[get $res lsb_ua] * 1e-6}]
@@ -213,16 +217,16 @@ proc step_model {} {
     append p "localparam real IX_GAIN_ERR    = [fmt [expr {[get $res gain_err_pct] / 100.0}]];\n"
     append p "localparam real IX_OFFSET_LSB  = [fmt [get $res offset_lsb]];\n"
     append p "localparam real IX_GAINN_ERR   = [fmt [expr {$lsbn / $iref - 1}]];\n"
-    append p "localparam real IX_OFFSETN_LSB = [fmt [expr {[lindex $in 31] / $lsbn}]];\n"
+    append p "localparam real IX_OFFSETN_LSB = [fmt [expr {[lindex $in $fs] / $lsbn}]];\n"
     foreach {fn lin rev} [list ix_inlp $linp 0 ix_inln $linn 1] {
-        append p "function real ${fn}(input \[4:0\] k);\n    case (k)\n"
-        for {set k 0} {$k < 32} {incr k} {
-            set v [lindex [dict get $lin inl] [expr {$rev ? 31 - $k : $k}]]
-            append p "        5'd$k: $fn = [format %.6f $v];\n"
+        append p "function real ${fn}(input \[[expr {$nb - 1}]:0\] k);\n    case (k)\n"
+        for {set k 0} {$k < $nc} {incr k} {
+            set v [lindex [dict get $lin inl] [expr {$rev ? $fs - $k : $k}]]
+            append p "        $nb'd$k: $fn = [format %.6f $v];\n"
         }
         append p "        default: $fn = 0.0;\n    endcase\nendfunction\n"
     }
-    ix::spit [file join $out ixsteer_params.gen.vh] $p
+    ix::spit [file join $out ${cell}_params.gen.vh] $p
     if {$opt(-update)} {
         if {![model_block $model $p]} { verdict 0 model.params "no generated-parameter markers in $model"; return }
     }
@@ -233,17 +237,17 @@ proc step_model {} {
     append m "localparam real MEAS_LSB = [fmt $lsb];\nlocalparam real TOL_LSB = $TOL_LSB;\n"
     foreach {fn v} [list meas_ip $ip meas_in $in] {
         append m "function real ${fn}(input integer k);\n    case (k)\n"
-        for {set k 0} {$k < 32} {incr k} { append m "        $k: $fn = [fmt [lindex $v $k]];\n" }
+        for {set k 0} {$k < $nc} {incr k} { append m "        $k: $fn = [fmt [lindex $v $k]];\n" }
         append m "        default: $fn = 0.0;\n    endcase\nendfunction\n"
     }
-    ix::spit [file join $out ixsteer_meas.vh] $m
+    ix::spit [file join $out ${cell}_meas.vh] $m
 
-    set vvp [file join $out ixsteer_tb.vvp]
+    set vvp [file join $out ${cell}_tb.vvp]
     file delete -force $vvp
     # the committed model with its parameters; the measured currents for
     # the bench from build/views
     if {[catch {exec iverilog -g2012 -Wall -I $out -o $vvp \
-            $model [ix::bpath views ixsteer_tb.v] 2>@1} clog]} {
+            $model [ix::bpath views ${cell}_tb.v] 2>@1} clog]} {
         verdict 0 model.compile $clog; return
     }
     catch {exec vvp -n $vvp 2>@1} vlog
@@ -259,7 +263,7 @@ proc step_model {} {
     if {![regexp -line {^@@verdict (PASS|FAIL) (\d+)} $vlog -> v nbad]} {
         verdict 0 model.icarus "no verdict line in [file join $out icarus.log]"; return
     }
-    verdict [expr {$v eq "PASS" && $ncodes == 32}] model.icarus \
+    verdict [expr {$v eq "PASS" && $ncodes == $nc}] model.icarus \
         [format "%d codes, worst |model - measured| %.1e LSB (tolerance %g LSB), %s failing checks" \
             $ncodes $worst $TOL_LSB $nbad]
 }

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2
 * ixsteer_tb -- xschem test bench of the ixsteer symbol (issue M5).
 * Code 21 (D4..D0 = 10101) into 2 kOhm loads returning through 0 V ammeters
 * VAP/VAN; IREF = 10 uA drawn out of the pin. Ideal sources are bench only.
-* Netlisted headless by flow/views.tcl into build/views/.
+* Netlisted headless by flow/views/views.tcl into build/ixsteer/views/.
 }
 G {}
 K {}

@@ -1,6 +1,6 @@
 // ixsteer_tb.v -- Icarus bench of views/ixsteer.v against the measured
-// tt 27 C per-code currents (build/views/ixsteer_meas.vh, written by
-// flow/views.tcl from the raw "@@raw dc 1.8 <code> ..." lines of the
+// tt 27 C per-code currents (build/ixsteer/views/ixsteer_meas.vh, written by
+// flow/views/views.tcl from the raw "@@raw dc 1.8 <code> ..." lines of the
 // ngspice log, independently of the model parameters' rounding).
 // Sweeps all 32 codes on the D bus; every output current must lie within
 // TOL_LSB of the measurement, and each voltage must equal I x R_LOAD.
