@@ -7,6 +7,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root flow common.tcl]
 set work [ix::bld tests views]
+set cell [ix::b subckt]; set vdir [ix::bpath views]
+set nb [ix::b bits]
 file delete -force $work
 file mkdir $work
 set nfail 0
@@ -36,28 +38,29 @@ check views.good [expr {$code == 0 && [has $out "PASS sym.op"] && [has $out "PAS
 
 # 2. symbol with OUTP/OUTN pins swapped in the pin order
 set d [file join $work swapsym]; file mkdir $d
-set lines [split [read [set f [open views/ixsteer.sym]]] \n]; close $f
+set lines [split [read [set f [open $vdir/$cell.sym]]] \n]; close $f
 set ip [lsearch -regexp $lines {^B 5 .*name=OUTP}]
 set in [lsearch -regexp $lines {^B 5 .*name=OUTN}]
 set a [lindex $lines $ip]; lset lines $ip [lindex $lines $in]; lset lines $in $a
-set f [open [file join $d ixsteer.sym] w]; puts -nonewline $f [join $lines \n]; close $f
+set f [open [file join $d $cell.sym] w]; puts -nonewline $f [join $lines \n]; close $f
 lassign [views -only sym -symdir $d -out [file join $work swapsym_out]] code out
 check views.fault.swapped_pins [expr {$code == 1 && [has $out "FAIL sym.pins"] && [has $out "FAIL sym.xline"]}] \
     " (exit $code; must report FAIL sym.pins and sym.xline)"
 
-# 3. model with the D bus bit-reversed (D4 taken as LSB)
-set m [file join $work ixsteer_bitrev.v]
-set f [open views/ixsteer.v]; set src [read $f]; close $f
-set n [regsub -all {(ip_of|in_of)\(D\)} $src {\1({D[0],D[1],D[2],D[3],D[4]})} src]
+# 3. model with the D bus bit-reversed (the MSB taken as LSB)
+set m [file join $work ${cell}_bitrev.v]
+set f [open $vdir/$cell.v]; set src [read $f]; close $f
+set rev "{[join [lmap i [lsearch -all [lrepeat $nb x] x] {string cat D\[$i\]}] ,]}"
+set n [regsub -all {(ip_of|in_of)\(D\)} $src "\\1($rev)" src]
 set f [open $m w]; puts -nonewline $f $src; close $f
 lassign [views -only model -model $m -out [file join $work bitrev_out]] code out
 check views.fault.bit_order [expr {$n == 2 && $code == 1 && [has $out "FAIL model.icarus"]}] \
     " (exit $code, $n substitutions; must report FAIL model.icarus)"
 
 # 4. model whose committed parameter block is stale (one INL value changed)
-set m [file join $work ixsteer_stale.v]
-set f [open views/ixsteer.v]; set src [read $f]; close $f
-set n [regsub {(5'd16: ix_inlp = )(-?)0\.} $src {\1\21.} src]
+set m [file join $work ${cell}_stale.v]
+set f [open $vdir/$cell.v]; set src [read $f]; close $f
+set n [regsub "($nb'd[expr {[ix::b ncodes] / 2}]: ix_inlp = )(-?)0\\." $src {\1\21.} src]
 set f [open $m w]; puts -nonewline $f $src; close $f
 lassign [views -only model -model $m -out [file join $work stale_out]] code out
 check views.fault.stale_params [expr {$n == 1 && $code == 1 && [has $out "FAIL model.params"]}] \
