@@ -4,11 +4,13 @@
 *   IREF    10 uA drawn out of the pin (ideal source: bench only)
 *   D0..D4  ideal CMOS drivers: DC value for operating-point benches, PWL
 *           (tr_stim.spice, written by flow/stimulus.tcl) for the transient
+*   CLK     (clocked blocks) bench clock, rising edges mid-period
 *   loads   2 kOhm || 1 pF on each output; the 2 kOhm returns through a
 *           0 V ammeter (vap/van) that the compliance bench sweeps
 vvdd vdd 0 1.8
 iiref iref 0 10u
 .include tr_stim.spice
+@CLOCK@
 @DUT@
 Rp outp ap 2k
 vap ap 0 0

@@ -3,6 +3,7 @@
 # A bench file is a deck fragment: circuit lines plus one .control block.
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
+source [file join [file dirname [info script]] codes.tcl]
 
 namespace eval deck {
     # benches run in this order; transient last (it reuses nothing else).
@@ -28,7 +29,11 @@ namespace eval deck {
 #   @BITS@    bit indices 0 .. bits-1     @LOWBITS@  all but the MSB
 #   @MSB@     index of the MSB            @NCODES@   2^bits
 #   @FSCODE@  full-scale code 2^bits - 1  @HALF@     2^(bits-1)
+#   @CLOCK@   the clock source of a clocked block (else nothing)
+#   @DCSWEEP@ DC transfer over all codes at 1.8, 1.62, 1.98 V (codes.tcl)
 proc deck::fill {text} {
+    if {[string first @DCSWEEP@ $text] >= 0} { set text [string map [list @DCSWEEP@ [codes::sweep {1.8 1.62 1.98}]] $text] }
+    if {[string first @CLOCK@ $text] >= 0} { set text [string map [list @CLOCK@ [codes::clock_line $stim::T $codes::edge]] $text] }
     set bits {}; for {set b 0} {$b < [ix::b bits]} {incr b} { lappend bits $b }
     set nodes [lmap p [ix::b pins] {expr {$p eq "VDD" ? "vdd" : ($p eq "VSS" ? "0" : [string tolower $p])}}]
     return [string map [list @DUT@ "Xdut $nodes [ix::b subckt]" @BITS@ $bits @LOWBITS@ [lrange $bits 0 end-1] \
