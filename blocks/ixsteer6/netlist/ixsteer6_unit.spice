@@ -1,0 +1,44 @@
+* ixsteer6_unit -- unit current cell of ixsteer6: ixsteer's unit topology
+* (low-Vt pfet source, differential pfet switch pair, two local inverters)
+* with the device sizes as parameters, in microns without suffix:
+*   wcs, lcs  source W/L   (ixsteer6: 7/5 at 5 uA; ixsteer's cell is 14/5
+*                           at 10 uA, the same current density)
+*   wsw       switch W, L = 0.15 (ixsteer6: 0.5 at 5 uA; ixsteer: 1 at 10 uA)
+* Ports: VDD VSS VBP D OUTP OUTN
+*   VBP  gate bias from the reference (ixsteer6_core)
+*   D    retimed bit line, CMOS level: D = 1 steers the unit to OUTP
+*
+* MCS  source, pfet_01v8_lvt 7/5. Same W/L ratio and current as ixsteer's
+*      14/5 at 10 uA halved, so the same |Vgs| (the IREF pin range) and
+*      Vdsat (the headroom); 7 um is the lowest W of the kit's large-W
+*      low-Vt bin and keeps L = 5 for r_o. Half the gate area costs sqrt(2)
+*      in Vth mismatch (sigma(I)/I 0.52 % -> ~0.74 %): the 3+3 segmentation
+*      keeps the worst DNL step at sqrt(15) units (hand analysis 3, 4).
+* MSP/MSN switch pair, minimum L; W 0.5 carries 5 uA at the current density
+*      of ixsteer's 1/0.15 at 10 uA, so NS (the source's Vds) is unchanged,
+*      and the gate charge dumped on the outputs per toggle is half
+*      (glitch, hand analysis 7). 0.42 is the kit minimum.
+* MI1/MI2 local drivers as in ixsteer: DB = not D drives MSP, DD = D drives
+*      MSN. The load on D is one inverter gate per unit; ixsteer6_core
+*      pads the binary lines to the same 8 gates as a unary line.
+.subckt ixsteer6_unit VDD VSS VBP D OUTP OUTN wcs=7 lcs=5 wsw=0.5
+XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wcs} l={lcs}
+XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
+XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends ixsteer6_unit
+* ixsteer6_pad -- load pad of a binary bit line: a copy of the unit's two
+* drivers (MI1, MI2) without switches. Binary bit k drives 2^k units; the
+* pads bring every retimed line to the load of a unary line (8 unit
+* drivers), so the ten flip-flops see equal loads and switch their lines
+* at the same time (the glitch at segment boundaries comes from the skew
+* between the binary and the unary lines; hand analysis 7).
+.subckt ixsteer6_pad VDD VSS D
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+.ends ixsteer6_pad
