@@ -7,12 +7,13 @@
 #   usage: tclsh blocks/ixsteer6/hand/device_params.tcl [study...]
 # Studies:
 #   1 reference branch at IREF = 10 uA, 15 corners, VDD 1.62 / 1.98 V:
-#     ixsteer6 (two legs, each lvt 7/5 + replica 0.5/0.15) against ixsteer
-#     (lvt 14/5 + replica 1/0.15): IREF pin voltage, |Vgs|, Vdsat, gm/Id
-#   2 tt_mm, 200 draws: sigma(I)/I of ONE mismatched unit source (lvt 7/5 at
-#     5 uA, its reference and switch mismatch-free through the
+#     ixsteer6 (two legs, each lvt 7.5/5 + replica 0.5/0.15), the same with
+#     7/5 legs (ixsteer's current density), and ixsteer (lvt 14/5 + replica
+#     1/0.15): IREF pin voltage, |Vgs|, Vdsat, gm/Id
+#   2 tt_mm, 200 draws: sigma(I)/I of ONE mismatched unit source (lvt 7.5/5
+#     and 7/5 at 5 uA, its reference and switch mismatch-free through the
 #     netlist/*_nomm.spice wrappers) and of ixsteer's lvt 14/5 at 10 uA the
-#     same way; sigma(|Vgs|) of a lone 7/5 diode at 5 uA
+#     same way; sigma(|Vgs|) of a lone 7.5/5 diode at 5 uA
 #   3 one ixsteer6_unit fed by the ixsteer6 reference, OUTP at 0.63 V
 #     (code 63 into 2 kOhm), 7 corners x 3 supplies: V(IREF), Vds of
 #     reference and unit, Vdsat, gds/Id, NS, I_unit, compliance (0.5/63
@@ -81,17 +82,20 @@ if {[want 1]} {
             set ctl ".control\nop\n"
             foreach vdd {1.62 1.98} s {a b} {
                 append d "vdd$s vdd$s 0 $vdd\n"
-                # ixsteer6: two legs 7/5 + 0.5/0.15
-                append d "X6r0$s n6r0$s g6$s vdd$s vdd$s $LVT w=7 l=5\nX6s0$s g6$s 0 n6r0$s vdd$s $PSW w=0.5 l=0.15\n"
-                append d "X6r1$s n6r1$s g6$s vdd$s vdd$s $LVT w=7 l=5\nX6s1$s g6$s 0 n6r1$s vdd$s $PSW w=0.5 l=0.15\n"
-                append d "i6$s g6$s 0 10u\n"
+                # ixsteer6: two legs 7.5/5 + 0.5/0.15; the same with 7/5 legs
+                foreach {p w} {6 7.5 7 7} {
+                    append d "X${p}r0$s n${p}r0$s g$p$s vdd$s vdd$s $LVT w=$w l=5\nX${p}s0$s g$p$s 0 n${p}r0$s vdd$s $PSW w=0.5 l=0.15\n"
+                    append d "X${p}r1$s n${p}r1$s g$p$s vdd$s vdd$s $LVT w=$w l=5\nX${p}s1$s g$p$s 0 n${p}r1$s vdd$s $PSW w=0.5 l=0.15\n"
+                    append d "i$p$s g$p$s 0 10u\n"
+                    append ctl [echo pin$p$s "v(g$p$s)"]
+                }
                 # ixsteer: one 14/5 + 1/0.15
                 append d "X5r$s n5r$s g5$s vdd$s vdd$s $LVT w=14 l=5\nX5s$s g5$s 0 n5r$s vdd$s $PSW w=1 l=0.15\n"
                 append d "i5$s g5$s 0 10u\n"
                 append ctl [echo pin6$s "v(g6$s)"] [echo pin5$s "v(g5$s)"]
             }
             set m6 @m.x6r0a.m$LVT; set m5 @m.x5ra.m$LVT
-            append ctl [echo vgs6 "1.62 - v(g6a)"] [echo vgs5 "1.62 - v(g5a)"]
+            append ctl [echo vgs6 "1.62 - v(g6a)"] [echo vgs7 "1.62 - v(g7a)"] [echo vgs5 "1.62 - v(g5a)"]
             append ctl [echo vdsat6 "abs($m6\[vdsat\])"] [echo vdsat5 "abs($m5\[vdsat\])"]
             append ctl [echo gi6 "$m6\[gm\] / abs($m6\[id\])"] [echo gi5 "$m5\[gm\] / abs($m5\[id\])"]
             append ctl [echo id6 "abs($m6\[id\]) * 1e6"]
@@ -99,18 +103,20 @@ if {[want 1]} {
         }
     }
     set r [batch s1 $decks]
-    puts "\n1 reference at IREF = 10 uA: ixsteer6 (2 x lvt 7/5 + 2 x 0.5/0.15) | ixsteer (lvt 14/5 + 1/0.15)"
-    puts [format "%-7s | %6s %6s %6s %5s %6s %6s | %6s %6s %6s %5s %6s" corner |Vgs| Vdsat gm/Id Ileg pin1v62 pin1v98 |Vgs| Vdsat gm/Id - pin1v62 pin1v98]
-    set lo6 9; set hi6 -9; set lo5 9; set hi5 -9
+    puts "\n1 reference at IREF = 10 uA: ixsteer6 (2 x lvt 7.5/5 + 2 x 0.5/0.15) | 2 x 7/5 | ixsteer (lvt 14/5 + 1/0.15)"
+    puts [format "%-7s | %6s %6s %6s %5s %7s %7s | %6s %7s %7s | %6s %6s %6s %7s %7s" corner |Vgs| Vdsat gm/Id Ileg pin1v62 pin1v98 |Vgs| pin1v62 pin1v98 |Vgs| Vdsat gm/Id pin1v62 pin1v98]
+    foreach p {6 7 5} { set plo($p) 9; set phi($p) -9 }
     foreach {name x} $r {
         regexp {ref_(\w+)_(-?\d+)} $name -> c t
-        puts [format "%-7s | %6s %6s %6s %5s %6s %6s | %6s %6s %6s %5s %6s %6s" $c$t \
+        puts [format "%-7s | %6s %6s %6s %5s %7s %7s | %6s %7s %7s | %6s %6s %6s %7s %7s" $c$t \
             [v $x vgs6 %.3f] [v $x vdsat6 %.3f] [v $x gi6 %.2f] [v $x id6 %.2f] [v $x pin6a %.3f] [v $x pin6b %.3f] \
-            [v $x vgs5 %.3f] [v $x vdsat5 %.3f] [v $x gi5 %.2f] - [v $x pin5a %.3f] [v $x pin5b %.3f]]
-        foreach k {pin6a pin6b} { set y [v $x $k]; if {$y ne "MISSING"} { set lo6 [expr {min($lo6,$y)}]; set hi6 [expr {max($hi6,$y)}] } }
-        foreach k {pin5a pin5b} { set y [v $x $k]; if {$y ne "MISSING"} { set lo5 [expr {min($lo5,$y)}]; set hi5 [expr {max($hi5,$y)}] } }
+            [v $x vgs7 %.3f] [v $x pin7a %.3f] [v $x pin7b %.3f] \
+            [v $x vgs5 %.3f] [v $x vdsat5 %.3f] [v $x gi5 %.2f] [v $x pin5a %.3f] [v $x pin5b %.3f]]
+        foreach p {6 7 5} {
+            foreach k [list pin${p}a pin${p}b] { set y [v $x $k]; if {$y ne "MISSING"} { set plo($p) [expr {min($plo($p),$y)}]; set phi($p) [expr {max($phi($p),$y)}] } }
+        }
     }
-    puts [format "IREF pin range over 15 corners x {1.62, 1.98 V}: ixsteer6 %.3f..%.3f V, ixsteer %.3f..%.3f V" $lo6 $hi6 $lo5 $hi5]
+    puts [format "IREF pin range over 15 corners x {1.62, 1.98 V}: ixsteer6 (7.5/5) %.3f..%.3f V, 7/5 legs %.3f..%.3f V, ixsteer %.3f..%.3f V" $plo(6) $phi(6) $plo(7) $phi(7) $plo(5) $phi(5)]
 }
 
 # ---- 2 mismatch -----------------------------------------------------------
@@ -119,38 +125,42 @@ if {[want 2]} {
     set d [head tt_mm 27]
     append d ".include [file join $nomm pfet_lvt_nomm.spice]\n.include [file join $nomm pfet_nomm.spice]\nvvdd vdd 0 1.8\n"
     # ixsteer6: mismatch-free reference (2 legs + replicas), one drawn copy
-    # 7/5 whose drain sits at a unit's NS (through a mismatch-free switch)
-    append d "Xr0 nr0 g6 vdd vdd pfet_lvt_nomm w=7 l=5\nXs0 g6 0 nr0 vdd pfet_nomm w=0.5 l=0.15\n"
-    append d "Xr1 nr1 g6 vdd vdd pfet_lvt_nomm w=7 l=5\nXs1 g6 0 nr1 vdd pfet_nomm w=0.5 l=0.15\ni6 g6 0 10u\n"
-    append d "Xc6 ns6 g6 vdd vdd $LVT w=7 l=5\nXw6 o6 0 ns6 vdd pfet_nomm w=0.5 l=0.15\nvo6 o6 0 0.63\n"
+    # whose drain sits at a unit's NS (through a mismatch-free switch);
+    # 7.5/5 (the design) and 7/5
+    foreach {p w} {6 7.5 7 7} {
+        append d "X${p}r0 n${p}r0 g$p vdd vdd pfet_lvt_nomm w=$w l=5\nX${p}s0 g$p 0 n${p}r0 vdd pfet_nomm w=0.5 l=0.15\n"
+        append d "X${p}r1 n${p}r1 g$p vdd vdd pfet_lvt_nomm w=$w l=5\nX${p}s1 g$p 0 n${p}r1 vdd pfet_nomm w=0.5 l=0.15\ni$p g$p 0 10u\n"
+        append d "Xc$p ns$p g$p vdd vdd $LVT w=$w l=5\nXw$p o$p 0 ns$p vdd pfet_nomm w=0.5 l=0.15\nvo$p o$p 0 0.63\n"
+    }
     # ixsteer: 14/5 mismatch-free reference, one drawn copy
     append d "Xr5 nr5 g5 vdd vdd pfet_lvt_nomm w=14 l=5\nXs5 g5 0 nr5 vdd pfet_nomm w=1 l=0.15\ni5 g5 0 10u\n"
     append d "Xc5 ns5 g5 vdd vdd $LVT w=14 l=5\nXw5 o5 0 ns5 vdd pfet_nomm w=1 l=0.15\nvo5 o5 0 0.62\n"
     # a lone 7/5 diode at 5 uA
-    append d "Xd dg dg vdd vdd $LVT w=7 l=5\nid dg 0 5u\n"
+    append d "Xd dg dg vdd vdd $LVT w=7.5 l=5\nid dg 0 5u\n"
     append d ".control\nsetseed 7\nlet run = 0\nwhile run < $n\n  reset\n  op\n"
-    append d "  let a = i(vo6) * 1e6\n  let b = i(vo5) * 1e6\n  let c = v(dg)\n"
-    append d "  echo \"@@mc \$&a \$&b \$&c\"\n  destroy all\n  let run = run + 1\nend\n"
+    append d "  let a = i(vo6) * 1e6\n  let b = i(vo5) * 1e6\n  let c = v(dg)\n  let e = i(vo7) * 1e6\n"
+    append d "  echo \"@@mc \$&a \$&b \$&c \$&e\"\n  destroy all\n  let run = run + 1\nend\n"
     append d "op\n[echo gi7 "@m.xd.m$LVT\[gm\] / abs(@m.xd.m$LVT\[id\])"][tail]"
     set r [dict get [batch s2 [list mm $d]] mm]
-    set a {}; set b {}; set c {}
+    set a {}; set b {}; set c {}; set e {}
     foreach line [split [dict get $r _log] \n] {
-        if {[regexp {^@@mc (\S+) (\S+) (\S+)} $line -> x y z]} { lappend a $x; lappend b $y; lappend c $z }
+        if {[regexp {^@@mc (\S+) (\S+) (\S+) (\S+)} $line -> x y z w]} { lappend a $x; lappend b $y; lappend c $z; lappend e $w }
     }
     source [file join $ix::root flow mc_stats.tcl]
     puts "\n2 tt_mm 27 C, [llength $a] draws (setseed 7), one drawn device, everything else mismatch-free"
     if {[llength $a] < $n} { incr bad; puts "MISSING draws" } else {
-        foreach l [list $a $b] name {"ixsteer6 unit lvt 7/5 at 5 uA" "ixsteer unit lvt 14/5 at 10 uA"} {
+        foreach l [list $a $e $b] name {"ixsteer6 unit lvt 7.5/5 at 5 uA" "lvt 7/5 at 5 uA" "ixsteer unit lvt 14/5 at 10 uA"} {
             set m [mcstat::mean $l]; set s [mcstat::std $l]
             lassign [mcstat::sigma_ci $s [llength $l]] lo hi
             puts [format "%-32s I %.4f uA  sigma(I)/I = %.3f %% (95 %% CI %.3f..%.3f)" $name $m \
                 [expr {100 * $s / $m}] [expr {100 * $lo / $m}] [expr {100 * $hi / $m}]]
             lappend ratio [expr {$s / $m}]
         }
-        puts [format "ratio 7/5 : 14/5 = %.3f (sqrt(2) = 1.414)" [expr {[lindex $ratio 0] / [lindex $ratio 1]}]]
+        puts [format "ratio 7.5/5 : 14/5 = %.3f (sqrt(70/37.5) = %.3f); 7/5 : 14/5 = %.3f (sqrt(2) = 1.414)" \
+            [expr {[lindex $ratio 0] / [lindex $ratio 2]}] [expr {sqrt(70 / 37.5)}] [expr {[lindex $ratio 1] / [lindex $ratio 2]}]]
         set s [mcstat::std $c]
-        puts [format "lone 7/5 diode at 5 uA: sigma(|Vgs|) = %.3f mV, gm/Id = %s /V -> sigma(I)/I = %.3f %% (Pelgrom, kit 10.89 mV um: %.3f mV)" \
-            [expr {$s * 1e3}] [v $r gi7 %.2f] [expr {100 * $s * [v $r gi7]}] [expr {10.89 / sqrt(35)}]]
+        puts [format "lone 7.5/5 diode at 5 uA: sigma(|Vgs|) = %.3f mV, gm/Id = %s /V -> sigma(I)/I = %.3f %% (Pelgrom, kit 10.89 mV um: %.3f mV)" \
+            [expr {$s * 1e3}] [v $r gi7 %.2f] [expr {100 * $s * [v $r gi7]}] [expr {10.89 / sqrt(37.5)}]]
     }
 }
 
@@ -163,8 +173,8 @@ if {[want 3]} {
         foreach vdd {1.62 1.8 1.98} {
             set d [head $c $t]
             append d ".include [file join $net ixsteer6_unit.spice]\nvvdd vdd 0 $vdd\n"
-            append d "Xr0 nr0 vbp vdd vdd $LVT w=7 l=5\nXs0 vbp 0 nr0 vdd $PSW w=0.5 l=0.15\n"
-            append d "Xr1 nr1 vbp vdd vdd $LVT w=7 l=5\nXs1 vbp 0 nr1 vdd $PSW w=0.5 l=0.15\niref vbp 0 10u\n"
+            append d "Xr0 nr0 vbp vdd vdd $LVT w=7.5 l=5\nXs0 vbp 0 nr0 vdd $PSW w=0.5 l=0.15\n"
+            append d "Xr1 nr1 vbp vdd vdd $LVT w=7.5 l=5\nXs1 vbp 0 nr1 vdd $PSW w=0.5 l=0.15\niref vbp 0 10u\n"
             append d "vd d 0 $vdd\nXU vdd 0 vbp d outp outn ixsteer6_unit\nvop outp 0 0.63\nvon outn 0 0\n"
             append d ".control\nop\n"
             append d [echo viref "v(vbp)"] [echo vdsr "$vdd - v(nr0)"] [echo vds "$vdd - v(xu.ns)"] [echo ns "v(xu.ns)"]
@@ -225,8 +235,8 @@ if {[want 5]} {
             set h [expr {$vdd / 2}]
             set d "[head $c $t]$inc.option klu\nvvdd vdd 0 $vdd\n"
             # the real bias so that the unit drivers see their switches
-            append d "Xr0 nr0 vbp vdd vdd $LVT w=7 l=5\nXs0 vbp 0 nr0 vdd $PSW w=0.5 l=0.15\n"
-            append d "Xr1 nr1 vbp vdd vdd $LVT w=7 l=5\nXs1 vbp 0 nr1 vdd $PSW w=0.5 l=0.15\niref vbp 0 10u\n"
+            append d "Xr0 nr0 vbp vdd vdd $LVT w=7.5 l=5\nXs0 vbp 0 nr0 vdd $PSW w=0.5 l=0.15\n"
+            append d "Xr1 nr1 vbp vdd vdd $LVT w=7.5 l=5\nXs1 vbp 0 nr1 vdd $PSW w=0.5 l=0.15\niref vbp 0 10u\n"
             # clock 50 MHz, 200 ps edges; D toggles every period, 5 ns before
             # the rising edge at 10, 30, 50, ... ns
             append d "vck ck 0 pulse(0 $vdd 10n 200p 200p 9.8n 20n)\n"

@@ -16,23 +16,24 @@
 * Unit naming: XU<line>_<n>. Every retimed line sees 8 unit-driver inputs:
 * B0 1 unit + 7 pads, B1 2 + 6, B2 4 + 4, Tk 8 units.
 *
-* Array (docs/ixsteer6_hand_analysis.md, section 9): 65 low-Vt 7/5 sources
+* Array (docs/ixsteer6_hand_analysis.md, section 9): 65 low-Vt 7.5/5 sources
 * (63 units + 2 reference legs) fill an inner 5 x 13 grid exactly, with the
 * LSB unit at the centre and every other group in point-symmetric pairs
 * (common centroid); a ring of 40 dummies makes it 7 x 15 = 105 devices.
 .subckt ixsteer6_core VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN
 * reference: two legs, each a copy of one unit's source and on-switch
-* (pfet_01v8_lvt 7/5, then pfet_01v8 0.5/0.15 with its gate on VSS like an
+* (pfet_01v8_lvt 7.5/5, then pfet_01v8 0.5/0.15 with its gate on VSS like an
 * on-switch), in parallel: 10 uA, two units' worth. Two unit devices and not
 * one 14/5: the mirror ratio 2:1 is then a count of identical devices (no
 * W-dependent edge effect in the ratio) and the two legs sit as a
 * symmetric pair in the array. The replica switches put each leg's drain
 * NSR where a unit's NS sits, so reference and units run at the same Vds
 * (ixsteer's replica, hand analysis of ixsteer 12.3). The pin voltage is
-* VDD - |Vgs| of a 7/5 at 5 uA = that of ixsteer's 14/5 at 10 uA.
-XMREF0 NSR0 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
+* VDD - |Vgs| of a 7.5/5 at 5 uA, 10 mV above that of ixsteer's 14/5 at
+* 10 uA (hand analysis 5).
+XMREF0 NSR0 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
 XMRS0 IREF VSS NSR0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-XMREF1 NSR1 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
+XMREF1 NSR1 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
 XMRS1 IREF VSS NSR1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
 * binary LSB segment
 XUB0_0 VDD VSS IREF B0 OUTP OUTN ixsteer6_unit
@@ -120,44 +121,44 @@ XPB2_3 VDD VSS B2 ixsteer6_pad
 * dummies: the ring around the 5 x 13 grid (gate, drain, source, body on
 * VDD: off; low Vt like the units so that the implant and the etch see a
 * uniform array up to its edge)
-XMDUM0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
-XMDUM39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=5
+XMDUM0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM2 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM3 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM4 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM6 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM7 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM9 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM10 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM11 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM12 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM13 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM14 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM15 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM16 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM17 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM18 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM19 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM20 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM21 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM22 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM23 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM24 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM25 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM26 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM27 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM28 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM29 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM30 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM31 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM32 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM33 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM34 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM35 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM36 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM37 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM38 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
+XMDUM39 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
 .ends ixsteer6_core

@@ -1,19 +1,22 @@
 * ixsteer6_unit -- unit current cell of ixsteer6: ixsteer's unit topology
 * (low-Vt pfet source, differential pfet switch pair, two local inverters)
 * with the device sizes as parameters, in microns without suffix:
-*   wcs, lcs  source W/L   (ixsteer6: 7/5 at 5 uA; ixsteer's cell is 14/5
-*                           at 10 uA, the same current density)
+*   wcs, lcs  source W/L   (ixsteer6: 7.5/5 at 5 uA; ixsteer's cell is
+*                           14/5 at 10 uA)
 *   wsw       switch W, L = 0.15 (ixsteer6: 0.5 at 5 uA; ixsteer: 1 at 10 uA)
 * Ports: VDD VSS VBP D OUTP OUTN
 *   VBP  gate bias from the reference (ixsteer6_core)
 *   D    retimed bit line, CMOS level: D = 1 steers the unit to OUTP
 *
-* MCS  source, pfet_01v8_lvt 7/5. Same W/L ratio and current as ixsteer's
-*      14/5 at 10 uA halved, so the same |Vgs| (the IREF pin range) and
-*      Vdsat (the headroom); 7 um is the lowest W of the kit's large-W
-*      low-Vt bin and keeps L = 5 for r_o. Half the gate area costs sqrt(2)
-*      in Vth mismatch (sigma(I)/I 0.52 % -> ~0.74 %): the 3+3 segmentation
-*      keeps the worst DNL step at sqrt(15) units (hand analysis 3, 4).
+* MCS  source, pfet_01v8_lvt 7.5/5 at 5 uA. 7/5 would have exactly the
+*      current density of ixsteer's 14/5 at 10 uA, but measured it sits
+*      2 mV higher in |Vgs| (IREF pin 0.575 V vs 0.577 V at sf -40 C,
+*      1.62 V: the narrower device's edge); W 7.5 lowers the density by
+*      7 % and |Vgs| by 10 mV (pin 0.586 V), so the IREF pin range stays at
+*      least ixsteer's (hand analysis 5). L = 5 keeps r_o (output
+*      resistance, INL into the load). Half ixsteer's gate area costs
+*      ~sqrt(2) in mismatch (sigma(I)/I ~0.75 % vs 0.54 %): the 3+3
+*      segmentation keeps the worst DNL step at 15 units (hand analysis 3, 4).
 * MSP/MSN switch pair, minimum L; W 0.5 carries 5 uA at the current density
 *      of ixsteer's 1/0.15 at 10 uA, so NS (the source's Vds) is unchanged,
 *      and the gate charge dumped on the outputs per toggle is half
@@ -21,7 +24,7 @@
 * MI1/MI2 local drivers as in ixsteer: DB = not D drives MSP, DD = D drives
 *      MSN. The load on D is one inverter gate per unit; ixsteer6_core
 *      pads the binary lines to the same 8 gates as a unary line.
-.subckt ixsteer6_unit VDD VSS VBP D OUTP OUTN wcs=7 lcs=5 wsw=0.5
+.subckt ixsteer6_unit VDD VSS VBP D OUTP OUTN wcs=7.5 lcs=5 wsw=0.5
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wcs} l={lcs}
 XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
 XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
