@@ -7,6 +7,7 @@
 *   CLK     (clocked blocks) bench clock, rising edges mid-period
 *   loads   2 kOhm || 1 pF on each output; the 2 kOhm returns through a
 *           0 V ammeter (vap/van) that the compliance bench sweeps
+.param vsup = 1.8
 vvdd vdd 0 1.8
 iiref iref 0 10u
 .include tr_stim.spice

@@ -1,6 +1,7 @@
 # flow/jobs.tcl -- run ngspice decks in parallel (one process per deck).
 # jobs: list of {name dir}; each dir holds deck.spice. Returns dict
-# name -> {rc seconds}. The log goes to <dir>/ngspice.log, the exit code to
+# name -> {rc seconds}. The log goes to <dir>/ngspice.log (stdout, then
+# stderr), the exit code to
 # <dir>/ngspice.rc. Jobs run in the background and are polled through
 # their rc file (no pipes: a pipe's EOF can be held back by a later child).
 source [file join [file dirname [info script]] common.tcl]
@@ -13,7 +14,11 @@ proc mcjobs::start {name dir} {
     # oversubscribe the cores (measured: 2 decks on 2 cores 415 s each with
     # 2 threads, 41 s each with 1). Parallelism is across decks.
     ix::spit [file join $dir .spiceinit] "set num_threads=1\n"
-    set sh "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice > ngspice.log 2>&1; echo \$? > ngspice.rc.tmp && mv ngspice.rc.tmp ngspice.rc"
+    # stdout and stderr to separate files, joined afterwards (stdout first):
+    # ngspice's stdout is block-buffered into a file while its notes on
+    # stderr ("Starting dynamic gmin stepping") are not, so one shared file
+    # can split a printed result line in two
+    set sh "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice > ngspice.out 2> ngspice.err; echo \$? > ngspice.rc.tmp; cat ngspice.out ngspice.err > ngspice.log; mv ngspice.rc.tmp ngspice.rc"
     exec sh -c $sh < /dev/null > /dev/null 2> /dev/null &
     return [clock milliseconds]
 }

@@ -80,13 +80,20 @@ proc codes::sweep_clocked {vsups} {
     variable Ts; variable edge
     set n [ix::b ncodes]
     set stop [format %.4e [expr {($n + 0.5) * $Ts}]]
+    set clk [string tolower [ix::b clock]]
+    # levels are altered as numbers (no alterparam + reset per supply: a
+    # reset re-expands the netlist, ~10 s); one reset at the end restores
+    # the sources of the netlist for the next bench
     set t "* clocked staircase of all $n codes (flow/char/codes.tcl)\n"
     foreach v $vsups {
-        append t "alterparam vsup = $v\nreset\nalter vvdd dc = $v\n"
+        append t "alter vvdd dc = $v\n"
+        append t "alter @v$clk\[pulse\] = \[ 0 $v [format %.4e [expr {$Ts / 2}]] $edge $edge [format %.4e [expr {$Ts / 2 - $edge}]] [format %.4e $Ts] \]\n"
         for {set b 0} {$b < [ix::b bits]} {incr b} {
             append t "alter @vd$b\[pwl\] = \[ [codes::stair_pwl $b $v] \]\n"
         }
-        append t "tran 50p $stop 0 200p\n"
+        # tmax 1 ns: the read values differ by < 0.001 LSB from a 0.2 ns
+        # run (measured on ixsteer6 at tt 27); the code is read settled
+        append t "tran 200p $stop 0 1n\n"
         for {set k 0} {$k < $n} {incr k} {
             set ts [format %.4e [expr {($k + 1.5) * $Ts - 0.1e-9}]]
             append t "meas tran dcp$k find i(vap) at=$ts\nmeas tran dcn$k find i(van) at=$ts\nmeas tran dcd$k find i(vvdd) at=$ts\n"

@@ -3,11 +3,11 @@
 # transient waveform tr_wave.txt.  Output: a dict metric -> value.
 # Nothing here invents a value: a missing input leaves the metric out and
 # the checker reports it as missing (FAIL).
+source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
 
 namespace eval metrics {
     variable Rload 2000.0
-    variable Iref 10e-6
     # the supplies every DC bench runs at, and their metric suffixes
     variable supplies {1.8 {} 1.62 _1v62 1.98 _1v98}
     # load for the Rout-caused INL figure (bench/rout.spice)
@@ -33,16 +33,17 @@ proc metrics::parse_log {log} {
 proc metrics::codes_of {raw vsup} {
     if {![dict exists $raw $vsup]} { return {} }
     set rows [lsort -integer -index 0 [dict get $raw $vsup]]
-    if {[llength $rows] != 32} { return {} }
+    if {[llength $rows] != [ix::b ncodes]} { return {} }
     return $rows
 }
 
-# Linearity of one current vector I(0..31): endpoint fit.
+# Linearity of one current vector I(0..FS): endpoint fit.
 proc metrics::linearity {ivec} {
-    set i0 [lindex $ivec 0]; set i31 [lindex $ivec 31]
-    set lsb [expr {($i31 - $i0) / 31.0}]
+    set fs [expr {[llength $ivec] - 1}]
+    set i0 [lindex $ivec 0]; set ifs [lindex $ivec $fs]
+    set lsb [expr {($ifs - $i0) / double($fs)}]
     set dnl {}; set inl {}
-    for {set k 0} {$k < 32} {incr k} {
+    for {set k 0} {$k <= $fs} {incr k} {
         lappend inl [expr {([lindex $ivec $k] - $i0) / $lsb - $k}]
         if {$k > 0} {
             lappend dnl [expr {([lindex $ivec $k] - [lindex $ivec [expr {$k-1}]]) / $lsb - 1}]
@@ -59,7 +60,8 @@ proc metrics::argmaxabs {l} {
 }
 
 proc metrics::dc {raw} {
-    variable Iref
+    set fs [ix::b fscode]
+
     set out [dict create]
     foreach {vsup suf} {1.8 {} 1.62 _1v62 1.98 _1v98} {
         set rows [metrics::codes_of $raw $vsup]
@@ -69,13 +71,13 @@ proc metrics::dc {raw} {
         set lin [metrics::linearity $ip]
         set lsb [dict get $lin lsb]
         dict set out lsb_ua$suf [expr {$lsb * 1e6}]
-        dict set out fs_ua$suf [expr {[lindex $ip 31] * 1e6}]
+        dict set out fs_ua$suf [expr {[lindex $ip $fs] * 1e6}]
         dict set out dnl_lsb$suf [metrics::maxabs [dict get $lin dnl]]
         dict set out inl_lsb$suf [metrics::maxabs [dict get $lin inl]]
         if {$suf eq {}} {
             dict set out dnl_worst_step [expr {[metrics::argmaxabs [dict get $lin dnl]] + 1}]
             dict set out offset_lsb [expr {[lindex $ip 0] / $lsb}]
-            dict set out gain_err_pct [expr {([lindex $ip 31] - [lindex $ip 0] - 31 * $Iref) / (31 * $Iref) * 100}]
+            dict set out gain_err_pct [expr {([lindex $ip $fs] - [lindex $ip 0] - $fs * [ix::b lsb]) / ($fs * [ix::b lsb]) * 100}]
             dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}]
         }
     }
@@ -182,6 +184,7 @@ proc metrics::record {t p n} {
 }
 
 proc metrics::tran {wavefile raw} {
+    set fs [ix::b fscode]
     variable Rload
     set out [dict create]
     if {![file exists $wavefile]} { return $out }
@@ -192,7 +195,7 @@ proc metrics::tran {wavefile raw} {
     # DC targets of each code on each output, and the LSB in volts
     set vp {}; set vn {}
     foreach r $rows { lappend vp [expr {[lindex $r 1] * $Rload}]; lappend vn [expr {[lindex $r 2] * $Rload}] }
-    set vlsb [expr {([lindex $vp 31] - [lindex $vp 0]) / 31.0}]
+    set vlsb [expr {([lindex $vp $fs] - [lindex $vp 0]) / double($fs)}]
     set codes [stim::codes]; set T $stim::T
     set worst 0.0; set gl 0.0
     foreach s $stim::settle_steps {
@@ -265,7 +268,8 @@ proc metrics::inl_into {ip g Rl} {
 }
 
 proc metrics::iface {raw scalars x} {
-    variable Iref; variable supplies; variable Rl_inl
+    set fs [ix::b fscode]
+    variable supplies; variable Rl_inl
     set out [dict create]
     # pin voltage with the contract's 10 uA: lowest and highest over supplies
     set vi {}
@@ -279,10 +283,10 @@ proc metrics::iface {raw scalars x} {
     # LSB and full scale with the transistor sink
     foreach {v sfx} $supplies {
         set r0 [metrics::find_row [dict get $x sink] [list $v 0]]
-        set r31 [metrics::find_row [dict get $x sink] [list $v 31]]
+        set r31 [metrics::find_row [dict get $x sink] [list $v $fs]]
         if {$r0 eq {} || $r31 eq {}} continue
         set i0 [expr {[lindex $r0 0] * 1e-9}]; set i31 [expr {[lindex $r31 0] * 1e-9}]
-        dict set out lsb_sink_ua$sfx [expr {($i31 - $i0) / 31.0 * 1e6}]
+        dict set out lsb_sink_ua$sfx [expr {($i31 - $i0) / double($fs) * 1e6}]
         dict set out fs_sink_ua$sfx [expr {$i31 * 1e6}]
         dict set out isink_ua$sfx [expr {[lindex $r31 2] * 1e-3}]
         dict set out iref_sink_v$sfx [lindex $r31 1]
@@ -307,9 +311,9 @@ proc metrics::iface {raw scalars x} {
             if {$gr eq {}} break
             lappend ip [lindex $r 1]; lappend g [expr {[lindex $gr 0] * 1e-9}]
         }
-        if {[llength $g] != 32} continue
-        if {[lindex $g 31] <= 0} continue
-        lappend rfs [expr {1e-6 / [lindex $g 31]}]
+        if {[llength $g] != [ix::b ncodes]} continue
+        if {[lindex $g $fs] <= 0} continue
+        lappend rfs [expr {1e-6 / [lindex $g $fs]}]
         lappend inl [metrics::inl_into $ip $g $Rl_inl]
         if {$sfx ne {}} {
             dict set out rout_fs_mohm$sfx [lindex $rfs end]
@@ -327,9 +331,9 @@ proc metrics::iface {raw scalars x} {
         set lsb {}
         foreach ir {9 10 11} {
             set a [metrics::find_row [dict get $x sens] [list $v $ir 0]]
-            set b [metrics::find_row [dict get $x sens] [list $v $ir 31]]
+            set b [metrics::find_row [dict get $x sens] [list $v $ir $fs]]
             if {$a eq {} || $b eq {}} break
-            lappend lsb [expr {([lindex $b 0] - [lindex $a 0]) / 31.0}]
+            lappend lsb [expr {([lindex $b 0] - [lindex $a 0]) / double($fs)}]
         }
         if {[llength $lsb] != 3} continue
         lassign $lsb l9 l10 l11
@@ -348,8 +352,8 @@ proc metrics::iface {raw scalars x} {
     foreach {v sfx} $supplies {
         set rows [metrics::codes_of $raw $v]
         if {$rows eq {}} continue
-        set i0 [lindex $rows 0 1]; set i31 [lindex $rows 31 1]
-        set e [expr {($i31 - $i0 - 31 * $Iref) / (31 * $Iref) * 100}]
+        set i0 [lindex $rows 0 1]; set i31 [lindex $rows $fs 1]
+        set e [expr {($i31 - $i0 - $fs * [ix::b lsb]) / ($fs * [ix::b lsb]) * 100}]
         if {$sfx ne {}} { dict set out gain_err_pct$sfx $e }
         lappend ge $e
     }

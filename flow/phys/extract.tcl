@@ -79,7 +79,9 @@ print in
 .endc
 .end"
 close $f
-catch {exec ngspice -b $sp 2>@1} sim
+catch {exec ngspice -b $sp 2> [file join $dir smoke.err]} sim
+# stderr apart: ngspice notes there can split a buffered stdout line
+append sim "\n" [ix::slurp [file join $dir smoke.err]]
 set f [open [file join $dir smoke.log] w]; puts $f $sim; close $f
 if {![regexp -line {^ip = ([-0-9.eE+]+)} $sim -> ip] || ![regexp -line {^in = ([-0-9.eE+]+)} $sim -> in]} {
     ix::die "smoke simulation gave no currents (see $dir/smoke.log)"

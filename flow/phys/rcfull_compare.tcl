@@ -56,7 +56,8 @@ quit
 .end
 "
 ix::spit $b/rcfull/compare.spice $d
-catch {exec env OMP_NUM_THREADS=1 ngspice -b $b/rcfull/compare.spice 2>@1} log
+catch {exec env OMP_NUM_THREADS=1 ngspice -b $b/rcfull/compare.spice 2> $b/rcfull/compare.err} log
+append log "\n" [ix::slurp $b/rcfull/compare.err]
 ix::spit $b/rcfull/compare.log $log
 set rows [regexp -all -inline -line {^@@cmp (\S+) (\S+) (\S+) (\S+)} $log]
 if {[llength $rows] != 5 * [llength $codes]} { ix::die "comparison run incomplete (see $b/rcfull/compare.log)" }
