@@ -105,3 +105,63 @@ proc codes::sweep_clocked {vsups} {
     append t "alterparam vsup = 1.8\nreset\n"
     return $t
 }
+
+# ---- set-up and hold of a clocked block -----------------------------------
+# Bisection in the control language, one short transient per step. The
+# clock rises at 2 ns (loads the known old value) and at tc = 8 ns (the
+# edge under test); the output is read at tc + 6 ns (3 tau: a captured bit
+# of weight w has moved the output past w/2 LSB). Times are taken between
+# the 50 % points of the data and clock edges.
+#   set-up: D_b rises ts before tc; captured when I(OUTP) > w/2 LSB; the
+#           set-up time is the smallest ts that captures (bisection over
+#           [-1, 2] ns, 7 steps: 23 ps, the passing end reported)
+#   hold:   D_b (high since 0) falls th after tc; the old 1 must stay
+#           captured; the hold time is the smallest th that keeps it
+#           (over [-2, 2] ns, 7 steps: 31 ps)
+# (ok passes through a shell variable: `destroy all` removes the tran
+# plot and the vectors made in it.) Both ends of each interval are simulated first: a set-up that does not
+# fail at -1 ns or pass at 2 ns prints nothing (the figure is missing, a
+# FAIL), never a number from a broken bisection.
+# Bits: D0 (the shortest path, straight to a flip-flop) and the MSB (the
+# decoder's deepest path). Supplies: set-up at 1.62 V (slowest gates),
+# hold at 1.98 V (fastest); every corner of the run.
+#   @@ setup_d<b> <ns>     @@ hold_d<b> <ns>
+proc codes::setup_hold {} {
+    variable edge
+    if {[ix::b clock] eq ""} { return "* unclocked block: no set-up or hold\n" }
+    set clk [string tolower [ix::b clock]]
+    set nb [ix::b bits]; set lsb [ix::b lsb]
+    set e2 [expr {$edge / 2}]
+    set tc 8e-9; set tr 14e-9
+    set t "* set-up and hold (flow/char/codes.tcl)\n"
+    foreach {kind v lo hi} {setup 1.62 -1e-9 2e-9 hold 1.98 -2e-9 2e-9} {
+        append t "alter vvdd dc = $v\n"
+        # clock: 50 % points at 2 ns and 8 ns, period 6 ns
+        append t "alter @v$clk\[pulse\] = \[ 0 $v [format %.4e [expr {2e-9 - $e2}]] $edge $edge 2.7e-9 6e-9 \]\n"
+        foreach b [list 0 [expr {$nb - 1}]] {
+            set thr [expr {0.5 * (1 << $b) * $lsb}]
+            for {set k 0} {$k < $nb} {incr k} {
+                if {$k != $b} { append t "alter @vd$k\[pwl\] = \[ 0 0 1e-9 0 \]\n" }
+            }
+            # one trial at offset x: data edge 50 % point at tc - x (set-up)
+            # or tc + x (hold); ok = 1 when the right value is captured
+            set trial [list "  let ta = [expr {$kind eq "setup" ? "$tc - x - $e2" : "$tc + x - $e2"}]" \
+                            "  let tb = ta + $edge" \
+                            "  alter @vd$b\[pwl\] = \[ 0 [expr {$kind eq "setup" ? 0 : $v}] \$&ta [expr {$kind eq "setup" ? 0 : $v}] \$&tb [expr {$kind eq "setup" ? $v : 0}] \]" \
+                            "  tran 20p $tr 0 50p" \
+                            "  meas tran shi find i(vap) at=$tr" \
+                            "  let okv = shi gt $thr" \
+                            "  set okflag = \"\$&okv\"" \
+                            "  destroy all" \
+                            "  let ok = \$okflag"]
+            append t "let x = $lo\n[join $trial \n]\nlet oklo = ok\n"
+            append t "let x = $hi\n[join $trial \n]\nlet okhi = ok\n"
+            append t "let lo = $lo\nlet hi = $hi\nlet it = 0\n"
+            append t "if okhi = 1\n if oklo = 0\n  while it < 7\n   let x = (lo + hi) / 2\n[join $trial \n]\n"
+            append t "   if ok = 1\n    let hi = x\n   else\n    let lo = x\n   end\n   let it = it + 1\n  end\n"
+            append t "  let res = hi * 1e9\n  echo \"@@ ${kind}_d$b \$&res\"\n end\nend\n"
+        }
+    }
+    append t "alterparam vsup = 1.8\nreset\n"
+    return $t
+}

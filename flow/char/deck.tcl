@@ -31,8 +31,10 @@ namespace eval deck {
 #   @FSCODE@  full-scale code 2^bits - 1  @HALF@     2^(bits-1)
 #   @CLOCK@   the clock source of a clocked block (else nothing)
 #   @DCSWEEP@ DC transfer over all codes at 1.8, 1.62, 1.98 V (codes.tcl)
+#   @SETUPHOLD@ set-up and hold of a clocked block (codes.tcl)
 proc deck::fill {text} {
     if {[string first @DCSWEEP@ $text] >= 0} { set text [string map [list @DCSWEEP@ [codes::sweep {1.8 1.62 1.98}]] $text] }
+    if {[string first @SETUPHOLD@ $text] >= 0} { set text [string map [list @SETUPHOLD@ [codes::setup_hold]] $text] }
     if {[string first @CLOCK@ $text] >= 0} { set text [string map [list @CLOCK@ [codes::clock_line $stim::T $codes::edge]] $text] }
     set bits {}; for {set b 0} {$b < [ix::b bits]} {incr b} { lappend bits $b }
     set nodes [lmap p [ix::b pins] {expr {$p eq "VDD" ? "vdd" : ($p eq "VSS" ? "0" : [string tolower $p])}}]

@@ -374,6 +374,11 @@ proc metrics::of_run {dir} {
     set out [metrics::dc $raw]
     set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
     set out [dict merge $out [metrics::iface $raw $scalars [metrics::parse_extra $log]]]
+    # set-up and hold of a clocked block: the worst of the bits measured
+    foreach kind {setup hold} {
+        set v [lmap k [dict keys $scalars ${kind}_d*] {dict get $scalars $k}]
+        if {[llength $v]} { dict set out ${kind}_ns [tcl::mathfunc::max {*}$v] }
+    }
     foreach {k from} {compliance_v compliance_v_1.8 compliance_v_1v62 compliance_v_1.62
                       idd_tran_avg_ma idd_tran_avg_ma} {
         if {[dict exists $scalars $from]} { dict set out $k [dict get $scalars $from] }
