@@ -51,7 +51,7 @@ lint:
 
 # file targets: the layout and its extraction are remade only when their
 # sources change (every check below reads the same GDS)
-$(GDS): $(wildcard layout/*.tcl) flow/layout.tcl flow/common.tcl
+$(GDS): $(wildcard layout/*.tcl) blocks/ixsteer/layout.tcl flow/layout.tcl flow/common.tcl
 	$(TCLSH) flow/layout.tcl --out $(B)/layout
 
 $(RC): $(GDS) flow/extract.tcl flow/magic_rc.tcl

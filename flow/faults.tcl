@@ -12,7 +12,7 @@
 # One row per fault; exit 1 unless every fault ends as its table says.
 #   tclsh flow/faults.tcl ?-only NAME? ?-jobs N?
 # Adding a fault = one `fault` entry below (plus a layout knob in
-# layout/ixsteer.tcl or a netlist patch proc here).
+# the block's knobs in blocks/ixsteer/layout.tcl or a netlist patch proc here).
 source [file join [file dirname [info script]] common.tcl]
 set o [ix::opts {-only {} -jobs 3 -child 0} "tclsh flow/faults.tcl ?-only NAME? ?-jobs N?"]
 if {![string is integer -strict [dict get $o -jobs]] || [dict get $o -jobs] < 1} {

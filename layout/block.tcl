@@ -1,17 +1,17 @@
 # block.tcl -- rows of switch/driver cells below the array: rails, wells,
 # p-tap rings around the nfet rows, metal3 buses and metal4/metal2 straps.
+# Parameters: bits (the data bus names, bit k = map code k), tracks (see
+# su.tcl), straps (name -> x of its vertical strap: metal4 for data and
+# outputs, metal2 for VDD/VSS), sw {xl xr ybot ...}: row extent and the
+# y of the pins at the bottom.
 namespace eval ix {}
-set ix::BXL 4.6
-set ix::BXR 43.2
-# strap x positions
-proc ix::strapx {name} {
-    return [dict get {D0 0.6 D1 1.5 D2 2.4 D3 3.3 D4 4.2 VSS 4.9
-                      VDD 43.55 OUTN 44.5 OUTP 45.4} $name]
-}
+proc ix::strapx {name} { return [ix::p straps $name] }
 
-proc ix::block {fault ybot} {
-    set xl $ix::BXL; set xr $ix::BXR
-    for {set r 1} {$r <= 6} {incr r} {
+proc ix::block {} {
+    set xl [ix::p sw xl]; set xr [ix::p sw xr]; set ybot [ix::p sw ybot]
+    set n [ix::N]
+    set bits [ix::p bits]
+    for {set r 1} {$r <= $n-2} {incr r} {
         set yb [ix::subase $r]
         ix::at 0 $yb {
             # lower p-tap rail (VSS, metal1), upper p-tap rail, end closures
@@ -43,52 +43,45 @@ proc ix::block {fault ybot} {
             # D buses run from their left straps only as far as the last
             # cell's D via, OUT buses from the first cell's OUT vias to
             # their right straps: no metal4 strap of one family crosses a
-            # bus of the other.  The two VSS shield tracks span the whole
+            # bus of the other.  The VSS shield tracks span the whole
             # row and are tied to the VSS strap (metal2) at the left.
-            foreach b {D0 D1 D2 D3 D4 OUTN OUTP} {
+            foreach b [concat $bits {OUTN OUTP}] {
                 set y [ix::busy $b]; set sx [ix::strapx $b]
-                if {[string match D* $b]} {
-                    set a $sx; set e [expr {[ix::colx 6] + 0.75}]
+                if {$b in $bits} {
+                    set a $sx; set e [expr {[ix::colx [expr {$n-2}]] + 0.75}]
                 } else {
                     set a [expr {[ix::colx 1] + 4.25}]; set e $sx
                 }
                 ix::R metal3 [expr {$a-0.25}] [expr {$y-0.25}] [expr {$e+0.25}] [expr {$y+0.25}]
                 ix::v3 $sx $y
             }
-            foreach s {SH1 SH2} {
+            foreach s [ix::shields] {
                 set y [ix::busy $s]
                 ix::R metal3 [expr {[ix::strapx VSS]-0.25}] [expr {$y-0.25}] $xr [expr {$y+0.25}]
                 ix::v2 [ix::strapx VSS] $y
             }
-            if {$fault eq "gate_short_b34" && $r == 3} {
-                ix::R metal3 20.0 [ix::busy D3] 20.5 [ix::busy D4]
+            # knob: metal3 bridge between two bus tracks of this row
+            foreach s [ix::f short] {
+                lassign $s sr sx ta tb
+                if {$sr == $r} { ix::R metal3 $sx [ix::busy $ta] [expr {$sx+0.5}] [ix::busy $tb] }
             }
-            if {$fault eq "short_d2d3" && $r == 4} {
-                # metal3 bridge between the D2 and D3 buses
-                ix::R metal3 26.0 [ix::busy D2] 26.5 [ix::busy D3]
-            }
-            for {set c 1} {$c <= 6} {incr c} {
-                set k [ix::cell $r $c]
-                if {$k eq "X" || $k eq "R"} continue
-                ix::at [ix::colx $c] 0 { ix::su D$k $r }
-                # upper-rail contact, tied to the lower rail on li
-                set x0 [ix::colx $c]
-                ix::R psubdiffcont [expr {$x0+4.4}] 2.215 [expr {$x0+5.0}] 2.385
-                ix::R locali [expr {$x0+4.3}] 2.215 [expr {$x0+5.1}] 2.385
-                ix::R locali [expr {$x0+4.93}] 0.115 [expr {$x0+5.1}] 2.385
+            for {set c 1} {$c <= $n-2} {incr c} {
+                if {![ix::is_unit $r $c]} continue
+                ix::at [ix::colx $c] 0 { ix::su [lindex $bits [ix::cell $r $c]] $r }
             }
         }
     }
     # straps from the top SU row down to the pins at ybot
     set ytop [expr {[ix::subase 1] + 6.8}]
-    foreach b {D0 D1 D2 D3 D4 OUTN OUTP} {
+    foreach b [concat $bits {OUTN OUTP}] {
         set x [ix::strapx $b]
         ix::R metal4 [expr {$x-0.25}] $ybot [expr {$x+0.25}] $ytop
     }
     set x [ix::strapx VSS]
     ix::R metal2 [expr {$x-0.16}] $ybot [expr {$x+0.16}] $ytop
-    # VDD strap continues up to the guard ring (bottom side, y -0.93)
+    # VDD strap continues up to the guard ring's bottom side
+    set yr [lindex [ix::ringbox] 1]
     set x [ix::strapx VDD]
-    ix::R metal2 [expr {$x-0.16}] $ybot [expr {$x+0.16}] -0.77
-    ix::v1 $x -0.93
+    ix::R metal2 [expr {$x-0.16}] $ybot [expr {$x+0.16}] [expr {$yr+0.41}]
+    ix::v1 $x [expr {$yr+0.25}]
 }

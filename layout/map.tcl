@@ -1,20 +1,18 @@
-# map.tcl -- common-centroid assignment of the 8x8 source array (docs/layout.md).
-# Row r = 0 (bottom) .. 7 (top), column c = 0 (left) .. 7.  Codes:
-#   0..4 = unit of bit k, R = reference (diode), X = dummy.
-# Inner 6x6: bit0 and R share the centre 2x2 with bit1; bit2 on the (2,2)
-# diagonal square; bit3 a ring around the centre; bit4 the rest; the four
-# inner corners are dummies.  Every bit set is point-symmetric about the
-# array centre (3.5,3.5) except the single devices bit0 and R (see docs).
+# map.tcl -- reading the block's array map (parameter "map": one list per
+# row, top row first; codes: a bit or element name, R = reference, X = dummy).
+# Row r = 0 (bottom) .. N-1 (top), column c = 0 (left) .. N-1.
 namespace eval ix {}
-set ix::MAP {
-    {X X X X X X X X}
-    {X X 4 4 4 4 X X}
-    {X 4 2 3 3 2 4 X}
-    {X 4 3 0 1 3 4 X}
-    {X 4 3 1 R 3 4 X}
-    {X 4 2 3 3 2 4 X}
-    {X X 4 4 4 4 X X}
-    {X X X X X X X X}
+proc ix::N {} { return [llength [ix::p map]] }
+proc ix::cell {r c} { return [lindex [ix::p map] [expr {[ix::N] - 1 - $r}] $c] }
+# devices of code k: list of {r c}
+proc ix::cells_of {k} {
+    set out {}
+    for {set r 0} {$r < [ix::N]} {incr r} {
+        for {set c 0} {$c < [ix::N]} {incr c} {
+            if {[ix::cell $r $c] eq $k} { lappend out [list $r $c] }
+        }
+    }
+    return $out
 }
-# the list above is written top row first; ix::cell r c returns the code
-proc ix::cell {r c} { return [lindex [lindex $ix::MAP [expr {7 - $r}]] $c] }
+# a unit of the block (not a dummy, not the reference)
+proc ix::is_unit {r c} { return [expr {[ix::cell $r $c] ni {X R}}] }

@@ -1,19 +1,21 @@
-# su.tcl -- switch/driver cell of one unit (MSP, MSN, MI1P/N, MI2P/N) and the
-# block of such cells below the array.  One SU row per array row r = 1..6,
-# one SU per array column c = 1..6 (only where the array holds a unit).
-# SU-local x is the array column's x (lanes at 0.9..4.2 are kept free of
-# metal2), y = 0 at the SU row bottom.  Row height 7.4.
+# su.tcl -- switch/driver cell of one unit (MSP, MSN, MI1P/N, MI2P/N).
+# One SU row per inner array row r = 1..N-2, one SU per inner array column
+# (only where the array holds a unit): layout/block.tcl.  SU-local x is
+# the array column's x (the lanes are kept free of metal2), y = 0 at the
+# SU row bottom.  Parameters: sw {y0 rowh ...}: the SU row of array row r
+# starts at y0 - rowh r; tracks: metal3 track centre lines inside a row
+# (name -> y; 0.5 wide, 0.3 apart; shields are the tracks named SH*).
 namespace eval ix {}
-set ix::SUH 7.4
-proc ix::subase {r} { return [expr {-3.0 - $ix::SUH * $r}] }
+proc ix::subase {r} { return [expr {[ix::p sw y0] - [ix::p sw rowh] * $r}] }
+# bottom of the lanes: just under the lane's via1 at y 4.9 in the SU
 proc ix::sutap_y {r} { return [expr {[ix::subase $r] + 4.9 - 0.16}] }
-# metal3 track centre lines inside a SU row (all 0.5 wide, 0.3 apart):
-# D0..D4 at 0.8 pitch, then a VSS shield SH1 between D4 and OUTN, OUTN,
-# OUTP, and a VSS shield SH2 on top, between OUTP and the D0 bus of the
-# next row up.  No D track is adjacent to an OUT track.
-proc ix::busy {name} {
-    return [dict get {D0 0.5 D1 1.3 D2 2.1 D3 2.9 D4 3.7
-                      SH1 4.5 OUTN 5.3 OUTP 6.1 SH2 6.9} $name]
+proc ix::busy {name} { return [ix::p tracks $name] }
+proc ix::shields {} { return [lsearch -all -inline -glob [dict keys [ix::p tracks]] SH*] }
+# the highest shield track of a row (the replica's gate ties to it)
+proc ix::topshield {} {
+    set top ""
+    foreach s [ix::shields] { if {$top eq "" || [ix::busy $s] > [ix::busy $top]} { set top $s } }
+    return $top
 }
 
 # poly gate with its contact pad: gate x [gx,gx+0.15], diff [dy0,dy1],
@@ -83,4 +85,8 @@ proc ix::su {bit r} {
     ix::R metal2 4.45 5.4 4.75 [ix::busy OUTP]; ix::v2 4.6 [ix::busy OUTP]
     ix::R metal1 3.62 5.785 5.36 6.015; ix::v1 5.2 5.9
     ix::R metal2 5.05 [ix::busy OUTN] 5.35 5.9; ix::v2 5.2 [ix::busy OUTN]
+    # upper p-tap rail contact of the cell, tied to the lower rail on li
+    ix::R psubdiffcont 4.4 2.215 5.0 2.385
+    ix::R locali 4.3 2.215 5.1 2.385
+    ix::R locali 4.93 0.115 5.1 2.385
 }

@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
-# tests/centroid.tcl -- centroid of each bit in layout/map.tcl (array pitch
+# tests/centroid.tcl -- centroid of each bit in ixsteer's map (blocks/ixsteer/layout.tcl; array pitch
 # units, centre (3.5,3.5)); bits 1..4 must sit exactly on the centre, bit0
 # and the reference are single devices next to it (offset reported).
-source [file join [file dirname [info script]] .. layout map.tcl]
+set root [file join [file dirname [info script]] ..]
+foreach f {layout/param.tcl layout/map.tcl blocks/ixsteer/layout.tcl} { source [file join $root $f] }
 set bad 0
 foreach k {0 1 2 3 4 R X} {
     set n 0; set sr 0; set sc 0

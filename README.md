@@ -52,7 +52,8 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 | `netlist/` | hand-written SPICE: `ixsteer_unit.spice`, `ixsteer.spice` (the top) |
 | `bench/` | ngspice decks: `fixture.spice` (one DUT, loads, ideal sources), `dc_transfer`, `compliance`, `iref` (pin voltage, nfet-mirror sink), `psrr`, `rout`, `iref_sens`, `transient` |
 | `flow/` | tclsh: corner engine (`run_corners.tcl`, `deck.tcl`, `metrics.tcl`, `stimulus.tcl`), checker (`check.tcl`), lint, layout/DRC/LVS/extraction/pin-order/well checks, faults, MC, views, datasheet |
-| `layout/` | Magic Tcl generator of the layout (parameters, one proc per device) |
+| `layout/` | Magic Tcl generator library of the layouts (one proc per device/structure; `gen.tcl` runs it) |
+| `blocks/<name>/` | what is a block's own: `layout.tcl` (its layout parameters, map, fault knobs, top procedure) |
 | `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |
 | `docs/` | hand analysis, mismatch study, layout map, extraction note, datasheet |
 | `tests/` | test runner (`run.tcl`) and unit tests; `tests/cases/` our own inputs |

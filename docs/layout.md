@@ -1,9 +1,10 @@
 # ixsteer layout (issue M3)
 
-Generator: `layout/ixsteer.tcl` (Magic Tcl, headless; sources `prims.tcl`,
-`map.tcl`, `array.tcl`, `su.tcl`, `block.tcl`). All devices are painted
-(pdiff/pfet/poly/contacts), no kit cell is instantiated. Output goes to
-`build/` only. Bounding box 51.48 x 172.90 um = **0.00890 mm^2** (limit
+Generator: the library `layout/` (Magic Tcl, headless, shared by every
+block) run on ixsteer's parameters and top procedure
+`blocks/ixsteer/layout.tcl` (see "Generator library" below). All devices
+are painted (pdiff/pfet/poly/contacts), no kit cell is instantiated. Output
+goes to `build/` only. Bounding box 51.48 x 172.90 um = **0.00890 mm^2** (limit
 0.015 mm^2); `flow/layout.tcl` fails if it is over.
 
 ![layout](layout.png)
@@ -57,7 +58,7 @@ substrate to VSS (checked by `flow/pinorder.tcl` on both extractions).
 
 ## Common-centroid map
 
-Row 7 on top, column 0 on the left (`layout/map.tcl`; 0..4 = unit of bit k,
+Row 7 on top, column 0 on the left (`map` in `blocks/ixsteer/layout.tcl`; 0..4 = unit of bit k,
 R = reference, X = dummy):
 
 ```
@@ -140,7 +141,7 @@ schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
 
 ## Checks and fault knobs
 
-| knob (`flow/layout.tcl --fault`) | what it does | caught by (reason) |
+| knob (`flow/layout.tcl --fault`; `knobs` in `blocks/ixsteer/layout.tcl`) | what it does | caught by (reason) |
 |---|---|---|
 | `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
 | `gate_short_b34` | metal3 bridge between D3 and D4 buses (block row 3) | `flow/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
@@ -161,3 +162,33 @@ DRC, LVS (both runs) and wellcheck in `make test`.
 DRC options: Magic `drc(full)` on the cell read back from the GDS; KLayout
 `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 seal=0 floating_met=0` (the
 deck has no density/fill checks; no seal ring in a block).
+
+## Generator library
+
+`layout/` is a library; what is a block's own lives in `blocks/<name>/layout.tcl`.
+
+| file | what |
+|---|---|
+| `layout/gen.tcl` | Magic driver: sources the library and `$IX_BLOCK_DIR/layout.tcl`, applies the knob `$IX_FAULT`, calls the block's `ix::top`, writes `$IX_OUT/<cell>.mag/.gds`, prints `BBOX_UM` |
+| `layout/param.tcl` | `ix::params TEXT` (the block's dict; `#` lines are comments), `ix::p KEY..`, knob look-ups `ix::f`, `ix::devmod` |
+| `layout/prims.tcl` | rectangles, origin shift, contacts/vias, MOS strips |
+| `layout/map.tcl` | reading the block's `map` (N from its size), `ix::cells_of`, `ix::is_unit` |
+| `layout/array.tcl` | N x N source array of the block's `unit` device, IREF bars and spines, drain lanes, replica switch, guard ring, n-well |
+| `layout/su.tcl` | switch/driver cell, row geometry (`sw`), bus `tracks` |
+| `layout/block.tcl` | switch rows: p-tap rings, n-wells, rails, metal3 buses (`bits`, shields `SH*`), straps |
+| `layout/pins.tcl` | labels and ports in the block's order (`ix::ports`), strap and IREF pin shapes |
+
+A block's parameters: `cell`, `map`, `bits`, `inputs`, `unit {type w l}`,
+`array {px py gap}`, `lane {x0 dx}`, `sw {y0 rowh xl xr ybot}`, `tracks`,
+`straps`, `ports`, and `knobs` (knob name -> modifications: `dev`, `short`,
+`guard`, `wellover`, `paint`, `swap`; `layout/param.tcl`). The fault knobs
+are therefore generic: a block names where a knob strikes, the library
+draws it.
+
+`flow/layout.tcl ?--block NAME? ?--fault KNOB? ?--out DIR?` (default block
+ixsteer, out `build/layout` for ixsteer and `build/<NAME>/layout` otherwise).
+
+The refactor from the hard-wired generator left ixsteer's geometry
+unchanged: `tests/gds_xor.py` (KLayout, every layer and every label) finds
+0 differences between the old and the new GDS, for the default layout and
+for each of the 10 knobs.
