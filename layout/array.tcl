@@ -1,20 +1,36 @@
-# array.tcl -- the N x N array of unit source devices (parameter "unit":
-# type, w, l; N from the map), gate straps, drain lanes, n-well and n-tap
-# guard ring, and the replica switch of the reference branch above the
+# array.tcl -- the array of unit source devices (parameter "unit": type,
+# w, l; its size from the map), gate straps, drain lanes, n-well and n-tap
+# guard ring, and the replica switch of each reference device above the
 # array.  Local origin: gate of device (0,0) at (0,0).
-# Parameters: array {px py gap}: column and row pitch, extra gap between
-# the two centre columns (it holds an n-tap strip: latch-up rule LU.3,
-# every pdiff within 15 um of an n-tap); lane {x0 dx}: drain lane (metal2,
-# 0.3 wide) of array row r at x0 + dx (r-1) from its column's x.
+# Parameters: array {px py gap ?taps? ?spines?}: column and row pitch; an
+# n-tap strip lies in an extra gap between columns c and c+1 for every c
+# in taps (latch-up rule LU.3: every pdiff within 15 um of an n-tap;
+# default: one strip between the two centre columns); spines: the two
+# columns whose metal2 spines join the IREF gate bars (default the two
+# centre columns); lane {x0 dx}: drain lane (metal2, 0.3 wide) of array
+# row r at x0 + dx (r-1) from its column's x; replica {w}: the replica
+# switch's width (default 1).
 namespace eval ix {}
+proc ix::taps {} {
+    return [ix::pd [list [expr {[ix::ncols]/2 - 1}]] array taps]
+}
 proc ix::colx {c} {
-    return [expr {$c * [ix::p array px] + ($c >= [ix::N]/2 ? [ix::p array gap] : 0.0)}]
+    set g 0
+    foreach t [ix::taps] { if {$c > $t} { incr g } }
+    return [expr {$c * [ix::p array px] + ($g ? $g * [ix::p array gap] : 0.0)}]
 }
 proc ix::lane {r} { return [expr {[ix::p lane x0] + [ix::p lane dx] * ($r - 1)}] }
-# the two centre columns (IREF spines, centre n-tap strip between them)
-proc ix::midcols {} { set h [expr {[ix::N]/2}]; return [list [expr {$h-1}] $h] }
-# top of the IREF spines / bottom of the replica's region
-proc ix::arraytop {} { return [expr {[ix::N] * [ix::p array py] + 1.6}] }
+# the two spine columns (IREF)
+proc ix::midcols {} {
+    set h [expr {[ix::ncols]/2}]
+    return [ix::pd [list [expr {$h-1}] $h] array spines]
+}
+# top of the IREF spines / bottom of the replicas' region
+proc ix::arraytop {} { return [expr {[ix::nrows] * [ix::p array py] + 1.6}] }
+# physical centre of array device (r,c)'s gate (um)
+proc ix::devxy {r c} {
+    return [list [expr {[ix::colx $c] + [ix::p unit l]/2.0}] [expr {$r*[ix::p array py] + [ix::p unit w]/2.0}]]
+}
 
 # one source device with its gate at (x0,y0); W along y, L along x.
 # w: drawn width (default the unit's; a knob may draw one narrower, the
@@ -44,10 +60,10 @@ proc ix::bigp {x0 y0 {w ""} {gcon 1}} {
 
 # the array with its straps, lanes, replica and ring
 proc ix::array {} {
-    set n [ix::N]; set PY [ix::p array py]; set PX [ix::p array px]
+    set nr [ix::nrows]; set nc [ix::ncols]; set PY [ix::p array py]; set PX [ix::p array px]
     set W [ix::p unit w]; set L [ix::p unit l]
-    for {set r 0} {$r < $n} {incr r} {
-        for {set c 0} {$c < $n} {incr c} {
+    for {set r 0} {$r < $nr} {incr r} {
+        for {set c 0} {$c < $nc} {incr c} {
             set x0 [ix::colx $c]; set y0 [expr {$r * $PY}]
             set k [ix::cell $r $c]
             ix::bigp $x0 $y0 [ix::devmod $r $c w $W] [ix::devmod $r $c gcon 1]
@@ -72,9 +88,9 @@ proc ix::array {} {
     }
     # IREF gate bars (metal1) of the inner rows, each over the span of its
     # row's units, joined by two metal2 spines on the centre columns
-    for {set r 1} {$r <= $n-2} {incr r} {
+    for {set r 1} {$r <= $nr-2} {incr r} {
         set cs {}
-        for {set c 0} {$c < $n} {incr c} { if {[ix::cell $r $c] ne "X"} { lappend cs $c } }
+        for {set c 0} {$c < $nc} {incr c} { if {[ix::cell $r $c] ne "X"} { lappend cs $c } }
         set y [expr {$r * $PY}]
         ix::R metal1 [expr {[ix::colx [lindex $cs 0]] - 0.29}] [expr {$y+$W+0.175}] \
             [expr {[ix::colx [lindex $cs end]] + $L + 0.29}] [expr {$y+$W+0.465}]
@@ -87,10 +103,10 @@ proc ix::array {} {
         ix::R metal2 [expr {$x-0.15}] [expr {$PY+$W+0.2}] [expr {$x+0.15}] $ytop
     }
     ix::R metal2 [expr {[ix::colx $ca]+0.2}] [expr {$ytop-0.4}] [expr {[ix::colx $cb]+0.5}] $ytop
-    ix::replica $ytop
+    foreach rc [ix::cells_of R] { ix::replica $ytop {*}$rc }
     # lanes (metal2) from each unit's drain jog down below the array
-    for {set r 1} {$r <= $n-2} {incr r} {
-        for {set c 1} {$c <= $n-2} {incr c} {
+    for {set r 1} {$r <= $nr-2} {incr r} {
+        for {set c 1} {$c <= $nc-2} {incr c} {
             if {![ix::is_unit $r $c]} continue
             set x [expr {[ix::colx $c] + [ix::lane $r]}]
             ix::R metal2 [expr {$x-0.15}] [ix::sutap_y $r] [expr {$x+0.15}] \
@@ -110,39 +126,43 @@ proc ix::array {} {
 # n-tap, tied on metal1 to the guard ring's top edge), 1.37 um above the
 # array well (nwell.2a 1.27): the array well holds only the array, all
 # inside the guard ring (flow/wellcheck.py).
-proc ix::replica {ytop} {
-    lassign [lindex [ix::cells_of R] 0] rr rc
+proc ix::replica {ytop rr rc} {
     set W [ix::p unit w]; set L [ix::p unit l]
+    set w [ix::pd 1 replica w]
     set xc [ix::colx $rc]
     set xl [expr {$xc + [ix::lane $rr]}]
     # device: drain contact | gate | source contact
     set x0 [expr {$xl - 1.0}]
     set wb [expr {$ytop + 0.7}]
-    set y0 [expr {$wb + 0.4}]; set y1 [expr {$y0 + 1.0}]
-    ix::strip [list type p y0 $y0 w 1 l 0.15 segs [list [list c $x0] [list g [expr {$x0+0.29}]] [list c [expr {$x0+0.44}]]]]
+    set y0 [expr {$wb + 0.4}]; set y1 [expr {$y0 + $w}]
+    # drain contact low, source contact high on their li strips (extended
+    # past a narrow diffusion); the gate contact 0.7 above the source's
+    set ydr [expr {$y0 + $w/2.0 - 0.25}]; set ysr [expr {$y0 + $w/2.0 + 0.25}]
+    set yg [expr {max($y1 + 0.45, $ysr + 0.7)}]
+    ix::strip [list type p y0 $y0 w $w l 0.15 segs [list [list c $x0] [list g [expr {$x0+0.29}]] [list c [expr {$x0+0.44}]]]]
     set xd [expr {$x0 + 0.145}]; set xs [expr {$x0 + 0.585}]; set xg [expr {$x0 + 0.365}]
-    ix::gate [expr {$x0+0.29}] $y0 $y1 $xg [expr {$y1 + 0.45}]
-    ix::R nwell [expr {$x0-0.9}] $wb [expr {$xl+0.6}] [expr {$y1+0.9}]
+    ix::gate [expr {$x0+0.29}] $y0 $y1 $xg $yg
+    ix::R nwell [expr {$x0-0.9}] $wb [expr {$xl+0.6}] [expr {$yg+0.45}]
     # n-tap of the replica well (difftap.3: 0.27 from the p-diffusion),
     # metal1 down to the guard ring's top edge (VDD)
     set xt [expr {$x0 - 0.475}]
-    ix::R nsubdiff [expr {$xt-0.205}] $y0 [expr {$xt+0.205}] $y1
-    ix::R nsubdiffcont [expr {$xt-0.085}] [expr {$y0+0.2}] [expr {$xt+0.085}] [expr {$y1-0.2}]
-    ix::R locali [expr {$xt-0.085}] [expr {$y0+0.12}] [expr {$xt+0.085}] [expr {$y1-0.12}]
-    ix::R viali [expr {$xt-0.085}] [expr {$y0+0.2}] [expr {$xt+0.085}] [expr {$y1-0.2}]
-    ix::R metal1 [expr {$xt-0.145}] [expr {$ytop-1.3}] [expr {$xt+0.145}] [expr {$y1-0.14}]
-    # drain (IREF): mcon low, via1, metal2 down to the IREF join at the pin
-    ix::mcon $xd [expr {$y0+0.25}]
-    ix::v1 $xd [expr {$y0+0.25}]
-    ix::R metal2 [expr {$xd-0.16}] [expr {$ytop-0.4}] [expr {$xd+0.16}] [expr {$y0+0.25}]
+    set yt1 [expr {$y0 + max($w, 1.0)}]
+    ix::R nsubdiff [expr {$xt-0.205}] $y0 [expr {$xt+0.205}] $yt1
+    ix::R nsubdiffcont [expr {$xt-0.085}] [expr {$y0+0.2}] [expr {$xt+0.085}] [expr {$yt1-0.2}]
+    ix::R locali [expr {$xt-0.085}] [expr {$y0+0.12}] [expr {$xt+0.085}] [expr {$yt1-0.12}]
+    ix::R viali [expr {$xt-0.085}] [expr {$y0+0.2}] [expr {$xt+0.085}] [expr {$yt1-0.2}]
+    ix::R metal1 [expr {$xt-0.145}] [expr {$ytop-1.3}] [expr {$xt+0.145}] [expr {$yt1-0.14}]
+    # drain (IREF): mcon, via1, metal2 down to the IREF join at the pin
+    ix::mcon $xd $ydr
+    ix::v1 $xd $ydr
+    ix::R metal2 [expr {$xd-0.16}] [expr {$ytop-0.4}] [expr {$xd+0.16}] $ydr
     ix::R metal2 [expr {$xc+0.4}] [expr {$ytop-0.4}] [expr {$xd+0.16}] $ytop
-    # source (NSR): mcon high, metal1 to the lane's via1
-    ix::mcon $xs [expr {$y0+0.75}]
-    ix::R metal1 [expr {$xs-0.145}] [expr {$y0+0.59}] [expr {$xl+0.16}] [expr {$y0+0.91}]
-    ix::v1 $xl [expr {$y0+0.75}]
-    ix::R metal2 [expr {$xl-0.15}] [expr {$rr*[ix::p array py] + $W/2.0}] [expr {$xl+0.15}] [expr {$y0+0.91}]
+    # source (NSR): mcon, metal1 to the lane's via1
+    ix::mcon $xs $ysr
+    ix::R metal1 [expr {$xs-0.145}] [expr {$ysr-0.16}] [expr {$xl+0.16}] [expr {$ysr+0.16}]
+    ix::v1 $xl $ysr
+    ix::R metal2 [expr {$xl-0.15}] [expr {$rr*[ix::p array py] + $W/2.0}] [expr {$xl+0.15}] [expr {$ysr+0.16}]
     # gate (VSS): poly contact, mcon, via1, via2 to metal3
-    set yg [expr {$y1 + 0.45}]
     ix::mcon $xg $yg; ix::v12 $xg $yg
     set xv [expr {$xc + $L - 0.35}]
     ix::R metal3 [expr {$xg-0.25}] [expr {$yg-0.25}] [expr {$xv+0.25}] [expr {$yg+0.25}]
@@ -152,10 +172,9 @@ proc ix::replica {ytop} {
 # guard ring outline: {xl yb xr yt}; 1.05 from the outer devices' contacts
 # and poly (1.07 at the top)
 proc ix::ringbox {} {
-    set n [ix::N]
     set W [ix::p unit w]; set L [ix::p unit l]
-    return [list -1.34 -1.18 [expr {[ix::colx [expr {$n-1}]] + $L + 0.29 + 1.05}] \
-                [expr {($n-1) * [ix::p array py] + $W + 0.465 + 1.07}]]
+    return [list -1.34 -1.18 [expr {[ix::colx [expr {[ix::ncols]-1}]] + $L + 0.29 + 1.05}] \
+                [expr {([ix::nrows]-1) * [ix::p array py] + $W + 0.465 + 1.07}]]
 }
 # n-tap guard ring around the array and the n-well (knobs guard, wellover)
 proc ix::ring {} {
@@ -175,15 +194,17 @@ proc ix::ring {} {
             ix::R viali [expr {$a+$h}] [expr {$b+$h}] [expr {$c-$h}] [expr {$d-$h}]
             ix::R metal1 [expr {$a+0.08}] [expr {$b+0.08}] [expr {$c-0.08}] [expr {$d-0.08}]
         }
-        # n-tap strip in the centre gap, joined to the ring
-        lassign [ix::midcols] ca cb
-        set xm [expr {([ix::colx $ca] + $L + 0.29 + [ix::colx $cb] - 0.29) / 2.0}]
-        ix::R nsubdiff [expr {$xm-0.205}] $yb [expr {$xm+0.205}] $yt
-        ix::R nsubdiffcont [expr {$xm-0.085}] [expr {$yb+0.75}] [expr {$xm+0.085}] [expr {$yt-0.75}]
-        ix::R locali [expr {$xm-0.085}] [expr {$yb+0.1}] [expr {$xm+0.085}] [expr {$yt-0.1}]
+        # n-tap strips in the tap gaps, joined to the ring
+        foreach ca [ix::taps] {
+            set cb [expr {$ca + 1}]
+            set xm [expr {([ix::colx $ca] + $L + 0.29 + [ix::colx $cb] - 0.29) / 2.0}]
+            ix::R nsubdiff [expr {$xm-0.205}] $yb [expr {$xm+0.205}] $yt
+            ix::R nsubdiffcont [expr {$xm-0.085}] [expr {$yb+0.75}] [expr {$xm+0.085}] [expr {$yt-0.75}]
+            ix::R locali [expr {$xm-0.085}] [expr {$yb+0.1}] [expr {$xm+0.085}] [expr {$yt-0.1}]
+        }
     }
     # column VDD rails (metal2 over the source strips) tied to the ring
-    for {set c 0} {$c < [ix::N]} {incr c} {
+    for {set c 0} {$c < [ix::ncols]} {incr c} {
         set x [expr {[ix::colx $c] - 0.145}]
         ix::R metal2 [expr {$x-0.16}] [expr {$yb+0.09}] [expr {$x+0.16}] [expr {$yt-0.09}]
         ix::v1 $x [expr {$yb+0.25}]

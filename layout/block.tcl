@@ -9,9 +9,9 @@ proc ix::strapx {name} { return [ix::p straps $name] }
 
 proc ix::block {} {
     set xl [ix::p sw xl]; set xr [ix::p sw xr]; set ybot [ix::p sw ybot]
-    set n [ix::N]
+    set nr [ix::nrows]; set nc [ix::ncols]
     set bits [ix::p bits]
-    for {set r 1} {$r <= $n-2} {incr r} {
+    for {set r 1} {$r <= $nr-2} {incr r} {
         set yb [ix::subase $r]
         ix::at 0 $yb {
             # lower p-tap rail (VSS, metal1), upper p-tap rail, end closures
@@ -48,7 +48,7 @@ proc ix::block {} {
             foreach b [concat $bits {OUTN OUTP}] {
                 set y [ix::busy $b]; set sx [ix::strapx $b]
                 if {$b in $bits} {
-                    set a $sx; set e [expr {[ix::colx [expr {$n-2}]] + 0.75}]
+                    set a $sx; set e [expr {[ix::colx [expr {$nc-2}]] + 0.75}]
                 } else {
                     set a [expr {[ix::colx 1] + 4.25}]; set e $sx
                 }
@@ -65,9 +65,9 @@ proc ix::block {} {
                 lassign $s sr sx ta tb
                 if {$sr == $r} { ix::R metal3 $sx [ix::busy $ta] [expr {$sx+0.5}] [ix::busy $tb] }
             }
-            for {set c 1} {$c <= $n-2} {incr c} {
+            for {set c 1} {$c <= $nc-2} {incr c} {
                 if {![ix::is_unit $r $c]} continue
-                ix::at [ix::colx $c] 0 { ix::su [lindex $bits [ix::cell $r $c]] $r }
+                ix::at [ix::colx $c] 0 { ix::su [ix::line_of [ix::cell $r $c]] $r }
             }
         }
     }

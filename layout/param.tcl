@@ -24,6 +24,11 @@ proc ix::params {text} {
     set ix::P $d
 }
 proc ix::p {args} { return [dict get $ix::P {*}$args] }
+# a parameter with a default when the block does not set it
+proc ix::pd {default args} {
+    if {[dict exists $ix::P {*}$args]} { return [dict get $ix::P {*}$args] }
+    return $default
+}
 # a knob entry, or the default when the knob does not set it
 proc ix::f {key {default {}}} {
     if {[dict exists $ix::F $key]} { return [dict get $ix::F $key] }

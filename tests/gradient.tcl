@@ -16,17 +16,19 @@
 # zero xy; the unary elements are all of one size.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set block [expr {[llength $argv] ? [lindex $argv 0] : "ixsteer"}]
-foreach f {layout/param.tcl layout/map.tcl layout/ccmap.tcl} { source [file join $root $f] }
+foreach f {layout/param.tcl layout/map.tcl layout/ccmap.tcl layout/array.tcl} { source [file join $root $f] }
 source [file join $root blocks $block layout.tcl]
 
-set n [ix::N]; set M [expr {$n - 2}]
-set px [ix::p array px]; set py [ix::p array py]; set gap [ix::p array gap]
-# position of array device (r,c) relative to the centre (inner grid i = c-1)
-proc xy {r c} { return [ix::cc_xy $::M [expr {$c-1}] [expr {$r-1}] $::px $::py $::gap] }
-lassign [xy $M $M] xm ym
+set NR [expr {[ix::nrows] - 2}]; set NC [expr {[ix::ncols] - 2}]
+# physical position of array device (r,c) relative to the centre of the
+# inner grid (the block's pitches and tap gaps: layout/array.tcl)
+lassign [ix::devxy 1 1] x1 y1; lassign [ix::devxy $NR $NC] x2 y2
+set xc [expr {($x1+$x2)/2.0}]; set yc [expr {($y1+$y2)/2.0}]
+proc xy {r c} { lassign [ix::devxy $r $c] x y; return [list [expr {$x-$::xc}] [expr {$y-$::yc}]] }
+lassign [xy $NR $NC] xm ym
 # the units (all codes but X and R) and the means over them
 set codes {}; set nu 0; set mx2 0.0; set my2 0.0
-for {set r 1} {$r <= $M} {incr r} { for {set c 1} {$c <= $M} {incr c} {
+for {set r 1} {$r <= $NR} {incr r} { for {set c 1} {$c <= $NC} {incr c} {
     set k [ix::cell $r $c]
     if {$k in {X R}} continue
     if {$k ni $codes} { lappend codes $k }
