@@ -12,7 +12,8 @@
 # switch's width (default 1).
 namespace eval ix {}
 proc ix::taps {} {
-    return [ix::pd [list [expr {[ix::ncols]/2 - 1}]] array taps]
+    if {[dict exists $ix::P array taps]} { return [ix::p array taps] }
+    return [list [expr {[ix::ncols]/2 - 1}]]
 }
 proc ix::colx {c} {
     set g 0
@@ -22,8 +23,9 @@ proc ix::colx {c} {
 proc ix::lane {r} { return [expr {[ix::p lane x0] + [ix::p lane dx] * ($r - 1)}] }
 # the two spine columns (IREF)
 proc ix::midcols {} {
+    if {[dict exists $ix::P array spines]} { return [ix::p array spines] }
     set h [expr {[ix::ncols]/2}]
-    return [ix::pd [list [expr {$h-1}] $h] array spines]
+    return [list [expr {$h-1}] $h]
 }
 # top of the IREF spines / bottom of the replicas' region
 proc ix::arraytop {} { return [expr {[ix::nrows] * [ix::p array py] + 1.6}] }

@@ -1,9 +1,11 @@
 # block.tcl -- rows of switch/driver cells below the array: rails, wells,
 # p-tap rings around the nfet rows, metal3 buses and metal4/metal2 straps.
-# Parameters: bits (the data bus names, bit k = map code k), tracks (see
-# su.tcl), straps (name -> x of its vertical strap: metal4 for data and
-# outputs, metal2 for VDD/VSS), sw {xl xr ybot ...}: row extent and the
-# y of the pins at the bottom.
+# Parameters: bits (the data line names; bit k = map code k), tracks (see
+# su.tcl), straps (name -> x of its vertical strap: metal4 for the outputs,
+# metal4 for the data lines on metal3 tracks or metal3 for data lines on
+# metal4 tracks, metal2 for VDD/VSS), sw {xl xr ybot ?dy? ?dlayer?}: row
+# extent, the bottom of the straps, the cell's lift and the data tracks'
+# layer (su.tcl).
 namespace eval ix {}
 proc ix::strapx {name} { return [ix::p straps $name] }
 
@@ -11,6 +13,8 @@ proc ix::block {} {
     set xl [ix::p sw xl]; set xr [ix::p sw xr]; set ybot [ix::p sw ybot]
     set nr [ix::nrows]; set nc [ix::ncols]
     set bits [ix::p bits]
+    set dy [ix::pd 0 sw dy]
+    set dl [ix::dlayer]; set dw2 [expr {[ix::dwidth]/2.0}]
     for {set r 1} {$r <= $nr-2} {incr r} {
         set yb [ix::subase $r]
         ix::at 0 $yb {
@@ -29,16 +33,18 @@ proc ix::block {} {
                 ix::R locali [expr {$x+0.115}] 0.115 [expr {$x+0.285}] 2.385
             }
             # n-well and VDD n-tap rail over the pfet rows
-            ix::R nwell [expr {$xl-0.3}] 2.9 [expr {$xr+0.3}] 7.0
-            ix::R nsubdiff $xl 6.3 $xr 6.7
-            ix::R nsubdiffcont [expr {$xl+0.12}] 6.415 [expr {$xr-0.12}] 6.585
-            ix::R locali [expr {$xl+0.04}] 6.415 [expr {$xr-0.04}] 6.585
-            ix::R viali [expr {$xl+0.12}] 6.415 [expr {$xr-0.12}] 6.585
-            ix::R metal1 [expr {$xl+0.06}] 6.355 [expr {$xr-0.06}] 6.645
+            ix::at 0 $dy {
+                ix::R nwell [expr {$xl-0.3}] 2.9 [expr {$xr+0.3}] 7.0
+                ix::R nsubdiff $xl 6.3 $xr 6.7
+                ix::R nsubdiffcont [expr {$xl+0.12}] 6.415 [expr {$xr-0.12}] 6.585
+                ix::R locali [expr {$xl+0.04}] 6.415 [expr {$xr-0.04}] 6.585
+                ix::R viali [expr {$xl+0.12}] 6.415 [expr {$xr-0.12}] 6.585
+                ix::R metal1 [expr {$xl+0.06}] 6.355 [expr {$xr-0.06}] 6.645
+                ix::v1 [ix::strapx VDD] 6.5
+                ix::R metal1 [expr {$xr-0.1}] 6.355 [expr {[ix::strapx VDD]+0.16}] 6.645
+            }
             # rails to the vertical supply straps (metal2)
             ix::v1 [ix::strapx VSS] 0.2
-            ix::v1 [ix::strapx VDD] 6.5
-            ix::R metal1 [expr {$xr-0.1}] 6.355 [expr {[ix::strapx VDD]+0.16}] 6.645
             # metal3 buses and their straps
             # D buses run from their left straps only as far as the last
             # cell's D via, OUT buses from the first cell's OUT vias to
@@ -52,8 +58,13 @@ proc ix::block {} {
                 } else {
                     set a [expr {[ix::colx 1] + 4.25}]; set e $sx
                 }
-                ix::R metal3 [expr {$a-0.25}] [expr {$y-0.25}] [expr {$e+0.25}] [expr {$y+0.25}]
-                ix::v3 $sx $y
+                if {$b in $bits} {
+                    ix::R $dl [expr {$a-0.25}] [expr {$y-$dw2}] [expr {$e+0.25}] [expr {$y+$dw2}]
+                    if {$dl eq "metal3"} { ix::v3 $sx $y } else { ix::v3s $sx $y }
+                } else {
+                    ix::R metal3 [expr {$a-0.25}] [expr {$y-0.25}] [expr {$e+0.25}] [expr {$y+0.25}]
+                    ix::v3 $sx $y
+                }
             }
             foreach s [ix::shields] {
                 set y [ix::busy $s]
@@ -72,10 +83,14 @@ proc ix::block {} {
         }
     }
     # straps from the top SU row down to the pins at ybot
-    set ytop [expr {[ix::subase 1] + 6.8}]
+    set ytop [expr {[ix::subase 1] + 6.8 + $dy}]
     foreach b [concat $bits {OUTN OUTP}] {
         set x [ix::strapx $b]
-        ix::R metal4 [expr {$x-0.25}] $ybot [expr {$x+0.25}] $ytop
+        if {$b in $bits && $dl eq "metal4"} {
+            ix::R metal3 [expr {$x-0.15}] $ybot [expr {$x+0.15}] $ytop
+        } else {
+            ix::R metal4 [expr {$x-0.25}] $ybot [expr {$x+0.25}] $ytop
+        }
     }
     set x [ix::strapx VSS]
     ix::R metal2 [expr {$x-0.16}] $ybot [expr {$x+0.16}] $ytop
