@@ -51,8 +51,8 @@ proc ix::block {} {
             # their right straps: no metal4 strap of one family crosses a
             # bus of the other.  The VSS shield tracks span the whole
             # row and are tied to the VSS strap (metal2) at the left.
-            foreach b [concat $bits {OUTN OUTP}] {
-                set y [ix::busy $b]; set sx [ix::strapx $b]
+            foreach b [concat [ix::rowlines $r] {OUTN OUTP}] {
+                set y [ix::busy $b $r]; set sx [ix::strapx $b]
                 if {$b in $bits} {
                     set a $sx; set e [expr {[ix::colx [expr {$nc-2}]] + 0.75}]
                 } else {
@@ -74,7 +74,7 @@ proc ix::block {} {
             # knob: metal3 bridge between two bus tracks of this row
             foreach s [ix::f short] {
                 lassign $s sr sx ta tb
-                if {$sr == $r} { ix::R metal3 $sx [ix::busy $ta] [expr {$sx+0.5}] [ix::busy $tb] }
+                if {$sr == $r} { ix::R [expr {[string match SH* $ta] || $ta in {OUTP OUTN} ? "metal3" : $dl}] $sx [ix::busy $ta $r] [expr {$sx+0.5}] [ix::busy $tb $r] }
             }
             for {set c 1} {$c <= $nc-2} {incr c} {
                 if {![ix::is_unit $r $c]} continue

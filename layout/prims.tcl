@@ -41,7 +41,7 @@ proc ix::v12  {x y} { ix::v1 $x $y; ix::v2 $x $y }
 # small via2/via3 (minimum metal pads: for 0.33-wide tracks at 0.63 pitch)
 proc ix::v2s  {x y} { ix::sq metal2 $x $y 0.32; ix::R metal2 [expr {$x-0.16}] [expr {$y-0.185}] [expr {$x+0.16}] [expr {$y+0.185}]
                       ix::sq metal3 $x $y 0.33; ix::sq via2 $x $y 0.28 }
-proc ix::v3s  {x y} { ix::R metal3 [expr {$x-0.19}] [expr {$y-0.165}] [expr {$x+0.19}] [expr {$y+0.165}]
+proc ix::v3s  {x y} { ix::R metal3 [expr {$x-0.16}] [expr {$y-0.19}] [expr {$x+0.16}] [expr {$y+0.19}]
                       ix::sq metal4 $x $y 0.33; ix::sq via3 $x $y 0.32 }
 
 # MOS strip along x with gates.  dict keys:

@@ -9,7 +9,17 @@ namespace eval ix {}
 proc ix::subase {r} { return [expr {[ix::p sw y0] - [ix::p sw rowh] * $r}] }
 # bottom of the lanes: just under the lane's via1 at y 4.9 in the SU
 proc ix::sutap_y {r} { return [expr {[ix::subase $r] + 4.9 + [ix::pd 0 sw dy] - 0.16}] }
-proc ix::busy {name} { return [ix::p tracks $name] }
+# y of a track in array row r's switch row: the row's own track list
+# (rowtracks r) if the block gives one, else the common "tracks"
+proc ix::busy {name {r ""}} {
+    if {$r ne "" && [dict exists $ix::P rowtracks $r $name]} { return [ix::p rowtracks $r $name] }
+    return [ix::p tracks $name]
+}
+# the data lines that have a track in row r
+proc ix::rowlines {r} {
+    if {[dict exists $ix::P rowtracks $r]} { return [dict keys [ix::p rowtracks $r]] }
+    return [ix::p bits]
+}
 # data tracks: layer (sw dlayer: metal3, default, or metal4 over the cell)
 # and width; the via from a cell's metal2 stub up to its data track
 proc ix::dlayer {} { return [ix::pd metal3 sw dlayer] }
@@ -17,6 +27,8 @@ proc ix::dwidth {} { return [expr {[ix::dlayer] eq "metal3" ? 0.5 : 0.33}] }
 proc ix::dvia {x y} {
     if {[ix::dlayer] eq "metal3"} { ix::v2 $x $y; return }
     ix::v2s $x $y; ix::v3s $x $y
+    # metal3 of the stack widened to the minimum area (met3.6, 0.24 um^2)
+    ix::R metal3 [expr {$x-0.375}] [expr {$y-0.165}] [expr {$x+0.375}] [expr {$y+0.165}]
 }
 proc ix::shields {} { return [lsearch -all -inline -glob [dict keys [ix::p tracks]] SH*] }
 # the highest shield track of a row (the replica's gate ties to it)
@@ -74,8 +86,9 @@ proc ix::su {bit r} {
     ix::mcon 0.3 1.685; ix::mcon 0.3 $yc
     ix::R metal1 0.185 1.54 0.415 [expr {3.29+$dy}]
     ix::v1 0.3 2.6
-    set yb [ix::busy $bit]
-    ix::R metal2 0.15 [expr {min(2.6,$yb)}] 0.45 [expr {max(2.6,$yb)}]
+    set yb [ix::busy $bit $r]
+    set hw [expr {[ix::dlayer] eq "metal3" ? 0.15 : 0.16}]
+    ix::R metal2 [expr {0.3-$hw}] [expr {min(2.6,$yb)}] [expr {0.3+$hw}] [expr {max(2.6,$yb)}]
     ix::dvia 0.3 $yb
     # DB: INV1 outputs joined on li, li to the INV2 gates, metal1 to switch gate
     ix::R locali -0.24 0.85 -0.07 $yt

@@ -1,0 +1,77 @@
+# blocks/ixsteer6/layout.tcl -- ixsteer6's layout: its parameters for the
+# generator library (layout/) and the top procedure that assembles it.
+# Run by layout/gen.tcl (flow/layout.tcl --block ixsteer6); docs/layout.md
+# (section ixsteer6).  Netlist: blocks/ixsteer6/netlist/ixsteer6.spice.
+ix::params {
+    cell ixsteer6
+    # the retimed lines (flip-flop outputs): binary B0..B2 (1, 2, 4 units),
+    # unary T1..T7 (8 units each, T1 switched on first); map codes are
+    # these names
+    bits {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
+    inputs {CLK D0 D1 D2 D3 D4 D5}
+    # unit source: low-Vt pfet W 7 L 5 (ixsteer6_unit wcs/lcs)
+    unit {type plvt w 7 l 5}
+    # 15 x 7 array (inner 13 x 5: 63 units + 2 reference legs, 40 dummies
+    # around); column pitch 6.0, row pitch 8.0 (W + 1.0, as ixsteer's 15
+    # for W 14); n-tap strips in 1.0 gaps after columns 2, 5, 8, 11: 5
+    # groups of 3 columns, every pdiff within 10 um of an n-tap (LU.3: 15);
+    # IREF spines on columns 6 and 8, the two reference legs' columns
+    array {px 6.0 py 8.0 gap 1.0 taps {2 5 8 11} spines {6 8}}
+    lane {x0 1.05 dx 0.6}
+    # the reference legs' replica switches: pfet_01v8 W 0.5 (XMRS0/1)
+    replica {w 0.5}
+    # switch rows: row r (1..5) at y0 - rowh r; the cell's well half lifted
+    # by dy = 0.5 so that seven metal4 data tracks (0.33 wide, 0.63 pitch,
+    # y 0.45..4.23) fit over the cell's drivers without reaching the
+    # switch pair's OUT diffusion (from y 4.5 up); switch W 0.5
+    sw {y0 -2.5 rowh 8.0 dy 0.5 wsw 0.5 dlayer metal4 xl 4.6 xr 88.2 ybot -44.0}
+    # metal3 tracks above the data tracks: VSS shield SH1, OUTN, OUTP, VSS
+    # shield SH2 (the data tracks of each row: rowtracks, set below)
+    tracks {SH1 5.0 OUTN 5.8 OUTP 6.6 SH2 7.4}
+    # vertical straps: the ten lines on metal3 at 0.63 pitch left of the
+    # rows, VSS metal2; VDD metal2, OUTN/OUTP metal4 right of the rows
+    straps {B0 -1.6 B1 -0.97 B2 -0.34 T1 0.29 T2 0.92 T3 1.55 T4 2.18 T5 2.81 T6 3.44 T7 4.07
+            VSS 4.9 VDD 88.55 OUTN 89.5 OUTP 90.4}
+    ports {VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN}
+    knobs {
+        none {}
+    }
+}
+
+namespace eval ix6 {}
+# the map: ccmap (layout/ccmap.tcl) on the inner 13 x 5 grid at the
+# physical pitches; the LSB unit B0 at the centre, the two reference legs
+# on the pair beside it (h1), B1, B2 and the seven unary elements chosen
+# by the search, T1..T7 in switching order
+proc ix6::map {} {
+    set xs {}; set ys {}
+    for {set c 1} {$c <= 13} {incr c} { lappend xs [lindex [ix::devxy 1 $c] 0] }
+    for {set r 1} {$r <= 5} {incr r} { lappend ys [lindex [ix::devxy $r 1] 1] }
+    return [ix::ccmap [list xs $xs ys $ys fixed {B0 c R h1} binary {B1 2 B2 4} \
+        elements {T1 T2 T3 T4 T5 T6 T7} eunits 8]]
+}
+set ix6::cc [ix6::map]
+dict set ix::P map [dict get $ix6::cc map]
+# data tracks of each switch row: the lines present in it, in bits order
+apply {{} {
+    for {set r 1} {$r <= 5} {incr r} {
+        set here {}
+        for {set c 1} {$c <= 13} {incr c} {
+            set k [ix::cell $r $c]
+            if {$k ni {X R} && $k ni $here} { lappend here $k }
+        }
+        set k 0
+        foreach b [ix::p bits] {
+            if {$b in $here} { dict set ix::P rowtracks $r $b [expr {0.45 + 0.63*$k}]; incr k }
+        }
+    }
+}}
+
+proc ix::top {} {
+    ix::array
+    ix::block
+    set rects [dict create IREF [ix::iref_pin]]
+    foreach b {OUTP OUTN} { dict set rects $b [ix::strap_pin $b metal4 0.25] }
+    foreach b {VDD VSS} { dict set rects $b [ix::strap_pin $b metal2 0.16] }
+    ix::ports {VDD VSS IREF OUTP OUTN} $rects
+}
