@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# flow/lvs.tcl GDS ?SCHEMATIC? -- netgen LVS of the GDS (Magic, ext2spice
-# lvs) against netlist/ixsteer.spice, in two runs:
+# flow/lvs.tcl GDS ?SCHEMATIC? ?CELL? -- netgen LVS of the GDS (Magic,
+# ext2spice lvs) against netlist/ixsteer.spice (default; CELL default
+# ixsteer), in two runs:
 #  1. kit:     the kit's sky130A_setup.tcl as it is (parallel devices merge);
 #  2. devices: flow/netgen_setup.tcl = the kit setup plus no parallel merging
 #              of MOS devices, so every device, dummies included, is paired
@@ -12,12 +13,12 @@
 # with both device names, the layout device's location and both sizes.
 source [file join [file dirname [info script]] common.tcl]
 set root $ix::root
-lassign [lindex [ix::posargs "tclsh flow/lvs.tcl GDS ?SCHEMATIC?" 1 2] 1] gds sch
+lassign [lindex [ix::posargs "tclsh flow/lvs.tcl GDS ?SCHEMATIC? ?CELL?" 1 3] 1] gds sch cell
 if {$sch eq ""} { set sch [file join $root netlist ixsteer.spice] }
+if {$cell eq ""} { set cell ixsteer }
 foreach f [list $gds $sch] { if {![file exists $f]} { ix::die "missing $f" } }
 ix::need netgen
 set gds [file normalize $gds]; set sch [file normalize $sch]
-set cell ixsteer
 set dir [file join [file dirname $gds] lvs]
 file mkdir $dir
 set kit [ix::kit]

@@ -9,7 +9,9 @@
 # columns whose metal2 spines join the IREF gate bars (default the two
 # centre columns); lane {x0 dx}: drain lane (metal2, 0.3 wide) of array
 # row r at x0 + dx (r-1) from its column's x; replica {w}: the replica
-# switch's width (default 1).
+# switch's width (default 1); array join 0: no metal2 join of the two
+# spines at the top (the gate bars join them; needed when a reference's
+# lane comes up between the spines).
 namespace eval ix {}
 proc ix::taps {} {
     if {[dict exists $ix::P array taps]} { return [ix::p array taps] }
@@ -104,7 +106,9 @@ proc ix::array {} {
         set x [expr {[ix::colx $c] + 0.35}]
         ix::R metal2 [expr {$x-0.15}] [expr {$PY+$W+0.2}] [expr {$x+0.15}] $ytop
     }
-    ix::R metal2 [expr {[ix::colx $ca]+0.2}] [expr {$ytop-0.4}] [expr {[ix::colx $cb]+0.5}] $ytop
+    if {[ix::pd 1 array join]} {
+        ix::R metal2 [expr {[ix::colx $ca]+0.2}] [expr {$ytop-0.4}] [expr {[ix::colx $cb]+0.5}] $ytop
+    }
     foreach rc [ix::cells_of R] { ix::replica $ytop {*}$rc }
     # lanes (metal2) from each unit's drain jog down below the array
     for {set r 1} {$r <= $nr-2} {incr r} {

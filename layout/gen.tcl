@@ -7,7 +7,7 @@
 # and prints "BBOX_UM x1 y1 x2 y2".
 snap internal
 set here [file dirname [info script]]
-foreach f {param prims map ccmap array su block pins} { source [file join $here $f.tcl] }
+foreach f {param prims map ccmap array su block pins spice dig} { source [file join $here $f.tcl] }
 source [file join $env(IX_BLOCK_DIR) layout.tcl]
 
 set fault [expr {[info exists env(IX_FAULT)] ? $env(IX_FAULT) : "none"}]

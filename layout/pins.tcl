@@ -9,9 +9,11 @@ proc ix::strap_pin {name layer hw} {
     return [list $layer [expr {$x-$hw}] $y [expr {$x+$hw}] [expr {$y+0.5}]]
 }
 # the IREF pin: the metal2 join of the two spines at the top of the array
+# (without the join: the top of the right spine)
 proc ix::iref_pin {} {
     lassign [ix::midcols] ca cb
     set yt [ix::arraytop]
+    if {![ix::pd 1 array join]} { set ca $cb }
     return [list metal2 [expr {[ix::colx $ca]+0.2}] [expr {$yt-0.4}] [expr {[ix::colx $cb]+0.5}] $yt]
 }
 proc ix::ports {order rects} {

@@ -38,6 +38,14 @@ proc ix::v1   {x y} { ix::sq metal1 $x $y 0.32; ix::sq metal2 $x $y 0.32; ix::sq
 proc ix::v2   {x y} { ix::sq metal2 $x $y 0.38; ix::sq metal3 $x $y 0.5; ix::sq via2 $x $y 0.28 }
 proc ix::v3   {x y} { ix::sq metal3 $x $y 0.5;  ix::sq metal4 $x $y 0.5; ix::sq via3 $x $y 0.32 }
 proc ix::v12  {x y} { ix::v1 $x $y; ix::v2 $x $y }
+# small contacts for lanes at 0.40 pitch: mcon with metal1 0.23 x 0.29
+# (mcon.1, 0.06 beyond the cut in y only), via1 with metal1 0.26 x 0.32
+# and metal2 0.32 x 0.26 (0.03 beyond the 0.26 via in one direction each)
+proc ix::mcons {x y} { ix::sq locali $x $y 0.17; ix::sq viali $x $y 0.17
+                       ix::R metal1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}] }
+proc ix::v1s  {x y} { ix::sq via1 $x $y 0.26
+                      ix::R metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+                      ix::R metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}] }
 # small via2/via3 (minimum metal pads: for 0.33-wide tracks at 0.63 pitch)
 proc ix::v2s  {x y} { ix::sq metal2 $x $y 0.32; ix::R metal2 [expr {$x-0.16}] [expr {$y-0.185}] [expr {$x+0.16}] [expr {$y+0.185}]
                       ix::sq metal3 $x $y 0.33; ix::sq via2 $x $y 0.28 }

@@ -16,7 +16,9 @@ ix::params {
     # for W 14); n-tap strips in 1.0 gaps after columns 2, 5, 8, 11: 5
     # groups of 3 columns, every pdiff within 10 um of an n-tap (LU.3: 15);
     # IREF spines on columns 6 and 8, the two reference legs' columns
-    array {px 6.0 py 8.0 gap 1.0 taps {2 5 8 11} spines {6 8}}
+    # (join 0: the left leg's drain lane comes up between the spines; the
+    # gate bars join them, the pin sits on the right spine's top)
+    array {px 6.0 py 8.0 gap 1.0 taps {2 5 8 11} spines {6 8} join 0}
     lane {x0 1.05 dx 0.6}
     # the reference legs' replica switches: pfet_01v8 W 0.5 (XMRS0/1)
     replica {w 0.5}
@@ -33,6 +35,40 @@ ix::params {
     straps {B0 -1.6 B1 -0.97 B2 -0.34 T1 0.29 T2 0.92 T3 1.55 T4 2.18 T5 2.81 T6 3.44 T7 4.07
             VSS 4.9 VDD 88.55 OUTN 89.5 OUTP 90.4}
     ports {VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN}
+    # the digital cells: Euler order of each leaf subcircuit of the netlist
+    # (layout/dig.tcl); widths and series nodes come from the netlist
+    leaves {
+        ixsteer6_inv   {cols {A} n {VSS Y} p {VDD Y}}
+        ixsteer6_inv2  {cols {A} n {VSS Y} p {VDD Y}}
+        ixsteer6_nand2 {cols {A B} n {Y - VSS} p {VDD Y VDD}}
+        ixsteer6_nand3 {cols {A B C} n {Y - - VSS} p {VDD Y VDD Y}}
+        ixsteer6_nor2  {cols {A B} n {VSS Y VSS} p {VDD - Y}}
+        ixsteer6_nor3  {cols {A B C} n {VSS Y VSS Y} p {VDD - - Y}}
+        ixsteer6_aoi21 {cols {A1 A2 B} n {Y - VSS Y} p {X1 VDD X1 Y}}
+        ixsteer6_oai21 {cols {A1 A2 B} n {X2 Y X2 VSS} p {VDD - Y VDD}}
+        ixsteer6_tg    {cols {{N P}} n {A Y} p {A Y}}
+        ixsteer6_pad   {cols {D DB} n {DB VSS DD} p {DB VDD DD}}
+    }
+    # four digital rows under the switch rows (top first): the seven unary
+    # flip-flops and FB2 with B2's load pads, FB0/FB1 with theirs, then
+    # the clock buffer and the decoder next to the input pins.  The
+    # retimed lines leave left on metal4 to their straps; no digital shape
+    # lies right of x 88 (the OUT straps run down at 89.5 and 90.4)
+    digital {
+        netlist netlist/ixsteer6.spice top ixsteer6
+        rows {
+            {XDIG/XFT1 XDIG/XFT2 XDIG/XFT3 XDIG/XFT4}
+            {XDIG/XFT5 XDIG/XFT6 XDIG/XFT7 XDIG/XFB2 XCORE/XPB2_0 XCORE/XPB2_1 XCORE/XPB2_2 XCORE/XPB2_3}
+            {XDIG/XFB0 XDIG/XFB1 XCORE/XPB0_0 XCORE/XPB0_1 XCORE/XPB0_2 XCORE/XPB0_3 XCORE/XPB0_4
+             XCORE/XPB0_5 XCORE/XPB0_6 XCORE/XPB1_0 XCORE/XPB1_1 XCORE/XPB1_2 XCORE/XPB1_3
+             XCORE/XPB1_4 XCORE/XPB1_5}
+            {XDIG/XCB1 XDIG/XCB2 XDIG/XDEC}
+        }
+        cover {XDIG XCORE}
+        y0 -50.6 xl 5.3 xr 87.8 xs 5.8 xvss 4.9 xvdd 88.55
+        exits {B0 -1.6 B1 -0.97 B2 -0.34 T1 0.29 T2 0.92 T3 1.55 T4 2.18 T5 2.81 T6 3.44 T7 4.07}
+        ytop -44.0 ybot -74.0
+    }
     knobs {
         none {}
     }
@@ -70,8 +106,20 @@ apply {{} {
 proc ix::top {} {
     ix::array
     ix::block
+    set px [ix::digital $::env(IX_BLOCK_DIR)]
+    # supply and output straps on down to the bottom edge
+    set yb [ix::p digital ybot]; set yt [ix::p sw ybot]
+    foreach b {VSS VDD} { set x [ix::strapx $b]; ix::R metal2 [expr {$x-0.16}] $yb [expr {$x+0.16}] $yt }
+    foreach b {OUTP OUTN} { set x [ix::strapx $b]; ix::R metal4 [expr {$x-0.25}] $yb [expr {$x+0.25}] $yt }
+    # pins at the bottom edge (the block's own sw ybot is the switch rows')
+    dict set ix::P sw ybot $yb
     set rects [dict create IREF [ix::iref_pin]]
     foreach b {OUTP OUTN} { dict set rects $b [ix::strap_pin $b metal4 0.25] }
     foreach b {VDD VSS} { dict set rects $b [ix::strap_pin $b metal2 0.16] }
-    ix::ports {VDD VSS IREF OUTP OUTN} $rects
+    foreach b [ix::p inputs] {
+        if {![dict exists $px $b]} { error "ixsteer6: input $b has no pin trunk" }
+        set x [dict get $px $b]
+        dict set rects $b [list metal3 [expr {$x-0.165}] $yb [expr {$x+0.165}] [expr {$yb+0.5}]]
+    }
+    ix::ports [ix::p ports] $rects
 }
