@@ -34,7 +34,7 @@ namespace eval ix {}
 # ---- constants ----------------------------------------------------------
 proc ix::dgc {k} {
     return [dict get {q 0.40 g 0.57 rowh 7.6 yn1 2.0 yp0 3.3 yg 2.64 ygn 2.335 ygp 2.945
-        t0 0.65 tp 0.46 nt 12 stub 0.17} $k]
+        t0 0.65 tp 0.46 nt 12 stub 0.26} $k]
 }
 # minimum spacing per layer (um)
 proc ix::dgs {layer} { return [dict get {metal1 0.14 metal2 0.14 metal3 0.3 metal4 0.3} $layer] }
@@ -271,6 +271,12 @@ proc ix::dg_row_rails {y0 xl xr xvss xvdd} {
     ix::dg_add metal1 [expr {$xl+0.06}] [expr {$y0+6.255}] [expr {$xvdd+0.16}] [expr {$y0+6.545}] VDD
 }
 
+# a metal3 jog at x between y a and b, at least 0.75 long (met3.6: 0.24 um^2)
+proc ix::dg_m3jog {x a b} {
+    set lo [expr {min($a,$b)}]; set hi [expr {max($a,$b)}]
+    if {$hi - $lo < 0.75} { set m [expr {($lo+$hi)/2.0}]; set lo [expr {$m-0.375}]; set hi [expr {$m+0.375}] }
+    return [list metal3 [expr {$x-0.165}] $lo [expr {$x+0.165}] $hi]
+}
 # ---- routing ------------------------------------------------------------
 # shapes of a net's connection in one row: Tys = one track y, or two
 # {lo hi} (a net whose stubs cannot all reach one track: e.g. a clock that
@@ -436,7 +442,7 @@ proc ix::dg_route {terms rows exits pins ybot ytop} {
                                 }
                                 if {[dict exists $exits $net]} {
                                     set sx [dict get $exits $net]
-                                    lappend sh [list metal3 [expr {$px-0.165}] [expr {min($Ty,$y4)}] [expr {$px+0.165}] [expr {max($Ty,$y4)}]]
+                                    lappend sh [ix::dg_m3jog $px $Ty $y4]
                                     lappend sh {*}[ix::dg_via3 $px $y4] [list metal4 $sx [expr {$y4-0.165}] $px [expr {$y4+0.165}]]
                                     lappend sh {*}[ix::dg_via3 $sx $y4]
                                     lappend sh [list metal3 [expr {$sx-0.15}] $y4 [expr {$sx+0.15}] $ytop]
@@ -447,7 +453,7 @@ proc ix::dg_route {terms rows exits pins ybot ytop} {
                                 # metal4 from the vertical over to px, metal3 down to the track
                                 lappend sh {*}[ix::dg_via3 $ppx $y4] {*}[ix::dg_via3 $px $y4] {*}[ix::dg_via2 $px $Ty]
                                 lappend sh [list metal4 [expr {min($px,$ppx)}] [expr {$y4-0.165}] [expr {max($px,$ppx)}] [expr {$y4+0.165}]]
-                                lappend sh [list metal3 [expr {$px-0.165}] [expr {min($Ty,$y4)}] [expr {$px+0.165}] [expr {max($Ty,$y4)}]]
+                                lappend sh [ix::dg_m3jog $px $Ty $y4]
                                 lappend vv [list v3 $ppx $y4] [list v3 $px $y4] [list v2 $px $Ty]
                             }
                             ext {
