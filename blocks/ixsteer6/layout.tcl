@@ -122,4 +122,11 @@ proc ix::top {} {
         dict set rects $b [list metal3 [expr {$x-0.165}] $yb [expr {$x+0.165}] [expr {$yb+0.5}]]
     }
     ix::ports [ix::p ports] $rects
+    # names of the retimed lines on their straps (no ports): the extracted
+    # netlist then names them (coupling check, docs/layout.md)
+    foreach b [ix::p bits] {
+        set x [ix::strapx $b]
+        box values [ix::u [expr {$x-0.15}]] [ix::u $yt] [ix::u [expr {$x+0.15}]] [ix::u [expr {$yt+0.3}]]
+        label $b c metal3
+    }
 }
