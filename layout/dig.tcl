@@ -540,6 +540,24 @@ proc ix::digital {bdir} {
     dict for {net x} [dict get $sp exits] {
         ix::dg_add metal3 [expr {$x-0.15}] [expr {$yt-0.1}] [expr {$x+0.15}] $yt $net
     }
+    # knob tie {NET RAIL ...}: the net's first n-contact (VSS) or p-contact
+    # (VDD) tied to the rail by li (a stuck output)
+    foreach {net rail} [ix::f tie] {
+        set yl [expr {$rail eq "VSS" ? [ix::dgc yn1] - 0.21 : [ix::dgc yp0] + 0.21}]
+        set hit ""
+        foreach t $terms {
+            lassign $t n r x y
+            if {$n eq $net && abs($y - [lindex $rows $r] - $yl) < 1e-6} { set hit $t; break }
+        }
+        if {$hit eq ""} { error "digital: knob tie: no [expr {$rail eq "VSS" ? "n" : "p"}]-contact of $net" }
+        lassign $hit n r x y
+        set y0 [lindex $rows $r]
+        if {$rail eq "VSS"} {
+            ix::R locali [expr {$x-0.085}] [expr {$y0+0.115}] [expr {$x+0.085}] $y
+        } else {
+            ix::R locali [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$y0+6.485}]
+        }
+    }
     set pins [lmap p [ix::p inputs] {expr {$p}}]
     set vias [ix::dg_route $terms $rows [dict get $sp exits] $pins $yb $yt]
     # paint the routing

@@ -12,6 +12,8 @@
 #   wellover 0        n-well pulled inside the ring (nsdm uncovered)
 #   paint {{layer x1 y1 x2 y2} ...}    extra rectangles (e.g. a poly cut)
 #   swap {A B}        the labels/ports of pins A and B exchanged
+#   tie {NET RAIL}    a digital net's n-contact (VSS) or p-contact (VDD)
+#                     tied to the rail (layout/dig.tcl: a stuck output)
 namespace eval ix {
     variable P {}
     variable F {}

@@ -78,6 +78,33 @@ if {[llength $unary]} {
         puts [format "%-5s %8.3f %8.3f %8.3f %8.3f %8.3f" $k {*}$inl]
     }
     puts [format "%-5s %8.3f %8.3f %8.3f %8.3f %8.3f" worst {*}$worst]
+    # the switching order against every other order of the same elements
+    # (quadratic terms; norm = max(|x2|, |y2|) of the running sum)
+    if {[llength $unary] <= 8} {
+        set E [lmap k $unary {lrange [errs $k] 4 5}]
+        set n [llength $E]
+        set mean [list [expr {[tcl::mathop::+ {*}[lmap e $E {lindex $e 0}]]/$n}] [expr {[tcl::mathop::+ {*}[lmap e $E {lindex $e 1}]]/$n}]]
+        set E [lmap e $E {list [expr {[lindex $e 0]-[lindex $mean 0]}] [expr {[lindex $e 1]-[lindex $mean 1]}]}]
+        proc worst_of {order E} {
+            set s {0 0}; set w 0
+            foreach i $order {
+                set s [list [expr {[lindex $s 0]+[lindex $E $i 0]}] [expr {[lindex $s 1]+[lindex $E $i 1]}]]
+                set w [expr {max($w, abs([lindex $s 0]), abs([lindex $s 1]))}]
+            }
+            return $w
+        }
+        proc perms {l} {
+            if {[llength $l] <= 1} { return [list $l] }
+            set out {}
+            foreach x $l { foreach p [perms [lsearch -all -inline -exact -not $l $x]] { lappend out [list $x {*}$p] } }
+            return $out
+        }
+        set ws [lsort -real [lmap o [perms [lsearch -all $E *]] {worst_of $o $E}]]
+        set ours [worst_of [lsearch -all $E *] $E]
+        puts [format "quadratic INL of the thermometer segment, worst over the codes: this order %.3f; all %d orders: best %.3f, median %.3f, worst %.3f" \
+            $ours [llength $ws] [lindex $ws 0] [lindex $ws [expr {[llength $ws]/2}]] [lindex $ws end]]
+        if {$ours > [lindex $ws 0] + 1e-9} { puts "FAIL switching order is not the best order ($ours > [lindex $ws 0])"; set bad 1 }
+    }
 }
 if {$bad} { exit 1 }
 puts "PASS gradient $block: linear gradients cancel in every bit of >= 2 units[expr {[llength $unary] ? " and every unary element (xy too)" : ""}]"

@@ -103,6 +103,34 @@ apply {{} {
     }
 }}
 
+# fault knobs (flow/layout.tcl --block ixsteer6 --fault NAME), placed from
+# the map: T4 is the fourth element switched on
+apply {{} {
+    set t4 [ix::cells_of T4]
+    set dev {}
+    foreach rc $t4 { dict set dev $rc {w 2.5} }
+    dict set ix::P knobs unary_w25 [list dev $dev]
+    dict set ix::P knobs unary_drain_open [list dev [list [lindex $t4 0] {drainvia 0}]]
+    # two thermometer lines on neighbouring tracks of one switch row
+    set done 0
+    for {set r 1} {$r <= 5 && !$done} {incr r} {
+        set ls [dict keys [ix::p rowtracks $r]]
+        for {set i 0} {$i < [llength $ls]-1} {incr i} {
+            set a [lindex $ls $i]; set b [lindex $ls [expr {$i+1}]]
+            if {[string match T* $a] && [string match T* $b]} {
+                dict set ix::P knobs short_therm [list short [list [list $r 20.0 $a $b]]]
+                set done 1; break
+            }
+        }
+    }
+    dict set ix::P knobs poly_space_cut {paint {{poly 0 -0.50 1 -0.30}}}
+    dict set ix::P knobs no_guardring {guard 0}
+    dict set ix::P knobs no_nwell_overlap {wellover 0}
+    # the decoder's T4 output (XDIG/XDEC/XT4, an inverter) tied to VSS
+    dict set ix::P knobs decoder_stuck {tie {XDIG/DT4 VSS}}
+    dict set ix::P knobs outpn_labels {swap {OUTP OUTN}}
+}}
+
 proc ix::top {} {
     ix::array
     ix::block
