@@ -192,3 +192,157 @@ The refactor from the hard-wired generator left ixsteer's geometry
 unchanged: `tests/gds_xor.py` (KLayout, every layer and every label) finds
 0 differences between the old and the new GDS, for the default layout and
 for each of the 10 knobs.
+
+# ixsteer6 layout (issue M8)
+
+Generator: the same library, run on `blocks/ixsteer6/layout.tcl`
+(`tclsh flow/layout.tcl --block ixsteer6`, output `build/ixsteer6/layout/`).
+Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice` (designer's, branch
+ix6-design). Bounding box 96.59 x 134.35 um = **0.01298 mm^2** (limit
+0.015 mm^2). Everything is painted from kit layers: no kit cell, no
+Magic device generator.
+
+## Floorplan (top to bottom)
+
+* **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.15)
+  above the array, each in its own n-well with its own tap (as ixsteer's).
+* **Source array**: 15 x 7 low-Vt pfet W 7 L 5 (inner 13 x 5 = 63 units +
+  the 2 reference legs; 40 dummies in the ring, as the netlist has them).
+  Column pitch 6.0, row pitch 8.0 (W + 1.0). Four n-tap strips in 1.0 gaps
+  after columns 2, 5, 8, 11 (symmetric about the centre column): every
+  pdiff lies within ~10 um of an n-tap (LU.3, 15 um). One n-well covers
+  the array, the n-tap guard ring and the ring's nsdm (0.4 beyond the tap;
+  `flow/wellcheck.tcl ... ixsteer6` passes). IREF: the gate bars of the
+  five inner rows, two metal2 spines on columns 6 and 8 (the reference
+  legs' columns); no metal2 join at the top (the left leg's drain lane
+  comes up between the spines; the bars join them): `array join 0`; the
+  pin sits on the right spine's top.
+* **Switch rows**: one per inner array row (5), one switch/driver cell per
+  unit below its column (ixsteer's cell with the switch pair at W 0.5 and
+  its well half lifted by `dy` 0.5), row pitch 8.0. The lines of the
+  units in a row get a **metal4 track over the cell** (0.33 wide, 0.63
+  pitch, y 0.45..4.23 in the cell: over the nfets and driver pfets, below
+  the switch pair's OUT diffusion at 4.5); 7 lines in rows 1 and 5, 6 in
+  rows 2 and 4, 4 in row 3 (`rowtracks`). Above them, on metal3 as in
+  ixsteer: SH1 (VSS), OUTN, OUTP, SH2 (VSS). The ten lines come down on
+  metal3 straps left of the rows (0.63 pitch), VSS metal2 at x 4.9, VDD
+  metal2 and OUTN/OUTP metal4 on the right (x 88.55, 89.5, 90.4) down to
+  the pins at the bottom edge.
+* **Digital rows** (4, pitch 7.6, `layout/dig.tcl`): the cells are drawn
+  from the netlist itself. Each leaf subcircuit (inverters, NAND/NOR,
+  AOI/OAI, transmission gate, load pad) is one n and one p diffusion strip
+  with its gates in the Euler order the block gives (`leaves`); widths,
+  lengths and series nodes are read from the netlist and every device of
+  the subcircuit must be matched by exactly one drawn column, else the
+  generator stops. Rows: FT1..FT4; FT5..FT7, FB2 and B2's 4 load pads;
+  FB0, FB1 and the 13 pads of B0/B1; clock buffer and decoder beside the
+  input pins. Routing: every column is a metal1 lane (0.40 pitch), each
+  terminal has a straight metal1 stub to one of 12 metal2 tracks over its
+  row (two tracks when one cannot serve all of a net's stubs: the clock
+  phases are the lower gate of one transmission gate and the upper of the
+  next); rows are joined by metal3 verticals and metal4 hops; the ten
+  retimed lines leave on metal4 to their straps; the inputs CLK, D0..D5
+  leave down on metal3 to their pins. Every candidate shape is checked
+  against the spacing of its layer with all shapes of other nets before it
+  is placed. No digital shape lies right of x 88: the OUT straps pass no
+  digital wire.
+
+Ports (`port make` 1..12): VDD VSS IREF CLK D0..D5 OUTP OUTN; the lines
+B0..T7 are labelled on their straps (named nets in the extraction).
+
+## Unit placement and switching sequence
+
+`layout/ccmap.tcl` builds the map from the physical column and row
+centres. The inner grid is cut into symmetric atoms: **quads** (+-a, +-b)
+mirrored about both axes, and on this odd grid the **axis pairs** (+-a, 0),
+(0, +-b) and the centre. Every group of two units or more is made of
+whole atoms (Q^2 placement, Van der Plas et al., JSSC 1999), so its
+centroid is the array centre: a linear gradient in any direction and the
+cross term xy cancel in **every** unary element and binary bit exactly.
+B0 is the centre unit, the reference legs the pair beside it (h1). B1, B2
+and the seven elements are the partition of the remaining atoms with the
+smallest worst quadratic (x^2, y^2) error, found by exhaustive search.
+The **switching sequence** T1..T7 is the order of the elements that keeps
+the running sum of their residual quadratic errors - the INL of the
+thermometer segment against its end-point line - smallest: the principle
+of hierarchical symmetric switching (Cong and Geiger, TCAS-II 2003:
+elements with opposite errors alternate), here found by trying all
+7! = 5040 orders instead of taken from a table.
+
+```
+r5  X  T4 T7 T3 T5 T6 T1 T2 T1 T6 T5 T3 T7 T4 X
+r4  X  T2 T1 T6 B2 T3 T4 T2 T4 T3 B2 T6 T1 T2 X
+r3  X  T5 B1 T7 T5 T7 R  B0 R  T7 T5 T7 B1 T5 X
+r2  X  T2 T1 T6 B2 T3 T4 T2 T4 T3 B2 T6 T1 T2 X
+r1  X  T4 T7 T3 T5 T6 T1 T2 T1 T6 T5 T3 T7 T4 X
+```
+(outer ring rows r0, r6: dummies). `tclsh tests/gradient.tcl ixsteer6`
+computes, in unit currents under a gradient that is 1 at the outermost
+inner column (x terms) or row (y terms), the end-point line removed:
+
+| code | units | lin x | lin y | xy | x^2 | y^2 |
+|---|---|---|---|---|---|---|
+| B0 | 1 | 0 | 0 | 0 | -0.401 | -0.516 |
+| B1 | 2 | 0 | 0 | 0 | 0.615 | -1.032 |
+| B2 | 4 | 0 | 0 | 0 | -0.606 | -1.063 |
+| T1 | 8 | 0 | 0 | 0 | -0.275 | 0.873 |
+| T2 | 8 | 0 | 0 | 0 | 0.789 | -0.627 |
+| T3 | 8 | 0 | 0 | 0 | -1.012 | 0.873 |
+| T4 | 8 | 0 | 0 | 0 | 0.888 | 0.873 |
+| T5 | 8 | 0 | 0 | 0 | 0.289 | -0.127 |
+| T6 | 8 | 0 | 0 | 0 | -1.012 | 0.873 |
+| T7 | 8 | 0 | 0 | 0 | 0.725 | -0.127 |
+
+Running sums of the thermometer segment (INL at codes 8, 16, .. 56):
+x^2 -0.331 0.402 -0.666 0.166 0.399 -0.669 0; y^2 0.500 -0.500 0 0.500 0
+0.500 0; linear and xy 0 at every code. Worst 0.669 (x^2), 0.500 (y^2);
+over all 5040 orders of the same elements: best 0.669, median 1.500,
+worst 2.467 (the test fails unless the chosen order is the best). With
+five rows the y^2 errors come in steps of 0.5 (rows at y^2 = 0, 1/4, 1),
+so 0.5 is the floor. For comparison, a raster placement (the elements
+filling the rows in turn) leaves the linear y gradient at 16 unit
+currents of INL and the quadratic at 6.2 (the test fails on it).
+
+## Coupling of data to the outputs
+
+`tests/outcoupling.tcl build/ixsteer6/layout/rc/ixsteer6_rc.spice` sums
+the extracted coupling (ext2spice cthresh 0.1 fF) from every net to OUTP
+and OUTN. Named data nets: T7-OUTN 1.105 fF (T7 has the top metal4 track
+of rows 1 and 5, nearest the OUT region), B2-OUTP 0.674, T7-OUTP 0.577,
+T6-OUTN 0.563, B2-OUTN 0.374, T1-OUTP 0.372, T6-OUTP 0.348, B0-OUTP 0.337,
+T1-OUTN 0.232, B0-OUTN 0.187; CLK and D0..D5: none (< 0.1 fF). All below
+the 2 fF that `flow/coupling.tcl` holds for ixsteer (ixsteer's D4: 0.3 fF).
+No data wire crosses an OUT wire: the data tracks end below SH1, the data
+straps are left of the rows, the OUT straps right, the digital rows end
+left of them.
+
+## Results (this branch)
+
+| check | result |
+|---|---|
+| area | 96.59 x 134.35 um = 0.01298 mm^2 |
+| DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
+| LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
+| well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
+| extraction (`flow/extract.tcl --nosmoke --cell ixsteer6 GDS`) | flattened, extresist: 4406 resistors, 1898 capacitors |
+| pin order (`flow/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
+| smoke (`tests/ixsteer6_smoke.tcl`) | tt 27, codes 0 21 42 63 31 32 clocked at 50 MHz: schematic and extracted within 0.1 % of code x 5 uA on both outputs |
+
+## Fault knobs (ixsteer6)
+
+`tclsh tests/ixsteer6_faults.tcl` builds each and requires its check to
+fail for the named reason (the clean layout passes LVS, DRC, wellcheck):
+
+| knob | what it does | caught by |
+|---|---|---|
+| `unary_w25` | the 8 sources of element T4 drawn W 2.5 | LVS (property w 2.5 vs 7, both runs) |
+| `unary_drain_open` | no via1 from one T4 unit's drain jog to its lane | LVS (a layout net with one S/D and no schematic net) |
+| `short_therm` | metal4 bridge between the T1 and T2 tracks of switch row 1 | LVS (net T1: 16 nfet gates vs 8; T2 unmatched) |
+| `poly_space_cut` | poly 0.17 below dummy (0,0) | DRC (Magic and KLayout poly.2) |
+| `no_guardring` | no n-tap ring or strips | wellcheck (guard ring missing) |
+| `no_nwell_overlap` | n-well inside the ring: nsdm uncovered | wellcheck (nsdm not covered, enclosure short) |
+| `decoder_stuck` | the decoder's T4 output (XDEC/XT4, an inverter) tied to VSS by li | LVS (net VSS gains the inverter's output) |
+| `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond) |
+
+The spec-side catches (DNL/INL on the extracted view) need the ixsteer6
+benches and spec table, which are not in this branch.
