@@ -53,7 +53,7 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 | `bench/` | ngspice decks: `fixture.spice` (one DUT, loads, ideal sources), `dc_transfer`, `compliance`, `iref` (pin voltage, nfet-mirror sink), `psrr`, `rout`, `iref_sens`, `transient` |
 | `flow/` | tclsh: corner engine (`run_corners.tcl`, `deck.tcl`, `metrics.tcl`, `stimulus.tcl`), checker (`check.tcl`), lint, layout/DRC/LVS/extraction/pin-order/well checks, faults, MC, views, datasheet |
 | `layout/` | Magic Tcl generator library of the layouts (one proc per device/structure; `gen.tcl` runs it) |
-| `blocks/<name>/` | what is a block's own: `layout.tcl` (its layout parameters, map, fault knobs, top procedure) |
+| `blocks/<name>/` | what is a block's own: `layout.tcl` (its layout parameters, map, fault knobs, top procedure); `blocks/ixsteer6/` also its netlist |
 | `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |
 | `docs/` | hand analysis, mismatch study, layout map, extraction note, datasheet |
 | `tests/` | test runner (`run.tcl`) and unit tests; `tests/cases/` our own inputs |
@@ -103,5 +103,13 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
 extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and
 KLayout, LVS unique match; see `docs/datasheet.md`.
+
+Layout of the 6-bit block: `tclsh flow/layout.tcl --block ixsteer6`
+(`docs/layout.md`, section ixsteer6); its checks: `tests/ixsteer6_faults.tcl`
+(clean layout through LVS, DRC, wellcheck; each layout knob caught),
+`tests/ixsteer6_smoke.tcl` (clocked run of the schematic and the extracted
+view), `tests/gradient.tcl ixsteer6` (gradient errors and switching order),
+`tests/outcoupling.tcl RC` (data-to-output coupling). `tests/layout_xor.tcl`
+proves ixsteer's layout unchanged by the library refactor.
 
 Notes on what we noticed and left alone: `docs/notes.md`.

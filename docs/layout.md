@@ -189,9 +189,19 @@ draws it.
 ixsteer, out `build/layout` for ixsteer and `build/<NAME>/layout` otherwise).
 
 The refactor from the hard-wired generator left ixsteer's geometry
-unchanged: `tests/gds_xor.py` (KLayout, every layer and every label) finds
-0 differences between the old and the new GDS, for the default layout and
-for each of the 10 knobs.
+unchanged: `tclsh tests/layout_xor.tcl` takes the old generator from git
+(06f1889, `git archive` into `build/xor/`), builds both, and XORs them with
+KLayout (`tests/gds_xor.py`: every layer, every label): 0 differences on
+all 22 layers, for the default layout and each of the 10 knobs. The
+library grew afterwards (rectangular arrays, tap strips, several
+references, lifted switch cells, metal4 data tracks, the digital rows);
+every addition is a parameter whose default keeps ixsteer as it was, and
+the XOR is rerun after each.
+
+Library files added for ixsteer6: `layout/ccmap.tcl` (common-centroid map
+generator for binary + unary segments), `layout/spice.tcl` (netlist reader
+and flattener), `layout/dig.tcl` (digital rows drawn from the netlist, and
+their router).
 
 # ixsteer6 layout (issue M8)
 
