@@ -26,9 +26,11 @@ proc ix::sp_read1 {file subsvar} {
             ix::sp_read1 [file join [file dirname $file] [string trim [lindex $w 1] {"'}]] subs
         } elseif {$k eq ".subckt"} {
             set cur [lindex $w 1]
-            set ports {}
-            foreach p [lrange $w 2 end] { if {[string match *=* $p]} break; lappend ports $p }
-            dict set subs $cur [dict create ports $ports body {}]
+            set ports {}; set defs {}
+            foreach p [lrange $w 2 end] {
+                if {[string match *=* $p]} { lassign [split $p =] a b; dict set defs [string tolower $a] $b } else { lappend ports $p }
+            }
+            dict set subs $cur [dict create ports $ports body {} defaults $defs]
         } elseif {$k eq ".ends"} {
             set cur ""
         } elseif {$cur ne "" && [string match -nocase x* $k]} {
@@ -84,4 +86,14 @@ proc ix::sp_down {subs cell map path leaves} {
         lappend out {*}[ix::sp_down $subs $model $m $path/$name $leaves]
     }
     return $out
+}
+
+# a device parameter (w, l) of instance INST in subckt CELL, with a
+# {name} reference resolved to the subckt's default
+proc ix::sp_devpar {subs cell inst key} {
+    set i [lsearch -inline -index 0 [dict get $subs $cell body] $inst]
+    if {$i eq ""} { error "sp_devpar: no $inst in $cell" }
+    set v [dict get [lindex $i 3] $key]
+    if {[regexp {^\{(\w+)\}$} $v -> n]} { set v [dict get $subs $cell defaults [string tolower $n]] }
+    return $v
 }

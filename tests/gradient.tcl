@@ -16,7 +16,7 @@
 # zero xy; the unary elements are all of one size.
 set root [file normalize [file join [file dirname [info script]] ..]]
 set block [expr {[llength $argv] ? [lindex $argv 0] : "ixsteer"}]
-foreach f {layout/param.tcl layout/map.tcl layout/ccmap.tcl layout/array.tcl} { source [file join $root $f] }
+foreach f {param map ccmap array su spice} { source [file join $root layout $f.tcl] }
 source [file join $root blocks $block layout.tcl]
 
 set NR [expr {[ix::nrows] - 2}]; set NC [expr {[ix::ncols] - 2}]

@@ -9,24 +9,23 @@ ix::params {
     # these names
     bits {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     inputs {CLK D0 D1 D2 D3 D4 D5}
-    # unit source: low-Vt pfet W 7 L 5 (ixsteer6_unit wcs/lcs)
-    unit {type plvt w 7 l 5}
+    # unit source: low-Vt pfet; W, L (and the row pitch, the switch and
+    # replica widths) are read from the netlist below
+    unit {type plvt}
     # 15 x 7 array (inner 13 x 5: 63 units + 2 reference legs, 40 dummies
-    # around); column pitch 6.0, row pitch 8.0 (W + 1.0, as ixsteer's 15
-    # for W 14); n-tap strips in 1.0 gaps after columns 2, 5, 8, 11: 5
+    # around); column pitch 6.0, row pitch W + 1.0 (as ixsteer's 15 for
+    # W 14); n-tap strips in 1.0 gaps after columns 2, 5, 8, 11: 5
     # groups of 3 columns, every pdiff within 10 um of an n-tap (LU.3: 15);
     # IREF spines on columns 6 and 8, the two reference legs' columns
     # (join 0: the left leg's drain lane comes up between the spines; the
     # gate bars join them, the pin sits on the right spine's top)
-    array {px 6.0 py 8.0 gap 1.0 taps {2 5 8 11} spines {6 8} join 0}
+    array {px 6.0 gap 1.0 taps {2 5 8 11} spines {6 8} join 0}
     lane {x0 1.05 dx 0.6}
-    # the reference legs' replica switches: pfet_01v8 W 0.5 (XMRS0/1)
-    replica {w 0.5}
     # switch rows: row r (1..5) at y0 - rowh r; the cell's well half lifted
     # by dy = 0.5 so that seven metal4 data tracks (0.33 wide, 0.63 pitch,
     # y 0.45..4.23) fit over the cell's drivers without reaching the
-    # switch pair's OUT diffusion (from y 4.5 up); switch W 0.5
-    sw {y0 -2.5 rowh 8.0 dy 0.5 wsw 0.5 dlayer metal4 xl 4.6 xr 88.2 ybot -44.0}
+    # switch pair's OUT diffusion (from y 4.0 up for W 0.5)
+    sw {y0 -2.5 rowh 8.0 dy 0.5 dlayer metal4 xl 4.6 xr 88.2 ybot -44.0}
     # metal3 tracks above the data tracks: VSS shield SH1, OUTN, OUTP, VSS
     # shield SH2 (the data tracks of each row: rowtracks, set below)
     tracks {SH1 5.0 OUTN 5.8 OUTP 6.6 SH2 7.4}
@@ -74,7 +73,24 @@ ix::params {
     }
 }
 
-namespace eval ix6 {}
+namespace eval ix6 { variable dir [file dirname [file normalize [info script]]] }
+# device sizes from the netlist: the unit source (ixsteer6_unit wcs, lcs),
+# the switch pair (wsw), the reference legs' replica switches (XMRS0); the
+# dummies and reference legs must be the unit's size (checked here, LVS
+# checks them one by one)
+apply {{} {
+    set subs [ix::sp_read [file join $ix6::dir netlist ixsteer6.spice]]
+    set w [ix::sp_devpar $subs ixsteer6_unit XMCS w]
+    set l [ix::sp_devpar $subs ixsteer6_unit XMCS l]
+    foreach d {XMREF0 XMREF1 XMDUM0} {
+        if {[ix::sp_devpar $subs ixsteer6_core $d w] != $w} { error "ixsteer6: $d is not the unit's W $w" }
+    }
+    dict set ix::P unit w $w
+    dict set ix::P unit l $l
+    dict set ix::P array py [expr {$w + 1.0}]
+    dict set ix::P sw wsw [ix::sp_devpar $subs ixsteer6_unit XMSP w]
+    dict set ix::P replica w [ix::sp_devpar $subs ixsteer6_core XMRS0 w]
+}}
 # the map: ccmap (layout/ccmap.tcl) on the inner 13 x 5 grid at the
 # physical pitches; the LSB unit B0 at the centre, the two reference legs
 # on the pair beside it (h1), B1, B2 and the seven unary elements chosen
@@ -134,7 +150,7 @@ apply {{} {
 proc ix::top {} {
     ix::array
     ix::block
-    set px [ix::digital $::env(IX_BLOCK_DIR)]
+    set px [ix::digital $ix6::dir]
     # supply and output straps on down to the bottom edge
     set yb [ix::p digital ybot]; set yt [ix::p sw ybot]
     foreach b {VSS VDD} { set x [ix::strapx $b]; ix::R metal2 [expr {$x-0.16}] $yb [expr {$x+0.16}] $yt }
