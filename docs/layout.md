@@ -208,7 +208,7 @@ their router).
 Generator: the same library, run on `blocks/ixsteer6/layout.tcl`
 (`tclsh flow/layout.tcl --block ixsteer6`, output `build/ixsteer6/layout/`).
 Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice` (designer's, branch
-ix6-design). Bounding box 96.59 x 134.35 um = **0.01298 mm^2** (limit
+ix6-design). Bounding box 96.59 x 137.85 um = **0.01331 mm^2** (limit
 0.015 mm^2). Everything is painted from kit layers: no kit cell, no
 Magic device generator.
 
@@ -216,9 +216,12 @@ Magic device generator.
 
 * **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.15)
   above the array, each in its own n-well with its own tap (as ixsteer's).
-* **Source array**: 15 x 7 low-Vt pfet W 7 L 5 (inner 13 x 5 = 63 units +
+* **Source array**: 15 x 7 low-Vt pfet W 7.5 L 5 (inner 13 x 5 = 63 units +
   the 2 reference legs; 40 dummies in the ring, as the netlist has them).
-  Column pitch 6.0, row pitch 8.0 (W + 1.0). Four n-tap strips in 1.0 gaps
+  The unit's W and L, the switch width and the replicas' width are read
+  from the netlist (a size change there reaches the layout; the reference
+  legs and dummies must be the unit's size). Column pitch 6.0, row pitch
+  W + 1.0 = 8.5. Four n-tap strips in 1.0 gaps
   after columns 2, 5, 8, 11 (symmetric about the centre column): every
   pdiff lies within ~10 um of an n-tap (LU.3, 15 um). One n-well covers
   the array, the n-tap guard ring and the ring's nsdm (0.4 beyond the tap;
@@ -330,7 +333,7 @@ left of them.
 
 | check | result |
 |---|---|
-| area | 96.59 x 134.35 um = 0.01298 mm^2 |
+| area | 96.59 x 137.85 um = 0.01331 mm^2 |
 | DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
 | LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
 | well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
