@@ -29,6 +29,8 @@
 # metal4 (the retimed lines), pins leave down by metal3 to the bottom edge.
 # Tracks are given greedily, each candidate checked against the spacing
 # rules of every metal layer with all shapes already placed (other nets).
+# A net that finds no track stops the generator with its name and row;
+# IX_DGDEBUG=<net> in the environment prints every rejected shape of it.
 namespace eval ix {}
 
 # ---- constants ----------------------------------------------------------
