@@ -358,4 +358,10 @@ fail for the named reason (the clean layout passes LVS, DRC, wellcheck):
 | `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond) |
 
 The spec-side catches (DNL/INL on the extracted view) need the ixsteer6
-benches and spec table, which are not in this branch.
+benches and spec table, which are not in this branch. What the extracted
+`unary_w25` layout does (`tests/ixsteer6_smoke.tcl RC` on it, tt 27):
+code 31 gives 155.09 uA, code 32 134.13 uA (the step from 31 to 32, which
+turns T4 on and the binary segment off, goes down by 4.2 LSB: DNL -5.2
+LSB), code 42 184.16 uA instead of 210, full scale 289.21 instead of 315;
+the smoke test fails on four values. The clean extracted layout gives
+155.09 and 160.09 uA at codes 31 and 32.
