@@ -36,17 +36,17 @@
 #           edges (200 ps, no skew: its best case), codes 0 0 31 0 15 16 15:
 #           its major-carry glitch by the same definition, for the "half of
 #           ixsteer's" row.
-# Options: -parts {dc step sndr ixsteer} -variant design|nopad (nopad: the
-# binary lines' load pads removed from a copy of the core in build/: the
-# planted fault of the glitch figure) -out DIR (default build/ixsteer6/char).
+# Options: -parts {dc step sndr ixsteer} -variant design|nopad|nobinff
+# (planted faults of the glitch figure, see ch::top) -out DIR (default
+# build/ixsteer6/char).
 # At most 3 ngspice at once (flow/jobs.tcl: .spiceinit num_threads=1).
 # Prints one table; a crashed run or a missing figure is a FAIL (exit 1).
 source [file join [file dirname [info script]] .. .. .. flow jobs.tcl]
 source [file join [file dirname [info script]] ix6lib.tcl]
-set usage "tclsh blocks/ixsteer6/hand/char_tt.tcl ?-parts {dc step sndr ixsteer}? ?-variant design|nopad? ?-out DIR?"
+set usage "tclsh blocks/ixsteer6/hand/char_tt.tcl ?-parts {dc step sndr ixsteer}? ?-variant design|nopad|nobinff? ?-out DIR?"
 set o [ix::opts [list -parts {dc step sndr ixsteer} -variant design -out [file join $ix::root build ixsteer6 char]] $usage]
 foreach p [dict get $o -parts] { if {$p ni {dc step sndr ixsteer}} { ix::usage $usage "no part '$p'" } }
-if {[dict get $o -variant] ni {design nopad}} { ix::usage $usage "no variant '[dict get $o -variant]'" }
+if {[dict get $o -variant] ni {design nopad nobinff}} { ix::usage $usage "no variant '[dict get $o -variant]'" }
 ix::need ngspice
 set lib [ix::models]
 set net [file normalize [file join [file dirname [info script]] .. netlist]]
@@ -82,18 +82,27 @@ proc ch::clk {T} {
 proc ch::t_edge {n T} { variable edge; return [expr {$n * $T + $T / 2 + $edge / 2}] }
 
 # ---- decks --------------------------------------------------------------------
+# planted faults of the glitch/settling figures, as text patches of a copy
+# of the netlist set in build/:
+#   nopad    the binary lines' load pads removed (XPB lines): the binary
+#            lines switch earlier than the unary ones
+#   nobinff  the binary lines B0..B2 not retimed: the decoder output drives
+#            them through two inverters instead of a flip-flop, so the
+#            binary segment follows the data pins, not the clock
 proc ch::top {variant dir} {
     global net
     if {$variant eq "design"} { return [file join $net ixsteer6.spice] }
-    # nopad: a copy of the netlist set in dir with the XPB pad lines removed
     foreach f [glob [file join $net *.spice]] {
-        set text [ix::slurp $f]
-        if {[file tail $f] eq "ixsteer6_core.spice"} {
-            set keep {}
-            foreach l [split $text \n] { if {![regexp {^XPB} $l]} { lappend keep $l } }
-            set text [join $keep \n]
+        set text [ix::slurp $f]; set keep {}
+        foreach l [split $text \n] {
+            if {$variant eq "nopad" && [regexp {^XPB} $l]} continue
+            if {$variant eq "nobinff" && [regexp {^XFB(\d) VDD VSS CK DB\d B\d ixsteer6_dff} $l -> k]} {
+                lappend keep "XFB${k}a VDD VSS DB$k NB$k ixsteer6_inv" "XFB${k}b VDD VSS NB$k B$k ixsteer6_inv2"
+                continue
+            }
+            lappend keep $l
         }
-        ix::spit [file join $dir nl [file tail $f]] $text
+        ix::spit [file join $dir nl [file tail $f]] [join $keep \n]
     }
     return [file join $dir nl ixsteer6.spice]
 }
@@ -187,7 +196,7 @@ proc ch::glitch {t y t0 T vold vnew tau td} {
     set s 0.0; set g 0.0; set tp {}; set ep 0.0
     foreach tt $t yy $y {
         if {$tt < $t0} continue
-        if {$tt > $t0 + $T - 1e-9} break
+        if {$tt > $t0 + $T} break
         set x [expr {$tt - $t0 - $td}]
         set vi [expr {$x <= 0 ? $vold : $vnew + ($vold - $vnew) * exp(-$x / $tau)}]
         set e [expr {$yy - $vi}]
@@ -223,7 +232,10 @@ if {"dc" in $parts} {
         lappend jobs [list $name $dir]; dict set meta $name $codes
     }
 }
-set stepcodes {0 0 63 0 31 32 31 7 8 7 15 16 15 23 24 23 39 40 39 47 48 47 55 56 55 55}
+# every code held two periods (see step_figs): 0 -> 63 -> 0 full scale, the
+# major carry and every segment boundary both ways
+set stepcodes {}
+foreach c {0 63 0 31 32 31 7 8 7 15 16 15 23 24 23 39 40 39 47 48 47 55 56 55} { lappend stepcodes $c $c }
 if {"step" in $parts} {
     set dir [file join $out $variant step]; file mkdir $dir
     ix::spit [file join $dir deck.spice] [ch::deck6 $stepcodes $T 50p [ch::top $variant $dir]]
@@ -236,7 +248,7 @@ if {"sndr" in $parts} {
     ix::spit [file join $dir deck.spice] [ch::deck6 $sndrcodes $T 100p [ch::top $variant $dir]]
     lappend jobs [list sndr $dir]
 }
-set x5codes {0 0 31 0 15 16 15 15}
+set x5codes {0 0 31 31 0 0 15 15 16 16 15 15}
 if {"ixsteer" in $parts} {
     set dir [file join $out ixsteer]; file mkdir $dir
     ix::spit [file join $dir deck.spice] [ch::deck5 $x5codes $T 50p]
@@ -310,23 +322,52 @@ if {"dc" in $parts && [dict exists $waves dc_a] && [dict exists $waves dc_b] && 
 }
 
 # ---- step: settling and glitch ------------------------------------------------------
-proc step_figs {w codes T prefix} {
+# Settling and glitch of every code change in a step record. Each code is
+# held two periods, so the levels can be read where they are settled and
+# untouched by the next code: just before the data pins move for the next
+# change (>= 1.5 periods after the last edge: residual of a 63 LSB step
+# e^-14 ~ 1e-5 LSB). A change at index k: the data move at k T + doff,
+# the CLK edge (ixsteer: the data edge) is t0 = k T + T/2 + edge/2.
+#   settling: from t0, last exit of +-0.5 LSB (single-ended LSB from the
+#             full-scale step) on either output, within T - 1 ns
+#   glitch:   from the data move (so feedthrough of the data pins and a
+#             segment that does not wait for the clock both count) to
+#             t0 + T - 1 ns, G = integral of (v - v_ideal) dt on the
+#             differential output, v_ideal = old until t0 + td, then
+#             new + (old - new) exp(-(t - t0 - td)/tau); tau, td fitted on
+#             the full-scale step of the same direction
+proc step_figs {w codes T prefix doff} {
     global bad
     lassign $w t p n i a b
     set d [ch::diff $p $n]
     set full [tcl::mathfunc::max {*}$codes]
-    # levels: end of each update period
-    set lev {}
-    for {set k 0} {$k < [llength $codes]} {incr k} {
-        set ts [expr {[ch::t_edge [expr {$k + 1}] $T] - 1e-9}]
-        lappend lev [list [ch::interp $t $p $ts] [ch::interp $t $n $ts] [ch::interp $t $d $ts]]
+    set ch {}
+    for {set k 1} {$k < [llength $codes]} {incr k} {
+        if {[lindex $codes $k] != [lindex $codes [expr {$k - 1}]]} { lappend ch $k }
     }
-    set iu [lsearch -exact $codes $full]; set idn [expr {$iu + 1}]
-    set lsbp [expr {([lindex $lev $iu 0] - [lindex $lev [expr {$iu - 1}] 0]) / double($full)}]
+    lappend ch [llength $codes]
+    set lev [dict create]
+    set prevk 0
+    foreach k $ch {
+        if {$k - $prevk < 2} { lappend bad "$prefix: code at index $prevk held less than two periods"; return {} }
+        set ts [expr {$k * $T + $doff - 0.1e-9}]
+        dict set lev $prevk [list [ch::interp $t $p $ts] [ch::interp $t $n $ts] [ch::interp $t $d $ts]]
+        set prevk $k
+    }
+    set ch [lrange $ch 0 end-1]
+    # the level that holds from index k on is dict lev of the change that started it
+    set startof {}
+    set cur 0
+    for {set k 0} {$k < [llength $codes]} {incr k} { if {[dict exists $lev $k]} { set cur $k }; lappend startof $cur }
+    proc L {lev startof k j} { return [lindex [dict get $lev [lindex $startof $k]] $j] }
+    set iu [lsearch -exact $codes $full]
+    set idn [expr {$iu + 2}]
+    if {[lindex $codes $idn] != 0} { lappend bad "$prefix: record must go 0 -> full -> 0"; return {} }
+    set lsbp [expr {([L $lev $startof $iu 0] - [L $lev $startof [expr {$iu - 1}] 0]) / double($full)}]
     set fits [dict create]
     foreach dir {up down} k [list $iu $idn] {
         set t0 [ch::t_edge $k $T]
-        set vo [lindex $lev [expr {$k - 1}] 2]; set vn [lindex $lev $k 2]
+        set vo [L $lev $startof [expr {$k - 1}] 2]; set vn [L $lev $startof $k 2]
         set f [ch::fit_tail $t $d $t0 $T $vo $vn]
         if {$f eq {}} { lappend bad "$prefix: tail fit of the full-scale $dir step failed"; return {} }
         dict set fits $dir $f
@@ -334,19 +375,19 @@ proc step_figs {w codes T prefix} {
     set r [dict create lsb_v $lsbp tau_up [lindex [dict get $fits up] 0] td_up [lindex [dict get $fits up] 1] \
         tau_down [lindex [dict get $fits down] 0] td_down [lindex [dict get $fits down] 1]]
     set ws 0; set wg 0; set wgn ""; set rows {}
-    for {set k 1} {$k < [llength $codes]} {incr k} {
+    foreach k $ch {
         set co [lindex $codes [expr {$k - 1}]]; set cn [lindex $codes $k]
-        if {$co == $cn} continue
         set t0 [ch::t_edge $k $T]
         set ts 0
         foreach y [list $p $n] j {0 1} {
-            set st [ch::settle $t $y $t0 $T [lindex $lev $k $j] [expr {0.5 * abs($lsbp)}]]
+            set st [ch::settle $t $y $t0 $T [L $lev $startof $k $j] [expr {0.5 * abs($lsbp)}]]
             set ts [expr {max($ts, $st)}]
         }
         set ws [expr {max($ws, $ts)}]
-        set vo [lindex $lev [expr {$k - 1}] 2]; set vn [lindex $lev $k 2]
+        set vo [L $lev $startof [expr {$k - 1}] 2]; set vn [L $lev $startof $k 2]
         lassign [dict get $fits [expr {$vn > $vo ? "up" : "down"}]] tau td
-        lassign [ch::glitch $t $d $t0 $T $vo $vn $tau $td] g gg
+        set tw [expr {$k * $T + $doff - 0.1e-9}]
+        lassign [ch::glitch $t $d $tw [expr {$t0 + $T - 1e-9 - $tw}] $vo $vn $tau [expr {$td + $t0 - $tw}]] g gg
         lappend rows [list $co $cn $ts $g $gg]
         if {abs($cn - $co) == 1 && abs($g) >= abs($wg)} { set wg $g; set wgn "$co->$cn" }
     }
@@ -357,7 +398,7 @@ proc step_figs {w codes T prefix} {
     return $r
 }
 if {"step" in $parts && [dict exists $waves step]} {
-    set s [step_figs [dict get $waves step] $stepcodes $T ixsteer6]
+    set s [step_figs [dict get $waves step] $stepcodes $T ixsteer6 0]
     if {$s ne {}} {
         put settle_ns [dict get $s settle_ns]
         put glitch_pvs [dict get $s glitch_worst_pvs]; put glitch_at [dict get $s glitch_worst_at]
@@ -366,7 +407,7 @@ if {"step" in $parts && [dict exists $waves step]} {
     }
 }
 if {"ixsteer" in $parts && [dict exists $waves ixsteer]} {
-    set s [step_figs [dict get $waves ixsteer] $x5codes $T ixsteer]
+    set s [step_figs [dict get $waves ixsteer] $x5codes $T ixsteer [expr {$T / 2}]]
     if {$s ne {}} {
         put ixsteer_glitch_pvs [dict get $s glitch_worst_pvs]; put ixsteer_glitch_at [dict get $s glitch_worst_at]
         put ixsteer_settle_ns [dict get $s settle_ns]
