@@ -25,6 +25,7 @@ namespace eval ix {
 #     bits    resolution                   unary  MSBs thermometer-decoded
 #     clock   clock pin ("" = unclocked)    lsb    nominal LSB current (A)
 #     netlist top netlist (under netlist/)  iref   reference current (A)
+#     benches the benches of bench/ its characterisation runs, in order
 proc ix::blocks {} {
     variable root
     set l {}
@@ -40,7 +41,7 @@ proc ix::use_block {name} {
     if {![file exists $f]} { ix::die "no block '$name' (blocks: [join [ix::blocks] {, }])" }
     set desc {}
     source $f
-    foreach k {subckt pins bits unary clock lsb iref netlist} {
+    foreach k {subckt pins bits unary clock lsb iref netlist benches} {
         if {![dict exists $desc $k]} { ix::die "blocks/$name/block.tcl: no '$k'" }
     }
     set block $name

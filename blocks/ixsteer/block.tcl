@@ -1,6 +1,8 @@
 # blocks/ixsteer/block.tcl -- what the shared flow needs to know of ixsteer
 # (keys: flow/common.tcl, ix::use_block). 5-bit binary-weighted, unclocked:
 # the data pins steer the units directly (31 units, 10 uA each).
+# benches: iref, iref_sink, psrr, rout, iref_sens are the IREF interface
+# and the designer's rows of issue M6 (docs/hand_analysis.md, section 12).
 set ix::desc {
     subckt  ixsteer
     pins    {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
@@ -9,5 +11,6 @@ set ix::desc {
     clock   {}
     lsb     10e-6
     iref    10e-6
+    benches {dc_transfer compliance iref iref_sink psrr rout iref_sens transient}
     netlist ixsteer.spice
 }

@@ -61,7 +61,7 @@ fault iref_std_vt "standard-Vt sources and reference (the M5 devices)" {patch {
 }
 fault ref_2to1 "reference drawn W 28: a 2:1 mirror" {patch {
         {ixsteer.spice {^(XMREF .*)w=14 } {\1w=28 }}}} {
-    {{spec sch {lsb_sink_ua fs_sink_ua} -benches iref} fail {^lsb_sink_ua sch \S+ FAIL .*fs_sink_ua sch \S+ FAIL }}
+    {{spec sch {lsb_sink_ua fs_sink_ua} -benches iref_sink} fail {^lsb_sink_ua sch \S+ FAIL .*fs_sink_ua sch \S+ FAIL }}
 }
 fault no_replica "replica switch removed: reference Vds = |Vgs|" {patch {
         {ixsteer.spice {^XMRS .*$} {* (planted fault: replica switch removed)}}

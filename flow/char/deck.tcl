@@ -6,10 +6,9 @@ source [file join [file dirname [info script]] stimulus.tcl]
 source [file join [file dirname [info script]] codes.tcl]
 
 namespace eval deck {
-    # benches run in this order; transient last (it reuses nothing else).
-    # iref, psrr, rout, iref_sens: the IREF interface and the designer's
-    # rows of issue M6 (docs/hand_analysis.md, section 12)
-    variable benches {dc_transfer compliance iref psrr rout iref_sens transient}
+    # benches run in this order: the block's list (blocks/<block>/block.tcl,
+    # key benches); transient last (it reuses nothing else)
+    variable benches [ix::b benches]
     # where bench files are read (a fault test may point at a patched copy)
     variable benchdir [file join $ix::root bench]
     # transient maximum step: full form and CI short form. 1pF||2k has
