@@ -26,6 +26,7 @@ namespace eval ix {
 #     clock   clock pin ("" = unclocked)    lsb    nominal LSB current (A)
 #     netlist top netlist (under netlist/)  iref   reference current (A)
 #     benches the benches of bench/ its characterisation runs, in order
+#     lines   the nets that drive the unit cells (coupling check)
 proc ix::blocks {} {
     variable root
     set l {}
@@ -41,10 +42,12 @@ proc ix::use_block {name} {
     if {![file exists $f]} { ix::die "no block '$name' (blocks: [join [ix::blocks] {, }])" }
     set desc {}
     source $f
-    foreach k {subckt pins bits unary clock lsb iref netlist benches} {
+    foreach k {subckt pins bits unary clock lsb iref netlist benches lines} {
         if {![dict exists $desc $k]} { ix::die "blocks/$name/block.tcl: no '$k'" }
     }
     set block $name
+    # child processes (flow scripts run by this one) work on the same block
+    set ::env(BLOCK) $name
 }
 # a key of the block's descriptor, and what follows from it
 proc ix::b {key} {

@@ -27,6 +27,8 @@ set common {
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
 }
+# every block: its array's gradient errors, then its own tests
+# (tests/test_<block>_*.tcl), e.g. ixsteer6's decoder checks
 # block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>
 set perblock {
     layout         {make layout}
@@ -59,7 +61,11 @@ set only [lindex $argv 0]
 set steps {}
 foreach {name cmd} $common { lappend steps $name $cmd {} }
 foreach b $blocks {
-    foreach {name cmd} $perblock { lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b }
+    set own [list gradient [list tclsh tests/gradient.tcl $b]]
+    foreach t [lsort [glob -nocomplain tests/test_${b}_*.tcl]] {
+        lappend own [string range [file rootname [file tail $t]] [string length test_${b}_] end] [list tclsh $t]
+    }
+    foreach {name cmd} [concat $own $perblock] { lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b }
 }
 
 set pass 0; set fail 0; set t00 [clock seconds]

@@ -19,17 +19,24 @@
 #   tclsh tests/test_ixsteer6_decoder_spice.tcl -plant xt5|crash
 #       only the planted copy at tt 27 (crash: the netlist calls a gate
 #       that does not exist); prints its FAIL, exit 1
+#   tclsh tests/test_ixsteer6_decoder_spice.tcl -net DIR
+#       the decoder of DIR/ixsteer6_decoder.spice (a planted fault of
+#       flow/faults.tcl) at tt 27: PASS, or FAIL naming code and line
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root flow jobs.tcl]
 source [file join $here ixsteer6_decoder_check.tcl]
 set net  [file join $root blocks ixsteer6 netlist]
 set out  [file join $root build ixsteer6 test_decoder_spice]
-set usage "tclsh tests/test_ixsteer6_decoder_spice.tcl ?-plant xt5|crash?"
+set usage "tclsh tests/test_ixsteer6_decoder_spice.tcl ?-plant xt5|crash? ?-net DIR?"
 proc die {msg} { puts "FAIL test_ixsteer6_decoder_spice: $msg"; exit 1 }
-set plant ""
+set plant ""; set other ""
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-plant" && [lindex $argv 1] in {xt5 crash}} {
     set plant [lindex $argv 1]
+} elseif {[llength $argv] == 2 && [lindex $argv 0] eq "-net"} {
+    set other [file normalize [lindex $argv 1]]
+    if {![file exists [file join $other ixsteer6_decoder.spice]]} { die "no ixsteer6_decoder.spice in $other" }
+    set out [file join $out other]
 } elseif {[llength $argv]} { die "usage: $usage" }
 if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set" }
 if {[auto_execok ngspice] eq ""} { die "ngspice not on PATH" }
@@ -57,6 +64,7 @@ proc netlist_for {variant dir} {
     set dec [ix::slurp [file join $net ixsteer6_decoder.spice]]
     switch $variant {
         design { return [file join $net ixsteer6_decoder.spice] }
+        other  { return [file join $::other ixsteer6_decoder.spice] }
         xt5    { set from "XT5 VDD VSS N4 N3 N5 T5"; set to "XT5 VDD VSS N4 N3 N4 T5" }
         crash  { set from "ixsteer6_nor3"; set to "ixsteer6_nor3_missing" }
     }
@@ -136,6 +144,12 @@ proc run_set {set} {
     return $res
 }
 
+if {$other ne ""} {
+    set r [run_set [list [list other tt 27 other]]]
+    set err [dict get $r other]
+    if {[llength $err]} { die "[llength $err] mismatch(es): [dec::summary $err]" }
+    puts "PASS test_ixsteer6_decoder_spice: $other/ixsteer6_decoder.spice matches at tt 27"; exit 0
+}
 if {$plant ne ""} {
     set r [run_set [list [list plant_$plant tt 27 $plant]]]
     set err [dict get $r plant_$plant]

@@ -12,5 +12,6 @@ set ix::desc {
     lsb     10e-6
     iref    10e-6
     benches {dc_transfer compliance iref iref_sink psrr rout iref_sens transient}
+    lines   {D0 D1 D2 D3 D4}
     netlist ixsteer.spice
 }
