@@ -31,7 +31,10 @@ set SCH [ix::bnet]
 #           {patch EDITS}  copies of the schematic netlists with edits
 #           {file regexp replacement}, each of which must hit
 #   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
-#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-benches B? ?-corner {C T}?}
+#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-benches B? ?-corner {C T}?
+#           ?-dcsup {1.8 ..}?} (-dcsup: supplies of the DC transfer; a row
+#           held at 1.8 V needs only 1.8, and a clocked block's staircase
+#           costs one transient per supply)
 #           or {checker METRIC}
 set ::faults {}
 proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
@@ -162,13 +165,13 @@ proc adapter {net merged out} {
 # an error.
 proc chk_spec {ctx view metrics args} {
     upvar 1 ctx c
-    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27}} $args]
+    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27} -dcsup {1.8 1.62 1.98}} $args]
     set wantstep [dict get $a -step]; set ct [dict get $a -corner]
     set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
     set r [step tclsh [ix::tool run_corners.tcl] -view $view -dut $dut -benches [dict get $a -benches] \
-        -corners [list $ct] -out $dir -jobs 1]
+        -corners [list $ct] -out $dir -jobs 1 -dcsup [dict get $a -dcsup]]
     if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
     set res [dict create]
     foreach l [split [ix::slurp $dir/results.tsv] \n] {

@@ -9,6 +9,8 @@ namespace eval deck {
     # benches run in this order: the block's list (blocks/<block>/block.tcl,
     # key benches); transient last (it reuses nothing else)
     variable benches [ix::b benches]
+    # supplies of the DC transfer (a fault check may need only 1.8 V)
+    variable dc_supplies {1.8 1.62 1.98}
     # where bench files are read (a fault test may point at a patched copy)
     variable benchdir [file join $ix::root bench]
     # transient maximum step: full form and CI short form. 1pF||2k has
@@ -29,10 +31,10 @@ namespace eval deck {
 #   @MSB@     index of the MSB            @NCODES@   2^bits
 #   @FSCODE@  full-scale code 2^bits - 1  @HALF@     2^(bits-1)
 #   @CLOCK@   the clock source of a clocked block (else nothing)
-#   @DCSWEEP@ DC transfer over all codes at 1.8, 1.62, 1.98 V (codes.tcl)
+#   @DCSWEEP@ DC transfer over all codes at deck::dc_supplies (codes.tcl)
 #   @SETUPHOLD@ set-up and hold of a clocked block (codes.tcl)
 proc deck::fill {text} {
-    if {[string first @DCSWEEP@ $text] >= 0} { set text [string map [list @DCSWEEP@ [codes::sweep {1.8 1.62 1.98}]] $text] }
+    if {[string first @DCSWEEP@ $text] >= 0} { set text [string map [list @DCSWEEP@ [codes::sweep $deck::dc_supplies]] $text] }
     if {[string first @SETUPHOLD@ $text] >= 0} { set text [string map [list @SETUPHOLD@ [codes::setup_hold]] $text] }
     if {[string first @CLOCK@ $text] >= 0} { set text [string map [list @CLOCK@ [codes::clock_line $stim::T $codes::edge]] $text] }
     set bits {}; for {set b 0} {$b < [ix::b bits]} {incr b} { lappend bits $b }

@@ -3,6 +3,7 @@
 #   tclsh flow/char/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
 #         [-form full|short] [-out build/char] [-jobs N]
 #         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}] [-benchdir DIR]
+#         [-dcsup {1.8 ...}]  (supplies of the DC transfer; default all three)
 # One ngspice process per corner (models loaded once), corners in parallel.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
 # view (replacing earlier rows of the same view). A run that crashes, does
@@ -13,8 +14,8 @@ source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 source [file join [file dirname [info script]] .. jobs.tcl]
 
-array set opt [ix::opts [list -view sch -dut {} -set full -form full -out [ix::bld char] -jobs 0 -benches {} -corners {} -benchdir {}] \
-    "tclsh flow/char/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR?"]
+array set opt [ix::opts [list -view sch -dut {} -set full -form full -out [ix::bld char] -jobs 0 -benches {} -corners {} -benchdir {} -dcsup {}] \
+    "tclsh flow/char/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR? ?-dcsup {1.8 ..}?"]
 foreach k {-set -form} { if {$opt($k) ni {full short}} { ix::usage "tclsh flow/char/run_corners.tcl ... $k full|short" "$k '$opt($k)'" } }
 if {![string is integer -strict $opt(-jobs)]} { ix::usage "tclsh flow/char/run_corners.tcl ... -jobs N" "-jobs '$opt(-jobs)'" }
 ix::need ngspice
@@ -23,6 +24,7 @@ if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
 set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
 if {$opt(-corners) ne ""} { set corners $opt(-corners) }
 if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
+if {$opt(-dcsup) ne ""} { set deck::dc_supplies $opt(-dcsup) }
 if {$opt(-benchdir) ne ""} { set deck::benchdir [file normalize $opt(-benchdir)] }
 set jobs $opt(-jobs)
 if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }

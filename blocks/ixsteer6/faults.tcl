@@ -1,0 +1,62 @@
+# blocks/ixsteer6/faults.tcl -- the planted faults of ixsteer6 (sourced by
+# flow/faults.tcl, which defines `fault`, the sources and the checks; see
+# there for the entry format). Each fault must end as its row says: caught
+# by the named check for the named reason. Layout knobs: the block's
+# generator (blocks/ixsteer6/layout.tcl); T4 is the unary element that
+# turns on at code 32 (the major carry).
+
+fault unary_w25 "unary element T4's 8 sources at W 2.5 (schematic)" {patch {
+        {ixsteer6_core.spice {^(XUT4_\d+ .* ixsteer6_unit)$} {\1 wcs=2.5}}}} {
+    {{spec sch dnl_lsb -step 32 -dcsup 1.8} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 32$}}
+}
+fault unary_w25_lay "unary element T4's 8 sources drawn W 2.5 (layout)" {layout unary_w25} {
+    {lvs fail {^FAIL lvs: .*property w: .*w=2\.5 vs schematic .*w=7\.5}}
+}
+fault unary_drain_open "one unit of element T4: drain opened (layout)" {layout unary_drain_open} {
+    {lvs fail {^FAIL lvs: LVS kit setup: layout net \S+ has no schematic net \(1 pfet_01v8_lvt S/D\)}}
+    {{spec ext dnl_lsb -step 32 -dcsup 1.8} fail {^dnl_lsb ext \S+ FAIL .*dnl_worst_step 32$}}
+}
+fault short_therm "thermometer lines T1 and T2 shorted (layout)" {layout short_therm} {
+    {lvs fail {^FAIL lvs: LVS kit setup: net T1: .*gate 16 layout vs 8 schematic}}
+    {{spec ext inl_lsb -dcsup 1.8} fail {^inl_lsb ext \S+ FAIL }}
+}
+fault decoder_stuck "decoder output T4 stuck at 0 (schematic)" {patch {
+        {ixsteer6_decoder.spice {^XT4 VDD VSS N5 T4 } {XT4 VDD VSS VDD T4 }}}} {
+    {decoder fail {^FAIL test_ixsteer6_decoder_spice: .*code 32: line T4}}
+    {{spec sch dnl_lsb -step 32 -dcsup 1.8} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 32$}}
+}
+fault decoder_stuck_lay "decoder output T4 tied to VSS (layout)" {layout decoder_stuck} {
+    {lvs fail {^FAIL lvs: LVS kit setup: net VSS: .*nfet_01v8 gate 1 layout vs 0 schematic}}
+}
+fault poly_space_cut "poly spacing cut below one source (layout)" {layout poly_space_cut} {
+    {drc fail {^FAIL drc: DRC magic=[1-9]\d* klayout=[1-9]\d* rules: .*poly\.2}}
+}
+fault no_guardring "n-tap guard ring removed (layout)" {layout no_guardring} {
+    {wellcheck fail {^FAIL wellcheck: guard ring missing: no n-tap}}
+}
+fault no_nwell_overlap "n-well pulled inside the ring's nsdm (layout)" {layout no_nwell_overlap} {
+    {wellcheck fail {^FAIL wellcheck: nsdm not covered: .*enclosure short}}
+}
+fault outpn_labels "OUTP and OUTN pin labels swapped (layout)" {layout outpn_labels} {
+    {lvs fail {^FAIL lvs: LVS kit setup: pin: layout 'OUTN' vs schematic 'OUTP'; pin: layout 'OUTP' vs schematic 'OUTN'}}
+    {pinorder pass {}}
+}
+fault pins_swapped "extracted .subckt port order OUTP/OUTN swapped" {proc pins_swapped} {
+    {pinorder fail {^FAIL pinorder: port position 11: schematic 'OUTP', extracted 'OUTN'}}
+}
+fault lint_w_u "W=7.5u in a netlist" {proc lint_w_u} {
+    {lint fail {^FAIL lint: 1 W/L value\(s\) with a unit suffix: \S*/ixsteer6_core\.spice:\d+: w=7\.5u carries a unit suffix}}
+}
+
+# ---- checks and fault sources of this block ----------------------------------
+# the transistor-level decoder of the fault against the expected outputs
+# (tests/test_ixsteer6_decoder_spice.tcl -net: tt 27, names code and line)
+proc chk_decoder {ctx} {
+    outcome [step tclsh [file join $::R tests test_ixsteer6_decoder_spice.tcl] -net [need $ctx dir "netlist copy"]] test_ixsteer6_decoder_spice
+}
+proc f_lint_w_u {dir} {
+    set t [ix::slurp [ix::bpath netlist ixsteer6_core.spice]]
+    if {![regsub -line {^(XMREF0 .*)w=7\.5 } $t {\1w=7.5u } t]} { error "no XMREF0 w=7.5 in ixsteer6_core.spice" }
+    ix::spit $dir/ixsteer6_core.spice $t
+    return [dict create dir $dir file $dir/ixsteer6_core.spice]
+}
