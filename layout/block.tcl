@@ -13,7 +13,10 @@ proc ix::block {} {
     set xl [ix::p sw xl]; set xr [ix::p sw xr]; set ybot [ix::p sw ybot]
     set nr [ix::nrows]; set nc [ix::ncols]
     set bits [ix::p bits]
-    set dy [ix::pd 0 sw dy]
+    # the cell's lift above its nfets (su.tcl): upper p-tap rail, end
+    # closures, n-well and everything of the cell above them move up by n
+    set n [ix::sulift]
+    set dy [expr {[ix::pd 0 sw dy] + $n}]
     set dl [ix::dlayer]; set dw2 [expr {[ix::dwidth]/2.0}]
     for {set r 1} {$r <= $nr-2} {incr r} {
         set yb [ix::subase $r]
@@ -24,13 +27,13 @@ proc ix::block {} {
             ix::R locali [expr {$xl+0.04}] 0.115 [expr {$xr-0.04}] 0.285
             ix::R viali [expr {$xl+0.12}] 0.115 [expr {$xr-0.12}] 0.285
             ix::R metal1 [expr {$xl+0.06}] 0.055 [expr {$xr-0.06}] 0.345
-            ix::R psubdiff $xl 2.1 $xr 2.5
+            ix::R psubdiff $xl [expr {2.1+$n}] $xr [expr {2.5+$n}]
             foreach x [list $xl [expr {$xr-0.4}]] {
-                ix::R psubdiff $x 0 [expr {$x+0.4}] 2.5
+                ix::R psubdiff $x 0 [expr {$x+0.4}] [expr {2.5+$n}]
                 # 0.455 = rail contact top 0.285 + licon.2 spacing 0.17 (Magic checks
                 # contact areas in the .mag, not only the cuts of the GDS)
-                ix::R psubdiffcont [expr {$x+0.115}] 0.455 [expr {$x+0.285}] 2.2
-                ix::R locali [expr {$x+0.115}] 0.115 [expr {$x+0.285}] 2.385
+                ix::R psubdiffcont [expr {$x+0.115}] 0.455 [expr {$x+0.285}] [expr {2.2+$n}]
+                ix::R locali [expr {$x+0.115}] 0.115 [expr {$x+0.285}] [expr {2.385+$n}]
             }
             # n-well and VDD n-tap rail over the pfet rows
             ix::at 0 $dy {

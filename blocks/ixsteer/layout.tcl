@@ -28,7 +28,10 @@ ix::params {
     # column pitch 6.0, row pitch 15.0, 1.0 extra between columns 3 and 4
     array {px 6.0 py 15.0 gap 1.0}
     lane {x0 1.05 dx 0.6}
-    # switch rows: row r (1..6) at y0 - rowh r; row x extent; pin y
+    # switch rows: row r (1..6) at y0 - rowh r; row x extent; pin y.
+    # rowh, ybot and the tracks above the data tracks are those of the
+    # switch cell with 0.5 nfets; the cell's sizes come from the netlist
+    # (below) and its wider nfets add their lift (layout/su.tcl)
     sw {y0 -3.0 rowh 7.4 xl 4.6 xr 43.2 ybot -49.0}
     # metal3 tracks of a switch row (0.5 wide, 0.3 apart): D0..D4 at 0.8
     # pitch, a VSS shield SH1 between D4 and OUTN, OUTN, OUTP, and a VSS
@@ -55,6 +58,15 @@ ix::params {
         outpn_labels     {swap {OUTP OUTN}}
     }
 }
+
+# the switch cell's device sizes from the unit subcircuit (switch pair,
+# inverters MI1/MI2; docs/hand_analysis.md 13.3 for MI1): a size change in
+# the netlist reaches the layout, and the six switch rows grow with the
+# cell (the array's unit W/L stays 14/5: LVS checks it device by device)
+apply {{} {
+    set subs [ix::sp_read [file join [file dirname [file normalize [info script]]] netlist ixsteer.spice]]
+    ix::su_netlist $subs ixsteer_unit 6
+}}
 
 # the block: array (with replica and ring), switch rows, ports
 proc ix::top {} {

@@ -75,7 +75,7 @@ ix::params {
 
 namespace eval ix6 { variable dir [file dirname [file normalize [info script]]] }
 # device sizes from the netlist: the unit source (ixsteer6_unit wcs, lcs),
-# the switch pair (wsw), the reference legs' replica switches (XMRS0); the
+# the switch cell (pair and drivers, ix::su_netlist), the reference legs' replica switches (XMRS0); the
 # dummies and reference legs must be the unit's size (checked here, LVS
 # checks them one by one)
 apply {{} {
@@ -88,8 +88,11 @@ apply {{} {
     dict set ix::P unit w $w
     dict set ix::P unit l $l
     dict set ix::P array py [expr {$w + 1.0}]
-    dict set ix::P sw wsw [ix::sp_devpar $subs ixsteer6_unit XMSP w]
     dict set ix::P replica w [ix::sp_devpar $subs ixsteer6_core XMRS0 w]
+    # the switch cell (pair, drivers): its sizes; wider driver nfets grow
+    # the five switch rows, and the digital rows below move down with them
+    set g [ix::su_netlist $subs ixsteer6_unit 5]
+    foreach k {y0 ytop ybot} { dict set ix::P digital $k [expr {[ix::p digital $k] - $g}] }
 }}
 # the map: ccmap (layout/ccmap.tcl) on the inner 13 x 5 grid at the
 # physical pitches; the LSB unit B0 at the centre, the two reference legs
