@@ -3,7 +3,8 @@
 # units, centre (3.5,3.5)); bits 1..4 must sit exactly on the centre, bit0
 # and the reference are single devices next to it (offset reported).
 set root [file join [file dirname [info script]] ..]
-foreach f {layout/param.tcl layout/map.tcl blocks/ixsteer/layout.tcl} { source [file join $root $f] }
+# (the block file reads its switch cell sizes from its netlist: spice.tcl, su.tcl)
+foreach f {layout/param.tcl layout/map.tcl layout/spice.tcl layout/su.tcl blocks/ixsteer/layout.tcl} { source [file join $root $f] }
 set bad 0
 foreach k {0 1 2 3 4 R X} {
     set n 0; set sr 0; set sc 0

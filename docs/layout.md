@@ -4,10 +4,11 @@ Generator: the library `layout/` (Magic Tcl, headless, shared by every
 block) run on ixsteer's parameters and top procedure
 `blocks/ixsteer/layout.tcl` (see "Generator library" below). All devices
 are painted (pdiff/pfet/poly/contacts), no kit cell is instantiated. Output
-goes to `build/` only. Bounding box 51.48 x 172.90 um = **0.00890 mm^2** (limit
-0.015 mm^2); `flow/layout.tcl` fails if it is over.
+goes to `build/` only. Bounding box 51.48 x 179.60 um = **0.00925 mm^2** (limit
+0.015 mm^2; 173.60 um tall before the MI1 resize of M6, see "Switch/driver
+cell"); `flow/layout.tcl` fails if it is over.
 
-![layout](layout.png)
+![layout](../blocks/ixsteer/img/layout.png)
 
 ## Floorplan
 
@@ -39,14 +40,15 @@ goes to `build/` only. Bounding box 51.48 x 172.90 um = **0.00890 mm^2** (limit
   and runs straight down to its switch cell.
 * **Switch/driver block** (bottom): six rows, one per array row r = 1..6,
   one cell per array column (only where the array holds a unit, so the cell
-  of unit (r,c) sits straight below its column at depth r). Each cell: switch
-  pair MSP/MSN (shared NS diffusion), inverters MI1P/N, MI2P/N. Per row: a
+  of unit (r,c) sits straight below its column at depth r), row pitch 8.4
+  um. Each cell: switch pair MSP/MSN (shared NS diffusion), inverters
+  MI1P/N, MI2P/N at the netlist's sizes (see "Switch/driver cell"). Per row: a
   pfet n-well with its own n-tap VDD rail, and a **p-tap ring (VSS)** around
   the nfet row (lower rail with metal1 VSS, upper rail, end closures). Gate
   signals cross the upper rail on li/metal1, never on poly.
 * Buses: per block row nine metal3 tracks, 0.5 wide, 0.3 apart, bottom to
-  top: D0 D1 D2 D3 D4 (0.8 pitch), **SH1 (VSS shield)**, OUTN, OUTP,
-  **SH2 (VSS shield)**; metal4 straps at the left (D0..D4) and right (OUTN,
+  top: D0 D1 D2 D3 D4 (0.8 pitch, y 0.5..3.7 in the row), **SH1 (VSS
+  shield)** 5.5, OUTN 6.3, OUTP 7.1, **SH2 (VSS shield)** 7.9; metal4 straps at the left (D0..D4) and right (OUTN,
   OUTP); metal2 straps VSS (left) and VDD (right, also tied to the guard
   ring). See "Data/output shielding" below.
 
@@ -87,7 +89,7 @@ in x) from the centre, R by (-7.5 um, +3.5 um). A linear gradient therefore
 cancels for bits 1..4 and leaves bit0 with a first-order error of half a
 pitch (its weight is 1 LSB). `tests/centroid.tcl` recomputes all of this.
 
-Wiring symmetry: lane length is linear in the array row (22.4 r + 5.3 um)
+Wiring symmetry: lane length is linear in the array row (23.4 r + 4.3 um)
 and every bit 1..4 has mean row 3.5, so the mean NS lane length (metal2 cap
 on the switch source) per unit is the same for bits 1..4 (bit0: row 4).
 Switch cells are identical; each cell's D input reaches its bit bus through
@@ -113,8 +115,10 @@ next to, over or under an OUT line:
   buses.)
 * Inside a cell the D stub (metal2, x 0.3) reaches only D tracks, and the
   OUT stubs (metal2, x 4.6 / 5.2) reach only the OUT tracks above SH1. The
-  local DB/DD drive (poly/li/metal1) ends at y 4.63, under SH1 (4.25..4.75);
-  nothing of it lies under an OUT track (OUTN starts at 5.05).
+  local DB/DD drive (poly/li/metal1) ends at y 5.63, under SH1 (5.25..5.75);
+  nothing of it lies under an OUT track (OUTN starts at 6.05). (Row
+  coordinates since the MI1 resize; before it everything from SH1 up sat
+  1.0 lower in a 7.4 row.)
 * Every D track has the same neighbours in every row (D1..D3 between D
   tracks, D4 between D3 and SH1, D0 above SH2 of the row below; only the
   bottom row's D0 has nothing below), and every cell reaches its buses
@@ -138,6 +142,54 @@ were found as the nfet inverter outputs driven by D<k> and by DB<k>.
 netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/run_corners.tcl
 -view ext -form short`): 33.43 pV.s before, 9.31 pV.s after (limit 20;
 schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
+
+After the MI1 resize (8.4 um rows, same track order, shields unchanged,
+`make coupling BLOCK=ixsteer`): D4-OUTP 0.134 fF, D4-OUTN 0.135 fF, every
+other D, DB and DD net 0 (< 0.1 fF); limit 2 fF. The extracted glitch
+figure above was not re-measured in the layout branch.
+
+## Switch/driver cell (`layout/su.tcl`)
+
+The cell's device sizes are read from the block's unit subcircuit
+(`ix::su_netlist`, called by `blocks/<block>/layout.tcl` with the
+netlist reader `layout/spice.tcl`): switch pair XMSP/XMSN, inverters
+XMI1P/N, XMI2P/N. Every L must be the drawn 0.15, the pair equal, each
+pfet at most 1.0 wide (the cell's pfet row), else the generator stops.
+Cell-local y (0 = row bottom, both blocks' x as before):
+
+| y | what |
+|---|---|
+| 0..0.4 | lower p-tap rail (VSS, li + metal1) |
+| 0.85..0.85+W | nfets MI1N, MI2N (bottoms aligned) |
+| 1.685+n | nfet gate contacts (D, DB) |
+| 2.1+n..2.5+n | upper p-tap rail; DB crosses it on li/metal1 at 2.2+n..2.43+n, DD on metal1 at 2.65+n..2.88+n |
+| 2.9+n+dy.. | n-well; pfet gate contacts at 3.145+n+dy |
+| ..4.5+n+dy | pfets MI1P, MI2P and the switch pair, tops aligned (each W down from the top) |
+| 4.9/5.4/5.9+n+dy | NS, OUTP, OUTN metal1 levels; VDD n-tap rail 6.3+n+dy..6.7+n+dy |
+
+n = `ix::sulift` = max(W MI1N, W MI2N) − 0.5 (the cell was drawn for 0.5
+nfets); dy = the block's lift of the well half (`sw dy`: 0 in ixsteer,
+0.5 in ixsteer6). The lift n grows the row pitch (`sw rowh`), every
+non-data track of `tracks` (shields, outputs) and the straps' bottom
+(`sw ybot`, n per row); the data tracks stay. The track order and the
+shields are the same for any n.
+
+* **ixsteer** (issue M6, MI1 resized for a centred trip point,
+  docs/hand_analysis.md 13.3): MI1P 0.7/0.15 (y 4.8..5.5), MI1N 1.5/0.15
+  (y 0.85..2.35), MI2P 1/0.15, MI2N 0.5/0.15, pair 1/0.15: n = 1.0, row
+  pitch 7.4 -> **8.4 um**, six rows: +6.0 um height (bbox 51.48 x 179.60,
+  0.00925 mm^2).
+* **ixsteer6**: its unit keeps MI1 p 1 / n 0.5 and the pair at 0.5: n = 0,
+  row pitch 8.0; its GDS is identical to the one before this change
+  (KLayout XOR, `tests/gds_xor.py`: 0 differences on 24 layers). Were its
+  nfets widened, its digital rows would move down with the switch rows
+  (`blocks/ixsteer6/layout.tcl`).
+
+Check of the parametrisation: the generator run on ixsteer with the unit's
+previous sizes (p 1 / n 0.5) gives a GDS identical to the one before this
+change (XOR 0 on 22 layers). `tests/layout_xor.tcl` (against the
+hard-wired generator 06f1889) no longer applies to ixsteer's default
+layout: the resize changes the switch rows on purpose.
 
 ## Checks and fault knobs
 
@@ -174,12 +226,13 @@ deck has no density/fill checks; no seal ring in a block).
 | `layout/prims.tcl` | rectangles, origin shift, contacts/vias, MOS strips |
 | `layout/map.tcl` | reading the block's `map` (N from its size), `ix::cells_of`, `ix::is_unit` |
 | `layout/array.tcl` | N x N source array of the block's `unit` device, IREF bars and spines, drain lanes, replica switch, guard ring, n-well |
-| `layout/su.tcl` | switch/driver cell, row geometry (`sw`), bus `tracks` |
+| `layout/su.tcl` | switch/driver cell (sizes from the unit netlist: `ix::su_netlist`), row geometry (`sw`), bus `tracks` |
 | `layout/block.tcl` | switch rows: p-tap rings, n-wells, rails, metal3 buses (`bits`, shields `SH*`), straps |
 | `layout/pins.tcl` | labels and ports in the block's order (`ix::ports`), strap and IREF pin shapes |
 
 A block's parameters: `cell`, `map`, `bits`, `inputs`, `unit {type w l}`,
-`array {px py gap}`, `lane {x0 dx}`, `sw {y0 rowh xl xr ybot}`, `tracks`,
+`array {px py gap}`, `lane {x0 dx}`, `sw {y0 rowh xl xr ybot}` (plus the
+cell sizes `wsw wi1p wi1n wi2p wi2n` that `ix::su_netlist` sets), `tracks`,
 `straps`, `ports`, and `knobs` (knob name -> modifications: `dev`, `short`,
 `guard`, `wellover`, `paint`, `swap`; `layout/param.tcl`). The fault knobs
 are therefore generic: a block names where a knob strikes, the library

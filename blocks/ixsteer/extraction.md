@@ -24,7 +24,7 @@ only on the nets where it judges the resistance significant at
 `tolerance 10`; every other net is one node with its capacitances. A
 coupling capacitor is counted on both of its nets.
 
-The sign-off netlist has **2051 resistors and 798 capacitors**.
+The sign-off netlist has **2051 resistors and 794 capacitors**.
 Nets that keep resistance: **IREF, D3, D4, OUTP, OUTN**.
 Port nets without resistance: VDD, VSS, D0, D1, D2
 (VDD and VSS on purpose, see below; the others because extresist found their
@@ -32,18 +32,18 @@ resistance below its threshold).
 
 | net | nets | resistors | capacitors | C total (fF) | subnodes |
 |---|---|---|---|---|---|
-| VDD | 1 | 0 | 103 | 1102.7 | 0 |
-| VSS | 1 | 0 | 377 | 1570.0 | 0 |
+| VDD | 1 | 0 | 103 | 1102.5 | 0 |
+| VSS | 1 | 0 | 377 | 1579.0 | 0 |
 | IREF | 1 | 1835 | 124 | 404.9 | 1246 |
-| D0 | 1 | 0 | 21 | 92.2 | 0 |
-| D1 | 1 | 0 | 22 | 129.0 | 0 |
-| D2 | 1 | 0 | 26 | 130.8 | 0 |
-| D3 | 1 | 31 | 60 | 135.5 | 32 |
-| D4 | 1 | 63 | 77 | 118.8 | 64 |
-| OUTP | 1 | 61 | 96 | 161.9 | 62 |
-| OUTN | 1 | 61 | 93 | 152.8 | 62 |
-| drain lane nets | 32 | 0 | 380 | 624.2 | 0 |
-| switch drive (DB/DD) nets | 62 | 0 | 217 | 78.4 | 0 |
+| D0 | 1 | 0 | 21 | 93.8 | 0 |
+| D1 | 1 | 0 | 22 | 131.7 | 0 |
+| D2 | 1 | 0 | 26 | 133.0 | 0 |
+| D3 | 1 | 31 | 60 | 137.7 | 32 |
+| D4 | 1 | 63 | 73 | 107.2 | 64 |
+| OUTP | 1 | 61 | 96 | 163.1 | 62 |
+| OUTN | 1 | 61 | 93 | 153.9 | 62 |
+| drain lane nets | 32 | 0 | 376 | 635.4 | 0 |
+| switch drive (DB/DD) nets | 62 | 0 | 217 | 89.6 | 0 |
 | other internal nets | 0 | 0 | 0 | 0.0 | 0 |
 
 Drain lanes (source drain to switch pair) and switch-drive nets are found
@@ -51,8 +51,8 @@ from the devices on them (a net on the drain of an L 5 source; the gate of a
 switch pfet that has OUTP or OUTN on its drain or source).
 
 ## Why the VDD/VSS meshes carry no resistance in the sign-off view
-The full-R extraction (`make rcfull`, all nets) has **36090 resistors**:
-VDD 28072, VSS 5967, IREF 1835, D4 63, OUTN 61, OUTP 61, others 31.
+The full-R extraction (`make rcfull`, all nets) has **36232 resistors**:
+VDD 28072, VSS 6109, IREF 1835, D4 63, OUTN 61, OUTP 61, others 31.
 With them every transient would take hours per corner (ngspice with KLU);
 the meshes carry only the DC supply current, so their effect is a small,
 nearly code-independent drop. Instead of assuming that, `make rcfull`
@@ -61,10 +61,10 @@ nearly code-independent drop. Instead of assuming that, `make rcfull`
 
 | code | I(OUTP) | full-R − reduced, OUTP | full-R − reduced, OUTN |
 |---|---|---|---|
-| 0 | 0.1 nA | -0.001 nA | +80.196 nA |
-| 15 | 150.31 µA | -53.626 nA | +137.528 nA |
-| 16 | 160.33 µA | +137.530 nA | -53.628 nA |
-| 31 | 310.43 µA | +80.201 nA | -0.001 nA |
+| 0 | 0.1 nA | -0.001 nA | +78.687 nA |
+| 15 | 150.31 µA | -54.202 nA | +136.904 nA |
+| 16 | 160.33 µA | +136.906 nA | -54.204 nA |
+| 31 | 310.43 µA | +78.693 nA | -0.001 nA |
 
 The 15→16 step changes by 0.0191 LSB of DNL. `flow/phys/rcfull_compare.tcl` fails
 above 0.05 LSB (a fifth of the 0.25 LSB DNL/INL limit), so the reduced view
