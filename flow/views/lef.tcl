@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # flow/views/lef.tcl GDS ?--update? -- write the LEF abstract with Magic "lef write"
-# and compare it with the committed views/ixsteer.lef (--update copies it).
+# and compare it with the committed blocks/<block>/views/<cell>.lef (--update
+# copies it, making the views folder of a new block).
 source [file join [file dirname [info script]] .. common.tcl]
 set root $ix::root
 lassign [ix::posargs "tclsh flow/views/lef.tcl GDS ?--update?" 1 1 --update] fl pos
@@ -15,7 +16,7 @@ cd $cwd
 set new [file join $dir [ix::b subckt].lef]
 if {![string match *LEF_DONE* $out] || ![file exists $new]} { ix::die "lef write failed (see $dir/lef.log)" }
 set ref [ix::bpath views [ix::b subckt].lef]
-if {$upd eq "--update"} { file copy -force $new $ref; puts "PASS LEF written to $ref"; exit 0 }
+if {$upd eq "--update"} { file mkdir [file dirname $ref]; file copy -force $new $ref; puts "PASS LEF written to $ref"; exit 0 }
 if {![file exists $ref]} { ix::die "no committed $ref (run with --update once)" }
 proc rd {f} { set h [open $f]; set t [read $h]; close $h; return $t }
 if {[rd $new] ne [rd $ref]} {
