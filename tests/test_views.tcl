@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # tests/test_views.tcl -- hand-over views (issue M5): the symbol, its xschem
 # bench and the Verilog model must pass flow/views/views.tcl, and planted faults
-# (symbol pins swapped, model bit order reversed, missing characterisation)
+# (symbol pins swapped, model bit order reversed, a clocked block's model
+# not waiting for the clock, stale parameters, missing characterisation)
 # must make it FAIL. One PASS/FAIL line per case; exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -56,6 +57,20 @@ set f [open $m w]; puts -nonewline $f $src; close $f
 lassign [views -only model -model $m -out [file join $work bitrev_out]] code out
 check views.fault.bit_order [expr {$n == 2 && $code == 1 && [has $out "FAIL model.icarus"]}] \
     " (exit $code, $n substitutions; must report FAIL model.icarus)"
+
+# 3b. clocked block: a model that follows D without waiting for the clock
+# edge (the sampling event widened from the rising edge of the clock pin to
+# any change of D) must fail the bench's "previous code until the edge" check
+set clk [ix::b clock]
+if {$clk ne ""} {
+    set m [file join $work ${cell}_noclk.v]
+    set f [open $vdir/$cell.v]; set src [read $f]; close $f
+    set n [regsub -all "@\\(posedge $clk\\)" $src "@(D or posedge $clk)" src]
+    set f [open $m w]; puts -nonewline $f $src; close $f
+    lassign [views -only model -model $m -out [file join $work noclk_out]] code out
+    check views.fault.unclocked [expr {$n >= 1 && $code == 1 && [has $out "FAIL model.icarus"]}] \
+        " (exit $code, $n substitution(s); must report FAIL model.icarus)"
+}
 
 # 4. model whose committed parameter block is stale (one INL value changed)
 set m [file join $work ${cell}_stale.v]

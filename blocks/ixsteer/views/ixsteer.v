@@ -106,10 +106,11 @@ function real ix_inln(input [4:0] k);
     endcase
 endfunction
 // ---- generated parameters end ----
-    // IX_IREF, IX_GAIN_ERR (fraction), IX_OFFSET_LSB, IX_OFFSETN_LSB,
-    // IX_GAINN_ERR, functions ix_inlp(code), ix_inln(code) (LSB)
-    localparam real LSBP = IX_IREF * (1.0 + IX_GAIN_ERR);
-    localparam real LSBN = IX_IREF * (1.0 + IX_GAINN_ERR);
+    // IX_IREF, IX_LSB (nominal, = IREF here), IX_GAIN_ERR (fraction),
+    // IX_OFFSET_LSB, IX_OFFSETN_LSB, IX_GAINN_ERR, functions ix_inlp(code),
+    // ix_inln(code) (LSB)
+    localparam real LSBP = IX_LSB * (1.0 + IX_GAIN_ERR);
+    localparam real LSBN = IX_LSB * (1.0 + IX_GAINN_ERR);
 
     // OUTP: endpoint fit from code 0; OUTN: endpoint fit from code 31
     function real ip_of(input [4:0] k);
