@@ -60,42 +60,51 @@ end
 "
 }
 
-# PWL vector of data bit b for the staircase of all codes at level v
-proc codes::stair_pwl {b v} {
+# PWL vector of data bit b for a staircase through the codes (default all,
+# in order) at level v: code i of the list is applied at i Ts
+proc codes::stair_pwl {b v {codes {}}} {
     variable Ts; variable edge
-    set pts [list 0 [expr {0}]]
-    set prev 0
-    for {set k 1} {$k < [ix::b ncodes]} {incr k} {
-        set bit [expr {($k >> $b) & 1}]
+    if {$codes eq {}} { set codes [codes::all] }
+    set prev [expr {([lindex $codes 0] >> $b) & 1}]
+    set pts [list 0 [expr {$prev * $v}]]
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        set bit [expr {([lindex $codes $i] >> $b) & 1}]
         if {$bit != $prev} {
-            set t0 [expr {$k * $Ts}]
+            set t0 [expr {$i * $Ts}]
             lappend pts [format %.4e $t0] [expr {$prev * $v}] [format %.4e [expr {$t0 + $edge}]] [expr {$bit * $v}]
             set prev $bit
         }
     }
     return $pts
 }
+proc codes::all {} { set l {}; for {set k 0} {$k < [ix::b ncodes]} {incr k} { lappend l $k }; return $l }
+# read instant of code i of a staircase: just before the clock edge that
+# follows the one that loaded it; stop time of a staircase of n codes
+proc codes::read_time {i} { variable Ts; return [format %.4e [expr {($i + 1.5) * $Ts - 0.1e-9}]] }
+proc codes::stair_stop {n} { variable Ts; return [format %.4e [expr {($n + 0.5) * $Ts}]] }
+# the alter line of the bench clock at level v (rising edges at i Ts + Ts/2)
+proc codes::clock_alter {src v} {
+    variable Ts; variable edge
+    return "alter @$src\[pulse\] = \[ 0 $v [format %.4e [expr {$Ts / 2}]] $edge $edge [format %.4e [expr {$Ts / 2 - $edge}]] [format %.4e $Ts] \]"
+}
 
 proc codes::sweep_clocked {vsups} {
-    variable Ts; variable edge
     set n [ix::b ncodes]
-    set stop [format %.4e [expr {($n + 0.5) * $Ts}]]
     set clk [string tolower [ix::b clock]]
     # levels are altered as numbers (no alterparam + reset per supply: a
     # reset re-expands the netlist, ~10 s); one reset at the end restores
     # the sources of the netlist for the next bench
     set t "* clocked staircase of all $n codes (flow/char/codes.tcl)\n"
     foreach v $vsups {
-        append t "alter vvdd dc = $v\n"
-        append t "alter @v$clk\[pulse\] = \[ 0 $v [format %.4e [expr {$Ts / 2}]] $edge $edge [format %.4e [expr {$Ts / 2 - $edge}]] [format %.4e $Ts] \]\n"
+        append t "alter vvdd dc = $v\n[codes::clock_alter v$clk $v]\n"
         for {set b 0} {$b < [ix::b bits]} {incr b} {
             append t "alter @vd$b\[pwl\] = \[ [codes::stair_pwl $b $v] \]\n"
         }
         # tmax 1 ns: the read values differ by < 0.001 LSB from a 0.2 ns
         # run (measured on ixsteer6 at tt 27); the code is read settled
-        append t "tran 200p $stop 0 1n\n"
+        append t "tran 200p [codes::stair_stop $n] 0 1n\n"
         for {set k 0} {$k < $n} {incr k} {
-            set ts [format %.4e [expr {($k + 1.5) * $Ts - 0.1e-9}]]
+            set ts [codes::read_time $k]
             append t "meas tran dcp$k find i(vap) at=$ts\nmeas tran dcn$k find i(van) at=$ts\nmeas tran dcd$k find i(vvdd) at=$ts\n"
             append t "let ip = dcp$k * 1e9\nlet in = dcn$k * 1e9\nlet idd = -dcd$k * 1e9\n"
             append t "echo \"@@raw dc $v $k \$&ip \$&in \$&idd\"\n"
