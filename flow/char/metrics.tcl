@@ -78,7 +78,11 @@ proc metrics::dc {raw} {
             dict set out dnl_worst_step [expr {[metrics::argmaxabs [dict get $lin dnl]] + 1}]
             dict set out offset_lsb [expr {[lindex $ip 0] / $lsb}]
             dict set out gain_err_pct [expr {([lindex $ip $fs] - [lindex $ip 0] - $fs * [ix::b lsb]) / ($fs * [ix::b lsb]) * 100}]
-            dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}]
+            # a clocked block's staircase reads I(VDD) in a transient, where
+            # the supply current after each clock edge has not died away (and
+            # the trapezoidal rule rings on it): no DC supply figure; its row
+            # is the average with the clock running (idd_tran_avg_ma)
+            if {[ix::b clock] eq ""} { dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}] }
         }
     }
     return $out
