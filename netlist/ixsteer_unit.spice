@@ -18,12 +18,21 @@
 *      the gate charge (glitch) small; each carries only 10 uA.
 * MI1/MI2 local inverters: DB = not D drives MSP, DD = D drives MSN, so the
 *      two switch gates are complementary and switch within one gate delay.
+*      MI1 (p 0.7, n 1.5) sets when the unit switches: its trip point turns
+*      the data edge into time. A unit whose D rises must switch at the same
+*      instant as one whose D falls, or every carry step (15/16: 16 units
+*      on, 15 off) dumps the difference as glitch charge. M6: the M1 sizes
+*      (p 1, n 0.5: trip point high) made a rising D switch 9..104 ps later
+*      than a falling one (300 ps data edges); p 0.7 / n 1.5 centres the
+*      trip point, leaving -34..+34 ps over 15 corners x 1.62..1.98 V, all
+*      of it the trip point's corner spread (with 30 ps edges -4..+7 ps).
+*      docs/hand_analysis.md section 13.3.
 .subckt ixsteer_unit VDD VSS VBP D OUTP OUTN
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5
 XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends ixsteer_unit
