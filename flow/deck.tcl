@@ -11,12 +11,19 @@ namespace eval deck {
     variable benches {dc_transfer compliance iref psrr rout iref_sens transient}
     # where bench files are read (a fault test may point at a patched copy)
     variable benchdir [file join $ix::root bench]
-    # transient maximum step: full form and CI short form. 1pF||2k has
-    # tau = 2 ns. Measured at tt 27 (schematic), 100 ps vs 20 ps: settling
-    # 8.478 vs 8.493 ns (0.2 %), glitch 2.94 vs 2.73 pV.s (7 %), SNDR equal
-    # to 1e-4 dB. Sign-off uses 50 ps (half the glitch error at ~2x the
-    # time of the short form; 20 ps costs 5x).
-    variable tr_max  {full 50p short 100p}
+    # transient maximum step: full form and CI short form. The glitch
+    # impulse needs the bench's tight timestep control (trtol 1, reltol
+    # 1e-4, bench/transient.spice): with ngspice's defaults (trtol 7,
+    # reltol 1e-3) the 15->16 differential impulse read -15.7 (100 ps) and
+    # -26.4 pV.s (50 ps) against -32.5 of a 5 ps reference run (M1 cell,
+    # tt 27, schematic). With the tight control: 100 ps -32.2, 200 ps
+    # -31.5; every carry step and skew within 0.3 pV.s (100 ps) and 1.0
+    # pV.s (200 ps) of the reference, at 230 and 130 time points per update
+    # period (the old 50 ps default run took 410).
+    variable tr_max  {full 100p short 200p}
+    # the rest of the bit-skew sweep (beyond the spec skews) runs in the
+    # full form only: the datasheet's skew table; the CI form holds the rows
+    variable sweep   {full 1 short 0}
     # bench leakage of every node to ground (see deck::build)
     variable rshunt 1e12
 }
@@ -65,7 +72,10 @@ proc deck::build {dut lib temp form} {
     append text $circ
     append text ".control\n"
     append text "set tr_step = 10p\nset tr_max = [dict get $tr_max $form]\n"
-    append text "set tr_stop = [format %.4e [stim::stop_time]]\n"
+    set t18 [expr {[dict get $deck::sweep $form] ? [stim::stop_time] : [stim::stop_time spec]}]
+    append text "set tr_stop_1v8 = [format %.4e $t18]\n"
+    append text "set tr_stop_spec = [format %.4e [stim::stop_time spec]]\n"
+    append text "set tr_stop_rec = [format %.4e [stim::stop_time record]]\n"
     append text $ctrl
     append text "echo \"@@end\"\nquit\n.endc\n.end\n"
     return $text

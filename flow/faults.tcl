@@ -31,7 +31,10 @@ set SCH [file join $R netlist ixsteer.spice]
 #           {patch EDITS}  copies of the schematic netlists with edits
 #           {file regexp replacement}, each of which must hit
 #   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
-#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-benches B? ?-corner {C T}?}
+#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-stepkey K?
+#           ?-benches B? ?-corner {C T}? ?-form full|short? ?-alsopass ROWS?}
+#           (-step: regexp the metric K, default dnl_worst_step, must match;
+#           -alsopass: rows that must pass in the same run)
 #           or {checker METRIC}
 set ::faults {}
 proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
@@ -120,6 +123,29 @@ fault short_source_l "sources at L 0.5, same W/L (low output resistance)" {patch
 fault iref_leaker "pull-down keeper on IREF steals reference current" {patch {
         {ixsteer.spice {^\.ends ixsteer$} "XMLEAK IREF VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20\n.ends ixsteer"}}} {
     {{spec sch iref_sens -benches iref_sens} fail {^iref_sens sch \S+ FAIL }}
+}
+
+# M6 items 1-3: the dynamic rows (schematic patches; transient bench, CI
+# short form). The MSB bus (D4) reaches its 16 units through a two-inverter
+# buffer drawn too weak: at L 0.3 it delays D4 by ~500 ps (tt 27), at L 2
+# by ~5 ns. The old rows (settling, SNDR of the settled samples) pass both
+# (-alsopass): only the rows measured against the ideal step see them.
+proc msb_buffer {l} {
+    set b {}
+    foreach {n in out} {A D4 D4X B D4X D4S} {
+        append b "XMSL${n}P $out $in VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=$l\n"
+        append b "XMSL${n}N $out $in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=$l\n"
+    }
+    return [list {ixsteer.spice {^(XU4_\d+ VDD VSS IREF) D4 } {\1 D4S }} \
+                 [list ixsteer.spice {^\.ends ixsteer$} "* planted fault: slow MSB buffer\n$b.ends ixsteer"]]
+}
+fault msb_late500 "MSB bus through a slow buffer (L 0.3): D4 ~500 ps late" [list patch [msb_buffer 0.3]] {
+    {{spec sch {glitch_diff_pvs sndr_ct_loss_db} -benches {dc_transfer transient} -form short -stepkey glitch_worst_step -step {15to16|16to15} -alsopass {settle_ns sndr_db}}
+        fail {^glitch_diff_pvs sch -?\S+ FAIL at tt 27; sndr_ct_loss_db sch \S+ FAIL at tt 27; glitch_worst_step 1[56]to1[56]}}
+}
+fault msb_driver_weak "MSB bus buffer at L 2: D4 ~5 ns late" [list patch [msb_buffer 2]] {
+    {{spec sch sndr_mid_loss_db -benches {dc_transfer transient} -form short -alsopass {settle_ns sndr_db}}
+        fail {^sndr_mid_loss_db sch \S+ FAIL at tt 27}}
 }
 
 # ---- running a flow step ---------------------------------------------------
@@ -259,13 +285,14 @@ proc adapter {net merged out} {
 # an error.
 proc chk_spec {ctx view metrics args} {
     upvar 1 ctx c
-    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27}} $args]
+    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27} -form full -stepkey dnl_worst_step -alsopass {}} $args]
     set wantstep [dict get $a -step]; set ct [dict get $a -corner]
+    set stepkey [dict get $a -stepkey]; set alsopass [dict get $a -alsopass]
     set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
     set r [step tclsh $::R/flow/run_corners.tcl -view $view -dut $dut -benches [dict get $a -benches] \
-        -corners [list $ct] -out $dir -jobs 1]
+        -corners [list $ct] -out $dir -jobs 1 -form [dict get $a -form]]
     if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
     set res [dict create]
     foreach l [split [ix::slurp $dir/results.tsv] \n] {
@@ -276,8 +303,16 @@ proc chk_spec {ctx view metrics args} {
         return [list error "DC run failed: [expr {[dict exists $res run_error] ? [dict get $res run_error] : {no run_ok}}]"]
     }
     set chk [step tclsh $::R/flow/check.tcl -results $dir/results.tsv -views $view \
-        -corners [list $ct] -metrics $metrics]
+        -corners [list $ct] -metrics [concat $metrics $alsopass]]
     set parts {}; set all 1
+    # rows that must still pass: the fault is one only the named rows see
+    foreach m $alsopass {
+        set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
+        if {![regexp "\\s(\\S+)\\s+$ct\\s+\\S+\\s+(pass|FAIL.*)\$" $row -> v verdict]} {
+            return [list error "no checker row for $m: [string range $row 0 100]"]
+        }
+        if {$verdict ne "pass"} { return [list error "$m should pass and does not ($v $verdict): the fault is not the one planted"] }
+    }
     foreach m $metrics {
         set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
         if {![regexp "\\s(\\S+)\\s+$ct\\s+\\S+\\s+(pass|FAIL.*)\$" $row -> v verdict]} {
@@ -289,10 +324,11 @@ proc chk_spec {ctx view metrics args} {
     }
     set line [join $parts "; "]
     if {$wantstep ne {}} {
-        set s [expr {[dict exists $res dnl_worst_step] ? [dict get $res dnl_worst_step] : "missing"}]
-        append line "; dnl_worst_step $s"
-        if {$s ne $wantstep} { set all 0 }
+        set s [expr {[dict exists $res $stepkey] ? [dict get $res $stepkey] : "missing"}]
+        append line "; $stepkey $s"
+        if {![regexp "^($wantstep)\$" $s]} { set all 0 }
     }
+    if {[llength $alsopass]} { append line "; still pass: $alsopass" }
     return [list [expr {$all ? "fail" : "pass"}] $line]
 }
 # the checker itself on a run whose bench lost its .meas

@@ -4,6 +4,7 @@
 # Nothing here invents a value: a missing input leaves the metric out and
 # the checker reports it as missing (FAIL).
 source [file join [file dirname [info script]] stimulus.tcl]
+source [file join [file dirname [info script]] dynamic.tcl]
 
 namespace eval metrics {
     variable Rload 2000.0
@@ -122,9 +123,11 @@ proc metrics::settle_time {t y t0 T target band} {
     return [expr {$last - $t0}]
 }
 
-# glitch area: integral of the part of y outside the band [vi, vf] (the
-# monotonic path between old and new value) over one period, in V*s
-proc metrics::glitch_area {t y t0 T vi vf} {
+# excursion area: integral of the part of y outside the band [vi, vf] (the
+# monotonic path between old and new value) over one period, in V*s. Not the
+# glitch impulse (that is flow/dynamic.tcl's, against the ideal step); used
+# by the extractor comparison to show single lobes.
+proc metrics::excursion_area {t y t0 T vi vf} {
     set lo [expr {min($vi, $vf)}]; set hi [expr {max($vi, $vf)}]
     set area 0.0; set tp {}; set ep 0.0
     foreach tt $t yy $y {
@@ -181,43 +184,40 @@ proc metrics::record {t p n} {
     return $x
 }
 
-proc metrics::tran {wavefile raw} {
+# settling, SNDR and SFDR of the waveform at one supply (the DC targets of
+# the same supply); metric names carry the supply suffix (1.8 V: none)
+proc metrics::tran {wavefile raw {vsup 1.8} {sfx {}}} {
     variable Rload
     set out [dict create]
     if {![file exists $wavefile]} { return $out }
     lassign [metrics::read_wave $wavefile] t p n
     if {[llength $t] < 100} { return $out }
-    set rows [metrics::codes_of $raw 1.8]
+    set rows [metrics::codes_of $raw $vsup]
     if {$rows eq {}} { return $out }
     # DC targets of each code on each output, and the LSB in volts
     set vp {}; set vn {}
     foreach r $rows { lappend vp [expr {[lindex $r 1] * $Rload}]; lappend vn [expr {[lindex $r 2] * $Rload}] }
     set vlsb [expr {([lindex $vp 31] - [lindex $vp 0]) / 31.0}]
     set codes [stim::codes]; set T $stim::T
-    set worst 0.0; set gl 0.0
+    set worst 0.0
     foreach s $stim::settle_steps {
         lassign $s idx name
         set t0 [expr {$idx * $T}]
-        set cnew [lindex $codes $idx]; set cold [lindex $codes [expr {$idx - 1}]]
+        set cnew [lindex $codes $idx]
         set ts 0.0
         foreach y [list $p $n] tv [list $vp $vn] {
             set st [metrics::settle_time $t $y $t0 $T [lindex $tv $cnew] [expr {0.5 * $vlsb}]]
             set ts [expr {max($ts, $st)}]
-            if {$name in {15to16 16to15}} {
-                set g [metrics::glitch_area $t $y $t0 $T [lindex $tv $cold] [lindex $tv $cnew]]
-                set gl [expr {max($gl, $g)}]
-            }
         }
-        dict set out settle_${name}_ns [expr {$ts * 1e9}]
+        dict set out settle_${name}_ns$sfx [expr {$ts * 1e9}]
         set worst [expr {max($worst, $ts)}]
     }
-    dict set out settle_ns [expr {$worst * 1e9}]
-    dict set out glitch_pvs [expr {$gl * 1e12}]
+    dict set out settle_ns$sfx [expr {$worst * 1e9}]
     set x [metrics::record $t $p $n]
     set r [metrics::sndr_sfdr $x $stim::M]
     if {$r ne {}} {
-        dict set out sndr_db [lindex $r 0]
-        dict set out sfdr_db [lindex $r 1]
+        dict set out sndr_db$sfx [lindex $r 0]
+        dict set out sfdr_db$sfx [lindex $r 1]
     }
     return $out
 }
@@ -368,7 +368,11 @@ proc metrics::of_run {dir} {
     set f [open $logf]; set log [read $f]; close $f
     lassign [metrics::parse_log $log] raw scalars
     set out [metrics::dc $raw]
-    set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
+    foreach {v sfx wf} {1.8 {} tr_wave.txt 1.62 _1v62 tr_wave_1v62.txt 1.98 _1v98 tr_wave_1v98.txt} {
+        set out [dict merge $out [metrics::tran [file join $dir $wf] $raw $v $sfx]]
+    }
+    # glitch impulse, mid-period and continuous-time SNDR (flow/dynamic.tcl)
+    set out [dict merge $out [dyn::of_run $dir]]
     set out [dict merge $out [metrics::iface $raw $scalars [metrics::parse_extra $log]]]
     foreach {k from} {compliance_v compliance_v_1.8 compliance_v_1v62 compliance_v_1.62
                       idd_tran_avg_ma idd_tran_avg_ma} {

@@ -311,9 +311,10 @@ foreach row $spec::rows {
     }
 }
 out ""
-# the glitch row is the largest of several single-ended lobes (each step
-# of the glitch pair, each output): which lobe wins can change between
-# netlists, so each lobe is shown, and the differential one beside them
+# excursion lobes (area outside the monotonic path) of each step of the
+# 15/16 pair, each output and the differential one: which lobe wins can
+# change between netlists, so each lobe is shown (the glitch rows are the
+# impulse against the ideal step, flow/dynamic.tcl)
 proc lobes {dir} {
     set logf [file join $dir ngspice.log]; set wf [file join $dir tr_wave.txt]
     if {![file exists $logf] || ![file exists $wf]} { return {} }
@@ -332,7 +333,7 @@ proc lobes {dir} {
         if {abs($cn - $co) != 1} continue
         set t0 [expr {$idx * $T}]
         foreach y [list $p $n $d] tv [list $vp $vn $vd] o {OUTP OUTN diff} {
-            dict set out "$name $o" [expr {1e12 * [metrics::glitch_area $t $y $t0 $T [lindex $tv $co] [lindex $tv $cn]]}]
+            dict set out "$name $o" [expr {1e12 * [metrics::excursion_area $t $y $t0 $T [lindex $tv $co] [lindex $tv $cn]]}]
         }
     }
     return $out
@@ -346,9 +347,9 @@ foreach view {ext extc kpex kpexth} {
     }
 }
 if {[llength $lk]} {
-    out "Glitch lobes (pV\u00b7s): area outside the monotonic path of each output and of"
-    out "the differential output, for each step of the glitch pair; `glitch_pvs` is the"
-    out "largest single-ended one."
+    out "Excursion lobes (pV\u00b7s): area outside the monotonic path of each output and of"
+    out "the differential output, for each step of the 15/16 pair (the glitch rows are the"
+    out "impulse against the ideal single-pole step: flow/dynamic.tcl)."
     out ""
     out "| view | corner | [join $lk { | }] |"
     out "|---|---|[string repeat ---| [llength $lk]]"

@@ -1,9 +1,14 @@
 # flow/stimulus.tcl -- code sequences for bench/transient.spice.
 # One place defines the sequence; the deck writer and the metric code both
 # use it, so the analysis always knows which code was applied when.
+# The bit count is set here once; new code derives codes, full scale and
+# the carry steps from it.
 namespace eval stim {
+    variable bits 5           ;# binary-weighted bits of the block
     variable T 20e-9          ;# update period: 50 MS/s
-    variable edge 100e-12     ;# data edge time of the ideal bench drivers
+    # data edge (linear 0..100 % ramp; 10-90 % = 0.8 x edge). 300 ps is what
+    # a small user driver gives into the MSB pin: docs/hand_analysis.md 13.2
+    variable edge 300e-12
     variable settle_codes {0 0 31 0 15 16 15 15}
     # steps whose settling is held to the spec: {index-of-new-code name}
     variable settle_steps {{2 0to31} {3 31to0} {5 15to16} {6 16to15}}
@@ -13,51 +18,115 @@ namespace eval stim {
     # a different phase of the sine.  fin = M/N * 50 MHz = 2.34375 MHz.
     variable M 3
     variable lead 2           ;# periods before the record starts
+    # bit-skew sweep of the glitch part (ps): the carry bit (the most
+    # significant bit that changes) arrives this much later (+) or earlier
+    # (-) than the other bits. skews_spec: the spec row's condition, run at
+    # every supply; the rest of the sweep runs at 1.8 V only (hand analysis
+    # 13.3).
+    variable skews_spec {0 -25 25}
+    variable skews_more {-50 50 -100 100 -200 200}
 }
 
-# ideal full-scale sine quantised to 5 bits: round(15.5 + 15.5 sin)
+proc stim::ncodes {} { variable bits; return [expr {1 << $bits}] }
+proc stim::fullscale {} { return [expr {[stim::ncodes] - 1}] }
+# the carry steps whose glitch is measured: {lo hi} with hi = lo + 1, at the
+# major carry (half scale) and at the carries into the next bit down
+# (quarter and three-quarter scale): 15/16, 7/8, 23/24 for 5 bits
+proc stim::carry_steps {} {
+    set n [stim::ncodes]
+    set out {}
+    foreach c [list [expr {$n / 4}] [expr {$n / 2}] [expr {3 * $n / 4}]] {
+        lappend out [list [expr {$c - 1}] $c]
+    }
+    return $out
+}
+proc stim::skews {} { variable skews_spec; variable skews_more; return [concat $skews_spec $skews_more] }
+
+# ideal full-scale sine quantised to the block's bits: round(h + h sin), h = FS/2
 proc stim::sine_codes {} {
     variable N; variable M
     set pi [expr {acos(-1)}]
+    set fs [stim::fullscale]; set h [expr {$fs / 2.0}]
     set out {}
     for {set n 0} {$n < $N} {incr n} {
-        set c [expr {int(round(15.5 + 15.5 * sin(2 * $pi * $M * $n / $N)))}]
-        lappend out [expr {max(0, min(31, $c))}]
+        set c [expr {int(round($h + $h * sin(2 * $pi * $M * $n / $N)))}]
+        lappend out [expr {max(0, min($fs, $c))}]
     }
     return $out
 }
 
-# whole sequence: settling part, lead-in (first record codes), record
-proc stim::codes {} {
-    variable settle_codes; variable lead
-    set rec [stim::sine_codes]
-    set seq $settle_codes
-    for {set i 0} {$i < $lead} {incr i} { lappend seq [lindex $rec end-[expr {$lead - 1 - $i}]] }
-    return [concat $seq $rec]
+# glitch part for a list of skews: per skew and carry step lo -> hi -> lo
+# (two measured steps) and one unmeasured step to the next step's lo.
+# Returns events {code skew_s tag}; tag = "skew lo hi" on measured steps.
+proc stim::glitch_events {skews} {
+    set ev {}
+    foreach s $skews {
+        foreach st [stim::carry_steps] {
+            lassign $st lo hi
+            lappend ev [list $lo 0 {}]
+            lappend ev [list $hi [expr {$s * 1e-12}] [list $s $lo $hi]]
+            lappend ev [list $lo [expr {$s * 1e-12}] [list $s $hi $lo]]
+        }
+    }
+    return $ev
 }
+
+# whole sequence as events {code skew tag}: settling part, lead-in (last
+# record codes), record, glitch part at the spec skews (every supply), then
+# the rest of the skew sweep (1.8 V only)
+proc stim::events {} {
+    variable settle_codes; variable lead; variable skews_spec; variable skews_more
+    set rec [stim::sine_codes]
+    set ev {}
+    foreach c $settle_codes { lappend ev [list $c 0 {}] }
+    for {set i 0} {$i < $lead} {incr i} { lappend ev [list [lindex $rec end-[expr {$lead - 1 - $i}]] 0 {}] }
+    foreach c $rec { lappend ev [list $c 0 {}] }
+    lappend ev {*}[stim::glitch_events $skews_spec] {*}[stim::glitch_events $skews_more]
+    return $ev
+}
+proc stim::codes {} { return [lmap e [stim::events] {lindex $e 0}] }
 
 proc stim::record_start {} {
     variable settle_codes; variable lead
     return [expr {[llength $settle_codes] + $lead}]
 }
+# end of the record, of the spec-skew glitch part, of the whole sequence
+proc stim::stop_time {{part all}} {
+    variable T; variable N; variable skews_spec
+    set rec_end [expr {[stim::record_start] + $N}]
+    switch $part {
+        record { set n $rec_end }
+        spec   { set n [expr {$rec_end + [llength [stim::glitch_events $skews_spec]]}] }
+        default { set n [llength [stim::events]] }
+    }
+    return [expr {$n * $T}]
+}
 
-proc stim::stop_time {} { variable T; return [expr {[llength [stim::codes]] * $T}] }
+# the carry bit of a step: most significant bit that changes (-1: none)
+proc stim::carry_bit {old new} {
+    set x [expr {$old ^ $new}]; set b -1
+    while {$x} { incr b; set x [expr {$x >> 1}] }
+    return $b
+}
 
-# data sources vd0..vd4: DC 0 for operating points (benches alter it),
-# PWL (CMOS levels 0 / vsup) for the transient
-proc stim::pwl {{vsup 1.8}} {
-    variable T; variable edge
-    set codes [stim::codes]
-    set text "* generated by flow/stimulus.tcl -- do not edit\n"
-    for {set b 0} {$b < 5} {incr b} {
-        set prev [expr {([lindex $codes 0] >> $b) & 1}]
-        set pts [list 0 [expr {$prev * $vsup}]]
-        for {set i 1} {$i < [llength $codes]} {incr i} {
-            set bit [expr {([lindex $codes $i] >> $b) & 1}]
+# data sources vd0..vd<bits-1>: DC 0 for operating points (benches alter
+# it), PWL for the transient with CMOS levels 0 / vsup, where vsup is a
+# deck parameter (the transient bench sets it per supply with alterparam)
+proc stim::pwl {} {
+    variable T; variable edge; variable bits
+    set ev [stim::events]
+    set text "* generated by flow/stimulus.tcl -- do not edit\n.param vsup = 1.8\n"
+    for {set b 0} {$b < $bits} {incr b} {
+        set prev [expr {([lindex $ev 0 0] >> $b) & 1}]
+        set pts [list 0 [expr {$prev ? "{vsup}" : 0}]]
+        for {set i 1} {$i < [llength $ev]} {incr i} {
+            lassign [lindex $ev $i] code skew
+            set bit [expr {($code >> $b) & 1}]
             if {$bit != $prev} {
-                set t0 [expr {$i * $T}]
-                lappend pts [format %.4e $t0] [expr {$prev * $vsup}] \
-                    [format %.4e [expr {$t0 + $edge}]] [expr {$bit * $vsup}]
+                set old [lindex $ev [expr {$i - 1}] 0]
+                set t0 [expr {$i * $T + ($b == [stim::carry_bit $old $code] ? $skew : 0)}]
+                lappend pts [format %.5e $t0] [expr {$prev ? "{vsup}" : 0}] \
+                    [format %.5e [expr {$t0 + $edge}]] [expr {$bit ? "{vsup}" : 0}]
                 set prev $bit
             }
         }

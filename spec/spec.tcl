@@ -67,15 +67,16 @@ spec::row metric offset_lsb unit LSB max 0.1 abs 1 bench dc_transfer \
 spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
     cond "(I31 - I0 - 31 IREF) / 31 IREF" \
     reason "mirror Vds mismatch 0.6-0.9 V x lambda 0.010-0.018/V (~1.1 %) + 3 sigma mismatch (1.3 %)"
-spec::row metric glitch_pvs unit pV.s max 20.0 bench transient \
-    cond "15<->16, area outside the monotonic path, each output" \
-    reason "1 LSB x 1 ns (20 mV x 1 ns) into the 2 kOhm || 1 pF load"
 spec::row metric sfdr_db unit dB min 35.0 bench transient \
     cond "same record as SNDR" \
     reason "ideal 5-bit record gives 37.3 dB; 2.3 dB left for nonlinearity"
 spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
     cond "average supply current during the 50 MS/s record"
 foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
+    spec::row metric settle_ns$sfx unit ns max 15.0 bench transient \
+        cond "as settling, VDD $v V (data levels 0 / VDD)" reason "supply-limit check of the settling row"
+    spec::row metric sndr_db$sfx unit dB min 29.0 bench transient \
+        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row"
     spec::row metric lsb_ua$sfx unit uA min 9.0 max 11.0 bench dc_transfer \
         cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
     spec::row metric fs_ua$sfx unit uA min 279.0 max 341.0 bench dc_transfer \
@@ -117,3 +118,16 @@ spec::row metric iref_sens unit - min 0.95 max 1.05 bench iref_sens \
 spec::row metric gain_sys_pct unit % max 1.4 abs 1 bench dc_transfer \
     cond "gain error at VDD 1.62, 1.8, 1.98 V (unit Vds moves with VDD), worst |x|" \
     reason "3 % gain budget minus 3 sigma mismatch (3 x 0.53 %): the mirror's drain-voltage difference may cost 1.4 %"
+
+# ---- dynamic rows (issue M6 items 1-3; limits: docs/hand_analysis.md
+# section 13). Glitch impulse and SNDR loss are measured against the ideal
+# single-pole response (flow/dynamic.tcl), at VDD 1.62, 1.8 and 1.98 V.
+spec::row metric glitch_diff_pvs unit pV.s max 40.0 abs 1 bench transient \
+    cond "glitch impulse, differential: integral of v(t) - v_ideal(t) over the update period, steps 7<->8, 15<->16, 23<->24, 300 ps data edges, carry bit 0 and +-25 ps from the other bits, worst of 1.62/1.8/1.98 V" \
+    reason "1 LSB x 1 ns of the differential output (40 mV x 1 ns): the glitch may shift that update's average by 0.05 LSB (the M1 limit, 20 pV.s, is the same rule single-ended)"
+spec::row metric sndr_mid_loss_db unit dB max 2.37 bench transient \
+    cond "64-point record sampled at mid-period (10 ns after each update): SNDR lost to the DAC's own error, 10 log(1 + P_err/P_q) against the ideal rounded record through the fitted pole, worst supply" \
+    reason "the brief's 29 dB against the ideal record's 31.37 dB: the DAC may cost 2.37 dB (0.25 LSB rms), here where it can (the settled samples hide it)"
+spec::row metric sndr_ct_loss_db unit dB max 0.15 bench transient \
+    cond "held differential output, continuous time, Nyquist band (bins 1..32 of the record): SNDR lost to the DAC's own error against the ideal held record through the fitted pole, worst supply" \
+    reason "a glitch at the row's limit (40 pV.s) on every update is 0.05 LSB rms in band: 10 log(1 + 0.05^2/0.072) = 0.15 dB"
