@@ -14,6 +14,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 source [file join $ix::root spec spec.tcl]
+source [file join [file dirname [info script]] datasheet_dyn.tcl]
 
 array set opt [ix::opts {-set full -out docs/datasheet.md -img docs/img -char build/char
                -mc build/mc -layout build/layout -work build/datasheet} \
@@ -350,6 +351,7 @@ append D "**$nrow rows, [expr {$nrow - $nbad}] pass in every view, $nbad with a 
 append D "### Conditions\n\n$C\n"
 append D "## IREF interface\n\n$I\n"
 append D "## Gain, supply rejection and output resistance\n\n$G\n"
+append D "## Dynamic performance\n\n[dsdyn::section $opt(-img)]\n"
 append D "## Area and power\n\nArea (layout bounding box): $area mm^2 (limit 0.015 mm^2).\n\n"
 append D "| view | IDD typ (mA) | IDD max over corners (mA) | power typ at 1.8 V (mW) | IDD avg, 50 MS/s record, typ (mA) |\n|---|---|---|---|---|\n[join $pw \n]\n\n"
 append D "## Plots\n\n### Transfer curve\n\n[dict get $figs transfer]\n\n"

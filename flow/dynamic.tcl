@@ -17,6 +17,8 @@
 #                   P_q the ideal record's noise + distortion.
 #   CT SNDR         the held differential output over the Nyquist band
 #                   (bins 1..N/2 of the record), no sampling at all.
+#   skew tolerance  the largest carry-bit skew at which the differential
+#                   impulse stays within the glitch row's limit.
 # Everything is derived from stim::bits, stim::carry_steps and the event
 # list of flow/stimulus.tcl: no code, bit count or step is written here.
 namespace eval dyn {
@@ -202,6 +204,48 @@ proc dyn::worst {d o skews sfx} {
     return $w
 }
 
+# the row's limit on |G_diff| (spec/spec.tcl is the one place that holds it)
+namespace eval dyn { variable specfile [file join [file dirname [info script]] .. spec spec.tcl] }
+proc dyn::glitch_limit {} {
+    if {![info exists ::spec::rows]} { uplevel #0 [list source $dyn::specfile] }
+    foreach r $spec::rows { if {[dict get $r metric] eq "glitch_diff_pvs"} { return [dict get $r max] } }
+    error "no glitch_diff_pvs row in spec/spec.tcl"
+}
+
+# skew tolerance (ps): the largest carry-bit skew, late or early, at which
+# every carry step's differential impulse stays within the limit. The
+# impulse is linear in the skew (the carry group's current on the wrong
+# output for s, section 13.3), so the impulses at 0 and at each spec skew
+# give the line; the tolerance is where it reaches the limit, the smallest
+# over steps and sides. 0 when a step is over the limit at zero skew.
+proc dyn::skew_tolerance {d sfx} {
+    set L [dyn::glitch_limit]
+    set tol {}
+    foreach st [stim::carry_steps] {
+        lassign $st lo hi
+        foreach {f t} [list $lo $hi $hi $lo] {
+            set k0 [dyn::gname diff $f $t 0]$sfx
+            if {![dict exists $d $k0]} { return {} }
+            set g0 [dict get $d $k0]
+            foreach s $stim::skews_spec {
+                if {$s == 0} continue
+                set k1 [dyn::gname diff $f $t $s]$sfx
+                if {![dict exists $d $k1]} { return {} }
+                set m [expr {([dict get $d $k1] - $g0) / abs(double($s))}]
+                if {abs($g0) > $L} {
+                    set x 0.0
+                } elseif {abs($m) < 1e-9} {
+                    set x 1e4
+                } else {
+                    set x [expr {(($m > 0 ? $L : -$L) - $g0) / $m}]
+                }
+                if {$tol eq {} || $x < $tol} { set tol $x }
+            }
+        }
+    }
+    return $tol
+}
+
 # ---- the ideal held record through the fitted pole -------------------------------
 # ideal differential output (in LSB of the code scale, centred) of the record
 # at times ts (relative to the record start): the rounded codes held for one
@@ -271,14 +315,18 @@ proc dyn::compare {x xi kmax} {
     set ps [dyn::p2 [lindex $X $M]]; set psi [dyn::p2 [lindex $Xi $M]]
     if {$ps <= 0 || $psi <= 0} { return {} }
     set g [expr {sqrt($ps / $psi)}]
+    # power of a real sequence: bins 1..L/2-1 count twice (the mirrored
+    # half), bin L/2 once; the signal bin M is one of the doubled ones
+    set L [llength $x]
     set nd 0.0; set spur 0.0; set ndi 0.0; set pe 0.0
     for {set k 1} {$k <= $kmax} {incr k} {
         if {$k == $M} continue
+        set w [expr {2 * $k == $L ? 0.5 : 1.0}]
         set a [lindex $X $k]; set b [lindex $Xi $k]
-        set p [dyn::p2 $a]
+        set p [expr {$w * [dyn::p2 $a]}]
         set nd [expr {$nd + $p}]; set spur [expr {max($spur, $p)}]
-        set ndi [expr {$ndi + [dyn::p2 $b]}]
-        set pe [expr {$pe + ([lindex $a 0] / $g - [lindex $b 0]) ** 2 + ([lindex $a 1] / $g - [lindex $b 1]) ** 2}]
+        set ndi [expr {$ndi + $w * [dyn::p2 $b]}]
+        set pe [expr {$pe + $w * (([lindex $a 0] / $g - [lindex $b 0]) ** 2 + ([lindex $a 1] / $g - [lindex $b 1]) ** 2)}]
     }
     if {$nd <= 0 || $ndi <= 0} { return {} }
     return [dict create sndr [expr {10 * log10($ps / $nd)}] sfdr [expr {10 * log10($ps / $spur)}] \
@@ -341,9 +389,12 @@ proc dyn::of_run {dir} {
         }
         set g [dyn::glitches $t $outs $ev $fits $sfx]
         set out [dict merge $out $g]
-        set gd [dyn::worst $g diff $stim::skews_spec $sfx]
-        set gp [dyn::worst $g OUTP $stim::skews_spec $sfx]
-        set gn [dyn::worst $g OUTN $stim::skews_spec $sfx]
+        # the DAC's own glitch: the bits aligned at the pins (skew 0)
+        set gd [dyn::worst $g diff {0} $sfx]
+        set gp [dyn::worst $g OUTP {0} $sfx]
+        set gn [dyn::worst $g OUTN {0} $sfx]
+        set tol [dyn::skew_tolerance $g $sfx]
+        if {$tol ne {}} { dict set out glitch_skew_ps$sfx $tol }
         if {$gd ne {} && $gp ne {} && $gn ne {}} {
             dict set out glitch_diff_pvs$sfx [lindex $gd 0]
             set gs [expr {abs([lindex $gp 0]) > abs([lindex $gn 0]) ? $gp : $gn}]
@@ -359,7 +410,7 @@ proc dyn::of_run {dir} {
     }
     # rows over the three supplies: the worst value (largest |glitch|,
     # largest loss, lowest CT SNDR); missing if any supply is missing
-    foreach {m how} {glitch_diff_pvs absmax glitch_se_pvs absmax sndr_mid_loss_db max sndr_ct_db min sfdr_ct_db min sndr_ct_loss_db max} {
+    foreach {m how} {glitch_diff_pvs absmax glitch_se_pvs absmax glitch_skew_ps min sndr_mid_loss_db max sndr_ct_db min sfdr_ct_db min sndr_ct_loss_db max} {
         set vals {}
         foreach {v sfx wf} $supplies {
             if {[dict exists $out $m$sfx]} { lappend vals [dict get $out $m$sfx] }
@@ -374,6 +425,37 @@ proc dyn::of_run {dir} {
             }
         }
         dict set out $m $w
+    }
+    return $out
+}
+
+# ---- the skew sweep, for the datasheet ------------------------------------------
+# sorted sweep skews (ps), early (negative) to late
+proc dyn::sweep_skews {} { return [lsort -integer -unique [stim::skews]] }
+
+# largest carry-bit skew, late and early, at which a worst-case curve
+# {skew_ps worst_pvs ...} stays within limit: walks out from 0 in each
+# direction; the first failing point is interpolated linearly against the
+# last passing one. Returns {late early}, each a number (ps), ">=S" when the
+# whole swept side passes, or "none" when it fails at 0 skew.
+proc dyn::max_skew {curve limit} {
+    set d [dict create]
+    foreach {s g} $curve { dict set d $s [expr {abs(double($g))}] }
+    if {![dict exists $d 0]} { return {none none} }
+    if {[dict get $d 0] > $limit} { return {none none} }
+    set out {}
+    foreach side {1 -1} {
+        set pts [lsort -integer [lmap s [dict keys $d] {expr {$s * $side > 0 ? abs($s) : [continue]}}]]
+        set ps 0; set pg [dict get $d 0]; set r ">=0"
+        foreach s $pts {
+            set g [dict get $d [expr {$s * $side}]]
+            if {$g > $limit} {
+                set r [format %.0f [expr {$ps + ($s - $ps) * ($limit - $pg) / ($g - $pg)}]]
+                break
+            }
+            set ps $s; set pg $g; set r ">=$s"
+        }
+        lappend out $r
     }
     return $out
 }

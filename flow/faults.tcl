@@ -140,8 +140,8 @@ proc msb_buffer {l} {
                  [list ixsteer.spice {^\.ends ixsteer$} "* planted fault: slow MSB buffer\n$b.ends ixsteer"]]
 }
 fault msb_late500 "MSB bus through a slow buffer (L 0.3): D4 ~500 ps late" [list patch [msb_buffer 0.3]] {
-    {{spec sch {glitch_diff_pvs sndr_ct_loss_db} -benches {dc_transfer transient} -form short -stepkey glitch_worst_step -step {15to16|16to15} -alsopass {settle_ns sndr_db}}
-        fail {^glitch_diff_pvs sch -?\S+ FAIL at tt 27; sndr_ct_loss_db sch \S+ FAIL at tt 27; glitch_worst_step 1[56]to1[56]}}
+    {{spec sch {glitch_diff_pvs glitch_skew_ps sndr_ct_loss_db} -benches {dc_transfer transient} -form short -stepkey glitch_worst_step -step {15to16|16to15} -alsopass {settle_ns sndr_db}}
+        fail {^glitch_diff_pvs sch -?\S+ FAIL at tt 27; glitch_skew_ps sch \S+ FAIL at tt 27; sndr_ct_loss_db sch \S+ FAIL at tt 27; glitch_worst_step 1[56]to1[56]}}
 }
 fault msb_driver_weak "MSB bus buffer at L 2: D4 ~5 ns late" [list patch [msb_buffer 2]] {
     {{spec sch sndr_mid_loss_db -benches {dc_transfer transient} -form short -alsopass {settle_ns sndr_db}}

@@ -95,3 +95,15 @@ proc plot::spectrum {png series M} {
     }
     plot::run spectrum $png "set xlabel 'FFT bin (bin 3 = 2.34 MHz signal, fs = 50 MS/s, 64 points)'\nset ylabel 'dBc'\nset yrange \[-80:5\]\nset xrange \[0:33\]\nset key bottom right opaque box\nplot [join $p {, }]"
 }
+
+# glitch impulse versus carry-bit skew: series of {label xs ys}; the limit
+# drawn as +-limit lines
+proc plot::glitch_skew {png series limit} {
+    set p {}; set i 0
+    foreach s $series {
+        lassign $s label xs ys
+        lappend p "'[plot::dat glitch [incr i] $xs $ys]' w lp pt 7 ps 0.6 lw 1.5 t '$label'"
+    }
+    foreach v [list $limit -$limit] { lappend p "$v w l dt 2 lc rgb 'red' notitle" }
+    plot::run glitch_skew $png "set xlabel 'carry bit arrival vs the other bits (ps; + = late)'\nset ylabel 'differential glitch impulse (pV.s)'\nset key top left opaque box\nplot [join $p {, }]"
+}

@@ -3,6 +3,8 @@
 #   tclsh flow/run_corners.tcl -view sch|ext -dut NETLIST -set full|short \
 #         [-form full|short] [-out build/char] [-jobs N]
 #         [-benches {dc_transfer ...}] [-corners {{tt 27} ...}] [-benchdir DIR]
+#         [-collect 1]   (no simulation: recompute the metrics of the runs
+#                         already in <out>/<view>, e.g. after a metric change)
 # One ngspice process per corner (models loaded once), corners in parallel.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
 # view (replacing earlier rows of the same view). A run that crashes, does
@@ -13,8 +15,8 @@ source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
 source [file join [file dirname [info script]] jobs.tcl]
 
-array set opt [ix::opts {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {}} \
-    "tclsh flow/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR?"]
+array set opt [ix::opts {-view sch -dut {} -set full -form full -out build/char -jobs 0 -benches {} -corners {} -benchdir {} -collect 0} \
+    "tclsh flow/run_corners.tcl ?-view sch|ext? ?-dut NETLIST? ?-set full|short? ?-form full|short? ?-out DIR? ?-jobs N? ?-benches LIST? ?-corners LIST? ?-benchdir DIR? ?-collect 0|1?"]
 foreach k {-set -form} { if {$opt($k) ni {full short}} { ix::usage "tclsh flow/run_corners.tcl ... $k full|short" "$k '$opt($k)'" } }
 if {![string is integer -strict $opt(-jobs)]} { ix::usage "tclsh flow/run_corners.tcl ... -jobs N" "-jobs '$opt(-jobs)'" }
 ix::need ngspice
@@ -31,20 +33,34 @@ set queue {}
 foreach ct $corners {
     lassign $ct c t
     set dir [file normalize [file join $opt(-out) $opt(-view) ${c}_$t]]
-    file delete -force $dir
-    deck::write $dir $opt(-dut) $c $t $opt(-form)
+    if {!$opt(-collect)} {
+        file delete -force $dir
+        deck::write $dir $opt(-dut) $c $t $opt(-form)
+    }
     lappend queue [list $c $t $dir]
 }
 
 # one ngspice process per corner, polled through its exit-code file
-puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners, $jobs in parallel"
 set t0 [clock seconds]
-set jl {}
-foreach job $queue { lassign $job c t dir; lappend jl [list "$c $t" $dir] }
-set res [mcjobs::run $jl $jobs]
+if {$opt(-collect)} {
+    puts "collecting view '$opt(-view)' at [llength $queue] corners (no simulation)"
+    set res [dict create]
+    foreach job $queue {
+        lassign $job c t dir
+        set rcf [file join $dir ngspice.rc]
+        dict set res "$c $t" [list [expr {[file exists $rcf] ? [string trim [ix::slurp $rcf]] : 255}] 0]
+        file delete [file join $dir FAIL]
+    }
+} else {
+    puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners, $jobs in parallel"
+    set jl {}
+    foreach job $queue { lassign $job c t dir; lappend jl [list "$c $t" $dir] }
+    set res [mcjobs::run $jl $jobs]
+}
 foreach job $queue {
     lassign $job c t dir
-    set log [ix::slurp [file join $dir ngspice.log]]
+    set lf [file join $dir ngspice.log]
+    set log [expr {[file exists $lf] ? [ix::slurp $lf] : ""}]
     set why [ix::log_problems $log [lindex [dict get $res "$c $t"] 0]]
     if {[llength $why]} {
         ix::spit [file join $dir FAIL] "[join $why {; }]\n"

@@ -20,9 +20,10 @@ namespace eval stim {
     variable lead 2           ;# periods before the record starts
     # bit-skew sweep of the glitch part (ps): the carry bit (the most
     # significant bit that changes) arrives this much later (+) or earlier
-    # (-) than the other bits. skews_spec: the spec row's condition, run at
-    # every supply; the rest of the sweep runs at 1.8 V only (hand analysis
-    # 13.3).
+    # (-) than the other bits. skews_spec run at every supply: 0 holds the
+    # glitch row, 0 and +-25 give the skew-tolerance row; the rest of the
+    # sweep (the datasheet's table) runs at 1.8 V in the full form only
+    # (hand analysis 13.2, 13.4).
     variable skews_spec {0 -25 25}
     variable skews_more {-50 50 -100 100 -200 200}
 }

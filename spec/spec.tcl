@@ -123,8 +123,11 @@ spec::row metric gain_sys_pct unit % max 1.4 abs 1 bench dc_transfer \
 # section 13). Glitch impulse and SNDR loss are measured against the ideal
 # single-pole response (flow/dynamic.tcl), at VDD 1.62, 1.8 and 1.98 V.
 spec::row metric glitch_diff_pvs unit pV.s max 40.0 abs 1 bench transient \
-    cond "glitch impulse, differential: integral of v(t) - v_ideal(t) over the update period, steps 7<->8, 15<->16, 23<->24, 300 ps data edges, carry bit 0 and +-25 ps from the other bits, worst of 1.62/1.8/1.98 V" \
+    cond "glitch impulse, differential: integral of v(t) - v_ideal(t) over the update period, steps 7<->8, 15<->16, 23<->24 both ways, bits aligned at the pins, 300 ps data edges, worst of 1.62/1.8/1.98 V" \
     reason "1 LSB x 1 ns of the differential output (40 mV x 1 ns): the glitch may shift that update's average by 0.05 LSB (the M1 limit, 20 pV.s, is the same rule single-ended)"
+spec::row metric glitch_skew_ps unit ps min 20.0 bench transient \
+    cond "largest carry-bit skew (late or early, every carry step) at which |glitch_diff_pvs| stays <= 40 pV.s, from the impulses at 0 and +-25 ps (linear in skew), worst supply" \
+    reason "a 5-bit register next to the block, one clock, each driver sized for its pin: ~10 ps clock skew + ~10 ps clock-to-output mismatch"
 spec::row metric sndr_mid_loss_db unit dB max 2.37 bench transient \
     cond "64-point record sampled at mid-period (10 ns after each update): SNDR lost to the DAC's own error, 10 log(1 + P_err/P_q) against the ideal rounded record through the fitted pole, worst supply" \
     reason "the brief's 29 dB against the ideal record's 31.37 dB: the DAC may cost 2.37 dB (0.25 LSB rms), here where it can (the settled samples hide it)"

@@ -15,6 +15,7 @@ set steps {
     unit_lint      {tclsh tests/test_lint.tcl}
     unit_check     {tclsh tests/test_check.tcl}
     unit_metrics   {tclsh tests/test_metrics.tcl}
+    unit_dynamic   {tclsh tests/test_dynamic.tcl}
     unit_pinorder  {tclsh tests/test_pinorder.tcl}
     unit_coupling  {tclsh tests/test_coupling.tcl}
     unit_replica   {tclsh tests/test_replica.tcl}
