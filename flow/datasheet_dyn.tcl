@@ -88,7 +88,9 @@ proc dsdyn::section {img} {
             continue
         }
         lassign [dyn::max_skew $cur($view) $lim] late early
-        append T "- $view: **largest carry-bit skew that meets [spec::fmt $lim] pV.s at every corner: $late ps late, $early ps early**\n"
+        lassign [stats $view glitch_skew_ps] tlo
+        append T "- $view: **largest carry-bit skew that meets [spec::fmt $lim] pV.s at every corner: $late ps late, $early ps early** at 1.8 V;\n"
+        append T "  over the three supplies (row glitch_skew_ps, from the impulses at 0 and +-25 ps): $tlo ps\n"
         set xs {}; set ys {}
         foreach {s g} $cur($view) { lappend xs $s; lappend ys [expr {abs($g)}] }
         lappend series [list "$view, worst over corners and steps" $xs $ys]

@@ -105,5 +105,5 @@ proc plot::glitch_skew {png series limit} {
         lappend p "'[plot::dat glitch [incr i] $xs $ys]' w lp pt 7 ps 0.6 lw 1.5 t '$label'"
     }
     foreach v [list $limit -$limit] { lappend p "$v w l dt 2 lc rgb 'red' notitle" }
-    plot::run glitch_skew $png "set xlabel 'carry bit arrival vs the other bits (ps; + = late)'\nset ylabel 'differential glitch impulse (pV.s)'\nset key top left opaque box\nplot [join $p {, }]"
+    plot::run glitch_skew $png "set xlabel 'carry bit arrival vs the other bits (ps; + = late)'\nset ylabel 'differential glitch impulse (pV.s)'\nset key bottom left opaque box\nplot [join $p {, }]"
 }

@@ -63,7 +63,8 @@ check datasheet.pins [expr {![llength $nope]}] " (absent: [expr {[llength $nope]
 set nosec {}
 foreach s {{## Description} {## Pins} {## Specification} {## Area and power} {### Transfer curve}
            {### DNL and INL} {### Settling of the worst step} {### Output spectrum}
-           {### Mismatch (Monte Carlo)} {### Layout}} {
+           {### Mismatch (Monte Carlo)} {### Layout} {## Dynamic performance}
+           {### Glitch impulse versus data skew} {### Dynamic rows at the three supplies}} {
     if {[string first $s $text] < 0} { lappend nosec $s }
 }
 check datasheet.sections [expr {![llength $nosec]}] " (absent: [expr {[llength $nosec] ? $nosec : {none}}])"

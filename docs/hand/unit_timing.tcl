@@ -42,7 +42,7 @@ XU vdd 0 iref d op on ixsteer_unit
 vop op 0 0.3
 von on 0 0.3
 .control
-tran 1p 21n
+tran 2p 21n
 let ip = -i(vop)
 meas tran ifin find ip at=10.9n
 meas tran qr integ ip from=1n to=11n

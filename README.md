@@ -61,6 +61,20 @@ Everything generated goes to `build/` (git-ignored): GDS, .mag, .ext,
 extracted netlists, waveforms, logs, `build/char/results.tsv`
 (view, corner, temp, metric, value) and `build/check.txt`.
 
+## Dynamic rows (M6 items 1-3)
+The transient bench runs at VDD 1.62, 1.8 and 1.98 V (data levels 0 / VDD,
+300 ps edges). `flow/dynamic.tcl` measures the glitch impulse as the field
+defines it, ∫(v − v_ideal) dt over the update period against the single-pole
+step fitted on the full-scale steps of the same run, single-ended and
+differential, at the carry steps 7↔8, 15↔16, 23↔24, with the carry bit 0 and
+±25 ps from the others (every supply) and a skew sweep to ±200 ps (1.8 V,
+full form); and the SNDR loss of the record at mid-period and of the held
+output in continuous time against the ideal record. Rows: `glitch_diff_pvs`
+(bits aligned), `glitch_skew_ps` (skew tolerated), `sndr_mid_loss_db`,
+`sndr_ct_loss_db`, settling and SNDR at 1.62 / 1.98 V; limits in
+docs/hand_analysis.md section 13. `tclsh flow/run_corners.tcl ... -collect 1`
+recomputes the metrics of existing runs without simulating.
+
 ## How the characterisation runs
 For each corner (tt, ss, ff, sf, fs × −40, 27, 125 °C) `flow/deck.tcl` writes
 one deck that loads the models once and runs every bench on one DUT

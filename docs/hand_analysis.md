@@ -4,7 +4,11 @@
 reference diode-connected directly). **Section 12 analyses the M6 change**
 (low-Vt pfet_01v8_lvt sources, reference and dummies; a replica of the
 unit's on-switch in the reference branch) and the rows it added; where it
-changes a figure of sections 1-11, section 12 says so. Studies 2-5 of the
+changes a figure of sections 1-11, section 12 says so. **Section 13** is M6
+items 1-3: the glitch impulse against the ideal step, differential, with
+data skew (it replaces section 10.4's row and resizes the unit's input
+inverter), SNDR rows the DAC can break, and the transients at all three
+supplies. Studies 2-5 of the
 script still run the M1 unit (a copy with the standard device) so that the
 tables below stay reproducible; studies 8-11 run the M6 design.
 
@@ -331,6 +335,12 @@ not check this row, the corner runs do). Worst at 1.8 V: 1.1 + 1.3 =
 
 ### 10.4 Glitch <= 20 pV.s
 
+*(M6: superseded by section 13. The row below measured the area outside
+the monotonic path, single-ended, with 100 ps edges and no skew; the
+glitch rows are now the impulse against the ideal single-pole step,
+differential, limit 40 pV·s = the same 1 LSB × 1 ns rule for the
+differential LSB, 13.4.)*
+
 Requirement: 1 LSB x 1 ns = 20 mV x 1 ns = 20 pV.s. Why it is a sensible
 size: a glitch of area G shifts that update's average output by
 G / T = 20 pV.s / 20 ns = 1 mV = 0.05 LSB, one fifth of the 0.25 LSB
@@ -644,3 +654,312 @@ Changes to figures of sections 1-11: IREF pin 0.58..1.34 V (was
 -0.04..+1.23 % over all supplies (was -1.5..-0.1 %); compliance at
 1.62 V >= 1.04 V (was 1.18 V); INL into 2 kOhm <= 0.041 LSB at 1.62 V
 (sf -40; was ~0.02): all inside their limits.
+
+
+---------------------------------------------------------------------------
+
+## 13. M6 items 1-3: glitch as the field measures it, SNDR that sees the DAC, transients at all supplies
+
+Code: `flow/dynamic.tcl` (the figures), `flow/stimulus.tcl` (the sequence),
+`bench/transient.spice` (three supplies), `flow/datasheet_dyn.tcl` (the
+datasheet's dynamic section); the unit study is
+`tclsh docs/hand/unit_timing.tcl` (writes to `build/hand/timing/`).
+Block figures: schematic, 15 corners, full form, unless stated.
+
+### 13.1 What is measured
+
+**Glitch impulse.** G = ∫ (v(t) − v_ideal(t)) dt over the update period
+(from just before the step's first data edge to just before the next
+step's), v_ideal the single-pole response to the code step,
+v_ideal = v0 + (v1 − v0)(1 − e^(−(t − t0 − td)/τ)) after t0 + td; v0 and v1
+are the waveform's own settled values before and at the end of the window.
+Reported single-ended (OUTP, OUTN: the larger is `glitch_se_pvs`) and
+differential (v(OUTP) − v(OUTN): `glitch_diff_pvs`, the row).
+
+**td and τ are fitted per run** (view, corner, supply, output) on the two
+full-scale steps of the same waveform (0 → 31 and 31 → 0, mean of the two),
+not taken from the load's 2 kΩ × 1 pF. Why: the extracted output carries
+0.1–0.2 pF of its own (τ 2.45 ns instead of 2.0, section 4), and over a
+settled window the impulse depends on td + τ only,
+G = ΔV (td + τ) − ∫ (v1 − v) dt, so an error of 0.1 ns in the reference
+reads as 0.1 ns × ΔV = 2 pV·s per single-ended LSB of step (4 differential),
+a tenth of the limit, for no error of the DAC. The fit takes td + τ from the
+full-scale step's area and τ from the slope of ln|v1 − v| on its tail (20 %
+to 0.5 % left); a full-scale step has no carry, so the fit holds the
+converter's linear response and the carry steps are compared with it.
+Measured: τ = 2.015–2.022 ns (schematic), td = 190–207 ps from the start of
+the data edge (150 ps of it is the edge's half). Averaging the rising and
+falling full-scale steps puts the reference midway between a rising-D and
+a falling-D unit (13.3), which is what a carry step mixes.
+
+**Steps**: the carries into the top bit and into the next one down, both
+directions: 7↔8, 15↔16, 23↔24 (`stim::carry_steps`, derived from the bit
+count: n/4, n/2, 3n/4 of the code range).
+
+**Accuracy.** G is a few pV·s out of a 0.3 V waveform, so the simulator's own
+error matters: with ngspice's default timestep control (trtol 7, reltol
+1e-3) the 15 → 16 differential impulse of the M1 cell read −15.7 pV·s at a
+100 ps maximum step and −26.4 at 50 ps, against −32.5 for a 5 ps
+reference. With trtol 1, reltol 1e-4 (set in `bench/transient.spice`) every
+step and skew is within 0.3 pV·s of the reference at 100 ps (sign-off form)
+and 1.0 pV·s at 200 ps (CI form), at 230 and 130 time points per period
+(the old 50 ps run took 410). The old row's 2–5 pV·s (section 10.4) was
+partly this error.
+
+### 13.2 Stimulus: edges and skew
+
+**Edge: 300 ps linear ramp (240 ps 10–90 %).** The MSB pin drives 16 unit
+inputs: MI1 gate 2.2 µm × 0.15 µm each (~4.5 fF with overlap), ~72 fF,
+plus the D4 bus (~30 fF extracted): ~100 fF. A small user driver (a
+standard-cell buf_4 class output, ~1 kΩ) gives 2.2 RC ≈ 220 ps 10–90 %
+into that; a buf_2 twice that. 300 ps is the realistic fast end, not a
+bench ideal; the glitch grows with the edge (13.3), so slower edges are
+covered by the statement of 13.3.
+
+**Skew.** The carry bit (the most significant bit that changes: D4 at
+15↔16, D3 at 7↔8 and 23↔24) arrives s later (+) or earlier (−) than the
+other bits, whose edges define the update instant. Sweep 0, ±25, ±50,
+±100, ±200 ps at 1.8 V; the row's condition ±25 ps at all three supplies.
+
+### 13.3 Hand analysis of the carry glitch
+
+At a carry into a group of k units (k = 16 at 15 → 16), k units turn on and
+k − 1 turn off. If the on-going group's current moves at t_on and the
+off-going group's at t_off, the output carries the wrong current for the
+difference: per output
+
+    G_SE ≈ −(k − 1/2) · I · R_L · (t_on − t_off) ,   G_diff = 2 G_SE
+    15↔16: 15.5 × 10 µA × 2 kΩ = 0.31 pV·s per ps (SE), 0.62 (diff)
+
+(the half unit: the ideal reference sits midway, 13.1). Two parts make
+t_on − t_off:
+
+1. **Data skew s**: the user's. Measured slope 0.62–0.66 pV·s/ps (diff),
+   as predicted. No switch or driver design removes it: the charge is the
+   current of 15.5 units times s. Only a retiming latch in the unit (a
+   clocked input) or thermometer coding of the top bits does; both belong to
+   the 6-bit block (its decoder and clock), not to this unclocked one.
+2. **The unit's own rise/fall timing δ**: a unit whose D rises switches δ
+   later than one whose D falls. `docs/hand/unit_timing.tcl` measures δ on
+   one unit (charge-equivalent switching instants into 0.3 V):
+
+   | driver | δ, 300 ps edges (15 corners × 3 supplies) | δ, 30 ps edges | MI1 trip Vm/VDD |
+   |---|---|---|---|
+   | M1: MI1 p 1 / n 0.5 | +9 .. +104 ps (fs 125, 1.62 V) | +16 .. +25 ps | TBD |
+   | M6: MI1 p 0.7 / n 1.5 | −34 (sf −40, 1.98 V) .. +33 ps (fs 125, 1.62 V) | −4 .. +7 ps | TBD |
+
+   δ = δ_int + (2 Vm/VDD − 1) · t_edge: the input inverter MI1 turns the
+   ramp into time at its trip point Vm; a rising input crosses Vm at
+   (Vm/VDD) t_edge, a falling one at (1 − Vm/VDD) t_edge. The M1 inverter's
+   Vm sat at 0.55–0.62 VDD, so a rising D (the unit that joins OUTP) was
+   late by up to 104 ps: at fs 125 C the block read ~65 pV·s differential
+   at zero skew, and 32.5 pV·s at tt 27 (the review's 28–36). δ_int (the
+   DB/DD edges and the switch pair's threshold, with sharp edges) is only
+   −4..+25 ps.
+
+**Design change (netlist, unit cell): MI1 p 0.7/0.15, n 1.5/0.15** (was
+1/0.15, 0.5/0.15): centres Vm (TBD) and makes the DB fall faster than it
+rises, which pulls the rising-D unit earlier. δ over 15 corners × 3
+supplies is now −34..+33 ps; at sharp edges −4..+7 ps, so what is left is
+the trip point's corner spread (sf vs fs move the n and p thresholds in
+opposite directions) times the edge. Sizing cannot narrow that spread
+(tried: p 0.42..1, n 0.8..2.1: the spread stays 60–95 ps, the wider devices
+only shave a few ps at more pin load); a differential or latched input
+would. The other remedies named in the issue act on δ_int or on the
+feedthrough: make-before-break levels / a low-crossing driver reshape the
+DB/DD crossing (δ_int is already within ±7 ps); charge-cancelling dummy
+switches cancel the Cgd feedthrough, whose net charge at 15 ↔ 16 is one
+unit's, 0.4 fC × 2 kΩ = 0.8 pV·s; matched driver delays: every unit has
+the same driver, the bits differ only in the load their pins present to
+the user (16:1), which the datasheet states. None of them moves the 60 ps
+spread, so the change stays inside MI1: two device sizes, no new device
+or net. The D4 pin load rises from 16 × 1.5 µm to 16 × 2.2 µm of gate
+width (+47 %).
+
+Block result (schematic, 15 corners × 3 supplies, bits aligned): worst
+differential impulse 22.4 pV·s (sf −40 C; tt 27: 8.3), single-ended 11.6;
+with the M1 driver 32.5 at tt 27 and ~65 at fs 125 C.
+
+### 13.4 The glitch limit, and the rows
+
+**Limit 40 pV·s differential.** The M1 limit (section 10.4) is 1 LSB × 1 ns:
+a glitch may shift that update's average by G/T = 0.05 LSB, a fifth of the
+0.25 LSB static budget. It was written for one output (LSB = 20 mV). The
+differential output's LSB is 2 × 10 µA × 2 kΩ = 40 mV, so the same rule is
+40 pV·s differential; single-ended it stays 20 pV·s (reported beside it:
+the timing glitch is differential, G_SE ≈ G_diff / 2, so it meets 20 with
+the same margin). This restates the rule for the quantity the row now
+holds and does not loosen it: a 20 pV·s differential limit would be a
+different rule (0.025 LSB). It is also far inside the SNDR budget: the
+brief's 29 dB leaves the DAC 0.25 LSB rms (section 5), i.e. a 200 pV·s
+glitch on every update; the 1 LSB × 1 ns rule is the tighter, DNL-like one.
+
+**Two rows.** The data skew is the user's and the glitch grows with it at a
+fixed 0.62 pV·s/ps; the DAC's own part is what it does with aligned data.
+So:
+
+* `glitch_diff_pvs` ≤ 40 pV·s: the DAC's own impulse, bits aligned at the
+  pins (50 % crossings), 300 ps edges, every carry step both ways, worst of
+  the three supplies. Measured ≤ 22.4 pV·s (sf −40 C); M1 driver ~65.
+* `glitch_skew_ps` ≥ 20 ps: the largest carry-bit skew, late or early, at
+  which every carry step still meets 40 pV·s, worst supply. The impulse is
+  linear in the skew (13.3; the sweep confirms it: 0.62–0.66 pV·s/ps from
+  25 to 200 ps), so the impulses at 0 and ±25 ps, run at every supply, give
+  the line and its crossing of the limit. **Limit 20 ps**: what a user gets
+  from a 5-bit register placed next to the block, one clock, each bit's
+  driver sized for its pin's load: ~10 ps of local clock skew plus ~10 ps
+  of clock-to-output mismatch. Skew from a distant source, or from equal
+  drivers on unequal pins (a buf_1-class driver is ~100 ps slower into
+  D4's ~100 fF than into D0's ~6 fF), is not covered: the datasheet gives
+  the pin loads and the skew table. Measured ≥ 24.8 ps (fs 125 C, 1.62 V;
+  49.6 at tt 27); the full sweep at 1.8 V gives 31 ps late / 34 ps early
+  at the worst corner. The M1 driver gave 0 ps at fs 125 C (over the limit
+  with aligned data).
+
+### 13.5 SNDR that sees the DAC
+
+The brief's row samples 1 ns before each update (19 ns = 9.5 τ after the
+edge): a settled record equals the ideal rounded record (31.37 dB) to
+0.01 dB, because the DAC's own error there (INL ~0.01 LSB, settling residue
+0.002 LSB) is ~70 dB below the signal and the 5-bit rounding (0.296 LSB
+rms) hides it. Two rows measure the DAC's own error instead:
+
+**Mid-period SNDR loss (`sndr_mid_loss_db`).** The record sampled 10 ns
+after each update (mid-period). The ideal is the rounded record through the
+same fitted pole (so the linear settling residue, a filter on the signal,
+is not counted as error); the measured spectrum is scaled to the ideal's by
+the ratio of the signal bins (gain removed), and the DAC's error is the
+bin-by-bin difference over the Nyquist band (DC and the signal bin out):
+
+    loss = 10 log10(1 + P_err / P_q)     P_q: the ideal record's noise + distortion
+
+Loss, not the SNDR difference: an error can correlate with the fixed
+rounding pattern and *raise* SNDR (section 5), so SNDR(measured) −
+SNDR(ideal) can pass a DAC with a real error; P_err cannot be negative.
+**Limit 2.37 dB**: the brief's 29 dB against the ideal record's 31.37 dB,
+i.e. the DAC may cost 2.37 dB (P_err = 0.063 LSB², 0.25 LSB rms; the unit
+test plants ±0.25 LSB and reads 2.38 dB). This is the brief's SNDR budget
+applied where the DAC can use it up: at mid-period a slow or late bit is
+still on its way. Measured ≤ 0.0004 dB (schematic), ≤ 0.004 dB (interim
+extracted view, 13.8).
+
+**Continuous-time SNDR loss (`sndr_ct_loss_db`)**, and CT SNDR/SFDR beside
+it in the datasheet. The held differential output itself, resampled at 32
+points per period over the 64-period record (2048 points, one record
+period: coherent, no window), bins 1..32 (0..25 MHz, the Nyquist band of
+the 50 MS/s update). Glitches live here: a glitch G on an update adds an
+in-band error sample of about G/T. Ideal: the rounded codes held for one
+period and filtered by the fitted pole: CT SNDR 32.22–32.25 dB (above
+31.37 because the hold's sinc and the pole attenuate the rounding noise
+near Nyquist). **Limit 0.15 dB**: a glitch at the row's limit (40 pV·s) on
+every update is 40 pV·s / 20 ns = 2 mV = 0.05 LSB (differential) rms in
+band; 10 log10(1 + 0.05² / 0.072) = 0.15 dB (P_q of the CT ideal: 120 LSB²
+/ 10^3.223). A DAC whose dynamic error, spread over the record, exceeds a
+limit-size glitch on every update fails it. Measured ≤ 0.0053 dB
+(schematic; CT SNDR 32.21–32.28 against an ideal 32.24–32.25 dB), ≤ 0.018 dB
+(interim extracted view).
+
+**A 1 % gain error in one unit's drain path cannot fail either loss row,
+and must not.** One MSB unit 1 % low moves every code ≥ 16 by 0.01 LSB: a
+step of 0.01 LSB at mid-scale, after the gain fit ~0.005 LSB rms, P_err ≈
+2.5e-5 LSB²: loss 0.001 dB against 0.08 LSB² of rounding noise. It is
+2 σ of the unit mismatch (σ_u = 0.52 %, 12.4), which the MC row holds
+(DNL sigma 0.029 LSB at 15 → 16): a 1 % unit is a normal unit. No SNDR of a
+5-bit record can resolve it; what would is the DC step current itself
+(the DC bench resolves 1e-4 LSB: DNL at 15 → 16 moves by 0.01 LSB), held
+against a limit a real defect breaks: the DNL row fails a unit error of
+25 % (an open drain: the `drain_open` fault). The loss rows fail at
+0.25 LSB rms (mid) and 0.05 LSB rms in band (CT) of the DAC's own error.
+
+Planted faults (`flow/faults.tcl`), both with the MSB bus D4 reaching its 16
+units through a two-inverter buffer drawn too weak, and with the old rows
+(settling, settled SNDR) required to still pass (`-alsopass`); tt 27 C,
+CI form. The fault table holds the first for the glitch rows and the CT
+row, the second for the mid-period row (the 500 ps fault is a glitch
+problem, invisible 10 ns later: 0.007 dB):
+
+| fault | D4 late by | glitch rows | sndr_ct_loss_db | sndr_mid_loss_db | settle_ns | sndr_db |
+|---|---|---|---|---|---|---|
+| `msb_late500` (buffer L 0.3) | ~500 ps | −367 pV·s FAIL (glitch_skew_ps 0 FAIL) | 0.88 dB FAIL | 0.007 dB | 8.73 ns pass | 31.38 dB pass |
+| `msb_driver_weak` (buffer L 2) | ~5 ns | −3850 pV·s FAIL | 14.0 dB FAIL | 8.44 dB FAIL | 12.3 ns pass | 31.41 dB pass |
+
+### 13.6 Transients at all supplies
+
+The transient bench runs at VDD 1.62, 1.8 and 1.98 V with the data levels at
+0 / VDD (the PWL high level is a deck parameter, `alterparam` + `reset`).
+1.8 V carries the whole sequence (settling, record, glitch at the row's
+skews, the skew sweep in the full form); 1.62 and 1.98 V the same without
+the sweep. New rows: settle_ns and sndr_db at 1.62 / 1.98 V (limits as at
+1.8 V); the glitch and loss rows are the worst of the three supplies.
+
+### 13.7 The extracted view: what the layout must change
+
+The extraction of the current layout (generated before this change) was
+re-simulated with the new MI1 sizes written into its device lines
+(`tclsh docs/hand/ext_glitch.tcl`: the resized devices, old parasitics;
+not a sign-off view). Everything passes except the glitch rows: 45–65
+pV·s differential with aligned bits (tt 27: 52, fs 125: 65, sf −40: 46),
+skew tolerance 0; the extraction with the M1 driver reads 50–70. The
+worst steps are 7↔8 and 23↔24 (the D3 carry), with opposite signs, and in
+the full-scale steps OUTN lags OUTP by 100 ps (fit td 147 vs 249 ps at
+tt 27; schematic: equal). Removing classes of extracted elements one at a
+time (tt 27, aligned bits):
+
+| extracted netlist | worst \|G_diff\| | OUTP / OUTN td |
+|---|---|---|
+| as extracted (new MI1 sizes) | 52.3 (23→24) | 148 / 249 ps |
+| resistances of IREF, D3/D4, OUTP/OUTN shorted | 52.2 / 51.9 / 52.2 | unchanged |
+| all OUT coupling caps, or all IREF coupling caps, removed | 51.6 / 49.3 | unchanged |
+| D bus → unit NS node caps removed (81 caps) | 40.3 | 198 / 201 ps |
+| NS ↔ NS caps between units removed (69 caps) | 34.5 | unchanged |
+| both | 22.6 | 198 / 200 ps |
+| both, and D bus → DB caps | 23.2 (fs 125: 30.6, sf −40: 20.5) | 194 / 197 ps |
+| schematic | 8.3 (fs 125: 20.4, sf −40: 22.4) | 201 / 201 ps |
+
+Mechanism: the D buses cross the NS risers of the units (D0..D3 ~3 fF, D4
+4.2 fF to NS nodes in all) and the NS risers run beside each other (160 fF
+NS–NS in all). A data edge dumps C × 1.8 V into the NS nodes of units that
+are not switching; that charge leaves through whichever switch is on, so
+it lands on OUTP or OUTN according to the static bits: 3 fF × 1.8 V × 2 kΩ
+≈ 11 pV·s per bus edge, with the sign set by D4's state (hence 7↔8 and
+23↔24 opposite). At the full-scale step all five buses rise while every
+unit still feeds OUTN: OUTN's 100 ps lag.
+
+**Layout changes needed (layout/su.tcl, layout/array.tcl; another
+helper's):**
+1. MI1 of every unit: nfet W 0.5 → 1.5 (L 0.15), pfet W 1 → 0.7 (L 0.15);
+   no new device, no new net (`netlist/ixsteer_unit.spice`).
+2. Shield the unit NS nodes from the D buses: D bus to NS coupling below
+   0.3 fF per bus in total (now 3–4.2 fF), e.g. a VSS or VDD track between
+   the D tracks and the NS risers, or the risers on a layer that does not
+   cross the buses; D bus to DB nodes likewise (now D4 4.6 fF, D3 2.3 fF).
+3. NS risers of different units apart or shielded: NS–NS below ~10 fF in
+   total (now 160 fF).
+4. After 2 and 3 the interim view still reads 10 pV·s (fs 125: 30.6
+   against the schematic's 20.4) above the schematic; the glitch-skew row
+   needs the layout to add at most ~3 pV·s at the worst corner
+   (22.4 + 0.62 × 20 = 34.8 of 40 leaves ~5). `make char-ext` with the new
+   rows finds the rest; `build/layout/rc` per-net coupling lists
+   (`flow/coupling.tcl` checks only direct D → OUT coupling, which is
+   0.3 fF and not the path).
+
+### 13.8 Summary of the M6 dynamic rows (schematic, 15 corners × 3 supplies)
+
+| row | limit | why | measured worst (where) | planted fault |
+|---|---|---|---|---|
+| glitch_diff_pvs | ≤ 40 pV·s | 1 diff-LSB × 1 ns (0.05 LSB per update) | 22.4 (sf −40); M1 driver ~65 | msb_late500: −367 |
+| glitch_skew_ps | ≥ 20 ps | a local register, drivers sized per pin | 24.8 (fs 125, 1.62 V) | msb_late500: 0 |
+| sndr_mid_loss_db | ≤ 2.37 dB | the brief's 29 vs 31.37 dB, at mid-period | 0.0004 | msb_driver_weak: 8.44 |
+| sndr_ct_loss_db | ≤ 0.15 dB | a limit-size glitch on every update | 0.0053 (sf −40) | msb_late500: 0.88 |
+| settle_ns_1v62 / _1v98 | ≤ 15 ns | the settling row at the supply limits | 8.61 / 8.60 | - |
+| sndr_db_1v62 / _1v98 | ≥ 29 dB | the SNDR row at the supply limits | 31.38 / 31.37 | - |
+
+The old glitch row (`glitch_pvs`, area outside the monotonic path, single
+ended) is gone: it answered "how far beyond the two codes does the output
+swing", not the glitch impulse, and its 2–5 pV·s was partly the
+simulator's error (13.1). The procedure survives as
+`metrics::excursion_area` for the extractor comparison's lobe table.
+
+Still open: the extracted view (13.7) fails both glitch rows until the
+layout follows; the CI form's glitch figures carry up to 1 pV·s of timestep
+error (13.1).

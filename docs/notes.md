@@ -69,8 +69,30 @@ Two findings concern this sign-off view:
   31-unit array they add up to ~1.7 fF from the drive nets into OUTP. kpex
   keeps them; they move single glitch lobes by up to 2.9 pV·s, and kpex's
   glitch figure is up to 1.5 pV·s (7 % of the 20 pV·s limit) above Magic's.
+  (Written for the M5 glitch row; the lobes are now the excursion table, the
+  glitch rows are the impulse of docs/hand_analysis.md section 13.)
 
 Both are explained with numbers in the comparison; neither changes a
 verdict. klayout-pex also halves same-layer sidewall coupling against Magic
 8.3.629 (a convention change, see there; Magic's value is the credible one
 at these spacings).
+
+## M6 dynamic rows (glitch, SNDR that sees the DAC, all supplies)
+- **The glitch needs tight timestep control.** With ngspice's defaults
+  (trtol 7, reltol 1e-3) the 15→16 impulse read −15.7 (100 ps max step) and
+  −26.4 pV·s (50 ps) against −32.5 of a 5 ps reference; the transient bench
+  sets trtol 1, reltol 1e-4 after every reset (within 0.3 pV·s at 100 ps).
+- **Unit input inverter resized (netlist only so far).** MI1 p 0.7 / n 1.5
+  (was 1 / 0.5) centres its trip point: a rising D no longer switches up to
+  104 ps after a falling one. LVS fails until layout/su.tcl draws the new
+  widths.
+- **The extracted view fails the glitch rows (layout coupling).** The D buses
+  couple 3–4 fF each into the units' NS nodes and the NS risers 160 fF into
+  each other; a data edge's charge leaves through the on-switches of units
+  that do not switch. 45–65 pV·s with aligned bits (limit 40). What the
+  layout must change: docs/hand_analysis.md section 13.7
+  (`tclsh docs/hand/ext_glitch.tcl` reproduces it).
+- **The D pins are unequally loaded** (D4: 16 unit inputs, D0: 1); the skew
+  row assumes each user driver is sized for its pin.
+- **Run time.** The transient is now three supplies and the skew sweep: the
+  full form takes ~3× the old transient, the CI form ~2× (README).
