@@ -1,7 +1,7 @@
 * bench/iref_sens.spice -- sensitivity of the LSB to IREF: the fixture's
 * ideal IREF set to 9, 10 and 11 uA (a +-10 % trim), codes 0 and 31,
 * VDD 1.62, 1.8, 1.98 V.  @@raw sens <vdd> <iref uA> <code> <I(OUTP) nA>
-* flow/metrics.tcl: S = (dLSB / LSB) / (dIREF / IREF), 1 for a DAC whose
+* flow/char/metrics.tcl: S = (dLSB / LSB) / (dIREF / IREF), 1 for a DAC whose
 * gain is IREF's.
 .control
 * ---- iref_sens ----

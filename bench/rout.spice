@@ -4,7 +4,7 @@
 * internal capacitances are open) divides between R_load and Rout:
 *   v = v(outp) = Rout / (Rout + 2k)  ->  G_out = (1 - v) / (2k v)
 *   @@raw rout <vdd> <code> <G_out in nS>
-* flow/metrics.tcl turns G_out(k) and the DC currents of bench/dc_transfer
+* flow/char/metrics.tcl turns G_out(k) and the DC currents of bench/dc_transfer
 * into Rout at full scale and the INL that finite Rout causes into 10 kOhm.
 .control
 * ---- rout ----

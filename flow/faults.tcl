@@ -31,10 +31,13 @@ set SCH [ix::bnet]
 #           {patch EDITS}  copies of the schematic netlists with edits
 #           {file regexp replacement}, each of which must hit
 #   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
-#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-benches B? ?-corner {C T}?
-#           ?-dcsup {1.8 ..}?} (-dcsup: supplies of the DC transfer; a row
-#           held at 1.8 V needs only 1.8, and a clocked block's staircase
-#           costs one transient per supply)
+#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-stepkey K?
+#           ?-benches B? ?-corner {C T}? ?-form full|short? ?-alsopass ROWS?
+#           ?-dcsup {1.8 ..}?} (-step: regexp the metric K, default
+#           dnl_worst_step, must match; -alsopass: rows that must pass in the
+#           same run; -dcsup: supplies of the DC transfer -- a row held at
+#           1.8 V needs only 1.8, and a clocked block's staircase costs one
+#           transient per supply)
 #           or {checker METRIC}
 set ::faults {}
 proc fault {name desc source checks} { lappend ::faults [list $name $desc $source $checks] }
@@ -165,13 +168,14 @@ proc adapter {net merged out} {
 # an error.
 proc chk_spec {ctx view metrics args} {
     upvar 1 ctx c
-    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27} -dcsup {1.8 1.62 1.98}} $args]
+    set a [dict merge {-step {} -benches dc_transfer -corner {tt 27} -form full -stepkey dnl_worst_step -alsopass {} -dcsup {1.8 1.62 1.98}} $args]
     set wantstep [dict get $a -step]; set ct [dict get $a -corner]
+    set stepkey [dict get $a -stepkey]; set alsopass [dict get $a -alsopass]
     set dut [expr {$view eq "sch" ? [need $ctx net "schematic netlist"] : [extracted c]}]
     set dir [file join [dict get $ctx dir] char]
     file delete -force $dir
     set r [step tclsh [ix::tool run_corners.tcl] -view $view -dut $dut -benches [dict get $a -benches] \
-        -corners [list $ct] -out $dir -jobs 1 -dcsup [dict get $a -dcsup]]
+        -corners [list $ct] -out $dir -jobs 1 -form [dict get $a -form] -dcsup [dict get $a -dcsup]]
     if {[lindex $r 0]} { return [list error "DC run did not complete: [lindex $r 1]"] }
     set res [dict create]
     foreach l [split [ix::slurp $dir/results.tsv] \n] {
@@ -182,8 +186,16 @@ proc chk_spec {ctx view metrics args} {
         return [list error "DC run failed: [expr {[dict exists $res run_error] ? [dict get $res run_error] : {no run_ok}}]"]
     }
     set chk [step tclsh [ix::tool check.tcl] -results $dir/results.tsv -views $view \
-        -corners [list $ct] -metrics $metrics]
+        -corners [list $ct] -metrics [concat $metrics $alsopass]]
     set parts {}; set all 1
+    # rows that must still pass: the fault is one only the named rows see
+    foreach m $alsopass {
+        set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
+        if {![regexp "\\s(\\S+)\\s+$ct\\s+\\S+\\s+(pass|FAIL.*)\$" $row -> v verdict]} {
+            return [list error "no checker row for $m: [string range $row 0 100]"]
+        }
+        if {$verdict ne "pass"} { return [list error "$m should pass and does not ($v $verdict): the fault is not the one planted"] }
+    }
     foreach m $metrics {
         set row [lsearch -inline -regexp [split [lindex $chk 2] \n] "^$m\\s+$view\\s"]
         if {![regexp "\\s(\\S+)\\s+$ct\\s+\\S+\\s+(pass|FAIL.*)\$" $row -> v verdict]} {
@@ -195,10 +207,11 @@ proc chk_spec {ctx view metrics args} {
     }
     set line [join $parts "; "]
     if {$wantstep ne {}} {
-        set s [expr {[dict exists $res dnl_worst_step] ? [dict get $res dnl_worst_step] : "missing"}]
-        append line "; dnl_worst_step $s"
-        if {$s ne $wantstep} { set all 0 }
+        set s [expr {[dict exists $res $stepkey] ? [dict get $res $stepkey] : "missing"}]
+        append line "; $stepkey $s"
+        if {![regexp "^($wantstep)\$" $s]} { set all 0 }
     }
+    if {[llength $alsopass]} { append line "; still pass: $alsopass" }
     return [list [expr {$all ? "fail" : "pass"}] $line]
 }
 # the checker itself on a run whose bench lost its .meas

@@ -89,6 +89,29 @@ fault iref_leaker "pull-down keeper on IREF steals reference current" {patch {
     {{spec sch iref_sens -benches iref_sens} fail {^iref_sens sch \S+ FAIL }}
 }
 
+# M6 items 1-3: the dynamic rows (schematic patches; transient bench, CI
+# short form). The MSB bus (D4) reaches its 16 units through a two-inverter
+# buffer drawn too weak: at L 0.3 it delays D4 by ~500 ps (tt 27), at L 2
+# by ~5 ns. The old rows (settling, SNDR of the settled samples) pass both
+# (-alsopass): only the rows measured against the ideal step see them.
+proc msb_buffer {l} {
+    set b {}
+    foreach {n in out} {A D4 D4X B D4X D4S} {
+        append b "XMSL${n}P $out $in VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=$l\n"
+        append b "XMSL${n}N $out $in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=$l\n"
+    }
+    return [list {ixsteer.spice {^(XU4_\d+ VDD VSS IREF) D4 } {\1 D4S }} \
+                 [list ixsteer.spice {^\.ends ixsteer$} "* planted fault: slow MSB buffer\n$b.ends ixsteer"]]
+}
+fault msb_late500 "MSB bus through a slow buffer (L 0.3): D4 ~500 ps late" [list patch [msb_buffer 0.3]] {
+    {{spec sch {glitch_diff_pvs glitch_skew_ps sndr_ct_loss_db} -benches {dc_transfer transient} -form short -stepkey glitch_worst_step -step {15to16|16to15} -alsopass {settle_ns sndr_db}}
+        fail {^glitch_diff_pvs sch -?\S+ FAIL at tt 27; glitch_skew_ps sch \S+ FAIL at tt 27; sndr_ct_loss_db sch \S+ FAIL at tt 27; glitch_worst_step 1[56]to1[56]}}
+}
+fault msb_driver_weak "MSB bus buffer at L 2: D4 ~5 ns late" [list patch [msb_buffer 2]] {
+    {{spec sch sndr_mid_loss_db -benches {dc_transfer transient} -form short -alsopass {settle_ns sndr_db}}
+        fail {^sndr_mid_loss_db sch \S+ FAIL at tt 27}}
+}
+
 # ---- fault sources of this block (f_NAME, called with the fault dir) ----
 proc f_msb_w25 {dir} {
     # the 16 MSB units' sources at W 2.5 (patched copy of the schematic)

@@ -5,6 +5,7 @@
 # the checker reports it as missing (FAIL).
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
+source [file join [file dirname [info script]] dynamic.tcl]
 
 namespace eval metrics {
     variable Rload 2000.0
@@ -128,9 +129,11 @@ proc metrics::settle_time {t y t0 T target band} {
     return [expr {$last - $t0}]
 }
 
-# glitch area: integral of the part of y outside the band [vi, vf] (the
-# monotonic path between old and new value) over one period, in V*s
-proc metrics::glitch_area {t y t0 T vi vf} {
+# excursion area: integral of the part of y outside the band [vi, vf] (the
+# monotonic path between old and new value) over one period, in V*s. Not the
+# glitch impulse (that is flow/char/dynamic.tcl's, against the ideal step); used
+# by the extractor comparison to show single lobes.
+proc metrics::excursion_area {t y t0 T vi vf} {
     set lo [expr {min($vi, $vf)}]; set hi [expr {max($vi, $vf)}]
     set area 0.0; set tp {}; set ep 0.0
     foreach tt $t yy $y {
@@ -177,54 +180,52 @@ proc metrics::sndr_sfdr {x M} {
 # ideal figures of the quantised record itself (what a perfect DAC gives)
 proc metrics::ideal_sndr_sfdr {} { return [metrics::sndr_sfdr [stim::sine_codes] $stim::M] }
 
-# Record samples: differential voltage 1 ns before each update
+# Record samples: differential voltage 1 ns before each update (the
+# clock edge of a clocked block)
 proc metrics::record {t p n} {
     set T $stim::T; set rs [stim::record_start]; set x {}
     for {set i 0} {$i < $stim::N} {incr i} {
-        set ts [expr {($rs + $i + 1) * $T - 1e-9}]
+        set ts [expr {[stim::tu [expr {$rs + $i + 1}]] - 1e-9}]
         lappend x [expr {[metrics::interp $t $p $ts] - [metrics::interp $t $n $ts]}]
     }
     return $x
 }
 
-proc metrics::tran {wavefile raw} {
+# settling, SNDR and SFDR of the waveform at one supply (the DC targets of
+# the same supply); metric names carry the supply suffix (1.8 V: none)
+proc metrics::tran {wavefile raw {vsup 1.8} {sfx {}}} {
     set fs [ix::b fscode]
     variable Rload
     set out [dict create]
     if {![file exists $wavefile]} { return $out }
     lassign [metrics::read_wave $wavefile] t p n
     if {[llength $t] < 100} { return $out }
-    set rows [metrics::codes_of $raw 1.8]
+    set rows [metrics::codes_of $raw $vsup]
     if {$rows eq {}} { return $out }
     # DC targets of each code on each output, and the LSB in volts
     set vp {}; set vn {}
     foreach r $rows { lappend vp [expr {[lindex $r 1] * $Rload}]; lappend vn [expr {[lindex $r 2] * $Rload}] }
     set vlsb [expr {([lindex $vp $fs] - [lindex $vp 0]) / double($fs)}]
     set codes [stim::codes]; set T $stim::T
-    set worst 0.0; set gl 0.0
+    set worst 0.0
     foreach s $stim::settle_steps {
         lassign $s idx name
-        set t0 [expr {$idx * $T}]
-        set cnew [lindex $codes $idx]; set cold [lindex $codes [expr {$idx - 1}]]
+        set t0 [stim::tu $idx]
+        set cnew [lindex $codes $idx]
         set ts 0.0
         foreach y [list $p $n] tv [list $vp $vn] {
             set st [metrics::settle_time $t $y $t0 $T [lindex $tv $cnew] [expr {0.5 * $vlsb}]]
             set ts [expr {max($ts, $st)}]
-            if {$name in {15to16 16to15}} {
-                set g [metrics::glitch_area $t $y $t0 $T [lindex $tv $cold] [lindex $tv $cnew]]
-                set gl [expr {max($gl, $g)}]
-            }
         }
-        dict set out settle_${name}_ns [expr {$ts * 1e9}]
+        dict set out settle_${name}_ns$sfx [expr {$ts * 1e9}]
         set worst [expr {max($worst, $ts)}]
     }
-    dict set out settle_ns [expr {$worst * 1e9}]
-    dict set out glitch_pvs [expr {$gl * 1e12}]
+    dict set out settle_ns$sfx [expr {$worst * 1e9}]
     set x [metrics::record $t $p $n]
     set r [metrics::sndr_sfdr $x $stim::M]
     if {$r ne {}} {
-        dict set out sndr_db [lindex $r 0]
-        dict set out sfdr_db [lindex $r 1]
+        dict set out sndr_db$sfx [lindex $r 0]
+        dict set out sfdr_db$sfx [lindex $r 1]
     }
     return $out
 }
@@ -376,7 +377,11 @@ proc metrics::of_run {dir} {
     set f [open $logf]; set log [read $f]; close $f
     lassign [metrics::parse_log $log] raw scalars
     set out [metrics::dc $raw]
-    set out [dict merge $out [metrics::tran [file join $dir tr_wave.txt] $raw]]
+    foreach {v sfx wf} {1.8 {} tr_wave.txt 1.62 _1v62 tr_wave_1v62.txt 1.98 _1v98 tr_wave_1v98.txt} {
+        set out [dict merge $out [metrics::tran [file join $dir $wf] $raw $v $sfx]]
+    }
+    # glitch impulse, mid-period and continuous-time SNDR (flow/char/dynamic.tcl)
+    set out [dict merge $out [dyn::of_run $dir]]
     set out [dict merge $out [metrics::iface $raw $scalars [metrics::parse_extra $log]]]
     # set-up and hold of a clocked block: the worst of the bits measured
     foreach kind {setup hold} {

@@ -14,6 +14,7 @@
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] plot.tcl]
 source [ix::tool spec.tcl]
+source [file join [file dirname [info script]] datasheet_dyn.tcl]
 
 array set opt [ix::opts [list -set full -out [ix::bpath datasheet.md] -img [ix::bpath img] -char [ix::bld char] \
                -mc [ix::bld mc] -layout [ix::bld layout] -work [ix::bld datasheet]] \
@@ -204,7 +205,7 @@ if {$best eq {}} {
         set R $metrics::Rload
         set vp [expr {[lindex $trows $cnew 1] * $R}]; set vn [expr {[lindex $trows $cnew 2] * $R}]
         set band [expr {0.5 * ([lindex $trows 31 1] - [lindex $trows 0 1]) * $R / 31.0}]
-        set why [plot::settling $png $series [expr {$idx * $stim::T}] $stim::T [list $vp $vn] $band "step $sname, $ct C"]
+        set why [plot::settling $png $series [stim::tu $idx] $stim::T [list $vp $vn] $band "step $sname, $ct C"]
         fig settling $png $why $cap
     }
 }
@@ -350,6 +351,7 @@ append D "**$nrow rows, [expr {$nrow - $nbad}] pass in every view, $nbad with a 
 append D "### Conditions\n\n$C\n"
 append D "## IREF interface\n\n$I\n"
 append D "## Gain, supply rejection and output resistance\n\n$G\n"
+append D "## Dynamic performance\n\n[dsdyn::section $opt(-img)]\n"
 append D "## Area and power\n\nArea (layout bounding box): $area mm^2 (limit 0.015 mm^2).\n\n"
 append D "| view | IDD typ (mA) | IDD max over corners (mA) | power typ at 1.8 V (mW) | IDD avg, 50 MS/s record, typ (mA) |\n|---|---|---|---|---|\n[join $pw \n]\n\n"
 append D "## Plots\n\n### Transfer curve\n\n[dict get $figs transfer]\n\n"
