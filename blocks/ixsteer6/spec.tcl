@@ -54,6 +54,10 @@ spec::row metric iref_v unit V min 0.45 bench iref \
     cond "V(IREF) with 10 uA drawn, lowest of VDD 1.62/1.8/1.98 V" \
     reason "as ixsteer (a user's nfet 4/2 sink needs 0.38 V + 70 mV); hand 5: 0.586 V worst"
 foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
+    spec::row metric settle_ns$sfx unit ns max 15.0 bench transient \
+        cond "as settling, VDD $v V (data and clock levels 0 / VDD)" reason "supply-limit check of the settling row"
+    spec::row metric sndr_db$sfx unit dB min 35.0 bench transient \
+        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row"
     spec::row metric lsb_ua$sfx unit uA min 4.5 max 5.5 bench dc_transfer \
         cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
     spec::row metric fs_ua$sfx unit uA min 283.5 max 346.5 bench dc_transfer \
@@ -63,3 +67,19 @@ foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
     spec::row metric inl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
         cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
 }
+
+# ---- dynamic rows (issue M6's definitions, flow/char/dynamic.tcl): glitch
+# impulse and SNDR loss against the ideal single-pole response, at VDD 1.62,
+# 1.8 and 1.98 V; update instants at the CLK edge
+spec::row metric glitch_diff_pvs unit pV.s max 20.0 abs 1 bench transient \
+    cond "glitch impulse, differential: integral of v(t) - v_ideal(t) over the clock period, every segment boundary 7<->8 .. 55<->56 (the major carry 31<->32 among them) both ways, 300 ps data and clock edges, worst of 1.62/1.8/1.98 V" \
+    reason "issue M8: at most half of ixsteer's (40 pV.s, same edges); also ixsteer's rule, 1 LSB x 1 ns of the differential output (20 mV x 1 ns); hand 7"
+spec::row metric glitch_skew_ps unit ps min 20.0 bench transient \
+    cond "largest data skew (the carry bit late or early) at which |glitch_diff_pvs| stays <= 20 pV.s, from the impulses at 0 and +-25 ps, worst supply" \
+    reason "as ixsteer (a user's register: ~20 ps of skew); the flip-flops retime the lines, so skew inside the set-up/hold window does not reach the output"
+spec::row metric sndr_mid_loss_db unit dB max 1.57 bench transient \
+    cond "64-point record sampled at mid-period (10 ns after each CLK edge): SNDR lost to the DAC's own error against the ideal rounded record through the fitted pole, worst supply" \
+    reason "the 35 dB row against the ideal 6-bit record's 36.57 dB: the DAC may cost 1.57 dB (0.22 LSB rms, hand 11)"
+spec::row metric sndr_ct_loss_db unit dB max 0.15 bench transient \
+    cond "held differential output, continuous time, Nyquist band (bins 1..32 of the record): SNDR lost to the DAC's own error against the ideal held record through the fitted pole, worst supply" \
+    reason "ixsteer's rule: a glitch at the row's limit on every update (0.05 LSB of the 20 ns period) costs 10 log(1 + 0.05^2/P_q) with P_q ~0.07 LSB^2 the ideal held record's in-band error: 0.15 dB"
