@@ -6,8 +6,12 @@
 #   make faults       planted faults, one row per fault
 #   make mc RUNS=N SEED=S
 #   make kpex         second extractor (klayout-pex) against Magic
+#   make cosim        mixed-signal co-simulation (d_cosim + Verilator) of the
+#                     blocks that have one, against their all-transistor view
 # BLOCK=name restricts any target to one block (blocks/<name>/); without it
-# a per-block target runs for every block in turn.
+# a per-block target runs for every block in turn that takes it (a block's
+# descriptor may list its stages, and only blocks with a co-simulation
+# description take cosim: flow/stage.tcl prints which are skipped).
 # Every target builds what it needs: file targets (GDS, extracted netlists,
 # stamp files of the characterisation and MC runs) are remade only when
 # missing or older than their sources, so `make faults` or `make check` on
@@ -16,7 +20,8 @@ SHELL   := /bin/bash
 TCLSH   := tclsh
 BLOCKS  := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
 PERBLOCK := signoff faults mc datasheet layout drc lvs wellcheck extract pinorder lef png \
-            char-sch char-ext check views rcfull coupling extraction-doc kpex kpex-quick
+            char-sch char-ext check views rcfull coupling extraction-doc kpex kpex-quick \
+            cosim
 SET     ?= full
 FORM    ?= $(SET)
 RUNS    ?= 30
@@ -42,7 +47,10 @@ clean:
 ifeq ($(BLOCK),)
 # ---- no block named: run the target for every block, report all ----------
 $(PERBLOCK):
-	@rc=0; for b in $(BLOCKS); do echo "==== $@ BLOCK=$$b"; \
+	@rc=0; for b in $(BLOCKS); do \
+	    $(TCLSH) flow/stage.tcl -block $$b $@; s=$$?; \
+	    if [ $$s = 3 ]; then continue; elif [ $$s != 0 ]; then rc=1; continue; fi; \
+	    echo "==== $@ BLOCK=$$b"; \
 	    $(MAKE) --no-print-directory $@ BLOCK=$$b || rc=1; done; exit $$rc
 else
 # ---- one block --------------------------------------------------------------
@@ -148,6 +156,16 @@ views: $(SCHOK)
 # the datasheet is written whatever the verdicts (check.tcl is the gate)
 datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
 	$(TCLSH) flow/views/datasheet.tcl -set $(SET)
+
+# mixed-signal co-simulation (flow/cosim/): the Verilog digital part in
+# d_cosim (Verilator model built in $(B)/cosim/ by vlnggen) drives the
+# transistor-level core; DC per code, settling and glitch against the
+# all-transistor block at tt 27, ss 125, ff -40; the decoder alone in
+# d_cosim against its Icarus results. Fails clearly for a block without a
+# co-simulation description.
+cosim: setup
+	$(TCLSH) flow/cosim/decoder_cosim.tcl
+	$(TCLSH) flow/cosim/cosim.tcl -jobs $(JOBS)
 
 # second extractor: klayout-pex (2.5D) on the same GDS, compared with Magic
 # net by net, device by device and figure by figure (flow/kpex/kpex_flow.tcl)

@@ -25,6 +25,11 @@ namespace eval ix {
 #     bits    resolution                   unary  MSBs thermometer-decoded
 #     clock   clock pin ("" = unclocked)    lsb    nominal LSB current (A)
 #     netlist top netlist (under netlist/)  iref   reference current (A)
+#   optional keys:
+#     stages  the per-block stages (make targets) the block has so far;
+#             absent = all of them (ix::takes)
+#     cosim   its co-simulation description (flow/cosim/); absent = the
+#             block has no co-simulation
 proc ix::blocks {} {
     variable root
     set l {}
@@ -54,6 +59,18 @@ proc ix::b {key} {
         data   { set l {}; for {set i 0} {$i < [dict get $desc bits]} {incr i} { lappend l D$i }; return $l }
         default { return [dict get $desc $key] }
     }
+}
+# does the block take a per-block stage (make target)? Returns "" when it
+# does, else the reason why not (printed by flow/stage.tcl and tests/run.tcl)
+proc ix::takes {stage} {
+    variable desc; variable block
+    if {$stage eq "cosim" && ![dict exists $desc cosim]} {
+        return "blocks/$block/block.tcl has no co-simulation description ('cosim')"
+    }
+    if {[dict exists $desc stages] && $stage ni [dict get $desc stages]} {
+        return "not among the stages of blocks/$block/block.tcl ([dict get $desc stages])"
+    }
+    return ""
 }
 # paths: the block's own folder, its top netlist, its build folder
 proc ix::bpath {args} { variable root; variable block; return [file join $root blocks $block {*}$args] }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # flow/setup.tcl -- check prerequisites, install the Debian packages the
-# project needs (gnuplot for the datasheet plots), fail with one line.
+# project needs (gnuplot for the datasheet plots; g++, make and verilator for
+# the co-simulation's Verilator build), fail with one line.
 source [file join [file dirname [info script]] common.tcl]
 ix::posargs "tclsh flow/setup.tcl" 0 0
 ix::pdk
@@ -9,9 +10,11 @@ foreach t {ngspice magic netgen klayout iverilog xschem} {
 }
 # Debian packages: command -> package
 set need {}
-foreach {cmd pkg} {gnuplot gnuplot-nox} {
+# (the co-simulation's Verilator build: flow/cosim/cosim_env.tcl)
+foreach {cmd pkg} {gnuplot gnuplot-nox c++ g++ g++ g++ make make verilator verilator} {
     if {[auto_execok $cmd] eq ""} { lappend need $pkg }
 }
+set need [lsort -unique $need]
 if {[llength $need]} {
     puts "setup: installing Debian packages: $need"
     if {[catch {exec apt-get update -qq 2>@1} e]} { puts "setup: apt-get update: $e" }
@@ -19,6 +22,10 @@ if {[llength $need]} {
         ix::die "apt-get install $need failed: [lindex [split $e \n] end]"
     }
 }
+# what ngspice's vlnggen needs (compiler, make, Verilator 5, the vlnggen
+# script with its shim and headers): one FAIL line when anything is missing
+source [file join [file dirname [info script]] cosim cosim_env.tcl]
+set cenv [cosimenv::check]
 # klayout-pex (second extractor, M10) needs Python >= 3.12: a venv in
 # build/ with the pinned version and what it depends on (pip resolves them)
 source [file join [file dirname [info script]] kpex kpex_env.tcl]
@@ -35,4 +42,4 @@ if {[kpexenv::version] ne $kpexenv::pin} {
     }
     if {[kpexenv::version] ne $kpexenv::pin} { ix::die "klayout-pex $kpexenv::pin not importable after install (see $log)" }
 }
-puts "PASS setup: PDK_ROOT=$::env(PDK_ROOT), tools present, klayout-pex [kpexenv::version]"
+puts "PASS setup: PDK_ROOT=$::env(PDK_ROOT), tools present, klayout-pex [kpexenv::version], Verilator [dict get $cenv verilator] with vlnggen"

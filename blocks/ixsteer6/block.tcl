@@ -1,0 +1,51 @@
+# blocks/ixsteer6/block.tcl -- what the shared flow needs to know of ixsteer6
+# (keys: flow/common.tcl, ix::use_block). 6-bit segmented (3 binary LSBs +
+# 3 thermometer-decoded MSBs), clocked: D0..D5 are sampled at the rising
+# edge of CLK (blocks/ixsteer6/README.md).
+#
+# stages: the per-block flow stages this block has so far. The layout and
+# the corner characterisation of ixsteer6 are not written yet (design
+# branch, hand analysis section 13), so only the co-simulation runs; the
+# other per-block targets skip it and say so (flow/stage.tcl).
+#
+# cosim: the mixed-signal co-simulation (issue M9, flow/cosim/). The
+# Verilog of the digital part runs in ngspice's d_cosim (Verilator model)
+# and drives the transistor-level analog part, a subcircuit of the same
+# netlist as the all-transistor block.
+#   verilog  the digital top's sources (first: the top's file)
+#   top      its top module (one module: one d_cosim instance per deck)
+#   decoder  {file module} of the combinational decoder alone (checked in
+#            d_cosim against its Icarus results and the expected file)
+#   expected the decoder's one expected-output file (tests/cases/)
+#   icarus_tb the decoder's Icarus testbench (tests/cases/)
+#   core     the analog subcircuit the Verilog drives, and its pin order
+#   digital  the transistor subcircuit the Verilog stands for
+#   lines    the retimed lines (Verilog outputs = core inputs) with the
+#            number of units each one steers
+#   steps    code steps whose settling and glitch are compared (the
+#            major carry and every segment boundary, both ways, and full
+#            scale); short: the one step of the CI short form
+set ix::desc {
+    subckt  ixsteer6
+    pins    {VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN}
+    bits    6
+    unary   3
+    clock   CLK
+    lsb     5e-6
+    iref    10e-6
+    netlist ixsteer6.spice
+    stages  {cosim}
+    cosim {
+        verilog   {verilog/ixsteer6_digital.v verilog/ixsteer6_decoder.v}
+        top       ixsteer6_digital
+        decoder   {verilog/ixsteer6_decoder.v ixsteer6_decoder}
+        expected  tests/cases/ixsteer6_decoder_expected.txt
+        icarus_tb tests/cases/ixsteer6_decoder_tb.v
+        core      ixsteer6_core
+        core_pins {VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN}
+        digital   ixsteer6_digital
+        lines     {B0 1 B1 2 B2 4 T1 8 T2 8 T3 8 T4 8 T5 8 T6 8 T7 8}
+        steps     {0 63 63 0 7 8 8 7 15 16 16 15 23 24 24 23 31 32 32 31 39 40 40 39 47 48 48 47 55 56 56 55}
+        short     {31 32}
+    }
+}
