@@ -20,6 +20,10 @@
 #   icarus_tb the decoder's Icarus testbench (tests/cases/)
 #   core     the analog subcircuit the Verilog drives, and its pin order
 #   digital  the transistor subcircuit the Verilog stands for
+#   flop, lineload, clkbuf  cells of the edge deck that measures the
+#            transistor flip-flop's output edge (flop: VDD VSS CK D Q; the
+#            load of one line: N x a cell VDD VSS IN; the clock buffer:
+#            inverters VDD VSS A Y): the dac_bridge takes that edge
 #   lines    the retimed lines (Verilog outputs = core inputs) with the
 #            number of units each one steers
 #   steps    code steps whose settling and glitch are compared (the
@@ -44,6 +48,9 @@ set ix::desc {
         core      ixsteer6_core
         core_pins {VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN}
         digital   ixsteer6_digital
+        flop      ixsteer6_dff
+        lineload  {ixsteer6_pad 8}
+        clkbuf    {ixsteer6_inv ixsteer6_inv2}
         lines     {B0 1 B1 2 B2 4 T1 8 T2 8 T3 8 T4 8 T5 8 T6 8 T7 8}
         steps     {0 63 63 0 7 8 8 7 15 16 16 15 23 24 24 23 31 32 32 31 39 40 40 39 47 48 48 47 55 56 56 55}
         short     {31 32}
