@@ -24,30 +24,38 @@ set common {
     unit_coupling  {tclsh tests/test_coupling.tcl}
     unit_replica   {tclsh tests/test_replica.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
+    unit_cosim_deck {tclsh tests/test_cosim_deckcheck.tcl}
+    unit_cosim_env {tclsh tests/test_cosim_env.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
 }
-# block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>
+# block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>.
+# Each names the stage (make target) it belongs to: a block whose
+# descriptor does not take that stage skips it (ix::takes; printed as
+# SKIP, counted neither as passed nor as failed).
 set perblock {
-    layout         {make layout}
-    drc            {make drc}
-    lvs            {make lvs}
-    wellcheck      {make wellcheck}
-    extract        {make extract}
-    pinorder       {make pinorder}
-    coupling       {make coupling}
-    lef            {make lef}
-    rcfull         {make rcfull}
-    extraction_doc {tclsh flow/phys/extraction_doc.tcl -check 1}
-    kpex_quick     {make kpex-quick}
-    char_sch       {make char-sch SET=short}
-    char_ext       {make char-ext SET=short}
-    mc_short       {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
-    mc_repro       {tclsh tests/test_mc_repro.tcl -ref @B@/mc}
-    spec_check     {make check SET=short}
-    faults         {make faults}
-    views          {tclsh tests/test_views.tcl}
-    datasheet      {tclsh tests/test_datasheet.tcl}
+    layout         layout          {make layout}
+    drc            drc             {make drc}
+    lvs            lvs             {make lvs}
+    wellcheck      wellcheck       {make wellcheck}
+    extract        extract         {make extract}
+    pinorder       pinorder        {make pinorder}
+    coupling       coupling        {make coupling}
+    lef            lef             {make lef}
+    rcfull         rcfull          {make rcfull}
+    extraction_doc extraction-doc  {tclsh flow/phys/extraction_doc.tcl -check 1}
+    kpex_quick     kpex-quick      {make kpex-quick}
+    char_sch       char-sch        {make char-sch SET=short}
+    char_ext       char-ext        {make char-ext SET=short}
+    mc_short       mc              {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
+    mc_repro       mc              {tclsh tests/test_mc_repro.tcl -ref @B@/mc}
+    spec_check     check           {make check SET=short}
+    faults         faults          {make faults}
+    views          views           {tclsh tests/test_views.tcl}
+    datasheet      datasheet       {tclsh tests/test_datasheet.tcl}
+    cosim_decoder  cosim           {tclsh flow/cosim/decoder_cosim.tcl}
+    cosim_short    cosim           {tclsh flow/cosim/cosim.tcl -form short -jobs 3}
+    cosim_fault    cosim           {tclsh tests/test_cosim_fault.tcl}
 }
 set blocks [ix::blocks]; set only ""
 if {[lindex $argv 0] eq "-block"} {
@@ -58,8 +66,14 @@ if {[llength $argv] > 1} { puts "FAIL run: usage: tclsh tests/run.tcl ?-block NA
 set only [lindex $argv 0]
 set steps {}
 foreach {name cmd} $common { lappend steps $name $cmd {} }
+set skipped {}
 foreach b $blocks {
-    foreach {name cmd} $perblock { lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b }
+    ix::use_block $b
+    foreach {name stage cmd} $perblock {
+        set why [ix::takes $stage]
+        if {$why ne ""} { lappend skipped $b:$name $why; continue }
+        lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b
+    }
 }
 
 set pass 0; set fail 0; set t00 [clock seconds]
@@ -86,6 +100,12 @@ foreach {name cmd blk} $steps {
     }
     if {[string match *spec_check $name]} { puts $out }
 }
+set nskip 0
+foreach {name why} $skipped {
+    if {$only ne "" && ![string match $only $name] && ![string match $only [lindex [split $name :] end]]} continue
+    puts [format "SKIP %-24s %s" $name $why]; incr nskip
+}
+if {$nskip} { puts "$nskip step(s) skipped: their block does not take the stage (not counted as passed)" }
 puts "total [expr {[clock seconds] - $t00}] s"
 set f [open [file join $logdir summary.txt] w]; puts $f "$pass passed, $fail failed"; close $f
 puts "$pass passed, $fail failed"

@@ -29,6 +29,8 @@
 #   steps    code steps whose settling and glitch are compared (the
 #            major carry and every segment boundary, both ways, and full
 #            scale); short: the one step of the CI short form
+#   plant    the planted fault of tests/test_cosim_fault.tcl: decoder
+#            output LINE inverted at CODE (a patched copy in build/)
 set ix::desc {
     subckt  ixsteer6
     pins    {VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN}
@@ -54,5 +56,6 @@ set ix::desc {
         lines     {B0 1 B1 2 B2 4 T1 8 T2 8 T3 8 T4 8 T5 8 T6 8 T7 8}
         steps     {0 63 63 0 7 8 8 7 15 16 16 15 23 24 24 23 31 32 32 31 39 40 40 39 47 48 48 47 55 56 56 55}
         short     {31 32}
+        plant     {T5 37}
     }
 }

@@ -59,6 +59,8 @@ if {$why ne ""} { ix::die "block $ix::block has no co-simulation: $why" }
 set plant [dict get $o -plant]
 if {$plant ne "" && ![regexp {^(\w+):(\d+)$} $plant -> pline pcode]} { ix::usage $usage "bad -plant '$plant' (e.g. T5:37)" }
 ix::pdk; ix::need ngspice
+# what vlnggen needs, before any ngspice starts (one FAIL line)
+cosimenv::check
 set t00 [clock seconds]
 
 # tolerances (docs/cosim.md gives the reasons)

@@ -79,9 +79,9 @@ proc cosimenv::check {} {
 # compiler lines of the build), log.
 proc cosimenv::build {out top sources {extra {}}} {
     variable scrub
-    set env [cosimenv::check]
-    set vl [dict get $env vlnggen]
-    set key "top $top\nextra $extra\nverilator [dict get $env verilator]\ncompiler [dict get $env compiler]\nvlnggen [ix::slurp $vl]\n"
+    set cenv [cosimenv::check]
+    set vl [dict get $cenv vlnggen]
+    set key "top $top\nextra $extra\nverilator [dict get $cenv verilator]\ncompiler [dict get $cenv compiler]\nvlnggen [ix::slurp $vl]\n"
     foreach s $sources {
         if {![file exists $s]} { ix::die "Verilog source $s not found" }
         append key "== [file tail $s]\n[ix::slurp $s]\n"

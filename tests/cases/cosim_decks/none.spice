@@ -1,0 +1,3 @@
+* deckcheck case: no d_cosim at all (must fail)
+r1 a 0 1k
+.end
