@@ -19,20 +19,8 @@
 # (flow/jobs.tcl). Every cosim deck is checked for exactly one d_cosim
 # instance with delay=1p before it runs (flow/cosim/deckcheck.tcl).
 #
-# Figures and tolerances (docs/cosim.md gives the reasons and the
-# measured numbers):
-#   DC     I(OUTP), I(OUTN) per code at the end of its period: the two views
-#          agree within 0.01 LSB
-#   settle settling to +-0.5 LSB, measured from the CLK edge and from the
-#          mean switching time of the lines (tsw). The Verilog flip-flops
-#          switch all lines together at the edge; the transistor ones one
-#          clock-to-Q later and spread by the flops' differences. Checked:
-#          the settling from tsw agrees within the transistor lines' tcq
-#          spread + 25 ps
-#   glitch differential impulse against the RC response to the ideal step
-#          put at tsw (cwave::step). Checked: agreement within the impulse
-#          the transistor lines' skew can make (sum |dVd_k| |t_k - tsw|)
-#          + 0.05 pV s
+# Figures and tolerances: flow/cosim/compare.tcl; reasons and measured
+# numbers: docs/cosim.md.
 # A crashed or non-converged run, a missing waveform or a figure that
 # cannot be measured is a FAIL naming corner and view. Results:
 # build/<block>/cosim/<form>/report.txt.
@@ -41,6 +29,7 @@ source [file join [file dirname [info script]] cosim_env.tcl]
 source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] deckcheck.tcl]
+source [file join [file dirname [info script]] compare.tcl]
 set usage "tclsh flow/cosim/cosim.tcl ?-block NAME? ?-form full|short? ?-corners {{tt 27} ...}? ?-plant LINE:CODE? ?-jobs N?"
 set o [ix::opts {-form full -corners "" -plant "" -jobs 3} $usage]
 set form [dict get $o -form]
@@ -62,22 +51,6 @@ ix::pdk; ix::need ngspice
 # what vlnggen needs, before any ngspice starts (one FAIL line)
 cosimenv::check
 set t00 [clock seconds]
-
-# tolerances (docs/cosim.md gives the reasons)
-#   DC: 0.01 LSB (the issue's figure; measured agreement ~2e-4 LSB)
-#   glitch: the two views differ by the line skew's impulse (the Verilog
-#     lines switch together, the transistor flops' do not), which each
-#     view's measured line times predict (cwave::step "skew"); the rest
-#     is the edge shape (the bridge's ramp and the flop's edge share their
-#     50 % point and 10-90 % time, not their shape: each switching unit's
-#     switch moves by up to edge_frac of the edge time) and the numerics
-#     (glitch_floor: the spread of the figure over time-step settings)
-#   settling (from the lines' switching): the lines' tcq spread in each
-#     view, plus the glitch tolerance turned into time at the step's
-#     height (an impulse difference dG moves the tail by dG / dVd)
-set tol_dc_lsb   0.01
-set edge_frac    0.05
-set glitch_floor 0.3e-12
 
 # ---- decks and runs ----------------------------------------------------------------
 # Per corner: the edge deck and the all-transistor deck start at once; the
@@ -191,85 +164,15 @@ while {[llength $queue] || [dict size $active]} {
     }
 }
 
-# ---- comparison --------------------------------------------------------------------
-set lsb [ix::b lsb]
-set fails {}
+# ---- comparison (flow/cosim/compare.tcl) ------------------------------------------
+set fails {}; set sum {}
 set rep "co-simulation of $ix::block ($form form, model $vname): [dict get $cs top].v in d_cosim + [dict get $cs core] vs all-transistor [ix::b subckt]\n"
-proc ps {x} { return [format %.1f [expr {$x * 1e12}]] }
 foreach c $corners {
     set cn [cname $c]
-    set w {}
-    foreach v [list tran cosim] d [list tran cosim_$vname] {
-        set wf [file join $out $cn $d wave.txt]
-        set x [expr {[file exists $wf] ? [cwave::read $wf] : {}}]
-        if {$x eq {}} { ix::die "$cn:$v: no or short waveform ($wf)" }
-        dict set w $v $x
-    }
-    # DC per code
-    set dt [cwave::dc [dict get $w tran] $codes]
-    set dc [cwave::dc [dict get $w cosim] $codes]
-    set worst 0.0; set wcode 0; set nbad 0
-    append rep "\n== $cn\nflip-flop edge (10-90 %, bridges): rise [ps [dict get $edges $cn rise]] ps, fall [ps [dict get $edges $cn fall]] ps\n"
-    append rep "DC per code: I(OUTP) tran, cosim (uA), difference (LSB) on OUTP and OUTN\n"
-    for {set k 0} {$k < [ix::b ncodes]} {incr k} {
-        if {![dict exists $dt $k] || ![dict exists $dc $k]} { ix::die "$cn: code $k not read" }
-        lassign [dict get $dt $k] tp tn; lassign [dict get $dc $k] cp cn_
-        set ep [expr {($cp - $tp) / $lsb}]; set en [expr {($cn_ - $tn) / $lsb}]
-        set e [expr {max(abs($ep), abs($en))}]
-        append rep [format "  code %2d  %9.4f %9.4f  %+.5f %+.5f\n" $k [expr {$tp * 1e6}] [expr {$cp * 1e6}] $ep $en]
-        if {$e > $worst} { set worst $e; set wcode $k }
-        if {$e > $tol_dc_lsb} {
-            incr nbad
-            lappend fails "$cn code $k: DC differs by [format %+.3f [expr {abs($ep) >= abs($en) ? $ep : $en}]] LSB on [expr {abs($ep) >= abs($en) ? "OUTP" : "OUTN"}] (cosim [format %.3f [expr {$cp * 1e6}]] uA vs transistor [format %.3f [expr {$tp * 1e6}]] uA; limit $tol_dc_lsb LSB)"
-        }
-    }
-    append rep [format "DC worst |difference| %.2e LSB at code %d (limit %.2f LSB), %d code(s) outside\n" $worst $wcode $tol_dc_lsb $nbad]
-    set dcsum($cn) [list $worst $wcode $nbad]
-    # steps
-    append rep "steps: settling (ns, from the CLK edge) tran / cosim; settling from tsw: difference, limit (ps);\n"
-    append rep "       glitch (pV s) tran / cosim, difference, limit; transistor tcq min..max (ps); bridge tcq (ps)\n"
-    foreach s $steps {
-        lassign $s n a b
-        set r [dict create]
-        foreach v {tran cosim} {
-            set x [cwave::step [dict get $w $v] $v $n $a $b]
-            if {[dict exists $x error]} { lappend fails "$cn step $a->$b ($v): [dict get $x error]"; set r {}; break }
-            dict set r $v $x
-        }
-        if {$r eq {}} continue
-        set T_ [dict get $r tran]; set C_ [dict get $r cosim]
-        # the same lines must switch, the same way
-        set lt [lsort [dict keys [dict get $T_ lines]]]; set lc [lsort [dict keys [dict get $C_ lines]]]
-        if {$lt ne $lc} {
-            lappend fails "$cn step $a->$b: lines switching differ (transistor: $lt; cosim: $lc)"
-            continue
-        }
-        set tq [dict get $T_ tcq]; set cq [dict get $C_ tcq]
-        set spt [expr {[tcl::mathfunc::max {*}$tq] - [tcl::mathfunc::min {*}$tq]}]
-        set spc [expr {[tcl::mathfunc::max {*}$cq] - [tcl::mathfunc::min {*}$cq]}]
-        set vlsb [expr {$lsb * $cbench::RL}]
-        set nsw 0
-        foreach l $lt { incr nsw [dict get $cs lines $l] }
-        set tedge [expr {([dict get $edges $cn rise] + [dict get $edges $cn fall]) / 2}]
-        set dskew [expr {[dict get $C_ skew] - [dict get $T_ skew]}]
-        set dg [expr {[dict get $C_ glitch] - [dict get $T_ glitch]}]
-        set tolg [expr {abs($dskew) + $nsw * 2 * $vlsb * $edge_frac * $tedge + $glitch_floor}]
-        set ds [expr {[dict get $C_ settle_sw] - [dict get $T_ settle_sw]}]
-        set dvd [expr {max(abs([dict get $T_ dvd]), $vlsb)}]
-        set tols [expr {$spt + $spc + $tolg / $dvd}]
-        append rep [format "  %2d->%-2d settle %.3f / %.3f  d(sw) %+6.1f lim %6.1f | glitch %+7.3f / %+7.3f  d %+.3f lim %.3f (skew t %+.3f c %+.3f) | tcq %s..%s | bridge %s..%s\n" \
-            $a $b [expr {[dict get $T_ settle] * 1e9}] [expr {[dict get $C_ settle] * 1e9}] [ps $ds] [ps $tols] \
-            [expr {[dict get $T_ glitch] * 1e12}] [expr {[dict get $C_ glitch] * 1e12}] [expr {$dg * 1e12}] [expr {$tolg * 1e12}] \
-            [expr {[dict get $T_ skew] * 1e12}] [expr {[dict get $C_ skew] * 1e12}] \
-            [ps [tcl::mathfunc::min {*}$tq]] [ps [tcl::mathfunc::max {*}$tq]] [ps [tcl::mathfunc::min {*}$cq]] [ps [tcl::mathfunc::max {*}$cq]]]
-        lappend stepsum($cn) [list $a $b [dict get $T_ settle] [dict get $C_ settle] $ds $tols [dict get $T_ glitch] [dict get $C_ glitch] $dg $tolg $tq]
-        if {abs($ds) > $tols} {
-            lappend fails "$cn step $a->$b (code $b): settling from the line switching differs by [ps $ds] ps (transistor [format %.3f [expr {[dict get $T_ settle_sw] * 1e9}]] ns, cosim [format %.3f [expr {[dict get $C_ settle_sw] * 1e9}]] ns; limit [ps $tols] ps)"
-        }
-        if {abs($dg) > $tolg} {
-            lappend fails "$cn step $a->$b (code $b): glitch differs by [format %+.3f [expr {$dg * 1e12}]] pV s (transistor [format %+.3f [expr {[dict get $T_ glitch] * 1e12}]], cosim [format %+.3f [expr {[dict get $C_ glitch] * 1e12}]]; limit [format %.3f [expr {$tolg * 1e12}]] pV s)"
-        }
-    }
+    set r [ccompare::corner [file join $out $cn] $cn $vname $codes $steps [dict get $edges $cn]]
+    append rep [dict get $r rep]
+    set fails [concat $fails [dict get $r fails]]
+    lappend sum "$cn [format %.1e [dict get $r worst]] LSB (code [dict get $r wcode])"
 }
 append rep "\nrun times (s):"
 dict for {k v} $timing { append rep [format " %s %.0f" $k $v] }
@@ -284,6 +187,4 @@ if {[llength $fails]} {
     foreach f $fails { puts "  $f" }
     ix::die "[llength $fails] disagreement(s) between co-simulation and transistor level: [lindex $fails 0] (report $rf)"
 }
-set w {}
-foreach c $corners { lassign $dcsum([cname $c]) x k; lappend w "[cname $c] [format %.1e $x] LSB (code $k)" }
-puts "PASS cosim: $ix::block ($form, [llength $corners] corner(s), [llength $steps] step(s)): DC per code within $tol_dc_lsb LSB (worst [join $w {, }]), settling and glitch within their limits; report $rf ($dt s)"
+puts "PASS cosim: $ix::block ($form, [llength $corners] corner(s), [llength $steps] step(s)): DC per code within $ccompare::tol_dc_lsb LSB (worst [join $sum {, }]), settling and glitch within their limits; report $rf ($dt s)"
