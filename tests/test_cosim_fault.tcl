@@ -23,6 +23,8 @@ set units [dict get $cs lines $line]
 
 proc run {args} {
     set rc [catch {exec tclsh {*}$args 2>@1} out]
+    # exec appends its own line when the child exits non-zero
+    regsub {\nchild process exited abnormally$} [string trim $out] "" out
     return [list $rc $out]
 }
 # 1. the decoder alone
@@ -41,7 +43,7 @@ set last2 [lindex [split [string trim $out2] \n] end]
 if {!$rc} { ix::die "block: planted $line at code $code NOT detected: $last2" }
 set dcl [lsearch -all -inline -regexp [split $out2 \n] {code \d+: DC differs}]
 if {![llength $dcl]} { ix::die "block: failed, but not on the DC comparison: $last2" }
-set codes [lsort -unique [lmap l $dcl {regexp -inline {code \d+} $l}]]
+set codes [lsort -unique [lmap l $dcl {lindex [regexp -inline {code \d+} $l] 0}]]
 if {$codes ne [list "code $code"]} { ix::die "block: DC disagreement at [join $codes {, }], expected only code $code" }
 if {![regexp {DC differs by ([-+0-9.]+) LSB} [lindex $dcl 0] -> d] || abs(abs($d) - $units) > 0.5} {
     ix::die "block: code $code differs by [expr {[info exists d] ? $d : "?"}] LSB, the planted line steers $units units"
