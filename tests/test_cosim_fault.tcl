@@ -7,7 +7,10 @@
 #      (d_cosim against Icarus and the expected file), and
 #   2. flow/cosim/cosim.tcl (short form, tt 27) fail naming that code, on
 #      the DC comparison against the all-transistor block, and no other
-#      code.
+#      code;
+#   3. flow/cosim/cosim.tcl (short form) fail on the step comparison when
+#      one retimed line of the Verilog top is taken out of its flip-flop
+#      (descriptor: cosim retime LINE): the step's switching lines differ.
 # A crash, a missing result or a FAIL for another reason is a FAIL of
 # this test, never a "caught" fault.
 #   tclsh tests/test_cosim_fault.tcl ?-block NAME?
@@ -48,4 +51,14 @@ if {$codes ne [list "code $code"]} { ix::die "block: DC disagreement at [join $c
 if {![regexp {DC differs by ([-+0-9.]+) LSB} [lindex $dcl 0] -> d] || abs(abs($d) - $units) > 0.5} {
     ix::die "block: code $code differs by [expr {[info exists d] ? $d : "?"}] LSB, the planted line steers $units units"
 }
-puts "PASS test_cosim_fault: $line inverted at code $code caught by the decoder alone ([string range $last 0 160]...) and by the block comparison: [string trim [lindex $dcl 0]]"
+# 3. the timing fault: the step comparison must name the short step
+set rline [dict get $cs retime]
+lassign [dict get $cs short] sa sb
+lassign [run [file join $root flow cosim cosim.tcl] -block $ix::block -form short -plant retime:$rline] rc out3
+set last3 [lindex [split [string trim $out3] \n] end]
+if {!$rc} { ix::die "block: $rline taken out of its flip-flop NOT detected: $last3" }
+set stl [lsearch -all -inline -regexp [split $out3 \n] "step $sa->$sb \\(code $sb\\):"]
+if {![llength $stl] || ![string match *$rline* [lindex $stl 0]]} {
+    ix::die "block: the unclocked $rline was not caught by the step comparison $sa->$sb: $last3"
+}
+puts "PASS test_cosim_fault: $line inverted at code $code caught by the decoder alone ([string range $last 0 160]...) and by the block comparison: [string trim [lindex $dcl 0]]; $rline unclocked caught: [string trim [lindex $stl 0]]"

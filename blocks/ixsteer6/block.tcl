@@ -29,8 +29,9 @@
 #   steps    code steps whose settling and glitch are compared (the
 #            major carry and every segment boundary, both ways, and full
 #            scale); short: the one step of the CI short form
-#   plant    the planted fault of tests/test_cosim_fault.tcl: decoder
-#            output LINE inverted at CODE (a patched copy in build/)
+#   plant    the planted faults of tests/test_cosim_fault.tcl (patched
+#            copies in build/): {LINE CODE} decoder output LINE inverted
+#            at CODE; retime: the LINE taken out of its flip-flop
 set ix::desc {
     subckt  ixsteer6
     pins    {VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN}
@@ -57,5 +58,6 @@ set ix::desc {
         steps     {0 63 63 0 7 8 8 7 15 16 16 15 23 24 24 23 31 32 32 31 39 40 40 39 47 48 48 47 55 56 56 55}
         short     {31 32}
         plant     {T5 37}
+        retime    T4
     }
 }

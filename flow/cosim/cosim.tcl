@@ -9,7 +9,9 @@
 #   short (make test): tt 27; the staircase and its one step (the carry)
 #   -plant LINE:CODE  the Verilog decoder with output LINE inverted at CODE
 #         (a patched copy in build/): the comparison must fail naming CODE
-#         (tests/test_cosim_fault.tcl)
+#   -plant retime:LINE  the Verilog top with LINE taken out of its
+#         flip-flop (a timing fault: the DC comparison cannot see it, the
+#         step comparison must) (both: tests/test_cosim_fault.tcl)
 #
 # Per corner three decks (flow/cosim/bench.tcl): the flip-flop edge deck
 # first (the dac_bridges take its edge), then the all-transistor block and
@@ -30,7 +32,7 @@ source [file join [file dirname [info script]] bench.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 source [file join [file dirname [info script]] deckcheck.tcl]
 source [file join [file dirname [info script]] compare.tcl]
-set usage "tclsh flow/cosim/cosim.tcl ?-block NAME? ?-form full|short? ?-corners {{tt 27} ...}? ?-plant LINE:CODE? ?-jobs N?"
+set usage "tclsh flow/cosim/cosim.tcl ?-block NAME? ?-form full|short? ?-corners {{tt 27} ...}? ?-plant LINE:CODE|retime:LINE? ?-jobs N?"
 set o [ix::opts {-form full -corners "" -plant "" -jobs 3} $usage]
 set form [dict get $o -form]
 if {$form ni {full short}} { ix::usage $usage "no form '$form'" }
@@ -46,7 +48,7 @@ if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 3} { ix::usage $u
 set why [ix::takes cosim]
 if {$why ne ""} { ix::die "block $ix::block has no co-simulation: $why" }
 set plant [dict get $o -plant]
-if {$plant ne "" && ![regexp {^(\w+):(\d+)$} $plant -> pline pcode]} { ix::usage $usage "bad -plant '$plant' (e.g. T5:37)" }
+if {$plant ne "" && ![regexp {^(\w+):(\w+)$} $plant -> pline pcode]} { ix::usage $usage "bad -plant '$plant' (e.g. T5:37 or retime:T4)" }
 ix::pdk; ix::need ngspice
 # what vlnggen needs, before any ngspice starts (one FAIL line)
 cosimenv::check
@@ -114,11 +116,19 @@ set cs [ix::b cosim]
 set srcs [lmap f [dict get $cs verilog] {ix::bpath $f}]
 set vname design
 if {$plant ne ""} {
-    lassign [dict get $cs decoder] dfile dmod
-    set dsrc [ix::bpath $dfile]
     set pdir [ix::bld cosim plant_src ${pline}_$pcode]
     file mkdir $pdir
-    set patched [cosimenv::plant $dsrc $pdir $pline $pcode [ix::b bits]]
+    if {$pline eq "retime"} {
+        # the digital top (first Verilog file) with line pcode unclocked
+        set dsrc [lindex $srcs 0]
+        set patched [cosimenv::plant_retime $dsrc $pdir $pcode]
+    } else {
+        # the decoder with output pline inverted at code pcode
+        lassign [dict get $cs decoder] dfile dmod
+        set dsrc [ix::bpath $dfile]
+        if {![string is integer -strict $pcode]} { ix::usage $usage "bad -plant '$plant' (e.g. T5:37 or retime:T4)" }
+        set patched [cosimenv::plant $dsrc $pdir $pline $pcode [ix::b bits]]
+    }
     set srcs [lmap f $srcs {expr {$f eq $dsrc ? $patched : $f}}]
     set vname plant_${pline}_$pcode
 }

@@ -153,3 +153,21 @@ proc cosimenv::plant {src dir line code nbits} {
     ix::spit $path [string map [list "assign $line = $rhs;" $new] $text]
     return $path
 }
+
+# a copy of the Verilog digital top with one retimed LINE taken out of its
+# flip-flop (it follows the decoder at once, half a period before the
+# clock edge): the planted timing fault, which the DC comparison cannot
+# see and the step comparison must. "LINE <= x;" in the clocked block
+# becomes a combinational "always @* LINE = x;". Returns the copy's path.
+proc cosimenv::plant_retime {src dir line} {
+    set text [ix::slurp $src]
+    if {![regexp "(\\m$line <= (\\w+);)" $text -> stmt rhs]} {
+        ix::die "planted fault: no '$line <= ...;' in $src"
+    }
+    set text [string map [list $stmt "/* $line taken out of its flip-flop: PLANTED FAULT */"] $text]
+    set i [string last "endmodule" $text]
+    set text "[string range $text 0 [expr {$i - 1}]]    always @* $line = $rhs;  // PLANTED FAULT\n[string range $text $i end]"
+    set path [file join $dir [file tail $src]]
+    ix::spit $path $text
+    return $path
+}
