@@ -331,8 +331,8 @@ The worst is **6.93 pV·s**, ratio 0.26. At the major carry it is 0.19.
   instead), so the LSB segment follows the data pins half a period
   early. G = −1432 / +1420 pV·s at 31↔32, 100 × the limit: caught.
 * `nopad`: the load pads removed. The binary lines then lead by a few
-  tens of ps: up carries −7.1 pV·s, down −2.0 pV·s at 31↔32, worst
-  −9.1 pV·s. This is measurable but still under the limit. The pads buy
+  tens of ps: at 31↔32 up −7.18 pV·s, down −1.95 pV·s; worst
+  −9.15 pV·s. This is measurable but still under the limit. The pads buy
   symmetry and 25 % of the worst case; they are not what passes the row.
 
 Layout note: ixsteer's extracted glitch was dominated by data-line
