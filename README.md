@@ -45,6 +45,25 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 `make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
 (`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
 
+## Mixed-signal co-simulation (ixsteer6, issue M9)
+
+```
+make cosim BLOCK=ixsteer6   # Verilog digital part in ngspice d_cosim (Verilator via vlnggen)
+                            # driving the transistor core, vs the all-transistor block:
+                            # DC per code (0.01 LSB), settling and glitch of 16 steps,
+                            # tt 27 / ss 125 / ff -40; the decoder alone vs Icarus
+make cosim                  # every block whose descriptor has a co-simulation
+```
+A block's descriptor (`blocks/<name>/block.tcl`) says whether it has a
+co-simulation (`cosim`) and, optionally, which per-block stages it has
+so far (`stages`); the Makefile's loop over blocks and `tests/run.tcl`
+skip a block for a stage it does not take and say so (`SKIP`, never
+counted as passed). ixsteer6 has only `cosim` yet. The Verilator model is
+built in `build/ixsteer6/cosim/model/`; set-up installs g++, make and
+verilator. `make test` runs the short form (tt 27), the decoder alone and
+the planted faults. Benches, flags, limits and their reasons, measured
+agreement and run times: `docs/cosim.md`.
+
 ## Where things are
 | folder | what |
 |---|---|
@@ -55,6 +74,7 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 | `layout/` | Magic Tcl generator of the layout (parameters, one proc per device) |
 | `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |
 | `docs/` | hand analysis, mismatch study, layout map, extraction note, datasheet |
+| `flow/cosim/` | co-simulation (d_cosim + Verilator): environment and build, benches, figures, comparison, deck check, decoder alone |
 | `tests/` | test runner (`run.tcl`) and unit tests; `tests/cases/` our own inputs |
 
 Everything generated goes to `build/` (git-ignored): GDS, .mag, .ext,
