@@ -271,7 +271,7 @@ the one expected file.
 
 | what | wall time |
 |---|---|
-| `make cosim BLOCK=ixsteer6` (full: 3 corners, 6 long decks + 3 edge decks, 3 at once; decoder alone) | 14.4 min (864 s of flow/cosim/cosim.tcl: transistor decks 424–444 s, cosim decks 384–407 s each) + 13 s decoder |
+| `make cosim BLOCK=ixsteer6` (full: 3 corners, 6 long decks + 3 edge decks, 3 at once; decoder alone) | 14.4 min in the work tree (864 s of flow/cosim/cosim.tcl: transistor decks 424–444 s, cosim decks 384–407 s each, load ~10) + 13 s decoder; **17.5 min on a fresh clone** (set-up with the klayout-pex venv install, model builds, transistor decks 587–631 s, cosim 349–356 s; same figures to the last digit) |
 | short form (tt 27, staircase + the 31→32 step; 2 long decks in parallel) | 165 s (transistor 165 s, cosim 69 s) |
 | `tests/test_cosim_fault.tcl` (3 runs: decoder, block DC, block timing; the transistor run is reused) | 100–220 s |
 | decoder alone | 13 s (11 s of it the Verilator build) |
