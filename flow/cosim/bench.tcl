@@ -11,64 +11,73 @@
 # (2 kOhm || 1 pF on each output, returned through 0 V ammeters) live only
 # here, in the bench.
 #
-# Timing (every deck): period T = 20 ns (50 MS/s, the block's rate). Code
-# n of the sequence is on the data pins from n T (200 ps edges); CLK rises
-# at n T + T/2 (half a period of set-up; 200 ps edges), so the output for
+# Timing (every deck): period T (20 ns, 50 MS/s, the block's rate, in the
+# step decks; 15 ns in the staircase, see "periods"). Code n of the
+# sequence is on the data pins from n T (200 ps edges); CLK rises at
+# n T + T/2 (half a period of set-up; 200 ps edges), so the output for
 # code n is valid from that edge to the next. Each code is read 0.2 ns
-# before the next CLK edge, 19.7 ns after its own: ~9.8 tau of the
-# 2 kOhm x 1 pF load (tau = 2 ns), so a 1 LSB staircase step has settled
-# to e^-9.8 ~ 6e-5 LSB (<< 0.01 LSB), and the block's flip-flops hold a
-# defined state (they have none in a DC operating point). The sequence
-# starts with a lead-in period of code 0 (the first edge defines the
-# flops' state), then the staircase 0..63 (DC per code), then, in the full
-# form, the steps of the descriptor (settling and glitch).
+# before the next CLK edge, and the block's flip-flops hold a defined
+# state (they have none in a DC operating point). Every sequence
+# starts with two lead-in periods of code 0 (the first edge defines the
+# flops' state).
+# Two decks per view: "dc", the staircase 0..63 (DC per code), and
+# "step", the steps whose settling and glitch are compared (full form:
+# every step pair of the descriptor; short form: its one short step), each
+# step's first code held at least one period before it.
 namespace eval cbench {
     variable vdd   1.8
     variable edge  200e-12
+    # the period of each kind of deck. step: 20 ns, the block's 50 MS/s.
+    # dc: 15 ns; a code is read 14.7 ns after its edge, 7 tau of the load
+    # with the core's own output capacitance (tau ~2.08 ns, from the
+    # full-scale step): a 1 LSB staircase step has settled to ~9e-4 LSB
+    # (<< 0.01 LSB) and the two views' residuals differ by less than
+    # (their switching-time difference / tau) of that, ~1.3e-4 LSB. The
+    # staircase is the bulk of the short form's time: 25 % saved
+    variable periods {dc 15e-9 step 20e-9}
     variable T     20e-9
     variable RL    2000.0
     variable CL    1e-12
     variable tread 0.2e-9
-    # time step control, the same in every deck so that the two views
-    # integrate alike (docs/cosim.md, measured at tt 27 on the 7->8 carry):
+    # time step control, the same in both views so that they integrate
+    # alike (docs/cosim.md, measured at tt 27 on the 7->8 carry):
     #   method=gear  the trapezoidal rule rings on the flip-flop outputs
     #                (lines undershot to -0.1 V and back, a numerical
     #                oscillation) and moved the transistor glitch by 1.8 pV s
-    #   reltol=1e-4  at 1e-3 the glitch moved by 1.1 pV s with the step
+    #   reltol=1e-4  in the step decks: at 1e-3 the glitch moved by
+    #                1.1 pV s. The staircase keeps ngspice's 1e-3: its
+    #                readings are settled levels (1e-3 and 1e-4 agree to
+    #                2e-4 LSB) and it runs in half the iterations
     #   tmax 2 ns plus a grid of forced time points (cbench::grid): 100 ps
-    #                through every period whose step is evaluated (finer,
-    #                50 ps, changed the glitch by < 0.1 pV s), and the CLK
-    #                edge and the read time of every period; the staircase
-    #                periods between run at the simulator's own steps
-    variable options ".option method=gear reltol=1e-4"
+    #                through every evaluated step's period (finer, 50 ps,
+    #                changed the glitch by < 0.1 pV s), and the CLK edge
+    #                and the read time of every period
+    variable options {dc ".option method=gear" step ".option method=gear reltol=1e-4"}
     variable tmax  2e-9
     variable grid  100e-12
 }
 
 # ---- the code sequence ---------------------------------------------------------
-# returns {codes steps}: codes, one per period (index 0 = lead-in);
-# steps: list of {index from to} evaluated for settling and glitch.
-# form short: the staircase, and its one step of the descriptor's "short";
-# full: the staircase, then every step pair of the descriptor.
-proc cbench::sequence {form} {
+# kind dc: {codes {}}; kind step: {codes steps}, steps a list of
+# {index from to} (index = the period of the new code). form: full|short.
+proc cbench::sequence {kind form} {
     set cs [ix::b cosim]
-    set codes {0}
-    for {set c 0} {$c < [ix::b ncodes]} {incr c} { lappend codes $c }
-    set steps {}
-    if {$form eq "short"} {
-        lassign [dict get $cs short] a b
-        set i [lsearch -exact $codes $b]
-        if {$i < 1 || [lindex $codes [expr {$i - 1}]] != $a} { error "short step $a->$b is not in the staircase" }
-        lappend steps [list $i $a $b]
-        return [list $codes $steps]
+    set codes {0 0}
+    if {$kind eq "dc"} {
+        for {set c 0} {$c < [ix::b ncodes]} {incr c} { lappend codes $c }
+        return [list $codes {}]
     }
-    foreach {a b} [dict get $cs steps] {
+    set pairs [expr {$form eq "short" ? [dict get $cs short] : [dict get $cs steps]}]
+    set steps {}
+    foreach {a b} $pairs {
         if {[lindex $codes end] != $a} { lappend codes $a }
         lappend codes $b
         lappend steps [list [expr {[llength $codes] - 1}] $a $b]
     }
     return [list $codes $steps]
 }
+# set the period for a kind of deck (writers and readers call it first)
+proc cbench::use {kind} { variable T; variable periods; set T [dict get $periods $kind] }
 # times of period n: the CLK edge's 50 % point, and the read time
 proc cbench::t_clk {n} { variable T; variable edge; return [expr {$n * $T + $T / 2 + $edge / 2}] }
 proc cbench::t_read {n} { variable T; variable tread; return [expr {($n + 1) * $T + $T / 2 - $tread}] }
@@ -98,11 +107,11 @@ proc cbench::linenode {view line} {
 proc cbench::lines {} { return [dict keys [dict get [ix::b cosim] lines]] }
 
 # deck header: models at the corner, the block's netlist, options
-proc cbench::header {title corner temp} {
+proc cbench::header {title corner temp kind} {
     set d "* $title -- written by flow/cosim (ix::block [set ix::block]), $corner [expr {$temp}] C\n"
     append d ".lib [ix::models] $corner\n.temp $temp\n"
     append d ".include [ix::bnet]\n"
-    append d "$cbench::options\n"
+    append d "[dict get $cbench::options $kind]\n"
     return $d
 }
 
@@ -150,8 +159,9 @@ proc cbench::control {codes view} {
 }
 
 # the all-transistor block: the top subcircuit on the contract pins
-proc cbench::deck_tran {corner temp codes steps} {
-    set d [cbench::header "all-transistor [ix::b subckt]" $corner $temp]
+proc cbench::deck_tran {corner temp kind codes steps} {
+    cbench::use $kind
+    set d [cbench::header "all-transistor [ix::b subckt], $kind deck" $corner $temp $kind]
     append d [cbench::sources $codes]
     set pins {}
     foreach p [ix::b pins] {
@@ -164,10 +174,11 @@ proc cbench::deck_tran {corner temp codes steps} {
 # the co-simulated block. model: dict from cosimenv::build (so, inputs,
 # outputs); edges: dict rise/fall (s, 10-90 %) of the transistor
 # flip-flop output at this corner
-proc cbench::deck_cosim {corner temp codes steps model edges} {
+proc cbench::deck_cosim {corner temp kind codes steps model edges} {
+    cbench::use $kind
     variable vdd
     set cs [ix::b cosim]
-    set d [cbench::header "co-simulated [ix::b subckt]: Verilog [dict get $cs top] in d_cosim + transistor [dict get $cs core]" $corner $temp]
+    set d [cbench::header "co-simulated [ix::b subckt], $kind deck: Verilog [dict get $cs top] in d_cosim + transistor [dict get $cs core]" $corner $temp $kind]
     append d [cbench::sources $codes]
     set ins [dict get $model inputs]; set outs [dict get $model outputs]
     foreach l [cbench::lines] { if {$l ni $outs} { ix::die "the Verilog top [dict get $cs top] has no output $l (outputs: $outs)" } }
@@ -213,8 +224,9 @@ proc cbench::deck_cosim {corner temp codes steps model edges} {
 # clkbuf); D toggles, Q rises then falls.
 proc cbench::deck_edge {corner temp} {
     variable vdd; variable edge; variable T
+    cbench::use step
     set cs [ix::b cosim]
-    set d [cbench::header "flip-flop output edge" $corner $temp]
+    set d [cbench::header "flip-flop output edge" $corner $temp step]
     append d "vvdd vdd 0 $vdd\n"
     append d "vclk clk 0 pulse(0 $vdd [format %.5e [expr {$T / 2}]] $edge $edge [format %.5e [expr {$T / 2 - $edge}]] [format %.5e $T])\n"
     append d "vd d 0 pwl(0 0 [format %.5e $T] 0 [format %.5e [expr {$T + $edge}]] $vdd [format %.5e [expr {2 * $T}]] $vdd [format %.5e [expr {2 * $T + $edge}]] 0)\n"

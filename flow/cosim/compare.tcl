@@ -47,25 +47,29 @@ namespace eval ccompare {
 }
 proc ccompare::ps {x} { return [format %.1f [expr {$x * 1e12}]] }
 
-# dir: the corner's run folder (tran/ and cosim_<vname>/ in it); cn: its
-# name; edges: the flip-flop edge dict. Returns a dict: rep (report
+# dir: the corner's run folder (tran_dc/, tran_step/, cosim_dc_<vname>/,
+# cosim_step_<vname>/ in it); cn: its name; dcodes: the staircase
+# sequence; scodes, steps: the step deck's; edges: the flip-flop edge
+# dict. Returns a dict: rep (report
 # text), fails (one line each, naming the code), worst, wcode (DC).
-proc ccompare::corner {dir cn vname codes steps edges} {
+proc ccompare::corner {dir cn vname dcodes scodes steps edges} {
     variable tol_dc_lsb; variable edge_frac; variable glitch_floor
     set cs [ix::b cosim]
     set lsb [ix::b lsb]; set vlsb [expr {$lsb * $cbench::RL}]
     set fails {}
     set w {}
-    foreach v {tran cosim} d [list tran cosim_$vname] {
-        set wf [file join $dir $d wave.txt]
-        set x [expr {[file exists $wf] ? [cwave::read $wf] : {}}]
-        if {$x eq {}} { ix::die "$cn:$v: no or short waveform ($wf)" }
-        dict set w $v $x
+    foreach kind {dc step} {
+        foreach v {tran cosim} d [list tran_$kind cosim_${kind}_$vname] {
+            set wf [file join $dir $d wave.txt]
+            set x [expr {[file exists $wf] ? [cwave::read $wf] : {}}]
+            if {$x eq {}} { ix::die "$cn:$v ($kind): no or short waveform ($wf)" }
+            dict set w $kind $v $x
+        }
     }
     set rep "\n== $cn\nflip-flop edge (10-90 %, the bridges' edges): rise [ccompare::ps [dict get $edges rise]] ps, fall [ccompare::ps [dict get $edges fall]] ps\n"
     # ---- DC per code
-    set dt [cwave::dc [dict get $w tran] $codes]
-    set dc [cwave::dc [dict get $w cosim] $codes]
+    set dt [cwave::dc [dict get $w dc tran] $dcodes]
+    set dc [cwave::dc [dict get $w dc cosim] $dcodes]
     set worst 0.0; set wcode 0; set nbad 0
     append rep "DC per code: I(OUTP) transistor, cosim (uA); cosim - transistor (LSB) on OUTP, OUTN\n"
     for {set k 0} {$k < [ix::b ncodes]} {incr k} {
@@ -91,7 +95,7 @@ proc ccompare::corner {dir cn vname codes steps edges} {
         lassign $s n a b
         set r [dict create]
         foreach v {tran cosim} {
-            set x [cwave::step [dict get $w $v] $v $n $a $b]
+            set x [cwave::step [dict get $w step $v] $v $n $a $b]
             if {[dict exists $x error]} { lappend fails "$cn step $a->$b (code $b, $v): [dict get $x error]"; set r {}; break }
             dict set r $v $x
         }

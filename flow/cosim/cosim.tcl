@@ -13,10 +13,11 @@
 #         flip-flop (a timing fault: the DC comparison cannot see it, the
 #         step comparison must) (both: tests/test_cosim_fault.tcl)
 #
-# Per corner three decks (flow/cosim/bench.tcl): the flip-flop edge deck
+# Per corner five decks (flow/cosim/bench.tcl): the flip-flop edge deck
 # first (the dac_bridges take its edge), then the all-transistor block and
 # the co-simulated block (Verilog digital part in d_cosim, built by
-# vlnggen, driving the transistor core of the same netlist). At most -jobs
+# vlnggen, driving the transistor core of the same netlist), each as a
+# staircase deck (DC) and a step deck (settling, glitch). At most -jobs
 # ngspice at once, .spiceinit num_threads=1 in every run dir
 # (flow/jobs.tcl). Every cosim deck is checked for exactly one d_cosim
 # instance with delay=1p before it runs (flow/cosim/deckcheck.tcl).
@@ -59,7 +60,10 @@ set t00 [clock seconds]
 # Verilator model is built while they run; each corner's cosim deck is
 # written (with that corner's flip-flop edge) and queued when its edge
 # deck has finished. At most -jobs ngspice at once.
-lassign [cbench::sequence $form] codes steps
+# the sequences: "dc" (staircase) and "step" decks, per view
+set seq [dict create]
+foreach kind {dc step} { dict set seq $kind [cbench::sequence $kind $form] }
+set steps [lindex [dict get $seq step] 1]
 set out [ix::bld cosim $form]
 proc cname {c} { return "[lindex $c 0]_[lindex $c 1]" }
 
@@ -86,20 +90,22 @@ foreach c $corners {
     ix::spit [file join $dir deck.spice] [cbench::deck_edge {*}$c]
     lappend queue [list [cname $c]:edge $dir]
 }
-foreach c $corners {
-    set dir [file join $out [cname $c] tran]
-    set deck [cbench::deck_tran {*}$c $codes $steps]
-    set kf [file join $dir key.txt]
-    if {[file exists $kf] && [ix::slurp $kf] eq [netkey $deck] && [file exists [file join $dir wave.txt]]} {
-        lappend reused [cname $c]:tran
-        continue
+foreach kind {dc step} {
+    foreach c $corners {
+        set dir [file join $out [cname $c] tran_$kind]
+        set deck [cbench::deck_tran {*}$c $kind {*}[dict get $seq $kind]]
+        set kf [file join $dir key.txt]
+        if {[file exists $kf] && [ix::slurp $kf] eq [netkey $deck] && [file exists [file join $dir wave.txt]]} {
+            lappend reused [cname $c]:tran_$kind
+            continue
+        }
+        file delete -force $dir; file mkdir $dir
+        ix::spit [file join $dir deck.spice] $deck
+        lappend queue [list [cname $c]:tran_$kind $dir]
     }
-    file delete -force $dir; file mkdir $dir
-    ix::spit [file join $dir deck.spice] $deck
-    lappend queue [list [cname $c]:tran $dir]
 }
 if {[llength $reused]} { puts "reused (deck and netlist unchanged): [join $reused {, }]" }
-puts "[llength $corners] corner(s), [llength $codes] periods of [expr {$cbench::T * 1e9}] ns, [llength $steps] step(s) evaluated; at most $jobs ngspice at once"
+puts "[llength $corners] corner(s); per view a staircase deck of [llength [lindex [dict get $seq dc] 0]] periods of [format %g [expr {[dict get $cbench::periods dc] * 1e9}]] ns and a step deck of [llength [lindex [dict get $seq step] 0]] of [format %g [expr {[dict get $cbench::periods step] * 1e9}]] ns ([llength $steps] step(s) evaluated); at most $jobs ngspice at once"
 set active [dict create]; set timing [dict create]
 proc startjobs {} {
     global queue active jobs
@@ -161,15 +167,17 @@ while {[llength $queue] || [dict size $active]} {
                 }
                 dict set edges $cn [dict create rise $r fall $f]
                 set c [string map {_ " "} $cn]
-                set cdir [file join $out $cn cosim_$vname]
-                file delete -force $cdir; file mkdir $cdir
-                set dk [file join $cdir deck.spice]
-                ix::spit $dk [cbench::deck_cosim {*}$c $codes $steps $model [dict get $edges $cn]]
-                set why [cdeck::check $dk]
-                if {$why ne ""} { ix::die "generated deck: $why" }
-                lappend queue [list $cn:cosim $cdir]
+                foreach kind {dc step} {
+                    set cdir [file join $out $cn cosim_${kind}_$vname]
+                    file delete -force $cdir; file mkdir $cdir
+                    set dk [file join $cdir deck.spice]
+                    ix::spit $dk [cbench::deck_cosim {*}$c $kind {*}[dict get $seq $kind] $model [dict get $edges $cn]]
+                    set why [cdeck::check $dk]
+                    if {$why ne ""} { ix::die "generated deck: $why" }
+                    lappend queue [list $cn:cosim_$kind $cdir]
+                }
             }
-            tran { ix::spit [file join $dir key.txt] [netkey [ix::slurp [file join $dir deck.spice]]] }
+            tran_dc - tran_step { ix::spit [file join $dir key.txt] [netkey [ix::slurp [file join $dir deck.spice]]] }
         }
     }
 }
@@ -179,7 +187,7 @@ set fails {}; set sum {}
 set rep "co-simulation of $ix::block ($form form, model $vname): [dict get $cs top].v in d_cosim + [dict get $cs core] vs all-transistor [ix::b subckt]\n"
 foreach c $corners {
     set cn [cname $c]
-    set r [ccompare::corner [file join $out $cn] $cn $vname $codes $steps [dict get $edges $cn]]
+    set r [ccompare::corner [file join $out $cn] $cn $vname [lindex [dict get $seq dc] 0] {*}[dict get $seq step] [dict get $edges $cn]]
     append rep [dict get $r rep]
     set fails [concat $fails [dict get $r fails]]
     lappend sum "$cn [format %.1e [dict get $r worst]] LSB (code [dict get $r wcode])"

@@ -60,10 +60,11 @@ proc cwave::cross {t y level a b} {
 }
 
 # DC per code of the staircase: dict code -> {I(OUTP) I(OUTN)} in A, read
-# at the end of each code's period (cbench::t_read)
+# at the end of each code's period (cbench::t_read), lead-in left out
 proc cwave::dc {w codes} {
+    cbench::use dc
     set t [dict get $w time]; set res [dict create]
-    for {set n 1} {$n < [llength $codes]} {incr n} {
+    for {set n 2} {$n < [llength $codes]} {incr n} {
         set c [lindex $codes $n]
         if {[dict exists $res $c]} continue
         set tr [cbench::t_read $n]
@@ -92,6 +93,7 @@ proc cwave::dc {w codes} {
 #           -sum_k dVd_k (t50_k - tsw), dVd_k the differential step line k
 #           makes (+-2 units_k LSB RL); 0 when the lines switch together
 proc cwave::step {w view n a b} {
+    cbench::use step
     set t [dict get $w time]
     set tc [cbench::t_clk $n]; set te [cbench::t_read $n]
     set vdd $cbench::vdd
