@@ -24,7 +24,7 @@ tclsh tests/test_cosim_fault.tcl              # planted faults
 | `blocks/ixsteer6/block.tcl` | the block descriptor. It lists the stages the block has so far (`stages {cosim}`) and the co-simulation description (`cosim`): Verilog files and top, decoder, expected file, core and its pins, the lines with their unit counts, the steps, and the planted faults |
 | `flow/cosim/cosim_env.tcl` | what vlnggen needs (`cosimenv::check`, one FAIL line), the build (`cosimenv::build`), and the planted-fault patches |
 | `flow/cosim/vlnggen.tcl` | builds one model alone and prints its compile lines |
-| `flow/cosim/bench.tcl` | the decks: all-transistor, co-simulated, flip-flop edge; stimulus and time grid |
+| `flow/cosim/bench.tcl` | the decks: all-transistor and co-simulated (a staircase deck and a step deck each), flip-flop edge; stimulus and time grid |
 | `flow/cosim/wave.tcl` | the figures of one run: DC per code, line times, settling, glitch, line skew |
 | `flow/cosim/compare.tcl` | the comparison and its limits |
 | `flow/cosim/deckcheck.tcl` | one d_cosim instance per deck, `delay=1p` (run on every generated deck) |
@@ -36,7 +36,8 @@ tclsh tests/test_cosim_fault.tcl              # planted faults
 Results go to `build/ixsteer6/cosim/`:
 * `model/<name>/` holds the Verilator builds, a copy of the compiled
   sources, and `vlnggen.log`;
-* `full|short/<corner>/{edge,tran,cosim_<model>}/` holds the runs;
+* `full|short/<corner>/{edge,tran_dc,tran_step,cosim_dc_<model>,cosim_step_<model>}/`
+  holds the runs;
 * `full|short/report_<model>.txt` holds every code and every step.
 
 ## The Verilator model: how vlnggen is invoked
@@ -124,32 +125,37 @@ env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u LDLIBS -u MAKEFLAGS -u MFLAG
     next step.
   * It also forces a point at every read time, and a 100 ps grid through
     every evaluated step.
-* **Stimulus.**
-  * Period 20 ns (50 MS/s).
+* **Stimulus.** Each view runs two decks per corner, with the same
+  stimulus in both views:
   * Code n sits on the data pins from nT (200 ps edges).
-  * CLK rises at nT + T/2 (200 ps edges).
-  * Code n is read 0.2 ns before the next CLK edge, 19.7 ns after its
-    own. That is 9.8 τ of the 2 kΩ ‖ 1 pF load, so a 1-LSB step has
-    settled to 6·10⁻⁵ LSB.
-  * A lead-in period at code 0 gives the flip-flops a defined state;
+  * CLK rises at nT + T/2 (200 ps edges), half a period of set-up.
+  * Code n is read 0.2 ns before the next CLK edge.
+  * Two lead-in periods at code 0 give the flip-flops a defined state;
     they have none in an operating point.
-  * Then comes the staircase 0..63 (DC per code).
-  * In the full form, the steps follow: full scale 0↔63, every segment
-    boundary 8k−1↔8k both ways, and the major carry 31↔32. That is 89
-    periods.
-  * The short form is the staircase alone; its 31→32 step is the one
-    evaluated step.
+  * **Staircase deck** (DC per code): codes 0..63, T = 15 ns. A code is
+    read 14.7 ns after its edge. That is 7 τ of the load with the core's
+    own output capacitance (τ ≈ 2.08 ns, from the full-scale step), so a
+    1-LSB step has settled to about 9·10⁻⁴ LSB (≪ 0.01 LSB). The two
+    views' residuals differ by less than (their switching-time
+    difference / τ) of that: about 1.3·10⁻⁴ LSB.
+  * **Step deck** (settling, glitch): T = 20 ns, the block's 50 MS/s,
+    read 19.7 ns after the edge (9.5 τ). The full form covers full scale
+    0↔63, every segment boundary 8k−1↔8k both ways, and the major carry
+    31↔32; each step's first code is held for at least one period. The
+    short form (CI) has the single step 31→32 (codes 0 0 31 32).
 * **Integration** (measured at tt 27 on 0 5 6 7 8 7 8; the same settings
-  in every deck):
+  in both views):
   * `method=gear`: the trapezoidal rule rang numerically on the
-    flip-flop outputs (lines to −0.1 V and back), and the transistor view's
-    7→8 glitch moved by 1.8 pV·s between trap and gear (the co-simulated
-    view by 0.1).
-  * `reltol=1e-4`: at 1e-3 that glitch moved by 1.1 pV·s.
+    flip-flop outputs (lines to −0.1 V and back). Between trap and gear
+    the transistor view's 7→8 glitch moved by 1.8 pV·s, the co-simulated
+    view's by 0.1 pV·s.
+  * `reltol=1e-4` in the step decks: at 1e-3 that glitch moved by
+    1.1 pV·s. The staircase decks keep ngspice's 1e-3, because they read
+    settled levels (the DC comparison agreed to 1.2·10⁻⁴ LSB at either
+    setting) and they run in half the iterations (34 000 → 17 000).
   * With reltol 1e-4, a 50 / 100 / 200 ps step limit (or grid) gave
-    −7.999 / −7.995 / −8.030 pV·s. Relaxing the step limit outside the
-    evaluated periods (tmax 2 ns) changes no DC reading by more than
-    1.2·10⁻⁴ LSB, in either view alike.
+    −7.999 / −7.995 / −8.030 pV·s. The step limit is otherwise 2 ns; the
+    grid forces the points where they matter.
 
 ## Figures and limits
 
@@ -223,31 +229,34 @@ env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u LDLIBS -u MAKEFLAGS -u MFLAG
 
 | corner | worst | at code |
 |---|---|---|
-| tt 27 | 1.2·10⁻⁴ LSB | 24 |
-| ss 125 | 1.3·10⁻⁴ LSB | 16 |
-| ff −40 | 1.1·10⁻⁴ LSB | 48 |
+| tt 27 | 3.8·10⁻⁵ LSB | 63 |
+| ss 125 | 3.9·10⁻⁴ LSB | 60 |
+| ff −40 | 4.3·10⁻⁵ LSB | 1 |
 
-The limit is 0.01 LSB, so the margin is about 80×.
+The limit is 0.01 LSB, so the worst margin is 25×.
 
 **Steps.** Each step's figures are in the report. Worst |difference|
 against its limit:
 
 | corner | glitch, boundaries/carry | glitch, full scale | settling from tsw, boundaries | settling, full scale |
 |---|---|---|---|---|
-| tt 27 | 1.88 / 5.02 pV·s | 2.91 / 16.8 pV·s | 119 / 296 ps | 5.1 / 13.4 ps |
-| ss 125 | 0.40 / 4.93 pV·s | 6.35 / 19.3 pV·s | 28 / 285 ps | 8.2 / 15.4 ps |
-| ff −40 | 2.74 / 5.47 pV·s | 8.75 / 15.6 pV·s | 178 / 326 ps | 8.9 / 12.5 ps |
+| tt 27 | 1.88 / 5.02 pV·s | 2.92 / 16.8 pV·s | 117 / 295 ps | 5.3 / 13.4 ps |
+| ss 125 | 0.40 / 4.93 pV·s | 6.36 / 19.3 pV·s | 28 / 286 ps | 8.1 / 15.4 ps |
+| ff −40 | 2.75 / 5.47 pV·s | 8.77 / 15.6 pV·s | 179 / 326 ps | 9.1 / 12.5 ps |
 
 Values at the major carry 31→32:
 
 | corner | settling from CLK, transistor / cosim | glitch, transistor / cosim | line-skew part, transistor / cosim |
 |---|---|---|---|
-| tt | 2.194 / 1.989 ns | −9.77 / −11.64 pV·s | −3.15 / −4.61 |
+| tt | 2.195 / 1.989 ns | −9.77 / −11.64 pV·s | −3.15 / −4.61 |
 | ss | 2.379 / 2.049 ns | −12.14 / −12.44 pV·s | −3.35 / −2.78 |
 | ff | 2.061 / 1.933 ns | −7.88 / −10.58 pV·s | −2.88 / −5.32 |
 
 What is left after the line skew (ΔG − ΔS) at the carries is −0.41 /
-−0.89 / −0.27 pV·s.
+−0.88 / −0.27 pV·s.
+
+Full scale, from the CLK edge, the transistor view settles later by
+0.28 / 0.35 / 0.23 ns (tt / ss / ff): its clock-to-Q minus the bridge's.
 
 **Decoder alone.** In d_cosim, all 64 codes × 10 lines match Icarus and
 the one expected file.
@@ -267,17 +276,32 @@ the one expected file.
   * The DC comparison also names code 31, because the line already
     shows the next code when code 31 is read.
 
-## Run times (measured here, 8 cores shared with other sessions, load 4–13)
+## Run times (measured here, 8 cores shared with other sessions, load 5–13)
 
 | what | wall time |
 |---|---|
-| `make cosim BLOCK=ixsteer6` (full: 3 corners, 6 long decks + 3 edge decks, 3 at once; decoder alone) | 14.4 min in the work tree (864 s of flow/cosim/cosim.tcl: transistor decks 424–444 s, cosim decks 384–407 s each, load ~10) + 13 s decoder; **17.5 min on a fresh clone** (set-up with the klayout-pex venv install, model builds, transistor decks 587–631 s, cosim 349–356 s; same figures to the last digit) |
-| short form (tt 27, staircase + the 31→32 step; 2 long decks in parallel) | 165 s (transistor 165 s, cosim 69 s) |
-| `tests/test_cosim_fault.tcl` (3 runs: decoder, block DC, block timing; the transistor run is reused) | 100–220 s |
-| decoder alone | 13 s (11 s of it the Verilator build) |
+| `make cosim BLOCK=ixsteer6`: full, 3 corners, 12 long decks + 3 edge decks, 3 at once, plus the decoder alone | 16.5 min of flow/cosim/cosim.tcl (993 s at load 12). Per deck: transistor staircase 171–189 s, transistor steps 369–378 s, cosim staircase 93–97 s, cosim steps 215–246 s. Plus 13 s for the decoder. |
+| The same on a fresh clone, before the staircase/step split | 17.5 min, including set-up with the klayout-pex venv install |
+| Short form: tt 27, staircase + the 31→32 step, 5 decks, pinned to 2 cores with `taskset` | 206–214 s (transistor staircase 205 s, cosim staircase 138 s, transistor step 99 s, cosim step 62 s, edge 22 s, sharing the 2 cores) |
+| `tests/test_cosim_fault.tcl`: 3 runs (decoder, block DC, block timing), reusing the transistor runs | 100–220 s |
+| Decoder alone | 13 s, 11 s of it the Verilator build |
 
-A transistor deck costs about 40 s before its first time step: the sky130
-subcircuit expansion of the ~1000 devices takes 22 s of it. The short
-form's floor is that plus 64 clocked periods of the whole block. The
-brief's ~2 min on 2 cores is therefore not met; the measured figure is
-the 165 s above, on a shared 8-core machine.
+A transistor deck costs about 40 s before its first time step; the sky130
+subcircuit expansion of the ~1000 devices takes 22 s of that. The short
+form's floor is that, plus 66 clocked periods of the whole block, plus
+the co-simulated view of the same. **The brief's ~2 min on 2 cores is not
+met: the short form measured 3.5 min** on 2 cores that other sessions
+were also using. Measures tried:
+
+| measure | result |
+|---|---|
+| step limit 2 ns with a forced grid only where it matters | kept |
+| staircase at reltol 1e-3 (half the iterations) | kept |
+| staircase period 15 ns | kept |
+| changing reltol mid-run with `stop`/`resume` | does not take effect in ngspice 45 |
+
+Each kept measure helped, but the machine's load made the gain hard to
+see. Left to try:
+* fewer staircase codes in CI: a planted decoder fault at an untested
+  code would then pass, so this was not done;
+* a quiet CI machine.
