@@ -2,11 +2,12 @@
 # flow/cosim/cosim.tcl -- mixed-signal co-simulation of a block against its
 # all-transistor view (issue M9), code by code and corner by corner.
 #   tclsh flow/cosim/cosim.tcl ?-block NAME? ?-form full|short?
-#         ?-corners {{tt 27} ...}? ?-plant LINE:CODE? ?-jobs N?
+#         ?-corners {{tt 27} ...}? ?-plant LINE:CODE|retime:LINE? ?-jobs N?
 #   full  (make cosim): tt 27, ss 125, ff -40; the DC staircase through all
 #         codes, then every step of the descriptor (major carry, segment
 #         boundaries, full scale)
-#   short (make test): tt 27; the staircase and its one step (the carry)
+#   short (make test): tt 27; the staircase and the descriptor's one short
+#         step (the major carry)
 #   -plant LINE:CODE  the Verilog decoder with output LINE inverted at CODE
 #         (a patched copy in build/): the comparison must fail naming CODE
 #   -plant retime:LINE  the Verilog top with LINE taken out of its
@@ -26,7 +27,8 @@
 # numbers: docs/cosim.md.
 # A crashed or non-converged run, a missing waveform or a figure that
 # cannot be measured is a FAIL naming corner and view. Results:
-# build/<block>/cosim/<form>/report.txt.
+# build/<block>/cosim/<form>/report_<model>.txt (model: design or the
+# planted variant).
 source [file join [file dirname [info script]] .. jobs.tcl]
 source [file join [file dirname [info script]] cosim_env.tcl]
 source [file join [file dirname [info script]] bench.tcl]
