@@ -119,7 +119,7 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 | `make test` on branch m6-iref (IREF benches and 7 more faults added) | 8 cores shared with ~5 other helpers' jobs | 12.5 min (747 s): char-sch 100 s, char-ext 187 s, faults 191 s, MC short 97 s + repeat 73 s |
 | `make kpex` on a fresh clone | 8 cores shared with other jobs (load 6–10) | 12.9–13.8 min: klayout-pex venv install ~0.5 min, kpex 2.5D extraction 184–269 s (one Python thread), benches on 4 netlists × 3 corners 2–3.5 min each; its quick form in `make test` (`kpex_quick`) 91 s |
 
-| `make cosim BLOCK=ixsteer6` (M9) | 8 cores shared (load 5–13) | 16.5–17.5 min (fresh clone incl. set-up); its short form in `make test` (tt 27) 3.5 min on 2 pinned shared cores, planted faults 100–220 s (`docs/cosim.md`) |
+| `make cosim BLOCK=ixsteer6` (M9) | 8 cores shared (load 5–13) | 16.6 min on a fresh clone incl. set-up; its short form in `make test` (tt 27) 157 s (3.5 min pinned to 2 shared cores), planted faults 192 s (`docs/cosim.md`) |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
 extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and

@@ -281,7 +281,7 @@ the one expected file.
 | what | wall time |
 |---|---|
 | `make cosim BLOCK=ixsteer6`: full, 3 corners, 12 long decks + 3 edge decks, 3 at once, plus the decoder alone | 16.5 min of flow/cosim/cosim.tcl (993 s at load 12). Per deck: transistor staircase 171–189 s, transistor steps 369–378 s, cosim staircase 93–97 s, cosim steps 215–246 s. Plus 13 s for the decoder. |
-| The same on a fresh clone, before the staircase/step split | 17.5 min, including set-up with the klayout-pex venv install |
+| The same on a fresh clone (`make cosim BLOCK=ixsteer6`, PASS) | 16.6 min, including set-up with the klayout-pex venv install. Then `tests/run.tcl -block ixsteer6 'cosim_*'`: decoder 1 s, short form 157 s, planted faults 192 s (not pinned, load ~10) |
 | Short form: tt 27, staircase + the 31→32 step, 5 decks, pinned to 2 cores with `taskset` | 206–214 s (transistor staircase 205 s, cosim staircase 138 s, transistor step 99 s, cosim step 62 s, edge 22 s, sharing the 2 cores) |
 | `tests/test_cosim_fault.tcl`: 3 runs (decoder, block DC, block timing), reusing the transistor runs | 100–220 s |
 | Decoder alone | 13 s, 11 s of it the Verilator build |
