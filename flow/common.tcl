@@ -27,6 +27,9 @@ namespace eval ix {
 #     netlist top netlist (under netlist/)  iref   reference current (A)
 #     benches the benches of bench/ its characterisation runs, in order
 #     lines   the nets that drive the unit cells (coupling check)
+#   optional key:
+#     cosim   its co-simulation description (flow/cosim/); absent = the
+#             block has no co-simulation (ix::takes)
 proc ix::blocks {} {
     variable root
     set l {}
@@ -58,6 +61,15 @@ proc ix::b {key} {
         data   { set l {}; for {set i 0} {$i < [dict get $desc bits]} {incr i} { lappend l D$i }; return $l }
         default { return [dict get $desc $key] }
     }
+}
+# does the block take a per-block stage (make target)? Returns "" when it
+# does, else the reason why not (printed by flow/stage.tcl and tests/run.tcl)
+proc ix::takes {stage} {
+    variable desc; variable block
+    if {$stage eq "cosim" && ![dict exists $desc cosim]} {
+        return "blocks/$block/block.tcl has no co-simulation description ('cosim')"
+    }
+    return ""
 }
 # paths: the block's own folder, its top netlist, its build folder
 proc ix::bpath {args} { variable root; variable block; return [file join $root blocks $block {*}$args] }

@@ -45,6 +45,25 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 `make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
 (`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
 
+## Mixed-signal co-simulation (ixsteer6, issue M9)
+
+```
+make cosim BLOCK=ixsteer6   # Verilog digital part in ngspice d_cosim (Verilator via vlnggen)
+                            # driving the transistor core, vs the all-transistor block:
+                            # DC per code (0.01 LSB), settling and glitch of 16 steps,
+                            # tt 27 / ss 125 / ff -40; the decoder alone vs Icarus
+make cosim                  # every block whose descriptor has a co-simulation
+```
+A block's descriptor (`blocks/<name>/block.tcl`) says whether it has a
+co-simulation (`cosim`) and, optionally, which per-block stages it has
+so far (`stages`); the Makefile's loop over blocks and `tests/run.tcl`
+skip a block for a stage it does not take and say so (`SKIP`, never
+counted as passed). ixsteer6 has only `cosim` yet. The Verilator model is
+built in `build/ixsteer6/cosim/model/`; set-up installs g++, make and
+verilator. `make test` runs the short form (tt 27), the decoder alone and
+the planted faults. Benches, flags, limits and their reasons, measured
+agreement and run times: `docs/cosim.md`.
+
 ## Where things are
 | folder | what |
 |---|---|
@@ -56,6 +75,7 @@ Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 | `blocks/<name>/` | what is a block's own: `layout.tcl` (its layout parameters, map, fault knobs, top procedure); `blocks/ixsteer6/` also its netlist |
 | `views/` | xschem symbol + test schematic, LEF, behavioural Verilog |
 | `docs/` | hand analysis, mismatch study, layout map, extraction note, datasheet |
+| `flow/cosim/` | co-simulation (d_cosim + Verilator): environment and build, benches, figures, comparison, deck check, decoder alone |
 | `tests/` | test runner (`run.tcl`) and unit tests; `tests/cases/` our own inputs |
 
 Everything generated goes to `build/` (git-ignored): GDS, .mag, .ext,
@@ -113,6 +133,8 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 | `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | 6.8–9.0 min (406 s and 539 s in two runs): 26 steps, the slowest extracted short form 157 s, schematic 96 s, MC short 79 s + repeat 52 s, rcfull 52 s, faults 48 s |
 | `make test` on branch m6-iref (IREF benches and 7 more faults added) | 8 cores shared with ~5 other helpers' jobs | 12.5 min (747 s): char-sch 100 s, char-ext 187 s, faults 191 s, MC short 97 s + repeat 73 s |
 | `make kpex` on a fresh clone | 8 cores shared with other jobs (load 6–10) | 12.9–13.8 min: klayout-pex venv install ~0.5 min, kpex 2.5D extraction 184–269 s (one Python thread), benches on 4 netlists × 3 corners 2–3.5 min each; its quick form in `make test` (`kpex_quick`) 91 s |
+
+| `make cosim BLOCK=ixsteer6` (M9) | 8 cores shared (load 5–13) | 16.6 min on a fresh clone incl. set-up; its short form in `make test` (tt 27) 157 s (3.5 min pinned to 2 shared cores), planted faults 192 s (`docs/cosim.md`) |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
 extracted at 15 corners, MC worst 0.049 LSB (limit 0.5), DRC 0 in Magic and
