@@ -121,7 +121,9 @@ proc stim::stop_time {{part all}} {
         spec   { set n [expr {$rec_end + [llength [stim::glitch_events $skews_spec]]}] }
         default { set n [llength [stim::events]] }
     }
-    return [expr {$n * $T}]
+    # (a clocked block's last update is half a period later: its window
+    # closes at the next clock edge)
+    return [expr {$n * $T + [stim::offset]}]
 }
 
 # the carry bit of a step: most significant bit that changes (-1: none)
