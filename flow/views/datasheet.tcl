@@ -204,7 +204,8 @@ if {$best eq {}} {
         set cnew [lindex [stim::codes] $idx]
         set R $metrics::Rload
         set vp [expr {[lindex $trows $cnew 1] * $R}]; set vn [expr {[lindex $trows $cnew 2] * $R}]
-        set band [expr {0.5 * ([lindex $trows 31 1] - [lindex $trows 0 1]) * $R / 31.0}]
+        set fs [ix::b fscode]
+        set band [expr {0.5 * ([lindex $trows $fs 1] - [lindex $trows 0 1]) * $R / double($fs)}]
         set why [plot::settling $png $series [stim::tu $idx] $stim::T [list $vp $vn] $band "step $sname, $ct C"]
         fig settling $png $why $cap
     }
@@ -245,18 +246,10 @@ foreach view {sch ext} {
 }
 
 # ---- pins: description per contract pin; every .subckt pin must have one ----------------
-set pdesc {
-    VDD  {supply} {1.8 V (1.62 .. 1.98 V)}
-    VSS  {ground} {0 V}
-    IREF {bias input} {10 uA drawn out of the pin by the user (LSB = IREF: the gain is IREF's); the pin sits at VDD - |Vgs| of a diode-connected low-Vt pfet, range below ("IREF interface")}
-    D0   {digital in} {code bit 0 (LSB), CMOS 0 / VDD}
-    D1   {digital in} {code bit 1}
-    D2   {digital in} {code bit 2}
-    D3   {digital in} {code bit 3}
-    D4   {digital in} {code bit 4 (MSB)}
-    OUTP {current out} {code x LSB into a load to ground (code 31: all 31 units)}
-    OUTN {current out} {(31 - code) x LSB into a load to ground}
-}
+# (the block's words: blocks/<block>/datasheet.tcl)
+source [ix::bpath datasheet.tcl]
+set cell [ix::b subckt]
+set pdesc $ds::pins
 set pd [dict create]
 foreach {p ty d} $pdesc { dict set pd $p [list $ty $d] }
 set pdesc $pd
@@ -265,7 +258,7 @@ set pins {}
 regsub -all {\n\+} [ix::slurp [ix::bnet]] { } ntext
 foreach line [split $ntext \n] {
     set w [regexp -all -inline {\S+} $line]
-    if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq "ixsteer"} { set pins [lrange $w 2 end] }
+    if {[string equal -nocase [lindex $w 0] .subckt] && [lindex $w 1] eq $cell} { set pins [lrange $w 2 end] }
 }
 set P "| # | pin | type | description |\n|---|---|---|---|\n"
 set i 0
@@ -277,7 +270,7 @@ foreach p $pins {
     } else { set ty "**missing**"; set d "**missing**: no description for this pin"; incr npinbad }
     append P "| $i | $p | $ty | $d |\n"
 }
-if {![llength $pins]} { set P "**missing**: no .subckt ixsteer in netlist/ixsteer.spice\n"; incr npinbad }
+if {![llength $pins]} { set P "**missing**: no .subckt $cell in [ix::bnet]\n"; incr npinbad }
 
 # ---- IREF interface and the designer's rows (issue M6 items 4-5) -----------------
 # every figure from results.tsv through stats (min / typ / max per view)
@@ -285,10 +278,10 @@ proc mmm {view m {scale 1}} {
     lassign [stats $view $m] lo typ hi
     return [lmap x [list $lo $typ $hi] { expr {[string is double -strict $x] ? [fmtv [expr {$x * $scale}]] : $x} }]
 }
-set I "The block draws its reference from the IREF pin: the user's sink pulls 10 uA out of it.\n"
-append I "Every unit copies the reference, so **the gain is IREF's**: LSB = IREF x (1 + gain error),\n"
-append I "full scale = 31 x LSB. Trim the gain by trimming IREF (sensitivity S = (dLSB/LSB)/(dIREF/IREF)\n"
-append I "below, measured for IREF 9..11 uA). The gain error is the mirror's own (systematic + mismatch).\n\n"
+set iratio [expr {[ix::b lsb] / [ix::b iref]}]
+set I "The block draws its reference from the IREF pin: the user's sink pulls [fmtv [expr {[ix::b iref] * 1e6}]] uA out of it.\n"
+append I "Every unit copies the reference, so **the gain is IREF's**: LSB = [expr {$iratio == 1 ? {IREF} : "IREF x [fmtv $iratio]"}] x (1 + gain error),\n"
+append I "full scale = [ix::b fscode] x LSB. Trim the gain by trimming IREF[expr {[lsearch $ds::sections gain_psrr] >= 0 ? { (sensitivity S = (dLSB/LSB)/(dIREF/IREF)\nbelow, measured for IREF 9..11 uA)} : {}}]. The gain error is the mirror's own (systematic + mismatch).\n\n"
 append I "IREF pin voltage with 10 uA drawn (VDD - |Vgs| of the low-Vt reference), over the corner set and\n"
 append I "VDD 1.62 / 1.8 / 1.98 V:\n\n| view | lowest (V) | at tt 27 C, lowest supply (V) | highest (V) |\n|---|---|---|---|\n"
 foreach view {sch ext} {
@@ -297,8 +290,9 @@ foreach view {sch ext} {
     append I "| $view | $lo | $typ | $hi |\n"
 }
 append I "\nA sink must stay saturated down to the lowest value (the spec row iref_v holds >= 0.45 V:\n"
-append I "an nfet_01v8 4/2 mirror at 10 uA leaves saturation at 0.38 V worst case). With such a sink\n"
-append I "(its diode fed by an ideal 10 uA, bench/iref.spice), min / typ / max over corners:\n\n"
+append I "an nfet_01v8 4/2 mirror at 10 uA leaves saturation at 0.38 V worst case).\n"
+if {[lsearch $ds::sections iref_sink] >= 0} {
+append I "With such a sink (its diode fed by an ideal 10 uA, bench/iref_sink.spice), min / typ / max over corners:\n\n"
 append I "| VDD | view | I(sink) (uA) | V(IREF) (V) | LSB (uA) | full scale (uA) |\n|---|---|---|---|---|---|\n"
 foreach {v sfx} {1.62 _1v62 1.8 {} 1.98 _1v98} {
     foreach view {sch ext} {
@@ -307,12 +301,13 @@ foreach {v sfx} {1.62 _1v62 1.8 {} 1.98 _1v98} {
 }
 append I "\nThe sink's own output conductance moves its current with V(IREF) (an L = 2 nfet: ~5 %/V);\n"
 append I "that error is the user's and enters the gain 1:1.\n"
+}
 set G "| figure | view | min | typ | max | note |\n|---|---|---|---|---|---|\n"
 foreach {m note} {
     iref_sens {S = (dLSB/LSB)/(dIREF/IREF), IREF 9..11 uA; farthest from 1 over the supplies}
-    psrr_dc_db {differential output, code 16, 10 Hz; worst supply}
+    psrr_dc_db {differential output, mid-scale (the MSB on), 10 Hz; worst supply}
     psrr_1m_db {as above, 1 MHz}
-    rout_fs_mohm {OUTP small-signal output resistance at code 31 (into 2 kOhm); lowest supply}
+    rout_fs_mohm {OUTP small-signal output resistance at full scale (into 2 kOhm); lowest supply}
     inl_10k_lsb {INL that Rout(code) causes into 10 kOhm (linear model; 10 kOhm x FS exceeds the compliance)}
     gain_err_pct_1v62 {gain error at VDD 1.62 V}
     gain_err_pct {gain error at VDD 1.8 V}
@@ -326,21 +321,29 @@ foreach {m note} {
 append G "\nThe reference runs through a replica of the unit's on-switch (always on), so its drain sits\n"
 append G "where each unit's drain sits and the mirror ratio hardly moves with VDD (docs/hand_analysis.md, section 12).\n"
 
+# ---- timing of a clocked block (bench/setup_hold.spice) ------------------------------------
+set TM "D0..D5 are sampled on the rising CLK edge; the output follows that edge one clock-to-Q later\n"
+append TM "(settling is counted from the CLK edge). Set-up and hold of D0 (the shortest path) and the MSB\n"
+append TM "(through the decoder) against the CLK edge, 50 % points, 300 ps edges; set-up at VDD 1.62 V,\n"
+append TM "hold at 1.98 V; the worst bit, min / typ / max over the corner set:\n\n"
+append TM "| figure | view | min | typ | max |\n|---|---|---|---|---|\n"
+foreach m {setup_ns hold_ns} {
+    foreach view {sch ext} {
+        lassign [mmm $view $m] lo typ hi
+        append TM "| $m | $view | $lo | $typ | $hi |\n"
+    }
+}
+append TM "\nA negative figure means the data may arrive (set-up) or leave (hold) that much after the edge.\n"
+
 # ---- the document ------------------------------------------------------------------------
 set rev [expr {[catch {exec git -C $ix::root rev-parse --short HEAD} r] ? "unknown" : $r}]
 set D "<!-- generated by flow/views/datasheet.tcl at [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}], commit $rev; comparisons ignore this line -->\n"
-append D "# ixsteer -- 5-bit current-steering DAC, SKY130 (datasheet)\n\n"
+append D "# $ds::title\n\n"
 append D "Generated by `tclsh flow/views/datasheet.tcl -set $opt(-set)` from the measured tables; do not edit by hand.\n\n"
-append D "## Description\n\n"
-append D "ixsteer is a 5-bit binary-weighted current-steering DAC for bias trim and test\n"
-append D "stimulus on SKY130 (1.8 V devices only). 31 unit cells, each a low-Vt pfet_01v8_lvt\n"
-append D "current source (W/L 14/5) mirrored from a diode-connected reference (with a replica switch), steer\n"
-append D "10 uA each to OUTP or OUTN through a pfet differential switch pair driven by\n"
-append D "two local inverters. Bit k drives 2^k units. The unit sources sit in an 8 x 8\n"
-append D "common-centroid array with a ring of dummies under one n-well and guard ring.\n"
-append D "Netlist: `netlist/ixsteer.spice`; hand analysis: `docs/hand_analysis.md`; layout: `docs/layout.md`.\n\n"
-append D "Hand-over views: symbol `views/ixsteer.sym` (test bench `views/ixsteer_tb.sch`), LEF `views/ixsteer.lef`,\n"
-append D "behavioural Verilog `views/ixsteer.v` (real-valued currents and load voltages, parameters from\n"
+append D "## Description\n\n$ds::description\n\n"
+append D "Netlist: `blocks/$ix::block/netlist/[ix::b netlist]`; $ds::docs.\n\n"
+append D "Hand-over views: symbol `blocks/$ix::block/views/$cell.sym` (test bench `${cell}_tb.sch`), LEF `$cell.lef`,\n"
+append D "behavioural Verilog `$cell.v` (real-valued currents and load voltages, parameters from\n"
 append D "the tt 27 C characterisation; checked by `tclsh flow/views/views.tcl`).\n\n"
 append D "## Pins (interface contract order)\n\n$P\n"
 append D "## Specification and measured figures\n\n"
@@ -350,7 +353,8 @@ append D "Verdicts are flow/check.tcl's; \"missing\" means no measured value and
 append D "**$nrow rows, [expr {$nrow - $nbad}] pass in every view, $nbad with a FAIL or missing value.**\n\n$T\n"
 append D "### Conditions\n\n$C\n"
 append D "## IREF interface\n\n$I\n"
-append D "## Gain, supply rejection and output resistance\n\n$G\n"
+if {[lsearch $ds::sections gain_psrr] >= 0} { append D "## Gain, supply rejection and output resistance\n\n$G\n" }
+if {[lsearch $ds::sections timing] >= 0} { append D "## Timing\n\n$TM\n" }
 append D "## Dynamic performance\n\n[dsdyn::section $opt(-img)]\n"
 append D "## Area and power\n\nArea (layout bounding box): $area mm^2 (limit 0.015 mm^2).\n\n"
 append D "| view | IDD typ (mA) | IDD max over corners (mA) | power typ at 1.8 V (mW) | IDD avg, 50 MS/s record, typ (mA) |\n|---|---|---|---|---|\n[join $pw \n]\n\n"

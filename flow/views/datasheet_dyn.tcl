@@ -56,7 +56,7 @@ proc dsdyn::section {img} {
     foreach view {sch ext} {
         append T "| $view | [join [stats $view fit_td_ps_diff_1v8] { / }] | [join [stats $view fit_tau_ns_diff_1v8] { / }] |\n"
     }
-    append T "\n(differential output, VDD 1.8 V; td counts from the start of the data edge.)\n\n"
+    append T "\n(differential output, VDD 1.8 V; td counts from [expr {[ix::b clock] eq {} ? {the start of the data edge} : {the start of the CLK edge (data moves half a period before it)}}].)\n\n"
     # glitch versus skew
     append T "### Glitch impulse versus data skew\n\n"
     append T "Worst |impulse| over the carry steps and the [llength $corners] corners, VDD 1.8 V (pV.s). The row glitch_diff_pvs\n"
@@ -110,10 +110,15 @@ proc dsdyn::section {img} {
     set why [expr {[llength $series] ? [plot::glitch_skew $png $series $lim] : "no skew sweep in the results (full form only)"}]
     fig glitch_skew $png $why "differential glitch impulse versus carry-bit skew, VDD 1.8 V; dashed: the row's limit"
     append T "\n[dict get $::figs glitch_skew]\n\n"
-    append T "A data skew s at a carry step where k units turn on and k-1 off leaves (k - 1/2) units' current\n"
-    append T "on the wrong output for s: about 0.31 pV.s per ps single-ended and 0.62 differential at 15<->16\n"
-    append T "(docs/hand_analysis.md section 13). Keep the bits' arrival at the pins within the stated skew;\n"
-    append T "the D pins are not equally loaded (D4 drives 16 unit inputs, D0 one), so size each driver for its pin.\n\n"
+    if {[ix::b clock] eq ""} {
+        append T "A data skew s at a carry step where k units turn on and k-1 off leaves (k - 1/2) units' current\n"
+        append T "on the wrong output for s (docs/hand_analysis.md section 13). Keep the bits' arrival at the pins\n"
+        append T "within the stated skew; the D pins are not equally loaded (the MSB drives half the units, D0 one),\n"
+        append T "so size each driver for its pin.\n\n"
+    } else {
+        append T "The flip-flops retime every switch-driver line on the CLK edge: a data skew inside the\n"
+        append T "set-up/hold window (section Timing) does not reach the output, and the glitch is flat in the skew.\n\n"
+    }
     # rows at the three supplies
     append T "### Dynamic rows at the three supplies\n\n"
     append T "min / typ / max over the corners; glitch at the spec skews, SNDR loss against the ideal record.\n\n"
@@ -129,11 +134,12 @@ proc dsdyn::section {img} {
             append T "| [join $cells { | }] |\n"
         }
     }
+    set ideal [format %.2f [lindex [metrics::ideal_sndr_sfdr] 0]]
     append T "\nSNDR settled: the brief's row, samples 1 ns before each update (equal to the ideal record's\n"
-    append T "31.37 dB: the DAC's error is far below the 5-bit rounding there). Mid-period: samples 10 ns after\n"
+    append T "$ideal dB: the DAC's error is far below the [ix::b bits]-bit rounding there). Mid-period: samples 10 ns after\n"
     append T "each update. CT: the held output over the Nyquist band (0..25 MHz), no sampling; its ideal is\n"
     append T "the rounded record held and filtered by the fitted pole (the hold's sinc and the pole lower the\n"
-    append T "in-band rounding noise, hence above 31.37 dB). The loss rows compare the measured spectrum with\n"
+    append T "in-band rounding noise, hence above $ideal dB). The loss rows compare the measured spectrum with\n"
     append T "that ideal bin by bin (gain removed), so rounding cannot hide the DAC's own error.\n"
     return $T
 }
