@@ -16,8 +16,8 @@
 #  6. the comparison document (flow/kpex/pexcompare.tcl)
 # -quick 1 (make test): kpex with a 1 um halo instead of the technology's
 # 8 um (4x faster; capacitances then are not the ones compared), pin order,
-# the device comparison, and the kpex view at tt 27 (short form) through the
-# checker. It guards the plumbing and the device list; the comparison
+# the device comparison, and the kpex view's DC transfer at tt 27, 1.8 V
+# through the checker (static rows). It guards the plumbing and the device list; the comparison
 # itself is `make kpex`.
 # Nothing here knows the number of bits: the cell, its netlists and its
 # explanation file are parameters.
@@ -60,10 +60,14 @@ if {$opt(-quick)} {
     step devices [ix::tool pexcompare.tcl] -only devices -cell $cell -magic $opt(-rc) -kpex $knet \
         -explain $opt(-explain) -out [file join $out devices.md]
     set char [file join $out char]
+    # CI: the DC transfer at 1.8 V holds the static rows on the kpex view;
+    # the dynamic rows of the kpex view are make kpex's (a clocked block's
+    # transient costs minutes per supply)
     step char_kpex [ix::tool run_corners.tcl] -view kpex -dut $knet -set short -form short \
-        -corners {{tt 27}} -out $char -jobs 1
+        -corners {{tt 27}} -out $char -jobs 1 -benches dc_transfer -dcsup 1.8
     step check_kpex [ix::tool check.tcl] -results [file join $char results.tsv] -views kpex \
-        -set short -corners {{tt 27}} -report [file join $out check_kpex.txt]
+        -set short -corners {{tt 27}} -metrics {lsb_ua fs_ua dnl_lsb inl_lsb offset_lsb gain_err_pct} \
+        -report [file join $out check_kpex.txt]
     puts "PASS kpex quick form ([expr {[clock seconds] - $t00}] s)"
     exit 0
 }
