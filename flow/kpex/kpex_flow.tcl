@@ -32,7 +32,10 @@ foreach k {-cell -gds -sch -rc} {
 set cell $opt(-cell)
 set out [file normalize $opt(-out)]
 if {$opt(-doc) eq ""} { set opt(-doc) [ix::bpath extraction_compare.md] }
-if {$opt(-explain) eq ""} { set opt(-explain) [ix::bpath pex_explain.tcl] }
+# the block's explanations of the differences (written by hand after a
+# first comparison); a block without one yet has every difference
+# unexplained, and pexcompare fails on each
+if {$opt(-explain) eq "" && [file exists [ix::bpath pex_explain.tcl]]} { set opt(-explain) [ix::bpath pex_explain.tcl] }
 file mkdir $out
 set flow [file join $ix::root flow]
 set times {}
