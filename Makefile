@@ -3,7 +3,11 @@
 #                     DRC, LVS, views, datasheet
 #   make test         CI short form (tt 27, ss 125, ff -40), faults, views
 #   make faults       planted faults, one row per fault
-#   make mc RUNS=N SEED=S
+#   make mc RUNS=N SEED=S [BLOCK=ixsteer] [VIEW=sch|ext] [CORNERS="tt_mm:27 ..."]
+#                     [MCOUT=dir]  (Monte Carlo; N >= 200 adds the yield table)
+#   make mismatch-doc docs/mismatch.md: 30-run studies of both views, a
+#                     200-run study, the 1000-run benchmark if it was run
+#   make mc-bench     1000 runs at tt_mm 27 with 8 processes (timing)
 # Every target builds what it needs: file targets (GDS, extracted netlists,
 # stamp files of the characterisation and MC runs) are remade only when
 # missing or older than their sources, so `make faults` or `make check` on
@@ -21,6 +25,14 @@ SET     ?= full
 FORM    ?= $(SET)
 RUNS    ?= 30
 SEED    ?= 1
+# Monte Carlo: block, view (sch|ext), corners as lib:temp (empty = the
+# block's MC corners), output directory (empty = the block's default)
+BLOCK   ?= ixsteer
+VIEW    ?= sch
+CORNERS ?=
+MCOUT   ?=
+MCARGS   = -block $(BLOCK) -view $(VIEW) -runs $(RUNS) -seed $(SEED) -jobs $(JOBS) \
+           $(if $(CORNERS),-corners "$(CORNERS)") $(if $(MCOUT),-out $(MCOUT))
 # ngspice processes at once (the machine is shared)
 JOBS    ?= 3
 RCFULL  := $(B)/layout/rcfull/compare.log
@@ -30,14 +42,16 @@ CHARSRC := $(wildcard netlist/*.spice) $(wildcard bench/*.spice) flow/run_corner
 SCHOK   := $(B)/char/sch.$(SET).ok
 EXTOK   := $(B)/char/ext.$(SET).ok
 MCOK    := $(B)/mc/results.tsv
+MCEXTOK := $(B)/mc_ext/results.tsv
+MCSRC   := $(wildcard flow/mc*.tcl) flow/block.tcl flow/metrics.tcl flow/jobs.tcl $(wildcard netlist/*.spice)
 
 .DELETE_ON_ERROR:
 .PHONY: signoff test setup lint layout drc lvs wellcheck extract pinorder lef png \
         char-sch char-ext check mc faults views datasheet rcfull coupling clean \
-        extraction-doc kpex
+        extraction-doc kpex mc-ext mismatch-doc mc-bench
 
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc check views datasheet
+signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext check views datasheet
 	@echo "signoff complete: see $(B)/check.txt and docs/datasheet.md"
 
 test:
@@ -113,13 +127,32 @@ $(EXTOK): $(RC) $(CHARSRC)
 	$(MAKE) pinorder
 	$(CHAR_EXT)
 
-check: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
-	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -report $(B)/check.txt
+check: $(SCHOK) $(EXTOK) $(MCOK) $(MCEXTOK) $(GDS)
+	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -mcviews "mc mc_ext" -report $(B)/check.txt
 
-mc:
-	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
-$(MCOK): $(CHARSRC) $(wildcard flow/mc*.tcl)
-	$(TCLSH) flow/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+# the extracted view runs only after its pin order is checked
+mc: $(if $(filter ext,$(VIEW)),pinorder)
+	$(TCLSH) flow/mc.tcl $(MCARGS)
+$(MCOK): $(CHARSRC) $(MCSRC)
+	$(TCLSH) flow/mc.tcl -block $(BLOCK) -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+# the extracted view at the block's MC corners (ixsteer: tt_mm 27 and the
+# two extreme mismatch corners ss_mm 125, ff_mm -40), same seed and runs
+mc-ext: pinorder
+	$(TCLSH) flow/mc.tcl -block $(BLOCK) -view ext -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+$(MCEXTOK): $(RC) $(MCSRC)
+	$(MAKE) pinorder
+	$(TCLSH) flow/mc.tcl -block $(BLOCK) -view ext -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+
+# docs/mismatch.md: the 30-run studies of both views, a 200-run study of
+# the schematic (yield table), and the benchmark's timing if build/mc_bench
+# holds one (make mc-bench)
+mismatch-doc: $(MCOK) $(MCEXTOK)
+	$(TCLSH) flow/mc.tcl -block $(BLOCK) -runs 200 -seed $(SEED) -jobs $(JOBS) -short 1 -out $(B)/mc_200
+	$(TCLSH) flow/mismatch_doc.tcl -in $(B)/mc -ext $(B)/mc_ext -scale $(B)/mc_200 -bench $(B)/mc_bench
+
+# the run-time benchmark of issue M10: 1000 runs at one corner, 8 processes
+mc-bench:
+	$(TCLSH) flow/mc.tcl -block $(BLOCK) -runs 1000 -seed $(SEED) -jobs 8 -short 1 -corners tt_mm:27 -out $(B)/mc_bench
 
 # the planted faults build their own fault layouts; the pin-swap fault
 # edits a copy of the real extracted netlist
@@ -130,7 +163,7 @@ views: $(SCHOK)
 	$(TCLSH) flow/views.tcl
 
 # the datasheet is written whatever the verdicts (check.tcl is the gate)
-datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
+datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(MCEXTOK) $(GDS)
 	$(TCLSH) flow/datasheet.tcl -set $(SET)
 
 # second extractor: klayout-pex (2.5D) on the same GDS, compared with Magic

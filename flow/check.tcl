@@ -4,6 +4,9 @@
 #         -set full|short [-require {mc layout}] [-report FILE]
 #         [-metrics {dnl_lsb ...}]   (only these rows)
 #         [-corners {{tt 27} ...}]  (instead of the set's corners)
+#         [-mcviews {mc mc_ext}]    (the Monte-Carlo views that must hold the
+#                                    "mc" rows: mc = schematic, mc_ext =
+#                                    extracted; each one missing is a FAIL)
 # Prints one line per spec row and view: brief figure, our limit, worst value
 # over the corners, where it occurs and the margin. Exit 1 on any violation,
 # on any missing metric (a corner that did not report it), and on any run
@@ -11,8 +14,8 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $ix::root spec spec.tcl]
 
-array set opt [ix::opts {-results {build/char/results.tsv build/mc/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {}} \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST?"]
+array set opt [ix::opts {-results {build/char/results.tsv build/mc/results.tsv build/mc_ext/results.tsv build/layout/results.tsv} -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc}} \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}?"]
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -60,7 +63,7 @@ set views $opt(-views)
 foreach row $spec::rows {
     set metric [dict get $row metric]; set where [dict get $row where]
     if {$opt(-metrics) ne "" && $metric ni $opt(-metrics)} continue
-    set rviews [expr {$where eq "mc" ? {mc} : ($where eq "layout" ? {layout} : $views)}]
+    set rviews [expr {$where eq "mc" ? $opt(-mcviews) : ($where eq "layout" ? {layout} : $views)}]
     if {$where in {mc layout} && $where ni $opt(-require)} continue
     foreach view $rviews {
         set worst {}; set at -; set why {}

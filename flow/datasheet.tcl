@@ -2,8 +2,10 @@
 # flow/datasheet.tcl -- generate docs/datasheet.md from the measured tables.
 #   tclsh flow/datasheet.tcl [-set full|short] [-out docs/datasheet.md]
 #                            [-img docs/img] [-char build/char]
-#                            [-mc build/mc] [-layout build/layout]
-# Inputs: <char>/results.tsv (views sch, ext), <mc>/results.tsv,
+#                            [-mc build/mc] [-mcext build/mc_ext]
+#                            [-layout build/layout]
+# Inputs: <char>/results.tsv (views sch, ext), <mc>/results.tsv and
+# <mcext>/results.tsv (Monte Carlo of the schematic and extracted views),
 # <layout>/results.tsv, the tt 27 C run dirs (plots), spec/spec.tcl, and the
 # verdicts of flow/check.tcl (one source of truth for pass/fail).
 # Nothing is invented: a missing input is printed as "missing" and its row
@@ -16,8 +18,8 @@ source [file join [file dirname [info script]] plot.tcl]
 source [file join $ix::root spec spec.tcl]
 
 array set opt [ix::opts {-set full -out docs/datasheet.md -img docs/img -char build/char
-               -mc build/mc -layout build/layout -work build/datasheet} \
-    "tclsh flow/datasheet.tcl ?-set full|short? ?-out FILE? ?-img DIR? ?-char DIR? ?-mc DIR? ?-layout DIR? ?-work DIR?"]
+               -mc build/mc -mcext build/mc_ext -layout build/layout -work build/datasheet} \
+    "tclsh flow/datasheet.tcl ?-set full|short? ?-out FILE? ?-img DIR? ?-char DIR? ?-mc DIR? ?-mcext DIR? ?-layout DIR? ?-work DIR?"]
 if {$opt(-set) ni {full short}} { ix::die "-set must be full or short" }
 set plot::work $opt(-work)
 file mkdir $opt(-work) $opt(-img)
@@ -36,7 +38,7 @@ proc rel {path} {
 set res [dict create]
 set inputs {}
 foreach path [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] \
-                   [file join $opt(-layout) results.tsv]] {
+                   [file join $opt(-mcext) results.tsv] [file join $opt(-layout) results.tsv]] {
     if {![file exists $path]} { lappend inputs "$path: **missing**"; continue }
     set n 0
     foreach line [split [ix::slurp $path] \n] {
@@ -59,8 +61,9 @@ set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_ful
 # ---- verdicts from flow/check.tcl --------------------------------------------
 set rep [file join $opt(-work) check.txt]
 catch {exec tclsh [file join $ix::root flow check.tcl] -results \
-    [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] [file join $opt(-layout) results.tsv]] \
-    -views {sch ext} -set $opt(-set) -require {mc layout} -report $rep 2>@1} chk
+    [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] [file join $opt(-mcext) results.tsv] \
+    [file join $opt(-layout) results.tsv]] \
+    -views {sch ext} -set $opt(-set) -require {mc layout} -mcviews {mc mc_ext} -report $rep 2>@1} chk
 set verdict [dict create]
 foreach line [split $chk \n] {
     if {[regexp {^(\S+)\s+(\S+)\s.*\s(pass|FAIL(?: \(.*\))?)\s*$} $line -> m v vd]} {
@@ -117,7 +120,11 @@ set C "| metric | conditions | bench | why our limit |\n|---|---|---|---|\n"
 foreach row $spec::rows {
     set m [dict get $row metric]; set w [dict get $row where]
     set cells [list $m [dict get $row brief] [limit_text $row] [dict get $row unit]]
-    if {$w in {mc layout}} {
+    if {$w eq "mc"} {
+        # Monte Carlo of both views: schematic (mc) and extracted (mc_ext)
+        lappend cells - - - - - - "sch [study mc $m]; ext [study mc_ext $m]"
+        set vt [vtext $m {mc mc_ext}]
+    } elseif {$w eq "layout"} {
         lappend cells - - - - - - [study $w $m]
         set vt [vtext $m $w]
     } else {

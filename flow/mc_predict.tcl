@@ -1,21 +1,27 @@
-# flow/mc_predict.tcl -- hand prediction of DNL/INL spread of the 5-bit
+# flow/mc_predict.tcl -- hand prediction of DNL/INL spread of an n-bit
 # binary-weighted array from the unit current spread (docs/mismatch.md).
-# Model: unit i carries I(1+e_i), e_i independent N(0, s); bit k = 2^k units.
-# Endpoint fit: LSB = (I31 - I0)/31 = I(1 + mean(e)).  To first order
+# Model: unit i carries I(1+e_i), e_i independent N(0, s); bit k = 2^k units,
+# M = 2^n - 1 units. Endpoint fit: LSB = (I_M - I_0)/M = I(1 + mean(e)).
+# To first order
 #   INL(k) = sum_{i in k} e_i - k*mean(e)
-#   var INL(k) = s^2 k(31-k)/31           (max at k = 15, 16: 7.74 s^2)
-#   DNL(16)  = S16 (1 - 1/31) - S15 (1 + 1/31), S16/S15 = sums over the
-#              16 MSB units / the 15 others
-#   var DNL(16) = s^2 (16*30^2 + 15*32^2)/31^2 = 30.97 s^2
+#   var INL(k) = s^2 k(M-k)/M              (max at k = (M-1)/2: 7.74 s^2 for n = 5)
+#   DNL at the major carry = S_A (1 - 1/M) - S_B (1 + 1/M), S_A/S_B = sums
+#              over the A = 2^(n-1) MSB units / the B = A-1 others
+#   var DNL(carry) = s^2 (A (M-1)^2 + B (M+1)^2)/M^2   (30.97 s^2 for n = 5)
 # The reference transistor scales every unit by the same factor: a gain
 # error that the endpoint fit removes exactly, so it adds nothing here.
+# (A segmented block needs its own unit-to-code map; not modelled here.)
 namespace eval mcpred {}
 
-proc mcpred::sigma_inl {s k} { return [expr {$s * sqrt($k * (31.0 - $k) / 31.0)}] }
-proc mcpred::sigma_inl_max {s} { return [mcpred::sigma_inl $s 15] }
-# relative LSB (gain) spread: reference device r plus the mean of 31 units
-proc mcpred::sigma_lsb {s r} { return [expr {sqrt($r * $r + $s * $s / 31.0)}] }
-proc mcpred::sigma_dnl16 {s} { return [expr {$s * sqrt((16 * 900.0 + 15 * 1024.0) / 961.0)}] }
+proc mcpred::units {n} { return [expr {(1 << $n) - 1}] }
+proc mcpred::sigma_inl {s k n} { set M [mcpred::units $n]; return [expr {$s * sqrt($k * double($M - $k) / $M)}] }
+proc mcpred::sigma_inl_max {s n} { return [mcpred::sigma_inl $s [expr {[mcpred::units $n] / 2}] $n] }
+# relative LSB (gain) spread: reference device r plus the mean of M units
+proc mcpred::sigma_lsb {s r n} { return [expr {sqrt($r * $r + $s * $s / [mcpred::units $n])}] }
+proc mcpred::sigma_dnl_carry {s n} {
+    set M [mcpred::units $n]; set A [expr {1 << ($n - 1)}]; set B [expr {$A - 1}]
+    return [expr {$s * sqrt(($A * ($M - 1.0) ** 2 + $B * ($M + 1.0) ** 2) / double($M * $M))}]
+}
 
 # gaussian from the Tcl generator (Box-Muller), for the model Monte Carlo
 proc mcpred::gauss {} {
@@ -27,29 +33,28 @@ proc mcpred::gauss {} {
 # model with unit sigma s, by a fixed-seed model Monte Carlo of T trials of
 # R runs: returns {E[worst dnl] E[worst inl] p90[worst dnl] p90[worst inl]
 # p10[worst dnl] p10[worst inl]}
-proc mcpred::expected_worst {s R {T 400} {seed 12345}} {
+proc mcpred::expected_worst {s R n {T 400} {seed 12345}} {
     expr {srand($seed)}
+    set M [mcpred::units $n]
     set wd {}; set wi {}
     for {set t 0} {$t < $T} {incr t} {
         set md 0.0; set mi 0.0
         for {set r 0} {$r < $R} {incr r} {
             # units in bit order: bit k occupies 2^k consecutive units
-            set e {}
-            for {set u 0} {$u < 31} {incr u} { lappend e [expr {$s * [mcpred::gauss]}] }
-            set bit {}; set u 0
-            foreach b {0 1 2 3 4} {
+            set bit {}
+            for {set b 0} {$b < $n} {incr b} {
                 set sum 0.0
-                for {set j 0} {$j < (1 << $b)} {incr j} { set sum [expr {$sum + 1 + [lindex $e $u]}]; incr u }
+                for {set j 0} {$j < (1 << $b)} {incr j} { set sum [expr {$sum + 1 + $s * [mcpred::gauss]}] }
                 lappend bit $sum
             }
             set iv {}
-            for {set k 0} {$k < 32} {incr k} {
+            for {set k 0} {$k <= $M} {incr k} {
                 set x 0.0
-                foreach b {0 1 2 3 4} { if {$k >> $b & 1} { set x [expr {$x + [lindex $bit $b]}] } }
+                for {set b 0} {$b < $n} {incr b} { if {$k >> $b & 1} { set x [expr {$x + [lindex $bit $b]}] } }
                 lappend iv $x
             }
-            set lsb [expr {[lindex $iv 31] / 31.0}]
-            for {set k 1} {$k < 32} {incr k} {
+            set lsb [expr {[lindex $iv $M] / double($M)}]
+            for {set k 1} {$k <= $M} {incr k} {
                 set inl [expr {[lindex $iv $k] / $lsb - $k}]
                 set dnl [expr {([lindex $iv $k] - [lindex $iv [expr {$k - 1}]]) / $lsb - 1}]
                 set mi [expr {max($mi, abs($inl))}]; set md [expr {max($md, abs($dnl))}]

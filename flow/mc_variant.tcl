@@ -1,46 +1,51 @@
-# flow/mc_variant.tcl -- build-time variants of the committed netlist for the
-# mismatch study. Text substitution only: netlist/ixsteer*.spice are read,
-# never written. Every pfet/nfet instance is redirected to the mismatch-free
+# flow/mc_variant.tcl -- build-time variants of a block's committed schematic
+# for the mismatch study. Text substitution only: the netlists are read,
+# never written. The names (top netlist, unit cell and its file, unit source,
+# reference) come from the block table (flow/block.tcl). Every pfet/nfet instance is redirected to the mismatch-free
 # wrappers (netlist/pfet_nomm.spice, pfet_lvt_nomm.spice, nfet_nomm.spice)
 # except the devices
 # named in `keep`:
-#   XMREF        the reference (mirror) transistor in ixsteer
-#   XU<b>_<n>    the source XMCS of that one unit (its switches and
-#                inverters stay mismatch-free)
+#   <ref_dev>    the reference (mirror) transistor of the top (XMREF)
+#   <unit inst>  the unit source <unit_dev> (XMCS) of that one unit
+#                instance, e.g. XU0_0 (its switches and inverters stay
+#                mismatch-free)
 # keep = "all" returns the committed netlist unchanged (full MC).
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] block.tcl]
 
 namespace eval mcvar {}
 
 # returns the path of the top netlist to include
-proc mcvar::write {dir keep} {
-    set net [file join $ix::root netlist]
-    if {$keep eq "all"} { return [file join $net ixsteer.spice] }
+proc mcvar::write {dir b keep} {
+    set top0 [block::path $b sch]
+    set net [file dirname $top0]
+    if {$keep eq "all"} { return $top0 }
+    set ucell [dict get $b unit_cell]; set udev [dict get $b unit_dev]
+    set wrap [file join $ix::root netlist]
     file mkdir $dir
-    set nomm "* mismatch-free wrappers\n.include [file join $net pfet_nomm.spice]\n.include [file join $net pfet_lvt_nomm.spice]\n.include [file join $net nfet_nomm.spice]\n"
+    set nomm "* mismatch-free wrappers\n.include [file join $wrap pfet_nomm.spice]\n.include [file join $wrap pfet_lvt_nomm.spice]\n.include [file join $wrap nfet_nomm.spice]\n"
     # the low-Vt name first: string map takes the first key that matches
     set map [list sky130_fd_pr__pfet_01v8_lvt pfet_lvt_nomm sky130_fd_pr__pfet_01v8 pfet_nomm sky130_fd_pr__nfet_01v8 nfet_nomm]
-    # unit: all devices wrapped; the _mm copy keeps XMCS with mismatch
-    set unit [ix::slurp [file join $net ixsteer_unit.spice]]
+    set unmap {pfet_lvt_nomm sky130_fd_pr__pfet_01v8_lvt pfet_nomm sky130_fd_pr__pfet_01v8 nfet_nomm sky130_fd_pr__nfet_01v8}
+    # unit: all devices wrapped; the _mm copy keeps the unit source with mismatch
+    set unit [ix::slurp [file join $net [dict get $b unit_file]]]
     set uall [string map $map $unit]
-    set umm {}
+    set umm {}; set n 0
     foreach line [split $uall \n] {
-        if {[regexp {^XMCS } $line]} { set line [string map {pfet_lvt_nomm sky130_fd_pr__pfet_01v8_lvt pfet_nomm sky130_fd_pr__pfet_01v8} $line] }
+        if {[regexp "^$udev " $line]} { set line [string map $unmap $line]; incr n }
         lappend umm $line
     }
-    set umm [string map {ixsteer_unit ixsteer_unit_mm} [join $umm \n]]
-    set n 0
-    foreach line [split $umm \n] { if {[regexp {^XMCS .*sky130_fd_pr__pfet_01v8} $line]} { incr n } }
-    if {$n != 1} { ix::die "mc_variant: XMCS line not found in ixsteer_unit.spice" }
-    ix::spit [file join $dir ixsteer_unit.spice] "$nomm$uall\n$umm\n"
+    set umm [regsub -all "\\m${ucell}\\M" [join $umm \n] ${ucell}_mm]
+    if {$n != 1} { ix::die "mc_variant: $udev line not found in [dict get $b unit_file]" }
+    ix::spit [file join $dir [dict get $b unit_file]] "$nomm$uall\n$umm\n"
     # top level
     set out {}; set hit 0
-    foreach line [split [ix::slurp [file join $net ixsteer.spice]] \n] {
-        if {[regexp -nocase {^\.include\s+ixsteer_unit\.spice} $line]} {
-            set line ".include [file join [file normalize $dir] ixsteer_unit.spice]"
+    foreach line [split [ix::slurp $top0] \n] {
+        if {[regexp -nocase "^\\.include\\s+[dict get $b unit_file]" $line]} {
+            set line ".include [file join [file normalize $dir] [dict get $b unit_file]]"
         } elseif {[regexp {^(X\S+)\s} $line -> name]} {
-            if {$name in $keep && [string match XU* $name]} {
-                set line [regsub {ixsteer_unit\s*$} [string trimright $line] ixsteer_unit_mm]
+            if {$name in $keep && [string match [dict get $b unit_inst] $name]} {
+                set line [regsub "$ucell\\s*\$" [string trimright $line] ${ucell}_mm]
                 incr hit
             } elseif {$name in $keep} {
                 incr hit
@@ -50,8 +55,8 @@ proc mcvar::write {dir keep} {
         }
         lappend out $line
     }
-    if {$hit != [llength $keep]} { ix::die "mc_variant: not every device of '$keep' found in ixsteer.spice" }
-    set top [file join $dir ixsteer.spice]
+    if {$hit != [llength $keep]} { ix::die "mc_variant: not every device of '$keep' found in [dict get $b sch]" }
+    set top [file join $dir [file tail $top0]]
     ix::spit $top [join $out \n]
     return $top
 }

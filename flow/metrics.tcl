@@ -37,12 +37,13 @@ proc metrics::codes_of {raw vsup} {
     return $rows
 }
 
-# Linearity of one current vector I(0..31): endpoint fit.
+# Linearity of one current vector I(0..M), any number of codes: endpoint fit.
 proc metrics::linearity {ivec} {
-    set i0 [lindex $ivec 0]; set i31 [lindex $ivec 31]
-    set lsb [expr {($i31 - $i0) / 31.0}]
+    set M [expr {[llength $ivec] - 1}]
+    set i0 [lindex $ivec 0]; set iM [lindex $ivec $M]
+    set lsb [expr {($iM - $i0) / double($M)}]
     set dnl {}; set inl {}
-    for {set k 0} {$k < 32} {incr k} {
+    for {set k 0} {$k <= $M} {incr k} {
         lappend inl [expr {([lindex $ivec $k] - $i0) / $lsb - $k}]
         if {$k > 0} {
             lappend dnl [expr {([lindex $ivec $k] - [lindex $ivec [expr {$k-1}]]) / $lsb - 1}]
@@ -58,25 +59,37 @@ proc metrics::argmaxabs {l} {
     return $at
 }
 
-proc metrics::dc {raw} {
+# DC figures of one transfer: ip = I(OUTP) per code 0..M, idd = supply
+# current per code (A). The one definition of these figures, shared by the
+# corner characterisation (metrics::dc) and the Monte Carlo (per run).
+proc metrics::dc_one {ip idd} {
     variable Iref
+    set M [expr {[llength $ip] - 1}]
+    set lin [metrics::linearity $ip]
+    set lsb [dict get $lin lsb]
+    set out [dict create]
+    dict set out lsb_ua [expr {$lsb * 1e6}]
+    dict set out fs_ua [expr {[lindex $ip $M] * 1e6}]
+    dict set out dnl_lsb [metrics::maxabs [dict get $lin dnl]]
+    dict set out inl_lsb [metrics::maxabs [dict get $lin inl]]
+    dict set out dnl_worst_step [expr {[metrics::argmaxabs [dict get $lin dnl]] + 1}]
+    dict set out offset_lsb [expr {[lindex $ip 0] / $lsb}]
+    dict set out gain_err_pct [expr {([lindex $ip $M] - [lindex $ip 0] - $M * $Iref) / ($M * $Iref) * 100}]
+    dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}]
+    return $out
+}
+
+proc metrics::dc {raw} {
     set out [dict create]
     foreach {vsup suf} {1.8 {} 1.62 _1v62 1.98 _1v98} {
         set rows [metrics::codes_of $raw $vsup]
         if {$rows eq {}} continue
         set ip {}; set idd {}
         foreach r $rows { lappend ip [lindex $r 1]; lappend idd [lindex $r 3] }
-        set lin [metrics::linearity $ip]
-        set lsb [dict get $lin lsb]
-        dict set out lsb_ua$suf [expr {$lsb * 1e6}]
-        dict set out fs_ua$suf [expr {[lindex $ip 31] * 1e6}]
-        dict set out dnl_lsb$suf [metrics::maxabs [dict get $lin dnl]]
-        dict set out inl_lsb$suf [metrics::maxabs [dict get $lin inl]]
+        set one [metrics::dc_one $ip $idd]
+        foreach k {lsb_ua fs_ua dnl_lsb inl_lsb} { dict set out $k$suf [dict get $one $k] }
         if {$suf eq {}} {
-            dict set out dnl_worst_step [expr {[metrics::argmaxabs [dict get $lin dnl]] + 1}]
-            dict set out offset_lsb [expr {[lindex $ip 0] / $lsb}]
-            dict set out gain_err_pct [expr {([lindex $ip 31] - [lindex $ip 0] - 31 * $Iref) / (31 * $Iref) * 100}]
-            dict set out idd_ma [expr {[tcl::mathfunc::max {*}$idd] * 1e3}]
+            foreach k {dnl_worst_step offset_lsb gain_err_pct idd_ma} { dict set out $k [dict get $one $k] }
         }
     }
     return $out

@@ -104,7 +104,7 @@ check datasheet.deterministic [expr {$rc2 == 0 && $same && [md5s [file join $wor
 
 # 3. no inputs: missing and FAIL, never a number
 set empty [file join $work nochar]; file mkdir $empty
-lassign [gen [file join $work c] -char $empty -mc $empty -layout $empty] rc3 out3
+lassign [gen [file join $work c] -char $empty -mc $empty -mcext $empty -layout $empty] rc3 out3
 set t3 [slurp [file join $work c datasheet.md]]
 set leak {}
 foreach r $spec::rows {

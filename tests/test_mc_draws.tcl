@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# tests/test_mc_draws.tcl -- mismatch really applies per device on the flat
+# extracted netlist (issue M6 item 6). The extracted devices are instances
+# of the kit's models; in a *_mm corner each instance's delvto carries its
+# own AGAUSS draw, sigma = sw_mm_vth0 / sqrt(W L) (the kit's models_fet).
+# ngspice reports every instance's delvto (`show m : delvto`); this test
+# reads them for the block's unit sources (block table: unit_model, unit_w,
+# unit_l, gate on the iref pin) and checks, on the extracted view:
+#   1. the draws differ from device to device, and their spread over the
+#      devices (4 runs pooled) matches the kit's sigma (99.9 % chi-square
+#      interval) with a mean near 0;
+#   2. from run to run every device draws anew;
+#   3. the same seed gives the same draws in a fresh process (run 1 alone
+#      equals run 1 after run 0: the draws depend on the run's seed only);
+#   4. negative control: without mismatch (corner tt) the spread is 0 and
+#      check 1 fails, so check 1 can fail.
+#   tclsh tests/test_mc_draws.tcl [-block ixsteer] [-netlist FILE]
+# Prints PASS/FAIL lines; exit 1 on any failure.
+source [file join [file dirname [info script]] .. flow common.tcl]
+source [file join $ix::root flow block.tcl]
+source [file join $ix::root flow mc_deck.tcl]
+source [file join $ix::root flow mc_stats.tcl]
+array set opt [ix::opts {-block ixsteer -netlist {}} "tclsh tests/test_mc_draws.tcl ?-block NAME? ?-netlist FILE?"]
+ix::pdk
+ix::need ngspice
+set B [block::get $opt(-block)]
+set net [expr {$opt(-netlist) ne "" ? [file normalize $opt(-netlist)] : [block::path $B ext]}]
+if {![file exists $net]} { ix::die "no extracted netlist $net (run 'make extract')" }
+set work [file join $ix::root build test_mc_draws]
+file delete -force $work
+set fails 0
+proc check {name ok detail} {
+    global fails
+    puts "[expr {$ok ? "PASS" : "FAIL"}] test_mc_draws.$name: $detail"
+    if {!$ok} { incr fails }
+}
+
+# the unit sources of the flat netlist: model, W, L, gate on the iref net
+# (extresist splits a net into name.tN nodes: the base name counts)
+set model [dict get $B unit_model]; set ipin [lindex [dict get $B iref] 0]
+regsub -all {\n\+} [ix::slurp $net] { } txt
+set units {}
+foreach line [split $txt \n] {
+    set w [regexp -all -inline {\S+} $line]
+    if {![string match {[Xx]*} [lindex $w 0]] || [lindex $w 5] ne $model} continue
+    if {[lindex [split [lindex $w 2] .] 0] ne $ipin} continue
+    if {[lsearch -exact $w w=[dict get $B unit_w]] < 0 || [lsearch -exact $w l=[dict get $B unit_l]] < 0} continue
+    lappend units [string tolower [lindex $w 0]]
+}
+set nu [llength $units]
+check units [expr {$nu >= [dict get $B codes] - 1}] "$nu unit-source devices ($model w=[dict get $B unit_w] l=[dict get $B unit_l], gate on $ipin) in [file tail $net]"
+
+# the kit's mismatch coefficient of the model and the expected sigma
+set glob [file join [ix::kit] libs.tech combined continuous models_global.spice]
+if {![regexp "sw_mm_vth0_${model}\\s*=\\s*(\\S+)" [ix::slurp $glob] -> avt]} { ix::die "no sw_mm_vth0_$model in $glob" }
+set sig [expr {$avt / sqrt([dict get $B unit_w] * [dict get $B unit_l])}]
+
+# one ngspice process: the given runs of seed 1, delvto of every MOS device
+proc draws {name lib runs} {
+    global B net work
+    set dir [file join $work $name]
+    file mkdir $dir
+    set t "* delvto of every device, $lib, runs $runs (tests/test_mc_draws.tcl)\n"
+    append t ".lib [ix::models] $lib\n.temp 27\n.include $net\n[mcdeck::bench $B [dict get $B subckt]]"
+    append t ".control\n"
+    foreach r $runs {
+        append t "setseed [mcdeck::run_seed 1 $r]\nreset\nop\necho \"@@run $r\"\nshow m : delvto\ndestroy all\n"
+    }
+    append t "echo \"@@end\"\nquit\n.endc\n.end\n"
+    ix::spit [file join $dir deck.spice] $t
+    ix::spit [file join $dir .spiceinit] "set num_threads=1\n"
+    set rc [catch {exec sh -c "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice" 2>@1} log]
+    ix::spit [file join $dir ngspice.log] $log
+    set why [ix::log_problems $log $rc]
+    if {[llength $why]} { ix::die "$name: [join $why {; }] (see $dir/ngspice.log)" }
+    # dict run -> instance (x<n>) -> delvto as printed
+    set d [dict create]; set r -1; set names {}
+    foreach line [split $log \n] {
+        if {[regexp {^@@run (\d+)} $line -> r]} continue
+        set f [regexp -all -inline {\S+} $line]
+        if {[lindex $f 0] eq "device"} {
+            set names [lmap x [lrange $f 1 end] { expr {[regexp {^m\.xdut\.([^.]+)\.} $x -> i] ? $i : "?"} }]
+        } elseif {[lindex $f 0] eq "delvto" && $r >= 0} {
+            foreach n $names v [lrange $f 1 end] { dict set d $r $n $v }
+        }
+    }
+    return $d
+}
+proc vals {d r units} { lmap u $units { expr {[dict exists $d $r $u] ? [dict get $d $r $u] : "missing"} } }
+proc spread_ok {v sig} {
+    set n [llength $v]
+    if {"missing" in $v} { return [list 0 "values missing"] }
+    set s [mcstat::std $v]; set m [mcstat::mean $v]
+    # 99.9 % interval of a sample std of n normal values
+    set lo [expr {$sig * sqrt([mcstat::chi2q [expr {$n - 1}] -3.290527] / ($n - 1))}]
+    set hi [expr {$sig * sqrt([mcstat::chi2q [expr {$n - 1}] 3.290527] / ($n - 1))}]
+    set distinct [llength [lsort -unique $v]]
+    set ok [expr {$distinct == $n && $s >= $lo && $s <= $hi && abs($m) <= 4 * $sig / sqrt($n)}]
+    return [list $ok [format "%d distinct of %d, sd %.3f mV (kit %.3f mV, 99.9 %% %.3f..%.3f), mean %.3f mV" \
+        $distinct $n [expr {$s * 1e3}] [expr {$sig * 1e3}] [expr {$lo * 1e3}] [expr {$hi * 1e3}] [expr {$m * 1e3}]]]
+}
+
+set pool {0 1 2 3}
+set a [draws mm tt_mm $pool]
+set b [draws again tt_mm {1}]
+set c [draws nomm tt {0}]
+set v0 [vals $a 0 $units]; set v1 [vals $a 1 $units]
+lassign [spread_ok [concat {*}[lmap r $pool {vals $a $r $units}]] $sig] ok why
+check per_device $ok "tt_mm runs [join $pool ,] pooled: $why"
+set same 0; foreach x $v0 y $v1 { if {$x eq $y} { incr same } }
+proc corr {x y} {
+    set mx [mcstat::mean $x]; set my [mcstat::mean $y]
+    set c [mcstat::mean [lmap a $x b $y {expr {($a - $mx) * ($b - $my)}}]]
+    return [expr {$c * [llength $x] / ([llength $x] - 1.0) / ([mcstat::std $x] * [mcstat::std $y])}]
+}
+set r01 [expr {"missing" in [concat $v0 $v1] ? 1 : [corr $v0 $v1]}]
+check per_run [expr {$same == 0 && "missing" ni $v1 && abs($r01) < 0.6}] \
+    "run 0 -> run 1: $same of $nu devices kept their draw; correlation [format %.2f $r01]"
+set vb [vals $b 1 $units]
+check same_seed [expr {$vb eq $v1 && "missing" ni $vb}] "run 1 alone in a fresh process equals run 1 after run 0 ([expr {$vb eq $v1 ? "identical" : "differs"}])"
+set all [dict size [dict get $a 0]]; set nz 0
+dict for {k v} [dict get $a 0] { if {$v != 0} { incr nz } }
+check all_devices [expr {$all > 0 && $nz == $all}] "$nz of $all MOS devices of the extracted view carry a nonzero draw at tt_mm"
+lassign [spread_ok [vals $c 0 $units] $sig] okc whyc
+check control [expr {!$okc}] "corner tt (no mismatch): the spread check fails as it must: $whyc"
+puts [expr {$fails ? "FAIL test_mc_draws: $fails check(s)" : "PASS test_mc_draws"}]
+exit [expr {$fails ? 1 : 0}]
