@@ -44,7 +44,8 @@ foreach k {-runs -seed -draws -yield_min} {
 foreach k {-jobs -chunk} {
     if {![string is integer -strict $opt($k)] || $opt($k) < 0} { ix::die "$k must be a non-negative integer" }
 }
-if {$opt(-runs) < 2} { ix::die "-runs must be at least 2 (a sigma needs two runs)" }
+# a sigma with its confidence interval needs 3 values (Wilson-Hilferty)
+if {$opt(-runs) < 3 || $opt(-draws) < 3} { ix::die "-runs and -draws must be at least 3 (a sigma and its interval)" }
 # run seeds seed*100000 + r must stay distinct and inside ngspice's int
 set maxruns [expr {max($opt(-runs), $opt(-short) || $opt(-view) eq "ext" ? 0 : $opt(-draws))}]
 if {$maxruns > $mcdeck::seedstep} { ix::die "at most $mcdeck::seedstep runs or draws per seed" }

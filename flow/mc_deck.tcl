@@ -72,10 +72,16 @@ proc mcdeck::build {b dut lib temp runs seed codes} {
     append t [mcdeck::bench $b [dict get $b subckt]]
     lassign [lmap p [dict get $b outputs] {string tolower $p}] op on
     append t ".control\n"
+    # one code: an operating point (a one-point sweep gives scalars that
+    # cannot be indexed)
+    set one [expr {$lo == $hi}]
+    set ix [expr {$one ? "" : "\[k\]"}]
     foreach r $runs {
-        append t "* run $r\nsetseed [mcdeck::run_seed $seed $r]\nreset\ndc vcode $lo $hi 1\nlet run = $r\n"
+        append t "* run $r\nsetseed [mcdeck::run_seed $seed $r]\nreset\n"
+        append t [expr {$one ? "alter vcode dc = $lo\nop\n" : "dc vcode $lo $hi 1\n"}]
+        append t "let run = $r\n"
         append t "let k = 0\nwhile k < [expr {$hi - $lo + 1}]\n"
-        foreach {v expr} [list ip "i(va_$op)\[k\]" in "i(va_$on)\[k\]" idd "-i(vvdd)\[k\]"] {
+        foreach {v expr} [list ip "i(va_$op)$ix" in "i(va_$on)$ix" idd "-i(vvdd)$ix"] {
             append t "  let $v = $expr * 1e9\n  let ${v}h = floor($v)\n  let ${v}f = floor(($v - ${v}h) * 1e6)\n"
         }
         append t "  let code = k + $lo\n"

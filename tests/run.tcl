@@ -19,6 +19,7 @@ set steps {
     unit_coupling  {tclsh tests/test_coupling.tcl}
     unit_replica   {tclsh tests/test_replica.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
+    unit_mcstats   {tclsh tests/test_mc_stats.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
     layout         {make layout}
@@ -34,8 +35,10 @@ set steps {
     kpex_quick     {tclsh flow/kpex_flow.tcl -quick 1 -cell ixsteer -gds build/layout/ixsteer.gds -sch netlist/ixsteer.spice -rc build/layout/rc/ixsteer_rc.spice -out build/kpex_quick}
     char_sch       {make char-sch SET=short}
     char_ext       {make char-ext SET=short}
-    mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
+    mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3 -yield_min 10}
     mc_repro       {tclsh tests/test_mc_repro.tcl -ref build/mc}
+    mc_draws       {tclsh tests/test_mc_draws.tcl}
+    mc_ext_short   {tclsh flow/mc.tcl -view ext -runs 10 -seed 1 -short 1 -jobs 3}
     spec_check     {make check SET=short}
     faults         {make faults}
     views          {tclsh tests/test_views.tcl}

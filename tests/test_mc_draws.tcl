@@ -29,9 +29,11 @@ if {![file exists $net]} { ix::die "no extracted netlist $net (run 'make extract
 set work [file join $ix::root build test_mc_draws]
 file delete -force $work
 set fails 0
+set summary {}
 proc check {name ok detail} {
-    global fails
-    puts "[expr {$ok ? "PASS" : "FAIL"}] test_mc_draws.$name: $detail"
+    global fails summary
+    set line "[expr {$ok ? "PASS" : "FAIL"}] test_mc_draws.$name: $detail"
+    puts $line; lappend summary $line
     if {!$ok} { incr fails }
 }
 
@@ -123,5 +125,7 @@ dict for {k v} [dict get $a 0] { if {$v != 0} { incr nz } }
 check all_devices [expr {$all > 0 && $nz == $all}] "$nz of $all MOS devices of the extracted view carry a nonzero draw at tt_mm"
 lassign [spread_ok [vals $c 0 $units] $sig] okc whyc
 check control [expr {!$okc}] "corner tt (no mismatch): the spread check fails as it must: $whyc"
+# the lines for docs/mismatch.md (flow/mismatch_doc.tcl -drawtest)
+ix::spit [file join $work summary.txt] "[join $summary \n]\n"
 puts [expr {$fails ? "FAIL test_mc_draws: $fails check(s)" : "PASS test_mc_draws"}]
 exit [expr {$fails ? 1 : 0}]

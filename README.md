@@ -28,8 +28,12 @@ make test        # CI short form: tt 27 / ss 125 / ff -40, short MC, faults, vie
 ```
 
 Other targets: `make faults` (14 planted faults, one row each: each must be
-caught by its named check for its named reason), `make mc RUNS=N SEED=S`,
-`make datasheet`, and each step alone (`layout drc lvs wellcheck extract
+caught by its named check for its named reason), `make mc RUNS=N SEED=S
+[BLOCK=ixsteer] [VIEW=sch|ext] [CORNERS="tt_mm:27 ff_mm:-40"] [MCOUT=dir]`
+(Monte Carlo of any size; with N >= 200 it prints the yield against every
+matching-dependent spec row, fitted sigmas and margins: see Monte Carlo
+below), `make mc-ext` (the extracted view's MC), `make mismatch-doc`,
+`make mc-bench`, `make datasheet`, and each step alone (`layout drc lvs wellcheck extract
 pinorder lef rcfull extraction-doc char-sch char-ext check views`). Every
 target builds what it needs (file and stamp targets under `build/`), so any
 of them works on a clean clone. `JOBS=N` (default 3) limits the ngspice
@@ -42,8 +46,8 @@ block of the file; `flow/views.tcl` regenerates and compares it, `-update 1`
 rewrites it).
 Other targets: `make kpex` (second extractor, klayout-pex, against Magic:
 `docs/extraction_compare.md`), `make faults` (planted faults, one row each),
-`make mc RUNS=N SEED=S`, `make datasheet`, and each step alone
-(`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext check views`).
+`make mc ...`, `make datasheet`, and each step alone
+(`layout drc lvs wellcheck extract pinorder lef rcfull char-sch char-ext mc-ext check views`).
 
 ## Where things are
 | folder | what |
@@ -84,6 +88,21 @@ LVS (`flow/lvs.tcl`) runs netgen twice: with the kit's setup as it is, and
 with `flow/netgen_setup.tcl` (the kit setup plus no parallel merging of MOS
 devices), so every device, dummies included, is compared one to one and a
 failure names the device, its location and both sizes.
+
+## Monte Carlo
+`flow/mc.tcl` (driven by `make mc`, `make mc-ext`) runs a fixed-seed mismatch
+Monte Carlo of a block (`-block`, the block table in `flow/block.tcl`: netlists,
+pins and their roles, code count, unit source and reference) on the schematic
+(`-view sch`, with the single-device studies) or on the flat extracted netlist
+(`-view ext`: each extracted device is an instance of a kit model and draws
+its own mismatch; `tests/test_mc_draws.tcl` shows it), at the block's
+mismatch corners (tt_mm 27, ss_mm 125, ff_mm -40) or `-corners`. Run *r* of
+seed *S* uses `setseed S*100000+r`: its draws do not depend on how the runs
+are split over ngspice processes (`-jobs`, `-chunk`), and a longer study
+repeats the shorter one's runs. From 200 runs on (`-yield_min`) it prints the
+yield table (`<out>/yield.txt`). The spec check holds `mc_worst_lsb` on both
+views (`build/mc`, `build/mc_ext`). `docs/mismatch.md` is generated
+(`make mismatch-doc`), including the time per draw and the 1000-run benchmark.
 
 ## Tools and substitutions
 All tools named in the brief are used as named (ngspice, Magic, netgen,
