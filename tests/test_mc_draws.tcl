@@ -14,6 +14,16 @@
 #      equals run 1 after run 0: the draws depend on the run's seed only);
 #   4. negative control: without mismatch (corner tt) the spread is 0 and
 #      check 1 fails, so check 1 can fail.
+# And how the random stream is shared out (docs/mismatch.md, section 6.4):
+#   5. the draws follow the position of a device in the netlist (three
+#      unit-model devices, lines reversed: the values move with the lines);
+#   6. a device of another model between two unit-model devices changes the
+#      later device's draw (the stream is not one number per device for
+#      every model), so two netlists with the same devices in different
+#      orders give different devices different numbers;
+#   7. the single-device study variants (flow/mc_variant.tcl) keep the
+#      stream: the reference and the unit source draw in them what they
+#      draw in the full schematic MC of the same seed.
 #   tclsh tests/test_mc_draws.tcl [-block ixsteer] [-netlist FILE]
 # Prints PASS/FAIL lines; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -35,6 +45,31 @@ proc check {name ok detail} {
     set line "[expr {$ok ? "PASS" : "FAIL"}] test_mc_draws.$name: $detail"
     puts $line; lappend summary $line
     if {!$ok} { incr fails }
+}
+
+# delvto of every MOS instance printed by `show m : delvto`: dict name -> value
+# (ngspice cuts the names to 21 characters)
+proc show_delvto {log} {
+    set d [dict create]; set names {}
+    foreach line [split $log \n] {
+        set f [regexp -all -inline {\S+} $line]
+        if {[lindex $f 0] eq "device"} { set names [lrange $f 1 end] }
+        if {[lindex $f 0] eq "delvto"} { foreach n $names v [lrange $f 1 end] { dict set d $n $v } }
+    }
+    return $d
+}
+# run one deck text in build/, return its log (FAIL on a broken run)
+proc spice {name text} {
+    global work
+    set dir [file join $work $name]
+    file mkdir $dir
+    ix::spit [file join $dir deck.spice] $text
+    ix::spit [file join $dir .spiceinit] "set num_threads=1\n"
+    set rc [catch {exec sh -c "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice" 2>@1} log]
+    ix::spit [file join $dir ngspice.log] $log
+    set why [ix::log_problems $log $rc 0]
+    if {[llength $why]} { ix::die "$name: [join $why {; }] (see $dir/ngspice.log)" }
+    return $log
 }
 
 # the unit sources of the flat netlist: model, W, L, gate on the iref net
@@ -125,6 +160,46 @@ dict for {k v} [dict get $a 0] { if {$v != 0} { incr nz } }
 check all_devices [expr {$all > 0 && $nz == $all}] "$nz of $all MOS devices of the extracted view carry a nonzero draw at tt_mm"
 lassign [spread_ok [vals $c 0 $units] $sig] okc whyc
 check control [expr {!$okc}] "corner tt (no mismatch): the spread check fails as it must: $whyc"
+# 5./6. how the stream is shared out, on three-device netlists
+set um [dict get $B unit_model]; set uwl "w=[dict get $B unit_w] l=[dict get $B unit_l]"
+proc tiny {name lines} {
+    set t "* stream order probe\n.lib [ix::models] tt_mm\n[join $lines \n]\nvg g 0 -1\nvd d 0 -1\n"
+    append t ".control\nsetseed 5\nreset\nop\nshow m : delvto\nquit\n.endc\n.end\n"
+    set d [show_delvto [spice $name $t]]
+    # instance name -> value
+    set out [dict create]
+    dict for {k v} $d { regexp {^m\.(x\w+)\.} $k -> i; dict set out $i $v }
+    return $out
+}
+set fw [tiny order_abc [list "XA d g 0 0 $um $uwl" "XB d g 0 0 $um $uwl" "XC d g 0 0 $um $uwl"]]
+set bw [tiny order_cba [list "XC d g 0 0 $um $uwl" "XB d g 0 0 $um $uwl" "XA d g 0 0 $um $uwl"]]
+check stream_position [expr {[dict get $fw xa] eq [dict get $bw xc] && [dict get $fw xc] eq [dict get $bw xa] && [dict get $fw xa] ne [dict get $fw xc]}] \
+    "lines A B C give A [dict get $fw xa], C [dict get $fw xc]; reversed C B A give C [dict get $bw xc], A [dict get $bw xa]: the draw goes with the position"
+set other sky130_fd_pr__nfet_01v8
+set mw [tiny order_mixed [list "XA d g 0 0 $um $uwl" "XN d g 0 0 $other w=0.5 l=0.15" "XB d g 0 0 $um $uwl"]]
+check stream_model [expr {[dict get $mw xa] eq [dict get $fw xa] && [dict get $mw xb] ne [dict get $fw xb]}] \
+    "with $other between A and B, A keeps [dict get $mw xa] and B draws [dict get $mw xb] instead of [dict get $fw xb]"
+# 7. the study variants keep the stream (schematic, seed 1, run 0)
+source [file join $ix::root flow mc_variant.tcl]
+set vd [file join $work variant]
+set dev [dict create full [block::path $B sch] \
+    ref [mcvar::write [file join $vd ref] $B [list [dict get $B ref_dev]]] \
+    unit [mcvar::write [file join $vd unit] $B {XU0_0}]]
+set got [dict create]
+dict for {tag n} $dev {
+    set t "* stream: $tag\n.lib [ix::models] tt_mm\n.temp 27\n.include $n\n[mcdeck::bench $B [dict get $B subckt]]"
+    append t ".control\nsetseed [mcdeck::run_seed 1 0]\nreset\nop\nshow m : delvto\nquit\n.endc\n.end\n"
+    dict set got $tag [show_delvto [spice variant_$tag $t]]
+}
+set rn "m.xdut.[string tolower [dict get $B ref_dev]].msky130_"
+set un "m.xdut.xu0_0.[string tolower [dict get $B unit_dev]].msk"
+set ok [expr {[dict exists $got full $rn] && [dict exists $got ref $rn] && [dict exists $got full $un] && [dict exists $got unit $un]}]
+if {$ok} {
+    set ok [expr {[dict get $got full $rn] eq [dict get $got ref $rn] && [dict get $got full $un] eq [dict get $got unit $un]}]
+    set why "reference [dict get $got full $rn] (full) / [dict get $got ref $rn] (study); XU0_0 source [dict get $got full $un] / [dict get $got unit $un]"
+} else { set why "device names not found in the show output" }
+check study_stream $ok $why
+
 # the lines for docs/mismatch.md (flow/mismatch_doc.tcl -drawtest)
 ix::spit [file join $work summary.txt] "[join $summary \n]\n"
 puts [expr {$fails ? "FAIL test_mc_draws: $fails check(s)" : "PASS test_mc_draws"}]
