@@ -341,7 +341,7 @@ if {![dict size $S]} {
     append d "overstate the margin (table 7b), because its spread is narrower than the code's.\n\n"
     foreach ct $corners {
         if {![dict exists $Y $ct]} { append d "**$ct C: not run**\n\n"; continue }
-        append d "### 7a. Yield at $ct C ($sn runs)\n\n"
+        append d "### 7a. Yield at $ct C ($sn runs, schematic)\n\n"
         append d "| row | limit | pass / N | yield | 95 % lower bound | mean | sigma | margin (sigma) | at | P(fail) est. |\n"
         append d "|---|---|---|---|---|---|---|---|---|---|\n"
         dict for {m l} [dict get $Y $ct] {
@@ -356,6 +356,7 @@ if {![dict size $S]} {
     append d "### 7b. Fitted sigma of the worst |DNL| and |INL|, margin to 0.5 LSB\n\n"
     append d "| corner | row | per-code fit: sigma at the widest code (code) | margin to 0.5 LSB (sigma) | per-run max: mean / sigma | (0.5 - mean)/sigma of the max | worst code skew / excess kurtosis (SE [f [expr {sqrt(6.0 / $sn)}] 2] / [f [expr {sqrt(24.0 / $sn)}] 2]) |\n"
     append d "|---|---|---|---|---|---|---|\n"
+    set shapes {}; set over {}
     foreach ct $corners {
         if {![dict exists $Y $ct]} continue
         foreach m {dnl_lsb inl_lsb mc_worst_lsb} {
@@ -366,12 +367,15 @@ if {![dict size $S]} {
             set z [expr {($L - abs($mean)) / $sigma}]
             set zm [expr {($L - $mmean) / $msig}]
             append d "| $ct C | [string map {_lsb {}} $m] | [format %.4f $sigma] ($at) | [f $z 1] | [format %.4f $mmean] / [format %.4f $msig] | [f $zm 1] | [f $skew 2] / [f $kurt 2] |\n"
+            lappend shapes [expr {abs($skew) / sqrt(6.0 / $sn)}] [expr {abs($kurt) / sqrt(24.0 / $sn)}]
+            lappend over [expr {$zm / $z}]
         }
     }
+    set worstse [tcl::mathfunc::max {*}$shapes]
     append d "\nThe margin column is the one to trust (the per-code Gaussian is the exact first-order\n"
-    append d "model); the skewness and kurtosis of the code that sets it are within about two standard\n"
-    append d "errors of a Gaussian's 0 / 0 when the fit is sound. The per-run maximum's own (0.5 - mean)/sigma\n"
-    append d "is shown to say why it is not used.\n\n"
+    append d "model). The skewness and excess kurtosis of the code that sets it are at most [f $worstse 1] standard\n"
+    append d "errors from a Gaussian's 0 / 0: [expr {$worstse <= 2 ? "no sign against the Gaussian fit" : "MORE than 2 standard errors: the Gaussian fit of that code is doubtful"}]. The per-run maximum's own\n"
+    append d "(0.5 - mean)/sigma is [f [tcl::mathfunc::min {*}$over] 1] to [f [tcl::mathfunc::max {*}$over] 1] times the margin; it is shown to say why it is not used.\n\n"
 }
 
 # ---- 8. run time ----------------------------------------------------------------
