@@ -56,7 +56,7 @@ proc evaluate {row v} {
 
 set res [load_results $opt(-results)]
 set fails 0; set lines {}
-set hdr [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
+set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 
 set views $opt(-views)
@@ -95,7 +95,7 @@ foreach row $spec::rows {
         } else { set verdict pass }
         if {$verdict ne "pass"} { incr fails }
         set mtxt [expr {$worst eq {} ? "-" : [fmtv [lindex $worst 1]]}]
-        lappend lines [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
+        lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
             [string range [dict get $row brief] 0 29] [limit_text $row] \
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }

@@ -16,7 +16,7 @@
 # 3. with N >= -yield_min runs: the yield against every matching-dependent
 #    spec row, fitted sigmas and margins (flow/mc_yield.tcl), printed and
 #    written to <out>/yield.tsv.
-# Runs are split into chunks of C runs (default: about 2 chunks per job),
+# Runs are split into chunks of C runs (default: about 4 chunks per job),
 # one ngspice process each; run r's draws depend on (seed, r) only, so the
 # numbers do not depend on -jobs or -chunk.
 # Writes <out>/results.tsv (rows "<mc|mc_ext> corner temp metric value"),
@@ -97,7 +97,9 @@ proc chunks {n size} {
     return $l
 }
 set total [expr {[llength $corners] * $opt(-runs) + ($studies ? ([llength $corners] + 1) * $opt(-draws) : 0)}]
-set chunk [expr {$opt(-chunk) > 0 ? $opt(-chunk) : max(5, int(ceil($total / (2.0 * $jobs))))}]
+# about four chunks per job: the last processes to finish are short, and a
+# process's own cost (two model parses, ~5 s) stays a few % of its runs
+set chunk [expr {$opt(-chunk) > 0 ? $opt(-chunk) : max(10, int(ceil($total / (4.0 * $jobs))))}]
 set joblist {}; set meta [dict create]
 proc add_job {name dir kind c t runs codes dutfile} {
     global joblist meta B opt

@@ -32,7 +32,7 @@
 # estimate), and the margin is min_k (L-|mu_k|)/s_k, at the code that sets
 # the tail. The mean and sigma of the per-run maximum are reported beside it
 # for comparison only: (L - mean)/sigma of the maximum overstates the margin
-# (measured on ixsteer: 1.6 to 2 times), because its spread is narrower than
+# (measured on ixsteer: 1.6 to 2.1 times), because its spread is narrower than
 # the code's.
 # The shape of the worst code (skewness, excess kurtosis, each with its
 # standard error sqrt(6/N), sqrt(24/N)) is reported to check the Gaussian fit.

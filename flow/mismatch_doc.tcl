@@ -101,7 +101,7 @@ append d "  circuit and draws every device anew. Run *r* of seed *S* starts with
 append d "  so its draws depend on (S, r) only: the same in whichever ngspice process, chunk or job count\n"
 append d "  it runs, and run *r* of an N-run study is run *r* of every longer study of that seed\n"
 append d "  (`tests/test_mc_repro.tcl` checks both bit for bit). All corners use the same seed.\n"
-append d "* Runs are split into chunks, one ngspice process per chunk (`-chunk`, default about two\n"
+append d "* Runs are split into chunks, one ngspice process per chunk (`-chunk`, default about four\n"
 append d "  chunks per job), so a study of any size spreads over the cores.\n"
 append d "* Codes: one `dc` sweep of a code source drives the data pins (B-sources in the bench only);\n"
 append d "  each code is solved from the previous one (0.8 s for 32 codes against 3.9 s for 32 separate\n"
