@@ -3,6 +3,7 @@
 #   tclsh flow/mc.tcl [-block ixsteer] [-view sch|ext] [-runs N] [-seed S]
 #         [-corners {tt_mm:27 ...}] [-short 0|1] [-draws D] [-jobs J]
 #         [-chunk C] [-out DIR] [-unit XU0_0] [-dut FILE] [-yield_min 200]
+#         [-models trim|kit]
 # 1. single-device studies (schematic view, skipped with -short 1): D
 #    fixed-seed draws with only one unit's source transistor mismatched
 #    (every other device in the mismatch-free wrappers), at each corner;
@@ -16,6 +17,10 @@
 # 3. with N >= -yield_min runs: the yield against every matching-dependent
 #    spec row, fitted sigmas and margins (flow/mc_yield.tcl), printed and
 #    written to <out>/yield.tsv.
+# -models trim (default): the kit's .lib section with only the MOS size bins
+# the DUT uses (flow/mc_models.tcl): the same models, a reset 5-8x faster;
+# a seed then gives other (equally distributed) draws than with the kit's
+# full library (-models kit).
 # Runs are split into chunks of C runs (default: about 4 chunks per job),
 # one ngspice process each; run r's draws depend on (seed, r) only, so the
 # numbers do not depend on -jobs or -chunk.
@@ -33,11 +38,13 @@ source [file join [file dirname [info script]] jobs.tcl]
 source [file join [file dirname [info script]] mc_stats.tcl]
 source [file join [file dirname [info script]] mc_predict.tcl]
 source [file join [file dirname [info script]] mc_yield.tcl]
+source [file join [file dirname [info script]] mc_models.tcl]
 
-set usage "tclsh flow/mc.tcl ?-block NAME? ?-view sch|ext? ?-runs N? ?-seed S? ?-corners {lib:temp ...}? ?-short 0|1? ?-draws D? ?-jobs J? ?-chunk C? ?-out DIR? ?-unit INST? ?-dut FILE? ?-yield_min N?"
+set usage "tclsh flow/mc.tcl ?-block NAME? ?-view sch|ext? ?-runs N? ?-seed S? ?-corners {lib:temp ...}? ?-short 0|1? ?-draws D? ?-jobs J? ?-chunk C? ?-out DIR? ?-unit INST? ?-dut FILE? ?-yield_min N? ?-models trim|kit?"
 array set opt [ix::opts {-block ixsteer -view sch -runs 30 -seed 1 -corners {} -short 0 -draws 150 -jobs 0
-    -chunk 0 -out {} -unit XU0_0 -dut {} -yield_min 200} $usage]
+    -chunk 0 -out {} -unit XU0_0 -dut {} -yield_min 200 -models trim} $usage]
 if {$opt(-view) ni {sch ext}} { ix::usage $usage "-view '$opt(-view)'" }
+if {$opt(-models) ni {trim kit}} { ix::usage $usage "-models '$opt(-models)'" }
 foreach k {-runs -seed -draws -yield_min} {
     if {![string is integer -strict $opt($k)] || $opt($k) < 1} { ix::die "$k must be a positive integer" }
 }
@@ -86,6 +93,11 @@ set studies [expr {!$opt(-short) && $view eq "sch"}]
 # ---- decks: chunks of runs, one ngspice process each ------------------------
 file delete -force $out
 file mkdir $out
+if {$opt(-models) eq "trim"} {
+    foreach lib [lsort -unique [lmap ct $corners {lindex $ct 0}]] {
+        dict set mcdeck::models $lib [mcmodels::write [file join $out models] $lib [list $dut]]
+    }
+}
 # work items: name dir kind corner temp runs codes
 set items {}
 proc chunks {n size} {
@@ -131,7 +143,7 @@ if {$studies} {
 }
 
 proc loadavg {} { return [expr {[catch {lindex [ix::slurp /proc/loadavg] 0} l] ? "?" : $l}] }
-puts "[dict get $B name] MC ($view view): runs $opt(-runs), seed $opt(-seed), corners [join [lmap ct $corners {join $ct :}] { }], short $opt(-short)"
+puts "[dict get $B name] MC ($view view): runs $opt(-runs), seed $opt(-seed), corners [join [lmap ct $corners {join $ct :}] { }], short $opt(-short), models $opt(-models)"
 puts "  $total draws in [llength $joblist] ngspice processes of <= $chunk runs, $jobs at once (load [loadavg])"
 set load0 [loadavg]
 set t0 [clock milliseconds]

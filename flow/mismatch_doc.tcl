@@ -92,7 +92,11 @@ append d "benchmark (`make mc-bench`). Edit the generator, not this file.\n\n"
 
 append d "## 1. Method\n\n"
 append d "* Models: `sky130.lib.spice` corners [join [lsort -unique [lmap ct $corners {lindex $ct 0}]] {, }] (device mismatch on,\n"
-append d "  process variation off). DUT: the committed `[dict get $B sch]` or the extracted\n"
+append d "  process variation off), as a copy of the kit's `.lib` section whose MOS models keep only\n"
+append d "  the size bins the DUT uses (`flow/mc_models.tcl`, in `build/`): ngspice copies every bin\n"
+append d "  card of a model into each instance at each `reset`, so this makes a reset 5-8x faster;\n"
+append d "  `tests/test_mc_models.tcl` shows the nominal currents of every code identical, bit for bit,\n"
+append d "  to the kit's full library on both views. DUT: the committed `[dict get $B sch]` or the extracted\n"
 append d "  `[dict get $B ext]` (`-view ext`), in a DC bench written from the block's pin\n"
 append d "  roles (`flow/block.tcl`, `flow/mc_deck.tcl`): 2 kOhm loads, IREF = 10 uA, VDD = [dict get $B vdd] V.\n"
 append d "* Draws: every kit MOS device (pfet_01v8, pfet_01v8_lvt, nfet_01v8) carries one\n"
@@ -195,8 +199,9 @@ append d "### 4c. Discussion\n\n"
 set bad [lsearch -all -inline -regexp $outside {DNL|INL}]
 append d "* DNL at the carry and INL spread: [expr {[llength $bad] ? "prediction OUTSIDE the measured interval for [join $bad {, }]" : "every prediction lies inside the measured 95 % interval"}];\n"
 append d "  both scale with the unit spread of the corner (table 2). The largest measured INL sigma\n"
-append d "  falls on code [v $ct0 sigma_inl_max_code] at $ct0 C: k(M-k)/M is flat in the middle (code 11 gives\n"
-append d "  0.95 of the code-$mid0 sigma) and with $runs runs each sigma is known to about\n"
+set kx [v $ct0 sigma_inl_max_code]
+append d "  falls on code $kx at $ct0 C: k(M-k)/M is flat in the middle (code $kx gives\n"
+append d "  [f [expr {[mcpred::sigma_inl 1.0 $kx $nbits] / [mcpred::sigma_inl_max 1.0 $nbits]}] 2] of the code-$mid0 sigma) and with $runs runs each sigma is known to about\n"
 append d "  +/-[f [expr {100 * 1.96 / sqrt(2.0 * ($runs - 1))}] 0] %, so the position of the maximum is sampling noise; sigma INL at code\n"
 append d "  $mid0 measures [f [v $ct0 sigma_inl_mid]] LSB at $ct0 C (prediction [f [v $ct0 pred_sigma_inl_max]]).\n"
 append d "* LSB (gain) spread: the reference transistor sets it (prediction: its own spread plus\n"
@@ -280,9 +285,10 @@ if {![dict size $X]} {
     append d "Both views start run *r* from the same seed, but the seed fixes a stream of numbers, not a\n"
     append d "number per device. ngspice hands the stream out while it expands the netlist, device by\n"
     append d "device in line order (depth first through subcircuits), and how much of it a device takes\n"
-    append d "depends on its model: `tests/test_mc_draws.tcl` shows that reversing three low-Vt lines\n"
-    append d "moves the draws with the lines, and that one nfet_01v8 placed between two low-Vt devices\n"
-    append d "changes the second one's draw (checks `stream_position`, `stream_model` above). The schematic\n"
+    append d "depends on its model (its size-bin cards): `tests/test_mc_draws.tcl` shows that reversing\n"
+    append d "three low-Vt lines moves the draws with the lines, and that one nfet_01v8 placed between two\n"
+    append d "low-Vt devices changes the second one's draw (checks `stream_position`, `stream_model` above,\n"
+    append d "on the kit's library; the same holds for the trimmed one, with other numbers). The schematic\n"
     append d "expands `[dict get $B ref_dev]`, `XMRS`, then unit by unit (`XU0_0`: source, two switches, four inverter\n"
     append d "devices; `XU1_0`; ...) and the dummies last; the extractor lists the same devices ([expr {[file exists [block::path $B ext]] ? "[regexp -all -line {^[Xx]\S*\s} [ix::slurp [block::path $B ext]]] of them" : "netlist not in build/"}]) as\n"
     append d "`X0 .. Xn` in its own geometric order, switches, inverters and sources interleaved. So the two\n"
@@ -405,9 +411,11 @@ if {[dict size $bench]} {
 } else {
     append d "Benchmark: **not run** (no `[file join $opt(-bench) timing.tsv]`; `make mc-bench`).\n\n"
 }
-append d "Where the time goes (schematic, measured in one process): `reset` (re-parsing the kit's\n"
-append d "model library and drawing) about 1.4-2.1 s, the 32-code DC sweep 0.7-1.0 s; the extracted view's\n"
-append d "sweep takes 1.1-3 s (2 000 resistor nodes).\n"
+append d "Where the time goes (measured in one process at tt_mm 27, machine load 6): `reset`\n"
+append d "(re-expanding the netlist and drawing) 0.2-0.34 s with the trimmed library (2.0-2.1 s with\n"
+append d "the kit's full library, which the first version of this study used), the 32-code DC sweep\n"
+append d "0.64-1.0 s on the schematic and 1.1-2.3 s on the extracted view (2 000 resistor nodes), the\n"
+append d "printing of the 32 codes 0.1-0.36 s, and once per process the model load.\n"
 
 set data [dict create]
 foreach ct $corners { dict set data "[lindex $ct 0] [lindex $ct 1] C" [file join $opt(-in) [join $ct _] runs.tsv] }

@@ -5,7 +5,8 @@
 # own AGAUSS draw, sigma = sw_mm_vth0 / sqrt(W L) (the kit's models_fet).
 # ngspice reports every instance's delvto (`show m : delvto`); this test
 # reads them for the block's unit sources (block table: unit_model, unit_w,
-# unit_l, gate on the iref pin) and checks, on the extracted view:
+# unit_l, gate on the iref pin) and checks, on the extracted view with the
+# model library the Monte Carlo uses (flow/mc_models.tcl):
 #   1. the draws differ from device to device, and their spread over the
 #      devices (4 runs pooled) matches the kit's sigma (99.9 % chi-square
 #      interval) with a mean near 0;
@@ -14,7 +15,8 @@
 #      equals run 1 after run 0: the draws depend on the run's seed only);
 #   4. negative control: without mismatch (corner tt) the spread is 0 and
 #      check 1 fails, so check 1 can fail.
-# And how the random stream is shared out (docs/mismatch.md, section 6.4):
+# And how the random stream is shared out, on the kit's own library
+# (docs/mismatch.md, section 6.4):
 #   5. the draws follow the position of a device in the netlist (three
 #      unit-model devices, lines reversed: the values move with the lines);
 #   6. a device of another model between two unit-model devices changes the
@@ -23,7 +25,7 @@
 #      orders give different devices different numbers;
 #   7. the single-device study variants (flow/mc_variant.tcl) keep the
 #      stream: the reference and the unit source draw in them what they
-#      draw in the full schematic MC of the same seed.
+#      draw in the full schematic MC of the same seed (on the MC's library).
 #   tclsh tests/test_mc_draws.tcl [-block ixsteer] [-netlist FILE]
 # Prints PASS/FAIL lines; exit 1 on any failure.
 source [file join [file dirname [info script]] .. flow common.tcl]
@@ -92,13 +94,15 @@ set glob [file join [ix::kit] libs.tech combined continuous models_global.spice]
 if {![regexp "sw_mm_vth0_${model}\\s*=\\s*(\\S+)" [ix::slurp $glob] -> avt]} { ix::die "no sw_mm_vth0_$model in $glob" }
 set sig [expr {$avt / sqrt([dict get $B unit_w] * [dict get $B unit_l])}]
 
-# one ngspice process: the given runs of seed 1, delvto of every MOS device
+# one ngspice process: the given runs of seed 1, delvto of every MOS device,
+# on the model library the Monte Carlo uses (flow/mc_models.tcl, trimmed)
+source [file join $ix::root flow mc_models.tcl]
 proc draws {name lib runs} {
     global B net work
     set dir [file join $work $name]
     file mkdir $dir
     set t "* delvto of every device, $lib, runs $runs (tests/test_mc_draws.tcl)\n"
-    append t ".lib [ix::models] $lib\n.temp 27\n.include $net\n[mcdeck::bench $B [dict get $B subckt]]"
+    append t ".lib [mcmodels::write [file join $work models] $lib [list $net]] $lib\n.temp 27\n.include $net\n[mcdeck::bench $B [dict get $B subckt]]"
     append t ".control\n"
     foreach r $runs {
         append t "setseed [mcdeck::run_seed 1 $r]\nreset\nop\necho \"@@run $r\"\nshow m : delvto\ndestroy all\n"
@@ -187,7 +191,7 @@ set dev [dict create full [block::path $B sch] \
     unit [mcvar::write [file join $vd unit] $B {XU0_0}]]
 set got [dict create]
 dict for {tag n} $dev {
-    set t "* stream: $tag\n.lib [ix::models] tt_mm\n.temp 27\n.include $n\n[mcdeck::bench $B [dict get $B subckt]]"
+    set t "* stream: $tag\n.lib [mcmodels::write [file join $work models_sch] tt_mm [list [block::path $B sch]]] tt_mm\n.temp 27\n.include $n\n[mcdeck::bench $B [dict get $B subckt]]"
     append t ".control\nsetseed [mcdeck::run_seed 1 0]\nreset\nop\nshow m : delvto\nquit\n.endc\n.end\n"
     dict set got $tag [show_delvto [spice variant_$tag $t]]
 }
