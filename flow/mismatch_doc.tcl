@@ -382,12 +382,21 @@ if {![dict size $S]} {
     append d "model). The skewness and excess kurtosis of the code that sets it are at most [f $worstse 1] standard\n"
     append d "errors from a Gaussian's 0 / 0: [expr {$worstse <= 2 ? "no sign against the Gaussian fit" : "MORE than 2 standard errors: the Gaussian fit of that code is doubtful"}]. The per-run maximum's own\n"
     append d "(0.5 - mean)/sigma is [f [tcl::mathfunc::min {*}$over] 1] to [f [tcl::mathfunc::max {*}$over] 1] times the margin; it is shown to say why it is not used.\n\n"
+    append d "Against the hand prediction of section 3 (its unit sigma known to the interval of table 2):\n\n"
+    append d "| corner | sigma DNL carry, $sn runs (95 %) | predicted (unit sigma's 95 % range) |\n|---|---|---|\n"
+    foreach ct $corners {
+        if {![dict exists $S $ct sigma_dnl_carry]} continue
+        set p [v $ct pred_sigma_dnl_carry]; set su [v $ct unit_sigma_pct]
+        append d "| $ct C | [ci $ct sigma_dnl_carry sigma_dnl_carry_ci_lo sigma_dnl_carry_ci_hi S] | [f $p] \[[f [expr {$p * [v $ct unit_sigma_ci_lo_pct] / $su}]]..[f [expr {$p * [v $ct unit_sigma_ci_hi_pct] / $su}]]\] |\n"
+    }
+    append d "\n"
 }
 
 # ---- 8. run time ----------------------------------------------------------------
 append d "## 8. Run time per draw\n\n"
-append d "Measured by `flow/mc.tcl` (`<out>/timing.tsv`): process seconds of all chunks of a corner\n"
-append d "(model load included) divided by its draws; the 1-minute load average of the machine at\n"
+append d "Measured by `flow/mc.tcl` (`<out>/timing.tsv`): the wall seconds of every ngspice process\n"
+append d "of a corner (model load included), summed and divided by its draws (with more processes\n"
+append d "than free cores a process waits, and its draws look slower); the 1-minute load average at\n"
 append d "the start and the end of the study (8 cores, shared with other sessions while measured).\n\n"
 append d "| study | what | corner | draws | processes | jobs | s per draw | wall (s) | load start / end |\n|---|---|---|---|---|---|---|---|---|\n"
 set bench {}

@@ -38,6 +38,7 @@ set steps {
     mc_short       {tclsh flow/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3 -yield_min 10}
     mc_repro       {tclsh tests/test_mc_repro.tcl -ref build/mc}
     mc_draws       {tclsh tests/test_mc_draws.tcl}
+    mc_models      {tclsh tests/test_mc_models.tcl}
     mc_ext_short   {tclsh flow/mc.tcl -view ext -runs 10 -seed 1 -short 1 -jobs 3}
     mc_fault       {tclsh tests/test_mc_fault.tcl}
     spec_check     {make check SET=short}

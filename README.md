@@ -116,6 +116,11 @@ KLayout, xschem, Icarus). gnuplot comes from Debian's `gnuplot-nox`.
 | `make test` on a fresh clone (M7 branch, 27 steps) | 8 cores shared with ~5 other sessions | 751 s (char_ext 211 s, mc_short 148 s, mc_repro 123 s, faults 94 s, char_sch 80 s) |
 | `make test` (= `.ci/run`) on a fresh clone | 2 cores (`taskset -c 0,1`) | 6.8–9.0 min (406 s and 539 s in two runs): 26 steps, the slowest extracted short form 157 s, schematic 96 s, MC short 79 s + repeat 52 s, rcfull 52 s, faults 48 s |
 | `make test` on branch m6-iref (IREF benches and 7 more faults added) | 8 cores shared with ~5 other helpers' jobs | 12.5 min (747 s): char-sch 100 s, char-ext 187 s, faults 191 s, MC short 97 s + repeat 73 s |
+| `make mc` (30 runs x 3 corners and the single-device studies, 690 draws, `JOBS=3`), branch mc-scale | 8 cores shared, load 11-12 | 189 s (0.5-2 s per draw; the kit's full model library: 696 s) |
+| `make mc-ext` (extracted view, 30 runs x 3 corners) | 8 cores shared, load 11 | 103 s |
+| `make mc RUNS=200 SEED=1` (1 200 draws) | 8 cores shared, load 8 | 298 s and 323 s; the two runs bit-identical |
+| `make mc-bench` (1 000 runs at tt_mm 27, `-jobs 8`) | 8 cores shared, load 5.2 at the start, 14.2 at the end | 474 s (7.9 min); with the kit's full model library 1 360 s (load 9.5 -> 14) |
+| MC steps of `make test` (`mc_short mc_repro mc_draws mc_models mc_ext_short mc_fault`) | 2 cores (`taskset -c 0,1`), load ~10 | 217 s (extracted short MC 43 s) |
 | `make kpex` on a fresh clone | 8 cores shared with other jobs (load 6–10) | 12.9–13.8 min: klayout-pex venv install ~0.5 min, kpex 2.5D extraction 184–269 s (one Python thread), benches on 4 netlists × 3 corners 2–3.5 min each; its quick form in `make test` (`kpex_quick`) 91 s |
 
 A full sign-off result: all 46 rows of `build/check.txt` pass, schematic and
