@@ -143,12 +143,14 @@ $(MCEXTOK): $(RC) $(MCSRC)
 	$(MAKE) pinorder
 	$(TCLSH) flow/mc.tcl -block $(BLOCK) -view ext -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
 
-# docs/mismatch.md: the 30-run studies of both views, a 200-run study of
-# the schematic (yield table), and the benchmark's timing if build/mc_bench
-# holds one (make mc-bench)
-mismatch-doc: $(MCOK) $(MCEXTOK)
+# docs/mismatch.md: the 30-run studies of both views (run here: `make test`
+# leaves 10-run short forms in build/mc and build/mc_ext), a 200-run study
+# of the schematic (yield table), the draws test's summary, and the
+# benchmark's timing if build/mc_bench holds one (make mc-bench)
+mismatch-doc: mc mc-ext
 	$(TCLSH) flow/mc.tcl -block $(BLOCK) -runs 200 -seed $(SEED) -jobs $(JOBS) -short 1 -out $(B)/mc_200
-	$(TCLSH) flow/mismatch_doc.tcl -in $(B)/mc -ext $(B)/mc_ext -scale $(B)/mc_200 -bench $(B)/mc_bench
+	$(TCLSH) tests/test_mc_draws.tcl -block $(BLOCK)
+	$(TCLSH) flow/mismatch_doc.tcl -block $(BLOCK) -in $(B)/mc -ext $(B)/mc_ext -scale $(B)/mc_200 -bench $(B)/mc_bench
 
 # the run-time benchmark of issue M10: 1000 runs at one corner, 8 processes
 mc-bench:
