@@ -4,7 +4,11 @@
 #   make test         CI short form of every block (tt 27, ss 125, ff -40),
 #                     faults, views (tests/run.tcl)
 #   make faults       planted faults, one row per fault
-#   make mc RUNS=N SEED=S
+#   make mc RUNS=N SEED=S [VIEW=sch|ext] [CORNERS="tt_mm:27 ..."] [MCOUT=dir]
+#                     Monte Carlo; N >= 200 adds the yield table
+#   make mismatch-doc blocks/<block>/mismatch.md: 30-run studies of both
+#                     views, a 200-run study, the 1000-run benchmark if run
+#   make mc-bench     1000 runs at tt_mm 27 with 8 processes (timing)
 #   make kpex         second extractor (klayout-pex) against Magic
 #   make cosim        mixed-signal co-simulation (d_cosim + Verilator) of the
 #                     blocks that have one, against their all-transistor view
@@ -19,7 +23,7 @@
 SHELL   := /bin/bash
 TCLSH   := tclsh
 BLOCKS  := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
-PERBLOCK := signoff faults mc datasheet layout drc lvs wellcheck extract pinorder lef png \
+PERBLOCK := signoff faults mc mc-ext mismatch-doc mc-bench datasheet layout drc lvs wellcheck extract pinorder lef png \
             char-sch char-ext check views rcfull coupling extraction-doc kpex kpex-quick \
             cosim
 SET     ?= full
@@ -28,6 +32,13 @@ RUNS    ?= 30
 SEED    ?= 1
 # ngspice processes at once (the machine is shared)
 JOBS    ?= 3
+# Monte Carlo: view (sch|ext), corners as lib:temp (empty = the block's MC
+# corners), output directory (empty = the block's default)
+VIEW    ?= sch
+CORNERS ?=
+MCOUT   ?=
+MCARGS   = -view $(VIEW) -runs $(RUNS) -seed $(SEED) -jobs $(JOBS) \
+           $(if $(CORNERS),-corners "$(CORNERS)") $(if $(MCOUT),-out $(MCOUT))
 
 .DELETE_ON_ERROR:
 .PHONY: test setup lint clean $(PERBLOCK)
@@ -68,9 +79,11 @@ CHARSRC := $(BLKSRC) $(wildcard netlist/*.spice) $(wildcard bench/*.spice) $(wil
 SCHOK   := $(B)/char/sch.$(SET).ok
 EXTOK   := $(B)/char/ext.$(SET).ok
 MCOK    := $(B)/mc/results.tsv
+MCEXTOK := $(B)/mc_ext/results.tsv
+MCSRC   := $(wildcard flow/mc/*.tcl) flow/char/metrics.tcl flow/jobs.tcl $(wildcard netlist/*.spice) $(BLKSRC)
 
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc check views datasheet
+signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext check views datasheet
 	@echo "signoff $(BLOCK) complete: see $(B)/check.txt and $(BD)/datasheet.md"
 
 # file targets: the layout and its extraction are remade only when their
@@ -137,13 +150,34 @@ $(EXTOK): $(RC) $(CHARSRC)
 	$(MAKE) pinorder
 	$(CHAR_EXT)
 
-check: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
-	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -report $(B)/check.txt
+check: $(SCHOK) $(EXTOK) $(MCOK) $(MCEXTOK) $(GDS)
+	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -mcviews "mc mc_ext" -report $(B)/check.txt
 
-mc:
+# the extracted view runs only after its pin order is checked
+mc: $(if $(filter ext,$(VIEW)),pinorder)
+	$(TCLSH) flow/mc/mc.tcl $(MCARGS)
+$(MCOK): $(MCSRC)
 	$(TCLSH) flow/mc/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
-$(MCOK): $(CHARSRC) $(wildcard flow/mc/*.tcl)
-	$(TCLSH) flow/mc/mc.tcl -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+# the extracted view at the block's MC corners (tt_mm 27 and the two
+# extreme mismatch corners ss_mm 125, ff_mm -40), same seed and runs
+mc-ext: pinorder
+	$(TCLSH) flow/mc/mc.tcl -view ext -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+$(MCEXTOK): $(RC) $(MCSRC)
+	$(MAKE) pinorder
+	$(TCLSH) flow/mc/mc.tcl -view ext -runs $(RUNS) -seed $(SEED) -jobs $(JOBS)
+
+# $(BD)/mismatch.md: the 30-run studies of both views (run here: `make test`
+# leaves 10-run short forms in build/<block>/mc and mc_ext), a 200-run
+# study of the schematic (yield table), the draws test's summary, and the
+# benchmark's timing if build/<block>/mc_bench holds one (make mc-bench)
+mismatch-doc: mc mc-ext
+	$(TCLSH) flow/mc/mc.tcl -runs 200 -seed $(SEED) -jobs $(JOBS) -short 1 -out $(B)/mc_200
+	$(TCLSH) tests/test_mc_draws.tcl
+	$(TCLSH) flow/mc/mismatch_doc.tcl -in $(B)/mc -ext $(B)/mc_ext -scale $(B)/mc_200 -bench $(B)/mc_bench
+
+# the run-time benchmark of issue M10: 1000 runs at one corner, 8 processes
+mc-bench:
+	$(TCLSH) flow/mc/mc.tcl -runs 1000 -seed $(SEED) -jobs 8 -short 1 -corners tt_mm:27 -out $(B)/mc_bench
 
 # the planted faults build their own fault layouts; the pin-swap fault
 # edits a copy of the real extracted netlist
@@ -154,7 +188,7 @@ views: $(SCHOK)
 	$(TCLSH) flow/views/views.tcl
 
 # the datasheet is written whatever the verdicts (check.tcl is the gate)
-datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(GDS)
+datasheet: $(SCHOK) $(EXTOK) $(MCOK) $(MCEXTOK) $(GDS)
 	$(TCLSH) flow/views/datasheet.tcl -set $(SET)
 
 # mixed-signal co-simulation (flow/cosim/): the Verilog digital part in

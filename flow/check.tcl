@@ -4,6 +4,9 @@
 #         -set full|short [-require {mc layout}] [-report FILE]
 #         [-metrics {dnl_lsb ...}]   (only these rows)
 #         [-corners {{tt 27} ...}]  (instead of the set's corners)
+#         [-mcviews {mc mc_ext}]    (the Monte-Carlo views that must hold the
+#                                    "mc" rows: mc = schematic, mc_ext =
+#                                    extracted; each one missing is a FAIL)
 # Prints one line per spec row and view: brief figure, our limit, worst value
 # over the corners, where it occurs and the margin. Exit 1 on any violation,
 # on any missing metric (a corner that did not report it), and on any run
@@ -11,8 +14,8 @@
 source [file join [file dirname [info script]] common.tcl]
 source [ix::tool spec.tcl]
 
-array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {}] \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST?"]
+array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc}] \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}?"]
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -53,14 +56,14 @@ proc evaluate {row v} {
 
 set res [load_results $opt(-results)]
 set fails 0; set lines {}
-set hdr [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
+set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 
 set views $opt(-views)
 foreach row $spec::rows {
     set metric [dict get $row metric]; set where [dict get $row where]
     if {$opt(-metrics) ne "" && $metric ni $opt(-metrics)} continue
-    set rviews [expr {$where eq "mc" ? {mc} : ($where eq "layout" ? {layout} : $views)}]
+    set rviews [expr {$where eq "mc" ? $opt(-mcviews) : ($where eq "layout" ? {layout} : $views)}]
     if {$where in {mc layout} && $where ni $opt(-require)} continue
     foreach view $rviews {
         set worst {}; set at -; set why {}
@@ -92,7 +95,7 @@ foreach row $spec::rows {
         } else { set verdict pass }
         if {$verdict ne "pass"} { incr fails }
         set mtxt [expr {$worst eq {} ? "-" : [fmtv [lindex $worst 1]]}]
-        lappend lines [format "%-16s %-4s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
+        lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
             [string range [dict get $row brief] 0 29] [limit_text $row] \
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }

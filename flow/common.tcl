@@ -27,9 +27,10 @@ namespace eval ix {
 #     netlist top netlist (under netlist/)  iref   reference current (A)
 #     benches the benches of bench/ its characterisation runs, in order
 #     lines   the nets that drive the unit cells (coupling check)
-#   optional key:
+#   optional keys:
 #     cosim   its co-simulation description (flow/cosim/); absent = the
 #             block has no co-simulation (ix::takes)
+#     mc      its mismatch-study description (flow/mc/mc_block.tcl)
 proc ix::blocks {} {
     variable root
     set l {}
@@ -76,6 +77,19 @@ proc ix::bpath {args} { variable root; variable block; return [file join $root b
 proc ix::bnet {} { return [ix::bpath netlist [ix::b netlist]] }
 proc ix::bld {args} { variable root; variable block; return [file join $root build $block {*}$args] }
 
+# a folder outside the repository for run-time copies of the kit's files
+# (the kit's text stays where it lies; no copy of it inside the checkout):
+# $IX_CACHE, else ~/.cache/ixsteer, one subfolder per checkout and name
+proc ix::outside {name} {
+    variable root
+    set base [expr {[info exists ::env(IX_CACHE)] && $::env(IX_CACHE) ne "" ? $::env(IX_CACHE) :
+                    [file join [expr {[info exists ::env(HOME)] ? $::env(HOME) : "/tmp"}] .cache ixsteer]}]
+    set rel [string map {/ _} [string trimleft [string range [file normalize $name] [string length $root] end] /]]
+    set d [file join $base [string map {/ _} [string trimleft $root /]] $rel]
+    file mkdir $d
+    return $d
+}
+
 # path of a flow script by its file name (flow/ is grouped by stage:
 # char/, mc/, phys/, kpex/, views/; the library and drivers sit at the top)
 proc ix::tool {name} {
@@ -111,8 +125,9 @@ proc ix::helpreq {usage} {
 # "-key value" options: returns the defaults dict overridden by argv
 proc ix::opts {defaults usage} {
     ix::helpreq $usage
-    # every script takes -block (read at load time, see ix::use_block)
-    set defaults [dict merge [list -block $ix::block] $defaults]
+    # every script takes -block (read at load time, see ix::use_block):
+    # its default is the block loaded, whatever the script's table says
+    set defaults [dict merge $defaults [list -block $ix::block]]
     if {[llength $::argv] % 2} {
         ix::usage $usage "option '[lindex $::argv end]' has no value"
     }

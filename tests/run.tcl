@@ -25,6 +25,7 @@ set common {
     unit_coupling  {tclsh tests/test_coupling.tcl}
     unit_replica   {tclsh tests/test_replica.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
+    unit_mcstats   {tclsh tests/test_mc_stats.tcl}
     unit_cosim_deck {tclsh tests/test_cosim_deckcheck.tcl}
     unit_cosim_env {tclsh tests/test_cosim_env.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
@@ -51,8 +52,12 @@ set perblock {
     kpex_quick     kpex-quick      {make kpex-quick}
     char_sch       char-sch        {make char-sch SET=short}
     char_ext       char-ext        {make char-ext SET=short}
-    mc_short       mc              {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3}
+    mc_short       mc              {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3 -yield_min 10}
     mc_repro       mc              {tclsh tests/test_mc_repro.tcl -ref @B@/mc}
+    mc_draws       mc              {tclsh tests/test_mc_draws.tcl}
+    mc_models      mc              {tclsh tests/test_mc_models.tcl}
+    mc_ext_short   mc              {tclsh flow/mc/mc.tcl -view ext -runs 10 -seed 1 -short 1 -jobs 3}
+    mc_fault       mc              {tclsh tests/test_mc_fault.tcl}
     spec_check     check           {make check SET=short}
     faults         faults          {make faults}
     views          views           {tclsh tests/test_views.tcl}

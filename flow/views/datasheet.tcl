@@ -2,8 +2,10 @@
 # flow/views/datasheet.tcl -- generate docs/datasheet.md from the measured tables.
 #   tclsh flow/views/datasheet.tcl [-set full|short] [-out docs/datasheet.md]
 #                            [-img docs/img] [-char build/char]
-#                            [-mc build/mc] [-layout build/layout]
-# Inputs: <char>/results.tsv (views sch, ext), <mc>/results.tsv,
+#                            [-mc build/mc] [-mcext build/mc_ext]
+#                            [-layout build/layout]   (defaults: the block's build/<block>/...)
+# Inputs: <char>/results.tsv (views sch, ext), <mc>/results.tsv and
+# <mcext>/results.tsv (Monte Carlo of the schematic and extracted views),
 # <layout>/results.tsv, the tt 27 C run dirs (plots), blocks/<block>/spec.tcl, and the
 # verdicts of flow/check.tcl (one source of truth for pass/fail).
 # Nothing is invented: a missing input is printed as "missing" and its row
@@ -17,8 +19,8 @@ source [ix::tool spec.tcl]
 source [file join [file dirname [info script]] datasheet_dyn.tcl]
 
 array set opt [ix::opts [list -set full -out [ix::bpath datasheet.md] -img [ix::bpath img] -char [ix::bld char] \
-               -mc [ix::bld mc] -layout [ix::bld layout] -work [ix::bld datasheet]] \
-    "tclsh flow/views/datasheet.tcl ?-set full|short? ?-out FILE? ?-img DIR? ?-char DIR? ?-mc DIR? ?-layout DIR? ?-work DIR?"]
+               -mc [ix::bld mc] -mcext [ix::bld mc_ext] -layout [ix::bld layout] -work [ix::bld datasheet]] \
+    "tclsh flow/views/datasheet.tcl ?-set full|short? ?-out FILE? ?-img DIR? ?-char DIR? ?-mc DIR? ?-mcext DIR? ?-layout DIR? ?-work DIR?"]
 if {$opt(-set) ni {full short}} { ix::die "-set must be full or short" }
 set plot::work $opt(-work)
 file mkdir $opt(-work) $opt(-img)
@@ -37,7 +39,7 @@ proc rel {path} {
 set res [dict create]
 set inputs {}
 foreach path [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] \
-                   [file join $opt(-layout) results.tsv]] {
+                   [file join $opt(-mcext) results.tsv] [file join $opt(-layout) results.tsv]] {
     if {![file exists $path]} { lappend inputs "$path: **missing**"; continue }
     set n 0
     foreach line [split [ix::slurp $path] \n] {
@@ -60,8 +62,9 @@ set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_ful
 # ---- verdicts from flow/check.tcl --------------------------------------------
 set rep [file join $opt(-work) check.txt]
 catch {exec tclsh [ix::tool check.tcl] -results \
-    [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] [file join $opt(-layout) results.tsv]] \
-    -views {sch ext} -set $opt(-set) -require {mc layout} -report $rep 2>@1} chk
+    [list [file join $opt(-char) results.tsv] [file join $opt(-mc) results.tsv] [file join $opt(-mcext) results.tsv] \
+    [file join $opt(-layout) results.tsv]] \
+    -views {sch ext} -set $opt(-set) -require {mc layout} -mcviews {mc mc_ext} -report $rep 2>@1} chk
 set verdict [dict create]
 foreach line [split $chk \n] {
     if {[regexp {^(\S+)\s+(\S+)\s.*\s(pass|FAIL(?: \(.*\))?)\s*$} $line -> m v vd]} {
@@ -118,7 +121,11 @@ set C "| metric | conditions | bench | why our limit |\n|---|---|---|---|\n"
 foreach row $spec::rows {
     set m [dict get $row metric]; set w [dict get $row where]
     set cells [list $m [dict get $row brief] [limit_text $row] [dict get $row unit]]
-    if {$w in {mc layout}} {
+    if {$w eq "mc"} {
+        # Monte Carlo of both views: schematic (mc) and extracted (mc_ext)
+        lappend cells - - - - - - "sch [study mc $m]; ext [study mc_ext $m]"
+        set vt [vtext $m {mc mc_ext}]
+    } elseif {$w eq "layout"} {
         lappend cells - - - - - - [study $w $m]
         set vt [vtext $m $w]
     } else {
