@@ -26,6 +26,10 @@ set common {
     unit_replica   {tclsh tests/test_replica.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
     unit_mcstats   {tclsh tests/test_mc_stats.tcl}
+    mc_repro       {tclsh tests/test_mc_repro.tcl -block ixsteer}
+    mc_draws       {tclsh tests/test_mc_draws.tcl -block ixsteer}
+    mc_models      {tclsh tests/test_mc_models.tcl -block ixsteer}
+    mc_fault       {tclsh tests/test_mc_fault.tcl -block ixsteer}
     unit_cosim_deck {tclsh tests/test_cosim_deckcheck.tcl}
     unit_cosim_env {tclsh tests/test_cosim_env.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
@@ -33,7 +37,11 @@ set common {
 }
 # every block: its array's gradient errors, then its own tests
 # (tests/test_<block>_*.tcl, e.g. ixsteer6's decoder checks), then the
-# block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>.
+# block steps (short set: tt 27, ss 125, ff -40); @B@ = build/<block>,
+# @MCRUNS@ / @MCCORNERS@ the block's short Monte Carlo (descriptor key mc:
+# ci_runs, ci_corners). The Monte Carlo machinery's own tests (draws per
+# device, reproducibility, trimmed models, a planted mismatch fault) run
+# once, on ixsteer (the project steps above).
 # Each names the stage (make target) it belongs to: a block whose
 # descriptor does not take that stage (a block without a co-simulation)
 # skips it (ix::takes; printed as SKIP, counted neither as passed nor as
@@ -52,12 +60,8 @@ set perblock {
     kpex_quick     kpex-quick      {make kpex-quick}
     char_sch       char-sch        {make char-sch SET=short}
     char_ext       char-ext        {make char-ext SET=short}
-    mc_short       mc              {tclsh flow/mc/mc.tcl -runs 10 -seed 1 -short 1 -jobs 3 -yield_min 10}
-    mc_repro       mc              {tclsh tests/test_mc_repro.tcl -ref @B@/mc}
-    mc_draws       mc              {tclsh tests/test_mc_draws.tcl}
-    mc_models      mc              {tclsh tests/test_mc_models.tcl}
-    mc_ext_short   mc              {tclsh flow/mc/mc.tcl -view ext -runs 10 -seed 1 -short 1 -jobs 3}
-    mc_fault       mc              {tclsh tests/test_mc_fault.tcl}
+    mc_short       mc              {tclsh flow/mc/mc.tcl -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -yield_min 10 -corners @MCCORNERS@}
+    mc_ext_short   mc              {tclsh flow/mc/mc.tcl -view ext -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -corners @MCCORNERS@}
     spec_check     check           {make check SET=short}
     faults         faults          {make faults}
     views          views           {tclsh tests/test_views.tcl}
@@ -85,7 +89,10 @@ foreach b $blocks {
     foreach {name stage cmd} [concat $own $perblock] {
         set why [expr {$stage eq "" ? "" : [ix::takes $stage]}]
         if {$why ne ""} { lappend skipped $b:$name $why; continue }
-        lappend steps $b:$name [string map [list @B@ build/$b] $cmd] $b
+        set mc [expr {[dict exists $ix::desc mc] ? [dict get $ix::desc mc] : {}}]
+        set mcruns [expr {[dict exists $mc ci_runs] ? [dict get $mc ci_runs] : 10}]
+        set mccorners [expr {[dict exists $mc ci_corners] ? [dict get $mc ci_corners] : "tt_mm:27 ss_mm:125 ff_mm:-40"}]
+        lappend steps $b:$name [string map [list @B@ build/$b @MCRUNS@ $mcruns @MCCORNERS@ [list $mccorners]] $cmd] $b
     }
 }
 

@@ -69,7 +69,8 @@ if {![string match "*.subckt blk VDD VSS A Y*" $txt] || [string match {*$*} $txt
 expect pinorder_conv pass "PASS pin order" flow/phys/pinorder.tcl $sch $net blk
 expect pinorder_raw fail "port position 1" flow/phys/pinorder.tcl $sch $ok blk
 expect convert_missing fail "schematic port A" flow/kpex/kpex.tcl -raw [raw raw_miss.spice "Y VSS VDD sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c2
-expect convert_extra fail "kpex port Z" flow/kpex/kpex.tcl -raw [raw raw_extra.spice "Y A VSS VDD Z sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c3
+# a labelled internal net that kpex made a port stays an internal node
+expect convert_extra pass "kept internal): Z" flow/kpex/kpex.tcl -raw [raw raw_extra.spice "Y A VSS VDD Z sky130_gnd" $caps] -cell blk -sch $sch -out $dir/c3
 expect convert_nocap fail "no capacitors" flow/kpex/kpex.tcl -raw [raw raw_nocap.spice "Y A VSS VDD sky130_gnd" ""] -cell blk -sch $sch -out $dir/c4
 
 # comparison (devices and nets)

@@ -5,6 +5,10 @@
 # benches: the operating-point benches need an unclocked block; a clocked
 # one is read in transients (flow/char/codes.tcl), and its set-up and hold
 # are measured (bench/setup_hold.spice).
+# mc: the unit source as the extractor writes it; the short Monte Carlo of
+# make test (a clocked staircase per run: 10 runs at tt_mm 27; the sign-off
+# runs 30 at three corners on both views). No single-device study (the
+# lab's method is the brief's study of ixsteer; flow/mc/mc.tcl).
 #
 # cosim: the mixed-signal co-simulation (issue M9, flow/cosim/). The
 # Verilog of the digital part runs in ngspice's d_cosim (Verilator model)
@@ -41,6 +45,10 @@ set ix::desc {
     benches {dc_transfer iref setup_hold transient}
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     netlist ixsteer6.spice
+    mc {
+        unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5
+        ci_runs 10 ci_corners {tt_mm:27}
+    }
     cosim {
         verilog   {verilog/ixsteer6_digital.v verilog/ixsteer6_decoder.v}
         top       ixsteer6_digital

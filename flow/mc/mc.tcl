@@ -88,6 +88,13 @@ if {$ports ne [dict get $B pins]} {
     ix::die "$dut: .subckt [dict get $B subckt] ports '$ports' differ from the block's '[dict get $B pins]'"
 }
 set studies [expr {!$opt(-short) && $view eq "sch"}]
+# the single-device studies (the lab's method: one unit, then the
+# reference, mismatched alone) need the block's unit cell and reference
+# names (descriptor key mc: unit_cell, unit_dev, ref_dev)
+if {$studies && ![dict exists $B unit_dev]} {
+    puts "  (no single-device study: blocks/[dict get $B name]/block.tcl names no unit cell for it)"
+    set studies 0
+}
 
 # ---- decks: chunks of runs, one ngspice process each ------------------------
 file delete -force $out
@@ -247,7 +254,7 @@ foreach ct $corners {
         lappend yruns [dict create fig $fig dnl $dnl inl $inl]
         lappend rl [join [list $r [f6 [dict get $fig lsb_ua]] [f6 $md] [f6 $mi] [f6 $w] \
             [f6 [lindex $dnl [expr {$carry - 1}]]] [f6 [lindex $inl $mid0]] [f6 [lindex $inl $mid1]] \
-            [f6 [dict get $fig gain_err_pct]] [f6 [dict get $fig fs_ua]] [f6 [dict get $fig idd_ma]] \
+            [f6 [dict get $fig gain_err_pct]] [f6 [dict get $fig fs_ua]] [expr {[dict exists $fig idd_ma] ? [f6 [dict get $fig idd_ma]] : "-"}] \
             [format %.4e [dict get $fig offset_lsb]]] \t]
         lappend ll "$r\tdnl\t[join [lmap x $dnl {f6 $x}] \t]" "$r\tinl\t[join [lmap x $inl {f6 $x}] \t]"
     }

@@ -33,9 +33,6 @@ proc block::names {} { return [ix::blocks] }
 proc block::get {name} {
     if {$name ne $ix::block} { ix::use_block $name }
     if {![dict exists $ix::desc mc]} { ix::die "blocks/$name/block.tcl has no mismatch-study description (key mc)" }
-    if {[ix::b clock] ne ""} {
-        ix::die "block $name is clocked: the Monte Carlo's DC bench reads operating points (a clocked block's staircase is not in the MC yet)"
-    }
     set rel [string range [ix::bpath] [string length $ix::root/] end]
     set brel [string range [ix::bld] [string length $ix::root/] end]
     set b [dict create name $name subckt [ix::b subckt] \
