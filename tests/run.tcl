@@ -26,14 +26,19 @@ set common {
     unit_replica   {tclsh tests/test_replica.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
     unit_mcstats   {tclsh tests/test_mc_stats.tcl}
-    mc_repro       {tclsh tests/test_mc_repro.tcl -block ixsteer}
-    mc_draws       {tclsh tests/test_mc_draws.tcl -block ixsteer}
-    mc_models      {tclsh tests/test_mc_models.tcl -block ixsteer}
-    mc_fault       {tclsh tests/test_mc_fault.tcl -block ixsteer}
     unit_cosim_deck {tclsh tests/test_cosim_deckcheck.tcl}
     unit_cosim_env {tclsh tests/test_cosim_env.tcl}
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
+}
+# after the blocks: the Monte Carlo machinery's own tests (draws per device,
+# reproducibility, trimmed models, a planted mismatch fault), once, on
+# ixsteer (they read its extracted netlist, made by its block steps)
+set final {
+    mc_repro       {tclsh tests/test_mc_repro.tcl -block ixsteer}
+    mc_draws       {tclsh tests/test_mc_draws.tcl -block ixsteer}
+    mc_models      {tclsh tests/test_mc_models.tcl -block ixsteer}
+    mc_fault       {tclsh tests/test_mc_fault.tcl -block ixsteer}
 }
 # every block: its array's gradient errors, then its own tests
 # (tests/test_<block>_*.tcl, e.g. ixsteer6's decoder checks), then the
@@ -41,7 +46,7 @@ set common {
 # @MCRUNS@ / @MCCORNERS@ the block's short Monte Carlo (descriptor key mc:
 # ci_runs, ci_corners). The Monte Carlo machinery's own tests (draws per
 # device, reproducibility, trimmed models, a planted mismatch fault) run
-# once, on ixsteer (the project steps above).
+# once, on ixsteer (the final steps).
 # Each names the stage (make target) it belongs to: a block whose
 # descriptor does not take that stage (a block without a co-simulation)
 # skips it (ix::takes; printed as SKIP, counted neither as passed nor as
@@ -95,6 +100,8 @@ foreach b $blocks {
         lappend steps $b:$name [string map [list @B@ build/$b @MCRUNS@ $mcruns @MCCORNERS@ [list $mccorners]] $cmd] $b
     }
 }
+
+if {"ixsteer" in $blocks} { foreach {name cmd} $final { lappend steps $name $cmd {} } }
 
 set pass 0; set fail 0; set t00 [clock seconds]
 foreach {name cmd blk} $steps {
