@@ -41,7 +41,7 @@ proc expected_corners {view where} {
     if {$where eq "typ"} { return {{tt 27}} }
     if {$where in {mc layout}} { return {} }
     if {$::opt(-corners) ne ""} { return $::opt(-corners) }
-    return [expr {$::opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+    return [ix::set_corners $::opt(-set) $view]
 }
 
 # margin: positive = inside the limit; relative to the limit's magnitude
@@ -55,7 +55,7 @@ proc evaluate {row v} {
 }
 
 set res [load_results $opt(-results)]
-set fails 0; set lines {}
+set fails 0; set nform 0; set lines {}
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 
@@ -65,6 +65,12 @@ foreach row $spec::rows {
     if {$opt(-metrics) ne "" && $metric ni $opt(-metrics)} continue
     set rviews [expr {$where eq "mc" ? $opt(-mcviews) : ($where eq "layout" ? {layout} : $views)}]
     if {$where in {mc layout} && $where ni $opt(-require)} continue
+    if {$opt(-set) ni [dict get $row forms]} {
+        lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric [join $rviews ,] \
+            [string range [dict get $row brief] 0 29] [limit_text $row] - - - "not in the $opt(-set) form (sign-off row)"]
+        incr nform
+        continue
+    }
     foreach view $rviews {
         set worst {}; set at -; set why {}
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
@@ -100,7 +106,7 @@ foreach row $spec::rows {
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }
 }
-lappend lines "" "[expr {$fails ? {FAIL} : {PASS}}] spec check: [expr {[llength $lines] - 2 - $fails}] rows pass, $fails rows fail"
+lappend lines "" "[expr {$fails ? {FAIL} : {PASS}}] spec check: [expr {[llength $lines] - 2 - $fails - $nform}] rows pass, $fails rows fail[expr {$nform ? ", $nform sign-off rows not in the $opt(-set) form" : {}}]"
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }

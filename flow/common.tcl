@@ -31,6 +31,11 @@ namespace eval ix {
 #     cosim   its co-simulation description (flow/cosim/); absent = the
 #             block has no co-simulation (ix::takes)
 #     mc      its mismatch-study description (flow/mc/mc_block.tcl)
+#     tr_max_short  the transient bench's maximum step in the short form
+#             (default 200p; flow/char/deck.tcl)
+#     ci      what the CI short form (make test) runs of the block beyond
+#             the schematic at the CI corners: ext_corners, the corners
+#             of the extracted view (default: the CI corners)
 proc ix::blocks {} {
     variable root
     set l {}
@@ -62,6 +67,19 @@ proc ix::b {key} {
         data   { set l {}; for {set i 0} {$i < [dict get $desc bits]} {incr i} { lappend l D$i }; return $l }
         default { return [dict get $desc $key] }
     }
+}
+# an optional key of the descriptor, or its default
+proc ix::bd {key default} {
+    variable desc
+    return [expr {[dict exists $desc $key] ? [dict get $desc $key] : $default}]
+}
+# the corners a view is characterised at in a set (full: the 15; short:
+# the CI corners, or for the extracted view the block's ci ext_corners)
+proc ix::set_corners {set view} {
+    variable corners_full; variable corners_short
+    if {$set eq "full"} { return $corners_full }
+    if {$view eq "ext"} { return [dict get [dict merge [list ext_corners $corners_short] [ix::bd ci {}]] ext_corners] }
+    return $corners_short
 }
 # does the block take a per-block stage (make target)? Returns "" when it
 # does, else the reason why not (printed by flow/stage.tcl and tests/run.tcl)

@@ -11,6 +11,10 @@
 #   cond     test conditions
 #   bench    the bench (or flow step) that measures it
 #   reason   why our limit differs from / adds to the brief
+#   forms    the forms that hold it (default {full short}); a row of the
+#            full form only (its bench's short form does not measure it,
+#            flow/char/stimulus.tcl stim::plan) is printed by the CI check as
+#            such, never counted as passed
 namespace eval spec { variable rows {} }
 
 # limit as text, e.g. "9..11", "|x|<=0.25"; sep goes around the operator
@@ -25,7 +29,7 @@ proc spec::limit_text {row {sep {}}} {
 
 proc spec::row {args} {
     variable rows
-    set r [dict merge {min {} max {} abs 0 where all brief - reason {}} $args]
+    set r [dict merge {min {} max {} abs 0 where all brief - reason {} forms {full short}} $args]
     lappend rows $r
 }
 

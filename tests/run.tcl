@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # tests/run.tcl -- the CI short form (make test). Runs every step, keeps
 # going after a failure, and ends with the line "N passed, N failed".
-#   tclsh tests/run.tcl ?-block NAME? ?PATTERN?
+#   tclsh tests/run.tcl ?-block NAME? ?-serial? ?PATTERN?
 # Steps of the project (set-up, lint, unit tests) run once; the steps of a
 # block run for every block in blocks/ (or the one named), as
 # "<block>:<step>", with BLOCK set in their environment. PATTERN (glob)
@@ -75,15 +75,24 @@ set perblock {
     cosim_short    cosim           {tclsh flow/cosim/cosim.tcl -form short -jobs 3}
     cosim_fault    cosim           {tclsh tests/test_cosim_fault.tcl}
 }
-set blocks [ix::blocks]; set only ""
-if {[lindex $argv 0] eq "-block"} {
-    set blocks [list [lindex $argv 1]]; set argv [lrange $argv 2 end]
-    if {[lindex $blocks 0] ni [ix::blocks]} { puts "FAIL run: no block '[lindex $blocks 0]'"; exit 1 }
+set blocks [ix::blocks]; set only ""; set chain 0; set serial 0
+set usage "usage: tclsh tests/run.tcl ?-block NAME? ?-serial? ?PATTERN?"
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -block {
+            set blocks [list [lindex $argv 1]]; set argv [lrange $argv 2 end]
+            if {[lindex $blocks 0] ni [ix::blocks]} { puts "FAIL run: no block '[lindex $blocks 0]'"; exit 1 }
+        }
+        -chain  { set chain 1; set argv [lrange $argv 1 end] }
+        -serial { set serial 1; set argv [lrange $argv 1 end] }
+        default { puts "FAIL run: unknown option '[lindex $argv 0]'; $usage"; exit 1 }
+    }
 }
-if {[llength $argv] > 1} { puts "FAIL run: usage: tclsh tests/run.tcl ?-block NAME? ?PATTERN?"; exit 1 }
+if {[llength $argv] > 1} { puts "FAIL run: $usage"; exit 1 }
 set only [lindex $argv 0]
 set steps {}
-foreach {name cmd} $common { lappend steps $name $cmd {} }
+# -chain (internal): the steps of one block only (a child of the run below)
+if {!$chain} { foreach {name cmd} $common { lappend steps $name $cmd {} } }
 set skipped {}
 foreach b $blocks {
     ix::use_block $b
@@ -101,10 +110,58 @@ foreach b $blocks {
     }
 }
 
-if {"ixsteer" in $blocks} { foreach {name cmd} $final { lappend steps $name $cmd {} } }
+if {"ixsteer" in $blocks && !$chain} { foreach {name cmd} $final { lappend steps $name $cmd {} } }
 
+# Blocks in parallel: with more than one block, each block's steps run as
+# one chain (a child "tests/run.tcl -block B -chain"), the chains at the
+# same time, after the project steps and before the final ones. A chain
+# is a sequence of steps that mostly keep one core busy (DRC, extraction,
+# one ngspice process); two chains keep a 2-core machine busy. -serial
+# runs everything in one sequence.
 set pass 0; set fail 0; set t00 [clock seconds]
+proc run_chains {blocks only} {
+    global pass fail
+    set open {}
+    foreach b $blocks {
+        set cmd [list tclsh [file join $::root tests run.tcl] -block $b -chain]
+        if {$only ne ""} { lappend cmd $only }
+        set fh [open "|$cmd 2>@1" r]
+        fconfigure $fh -blocking 0 -buffering none
+        dict set open $fh $b
+        set ::partial($fh) ""
+        fileevent $fh readable [list chain_read $fh]
+    }
+    set ::chains_left [dict size $open]
+    while {$::chains_left > 0} { vwait ::chains_left }
+}
+# print a chain's complete lines as they come; count its summary line
+proc chain_read {fh} {
+    global pass fail
+    append ::partial($fh) [read $fh]
+    set lines [split $::partial($fh) \n]
+    set ::partial($fh) [lindex $lines end]
+    foreach l [lrange $lines 0 end-1] {
+        if {[regexp {^(\d+) passed, (\d+) failed$} $l -> p f]} { incr pass $p; incr fail $f; set ::summarised($fh) 1; continue }
+        if {[regexp {^total \d+ s$} $l]} continue
+        puts $l
+    }
+    flush stdout
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        if {[catch {close $fh} err]} {
+            # a chain that ends without its summary line counts as a failure
+            if {![info exists ::summarised($fh)]} { puts "FAIL chain: $err"; incr fail }
+        }
+        incr ::chains_left -1
+    }
+}
+set chained [expr {!$chain && !$serial && [llength $blocks] > 1}]
+set done_chains 0
 foreach {name cmd blk} $steps {
+    if {$chained && $blk ne ""} {
+        if {!$done_chains} { run_chains $blocks $only; set done_chains 1 }
+        continue
+    }
     if {$only ne "" && ![string match $only $name] && ![string match $only [lindex [split $name :] end]]} continue
     set t0 [clock seconds]
     set first [lindex $cmd 1]
@@ -128,6 +185,8 @@ foreach {name cmd blk} $steps {
     if {[string match *spec_check $name]} { puts $out }
 }
 set nskip 0
+# (chained blocks print their own skipped steps)
+if {$chained} { set skipped {} }
 foreach {name why} $skipped {
     if {$only ne "" && ![string match $only $name] && ![string match $only [lindex [split $name :] end]]} continue
     puts [format "SKIP %-24s %s" $name $why]; incr nskip

@@ -5,6 +5,11 @@
 # benches: the operating-point benches need an unclocked block; a clocked
 # one is read in transients (flow/char/codes.tcl), and its set-up and hold
 # are measured (bench/setup_hold.spice).
+# tr_max_short: the transient bench's maximum step in the CI form. The
+# glitch impulses of every boundary at 1 ns are within 0.06 pV.s of a
+# 100 ps run (schematic, tt 27, 1.8 V; 200 ps: within 0.05), settling and
+# the record's figures likewise (docs/ixsteer6_hand_analysis.md 7); 1 ns
+# takes 0.8 x the time of 200 ps.
 # mc: the unit source as the extractor writes it; the short Monte Carlo of
 # make test (a clocked staircase per run: 10 runs at tt_mm 27; the sign-off
 # runs 30 at three corners on both views). No single-device study (the
@@ -44,6 +49,7 @@ set ix::desc {
     iref    10e-6
     benches {dc_transfer iref setup_hold transient}
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
+    tr_max_short 1n
     netlist ixsteer6.spice
     mc {
         unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5

@@ -56,8 +56,8 @@ spec::row metric iref_v unit V min 0.45 bench iref \
 foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
     spec::row metric settle_ns$sfx unit ns max 15.0 bench transient \
         cond "as settling, VDD $v V (data and clock levels 0 / VDD)" reason "supply-limit check of the settling row"
-    spec::row metric sndr_db$sfx unit dB min 35.0 bench transient \
-        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row"
+    spec::row metric sndr_db$sfx unit dB min 35.0 bench transient forms full \
+        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row (the CI form runs the record at 1.8 V only)"
     spec::row metric lsb_ua$sfx unit uA min 4.5 max 5.5 bench dc_transfer \
         cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
     spec::row metric fs_ua$sfx unit uA min 283.5 max 346.5 bench dc_transfer \

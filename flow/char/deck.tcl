@@ -22,10 +22,11 @@ namespace eval deck {
     # -31.5; every carry step and skew within 0.3 pV.s (100 ps) and 1.0
     # pV.s (200 ps) of the reference, at 230 and 130 time points per update
     # period (the old 50 ps default run took 410).
-    variable tr_max  {full 100p short 200p}
-    # the rest of the bit-skew sweep (beyond the spec skews) runs in the
-    # full form only: the datasheet's skew table; the CI form holds the rows
-    variable sweep   {full 1 short 0}
+    # A block may set its own short-form step (descriptor key tr_max_short):
+    # ixsteer6's glitch impulses at 1 ns are within 0.06 pV.s of its 100 ps
+    # run at every boundary (schematic, tt 27; docs/ixsteer6_hand_analysis.md)
+    variable tr_max  [list full 100p short [ix::bd tr_max_short 200p]]
+    # how far each supply's run goes: flow/char/stimulus.tcl (stim::plan)
     # bench leakage of every node to ground (see deck::build)
     variable rshunt 1e12
 }
@@ -94,10 +95,11 @@ proc deck::build {dut lib temp form} {
     append text $circ
     append text ".control\n"
     append text "set tr_step = 10p\nset tr_max = [dict get $tr_max $form]\n"
-    set t18 [expr {[dict get $deck::sweep $form] ? [stim::stop_time] : [stim::stop_time spec]}]
-    append text "set tr_stop_1v8 = [format %.4e $t18]\n"
-    append text "set tr_stop_spec = [format %.4e [stim::stop_time spec]]\n"
-    append text "set tr_stop_rec = [format %.4e [stim::stop_time record]]\n"
+    foreach {v sfx} {1.8 1v8 1.62 1v62 1.98 1v98} {
+        append text "set tr_stop_$sfx = [format %.4e [stim::stop_time [lindex [stim::parts $form $v] end]]]\n"
+    }
+    append text "set tr_rec_from = [format %.4e [stim::tu [stim::lead_start]]]\n"
+    append text "set tr_rec_to = [format %.4e [stim::stop_time record]]\n"
     append text $ctrl
     append text "echo \"@@end\"\nquit\n.endc\n.end\n"
     return $text
@@ -108,5 +110,7 @@ proc deck::write {dir dut lib temp form} {
     file mkdir $dir
     ix::spit [file join $dir tr_stim.spice] [stim::pwl]
     ix::spit [file join $dir deck.spice] [deck::build $dut $lib $temp $form]
+    # the form tells the metrics which parts each supply's run covers
+    ix::spit [file join $dir form] "$form\n"
     return [file join $dir deck.spice]
 }

@@ -229,8 +229,10 @@ proc dyn::skew_tolerance {d sfx} {
             set k0 [dyn::gname diff $f $t 0]$sfx
             if {![dict exists $d $k0]} { return {} }
             set g0 [dict get $d $k0]
+            # over the limit with aligned bits: no skew is tolerated
+            if {abs($g0) > $L} { set tol 0.0 }
             foreach s $stim::skews_spec {
-                if {$s == 0} continue
+                if {$s == 0 || [list $lo $hi] ni [stim::steps_at $s]} continue
                 set k1 [dyn::gname diff $f $t $s]$sfx
                 if {![dict exists $d $k1]} { return {} }
                 set m [expr {([dict get $d $k1] - $g0) / abs(double($s))}]
@@ -404,20 +406,27 @@ proc dyn::of_run {dir} {
             # where the row's worst value is (the fault table names the step)
             if {![info exists wd] || abs([lindex $gd 0]) > abs([lindex $wd 0])} { set wd $gd }
         }
-        set out [dict merge $out [dyn::record_figures $t [lindex $outs 5] [dict get $fits diff] $sfx]]
+        if {"record" in [metrics::run_parts $dir $v] && [lindex $t end] >= [stim::stop_time record] - 1e-12} {
+            set out [dict merge $out [dyn::record_figures $t [lindex $outs 5] [dict get $fits diff] $sfx]]
+        }
     }
     if {[info exists wd]} {
         dict set out glitch_worst_step [lindex $wd 1]
         dict set out glitch_worst_skew_ps [lindex $wd 2]
     }
-    # rows over the three supplies: the worst value (largest |glitch|,
-    # largest loss, lowest CT SNDR); missing if any supply is missing
-    foreach {m how} {glitch_diff_pvs absmax glitch_se_pvs absmax glitch_skew_ps min sndr_mid_loss_db max sndr_ct_db min sfdr_ct_db min sndr_ct_loss_db max} {
-        set vals {}
+    # rows over the supplies: the worst value (largest |glitch|, largest
+    # loss, lowest CT SNDR) over every supply whose run covers the part the
+    # figure needs (glitch: all three; record: those the form gives it,
+    # stim::plan); missing if any of those is missing
+    foreach {m how part} {glitch_diff_pvs absmax spec glitch_se_pvs absmax spec glitch_skew_ps min spec
+                          sndr_mid_loss_db max record sndr_ct_db min record sfdr_ct_db min record sndr_ct_loss_db max record} {
+        set vals {}; set need 0
         foreach {v sfx wf} $supplies {
+            if {$part ni [metrics::run_parts $dir $v]} continue
+            incr need
             if {[dict exists $out $m$sfx]} { lappend vals [dict get $out $m$sfx] }
         }
-        if {[llength $vals] != [expr {[llength $supplies] / 3}]} { continue }
+        if {!$need || [llength $vals] != $need} { continue }
         set w [lindex $vals 0]
         foreach x $vals {
             switch $how {

@@ -205,7 +205,10 @@ proc metrics::record {t p n} {
 
 # settling, SNDR and SFDR of the waveform at one supply (the DC targets of
 # the same supply); metric names carry the supply suffix (1.8 V: none)
-proc metrics::tran {wavefile raw {vsup 1.8} {sfx {}}} {
+# parts: what the run covers at this supply (stim::parts); the record's
+# figures are computed only where the record is part of the run and the
+# waveform reaches its end (else they stay missing: the checker fails them)
+proc metrics::tran {wavefile raw {vsup 1.8} {sfx {}} {parts {spec record}}} {
     set fs [ix::b fscode]
     variable Rload
     set out [dict create]
@@ -233,6 +236,7 @@ proc metrics::tran {wavefile raw {vsup 1.8} {sfx {}}} {
         set worst [expr {max($worst, $ts)}]
     }
     dict set out settle_ns$sfx [expr {$worst * 1e9}]
+    if {"record" ni $parts || [lindex $t end] < [stim::stop_time record] - 1e-12} { return $out }
     set x [metrics::record $t $p $n]
     set r [metrics::sndr_sfdr $x $stim::M]
     if {$r ne {}} {
@@ -383,6 +387,15 @@ proc metrics::iface {raw scalars x} {
 }
 
 # All metrics of one run directory (log + waveform)
+# the parts of the transient sequence that the run in dir covers at
+# supply v: from the form the deck was written for (flow/char/deck.tcl
+# writes dir/form); a run without it is held to the full form
+proc metrics::run_parts {dir v} {
+    set f [file join $dir form]
+    set form [expr {[file exists $f] ? [string trim [ix::slurp $f]] : "full"}]
+    return [stim::parts $form $v]
+}
+
 proc metrics::of_run {dir} {
     set logf [file join $dir ngspice.log]
     if {![file exists $logf]} { return {} }
@@ -390,7 +403,7 @@ proc metrics::of_run {dir} {
     lassign [metrics::parse_log $log] raw scalars
     set out [metrics::dc $raw]
     foreach {v sfx wf} {1.8 {} tr_wave.txt 1.62 _1v62 tr_wave_1v62.txt 1.98 _1v98 tr_wave_1v98.txt} {
-        set out [dict merge $out [metrics::tran [file join $dir $wf] $raw $v $sfx]]
+        set out [dict merge $out [metrics::tran [file join $dir $wf] $raw $v $sfx [metrics::run_parts $dir $v]]]
     }
     # glitch impulse, mid-period and continuous-time SNDR (flow/char/dynamic.tcl)
     set out [dict merge $out [dyn::of_run $dir]]

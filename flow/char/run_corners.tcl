@@ -23,7 +23,7 @@ if {![string is integer -strict $opt(-jobs)]} { ix::usage "tclsh flow/char/run_c
 ix::need ngspice
 if {$opt(-dut) eq ""} { set opt(-dut) [ix::bnet] }
 if {![file exists $opt(-dut)]} { ix::die "DUT netlist not found: $opt(-dut)" }
-set corners [expr {$opt(-set) eq "short" ? $ix::corners_short : $ix::corners_full}]
+set corners [ix::set_corners $opt(-set) $opt(-view)]
 if {$opt(-corners) ne ""} { set corners $opt(-corners) }
 if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
 if {$opt(-dcsup) ne ""} { set deck::dc_supplies $opt(-dcsup) }

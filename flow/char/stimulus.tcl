@@ -29,6 +29,17 @@ namespace eval stim {
     # (hand analysis 13.2, 13.4).
     variable skews_spec {0 -25 25}
     variable skews_more {-50 50 -100 100 -200 200}
+    # what each supply's run of the transient bench covers, per form: the
+    # sequence is settling | glitch at the spec skews | lead-in + record |
+    # rest of the skew sweep, and a run stops at the end of a part (spec,
+    # record, all). The full form (sign-off) gives every supply the record;
+    # the short form (CI) runs the record at 1.8 V only, the supply limits
+    # through settling and the glitch part (the rows that need the record
+    # at 1.62/1.98 V are sign-off rows: spec row field forms)
+    variable plan {
+        full  {1.8 all 1.62 record 1.98 record}
+        short {1.8 record 1.62 spec 1.98 spec}
+    }
 }
 
 proc stim::ncodes {} { variable bits; return [expr {1 << $bits}] }
@@ -57,6 +68,19 @@ proc stim::carry_steps {} {
     }
     return $out
 }
+# the carry steps measured at skew s (ps). A clocked block samples its
+# data pins at the clock edge, so a skew inside the set-up/hold window
+# cannot reach the outputs: the skewed steps of a clocked block are the
+# major carry only (measured on ixsteer6, schematic, tt 27, 100 ps steps:
+# every boundary at +-25 ps within 0.06 pV.s of its aligned impulse);
+# an unclocked block is skewed at every carry step
+proc stim::steps_at {s} {
+    set all [stim::carry_steps]
+    if {$s == 0 || [ix::b clock] eq ""} { return $all }
+    set h [expr {[stim::ncodes] / 2}]
+    return [list [list [expr {$h - 1}] $h]]
+}
+
 # update instant of event i: its data edges at i T for an unclocked block;
 # the clock edge half a period later for a clocked one (the data moves at
 # i T, the bench clock rises at i T + T/2: flow/char/codes.tcl)
@@ -83,7 +107,7 @@ proc stim::sine_codes {} {
 proc stim::glitch_events {skews} {
     set ev {}
     foreach s $skews {
-        foreach st [stim::carry_steps] {
+        foreach st [stim::steps_at $s] {
             lassign $st lo hi
             lappend ev [list $lo 0 {}]
             lappend ev [list $hi [expr {$s * 1e-12}] [list $s $lo $hi]]
@@ -93,32 +117,45 @@ proc stim::glitch_events {skews} {
     return $ev
 }
 
-# whole sequence as events {code skew tag}: settling part, lead-in (last
-# record codes), record, glitch part at the spec skews (every supply), then
-# the rest of the skew sweep (1.8 V only)
+# whole sequence as events {code skew tag}: settling part, glitch part at
+# the spec skews, lead-in (last record codes), record, then the rest of the
+# skew sweep (full form, 1.8 V). Every run starts with settling and glitch,
+# so a run that stops early (plan) still holds every glitch row
 proc stim::events {} {
     variable settle_codes; variable lead; variable skews_spec; variable skews_more
     set rec [stim::sine_codes]
     set ev {}
     foreach c $settle_codes { lappend ev [list $c 0 {}] }
+    lappend ev {*}[stim::glitch_events $skews_spec]
     for {set i 0} {$i < $lead} {incr i} { lappend ev [list [lindex $rec end-[expr {$lead - 1 - $i}]] 0 {}] }
     foreach c $rec { lappend ev [list $c 0 {}] }
-    lappend ev {*}[stim::glitch_events $skews_spec] {*}[stim::glitch_events $skews_more]
+    lappend ev {*}[stim::glitch_events $skews_more]
     return $ev
 }
 proc stim::codes {} { return [lmap e [stim::events] {lindex $e 0}] }
 
+# index of the first record sample's event, and of the lead-in's first
 proc stim::record_start {} {
-    variable settle_codes; variable lead
-    return [expr {[llength $settle_codes] + $lead}]
+    variable lead
+    return [expr {[stim::lead_start] + $lead}]
 }
-# end of the record, of the spec-skew glitch part, of the whole sequence
+proc stim::lead_start {} {
+    variable settle_codes; variable skews_spec
+    return [expr {[llength $settle_codes] + [llength [stim::glitch_events $skews_spec]]}]
+}
+# the parts a run of the given form covers at supply v: spec (settling and
+# the spec-skew glitch part), record (and the record), all (and the sweep)
+proc stim::parts {form v} {
+    variable plan
+    set stop [dict get $plan $form [format %g $v]]
+    return [lrange {spec record all} 0 [lsearch {spec record all} $stop]]
+}
+# end of the spec-skew glitch part, of the record, of the whole sequence
 proc stim::stop_time {{part all}} {
-    variable T; variable N; variable skews_spec
-    set rec_end [expr {[stim::record_start] + $N}]
+    variable T; variable N
     switch $part {
-        record { set n $rec_end }
-        spec   { set n [expr {$rec_end + [llength [stim::glitch_events $skews_spec]]}] }
+        spec   { set n [stim::lead_start] }
+        record { set n [expr {[stim::record_start] + $N}] }
         default { set n [llength [stim::events]] }
     }
     # (a clocked block's last update is half a period later: its window

@@ -7,9 +7,9 @@
 namespace eval dsdyn {}
 
 # metric names of one carry step and skew (differential / the two outputs)
-proc dsdyn::steps {} {
+proc dsdyn::steps {{s 0}} {
     set out {}
-    foreach st [stim::carry_steps] {
+    foreach st [stim::steps_at $s] {
         lassign $st lo hi
         lappend out [list $lo $hi] [list $hi $lo]
     }
@@ -24,7 +24,7 @@ proc dsdyn::worst_at {view out s} {
     foreach ct $corners {
         set ct [join $ct " "]
         if {![ok_run $view $ct]} continue
-        foreach ft [dsdyn::steps] {
+        foreach ft [dsdyn::steps $s] {
             lassign $ft f t
             set v [val $view $ct [dyn::gname $out $f $t $s]_1v8]
             if {![string is double -strict $v]} { return {} }
