@@ -11,7 +11,7 @@
 * time) are computed by flow/char/metrics.tcl and flow/char/dynamic.tcl. The
 * engine sets tr_step, tr_max (finer in the full form), the stop time of
 * each supply's run (tr_stop_1v8, tr_stop_1v62, tr_stop_1v98: how far the
-* form takes it, stim::plan) and the record's span (tr_rec_from, tr_rec_to:
+* form takes it, stim::plan; tr_run_1v62 / tr_run_1v98 = 0: not at all) and the record's span (tr_rec_from, tr_rec_to:
 * lead-in start to record end) for the average supply current.
 .control
 * ---- transient ----
@@ -30,6 +30,9 @@ meas tran tr_idd_avg avg i(vvdd) from=$tr_rec_from to=$tr_rec_to
 let idd_avg = -tr_idd_avg * 1e3
 echo "@@ idd_tran_avg_ma $&idd_avg"
 destroy all
+delete all
+let tr_do = $tr_run_1v62
+if tr_do = 1
 alterparam vsup = 1.62
 reset
 option trtol=1 reltol=1e-4
@@ -38,6 +41,10 @@ save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v62 0 $tr_max
 wrdata tr_wave_1v62.txt v(outp) v(outn) i(vvdd)
 destroy all
+delete all
+end
+let tr_do = $tr_run_1v98
+if tr_do = 1
 alterparam vsup = 1.98
 reset
 option trtol=1 reltol=1e-4
@@ -46,6 +53,8 @@ save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v98 0 $tr_max
 wrdata tr_wave_1v98.txt v(outp) v(outn) i(vvdd)
 destroy all
+delete all
+end
 alterparam vsup = 1.8
 reset
 alter vvdd dc = 1.8

@@ -75,6 +75,11 @@ foreach row $spec::rows {
         set worst {}; set at -; set why {}
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
         set cl [expected_corners $view $where]
+        # a supply-limit row in the short set: the block's supply corners
+        if {$opt(-set) eq "short" && [dict get $row vdd] ne "" && $opt(-corners) eq ""} {
+            set sc [lmap c [ix::ci supply_corners] {join $c " "}]
+            set cl [lmap c $cl {expr {[join $c " "] in $sc ? $c : [continue]}}]
+        }
         if {$where in {mc layout}} { set cl [dict keys $vd] }
         if {![llength $cl]} { lappend why "no results for view '$view'" }
         foreach ct $cl {

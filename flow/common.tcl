@@ -33,9 +33,10 @@ namespace eval ix {
 #     mc      its mismatch-study description (flow/mc/mc_block.tcl)
 #     tr_max_short  the transient bench's maximum step in the short form
 #             (default 200p; flow/char/deck.tcl)
-#     ci      what the CI short form (make test) runs of the block beyond
-#             the schematic at the CI corners: ext_corners, the corners
-#             of the extracted view (default: the CI corners)
+#     ci      what the CI short form (make test) runs of the block: the
+#             corners of the extracted view (ext_corners) and the corners
+#             that run the supply limits 1.62/1.98 V (supply_corners); the
+#             others run 1.8 V only (default for both: the CI corners)
 proc ix::blocks {} {
     variable root
     set l {}
@@ -78,8 +79,20 @@ proc ix::bd {key default} {
 proc ix::set_corners {set view} {
     variable corners_full; variable corners_short
     if {$set eq "full"} { return $corners_full }
-    if {$view eq "ext"} { return [dict get [dict merge [list ext_corners $corners_short] [ix::bd ci {}]] ext_corners] }
+    if {$view eq "ext"} { return [ix::ci ext_corners] }
     return $corners_short
+}
+# the block's CI choice (ci key) or its default, the CI corners
+proc ix::ci {key} {
+    variable corners_short
+    return [dict get [dict merge [list ext_corners $corners_short supply_corners $corners_short] [ix::bd ci {}]] $key]
+}
+# the form a corner of a characterisation runs in: full and short as
+# asked, except that a short-form corner outside the block's
+# supply_corners runs 1.8 V only (form "nominal": flow/char/stimulus.tcl)
+proc ix::corner_form {form ct} {
+    if {$form eq "short" && [lsearch -exact [lmap c [ix::ci supply_corners] {join $c " "}] [join $ct " "]] < 0} { return nominal }
+    return $form
 }
 # does the block take a per-block stage (make target)? Returns "" when it
 # does, else the reason why not (printed by flow/stage.tcl and tests/run.tcl)

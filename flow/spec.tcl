@@ -11,6 +11,10 @@
 #   cond     test conditions
 #   bench    the bench (or flow step) that measures it
 #   reason   why our limit differs from / adds to the brief
+#   vdd      the supply limit a row is measured at (1.62, 1.98; "all"
+#            for a row that needs the three supplies): in the short set
+#            it is held at the block's supply corners only (flow/common.tcl
+#            ix::ci supply_corners)
 #   forms    the forms that hold it (default {full short}); a row of the
 #            full form only (its bench's short form does not measure it,
 #            flow/char/stimulus.tcl stim::plan) is printed by the CI check as
@@ -29,7 +33,7 @@ proc spec::limit_text {row {sep {}}} {
 
 proc spec::row {args} {
     variable rows
-    set r [dict merge {min {} max {} abs 0 where all brief - reason {} forms {full short}} $args]
+    set r [dict merge {min {} max {} abs 0 where all brief - reason {} forms {full short} vdd {}} $args]
     lappend rows $r
 }
 

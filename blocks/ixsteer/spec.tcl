@@ -47,17 +47,17 @@ spec::row metric sfdr_db unit dB min 35.0 bench transient \
 spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
     cond "average supply current during the 50 MS/s record"
 foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
-    spec::row metric settle_ns$sfx unit ns max 15.0 bench transient \
+    spec::row metric settle_ns$sfx vdd $v unit ns max 15.0 bench transient \
         cond "as settling, VDD $v V (data levels 0 / VDD)" reason "supply-limit check of the settling row"
-    spec::row metric sndr_db$sfx unit dB min 29.0 bench transient forms full \
+    spec::row metric sndr_db$sfx vdd $v unit dB min 29.0 bench transient forms full \
         cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row (the CI form runs the record at 1.8 V only)"
-    spec::row metric lsb_ua$sfx unit uA min 9.0 max 11.0 bench dc_transfer \
+    spec::row metric lsb_ua$sfx vdd $v unit uA min 9.0 max 11.0 bench dc_transfer \
         cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
-    spec::row metric fs_ua$sfx unit uA min 279.0 max 341.0 bench dc_transfer \
+    spec::row metric fs_ua$sfx vdd $v unit uA min 279.0 max 341.0 bench dc_transfer \
         cond "as full scale, VDD $v V" reason "supply-limit check of the FS row"
-    spec::row metric dnl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+    spec::row metric dnl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
         cond "as DNL, VDD $v V" reason "supply-limit check of the DNL row"
-    spec::row metric inl_lsb$sfx unit LSB max 0.25 abs 1 bench dc_transfer \
+    spec::row metric inl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
         cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
 }
 
@@ -89,7 +89,7 @@ spec::row metric inl_10k_lsb unit LSB max 0.5 abs 1 bench rout \
 spec::row metric iref_sens unit - min 0.95 max 1.05 bench iref_sens \
     cond "S = (dLSB/LSB)/(dIREF/IREF), IREF 9..11 uA, farthest from 1 over 1.62/1.8/1.98 V" \
     reason "the gain is IREF's: a +-10 % IREF trim must set the gain to 0.5 % (1 sigma of the mismatch gain spread)"
-spec::row metric gain_sys_pct unit % max 1.4 abs 1 bench dc_transfer \
+spec::row metric gain_sys_pct vdd all unit % max 1.4 abs 1 bench dc_transfer \
     cond "gain error at VDD 1.62, 1.8, 1.98 V (unit Vds moves with VDD), worst |x|" \
     reason "3 % gain budget minus 3 sigma mismatch (3 x 0.53 %): the mirror's drain-voltage difference may cost 1.4 %"
 

@@ -10,6 +10,13 @@
 # 100 ps run (schematic, tt 27, 1.8 V; 200 ps: within 0.05), settling and
 # the record's figures likewise (docs/ixsteer6_hand_analysis.md 7); 1 ns
 # takes 0.8 x the time of 200 ps.
+# ci: the CI form (make test) of this block: the schematic at the three
+# CI corners (tt 27, ss 125, ff -40), the supply limits 1.62/1.98 V and
+# the extracted view at tt 27 only. A transient period of this block costs
+# ~6x ixsteer's (940 devices with the clock running every period; the
+# extracted view twice the schematic), and the whole form at the three
+# corners and both views does not fit the brief's hour on two cores
+# (docs/notes.md). make signoff runs all of it at the 15 corners.
 # mc: the unit source as the extractor writes it; the short Monte Carlo of
 # make test (a clocked staircase per run: 10 runs at tt_mm 27; the sign-off
 # runs 30 at three corners on both views). No single-device study (the
@@ -50,6 +57,7 @@ set ix::desc {
     benches {dc_transfer iref setup_hold transient}
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     tr_max_short 1n
+    ci      {ext_corners {{tt 27}} supply_corners {{tt 27}}}
     netlist ixsteer6.spice
     mc {
         unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5

@@ -102,7 +102,10 @@ proc codes::sweep_clocked {vsups} {
         }
         # tmax 1 ns: the read values differ by < 0.001 LSB from a 0.2 ns
         # run (measured on ixsteer6 at tt 27); the code is read settled
-        append t "tran 200p [codes::stair_stop $n] 0 1n\n"
+        # only the read currents are kept (every node's vector of a
+        # 64-code transient is ~1 GB on the extracted view); `delete all`
+        # drops the save list again for the benches that follow
+        append t "save i(vap) i(van) i(vvdd)\ntran 200p [codes::stair_stop $n] 0 1n\ndelete all\n"
         for {set k 0} {$k < $n} {incr k} {
             set ts [codes::read_time $k]
             append t "meas tran dcp$k find i(vap) at=$ts\nmeas tran dcn$k find i(van) at=$ts\nmeas tran dcd$k find i(vvdd) at=$ts\n"
@@ -157,7 +160,9 @@ proc codes::setup_hold {} {
             set trial [list "  let ta = [expr {$kind eq "setup" ? "$tc - x - $e2" : "$tc + x - $e2"}]" \
                             "  let tb = ta + $edge" \
                             "  alter @vd$b\[pwl\] = \[ 0 [expr {$kind eq "setup" ? 0 : $v}] \$&ta [expr {$kind eq "setup" ? 0 : $v}] \$&tb [expr {$kind eq "setup" ? $v : 0}] \]" \
+                            "  save i(vap)" \
                             "  tran 20p $tr 0 50p" \
+                            "  delete all" \
                             "  meas tran shi find i(vap) at=$tr" \
                             "  let okv = shi gt $thr" \
                             "  set okflag = \"\$&okv\"" \

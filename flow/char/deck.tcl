@@ -25,7 +25,7 @@ namespace eval deck {
     # A block may set its own short-form step (descriptor key tr_max_short):
     # ixsteer6's glitch impulses at 1 ns are within 0.06 pV.s of its 100 ps
     # run at every boundary (schematic, tt 27; docs/ixsteer6_hand_analysis.md)
-    variable tr_max  [list full 100p short [ix::bd tr_max_short 200p]]
+    variable tr_max  [list full 100p short [ix::bd tr_max_short 200p] nominal [ix::bd tr_max_short 200p]]
     # how far each supply's run goes: flow/char/stimulus.tcl (stim::plan)
     # bench leakage of every node to ground (see deck::build)
     variable rshunt 1e12
@@ -96,7 +96,9 @@ proc deck::build {dut lib temp form} {
     append text ".control\n"
     append text "set tr_step = 10p\nset tr_max = [dict get $tr_max $form]\n"
     foreach {v sfx} {1.8 1v8 1.62 1v62 1.98 1v98} {
-        append text "set tr_stop_$sfx = [format %.4e [stim::stop_time [lindex [stim::parts $form $v] end]]]\n"
+        set parts [stim::parts $form $v]
+        append text "set tr_run_$sfx = [stim::runs $form $v]\n"
+        append text "set tr_stop_$sfx = [format %.4e [stim::stop_time [expr {[llength $parts] ? [lindex $parts end] : "spec"}]]]\n"
     }
     append text "set tr_rec_from = [format %.4e [stim::tu [stim::lead_start]]]\n"
     append text "set tr_rec_to = [format %.4e [stim::stop_time record]]\n"

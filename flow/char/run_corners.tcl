@@ -27,6 +27,7 @@ set corners [ix::set_corners $opt(-set) $opt(-view)]
 if {$opt(-corners) ne ""} { set corners $opt(-corners) }
 if {$opt(-benches) ne ""} { set deck::benches $opt(-benches) }
 if {$opt(-dcsup) ne ""} { set deck::dc_supplies $opt(-dcsup) }
+set dcsup $deck::dc_supplies
 if {$opt(-benchdir) ne ""} { set deck::benchdir [file normalize $opt(-benchdir)] }
 set jobs $opt(-jobs)
 if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
@@ -37,7 +38,10 @@ foreach ct $corners {
     set dir [file normalize [file join $opt(-out) $opt(-view) ${c}_$t]]
     if {!$opt(-collect)} {
         file delete -force $dir
-        deck::write $dir $opt(-dut) $c $t $opt(-form)
+        # a short-form corner outside the block's supply corners: 1.8 V only
+        set form [ix::corner_form $opt(-form) $ct]
+        set deck::dc_supplies [expr {$form eq "nominal" ? {1.8} : $dcsup}]
+        deck::write $dir $opt(-dut) $c $t $form
     }
     lappend queue [list $c $t $dir]
 }

@@ -35,10 +35,13 @@ namespace eval stim {
     # record, all). The full form (sign-off) gives every supply the record;
     # the short form (CI) runs the record at 1.8 V only, the supply limits
     # through settling and the glitch part (the rows that need the record
-    # at 1.62/1.98 V are sign-off rows: spec row field forms)
+    # at 1.62/1.98 V are sign-off rows: spec row field forms). A CI
+    # corner outside the block's supply corners (flow/common.tcl,
+    # ix::corner_form) runs 1.8 V only: form nominal
     variable plan {
-        full  {1.8 all 1.62 record 1.98 record}
-        short {1.8 record 1.62 spec 1.98 spec}
+        full    {1.8 all 1.62 record 1.98 record}
+        short   {1.8 record 1.62 spec 1.98 spec}
+        nominal {1.8 record 1.62 none 1.98 none}
     }
 }
 
@@ -149,6 +152,9 @@ proc stim::parts {form v} {
     variable plan
     set stop [dict get $plan $form [format %g $v]]
     return [lrange {spec record all} 0 [lsearch {spec record all} $stop]]
+}
+# does a run of the form simulate supply v at all
+proc stim::runs {form v} { return [expr {[llength [stim::parts $form $v]] > 0}]
 }
 # end of the spec-skew glitch part, of the record, of the whole sequence
 proc stim::stop_time {{part all}} {

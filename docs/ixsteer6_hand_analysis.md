@@ -341,6 +341,38 @@ coupling into the outputs (24 fF, `docs/hand_analysis.md` 10.4). At
 3.6 pV·s. The ten retimed lines and the clock must each stay below
 about 1 fF to OUTP/OUTN.
 
+### 7.1 Time step, skew and what the CI form runs
+
+Measured on the schematic, tt 27 °C, 1.8 V, the whole transient sequence
+(the tight control of every run: trtol 1, reltol 1e-4), differential
+impulse in pV·s:
+
+| maximum step | 7→8 | 31→32 | 32→31 | 55→56 | fit t_d | run time (one core, shared) |
+|---|---|---|---|---|---|---|
+| 100 ps (reference) | −6.55 | −8.47 | −8.15 | −10.42 | 573 ps | 883 s |
+| 200 ps | −6.50 | −8.46 | −8.15 | −10.40 | 574 ps | 721 s |
+| 1 ns | −6.54 | −8.42 | −8.11 | −10.40 | 578 ps | 585 s |
+| 1 ns, ngspice's default tolerances | −10.11 | −11.91 | −11.97 | −13.81 | 620 ps | 195 s |
+| 1 ns, reltol 1e-4, trtol 7 | −5.64 | −7.55 | −7.64 | −9.48 | 595 ps | 359 s |
+
+(These figures are from the block after the M8 merge; the table of 7 is
+the earlier char run. Between the two the driver and flip-flop sizes
+moved; the shape, negative both ways and growing with the level, is the
+same.) The CI form therefore runs at 1 ns with the tight control (block
+descriptor key `tr_max_short`): within 0.06 pV·s of the reference at every
+boundary. The default tolerances are three times faster but 3.5 pV·s off
+(a sixth of the limit): not used. ngspice's device bypass (`option
+bypass=1`) is 1.4 × faster in the device load but moved the staircase's
+DC currents by 370 nA (0.07 LSB) at code 37: not used either.
+
+**Data skew.** The flip-flops sample D0..D5 at the clock edge, so a skew
+of the data pins inside the set-up/hold window cannot reach the outputs:
+at ±25 ps every boundary's impulse equals the aligned one within
+0.06 pV·s (same run, all 14 steps). The skewed steps of a clocked block
+are therefore the major carry only (`stim::steps_at`); the skew-tolerance
+row is computed from them, and the data sheet's skew table is the major
+carry's.
+
 ## 8. Static linearity from the output resistance
 
 Endpoint bow INL = N² R_L / (4 R_u) with N = 63 (R_u from study 3):
