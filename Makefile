@@ -150,8 +150,11 @@ $(EXTOK): $(RC) $(CHARSRC)
 	$(MAKE) pinorder
 	$(CHAR_EXT)
 
-check: $(SCHOK) $(EXTOK) $(MCOK) $(MCEXTOK) $(GDS)
-	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -mcviews "mc mc_ext" -report $(B)/check.txt
+# the extracted view's MC is held in the short set only where the block's
+# CI form runs it (flow/stage.tcl mc-ext-ci; ixsteer6: make signoff only)
+MCEXTCI := $(if $(filter short,$(SET)),$(shell $(TCLSH) flow/stage.tcl -block $(BLOCK) mc-ext-ci >/dev/null && echo mc_ext),mc_ext)
+check: $(SCHOK) $(EXTOK) $(MCOK) $(if $(MCEXTCI),$(MCEXTOK)) $(GDS)
+	$(TCLSH) flow/check.tcl -views "sch ext" -set $(SET) -require "mc layout" -mcviews "mc $(MCEXTCI)" -report $(B)/check.txt
 
 # the extracted view runs only after its pin order is checked
 mc: $(if $(filter ext,$(VIEW)),pinorder)

@@ -101,6 +101,11 @@ proc ix::takes {stage} {
     if {$stage eq "cosim" && ![dict exists $desc cosim]} {
         return "blocks/$block/block.tcl has no co-simulation description ('cosim')"
     }
+    # the extracted view's Monte Carlo in the CI form (mc ci_ext_runs 0: in
+    # make signoff only)
+    if {$stage eq "mc-ext-ci" && [dict exists $desc mc ci_ext_runs] && [dict get $desc mc ci_ext_runs] == 0} {
+        return "blocks/$block/block.tcl: mc ci_ext_runs 0 (the extracted view's Monte Carlo runs in make signoff)"
+    }
     return ""
 }
 # paths: the block's own folder, its top netlist, its build folder

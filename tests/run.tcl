@@ -66,7 +66,7 @@ set perblock {
     char_sch       char-sch        {make char-sch SET=short}
     char_ext       char-ext        {make char-ext SET=short}
     mc_short       mc              {tclsh flow/mc/mc.tcl -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -yield_min 10 -corners @MCCORNERS@}
-    mc_ext_short   mc              {tclsh flow/mc/mc.tcl -view ext -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -corners @MCCORNERS@}
+    mc_ext_short   mc-ext-ci       {tclsh flow/mc/mc.tcl -view ext -runs @MCEXTRUNS@ -seed 1 -short 1 -jobs 3 -corners @MCCORNERS@}
     spec_check     check           {make check SET=short}
     faults         faults          {make faults}
     views          views           {tclsh tests/test_views.tcl}
@@ -106,7 +106,8 @@ foreach b $blocks {
         set mc [expr {[dict exists $ix::desc mc] ? [dict get $ix::desc mc] : {}}]
         set mcruns [expr {[dict exists $mc ci_runs] ? [dict get $mc ci_runs] : 10}]
         set mccorners [expr {[dict exists $mc ci_corners] ? [dict get $mc ci_corners] : "tt_mm:27 ss_mm:125 ff_mm:-40"}]
-        lappend steps $b:$name [string map [list @B@ build/$b @MCRUNS@ $mcruns @MCCORNERS@ [list $mccorners]] $cmd] $b
+        set mcextruns [expr {[dict exists $mc ci_ext_runs] ? [dict get $mc ci_ext_runs] : $mcruns}]
+        lappend steps $b:$name [string map [list @B@ build/$b @MCRUNS@ $mcruns @MCEXTRUNS@ $mcextruns @MCCORNERS@ [list $mccorners]] $cmd] $b
     }
 }
 

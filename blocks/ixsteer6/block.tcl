@@ -17,10 +17,14 @@
 # extracted view twice the schematic), and the whole form at the three
 # corners and both views does not fit the brief's hour on two cores
 # (docs/notes.md). make signoff runs all of it at the 15 corners.
-# mc: the unit source as the extractor writes it; the short Monte Carlo of
-# make test (a clocked staircase per run: 10 runs at tt_mm 27; the sign-off
-# runs 30 at three corners on both views). No single-device study (the
-# lab's method is the brief's study of ixsteer; flow/mc/mc.tcl).
+# mc: the unit source as the extractor writes it; the schematic's DC
+# transfer read on the analog core (sch_core: an operating point per code,
+# the retimed lines driven from the decoder's expected-output file,
+# flow/mc/mc_block.tcl); the extracted view (flat) through a clocked
+# staircase per run. The short Monte Carlo of make test: 10 runs at tt_mm
+# 27 on the schematic (ci_ext_runs 0: the extracted view's staircases are
+# sign-off's, 30 runs at three corners on both views). No single-device
+# study (the lab's method is the brief's study of ixsteer; flow/mc/mc.tcl).
 #
 # cosim: the mixed-signal co-simulation (issue M9, flow/cosim/). The
 # Verilog of the digital part runs in ngspice's d_cosim (Verilator model)
@@ -61,7 +65,8 @@ set ix::desc {
     netlist ixsteer6.spice
     mc {
         unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5
-        ci_runs 10 ci_corners {tt_mm:27}
+        sch_core {subckt ixsteer6_core pins {VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN}}
+        ci_runs 10 ci_ext_runs 0 ci_corners {tt_mm:27}
     }
     cosim {
         verilog   {verilog/ixsteer6_digital.v verilog/ixsteer6_decoder.v}

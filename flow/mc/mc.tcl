@@ -83,6 +83,9 @@ set dut [expr {$opt(-dut) ne "" ? [file normalize $opt(-dut)] : [block::path $B 
 if {![file exists $dut]} {
     ix::die "no $view netlist $dut[expr {$view eq "ext" ? " (run 'make extract')" : ""}]"
 }
+# a clocked block's schematic is read on its analog core (mc_block.tcl,
+# sch_core): operating points, the retimed lines driven per code
+if {$view eq "sch"} { set B [block::core $B] }
 set ports [block::ports $dut [dict get $B subckt]]
 if {$ports ne [dict get $B pins]} {
     ix::die "$dut: .subckt [dict get $B subckt] ports '$ports' differ from the block's '[dict get $B pins]'"
