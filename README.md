@@ -93,6 +93,30 @@ and with the kit setup plus no parallel merging of MOS devices, so every
 device, dummies included, is compared one to one and a failure names the
 device, its location and both sizes.
 
+## What `make test` (CI) runs
+The short form of every bench, held against the table at tt 27, ss 125 and
+ff −40, the short Monte Carlo, DRC/LVS/well/pin-order, extraction, the
+planted faults, the views and the co-simulation. `tests/run.tcl` runs the
+project's own steps, then each block's steps as one chain, the chains of
+the blocks side by side (most steps keep one core busy: DRC, extraction,
+one ngspice process), then the Monte Carlo machinery's tests;
+`-serial` runs one sequence. The short form of the transient bench runs
+the 64-point record at 1.8 V and settling and glitch at 1.62/1.98 V; the
+two rows that need the record at the supply limits (`sndr_db_1v62`,
+`sndr_db_1v98`) are sign-off rows and the check prints them as such
+(`stim::plan` in `flow/char/stimulus.tcl`). What a block's CI form covers
+beyond that is its descriptor's `ci` key:
+
+| block | schematic | extracted view | supply limits 1.62/1.98 V | short MC |
+|---|---|---|---|---|
+| ixsteer | tt 27, ss 125, ff −40 | the same | every CI corner | 10 runs × 3 corners, both views |
+| ixsteer6 | tt 27, ss 125, ff −40 | tt 27 | tt 27 | 10 runs at tt_mm 27, schematic (on its analog core) |
+
+ixsteer6's period costs about six times ixsteer's in ngspice (940 devices,
+the clock running every period; the extracted view twice the schematic):
+its whole form at three corners on both views would not fit the brief's
+hour on two cores. `make signoff` runs every view at the 15 corners.
+
 ## Mixed-signal co-simulation (ixsteer6, issue M9)
 `make cosim BLOCK=ixsteer6` runs the Verilog of the digital part
 (decoder + flip-flops) in ngspice's d_cosim (Verilator via `vlnggen`,

@@ -96,3 +96,25 @@ at these spacings).
   row assumes each user driver is sized for its pin.
 - **Run time.** The transient is now three supplies and the skew sweep: the
   full form takes ~3× the old transient, the CI form ~2× (README).
+
+## CI time (2 cores, the brief's hour)
+- **The last CI try ran out of time** (over 2 h): ixsteer6's transient
+  bench at three corners × three supplies × two views, each supply
+  through the whole sequence, and its clocked staircases in every Monte
+  Carlo run. Measured here (one core): a 20 ns period of ixsteer6 costs
+  ~3 s on the schematic and ~6 s on the extracted view at the glitch
+  tolerances (trtol 1, reltol 1e-4), against ~0.6 s for ixsteer; a
+  64-code clocked staircase ~110 s (schematic).
+- **What changed** (README, "What make test runs"): the block chains run
+  side by side; the short form runs the record at 1.8 V only (the
+  sequence is now settling | glitch | record | sweep, so every run holds
+  the glitch rows); a clocked block's skewed steps are the major carry
+  only (its flip-flops retime the data: ±25 ps changed no boundary's
+  impulse by more than 0.06 pV·s); ixsteer6's short step is 1 ns (within
+  0.06 pV·s of 100 ps); ixsteer6's extracted view and supply limits at
+  tt 27 in CI; ixsteer6's schematic MC on its analog core (an operating
+  point per code instead of a staircase: 0.001 LSB apart at tt 27).
+- **Tried and not used**: ngspice's default tolerances on ixsteer6 (3 ×
+  faster, glitch 3.5 pV·s off); `option bypass=1` (1.4 × faster device
+  load, but the staircase's DC currents moved by 370 nA, 0.07 LSB, at
+  code 37); `method=gear` (slower).
