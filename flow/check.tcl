@@ -44,16 +44,6 @@ proc expected_corners {view where} {
     return [ix::set_corners $::opt(-set) $view]
 }
 
-# margin: positive = inside the limit; relative to the limit's magnitude
-proc evaluate {row v} {
-    set x [expr {[dict get $row abs] ? abs($v) : $v}]
-    set min [dict get $row min]; set max [dict get $row max]
-    set m {}
-    if {$max ne {}} { set m [expr {$max - $x}] }
-    if {$min ne {}} { set mm [expr {$x - $min}]; set m [expr {$m eq {} ? $mm : min($m, $mm)}] }
-    return $m
-}
-
 set res [load_results $opt(-results)]
 set fails 0; set nform 0; set lines {}
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
@@ -96,7 +86,7 @@ foreach row $spec::rows {
             if {$rerr ne {}} { lappend why "run failed at $ct: $rerr"; continue }
             set v [dict get $cd $metric]
             if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; continue }
-            set m [evaluate $row $v]
+            set m [spec::margin $row $v]
             if {$worst eq {} || $m < [lindex $worst 1]} { set worst [list $v $m]; set at $ct }
         }
         if {[llength $why]} {

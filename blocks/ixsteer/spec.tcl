@@ -46,20 +46,8 @@ spec::row metric sfdr_db unit dB min 35.0 bench transient \
     reason "ideal 5-bit record gives 37.3 dB; 2.3 dB left for nonlinearity"
 spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
     cond "average supply current during the 50 MS/s record"
-foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
-    spec::row metric settle_ns$sfx vdd $v unit ns max 15.0 bench transient \
-        cond "as settling, VDD $v V (data levels 0 / VDD)" reason "supply-limit check of the settling row"
-    spec::row metric sndr_db$sfx vdd $v unit dB min 29.0 bench transient forms full \
-        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row (the CI form runs the record at 1.8 V only)"
-    spec::row metric lsb_ua$sfx vdd $v unit uA min 9.0 max 11.0 bench dc_transfer \
-        cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
-    spec::row metric fs_ua$sfx vdd $v unit uA min 279.0 max 341.0 bench dc_transfer \
-        cond "as full scale, VDD $v V" reason "supply-limit check of the FS row"
-    spec::row metric dnl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
-        cond "as DNL, VDD $v V" reason "supply-limit check of the DNL row"
-    spec::row metric inl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
-        cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
-}
+# the supply-limit rows: the 1.8 V rows' limits at 1.62 and 1.98 V
+spec::limit_rows "as settling, VDD @V@ V (data levels 0 / VDD)"
 
 # ---- IREF interface and what a designer asks next (issue M6 items 4-5;
 # limits: docs/hand_analysis.md section 12) ---------------------------------

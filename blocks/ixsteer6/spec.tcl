@@ -53,20 +53,8 @@ spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
 spec::row metric iref_v unit V min 0.45 bench iref \
     cond "V(IREF) with 10 uA drawn, lowest of VDD 1.62/1.8/1.98 V" \
     reason "as ixsteer (a user's nfet 4/2 sink needs 0.38 V + 70 mV); hand 5: 0.586 V worst"
-foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
-    spec::row metric settle_ns$sfx vdd $v unit ns max 15.0 bench transient \
-        cond "as settling, VDD $v V (data and clock levels 0 / VDD)" reason "supply-limit check of the settling row"
-    spec::row metric sndr_db$sfx vdd $v unit dB min 35.0 bench transient forms full \
-        cond "as SNDR, VDD $v V" reason "supply-limit check of the SNDR row (the CI form runs the record at 1.8 V only)"
-    spec::row metric lsb_ua$sfx vdd $v unit uA min 4.5 max 5.5 bench dc_transfer \
-        cond "as LSB, VDD $v V" reason "supply-limit check of the LSB row"
-    spec::row metric fs_ua$sfx vdd $v unit uA min 283.5 max 346.5 bench dc_transfer \
-        cond "as full scale, VDD $v V" reason "supply-limit check of the FS row"
-    spec::row metric dnl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
-        cond "as DNL, VDD $v V" reason "supply-limit check of the DNL row"
-    spec::row metric inl_lsb$sfx vdd $v unit LSB max 0.25 abs 1 bench dc_transfer \
-        cond "as INL, VDD $v V" reason "supply-limit check of the INL row"
-}
+# the supply-limit rows: the 1.8 V rows' limits at 1.62 and 1.98 V
+spec::limit_rows "as settling, VDD @V@ V (data and clock levels 0 / VDD)"
 
 # ---- dynamic rows (issue M6's definitions, flow/char/dynamic.tcl): glitch
 # impulse and SNDR loss against the ideal single-pole response, at VDD 1.62,

@@ -261,10 +261,6 @@ foreach line [split [ix::slurp $opt(-char)] \n] {
     lassign $f view c t m v
     dict set res $view "$c $t" $m $v
 }
-proc margin {row v} {
-    set x [expr {[dict get $row abs] ? abs($v) : $v}]
-    set min [dict get $row min]; set max [dict get $row max]
-    set m {}
     if {$max ne {}} { set m [expr {$max - $x}] }
     if {$min ne {}} { set mm [expr {$x - $min}]; set m [expr {$m eq {} ? $mm : min($m, $mm)}] }
     return $m
@@ -301,7 +297,7 @@ foreach row $spec::rows {
             out "| $metric | [lt $row] | $ct | [join [lmap x $vals {expr {$x eq {} ? {MISSING} : [spec::fmt $x]}}] { | }] | - | - | - |"
             continue
         }
-        set m [margin $row $a]
+        set m [spec::margin $row $a]
         set d [expr {$b - $a}]
         set pct [expr {$m > 0 ? 100.0*abs($d)/$m : 1e9}]
         set pc [expr {$m > 0 ? 100.0*abs($b - $c)/$m : 1e9}]
