@@ -261,10 +261,6 @@ foreach line [split [ix::slurp $opt(-char)] \n] {
     lassign $f view c t m v
     dict set res $view "$c $t" $m $v
 }
-    if {$max ne {}} { set m [expr {$max - $x}] }
-    if {$min ne {}} { set mm [expr {$x - $min}]; set m [expr {$m eq {} ? $mm : min($m, $mm)}] }
-    return $m
-}
 out "Same benches, same decks (flow/char/run_corners.tcl) on four netlists of the same"
 out "GDS: `Magic` = the sign-off netlist (R+C, view ext), `Magic C` = Magic"
 out "capacitance only (no extresist, no R; view extc), `kpex` = klayout-pex (view"
