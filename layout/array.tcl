@@ -7,9 +7,9 @@
 # in taps (latch-up rule LU.3: every pdiff within 15 um of an n-tap;
 # default: one strip between the two centre columns); spines: the two
 # columns whose metal2 spines join the IREF gate bars (default the two
-# centre columns); lane {x0 dx}: drain lane (metal2, 0.3 wide) of array
-# row r at x0 + dx (r-1) from its column's x; replica {w}: the replica
-# switch's width (default 1); array join 0: no metal2 join of the two
+# centre columns); lane {x0 dx ?w?}: drain lane (metal2, w wide, default
+# 0.3) of array row r at x0 + dx (r-1) from its column's x; replica {w l}:
+# the replica switch's width and length (default 1, 0.15); array join 0: no metal2 join of the two
 # spines at the top (the gate bars join them; needed when a reference's
 # lane comes up between the spines).
 namespace eval ix {}
@@ -23,6 +23,17 @@ proc ix::colx {c} {
     return [expr {$c * [ix::p array px] + ($g ? $g * [ix::p array gap] : 0.0)}]
 }
 proc ix::lane {r} { return [expr {[ix::p lane x0] + [ix::p lane dx] * ($r - 1)}] }
+# drain lane width, and the via1 at a lane's end: a lane narrower than the
+# via's 0.32 pad gets a pad 0.26 wide across the lane (0.055 enclosure on
+# its sides, 0.085 along it), so the lanes and their vias fit between the
+# switch cell's D and OUT stubs at a wide pitch (docs/layout.md)
+proc ix::lanew {} { return [ix::pd 0.3 lane w] }
+proc ix::lanevia {x y} {
+    if {[ix::lanew] >= 0.3} { ix::v1 $x $y; return }
+    ix::sq via1 $x $y 0.26
+    ix::R metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    ix::R metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
 # the two spine columns (IREF)
 proc ix::midcols {} {
     if {[dict exists $ix::P array spines]} { return [ix::p array spines] }
@@ -85,7 +96,7 @@ proc ix::array {} {
                     # replica switch): drain jog on metal1 to its lane, via1
                     set lx [ix::lane $r]
                     ix::R metal1 [expr {$lx - 0.16}] [expr {$W/2.0-0.15}] [expr {$L+0.29}] [expr {$W/2.0+0.15}]
-                    if {[ix::devmod $r $c drainvia 1]} { ix::v1 $lx [expr {$W/2.0}] }
+                    if {[ix::devmod $r $c drainvia 1]} { ix::lanevia $lx [expr {$W/2.0}] }
                 }
             }
         }
@@ -114,8 +125,8 @@ proc ix::array {} {
     for {set r 1} {$r <= $nr-2} {incr r} {
         for {set c 1} {$c <= $nc-2} {incr c} {
             if {![ix::is_unit $r $c]} continue
-            set x [expr {[ix::colx $c] + [ix::lane $r]}]
-            ix::R metal2 [expr {$x-0.15}] [ix::sutap_y $r] [expr {$x+0.15}] \
+            set x [expr {[ix::colx $c] + [ix::lane $r]}]; set h [expr {[ix::lanew]/2.0}]
+            ix::R metal2 [expr {$x-$h}] [ix::sutap_y $r] [expr {$x+$h}] \
                 [expr {$r*$PY + $W/2.0}]
         }
     }
@@ -134,7 +145,7 @@ proc ix::array {} {
 # inside the guard ring (flow/wellcheck.py).
 proc ix::replica {ytop rr rc} {
     set W [ix::p unit w]; set L [ix::p unit l]
-    set w [ix::pd 1 replica w]
+    set w [ix::pd 1 replica w]; set lr [ix::pd 0.15 replica l]
     set xc [ix::colx $rc]
     set xl [expr {$xc + [ix::lane $rr]}]
     # device: drain contact | gate | source contact
@@ -145,9 +156,11 @@ proc ix::replica {ytop rr rc} {
     # past a narrow diffusion); the gate contact 0.7 above the source's
     set ydr [expr {$y0 + $w/2.0 - 0.25}]; set ysr [expr {$y0 + $w/2.0 + 0.25}]
     set yg [expr {max($y1 + 0.45, $ysr + 0.7)}]
-    ix::strip [list type p y0 $y0 w $w l 0.15 segs [list [list c $x0] [list g [expr {$x0+0.29}]] [list c [expr {$x0+0.44}]]]]
-    set xd [expr {$x0 + 0.145}]; set xs [expr {$x0 + 0.585}]; set xg [expr {$x0 + 0.365}]
-    ix::gate [expr {$x0+0.29}] $y0 $y1 $xg $yg
+    # drain contact | gate (length lr) | source contact: the source side
+    # moves right with a longer gate
+    ix::strip [list type p y0 $y0 w $w l $lr segs [list [list c $x0] [list g [expr {$x0+0.29}]] [list c [expr {$x0+0.29+$lr}]]]]
+    set xd [expr {$x0 + 0.145}]; set xs [expr {$x0 + 0.435 + $lr}]; set xg [expr {$x0 + 0.29 + $lr/2.0}]
+    ix::gate [expr {$x0+0.29}] $y0 $y1 $xg $yg $lr
     ix::R nwell [expr {$x0-0.9}] $wb [expr {$xl+0.6}] [expr {$yg+0.45}]
     # n-tap of the replica well (difftap.3: 0.27 from the p-diffusion),
     # metal1 down to the guard ring's top edge (VDD)
@@ -166,8 +179,9 @@ proc ix::replica {ytop rr rc} {
     # source (NSR): mcon, metal1 to the lane's via1
     ix::mcon $xs $ysr
     ix::R metal1 [expr {$xs-0.145}] [expr {$ysr-0.16}] [expr {$xl+0.16}] [expr {$ysr+0.16}]
-    ix::v1 $xl $ysr
-    ix::R metal2 [expr {$xl-0.15}] [expr {$rr*[ix::p array py] + $W/2.0}] [expr {$xl+0.15}] [expr {$ysr+0.16}]
+    ix::lanevia $xl $ysr
+    set h [expr {[ix::lanew]/2.0}]
+    ix::R metal2 [expr {$xl-$h}] [expr {$rr*[ix::p array py] + $W/2.0}] [expr {$xl+$h}] [expr {$ysr+0.16}]
     # gate (VSS): poly contact, mcon, via1, via2 to metal3
     ix::mcon $xg $yg; ix::v12 $xg $yg
     set xv [expr {$xc + $L - 0.35}]

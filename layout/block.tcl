@@ -5,7 +5,7 @@
 # metal4 for the data lines on metal3 tracks or metal3 for data lines on
 # metal4 tracks, metal2 for VDD/VSS), sw {xl xr ybot ?dy? ?dlayer?}: row
 # extent, the bottom of the straps, the cell's lift and the data tracks'
-# layer (su.tcl).
+# layer (su.tcl); dplane 1: a VSS plane on metal3 under metal4 data tracks.
 namespace eval ix {}
 proc ix::strapx {name} { return [ix::p straps $name] }
 
@@ -73,6 +73,30 @@ proc ix::block {} {
                 set y [ix::busy $s]
                 ix::R metal3 [expr {[ix::strapx VSS]-0.25}] [expr {$y-0.25}] $xr [expr {$y+0.25}]
                 ix::v2 [ix::strapx VSS] $y
+            }
+            # sw dplane 1 (data tracks on metal4): a VSS plane on metal3
+            # under the row's data tracks, tied to the VSS strap, with a
+            # hole around each cell's data via.  The drain lanes (metal2)
+            # cross the data tracks of every row above their own; the plane
+            # between them takes the data edges' charge that would land on
+            # the lanes (the switch pair's source, NS) and leave through
+            # the on switch to the outputs (docs/hand_analysis.md 13.7)
+            if {[ix::pd 0 sw dplane]} {
+                if {$dl ne "metal4"} { error "sw dplane needs the data tracks on metal4 (sw dlayer)" }
+                set ys [lmap b [ix::rowlines $r] {ix::busy $b $r}]
+                # (the plane is wide metal3: 0.4 from other metal3, met3.3d)
+                set p0 [expr {[tcl::mathfunc::min {*}$ys] - $dw2 - 0.15}]
+                set p1 [expr {[tcl::mathfunc::max {*}$ys] + $dw2 + 0.25}]
+                ix::R metal3 [expr {[ix::strapx VSS]-0.25}] $p0 $xr $p1
+                ix::v2 [ix::strapx VSS] [expr {($p0+$p1)/2.0}]
+                for {set c 1} {$c <= $nc-2} {incr c} {
+                    if {![ix::is_unit $r $c]} continue
+                    # the cell's via pad (su.tcl, ix::dvia: 0.75 x 0.38 at
+                    # x 0.3) plus 0.4
+                    set y [ix::busy [ix::line_of [ix::cell $r $c]] $r]
+                    set x [expr {[ix::colx $c] + 0.3}]
+                    ix::E metal3 [expr {$x-0.775}] [expr {$y-0.59}] [expr {$x+0.775}] [expr {$y+0.59}]
+                }
             }
             # knob: metal3 bridge between two bus tracks of this row
             foreach s [ix::f short] {

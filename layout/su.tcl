@@ -19,7 +19,8 @@ proc ix::sutap_y {r} { return [expr {[ix::subase $r] + 4.9 + [ix::pd 0 sw dy] + 
 
 # the cell's device sizes from the unit subcircuit CELL of the netlist
 # SUBS (layout/spice.tcl): switch pair XMSP/XMSN, inverters XMI1P/N,
-# XMI2P/N.  Every L must be the drawn 0.15, the pair equal, the pfets fit
+# XMI2P/N.  The drivers' L must be the drawn 0.15, the pair equal (its L
+# 0.15..0.5, sw lsw), the pfets fit
 # the cell's pfet row (W <= 1).  Wider nfets lift the cell: the row pitch
 # (sw rowh) and the tracks above the drivers (every track of "tracks" that
 # is not a data line: shields and outputs) grow by the lift, the straps'
@@ -28,11 +29,16 @@ proc ix::sutap_y {r} { return [expr {[ix::subase $r] + 4.9 + [ix::pd 0 sw dy] + 
 proc ix::su_netlist {subs cell nrows} {
     foreach {inst key} {XMSP wsw XMI1P wi1p XMI1N wi1n XMI2P wi2p XMI2N wi2n} {
         set l [ix::sp_devpar $subs $cell $inst l]
-        if {$l != 0.15} { error "$cell $inst: L $l, the switch cell draws L 0.15" }
+        if {$inst ne "XMSP" && $l != 0.15} { error "$cell $inst: L $l, the switch cell draws its drivers at L 0.15" }
         dict set ix::P sw $key [ix::sp_devpar $subs $cell $inst w]
     }
+    # the switch pair's gate length (default 0.15); the pair's right half
+    # moves right with it (ix::su)
+    set lsw [ix::sp_devpar $subs $cell XMSP l]
+    if {$lsw < 0.15 || $lsw > 0.5} { error "$cell XMSP: L $lsw outside the switch cell's 0.15..0.5" }
+    dict set ix::P sw lsw $lsw
     if {[ix::sp_devpar $subs $cell XMSN w] != [ix::p sw wsw]} { error "$cell: XMSN and XMSP differ in W" }
-    if {[ix::sp_devpar $subs $cell XMSN l] != 0.15} { error "$cell XMSN: the switch cell draws L 0.15" }
+    if {[ix::sp_devpar $subs $cell XMSN l] != $lsw} { error "$cell: XMSN and XMSP differ in L" }
     foreach k {wsw wi1p wi2p} {
         if {[ix::p sw $k] > 1.0} { error "$cell: pfet W [ix::p sw $k] ($k) over the cell's 1.0 pfet row" }
     }
@@ -73,17 +79,18 @@ proc ix::topshield {} {
     return $top
 }
 
-# poly gate with its contact pad: gate x [gx,gx+0.15], diff [dy0,dy1],
+# poly gate with its contact pad: gate x [gx,gx+l], diff [dy0,dy1],
 # contact centre (px,py)
-proc ix::gate {gx dy0 dy1 px py} {
-    ix::R poly $gx [expr {$dy0-0.13}] [expr {$gx+0.15}] $dy0
-    ix::R poly $gx $dy1 [expr {$gx+0.15}] [expr {$dy1+0.13}]
-    set lo [expr {min($gx, $px-0.135)}]; set hi [expr {max($gx+0.15, $px+0.135)}]
+proc ix::gate {gx dy0 dy1 px py {l 0.15}} {
+    set gr [expr {$gx+$l}]
+    ix::R poly $gx [expr {$dy0-0.13}] $gr $dy0
+    ix::R poly $gx $dy1 $gr [expr {$dy1+0.13}]
+    set lo [expr {min($gx, $px-0.135)}]; set hi [expr {max($gr, $px+0.135)}]
     ix::R poly $lo [expr {$py-0.165}] $hi [expr {$py+0.165}]
     if {$py > $dy1} {
-        ix::R poly $gx $dy1 [expr {$gx+0.15}] $py
+        ix::R poly $gx $dy1 $gr $py
     } else {
-        ix::R poly $gx $py [expr {$gx+0.15}] $dy0
+        ix::R poly $gx $py $gr $dy0
     }
     ix::R polycont [expr {$px-0.085}] [expr {$py-0.085}] [expr {$px+0.085}] [expr {$py+0.085}]
     ix::R locali [expr {$px-0.085}] [expr {$py-0.165}] [expr {$px+0.085}] [expr {$py+0.165}]
@@ -103,6 +110,12 @@ proc ix::su {bit r} {
     set w2p [ix::pd 1 sw wi2p]; set w2n [ix::pd 0.5 sw wi2n]
     set yt [expr {4.5 + $dy}]; set yc [expr {3.145 + $dy}]
     set ys [expr {$yt - $ws}]
+    # switch pair gate length; everything of the pair right of its first
+    # gate moves right by d1 = L - 0.15 (NS, its riser), right of the
+    # second gate by 2 d1 (OUTN diffusion and riser); g1, g2: gate centres
+    set L [ix::pd 0.15 sw lsw]; set d1 [expr {$L - 0.15}]
+    set g1 [expr {2.69 + $L/2.0}]; set g2 [expr {3.29 + 1.5*$L}]
+    set xns [expr {3.14 + $d1}]; set xon [expr {3.735 + 2*$d1}]
     # nfets (y 0.85 up): INV1 out DB | gate D | VSS ; INV2 VSS | gate DB | out DD
     ix::strip [list type n y0 0.85 w $w1n l 0.15 segs {{c -0.30} {g -0.01} {c 0.14}}]
     ix::strip [list type n y0 0.85 w $w2n l 0.15 segs {{c 1.0} {g 1.29} {c 1.44}}]
@@ -110,15 +123,16 @@ proc ix::su {bit r} {
     ix::strip [list type p y0 [expr {$yt-$w1p}] w $w1p l 0.15 segs {{c -0.30} {g -0.01} {c 0.14}}]
     ix::strip [list type p y0 [expr {$yt-$w2p}] w $w2p l 0.15 segs {{c 1.0} {g 1.29} {c 1.44}}]
     # switch pair: OUTP | gate DB | NS | gate DD | OUTN
-    ix::strip [list type p y0 $ys w $ws l 0.15 segs {{c 2.4} {g 2.69} {c 2.84 0.6} {g 3.44} {c 3.59}}]
+    ix::strip [list type p y0 $ys w $ws l $L segs [list {c 2.4} {g 2.69} [list c [expr {2.69+$L}] 0.6] \
+        [list g [expr {3.29+$L}]] [list c [expr {3.29+2*$L}]]]]
     # gate contacts: nfets' 0.335 above the nfet row's top (0.85 + 0.5 + n)
     set yg [expr {1.685 + $n}]
     ix::gate -0.01 0.85 [expr {0.85+$w1n}] 0.3 $yg
     ix::gate -0.01 [expr {$yt-$w1p}] $yt 0.3 $yc
     ix::gate 1.29 0.85 [expr {0.85+$w2n}] 0.95 $yg
     ix::gate 1.29 [expr {$yt-$w2p}] $yt 0.95 $yc
-    ix::gate 2.69 $ys $yt 2.765 $yc
-    ix::gate 3.44 $ys $yt 3.515 $yc
+    ix::gate 2.69 $ys $yt $g1 $yc $L
+    ix::gate [expr {3.29+$L}] $ys $yt $g2 $yc $L
     # rails: VSS li down from the nfet sources, VDD li up from the pfet sources
     ix::R locali 0.2 0.1 0.37 0.85
     ix::R locali 1.06 0.1 1.23 0.85
@@ -137,24 +151,24 @@ proc ix::su {bit r} {
     ix::R locali -0.24 0.85 -0.07 $yt
     ix::R locali -0.24 [expr {2.2+$n}] 1.035 [expr {2.37+$n}]
     ix::R locali 0.865 [expr {1.52+$n}] 1.035 [expr {3.31+$dy}]
-    ix::mcon 0.95 [expr {2.315+$n}]; ix::mcon 2.765 [expr {2.315+$n}]
-    ix::R metal1 0.835 [expr {2.2+$n}] 2.88 [expr {2.43+$n}]
-    ix::R locali 2.68 [expr {2.23+$n}] 2.85 [expr {3.31+$dy}]
+    ix::mcon 0.95 [expr {2.315+$n}]; ix::mcon $g1 [expr {2.315+$n}]
+    ix::R metal1 0.835 [expr {2.2+$n}] [expr {$g1+0.115}] [expr {2.43+$n}]
+    ix::R locali [expr {$g1-0.085}] [expr {2.23+$n}] [expr {$g1+0.085}] [expr {3.31+$dy}]
     # DD: INV2 outputs joined on li, metal1 to the switch gate
     ix::R locali 1.5 0.85 1.67 $yt
-    ix::mcon 1.585 [expr {2.765+$n}]; ix::mcon 3.515 [expr {2.765+$n}]
-    ix::R metal1 1.47 [expr {2.65+$n}] 3.63 [expr {2.88+$n}]
-    ix::R locali 3.43 [expr {2.68+$n}] 3.6 [expr {3.31+$dy}]
+    ix::mcon 1.585 [expr {2.765+$n}]; ix::mcon $g2 [expr {2.765+$n}]
+    ix::R metal1 1.47 [expr {2.65+$n}] [expr {$g2+0.115}] [expr {2.88+$n}]
+    ix::R locali [expr {$g2-0.085}] [expr {2.68+$n}] [expr {$g2+0.085}] [expr {3.31+$dy}]
     # NS, OUTP, OUTN risers (li) and metal1 levels
-    ix::R locali 3.055 $yt 3.225 [expr {4.985+$dy}]; ix::mcon 3.14 [expr {4.9+$dy}]
+    ix::R locali [expr {$xns-0.085}] $yt [expr {$xns+0.085}] [expr {4.985+$dy}]; ix::mcon $xns [expr {4.9+$dy}]
     ix::R locali 2.46 $yt 2.63 [expr {5.485+$dy}];   ix::mcon 2.545 [expr {5.4+$dy}]
-    ix::R locali 3.65 $yt 3.82 [expr {5.985+$dy}];   ix::mcon 3.735 [expr {5.9+$dy}]
+    ix::R locali [expr {$xon-0.085}] $yt [expr {$xon+0.085}] [expr {5.985+$dy}]; ix::mcon $xon [expr {5.9+$dy}]
     set lx [ix::lane $r]
-    ix::R metal1 [expr {min(3.14,$lx)-0.16}] [expr {4.74+$dy}] [expr {max(3.14,$lx)+0.16}] [expr {5.06+$dy}]
-    ix::v1 $lx [expr {4.9+$dy}]
+    ix::R metal1 [expr {min($xns,$lx)-0.16}] [expr {4.74+$dy}] [expr {max($xns,$lx)+0.16}] [expr {5.06+$dy}]
+    ix::lanevia $lx [expr {4.9+$dy}]
     ix::R metal1 2.43 [expr {5.285+$dy}] 4.76 [expr {5.515+$dy}]; ix::v1 4.6 [expr {5.4+$dy}]
     ix::R metal2 4.45 [expr {5.4+$dy}] 4.75 [ix::busy OUTP]; ix::v2 4.6 [ix::busy OUTP]
-    ix::R metal1 3.62 [expr {5.785+$dy}] 5.36 [expr {6.015+$dy}]; ix::v1 5.2 [expr {5.9+$dy}]
+    ix::R metal1 [expr {$xon-0.115}] [expr {5.785+$dy}] 5.36 [expr {6.015+$dy}]; ix::v1 5.2 [expr {5.9+$dy}]
     ix::R metal2 5.05 [ix::busy OUTN] 5.35 [expr {5.9+$dy}]; ix::v2 5.2 [ix::busy OUTN]
     # upper p-tap rail contact of the cell, tied to the lower rail on li
     ix::R psubdiffcont 4.4 [expr {2.215+$n}] 5.0 [expr {2.385+$n}]

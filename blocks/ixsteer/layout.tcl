@@ -27,20 +27,28 @@ ix::params {
     unit {type plvt w 14 l 5}
     # column pitch 6.0, row pitch 15.0, 1.0 extra between columns 3 and 4
     array {px 6.0 py 15.0 gap 1.0}
-    lane {x0 1.05 dx 0.6}
+    # drain lanes (metal2): 0.14 wide at 0.69 pitch, x 0.71..4.16 in the
+    # column, between the IREF spine and the switch cell's OUT stubs; the
+    # narrow, far-apart lanes keep the switch pair's source node NS small
+    # (its capacitance delays a unit whose D rises and advances one whose D
+    # falls: docs/hand_analysis.md 13.7)
+    lane {x0 0.71 dx 0.69 w 0.14}
     # switch rows: row r (1..6) at y0 - rowh r; row x extent; pin y.
     # rowh, ybot and the tracks above the data tracks are those of the
     # switch cell with 0.5 nfets; the cell's sizes come from the netlist
-    # (below) and its wider nfets add their lift (layout/su.tcl)
-    sw {y0 -3.0 rowh 7.4 xl 4.6 xr 43.2 ybot -49.0}
-    # metal3 tracks of a switch row (0.5 wide, 0.3 apart): D0..D4 at 0.8
-    # pitch, a VSS shield SH1 between D4 and OUTN, OUTN, OUTP, and a VSS
-    # shield SH2 on top, between OUTP and the D0 bus of the next row up:
-    # no D track is adjacent to an OUT track
+    # (below) and its wider nfets add their lift (layout/su.tcl).  Data
+    # tracks on metal4 over a metal3 VSS plane (dplane): the lanes that
+    # cross a row's data tracks lie under the plane
+    sw {y0 -3.0 rowh 7.4 xl 4.6 xr 43.2 ybot -49.0 dlayer metal4 dplane 1}
+    # tracks of a switch row (track centre lines): D0..D4 on metal4 (0.33
+    # wide, 0.8 pitch); on metal3 (0.5 wide, 0.3 apart) a VSS shield SH1
+    # between the data band and OUTN, OUTN, OUTP, and a VSS shield SH2 on
+    # top, between OUTP and the D0 track of the next row up: no D track is
+    # adjacent to an OUT track
     tracks {D0 0.5 D1 1.3 D2 2.1 D3 2.9 D4 3.7 SH1 4.5 OUTN 5.3 OUTP 6.1 SH2 6.9}
-    # vertical straps: D0..D4 metal4 left, VSS metal2 left, VDD metal2 and
-    # OUTN/OUTP metal4 right
-    straps {D0 0.6 D1 1.5 D2 2.4 D3 3.3 D4 4.2 VSS 4.9 VDD 43.55 OUTN 44.5 OUTP 45.4}
+    # vertical straps: D0..D4 metal3 left (0.85 pitch, clear of the shields'
+    # VSS tie at 4.9), VSS metal2 left, VDD metal2 and OUTN/OUTP metal4 right
+    straps {D0 0.5 D1 1.35 D2 2.2 D3 3.05 D4 3.9 VSS 4.9 VDD 43.55 OUTN 44.5 OUTP 45.4}
     ports {VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN}
     # fault knobs (flow/phys/layout.tcl --fault; flow/faults.tcl says what
     # catches each): name -> modifications (layout/param.tcl)
@@ -66,6 +74,9 @@ ix::params {
 apply {{} {
     set subs [ix::sp_read [file join [file dirname [file normalize [info script]]] netlist ixsteer.spice]]
     ix::su_netlist $subs ixsteer_unit 6
+    # the reference's replica switch XMRS (the unit's switch, drawn above
+    # the array)
+    foreach k {w l} { dict set ix::P replica $k [ix::sp_devpar $subs ixsteer XMRS $k] }
 }}
 
 # the block: array (with replica and ring), switch rows, ports
@@ -73,7 +84,8 @@ proc ix::top {} {
     ix::array
     ix::block
     set rects [dict create IREF [ix::iref_pin]]
-    foreach b {D0 D1 D2 D3 D4 OUTP OUTN} { dict set rects $b [ix::strap_pin $b metal4 0.25] }
+    foreach b {D0 D1 D2 D3 D4} { dict set rects $b [ix::strap_pin $b metal3 0.15] }
+    foreach b {OUTP OUTN} { dict set rects $b [ix::strap_pin $b metal4 0.25] }
     foreach b {VDD VSS} { dict set rects $b [ix::strap_pin $b metal2 0.16] }
     ix::ports [ix::p ports] $rects
 }

@@ -88,7 +88,7 @@ apply {{} {
     dict set ix::P unit w $w
     dict set ix::P unit l $l
     dict set ix::P array py [expr {$w + 1.0}]
-    dict set ix::P replica w [ix::sp_devpar $subs ixsteer6_core XMRS0 w]
+    foreach k {w l} { dict set ix::P replica $k [ix::sp_devpar $subs ixsteer6_core XMRS0 $k] }
     # the switch cell (pair, drivers): its sizes; wider driver nfets grow
     # the five switch rows, and the digital rows below move down with them
     set g [ix::su_netlist $subs ixsteer6_unit 5]

@@ -91,6 +91,15 @@ proc deck::build {dut lib temp form} {
     # 0.25 LSB INL/DNL, 3 % gain. Never in the block: the netlists stay as
     # drawn.
     append text ".options rshunt=$deck::rshunt\n"
+    # Gear (2nd order) integration, not the default trapezoid: on the
+    # extracted view the trapezoidal rule stalled at a data edge (time
+    # stuck at a breakpoint, no error, the run never ends: ixsteer ext
+    # tt 27 and ff -40) or stopped with 'Timestep too small' at a device's
+    # internal drain-body node; Gear ran every corner through. Glitch
+    # impulses at the same tolerances within 0.8 pV.s of the trapezoid's
+    # where both finish (ixsteer ext, tt 27 / ss 125 / fs 125 / sf -40),
+    # run time the same (docs/notes.md)
+    append text ".options method=gear\n"
     append text ".include [file normalize $dut]\n"
     append text $circ
     append text ".control\n"

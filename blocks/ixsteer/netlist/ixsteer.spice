@@ -13,13 +13,13 @@
 .subckt ixsteer VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
 * reference: unit-size low-Vt source (same device and W/L as the units),
 * diode-connected through XMRS, an always-on replica of the unit's switch
-* (pfet_01v8 1/0.15, gate on VSS like the on-switch's gate): the reference's
+* (pfet_01v8 1/0.2, gate on VSS like the on-switch's gate): the reference's
 * drain NSR sits where each unit's NS sits, so reference and unit run at the
 * same Vds and the mirror ratio does not move with VDD (hand analysis 12.2).
 * Low Vt (pfet_01v8_lvt) lowers |Vgs| from 1.47 V to 1.04 V at the worst
 * corner, so the IREF pin stays >= 0.58 V at VDD 1.62 V (section 12.1).
 XMREF NSR IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5
-XMRS IREF VSS NSR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMRS IREF VSS NSR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
 XU0_0 VDD VSS IREF D0 OUTP OUTN ixsteer_unit
 XU1_0 VDD VSS IREF D1 OUTP OUTN ixsteer_unit
 XU1_1 VDD VSS IREF D1 OUTP OUTN ixsteer_unit

@@ -14,8 +14,17 @@
 *      resistance high. The kit's low-Vt Vt mismatch is 10.89 mV um
 *      (standard 5.856): sigma(I)/I = 0.52 % per unit (0.39 % standard Vt),
 *      see section 12.4.
-* MSP/MSN differential switch pair, minimum length for speed; W = 1 keeps
-*      the gate charge (glitch) small; each carries only 10 uA.
+* MSP/MSN differential switch pair, W/L 1/0.2; W = 1 keeps the gate charge
+*      (glitch) small; each carries only 10 uA. L = 0.2, not the minimum
+*      0.15: the on-switch is the source's cascode, and at L 0.15 its DIBL
+*      moves NS by 0.11 V per volt of output (0.035 at L 0.2). A unit that
+*      changes sides moves NS by that slope times the two outputs'
+*      difference, and the charge of NS's capacitance (the layout's drain
+*      lane, ~17 fF) lands on the outputs as glitch: 40-60 pV.s at the
+*      7/8 and 23/24 steps of the extracted block at L 0.15, ~3x less at
+*      L 0.2. Longer L raises NS (|Vt| rises with L: 1.29 V at sf -40 C,
+*      1.62 V, vs 1.20 at L 0.15), which the source's headroom at the low
+*      supply does not allow much beyond 0.2 (docs/hand_analysis.md 13.9).
 * MI1/MI2 local inverters: DB = not D drives MSP, DD = D drives MSN, so the
 *      two switch gates are complementary and switch within one gate delay.
 *      MI1 (p 0.7, n 1.5) sets when the unit switches: its trip point turns
@@ -29,8 +38,8 @@
 *      docs/hand_analysis.md section 13.3.
 .subckt ixsteer_unit VDD VSS VBP D OUTP OUTN
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5
-XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
+XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
 XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
 XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
 XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
