@@ -9,6 +9,11 @@
 *           0 V ammeter (vap/van) that the compliance bench sweeps
 vvdd vdd 0 1.8
 iiref iref 0 10u
+* the pin's floor: a real sink cannot pull IREF below ground; without it
+* Newton's method can settle with the pin tens of volts negative, carried
+* by a junction's breakdown (flow/common.tcl ix::iref_sink). Off in use.
+diiref_floor 0 iref dfloor
+.model dfloor d
 .include tr_stim.spice
 @CLOCK@
 @DUT@

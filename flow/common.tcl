@@ -69,6 +69,19 @@ proc ix::b {key} {
         default { return [dict get $desc $key] }
     }
 }
+# a bench's ideal IREF sink (the block's IREF drawn out of NODE) and its
+# floor. The reference closes its diode through the replica switch (IREF =
+# XMRS drain): Newton's method can settle on a non-physical operating point
+# with IREF tens of volts negative, where the replica's reverse-biased
+# drain junction breaks down and carries the ideal source's 10 uA (seen
+# with the replica at L 0.2: ss -40 C, 1.62 V, IREF -43 V instead of
+# 0.62 V; the transient then stops at node NSR, 'Timestep too small'). A
+# real sink cannot pull the pin below ground: a bench diode from ground to
+# the pin (off, reverse-biased by the pin's 0.58..1.34 V: ~1e-14 A) takes
+# that branch away. Bench only, never in the block.
+proc ix::iref_sink {name node} {
+    return "$name $node 0 [ix::b iref]\nd${name}_floor 0 $node dfloor\n.model dfloor d\n"
+}
 # an optional key of the descriptor, or its default
 proc ix::bd {key default} {
     variable desc

@@ -2,7 +2,7 @@
 # docs/hand_analysis.md. Writes small decks to build/hand/, runs ngspice,
 # prints one table per study. Usage: tclsh docs/hand/device_params.tcl
 #   1 diode-connected pfet_01v8 at 10 uA, W/L 3.5/5, 7/5, 14/5, 15 corners
-#   2 one ixsteer_unit (netlist/ixsteer_unit.spice) fed by its 14/5 diode,
+#   2 one ixsteer_unit (blocks/ixsteer/netlist/ixsteer_unit.spice) fed by its 14/5 diode,
 #     OUTP held at 0.62 V: source and switch operating point, 3 supplies
 #   3 the same unit with D = 0, OUTP at 0 V: off-switch leakage into OUTP
 #   4 unit compliance: OUTP swept, Vout where I drops by 0.5/31 (1.6 %)
@@ -30,7 +30,16 @@
 source [file join [file dirname [info script]] .. .. flow common.tcl]
 ix::need ngspice
 set lib  [ix::models]
-set unit [file join $ix::root netlist ixsteer_unit.spice]
+set unit [file join $ix::root blocks ixsteer netlist ixsteer_unit.spice]
+# the switch pair's and the replica's W/L as the netlists draw them
+proc wl {file inst} {
+    foreach line [split [ix::slurp $file] \n] {
+        if {[regexp "^$inst\\s.*\\sw=(\\S+)\\s+l=(\\S+)" $line -> w l]} { return "w=$w l=$l" }
+    }
+    ix::die "no $inst with w= l= in $file"
+}
+set swwl [wl $unit XMSP]
+set rswl [wl [file join $ix::root blocks ixsteer netlist ixsteer.spice] XMRS]
 set out  [file join $ix::root build hand]
 set ::env(OMP_NUM_THREADS) 1
 # run ngspice inside build/hand: BSIM4 writes bsim4v5.out into the cwd
@@ -179,12 +188,12 @@ foreach ct {{tt 27} {ss -40}} {
 }
 # ---- 6 switch capacitances by AC: i(gate source) / (2 pi f), drain on AC ground
 if {[want 6]} {
-puts "\n6 switch pfet 1/0.15, body 1.8 V, drain 0.62 V: Cgd and Cgg from AC at 10 MHz"
+puts "\n6 switch pfet ($swwl), body 1.8 V, drain 0.62 V: Cgd and Cgg from AC at 10 MHz"
 foreach ct {{tt 27} {ff -40} {ss 125}} {
     lassign $ct c t
     foreach {state vg vs} {on 0 1.05 off 1.8 1.05} {
         set d "* cgd\n.lib $lib $c\n.temp $t\nvb b 0 1.8\nvs s 0 $vs\nvdr dr 0 0.62\n"
-        append d "vg g 0 dc $vg ac 1\nX1 dr g s b sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
+        append d "vg g 0 dc $vg ac 1\nX1 dr g s b sky130_fd_pr__pfet_01v8 $swwl\n"
         append d ".control\nac lin 1 10e6 10e6\n"
         append d "let cgd = abs(imag(i(vdr))) / (2 * pi * 10e6)\nlet cgg = abs(imag(i(vg))) / (2 * pi * 10e6)\n"
         append d "let a = cgd\necho \"@@ cgd \$&a\"\nlet a = cgg\necho \"@@ cgg \$&a\"\n.endc\n.end\n"
@@ -310,8 +319,8 @@ foreach ct {{tt 27} {ss -40} {sf -40} {fs -40} {ss 125} {ff -40} {ff 125} {fs 12
     lassign $ct c t
     foreach vdd {1.62 1.8 1.98} {
         set d "* unit m6\n.lib $lib $c\n.temp $t\n.include $unit\nvvdd vdd 0 $vdd\n"
-        append d "XMREF nsr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=5\nXMRS vbp 0 nsr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15\n"
-        append d "iref vbp 0 10u\nvd d 0 $vdd\nXU vdd 0 vbp d outp outn ixsteer_unit\nvop outp 0 0.62\nvon outn 0 0\n"
+        append d "XMREF nsr vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=5\nXMRS vbp 0 nsr vdd sky130_fd_pr__pfet_01v8 $rswl\n"
+        append d "iref vbp 0 10u\ndfl 0 vbp dfloor\n.model dfloor d\nvd d 0 $vdd\nXU vdd 0 vbp d outp outn ixsteer_unit\nvop outp 0 0.62\nvon outn 0 0\n"
         append d ".control\nop\n"
         append d "let a = v(vbp)\necho \"@@ viref \$&a\"\nlet a = $vdd - v(nsr)\necho \"@@ vdsr \$&a\"\n"
         append d "let a = $vdd - v(xu.ns)\necho \"@@ vds \$&a\"\nlet a = v(xu.ns)\necho \"@@ ns \$&a\"\n"

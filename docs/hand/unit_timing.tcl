@@ -18,7 +18,7 @@ array set opt [ix::opts {-edges {30 300} -jobs 3} "tclsh docs/hand/unit_timing.t
 ix::need ngspice
 set out [file join $ix::root build hand timing]
 file mkdir $out
-set unit [ix::slurp [file join $ix::root netlist ixsteer_unit.spice]]
+set unit [ix::slurp [file join $ix::root blocks ixsteer netlist ixsteer_unit.spice]]
 # the M1 driver: MI1 p 1/0.15, n 0.5/0.15 (a copy with the sizes changed)
 set m1 $unit
 foreach {re sub} {{(XMI1P [^\n]*)w=\S+ } {\1w=1 } {(XMI1N [^\n]*)w=\S+ } {\1w=0.5 }} {

@@ -118,7 +118,7 @@ proc cbench::header {title corner temp kind} {
 # the bench's ideal sources: supply, IREF sink, CLK, data pins
 proc cbench::sources {codes} {
     variable vdd; variable edge; variable T
-    set d "* ideal sources (bench only)\nvvdd vdd 0 $vdd\niiref iref 0 [ix::b iref]\n"
+    set d "* ideal sources (bench only)\nvvdd vdd 0 $vdd\n[ix::iref_sink iiref iref]"
     append d "vclk clk 0 pulse(0 $vdd [format %.5e [expr {$T / 2}]] $edge $edge [format %.5e [expr {$T / 2 - $edge}]] [format %.5e $T])\n"
     for {set b 0} {$b < [ix::b bits]} {incr b} { append d "vd$b d$b 0 [cbench::pwl $codes $b]\n" }
     return $d
