@@ -88,7 +88,7 @@ signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcful
 
 # file targets: the layout and its extraction are remade only when their
 # sources change (every check below reads the same GDS)
-$(GDS): $(wildcard layout/*.tcl) $(wildcard $(BD)/*.tcl) flow/phys/layout.tcl flow/common.tcl
+$(GDS): $(wildcard layout/*.tcl) $(wildcard $(BD)/*.tcl) $(wildcard $(BD)/netlist/*.spice) flow/phys/layout.tcl flow/common.tcl
 	$(TCLSH) flow/phys/layout.tcl --out $(B)/layout
 
 $(RC): $(GDS) flow/phys/extract.tcl flow/phys/magic_rc.tcl
@@ -110,10 +110,12 @@ wellcheck: layout
 
 extract: $(RC)
 
-# the extracted pin order must equal the schematic's before any bench runs
+# the extracted pin order must equal the schematic's before any bench runs,
+# and the schematic's diffusion geometry (ad/pd/as/ps) the drawn one
 pinorder: lvs extract
 	$(TCLSH) flow/phys/pinorder.tcl $(SCH) $(LVSNET)
 	$(TCLSH) flow/phys/pinorder.tcl $(SCH) $(RC)
+	$(TCLSH) flow/phys/diffusion.tcl $(RC)
 
 # data-to-output coupling on the extracted netlist (glitch budget)
 coupling: extract

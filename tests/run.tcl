@@ -24,6 +24,7 @@ set common {
     unit_pinorder  {tclsh tests/test_pinorder.tcl}
     unit_coupling  {tclsh tests/test_coupling.tcl}
     unit_replica   {tclsh tests/test_replica.tcl}
+    unit_diffusion {tclsh tests/test_diffusion.tcl}
     unit_pexcmp    {tclsh tests/test_pexcompare.tcl}
     unit_mcstats   {tclsh tests/test_mc_stats.tcl}
     unit_cosim_deck {tclsh tests/test_cosim_deckcheck.tcl}

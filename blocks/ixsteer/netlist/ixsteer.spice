@@ -18,8 +18,8 @@
 * same Vds and the mirror ratio does not move with VDD (hand analysis 12.2).
 * Low Vt (pfet_01v8_lvt) lowers |Vgs| from 1.47 V to 1.04 V at the worst
 * corner, so the IREF pin stays >= 0.58 V at VDD 1.62 V (section 12.1).
-XMREF NSR IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5
-XMRS IREF VSS NSR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
+XMREF NSR IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 pd=28.58 as=4.06 ps=28.58
+XMRS IREF VSS NSR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.29 ps=2.58
 XU0_0 VDD VSS IREF D0 OUTP OUTN ixsteer_unit
 XU1_0 VDD VSS IREF D1 OUTP OUTN ixsteer_unit
 XU1_1 VDD VSS IREF D1 OUTP OUTN ixsteer_unit

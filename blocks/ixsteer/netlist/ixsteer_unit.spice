@@ -36,12 +36,20 @@
 *      trip point, leaving -34..+34 ps over 15 corners x 1.62..1.98 V, all
 *      of it the trip point's corner spread (with 30 ps edges -4..+7 ps).
 *      docs/hand_analysis.md section 13.3.
+* ad/as/pd/ps: each device's drain and source diffusion as the layout
+*      draws it (layout/su.tcl, layout/array.tcl): a contacted end 0.29 long,
+*      ad = 0.29 W, pd = 2 (W + 0.29); the pair's shared NS diffusion 0.6
+*      long, half each: 0.3 W, 2 x 0.3 + W. Without them ngspice gives the
+*      junctions no capacitance at all: NS lacks ~7 fF, DB/DD ~1 fF each,
+*      which move the units' switching instants (docs/hand_analysis.md
+*      13.9); tests/test_diffusion.tcl holds them against the extracted
+*      netlist. (LVS ignores them: the kit's netgen setup deletes as ad ps pd.)
 .subckt ixsteer_unit VDD VSS VBP D OUTP OUTN
-XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5
-XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
-XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2
-XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15
-XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 pd=28.58 as=4.06 ps=28.58
+XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.3 ps=1.6
+XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.3 ps=1.6
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 pd=1.98 as=0.203 ps=1.98
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 pd=3.58 as=0.435 ps=3.58
+XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 .ends ixsteer_unit
