@@ -31,7 +31,7 @@ ix::params {
     # column, between the IREF spine and the switch cell's OUT stubs; the
     # narrow, far-apart lanes keep the switch pair's source node NS small
     # (its capacitance delays a unit whose D rises and advances one whose D
-    # falls: docs/hand_analysis.md 13.7)
+    # falls: docs/hand_analysis.md 13.8)
     lane {x0 0.71 dx 0.69 w 0.14}
     # switch rows: row r (1..6) at y0 - rowh r; row x extent; pin y.
     # rowh, ybot and the tracks above the data tracks are those of the

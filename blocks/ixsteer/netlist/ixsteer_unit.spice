@@ -24,7 +24,7 @@
 *      7/8 and 23/24 steps of the extracted block at L 0.15, ~3x less at
 *      L 0.2. Longer L raises NS (|Vt| rises with L: 1.29 V at sf -40 C,
 *      1.62 V, vs 1.20 at L 0.15), which the source's headroom at the low
-*      supply does not allow much beyond 0.2 (docs/hand_analysis.md 13.9).
+*      supply does not allow much beyond 0.2 (docs/hand_analysis.md 13.8).
 * MI1/MI2 local inverters: DB = not D drives MSP, DD = D drives MSN, so the
 *      two switch gates are complementary and switch within one gate delay.
 *      MI1 (p 0.7, n 1.5) sets when the unit switches: its trip point turns
@@ -42,7 +42,7 @@
 *      long, half each: 0.3 W, 2 x 0.3 + W. Without them ngspice gives the
 *      junctions no capacitance at all: NS lacks ~7 fF, DB/DD ~1 fF each,
 *      which move the units' switching instants (docs/hand_analysis.md
-*      13.9); tests/test_diffusion.tcl holds them against the extracted
+*      13.8); flow/phys/diffusion.tcl holds them against the extracted
 *      netlist. (LVS ignores them: the kit's netgen setup deletes as ad ps pd.)
 .subckt ixsteer_unit VDD VSS VBP D OUTP OUTN
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 pd=28.58 as=4.06 ps=28.58

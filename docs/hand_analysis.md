@@ -841,7 +841,7 @@ i.e. the DAC may cost 2.37 dB (P_err = 0.063 LSB², 0.25 LSB rms; the unit
 test plants ±0.25 LSB and reads 2.38 dB). This is the brief's SNDR budget
 applied where the DAC can use it up: at mid-period a slow or late bit is
 still on its way. Measured ≤ 0.0004 dB (schematic), ≤ 0.004 dB (interim
-extracted view, 13.8).
+extracted view, 13.9).
 
 **Continuous-time SNDR loss (`sndr_ct_loss_db`)**, and CT SNDR/SFDR beside
 it in the datasheet. The held differential output itself, resampled at 32
@@ -894,6 +894,10 @@ the sweep. New rows: settle_ns and sndr_db at 1.62 / 1.98 V (limits as at
 
 ### 13.7 The extracted view: what the layout must change
 
+*(Superseded by 13.8: the NS–NS experiment below was read as coupling; it
+is the total capacitance of NS working through the on-switch's DIBL. The
+table and the D-bus finding stand; the layout changes made are in 13.8.)*
+
 The extraction of the current layout (generated before this change) was
 re-simulated with the new MI1 sizes written into its device lines
 (`tclsh docs/hand/ext_glitch.tcl`: the resized devices, old parasitics;
@@ -943,7 +947,109 @@ helper's):**
    (`flow/coupling.tcl` checks only direct D → OUT coupling, which is
    0.3 fF and not the path).
 
-### 13.8 Summary of the M6 dynamic rows (schematic, 15 corners × 3 supplies)
+### 13.8 The extracted glitch found: the on-switch's DIBL and the drain lane
+
+**Probe** (`build/exp`-style probe decks, schematic with a capacitor added
+on every unit's NS; tt 27): the worst steps are 7↔8 and 23↔24, opposite in
+sign, 15↔16 small, and the fitted full-scale td drops from 202 to 120 ps
+with 20 fF. Operating points at the end of each period: NS of a unit on
+OUTN sits at 1.050 V with OUTN at 0.62 V, 1.034 V at 0.48 V, 0.999 V for a
+unit on OUTP at 0.16 V. **The on-switch (L 0.15) moves NS by 0.11 V per volt
+of its output** (drain-induced barrier lowering of the minimum-length
+pfet; the switch is the source's cascode). A unit that changes sides
+moves NS by 0.11 × (V(OUTP) − V(OUTN)), and the charge of NS's capacitance
+goes to the outputs:
+
+    per unit  Q = C_NS × 0.11 × ΔV_out      7→8 (outputs 0.14 / 0.48 V):
+              20 fF × 0.11 × 0.34 V = 0.75 fC;  15 units × 0.75 fC × 2 kΩ ≈ 22 pV·s (diff)
+
+— zero at 15↔16 (equal outputs), opposite at 7↔8 and 23↔24 (D4's state
+sets which output is higher), and at the full-scale steps all 31 units
+release ~50 mV × C_NS at once, so the steps the reference is fitted on
+look early (the 80 ps). Shielding the lanes from each other turns their
+coupling into capacitance to VSS and changes nothing (measured: 53.7 →
+51.1 pV·s); only less C_NS × slope does.
+
+**The slope against the switch's length** (`tclsh docs/hand/switch_length.tcl`;
+unit fed through its replica, output 0.1 → 0.5 V):
+
+| switch W/L | slope tt 27, 1.8 V | NS tt 27 | NS sf −40, 1.62 V | VDD − NS there |
+|---|---|---|---|---|
+| 1/0.15 (M1..M6) | 0.109 | 0.99 V | 1.16 V | 0.42 V |
+| 1/0.18 | 0.062 | 1.10 | 1.24 | 0.35 |
+| **1/0.2** | **0.036** | **1.15** | **1.29** | **0.32** |
+| 2/0.25 | 0.020 | 1.17 | 1.29 | 0.33 |
+| 2/0.3 | 0.014 | 1.22 | 1.33 | 0.29 |
+| 3/0.5 | 0.007 | 1.28 | 1.37 | 0.25 |
+
+|Vt| rises with L in this pfet (the minimum-length device's is the lowest),
+so a longer switch raises NS and takes drain voltage from the source:
+study 11 (section 12.3, rerun) gives the source 0.31 V against its Vdsat
+0.24 V at sf −40, 1.62 V with L 0.2 (0.40 V with L 0.15), r_o,src 0.35 MΩ
+there and the unit's output resistance still 9 MΩ (the switch's gain 26);
+compliance ≥ 1.02 V (fs 125, 1.62 V). A wider switch (W 2) needs a second
+pfet row in the cell; W 1 / L 0.3 put ngspice's operating point of the
+reference loop on a breaking-down junction (IREF −537 V: the benches now
+have a floor diode on the ideal sink, flow/common.tcl `ix::iref_sink`).
+**The pair and the replica XMRS are 1/0.2**: slope ÷3, headroom kept.
+
+**The junctions are in the schematic now.** The hand-written netlist gave
+the devices no ad/as/pd/ps, so ngspice simulated NS, DB and DD without
+their junction capacitance (~7 fF on NS from the source's 14 µm drain,
+~1 fF on DB/DD). Each device line now carries its drawn diffusion
+(contacted end 0.29 × W; the pair's shared NS diffusion half each), and
+`flow/phys/diffusion.tcl` (run by `make pinorder`) fails when the layout
+draws them otherwise. The schematic's glitch figures moved by up to 5
+pV·s (fs 125, 1.62 V: −20.9 → −25.4).
+
+**Layout** (docs/layout.md): drain lanes 0.14 wide at 0.69 pitch (were 0.3
+at 0.6): NS–NS 10.6 → 7.4 fF per unit, total wiring on NS 19.7 → 16.6 fF;
+the data tracks on metal4 over a metal3 VSS plane (the lanes crossing the
+rows' data tracks are under it): D → NS 0.52 fF per unit → 0 (a data edge
+put C × 1.8 V on the NS of units that do not switch).
+
+**What each did** (extracted view, transient bench, worst |glitch_diff|
+with aligned bits, pV·s; skew tolerance in brackets):
+
+| view | tt 27 | fs 125 | sf −40 | ss 125 | ff −40 |
+|---|---|---|---|---|---|
+| extracted, before (L 0.15) | 53.7 (0) | 62.8 (0) | 46.3 (0) | 51.8 (0) | 61.2 (0) |
+| new layout, L 0.15 | 39.6 (1) | 46.6 (0) | 34.7 (16) | – | – |
+| new layout, L 0.2 (1.8 V) | 19.5 (34) | 29.9 (15) | 14.5 (49) | 23.7 (25) | 20.4 (39) |
+| schematic with junctions, L 0.2, worst supply | – | 25.4 (22) | 22.9 (27) | – | – |
+
+By parasitic class at fs 125 (`tclsh docs/hand/ext_glitch.tcl -corner {fs 125}`,
+1.8 V): as extracted −29.9; NS capacitors removed −25.6; DB/DD capacitors
+removed −23.4; D capacitors removed −29.1. At L 0.2 the DIBL part is
+small; what is left is 13.3's timing difference δ of rising- and
+falling-D units, which the layout's NS and DB/DD wiring increases by
+~8 ps at fs corners (a unit study of δ: +39.8 ps schematic, +48.4 ps with
+16 fF on NS and 1.4 fF on DB/DD, fs 125, 1.62 V; sf −40: −39.8 / −38.2).
+
+**Full sign-off form, extracted view, 15 corners × 3 supplies** (transient
+bench; `glitch_diff_pvs` / `glitch_skew_ps`): every corner within 40 pV·s
+(worst −37.9, fs 125, 1.62 V). The skew tolerance is ≥ 24.6 ps at 12
+corners and **fails at the three fs corners: 16.5 ps (fs −40), 7.9 ps
+(fs 27), 3.0 ps (fs 125), each at 1.62 V.** The schematic's worst is
+22.1 ps (fs 125, 1.62 V).
+
+**Why sizing does not close it.** δ is the input inverter's trip point
+turning the 300 ps data edge into time (13.3): at 1.62 V the fs/sf spread
+of δ is 80–86 ps whatever the driver sizes (unit study over MI1 p 0.42..1
+/ n 1..3, MI2 p 0.5..1 / n 0.5..1.5: 74..114 ps); re-centring moves the
+whole range, so the best centring of both views leaves |δ| ≈ 40 ps at one
+end and ~35 pV·s. The extracted view sits ~10 pV·s below the schematic at
+fs corners, so a centring for one view fails the other (ext centred: the
+schematic's sf −40 reads ~33 pV·s, 11 ps). What would close it, in order of
+cost: a retiming latch per bit (a clock pin: the contract changes, which
+is ixsteer6's architecture), or an input stage whose threshold does not
+move with the n/p skew (a referenced comparator per bit: ~5 µA each at
+this supply current budget is far too slow), or a contract that states
+sharper data edges (the 300 ps edge is what a buf_4-class driver gives
+into D4's ~100 fF, 13.2; not changed to pass). **Open**: the row and its
+limit stay; `make signoff` reports these three corners as FAIL.
+
+### 13.9 Summary of the M6 dynamic rows (schematic, 15 corners × 3 supplies)
 
 | row | limit | why | measured worst (where) | planted fault |
 |---|---|---|---|---|
@@ -960,6 +1066,7 @@ swing", not the glitch impulse, and its 2–5 pV·s was partly the
 simulator's error (13.1). The procedure survives as
 `metrics::excursion_area` for the extractor comparison's lobe table.
 
-Still open: the extracted view (13.7) fails both glitch rows until the
-layout follows; the CI form's glitch figures carry up to 1 pV·s of timestep
+Still open: the skew tolerance of the extracted view at the fs corners
+(13.8: 3.0–16.5 ps at 1.62 V against 20 ps); the glitch row itself passes
+on both views. The CI form's glitch figures carry up to 1 pV·s of timestep
 error (13.1).
