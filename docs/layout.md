@@ -28,7 +28,8 @@ cell"); `flow/layout.tcl` fails if it is over.
   = IREF; the bars are joined by two metal2 spines (columns 3 and 4) that
   leave the array at the top: pin IREF. Reference: its drain (NSR) leaves
   on a metal1 jog to its own lane (column 4, the lane of row 3) and runs
-  **up** to the replica switch XMRS (pfet_01v8 1/0.15) drawn above the
+  **up** to the replica switch XMRS (pfet_01v8 1/0.2, the unit switch's W/L,
+  read from the netlist) drawn above the
   top guard ring, in an extension of the array n-well; XMRS's drain joins
   the IREF metal2 at the pin, its gate is on VSS through a metal3 line down
   column 4 (over the device's drain side, clear of the lanes) to the top
@@ -36,8 +37,15 @@ cell"); `flow/layout.tcl` fails if it is over.
   from XMRS (lvtn.3a/3b). Dummies: drain, gate and source strapped together on metal1
   (VDD); body = n-well = VDD.
 * Drains: each unit's drain leaves on a metal1 jog to its own metal2 **lane**
-  over the gate of its column (lane x = 1.05 + 0.6 (r-1) um, r = array row)
-  and runs straight down to its switch cell.
+  over the gate of its column (lane x = 0.71 + 0.69 (r-1) um, r = array row;
+  0.14 wide; vias with a 0.26-wide pad) and runs straight down to its switch
+  cell. The lane is the switch pair's source node NS: its capacitance,
+  through the on-switch's DIBL, was the extracted carry glitch
+  (docs/hand_analysis.md 13.8). Narrow and 0.55 apart (were 0.3 wide, 0.3
+  apart), the lanes carry 16.6 fF of wiring each on average (19.7 before;
+  NS-NS coupling 7.4 fF instead of 10.6); 0.69 is the widest pitch that
+  keeps six lanes and their vias between the IREF spine (x 0.5) and the
+  switch cell's OUT stubs (x 4.45).
 * **Switch/driver block** (bottom): six rows, one per array row r = 1..6,
   one cell per array column (only where the array holds a unit, so the cell
   of unit (r,c) sits straight below its column at depth r), row pitch 8.4
@@ -46,14 +54,21 @@ cell"); `flow/layout.tcl` fails if it is over.
   pfet n-well with its own n-tap VDD rail, and a **p-tap ring (VSS)** around
   the nfet row (lower rail with metal1 VSS, upper rail, end closures). Gate
   signals cross the upper rail on li/metal1, never on poly.
-* Buses: per block row nine metal3 tracks, 0.5 wide, 0.3 apart, bottom to
-  top: D0 D1 D2 D3 D4 (0.8 pitch, y 0.5..3.7 in the row), **SH1 (VSS
-  shield)** 5.5, OUTN 6.3, OUTP 7.1, **SH2 (VSS shield)** 7.9; metal4 straps at the left (D0..D4) and right (OUTN,
-  OUTP); metal2 straps VSS (left) and VDD (right, also tied to the guard
-  ring). See "Data/output shielding" below.
+* Buses: per block row the data tracks D0 D1 D2 D3 D4 on **metal4** (0.33
+  wide, 0.8 pitch, y 0.5..3.7 in the row) over a **metal3 VSS plane** (y
+  0.185..4.1, from the VSS strap to the row's end, a hole 1.55 x 1.18 around
+  each cell's data via; `sw dplane`), then metal3 tracks 0.5 wide, 0.3
+  apart: **SH1 (VSS shield)** 5.5, OUTN 6.3, OUTP 7.1, **SH2 (VSS shield)**
+  7.9; metal3 straps at the left (D0..D4, x 0.5..3.9, 0.85 pitch) and
+  metal4 straps at the right (OUTN, OUTP); metal2 straps VSS (left) and VDD
+  (right, also tied to the guard ring). The drain lanes of the rows below
+  cross every data band of the rows above theirs: the plane lies between
+  them (D → NS 0.52 fF per unit before, 0 now: a data edge put C × 1.8 V on
+  the NS of units that do not switch, docs/hand_analysis.md 13.7). See
+  "Data/output shielding" below.
 
 Ports (`port make` 1..10): VDD (met2, bottom right), VSS (met2, bottom left),
-IREF (met2, top), D0..D4 (met4, bottom left), OUTP, OUTN (met4, bottom
+IREF (met2, top), D0..D4 (met3, bottom left), OUTP, OUTN (met4, bottom
 right). The extracted `.subckt` order is `VDD VSS IREF D0 D1 D2 D3 D4 OUTP
 OUTN`; Magic adds **no** substrate (VSUBS) port — the p-taps tie the
 substrate to VSS (checked by `flow/pinorder.tcl` on both extractions).
@@ -107,10 +122,10 @@ next to, over or under an OUT line:
   OUTP, SH2 (metal3, VSS) lies between OUTP and the D0 track of the next
   row up. Both shields span the whole row (x 4.65 .. 43.2) and are tied by
   a via2 to the VSS metal2 strap at x 4.9 in every row.
-* The D buses run only from their metal4 straps (x 0.6..4.2) to just past
+* The D buses run only from their straps (metal3, x 0.5..3.9) to just past
   the last cell's D via (column 6, x 37.75). The OUT buses run only from
   the first cell's OUT vias (x 10.0) to their metal4 straps (x 44.5, 45.4).
-  So the D metal4 straps cross no OUT bus and the OUT metal4 straps cross
+  So the D straps cross no OUT bus and the OUT metal4 straps cross
   no D bus. (Before this change the D4 strap overlapped the start of the OUT
   buses.)
 * Inside a cell the D stub (metal2, x 0.3) reaches only D tracks, and the
@@ -178,7 +193,10 @@ shields are the same for any n.
   docs/hand_analysis.md 13.3): MI1P 0.7/0.15 (y 4.8..5.5), MI1N 1.5/0.15
   (y 0.85..2.35), MI2P 1/0.15, MI2N 0.5/0.15, pair 1/0.15: n = 1.0, row
   pitch 7.4 -> **8.4 um**, six rows: +6.0 um height (bbox 51.48 x 179.60,
-  0.00925 mm^2).
+  0.00925 mm^2). Since 13.8 the pair is 1/0.2: the cell reads the pair's
+  L from the netlist (`sw lsw`, 0.15..0.5), everything of the pair right of
+  its first gate moves right by L − 0.15 (NS diffusion and riser), right of
+  the second by twice that (OUTN diffusion and riser); same height.
 * **ixsteer6**: its unit keeps MI1 p 1 / n 0.5 and the pair at 0.5: n = 0,
   row pitch 8.0; its GDS is identical to the one before this change
   (KLayout XOR, `tests/gds_xor.py`: 0 differences on 24 layers). Were its
