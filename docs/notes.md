@@ -82,16 +82,32 @@ at these spacings).
   (trtol 7, reltol 1e-3) the 15→16 impulse read −15.7 (100 ps max step) and
   −26.4 pV·s (50 ps) against −32.5 of a 5 ps reference; the transient bench
   sets trtol 1, reltol 1e-4 after every reset (within 0.3 pV·s at 100 ps).
-- **Unit input inverter resized (netlist only so far).** MI1 p 0.7 / n 1.5
-  (was 1 / 0.5) centres its trip point: a rising D no longer switches up to
-  104 ps after a falling one. LVS fails until layout/su.tcl draws the new
-  widths.
-- **The extracted view fails the glitch rows (layout coupling).** The D buses
-  couple 3–4 fF each into the units' NS nodes and the NS risers 160 fF into
-  each other; a data edge's charge leaves through the on-switches of units
-  that do not switch. 45–65 pV·s with aligned bits (limit 40). What the
-  layout must change: docs/hand_analysis.md section 13.7
-  (`tclsh docs/hand/ext_glitch.tcl` reproduces it).
+- **Unit input inverter resized.** MI1 p 0.7 / n 1.5 (was 1 / 0.5) centres
+  its trip point: a rising D no longer switches up to 104 ps after a
+  falling one.
+- **The extracted view's glitch was the switch's DIBL (fixed in part).**
+  The minimum-length switch moved NS 0.11 V per volt of output; a unit
+  changing sides dumped C_NS x that into the outputs (40-60 pV.s at the
+  7/8 and 23/24 steps). Switch pair and replica at L 0.2, narrow lanes, a
+  VSS plane under the data tracks: 14-38 pV.s over 15 corners x 3
+  supplies. Still open: the skew tolerance at the fs corners, 3-16.5 ps at
+  1.62 V against 20 (docs/hand_analysis.md 13.8, with what would close it).
+- **Junction capacitance in the schematic.** The hand-written netlists gave
+  no ad/as/pd/ps, so every junction had zero capacitance in the schematic
+  runs; ixsteer's now carry the drawn values, checked against the
+  extraction (flow/phys/diffusion.tcl). ixsteer6's netlists do not yet.
+- **Gear integration in the characterisation decks.** The trapezoidal rule
+  stalled (time stuck at a breakpoint, no error, the run never ends) or
+  stopped with 'Timestep too small' at a pfet's internal drain-body node on
+  ixsteer's extracted view after the layout change; Gear ran every corner,
+  glitch figures within 0.8 pV.s of the trapezoid's where both finish
+  (flow/char/deck.tcl). A hung ngspice would end CI only at its time limit:
+  flow/jobs.tcl has no per-run timeout (left alone).
+- **A floor on the ideal IREF sink.** With the L 0.2 replica Newton's
+  method settled at IREF = -43 V (a breaking-down drain junction carried
+  the ideal source's 10 uA) at ss -40 C, 1.62 V; every generated bench now
+  has a diode from ground to the pin (flow/common.tcl ix::iref_sink),
+  reverse-biased in use.
 - **The D pins are unequally loaded** (D4: 16 unit inputs, D0: 1); the skew
   row assumes each user driver is sized for its pin.
 - **Run time.** The transient is now three supplies and the skew sweep: the
