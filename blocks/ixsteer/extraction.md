@@ -24,7 +24,7 @@ only on the nets where it judges the resistance significant at
 `tolerance 10`; every other net is one node with its capacitances. A
 coupling capacitor is counted on both of its nets.
 
-The sign-off netlist has **2051 resistors and 794 capacitors**.
+The sign-off netlist has **2051 resistors and 705 capacitors**.
 Nets that keep resistance: **IREF, D3, D4, OUTP, OUTN**.
 Port nets without resistance: VDD, VSS, D0, D1, D2
 (VDD and VSS on purpose, see below; the others because extresist found their
@@ -32,18 +32,18 @@ resistance below its threshold).
 
 | net | nets | resistors | capacitors | C total (fF) | subnodes |
 |---|---|---|---|---|---|
-| VDD | 1 | 0 | 103 | 1102.5 | 0 |
-| VSS | 1 | 0 | 377 | 1579.0 | 0 |
-| IREF | 1 | 1835 | 124 | 404.9 | 1246 |
-| D0 | 1 | 0 | 21 | 93.8 | 0 |
-| D1 | 1 | 0 | 22 | 131.7 | 0 |
-| D2 | 1 | 0 | 26 | 133.0 | 0 |
-| D3 | 1 | 31 | 60 | 137.7 | 32 |
-| D4 | 1 | 63 | 73 | 107.2 | 64 |
-| OUTP | 1 | 61 | 96 | 163.1 | 62 |
-| OUTN | 1 | 61 | 93 | 153.9 | 62 |
-| drain lane nets | 32 | 0 | 376 | 635.4 | 0 |
-| switch drive (DB/DD) nets | 62 | 0 | 217 | 89.6 | 0 |
+| VDD | 1 | 0 | 103 | 1105.4 | 0 |
+| VSS | 1 | 0 | 377 | 1607.4 | 0 |
+| IREF | 1 | 1835 | 124 | 403.2 | 1246 |
+| D0 | 1 | 0 | 9 | 84.9 | 0 |
+| D1 | 1 | 0 | 8 | 120.0 | 0 |
+| D2 | 1 | 0 | 10 | 121.4 | 0 |
+| D3 | 1 | 31 | 45 | 125.2 | 32 |
+| D4 | 1 | 63 | 55 | 101.7 | 64 |
+| OUTP | 1 | 61 | 97 | 162.5 | 62 |
+| OUTN | 1 | 61 | 94 | 152.4 | 62 |
+| drain lane nets | 32 | 0 | 271 | 529.7 | 0 |
+| switch drive (DB/DD) nets | 62 | 0 | 217 | 97.5 | 0 |
 | other internal nets | 0 | 0 | 0 | 0.0 | 0 |
 
 Drain lanes (source drain to switch pair) and switch-drive nets are found
@@ -61,12 +61,12 @@ nearly code-independent drop. Instead of assuming that, `make rcfull`
 
 | code | I(OUTP) | full-R − reduced, OUTP | full-R − reduced, OUTN |
 |---|---|---|---|
-| 0 | 0.1 nA | -0.001 nA | +78.687 nA |
-| 15 | 150.31 µA | -54.202 nA | +136.904 nA |
-| 16 | 160.33 µA | +136.906 nA | -54.204 nA |
-| 31 | 310.43 µA | +78.693 nA | -0.001 nA |
+| 0 | 0.1 nA | -0.000 nA | +87.022 nA |
+| 15 | 150.16 µA | -49.614 nA | +141.247 nA |
+| 16 | 160.17 µA | +141.250 nA | -49.617 nA |
+| 31 | 310.22 µA | +87.028 nA | -0.000 nA |
 
-The 15→16 step changes by 0.0189 LSB of DNL and the gain by 0.025 %.
+The 15→16 step changes by 0.0188 LSB of DNL and the gain by 0.028 %.
 `flow/phys/rcfull_compare.tcl` fails when the INL of these codes (against
 the endpoint line) or the major-carry DNL moves by more than 0.05 LSB (a
 fifth of the 0.25 LSB DNL/INL limit), or the gain by more than 0.5 % (a
