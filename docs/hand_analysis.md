@@ -1049,12 +1049,12 @@ sharper data edges (the 300 ps edge is what a buf_4-class driver gives
 into D4's ~100 fF, 13.2; not changed to pass). **Open**: the row and its
 limit stay; `make signoff` reports these three corners as FAIL.
 
-### 13.9 Summary of the M6 dynamic rows (schematic, 15 corners × 3 supplies)
+### 13.9 Summary of the M6 dynamic rows (schematic, 15 corners × 3 supplies; glitch rows also extracted)
 
 | row | limit | why | measured worst (where) | planted fault |
 |---|---|---|---|---|
-| glitch_diff_pvs | ≤ 40 pV·s | 1 diff-LSB × 1 ns (0.05 LSB per update) | 22.4 (sf −40); M1 driver ~65 | msb_late500: −367 |
-| glitch_skew_ps | ≥ 20 ps | a local register, drivers sized per pin | 24.8 (fs 125, 1.62 V) | msb_late500: 0 |
+| glitch_diff_pvs | ≤ 40 pV·s | 1 diff-LSB × 1 ns (0.05 LSB per update) | 25.4 (fs 125, 1.62 V); extracted 37.9 (same); M1 driver ~65 | msb_late500: −374 |
+| glitch_skew_ps | ≥ 20 ps | a local register, drivers sized per pin | 22.1 (fs 125, 1.62 V); **extracted 3.0 (fs 125), 7.9 (fs 27), 16.5 (fs −40) FAIL**, ≥ 24.6 elsewhere (13.8) | msb_late500: 0 |
 | sndr_mid_loss_db | ≤ 2.37 dB | the brief's 29 vs 31.37 dB, at mid-period | 0.0004 | msb_driver_weak: 8.44 |
 | sndr_ct_loss_db | ≤ 0.15 dB | a limit-size glitch on every update | 0.0053 (sf −40) | msb_late500: 0.88 |
 | settle_ns_1v62 / _1v98 | ≤ 15 ns | the settling row at the supply limits | 8.61 / 8.60 | - |
