@@ -130,20 +130,21 @@ VSS shield at 0.3 µm (25.5 → 15.0 fF). This is what moves settle_ns.
 }
 explain net {\[IREF|~D[0-9]|~~D[0-9]\]} {
 the common-source node NS of each switch pair = the unit's metal2 drain
-lane, 0.3 µm wide at 0.6 µm pitch, from its source in the array down to the
-switch cell (up to 6 lanes side by side per column, lengths up to ~100 µm).
-Not touched by (A) (sign-off = C-only): it is (B) on metal2 (50/(0.3+0.3) =
-83 aF/µm in Magic, 42 aF/µm in kpex, against 45 aF/µm for the parallel-plate
-part alone): lane to lane 0.51..0.56, lane to the VDD column rail
-(0.885 µm away) 0.66..0.72. Couplings to IREF (lanes crossing the gate bars:
-overlap) agree within 12 %.
+lane, 0.14 µm wide at 0.69 µm pitch (0.55 µm apart), from its source in the
+array down to the switch cell (up to 6 lanes side by side per column,
+lengths up to ~140 µm). Not touched by (A) (sign-off = C-only): it is (B)
+on metal2: lane to lane 0.53..0.58, lane to VDD (the column rail 0.6 µm
+beside the first lane, the n-tap rails it crosses) 0.65..0.68; its
+crossings (IREF gate bars, VSS shields and plane: overlap, not sidewall)
+agree within 13 %. Per unit 15.5 fF in Magic, 11.8 fF in kpex.
 }
-explain net {~~D[0-9]} {
-the smallest nets (0.86 fF per unit: the DD li strip and its metal1 hop to
-the OUTN-switch gate). kpex is higher because of (D): 0.36 fF per unit of
-couplings below 0.1 fF (to OUTP/OUTN, to the D buses above, to NS), more than
-the (B) loss on the li/metal1 pair DB–DD that runs side by side in the cell
-(0.38 → 0.26 fF per unit).
+explain net {[IREF|VSS]} {
+the reference's drain NSR: its lane (metal2, 0.14 µm, column 4) from the
+reference up to the replica switch above the array. Same mechanism as the
+units' lanes: (B) on its sidewall couplings, to VDD 3.80 → 2.59 fF and to
+the neighbouring lane 0.97 → 0.52 fF; to IREF (the gate bars it crosses)
+0.91. The reference's drain voltage is set by the replica's |Vgs|: its
+capacitance moves no figure (every DC row agrees within 0.2 % of margin).
 }
 
 # ---- figures -----------------------------------------------------------------
@@ -158,24 +159,38 @@ OUTN moves opposite to OUTP: ΔC ≈ 10 + 2·16 + 2 = 45 fF → 0.37 ns (measure
 (Magic's bug) and kpex's optimistic by ~0.35 ns (its halved sidewall);
 either way 4.4 ns or more of the 15 ns limit is left.
 }
-explain figure glitch_pvs {
-the row is the largest of four single-ended lobes (table above); every lobe
-of note is common-mode: the differential lobes stay at or below 4.2 pV·s in
-all four netlists. At the 15↔16 carry the switch pairs of all 31 units
-change over and the common-source nodes NS (the drain lanes, 16..23 fF per
-unit) swing and hand their charge to whichever output their pair lands on;
-how the bit-4 charge balances against that of bits 0..3 decides the lobes.
-Both extractors change NS and the drive nets: (B) takes 24..32 % off every
-NS node (lane-to-lane sidewall), (D) adds 0.36 fF per unit to the DD drive
-net and ~1.7 fF / 0.9 fF of direct drive-net coupling into OUTP / OUTN.
-Measured decomposition of the worst lobe (16→15 on OUTN) at ss 125:
-Magic 5.12 → Magic C 7.98 (+2.86: without the duplicate ground capacitance
-of (A) on IREF and the outputs the transient is less damped) → kpex ≥0.1
-8.18 (+0.20: the capacitance model, B) → kpex 11.03 (+2.85: the small
-couplings, D). At tt 27 the same lobe goes 6.44 → 6.47 → 8.05 → 8.73 and
-the 15→16 OUTP lobe, the one that sets the row, 9.25 → 9.70 → 8.80 → 10.39.
-So the figure moves by 1..1.5 pV·s with sub-fF details that Magic's sign-off
-view leaves out; kpex's worst, 11.03 pV·s, keeps 9 pV·s (45 %) of the 20
-pV·s margin. A lower `cthresh` in the sign-off extraction would make the
-Magic view see the couplings of (D).
+explain figure settle_ns_1v62 {
+as settle_ns (the same output pole at 1.62 V): Magic → Magic C 0.50..0.61 ns
+from (A) on OUTP/OUTN, Magic C → kpex 0.31..0.43 ns from (B) on the output
+buses; the sign-off view is the pessimistic one.
+}
+explain figure settle_ns_1v98 {
+as settle_ns (the same output pole at 1.98 V): Magic → Magic C 0.49..0.56 ns
+from (A), Magic C → kpex 0.38..0.44 ns from (B).
+}
+explain figure psrr_1m_db {
+(A) on IREF: the sign-off netlist carries 190 fF more from IREF to VSS than
+the C-only one (IREF 403 fF against 213 fF). At 1 MHz the gate line is a
+divider between its ~14 pF of gate capacitance to VDD (32 sources) and what
+ties it to VSS; the supply ripple that reaches the units' Vgs, and so the
+output, grows with the latter. Magic → Magic C +3.9..4.4 dB, Magic C →
+kpex +0.2 dB (IREF agrees within 1 %). The sign-off figure is the
+pessimistic one; 14 dB of margin or more either way.
+}
+explain figure glitch_diff_pvs {
+the drain lanes' capacitance (NS), through (B). The carry glitch follows the
+units' rise/fall timing difference, which NS's capacitance increases
+(docs/hand_analysis.md 13.8); kpex gives NS 3.7 fF per unit less than Magic
+(11.8 against 15.5 fF: the halved lane-to-lane and lane-to-rail sidewall).
+Check on the Magic C-only netlist, tt 27: −18.84 pV·s as extracted, −17.20
+with the lane-to-lane capacitors halved, −16.10 with every NS capacitor
+halved, against kpex's −15.71. Magic → Magic C moves it 0.5 pV·s ((A) on
+the outputs changes the fitted reference), (D) −0.5 pV·s (kpex ≥0.1). With
+Magic's sidewall the credible one (B), the sign-off figure stands.
+}
+explain figure glitch_skew_ps {
+the same impulses as glitch_diff_pvs (the tolerance is where the impulse,
+linear in the skew, reaches 40 pV·s): kpex's 3..5 pV·s smaller impulse at
+0.62 pV·s per ps of skew is 6..12 ps more tolerance. Mechanism (B) on the
+drain lanes, see glitch_diff_pvs.
 }
