@@ -246,7 +246,7 @@ proc ix::log_problems {log rc {endmark 1}} {
     set why {}
     if {$rc} { lappend why "ngspice exited with error" }
     if {$endmark && ![string match *@@end* $log]} { lappend why "run did not reach its end marker" }
-    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*}} {
+    foreach pat {{*no convergence*} {*Timestep too small*} {*singular matrix*} {*Error:*} {*timed out after*}} {
         if {[string match -nocase $pat $log]} { lappend why "log contains '[string trim $pat *]'" }
     }
     return $why

@@ -5,7 +5,16 @@
 # <dir>/ngspice.rc. Jobs run in the background and are polled through
 # their rc file (no pipes: a pipe's EOF can be held back by a later child).
 source [file join [file dirname [info script]] common.tcl]
-namespace eval mcjobs { variable poll_ms 500 }
+# timeout: the longest one ngspice process may run (s; $IX_NGSPICE_TIMEOUT
+# overrides). A run that stalls (a transient stuck at one time point, seen
+# with the trapezoidal rule on an extracted view, flow/char/deck.tcl) is
+# killed and reported as a failed run ("timed out"), not left to hold the
+# whole flow until CI's own limit. The longest CI run takes ~15 min on a
+# loaded 2-core machine, a sign-off corner ~10 min.
+namespace eval mcjobs {
+    variable poll_ms 500
+    variable timeout [expr {[info exists ::env(IX_NGSPICE_TIMEOUT)] ? $::env(IX_NGSPICE_TIMEOUT) : 2700}]
+}
 
 proc mcjobs::start {name dir} {
     file delete [file join $dir ngspice.rc]
@@ -18,7 +27,8 @@ proc mcjobs::start {name dir} {
     # ngspice's stdout is block-buffered into a file while its notes on
     # stderr ("Starting dynamic gmin stepping") are not, so one shared file
     # can split a printed result line in two
-    set sh "cd [list $dir] && OMP_NUM_THREADS=1 ngspice -b deck.spice > ngspice.out 2> ngspice.err; echo \$? > ngspice.rc.tmp; cat ngspice.out ngspice.err > ngspice.log; mv ngspice.rc.tmp ngspice.rc"
+    # (timeout exits 124 when it had to stop ngspice: the log says so)
+    set sh "cd [list $dir] && OMP_NUM_THREADS=1 timeout -k 10 $mcjobs::timeout ngspice -b deck.spice > ngspice.out 2> ngspice.err; rc=\$?; echo \$rc > ngspice.rc.tmp; \[ \$rc = 124 \] && echo 'ngspice timed out after $mcjobs::timeout s (flow/jobs.tcl)' >> ngspice.err; cat ngspice.out ngspice.err > ngspice.log; mv ngspice.rc.tmp ngspice.rc"
     exec sh -c $sh < /dev/null > /dev/null 2> /dev/null &
     return [clock milliseconds]
 }
