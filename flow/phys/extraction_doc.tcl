@@ -207,11 +207,39 @@ the shorted ports; those fault netlists are extracted with capacitance only
 drivers through 100 Ω each (flow/faults.tcl).
 "
 
+# the document's simulated figures (the rcfull table and the sentence
+# under it): numbers of a transient, which move in the last printed digit
+# between machines and runs. The check holds them within a tolerance of
+# the committed ones; every other word and number (from the netlists)
+# must match exactly.
+proc sim_parts {text} {
+    set nums {}; set masked {}
+    foreach line [split $text \n] {
+        # tolerance: 1 nA on the table's currents (2e-4 of ixsteer6's
+        # LSB; the largest machine-to-machine step seen is 0.05 nA), 1e-3
+        # on the sentence's LSB and % figures
+        set tol [expr {[regexp {^\| \d+ \| [^|]+ \| [-+][0-9.]+ nA \| [-+][0-9.]+ nA \|$} $line] ? 1.0 :
+                       ([regexp {^The \d+→\d+ step changes by } $line] ? 1e-3 : 0)}]
+        if {$tol > 0} {
+            foreach x [regexp -all -inline {[-+]?\d+\.\d+} $line] { lappend nums [list $x $tol] }
+            regsub -all {[-+]?\d+\.\d+} $line # line
+        }
+        lappend masked $line
+    }
+    return [list [join $masked \n] $nums]
+}
+proc same_doc {a b} {
+    lassign [sim_parts $a] ma na
+    lassign [sim_parts $b] mb nb
+    if {$ma ne $mb || [llength $na] != [llength $nb]} { return 0 }
+    foreach x $na y $nb { if {abs([lindex $x 0] - [lindex $y 0]) > [lindex $x 1]} { return 0 } }
+    return 1
+}
 set out [dict get $o -out]
 if {[dict get $o -check]} {
     set gen [ix::bld layout extraction.md]
     ix::spit $gen $t
-    if {![file exists $out] || [ix::slurp $out] ne $t} {
+    if {![file exists $out] || ![same_doc [ix::slurp $out] $t]} {
         catch {exec diff $out $gen} d
         ix::die "$out does not say what the extracted netlist holds (regenerate: tclsh flow/phys/extraction_doc.tcl):\n[join [lrange [split $d \n] 0 12] \n]"
     }

@@ -153,23 +153,35 @@ proc model_block {path {new {}}} {
 }
 # committed parameter block vs the regenerated text: same words, and each
 # number equal within two units of its last printed digit
+# a committed parameter block is stale when a value differs from the
+# regenerated one by more than 2 units of its last digit and, for the
+# measured figures (INL per code, gain error, offset: in LSB or relative),
+# by more than 1e-4. The model is held to TOL_LSB (0.01 LSB) against the
+# measured currents; 1e-4 is 1/100 of that, and the transient of a clocked
+# block moves these figures by ~1e-5 between machines (gain error 1.434e-3
+# here, 1.425e-3 on the CI machine). IX_IREF and IX_LSB are the contract's
+# exact values: 2 units of the last digit.
 proc vh_compare {a text} {
     if {$a eq ""} { return [list 0 "no parameter block (run: tclsh flow/views/views.tcl -update 1)"] }
     set re {[-+]?\d+\.\d+(?:e[-+]?\d+)?}
     regsub -all $re $a # sa; regsub -all $re $text # sb
     if {$sa ne $sb} { return [list 0 "text differs (regenerate: tclsh flow/views/views.tcl -update 1)"] }
-    set na [regexp -all -inline $re $a]; set nb [regexp -all -inline $re $text]
-    set worst 0.0
-    foreach x $na y $nb {
-        # one unit of the last digit: 10^-(decimals) x 10^exponent
-        regexp {\.(\d+)(?:e([-+]?\d+))?$} $x -> dec ex
-        if {$ex eq ""} { set ex 0 }
-        set ulp [expr {10.0 ** (-[string length $dec] + [scan $ex %d])}]
-        set d [expr {abs($x - $y) / $ulp}]
-        set worst [expr {max($worst, $d)}]
-        if {$d > 2.0} { return [list 0 "value $x committed, $y regenerated (regenerate: tclsh flow/views/views.tcl -update 1)"] }
+    set worst 0.0; set n 0
+    foreach la [split $a \n] lb [split $text \n] {
+        set floor [expr {[regexp {IX_IREF|IX_LSB\M} $la] ? 0.0 : 1e-4}]
+        foreach x [regexp -all -inline $re $la] y [regexp -all -inline $re $lb] {
+            incr n
+            # one unit of the last digit: 10^-(decimals) x 10^exponent
+            regexp {\.(\d+)(?:e([-+]?\d+))?$} $x -> dec ex
+            if {$ex eq ""} { set ex 0 }
+            set ulp [expr {10.0 ** (-[string length $dec] + [scan $ex %d])}]
+            set tol [expr {max(2.0 * $ulp, $floor)}]
+            set d [expr {abs($x - $y)}]
+            set worst [expr {max($worst, $d / $tol)}]
+            if {$d > $tol} { return [list 0 "value $x committed, $y regenerated (regenerate: tclsh flow/views/views.tcl -update 1)"] }
+        }
     }
-    return [list 1 [format "[llength $na] values equal (worst %.1f units of the last digit)" $worst]]
+    return [list 1 [format "$n values equal (worst %.2f of the tolerance)" $worst]]
 }
 
 proc step_model {} {
