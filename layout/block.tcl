@@ -58,6 +58,18 @@ proc ix::block {} {
                 set y [ix::busy $b $r]; set sx [ix::strapx $b]
                 if {$b in $bits} {
                     set a $sx; set e [expr {[ix::colx [expr {$nc-2}]] + 0.75}]
+                    # sw dtrim 1: the track ends at this line's last cell in
+                    # the row. Neighbouring data tracks couple (0.3 apart on
+                    # metal4); a line that switches alone charges that
+                    # coupling and lags the lines that switch with their
+                    # neighbours (docs/ixsteer6_hand_analysis.md 7.2)
+                    if {[ix::pd 0 sw dtrim]} {
+                        set cl 0
+                        for {set c 1} {$c <= $nc-2} {incr c} {
+                            if {[ix::is_unit $r $c] && [ix::line_of [ix::cell $r $c]] eq $b} { set cl $c }
+                        }
+                        if {$cl > 0} { set e [expr {[ix::colx $cl] + 0.75}] }
+                    }
                 } else {
                     set a [expr {[ix::colx 1] + 4.25}]; set e $sx
                 }
@@ -87,6 +99,13 @@ proc ix::block {} {
                 # (the plane is wide metal3: 0.4 from other metal3, met3.3d)
                 set p0 [expr {[tcl::mathfunc::min {*}$ys] - $dw2 - 0.15}]
                 set p1 [expr {[tcl::mathfunc::max {*}$ys] + $dw2 + 0.25}]
+                # 0.4 below the metal3 tracks above the data band (SH1,
+                # OUTN, OUTP: a shield 0.1 above the plane is a met3.3d
+                # error, merging the two makes OUTN's neighbour wide metal)
+                foreach t [concat [ix::shields] {OUTN OUTP}] {
+                    set yt [expr {[ix::busy $t] - 0.25}]
+                    if {$yt > [tcl::mathfunc::max {*}$ys]} { set p1 [expr {min($p1, $yt - 0.4)}] }
+                }
                 ix::R metal3 [expr {[ix::strapx VSS]-0.25}] $p0 $xr $p1
                 ix::v2 [ix::strapx VSS] [expr {($p0+$p1)/2.0}]
                 for {set c 1} {$c <= $nc-2} {incr c} {
@@ -95,7 +114,12 @@ proc ix::block {} {
                     # x 0.3) plus 0.4
                     set y [ix::busy [ix::line_of [ix::cell $r $c]] $r]
                     set x [expr {[ix::colx $c] + 0.3}]
-                    ix::E metal3 [expr {$x-0.775}] [expr {$y-0.59}] [expr {$x+0.775}] [expr {$y+0.59}]
+                    set h0 [expr {$y-0.59}]; set h1 [expr {$y+0.59}]
+                    # a hole closer than the width rule (0.3) to the plane's
+                    # edge opens through it (no sliver)
+                    if {$h1 > $p1 - 0.3} { set h1 [expr {$p1 + 0.1}] }
+                    if {$h0 < $p0 + 0.3} { set h0 [expr {$p0 - 0.1}] }
+                    ix::E metal3 [expr {$x-0.775}] $h0 [expr {$x+0.775}] $h1
                 }
             }
             # knob: metal3 bridge between two bus tracks of this row

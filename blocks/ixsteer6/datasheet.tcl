@@ -5,7 +5,7 @@ namespace eval ds {
     variable title "ixsteer6 -- 6-bit segmented current-steering DAC, SKY130 (datasheet)"
     variable description {ixsteer6 is a 6-bit segmented current-steering DAC for bias trim and test
 stimulus on SKY130 (1.8 V devices only). 63 unit cells of 5 uA (low-Vt pfet_01v8_lvt
-sources W/L 7.5/5, a pfet differential switch pair 0.5/0.15 and two local drivers) are
+sources W/L 7.5/5, a pfet differential switch pair 0.5/0.2 and two local drivers) are
 mirrored from a reference of two unit legs with replica switches (LSB = IREF / 2).
 The 3 LSBs drive binary elements of 1, 2 and 4 units; the 3 MSBs are thermometer-decoded
 into 7 unary elements of 8 units, switched in a gradient-cancelling order. A static

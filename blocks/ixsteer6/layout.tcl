@@ -20,12 +20,12 @@ ix::params {
     # (join 0: the left leg's drain lane comes up between the spines; the
     # gate bars join them, the pin sits on the right spine's top)
     array {px 6.0 gap 1.0 taps {2 5 8 11} spines {6 8} join 0}
-    lane {x0 1.05 dx 0.6}
+    lane {x0 1.05 dx 0.75 w 0.14}
     # switch rows: row r (1..5) at y0 - rowh r; the cell's well half lifted
     # by dy = 0.5 so that seven metal4 data tracks (0.33 wide, 0.63 pitch,
     # y 0.45..4.23) fit over the cell's drivers without reaching the
     # switch pair's OUT diffusion (from y 4.0 up for W 0.5)
-    sw {y0 -2.5 rowh 8.0 dy 0.5 dlayer metal4 xl 4.6 xr 88.2 ybot -44.0}
+    sw {y0 -2.5 rowh 8.0 dy 0.5 dlayer metal4 dplane 1 dtrim 1 xl 4.6 xr 88.2 ybot -44.0}
     # metal3 tracks above the data tracks: VSS shield SH1, OUTN, OUTP, VSS
     # shield SH2 (the data tracks of each row: rowtracks, set below)
     tracks {SH1 5.0 OUTN 5.8 OUTP 6.6 SH2 7.4}
@@ -39,6 +39,7 @@ ix::params {
     leaves {
         ixsteer6_inv   {cols {A} n {VSS Y} p {VDD Y}}
         ixsteer6_inv2  {cols {A} n {VSS Y} p {VDD Y}}
+        ixsteer6_inv8  {cols {A A A A} n {VSS Y VSS Y VSS} p {VDD Y VDD Y VDD}}
         ixsteer6_nand2 {cols {A B} n {Y - VSS} p {VDD Y VDD}}
         ixsteer6_nand3 {cols {A B C} n {Y - - VSS} p {VDD Y VDD Y}}
         ixsteer6_nor2  {cols {A B} n {VSS Y VSS} p {VDD - Y}}
@@ -57,10 +58,10 @@ ix::params {
         netlist netlist/ixsteer6.spice top ixsteer6
         rows {
             {XDIG/XFT1 XDIG/XFT2 XDIG/XFT3 XDIG/XFT4}
-            {XDIG/XFT5 XDIG/XFT6 XDIG/XFT7 XDIG/XFB2 XCORE/XPB2_0 XCORE/XPB2_1 XCORE/XPB2_2 XCORE/XPB2_3}
+            {XDIG/XFT5 XDIG/XFT6 XDIG/XFT7 XDIG/XFB2 XCORE/XPB2_0 XCORE/XPB2_1 XCORE/XPB2_2}
             {XDIG/XFB0 XDIG/XFB1 XCORE/XPB0_0 XCORE/XPB0_1 XCORE/XPB0_2 XCORE/XPB0_3 XCORE/XPB0_4
              XCORE/XPB0_5 XCORE/XPB0_6 XCORE/XPB1_0 XCORE/XPB1_1 XCORE/XPB1_2 XCORE/XPB1_3
-             XCORE/XPB1_4 XCORE/XPB1_5}
+             XCORE/XPB1_4 XCORE/XPB1_5 XCORE/XPB2_3}
             {XDIG/XCB1 XDIG/XCB2 XDIG/XDEC}
         }
         cover {XDIG XCORE}

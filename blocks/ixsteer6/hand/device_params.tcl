@@ -5,6 +5,9 @@
 # Decks and logs go to build/ixsteer6/hand/<study>/<run>/ (one ngspice
 # process per deck, at most 3 at once, .spiceinit num_threads=1).
 #   usage: tclsh blocks/ixsteer6/hand/device_params.tcl [study...]
+# The studies are of the design as first sized (switch pair and replica
+# 0.5/0.15); the block's pair and replica are 0.5/0.2 since hand analysis
+# 7.2, whose figures come from the transient bench.
 # Studies:
 #   1 reference branch at IREF = 10 uA, 15 corners, VDD 1.62 / 1.98 V:
 #     ixsteer6 (two legs, each lvt 7.5/5 + replica 0.5/0.15), the same with

@@ -22,7 +22,7 @@
 * (common centroid); a ring of 40 dummies makes it 7 x 15 = 105 devices.
 .subckt ixsteer6_core VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN
 * reference: two legs, each a copy of one unit's source and on-switch
-* (pfet_01v8_lvt 7.5/5, then pfet_01v8 0.5/0.15 with its gate on VSS like an
+* (pfet_01v8_lvt 7.5/5, then pfet_01v8 0.5/0.2 with its gate on VSS like an
 * on-switch), in parallel: 10 uA, two units' worth. Two unit devices and not
 * one 14/5: the mirror ratio 2:1 is then a count of identical devices (no
 * W-dependent edge effect in the ratio) and the two legs sit as a
@@ -32,9 +32,9 @@
 * VDD - |Vgs| of a 7.5/5 at 5 uA, 10 mV above that of ixsteer's 14/5 at
 * 10 uA (hand analysis 5).
 XMREF0 NSR0 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
-XMRS0 IREF VSS NSR0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMRS0 IREF VSS NSR0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2
 XMREF1 NSR1 IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.5 l=5
-XMRS1 IREF VSS NSR1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
+XMRS1 IREF VSS NSR1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.2
 * binary LSB segment
 XUB0_0 VDD VSS IREF B0 OUTP OUTN ixsteer6_unit
 XUB1_0 VDD VSS IREF B1 OUTP OUTN ixsteer6_unit

@@ -13,7 +13,8 @@
 *         keeper: FB1 = not M2, TG2 FB1 -> M1 while CK = 1.
 *   slave (transparent while CK = 1): TG3 M2 -> S1; S2 = not S1;
 *         keeper: FB2 = not S2, TG4 FB2 -> S1 while CK = 0.
-*   Q = not S2 (x2 inverter: it drives up to 8 unit drivers, ~20 fF).
+*   Q = not S2 (x8 inverter, S2 an x2: Q drives 8 unit drivers and the
+*         line's wiring, up to 120 fF; ixsteer6_gates.spice).
 * Why static (clocked keepers) and not dynamic (C2MOS without keepers):
 *   the block must hold a code for any time (DC use, bias trim, the slow
 *   clocked staircase of the DC characterisation); a dynamic node at 125 C
@@ -32,9 +33,9 @@ XFB1 VDD VSS M2 FB1 ixsteer6_inv
 XTG2 VDD VSS FB1 M1 CKI CKB ixsteer6_tg
 * slave
 XTG3 VDD VSS M2 S1 CKI CKB ixsteer6_tg
-XS2  VDD VSS S1 S2 ixsteer6_inv
+XS2  VDD VSS S1 S2 ixsteer6_inv2
 XFB2 VDD VSS S2 FB2 ixsteer6_inv
 XTG4 VDD VSS FB2 S1 CKB CKI ixsteer6_tg
 * output
-XQ   VDD VSS S2 Q ixsteer6_inv2
+XQ   VDD VSS S2 Q ixsteer6_inv8
 .ends ixsteer6_dff

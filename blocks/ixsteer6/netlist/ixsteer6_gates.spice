@@ -22,6 +22,26 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 .ends ixsteer6_inv2
+* inverter, x8 (four x2 fingers in parallel): the flip-flop's output. It
+* drives a retimed line: 8 unit-driver gates (~20 fF) and the line's
+* wiring, 40 fF (B0, near the flops) to 120 fF (a unary line that crosses
+* the array; extracted). The lines must change together: their delay
+* differences are R_drive x (C_line difference, with the Miller part of
+* the neighbours' coupling), and a unary line late against the binary
+* lines at a segment boundary is a glitch of 7 LSB x the lag. With the x2
+* inverter (~5 kOhm pull-up) the extracted unary lines switched 270-390 ps
+* after the binary ones (-55..-88 pV.s at tt 27 against 20); x8 divides
+* the lag by four (docs/ixsteer6_hand_analysis.md 7.2)
+.subckt ixsteer6_inv8 VDD VSS A Y
+XMP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMP2 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMP3 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMP4 Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
+XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN2 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN3 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+XMN4 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+.ends ixsteer6_inv8
 * NAND2: Y = not (A and B); two nfets in series -> 2 x width
 .subckt ixsteer6_nand2 VDD VSS A B Y
 XMPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

@@ -3,7 +3,7 @@
 * with the device sizes as parameters, in microns without suffix:
 *   wcs, lcs  source W/L   (ixsteer6: 7.5/5 at 5 uA; ixsteer's cell is
 *                           14/5 at 10 uA)
-*   wsw       switch W, L = 0.15 (ixsteer6: 0.5 at 5 uA; ixsteer: 1 at 10 uA)
+*   wsw       switch W, L = 0.2 (ixsteer6: 0.5 at 5 uA; ixsteer: 1 at 10 uA)
 * Ports: VDD VSS VBP D OUTP OUTN
 *   VBP  gate bias from the reference (ixsteer6_core)
 *   D    retimed bit line, CMOS level: D = 1 steers the unit to OUTP
@@ -17,17 +17,22 @@
 *      resistance, INL into the load). Half ixsteer's gate area costs
 *      ~sqrt(2) in mismatch (sigma(I)/I ~0.75 % vs 0.54 %): the 3+3
 *      segmentation keeps the worst DNL step at 15 units (hand analysis 3, 4).
-* MSP/MSN switch pair, minimum L; W 0.5 carries 5 uA at the current density
-*      of ixsteer's 1/0.15 at 10 uA, so NS (the source's Vds) is unchanged,
+* MSP/MSN switch pair, L 0.2; W 0.5 carries 5 uA at the current density
+*      of ixsteer's 1/0.2 at 10 uA, so NS (the source's Vds) is ixsteer's,
 *      and the gate charge dumped on the outputs per toggle is half
-*      (glitch, hand analysis 7). 0.42 is the kit minimum.
+*      (glitch, hand analysis 7). L 0.2 and not the minimum 0.15: the
+*      on-switch is the source's cascode, and at L 0.15 its drain-induced
+*      barrier lowering moved NS by 0.11 V per volt of output (0.036 at
+*      L 0.2): a unit that changes sides moves its NS, and the charge of
+*      the NS wiring went to the outputs (the extracted glitch; ixsteer's
+*      docs/hand_analysis.md 13.8, this block's hand analysis 7.2).
 * MI1/MI2 local drivers as in ixsteer: DB = not D drives MSP, DD = D drives
 *      MSN. The load on D is one inverter gate per unit; ixsteer6_core
 *      pads the binary lines to the same 8 gates as a unary line.
 .subckt ixsteer6_unit VDD VSS VBP D OUTP OUTN wcs=7.5 lcs=5 wsw=0.5
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wcs} l={lcs}
-XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
-XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.15
+XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.2
+XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.2
 XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15

@@ -16,7 +16,7 @@ Code 63 steers all current to OUTP. The netlists are in
 * Segmentation: 3 binary LSBs (elements of 1, 2 and 4 units) plus
   3 thermometer-decoded MSBs (7 elements of 8 units).
 * Unit: a low-Vt pfet_01v8_lvt source, **W/L 7.5/5 at 5 µA**, with a
-  differential pfet switch pair 0.5/0.15 and ixsteer's local drivers.
+  differential pfet switch pair 0.5/0.2 (0.5/0.15 until 7.2) and ixsteer's local drivers.
 * Reference: two unit legs in parallel, each with its replica switch.
 * Retiming: a static transmission-gate master-slave flip-flop in front of
   each of the ten switch-driver lines, all on one clock.
@@ -121,7 +121,8 @@ Three constraints fix the unit device:
 * **Switch 0.5/0.15** at 5 µA has ixsteer's 1/0.15 density, so it gives
   the same NS and half the gate charge. Study 4: Cgd on/off 0.188/0.034 fF,
   Cgg 0.525/0.310 fF. Minimum L keeps it fast, and 0.5 is just above the
-  kit's minimum W of 0.42.
+  kit's minimum W of 0.42. (Section 7.2 moved the pair and the replica
+  to L 0.2, as ixsteer: the studies here are of the 0.15 device.)
 
 The unit is one parametrised cell, `ixsteer6_unit` (params `wcs lcs wsw`,
 microns without suffix, defaults 7.5 5 0.5). ixsteer's own cell is
@@ -180,7 +181,7 @@ flip-flop (study 5).
 ## 5. Reference and IREF pin
 
 * The reference is **two unit legs**, each a pfet_01v8_lvt 7.5/5 with its
-  drain through a replica of the on-switch (0.5/0.15, gate on VSS). The
+  drain through a replica of the on-switch (0.5/0.15 here; 0.5/0.2 since 7.2; gate on VSS). The
   two legs are in parallel, the diode closes at IREF, and together they
   carry 10 µA.
 * The mirror ratio 2 : 1 is then a count of identical devices. Those
