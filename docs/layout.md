@@ -307,8 +307,18 @@ Magic device generator.
   units in a row get a **metal4 track over the cell** (0.33 wide, 0.63
   pitch, y 0.45..4.23 in the cell: over the nfets and driver pfets, below
   the switch pair's OUT diffusion at 4.5); 7 lines in rows 1 and 5, 6 in
-  rows 2 and 4, 4 in row 3 (`rowtracks`). Above them, on metal3 as in
-  ixsteer: SH1 (VSS), OUTN, OUTP, SH2 (VSS). The ten lines come down on
+  rows 2 and 4, 4 in row 3 (`rowtracks`). Under them a **metal3 VSS
+  plane** as in ixsteer (`sw dplane`): the drain lanes of the rows below
+  cross the data bands above theirs, and the plane takes the data edges'
+  charge that would land on NS. Its top edge stays 0.4 below SH1 (the
+  wide-metal spacing; merging the two would make SH1 wide metal beside
+  OUTN), and a via hole closer than 0.3 to an edge opens through it.
+  Each data track ends at its line's last cell in the row (`sw dtrim`:
+  neighbouring tracks couple, T1–T2 43 → 33 fF; a line that switches
+  alone charges that coupling, `docs/ixsteer6_hand_analysis.md` 7.2).
+  Drain lanes 0.14 wide at 0.75 pitch (`lane {x0 1.05 dx 0.75 w 0.14}`;
+  were 0.3 at 0.6), the switch pair and the replicas at L 0.2. Above the
+  data tracks, on metal3 as in ixsteer: SH1 (VSS), OUTN, OUTP, SH2 (VSS). The ten lines come down on
   metal3 straps left of the rows (0.63 pitch), VSS metal2 at x 4.9, VDD
   metal2 and OUTN/OUTP metal4 on the right (x 88.55, 89.5, 90.4) down to
   the pins at the bottom edge.
@@ -318,9 +328,10 @@ Magic device generator.
   with its gates in the Euler order the block gives (`leaves`); widths,
   lengths and series nodes are read from the netlist and every device of
   the subcircuit must be matched by exactly one drawn column, else the
-  generator stops. Rows: FT1..FT4; FT5..FT7, FB2 and B2's 4 load pads;
-  FB0, FB1 and the 13 pads of B0/B1; clock buffer and decoder beside the
-  input pins. Routing: every column is a metal1 lane (0.40 pitch), each
+  generator stops. Rows: FT1..FT4; FT5..FT7, FB2 and three of B2's load
+  pads; FB0, FB1, the 13 pads of B0/B1 and B2's fourth; clock buffer and
+  decoder beside the input pins (the flip-flops' x8 output inverter,
+  four fingers, made the second row 1.5 um too long for all four pads). Routing: every column is a metal1 lane (0.40 pitch), each
   terminal has a straight metal1 stub to one of 12 metal2 tracks over its
   row (two tracks when one cannot serve all of a net's stubs: the clock
   phases are the lower gate of one transmission gate and the upper of the
