@@ -24,7 +24,7 @@ only on the nets where it judges the resistance significant at
 `tolerance 10`; every other net is one node with its capacitances. A
 coupling capacitor is counted on both of its nets.
 
-The sign-off netlist has **4406 resistors and 1898 capacitors**.
+The sign-off netlist has **4406 resistors and 1823 capacitors**.
 Nets that keep resistance: **IREF, CLK, D0, D1, D2, D3, D4, D5, OUTP, OUTN**.
 Port nets without resistance: VDD, VSS
 (VDD and VSS on purpose, see below; the others because extresist found their
@@ -32,9 +32,9 @@ resistance below its threshold).
 
 | net | nets | resistors | capacitors | C total (fF) | subnodes |
 |---|---|---|---|---|---|
-| VDD | 1 | 0 | 340 | 1578.7 | 0 |
-| VSS | 1 | 0 | 614 | 1903.6 | 0 |
-| IREF | 1 | 4135 | 216 | 508.1 | 2802 |
+| VDD | 1 | 0 | 340 | 1585.5 | 0 |
+| VSS | 1 | 0 | 614 | 2086.6 | 0 |
+| IREF | 1 | 4135 | 216 | 497.4 | 2802 |
 | CLK | 1 | 3 | 3 | 1.2 | 4 |
 | D0 | 1 | 3 | 3 | 1.2 | 4 |
 | D1 | 1 | 3 | 5 | 1.5 | 4 |
@@ -42,19 +42,19 @@ resistance below its threshold).
 | D3 | 1 | 3 | 9 | 2.3 | 4 |
 | D4 | 1 | 3 | 9 | 2.2 | 4 |
 | D5 | 1 | 3 | 6 | 1.7 | 4 |
-| OUTP | 1 | 125 | 133 | 299.9 | 126 |
-| OUTN | 1 | 125 | 129 | 284.2 | 126 |
-| drain lane nets | 65 | 0 | 579 | 749.0 | 0 |
-| switch drive (DB/DD) nets | 126 | 0 | 441 | 183.4 | 0 |
-| other internal nets | 162 | 0 | 1303 | 1166.2 | 0 |
+| OUTP | 1 | 125 | 133 | 298.4 | 126 |
+| OUTN | 1 | 125 | 129 | 280.5 | 126 |
+| drain lane nets | 65 | 0 | 433 | 626.8 | 0 |
+| switch drive (DB/DD) nets | 126 | 0 | 441 | 200.3 | 0 |
+| other internal nets | 162 | 0 | 1299 | 1206.4 | 0 |
 
 Drain lanes (source drain to switch pair) and switch-drive nets are found
 from the devices on them (a net on the drain of an L 5 source; the gate of a
 switch pfet that has OUTP or OUTN on its drain or source).
 
 ## Why the VDD/VSS meshes carry no resistance in the sign-off view
-The full-R extraction (`make rcfull`, all nets) has **67808 resistors**:
-VDD 44713, VSS 18689, IREF 4135, OUTN 125, OUTP 125, D2 3, others 18.
+The full-R extraction (`make rcfull`, all nets) has **67992 resistors**:
+VDD 44805, VSS 18781, IREF 4135, OUTN 125, OUTP 125, D2 3, others 18.
 With them every transient would take hours per corner (ngspice with KLU);
 the meshes carry only the DC supply current, so their effect is a small,
 nearly code-independent drop. Instead of assuming that, `make rcfull`
@@ -63,12 +63,12 @@ nearly code-independent drop. Instead of assuming that, `make rcfull`
 
 | code | I(OUTP) | full-R − reduced, OUTP | full-R − reduced, OUTN |
 |---|---|---|---|
-| 0 | 1.0 nA | -4.358 nA | +296.700 nA |
-| 31 | 155.50 µA | +138.600 nA | +173.500 nA |
-| 32 | 160.50 µA | +164.650 nA | +143.050 nA |
-| 63 | 315.43 µA | +317.950 nA | -2.614 nA |
+| 0 | 0.5 nA | -2.857 nA | +366.050 nA |
+| 31 | 155.33 µA | +168.350 nA | +204.400 nA |
+| 32 | 160.33 µA | +196.300 nA | +174.150 nA |
+| 63 | 315.25 µA | +375.500 nA | -1.998 nA |
 
-The 31→32 step changes by 0.0042 LSB of DNL and the gain by 0.102 %.
+The 31→32 step changes by 0.0044 LSB of DNL and the gain by 0.120 %.
 `flow/phys/rcfull_compare.tcl` fails when the INL of these codes (against
 the endpoint line) or the major-carry DNL moves by more than 0.05 LSB (a
 fifth of the 0.25 LSB DNL/INL limit), or the gain by more than 0.5 % (a
