@@ -113,6 +113,30 @@ at these spacings).
 - **Run time.** The transient is now three supplies and the skew sweep: the
   full form takes ~3× the old transient, the CI form ~2× (README).
 
+## ixsteer6's extracted glitch (M8, open)
+- **The extracted view fails the glitch row** (20 pV·s, half of
+  ixsteer's): −82.8 pV·s at tt 27 before this session's changes, −35.6
+  after them at 1.62 V (fs 125 −35.9, sf −40 −46.0; the schematic −12).
+  `docs/ixsteer6_hand_analysis.md` 7.2 separates three mechanisms (the
+  retimed lines' coupling makes a unary line that switches alone lag the
+  binary lines; the switch's DIBL moves NS; the cell's on/off asymmetry),
+  lists what each change did and what was tried and not used (a skewed
+  driver inverter passes tt 27 but fails fs/sf/ss by up to 11 pV·s).
+  What would close it is a change of the switch array (complementary
+  lines with a shield between tracks, or a latch per unary element at
+  the array): not started. CI's ixsteer6 spec check fails on this row
+  (glitch_diff_pvs and glitch_skew_ps, extracted view, tt 27).
+- **ixsteer6's netlists still give no ad/as/pd/ps**: its schematic runs
+  without junction capacitance (ixsteer's carry the drawn values).
+- **blocks/ixsteer6/hand/device_params.tcl** studies the first sizing
+  (switch 0.5/0.15); its figures in hand analysis sections 2–5 are of
+  that device.
+- **Checks of simulated text.** `flow/phys/extraction_doc.tcl -check` and
+  the model-parameter check of `flow/views/views.tcl` compared simulated
+  figures to the last printed digit; the CI machine's transient differed
+  in it (0.05 nA, 1e-5 LSB). Both now hold simulated figures within a
+  stated tolerance and every netlist-derived word exactly.
+
 ## CI time (2 cores, the brief's hour)
 - **The last CI try ran out of time** (over 2 h): ixsteer6's transient
   bench at three corners × three supplies × two views, each supply
