@@ -105,7 +105,11 @@ proc mcmodels::write {dir lib netlists} {
     set sizes [mcmodels::sizes $netlists]
     if {![llength $sizes]} { ix::die "mc_models: no kit MOS instance in [join $netlists {, }]" }
     file mkdir $dir
-    set fet [file join $dir models_fet_[join [lsort -unique [lmap s $sizes {lindex $s 0}]] _].spice]
+    # the trimmed file is named by its models and a checksum of the sizes
+    # it serves: a netlist whose sizes change (a switch L 0.15 -> 0.2)
+    # gets its own file, never a cached one without its bins
+    set key [format %08x [zlib crc32 [lsort -unique $sizes]]]
+    set fet [file join $dir models_fet_[join [lsort -unique [lmap s $sizes {lindex $s 0}]] _]_$key.spice]
     set sec {}
     foreach line [split $body \n] {
         if {[regexp -nocase {^\.include\s+(\S+)} $line -> inc]} {
