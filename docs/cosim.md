@@ -258,6 +258,18 @@ What is left after the line skew (ΔG − ΔS) at the carries is −0.41 /
 Full scale, from the CLK edge, the transistor view settles later by
 0.28 / 0.35 / 0.23 ns (tt / ss / ff): its clock-to-Q minus the bridge's.
 
+**After the x8 flip-flop output** (`docs/ixsteer6_hand_analysis.md`
+7.2; `make cosim BLOCK=ixsteer6`, 2026-12-17): DC and every boundary step
+agree as before, and `cosim_short` passes, but the full form **fails** at
+the full-scale steps' settling from tsw: +6.0 / +7.1 ps against limits of
+5.9 / 4.6 ps (tt 0→63 / 63→0), +7.3 / +5.9 against 7.0 / 5.8 (ss), +7.6
+against 5.1 (ff 0→63). The flip-flop's edge is now 38–72 ps (10–90 %)
+instead of ~130 ps, and the limit's edge-shape term scales with it; the
+difference itself did not (5.3–9.1 ps before, with the slower edge). So
+the full-scale settling difference has a part that is not the edge
+shape, which the limit does not model: not yet explained. Open (the
+limit stays).
+
 **Decoder alone.** In d_cosim, all 64 codes × 10 lines match Icarus and
 the one expected file.
 

@@ -126,6 +126,10 @@ at these spacings).
   lines with a shield between tracks, or a latch per unary element at
   the array): not started. CI's ixsteer6 spec check fails on this row
   (glitch_diff_pvs and glitch_skew_ps, extracted view, tt 27).
+- **`make cosim` fails at full scale since the x8 flip-flop output**:
+  settling from tsw differs by 6–7.6 ps against limits of 4.1–7.0 ps
+  (the edge-shape term shrank with the faster edge, the difference did
+  not; `docs/cosim.md`). The boundary steps, DC and the short form pass.
 - **ixsteer6's netlists still give no ad/as/pd/ps**: its schematic runs
   without junction capacitance (ixsteer's carry the drawn values).
 - **blocks/ixsteer6/hand/device_params.tcl** studies the first sizing
