@@ -16,9 +16,25 @@
 XCB1 VDD VSS CLK CKN ixsteer6_inv
 XCB2 VDD VSS CKN CK ixsteer6_inv2
 XDEC VDD VSS D0 D1 D2 D3 D4 D5 DB0 DB1 DB2 DT1 DT2 DT3 DT4 DT5 DT6 DT7 ixsteer6_decoder
-XFB0 VDD VSS CK DB0 B0 ixsteer6_dff
-XFB1 VDD VSS CK DB1 B1 ixsteer6_dff
-XFB2 VDD VSS CK DB2 B2 ixsteer6_dff
+XFB0 VDD VSS CK DB0 B0P ixsteer6_dff
+XFB1 VDD VSS CK DB1 B1P ixsteer6_dff
+XFB2 VDD VSS CK DB2 B2P ixsteer6_dff
+* the binary lines' delay buffers (x2, then x8 as the flip-flop's own
+* output). At a segment boundary the seven binary units and a unary
+* element's eight move opposite ways, so the binary lines and the unary
+* line must reach the units together. A unary line crosses the array:
+* 75-105 fF of wiring, most of it coupling to the neighbouring tracks,
+* which it charges when it switches alone; a binary line carries 35-60 fF
+* near the flip-flops. Extracted, the unary line arrived 60-100 ps after
+* the binary ones (x8 outputs); two inverter delays on the binary lines
+* (~60 ps, tracking the flip-flops over corners: the same devices) put
+* them together again (docs/ixsteer6_hand_analysis.md 7.2).
+XDB0a VDD VSS B0P B0N ixsteer6_inv2
+XDB0b VDD VSS B0N B0 ixsteer6_inv8
+XDB1a VDD VSS B1P B1N ixsteer6_inv2
+XDB1b VDD VSS B1N B1 ixsteer6_inv8
+XDB2a VDD VSS B2P B2N ixsteer6_inv2
+XDB2b VDD VSS B2N B2 ixsteer6_inv8
 XFT1 VDD VSS CK DT1 T1 ixsteer6_dff
 XFT2 VDD VSS CK DT2 T2 ixsteer6_dff
 XFT3 VDD VSS CK DT3 T3 ixsteer6_dff

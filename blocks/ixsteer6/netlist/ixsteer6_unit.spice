@@ -26,15 +26,24 @@
 *      L 0.2): a unit that changes sides moves its NS, and the charge of
 *      the NS wiring went to the outputs (the extracted glitch; ixsteer's
 *      docs/hand_analysis.md 13.8, this block's hand analysis 7.2).
-* MI1/MI2 local drivers as in ixsteer: DB = not D drives MSP, DD = D drives
-*      MSN. The load on D is one inverter gate per unit; ixsteer6_core
+* MI1/MI2 local drivers: DB = not D drives MSP, DD = D drives MSN. MI1 is
+*      skewed, n 1.26 / p 0.42 (ixsteer's cell: 0.5 / 1): DB falls fast
+*      and rises slowly. With DD one inverter behind DB, a unit moving to
+*      OUTP turns MSP on before MSN off (make before break), but one moving
+*      to OUTN turned MSP off before MSN on: its current was cut for an
+*      inverter delay and both directions lost current (the schematic's
+*      -12 pV.s at every boundary, hand analysis 7). The slow DB rise keeps
+*      MSP on until DD has fallen: make before break both ways (schematic
+*      -12 -> -5 pV.s at tt, fs, sf alike; hand analysis 7.2). 1.26 is the
+*      widest nfet the digital rows' load pads (a copy of these drivers)
+*      take. The load on D is one inverter gate per unit; ixsteer6_core
 *      pads the binary lines to the same 8 gates as a unary line.
 .subckt ixsteer6_unit VDD VSS VBP D OUTP OUTN wcs=7.5 lcs=5 wsw=0.5
 XMCS NS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wcs} l={lcs}
 XMSP OUTP DB NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.2
 XMSN OUTN DD NS VDD sky130_fd_pr__pfet_01v8 w={wsw} l=0.2
-XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends ixsteer6_unit
@@ -45,8 +54,8 @@ XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * at the same time (the glitch at segment boundaries comes from the skew
 * between the binary and the unary lines; hand analysis 7).
 .subckt ixsteer6_pad VDD VSS D
-XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMI1P DB D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMI1N DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15
 XMI2P DD DB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XMI2N DD DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 .ends ixsteer6_pad
