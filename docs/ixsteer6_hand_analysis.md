@@ -374,20 +374,20 @@ are therefore the major carry only (`stim::steps_at`); the skew-tolerance
 row is computed from them, and the data sheet's skew table is the major
 carry's.
 
-### 7.2 The extracted view's glitch (open)
+### 7.2 The extracted view's glitch
 
-The schematic's figures above hold; the extracted view's did not. Before
+The schematic's figures above held; the extracted view's did not. Before
 this section the CI form read **−82.8 pV·s** on the extracted view at
 tt 27 (limit 20), and up to −88 at 1.62 V. Every figure below is the
 transient bench's 1.62 V part (its worst supply), extracted view, tt 27
 unless named, worst differential impulse over the 14 boundary steps with
-the bits aligned; the same bench as the flow's (`flow/char/dynamic.tcl`),
-variants of the extracted netlist made by removing one class of
-parasitic capacitors or by resizing devices in it.
+the bits aligned; the same bench and metric as the flow's
+(`flow/char/dynamic.tcl`). Variants of the extracted netlist were made
+by removing one class of parasitic capacitors, or by resizing devices
+in it, before the layout was changed.
 
-**Three mechanisms, measured apart.** Removing the capacitors of a class
-from the extraction (switch pair and replica at L 0.2, the x8 flip-flop
-output below):
+**Three mechanisms, measured apart** (switch pair and replica at L 0.2,
+x8 flip-flop output, the state before the last two changes below):
 
 | extracted netlist | worst G, pV·s |
 |---|---|
@@ -400,60 +400,81 @@ output below):
 | schematic | −11.9 (fs 125: −11.2, sf −40: −14.6) |
 
 1. **The lines.** At a boundary the seven binary units move one way and a
-   unary element's eight the other, so the unary line must change at
-   the same instant as the binary ones. It does when all lines switch
-   (the full-scale step the ideal response is fitted on), not when it
-   switches alone: the coupling to its neighbouring tracks (extracted:
-   T1–T2 43 fF, B2–T1 23 fF, with ~30 fF to VSS) is then charged
-   through the flip-flop's output, twice where the neighbour moves the
-   other way (Miller). Measured at the lines (clock edge to 0.9 V,
-   1.8 V): all ten lines 845–880 ps after the edge; a unary line
-   alone 1060–1280 ps with the x2 output inverter, 930–960 ps with x8.
-   G ≈ 2 R_L × 7 × 5 µA × lag: 270–390 ps of lag is 38–55 pV·s.
+   unary element's eight the other, so the unary line must reach its
+   units when the binary lines reach theirs. It does when all lines
+   switch (the full-scale step the ideal response is fitted on), not
+   when it switches alone: a unary line crosses the array (75–105 fF,
+   most of it coupling to its neighbouring tracks: T1–T2 43 fF, B2–T1
+   23 fF), which it charges through the flip-flop's output when the
+   neighbours stand still, twice where one moves the other way (Miller).
+   Measured at the lines (clock edge to 0.9 V, 1.8 V): all ten lines
+   845–880 ps after the edge; a unary line alone 1060–1280 ps with the
+   x2 output inverter, 930–960 ps with x8. G ≈ 2 R_L × 7 × 5 µA × lag:
+   270–390 ps of lag is 38–55 pV·s.
 2. **NS.** The on-switch's drain-induced barrier lowering moves its
    source node with the output (0.11 V/V at L 0.15, 0.036 at L 0.2,
-   ixsteer's 13.8), and a unit changing sides moves its NS by that
-   times the output difference; the NS wiring's charge goes to the
+   ixsteer's 13.8); a unit changing sides moves its NS by that times
+   the output difference, and the NS wiring's charge goes to the
    outputs. It changes sign with the output difference: positive at the
    low boundaries, negative at the high ones.
-3. **The cell.** The schematic's −7 to −12, negative both ways: the
-   unit's switch-off (one inverter) and switch-on (two) are not
-   symmetric (section 7, δ).
+3. **The cell.** The schematic's −7 to −12, negative both ways. DB (MSP's
+   gate) is one inverter from the line, DD (MSN's) two. A unit moving to
+   OUTP turns MSP on before MSN off (make before break); one moving to
+   OUTN turns MSP off before MSN on (break before make): its current is
+   cut for an inverter delay, and NS charges meanwhile. Both directions
+   lose charge: G < 0 both ways (section 7's δ).
 
-**What was changed** (each measured; all in the block now):
+**What was changed** (each measured; all in the block):
 
 | change | worst G |
 |---|---|
 | before (L 0.15, lanes 0.3 at 0.6 pitch, x2 output) | −82.8 (CI form, tt 27) |
 | switch pair and replicas L 0.2, lanes 0.14 at 0.75, metal3 VSS plane under the data tracks | −87.8 |
 | flip-flop output x8 (`ixsteer6_inv8`, four x2 fingers), its input stage x2 | −37.9 |
-| data tracks end at their line's last cell in the row (`sw dtrim`): T1–T2 43 → 33 fF | **−35.6** (fs 125: −35.9, sf −40: −46.0) |
+| data tracks end at their line's last cell in the row (`sw dtrim`): T1–T2 43 → 33 fF | −35.6 (fs 125: −35.9, sf −40: −46.0) |
+| **MI1 skewed n 1.26 / p 0.42** (mechanism 3) and **two inverters (x2, x8) on each binary line** (mechanism 1) | **−12.9** |
+
+The last row, extracted, worst over the 14 boundaries (1.62 V unless
+named):
+
+| corner | tt 27 | tt 27, 1.8 V | tt 27, 1.98 V | ff −40 | fs 125 | ss 125 | sf −40 |
+|---|---|---|---|---|---|---|---|
+| worst G, pV·s | −12.9 | −11.8 | +11.4 | −12.7 | +16.6 | +14.0 | −18.8 |
+
+* **MI1 n 1.26 / p 0.42**: DB falls fast (MSP on) and rises slowly (MSP
+  off), so MSP stays on until DD has fallen: make before break in both
+  directions. On the schematic it took the cell's part from −11.9 to
+  −4.9 with n 2 (fs −3.9, sf −5.5: a skew of both devices of one
+  inverter, so it holds over the corners); 1.26 is the widest nfet
+  that the binary lines' load pads (copies of these drivers, drawn in
+  the digital rows) take. What is left is mechanism 2, +10 at the low
+  boundaries, −13 at the high ones.
+* **The binary lines' delay buffers** (`ixsteer6_digital`: XDB*a x2, XDB*b
+  x8, in the fourth digital row): two inverter delays, ~60 ps, tracking
+  the flip-flops (the same devices), put the binary lines back with a
+  unary line that switches alone.
+* Area: the lifted switch rows (MI1's nfet) and the buffers make it
+  96.59 × 141.65 µm, **0.01368 mm²** (limit 0.015).
 
 **Tried and not used** (resized in the extracted netlist):
-* Line drivers 4 × stronger again (x32): −26.0. There is no room for them
-  in the four digital rows (a fifth row: area 0.0155 mm², over the
-  0.015 limit).
-* The binary flip-flops at half the drive (their lines carry half the
-  wiring: R·C matched): −33.8 (sf −40: −45.9).
-* Switch pair L 0.3: −31.0; the source's headroom at sf −40, 1.62 V
-  was not re-checked.
-* A skewed first driver inverter (MI1 n 2 / p 0.42): the schematic's
-  cell part drops to −4.9 (fs −3.9, sf −5.5), but on the extracted view
-  the low trip point turns the lines' slow falling edges into a lag:
-  with the binary drive halved +19.2 at tt 27, but +31.0 at fs 125,
-  −26.4 at sf −40, +27.9 at ss 125. Corner-fragile: not used.
+* Switch pair L 0.3 (and 0.25): the glitch improves by 2–4 pV·s, but the
+  source loses its headroom at sf −40, 1.62 V: INL 0.33 LSB there
+  (0.17 at L 0.2; limit 0.25). L stays 0.2.
+* Line drivers 4 × stronger again (x32): −26.0 without the cell change;
+  no room in the digital rows.
+* The binary flip-flops at half the drive instead of the buffers (R·C
+  matched): the same effect on the lines at tt, but a second flip-flop
+  cell, whose edge the co-simulation's bridges would have to model per
+  line.
+* MI1 n 2 / p 0.42 with the binary drive halved: tt 19.2, fs 31.0,
+  ss 27.9, sf −26.4: the binary lines' slower edges crossed the low trip
+  point late at the slow-p corners. With the buffers the lines' edges
+  stay sharp.
 
-**What would close it** (not done): the lines must stop carrying the
-timing. Either (a) complementary retimed lines (Q and its complement
-per flip-flop) with each switch driven by one inverter from its own
-line: on and off then have the same delay at every corner (mechanism
-3), and a VSS shield between every pair of tracks (mechanism 1) — the
-switch rows need about twice the tracks (a taller row or metal5), or
-(b) a retiming latch per unary element at the array on the one clock,
-so that a line's load no longer sets when its units switch. Both are
-a layout and netlist change of the whole switch array. **Open**: the
-row and its limit (20 pV·s, half of ixsteer's) stay, and the extracted
-view fails it (`make test`: tt 27; `make signoff`: every corner).
+**Left for sign-off:** the full form (15 corners × 3 supplies, both
+views) has not been run on this design; `make test` holds tt 27 at the
+three supplies on the extracted view, tt 27 / ss 125 / ff −40 on the
+schematic. The margins above (6 % at sf −40) say where to look first.
 
 ## 8. Static linearity from the output resistance
 

@@ -330,8 +330,11 @@ Magic device generator.
   the subcircuit must be matched by exactly one drawn column, else the
   generator stops. Rows: FT1..FT4; FT5..FT7, FB2 and three of B2's load
   pads; FB0, FB1, the 13 pads of B0/B1 and B2's fourth; clock buffer and
-  decoder beside the input pins (the flip-flops' x8 output inverter,
-  four fingers, made the second row 1.5 um too long for all four pads). Routing: every column is a metal1 lane (0.40 pitch), each
+  decoder beside the input pins, with the binary lines' delay buffers
+  (x2 and x8 per line; the flip-flops' x8 output inverter, four fingers,
+  made the second row 1.5 um too long for all four pads). The unit
+  driver's MI1 nfet at 1.26 lifts each switch row (`ix::su_netlist`):
+  bbox 96.59 × 141.65 µm, 0.01368 mm². Routing: every column is a metal1 lane (0.40 pitch), each
   terminal has a straight metal1 stub to one of 12 metal2 tracks over its
   row (two tracks when one cannot serve all of a net's stubs: the clock
   phases are the lower gate of one transmission gate and the upper of the

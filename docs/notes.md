@@ -113,19 +113,20 @@ at these spacings).
 - **Run time.** The transient is now three supplies and the skew sweep: the
   full form takes ~3× the old transient, the CI form ~2× (README).
 
-## ixsteer6's extracted glitch (M8, open)
-- **The extracted view fails the glitch row** (20 pV·s, half of
-  ixsteer's): −82.8 pV·s at tt 27 before this session's changes, −35.6
-  after them at 1.62 V (fs 125 −35.9, sf −40 −46.0; the schematic −12).
-  `docs/ixsteer6_hand_analysis.md` 7.2 separates three mechanisms (the
-  retimed lines' coupling makes a unary line that switches alone lag the
-  binary lines; the switch's DIBL moves NS; the cell's on/off asymmetry),
-  lists what each change did and what was tried and not used (a skewed
-  driver inverter passes tt 27 but fails fs/sf/ss by up to 11 pV·s).
-  What would close it is a change of the switch array (complementary
-  lines with a shield between tracks, or a latch per unary element at
-  the array): not started. CI's ixsteer6 spec check fails on this row
-  (glitch_diff_pvs and glitch_skew_ps, extracted view, tt 27).
+## ixsteer6's extracted glitch (M8)
+- **The extracted view failed the glitch row** (20 pV·s, half of
+  ixsteer's): −82.8 pV·s at tt 27. `docs/ixsteer6_hand_analysis.md` 7.2
+  separates three mechanisms (a unary line that switches alone lags the
+  binary lines through its neighbours' coupling; the switch's DIBL moves
+  NS; the cell breaks before it makes when a unit moves to OUTN) and what
+  each change did. Now −12.9 at tt 27, and within 11.4..18.8 at ff −40,
+  fs 125, ss 125, sf −40 (1.62 V): measured with the transient bench on
+  the extracted netlist, but **the full sign-off form (15 corners × 3
+  supplies) has not been run on this design**, so no ixsteer6 datasheet
+  is committed yet. sf −40 has the least margin (6 %).
+- **Switch L 0.3 would help the glitch by 2–4 pV·s** but takes the
+  source's headroom at sf −40, 1.62 V (INL 0.33 LSB against 0.25):
+  not used.
 - **`make cosim` fails at full scale since the x8 flip-flop output**:
   settling from tsw differs by 6–7.6 ps against limits of 4.1–7.0 ps
   (the edge-shape term shrank with the faster edge, the difference did
