@@ -24,7 +24,7 @@ only on the nets where it judges the resistance significant at
 `tolerance 10`; every other net is one node with its capacitances. A
 coupling capacitor is counted on both of its nets.
 
-The sign-off netlist has **4406 resistors and 1823 capacitors**.
+The sign-off netlist has **4406 resistors and 1881 capacitors**.
 Nets that keep resistance: **IREF, CLK, D0, D1, D2, D3, D4, D5, OUTP, OUTN**.
 Port nets without resistance: VDD, VSS
 (VDD and VSS on purpose, see below; the others because extresist found their
@@ -32,29 +32,29 @@ resistance below its threshold).
 
 | net | nets | resistors | capacitors | C total (fF) | subnodes |
 |---|---|---|---|---|---|
-| VDD | 1 | 0 | 340 | 1585.5 | 0 |
-| VSS | 1 | 0 | 614 | 2086.6 | 0 |
+| VDD | 1 | 0 | 361 | 1593.7 | 0 |
+| VSS | 1 | 0 | 623 | 2114.7 | 0 |
 | IREF | 1 | 4135 | 216 | 497.4 | 2802 |
-| CLK | 1 | 3 | 3 | 1.2 | 4 |
+| CLK | 1 | 3 | 3 | 1.3 | 4 |
 | D0 | 1 | 3 | 3 | 1.2 | 4 |
-| D1 | 1 | 3 | 5 | 1.5 | 4 |
+| D1 | 1 | 3 | 5 | 1.6 | 4 |
 | D2 | 1 | 3 | 6 | 1.9 | 4 |
-| D3 | 1 | 3 | 9 | 2.3 | 4 |
-| D4 | 1 | 3 | 9 | 2.2 | 4 |
+| D3 | 1 | 3 | 9 | 2.4 | 4 |
+| D4 | 1 | 3 | 9 | 2.3 | 4 |
 | D5 | 1 | 3 | 6 | 1.7 | 4 |
-| OUTP | 1 | 125 | 133 | 298.4 | 126 |
-| OUTN | 1 | 125 | 129 | 280.5 | 126 |
-| drain lane nets | 65 | 0 | 433 | 626.8 | 0 |
-| switch drive (DB/DD) nets | 126 | 0 | 441 | 200.3 | 0 |
-| other internal nets | 162 | 0 | 1299 | 1206.4 | 0 |
+| OUTP | 1 | 125 | 133 | 298.7 | 126 |
+| OUTN | 1 | 125 | 129 | 280.1 | 126 |
+| drain lane nets | 65 | 0 | 437 | 637.0 | 0 |
+| switch drive (DB/DD) nets | 126 | 0 | 441 | 215.9 | 0 |
+| other internal nets | 168 | 0 | 1381 | 1258.1 | 0 |
 
 Drain lanes (source drain to switch pair) and switch-drive nets are found
 from the devices on them (a net on the drain of an L 5 source; the gate of a
 switch pfet that has OUTP or OUTN on its drain or source).
 
 ## Why the VDD/VSS meshes carry no resistance in the sign-off view
-The full-R extraction (`make rcfull`, all nets) has **67992 resistors**:
-VDD 44805, VSS 18781, IREF 4135, OUTN 125, OUTP 125, D2 3, others 18.
+The full-R extraction (`make rcfull`, all nets) has **68162 resistors**:
+VDD 44849, VSS 18907, IREF 4135, OUTN 125, OUTP 125, D2 3, others 18.
 With them every transient would take hours per corner (ngspice with KLU);
 the meshes carry only the DC supply current, so their effect is a small,
 nearly code-independent drop. Instead of assuming that, `make rcfull`
@@ -63,12 +63,12 @@ nearly code-independent drop. Instead of assuming that, `make rcfull`
 
 | code | I(OUTP) | full-R − reduced, OUTP | full-R − reduced, OUTN |
 |---|---|---|---|
-| 0 | 0.5 nA | -2.857 nA | +366.050 nA |
-| 31 | 155.33 µA | +168.350 nA | +204.400 nA |
-| 32 | 160.33 µA | +196.300 nA | +174.150 nA |
-| 63 | 315.25 µA | +375.500 nA | -1.998 nA |
+| 0 | 0.3 nA | -3.843 nA | +414.150 nA |
+| 31 | 155.33 µA | +195.450 nA | +231.300 nA |
+| 32 | 160.33 µA | +218.200 nA | +196.150 nA |
+| 63 | 315.25 µA | +412.750 nA | -2.580 nA |
 
-The 31→32 step changes by 0.0044 LSB of DNL and the gain by 0.120 %.
+The 31→32 step changes by 0.0032 LSB of DNL and the gain by 0.132 %.
 `flow/phys/rcfull_compare.tcl` fails when the INL of these codes (against
 the endpoint line) or the major-carry DNL moves by more than 0.05 LSB (a
 fifth of the 0.25 LSB DNL/INL limit), or the gain by more than 0.5 % (a
