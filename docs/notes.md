@@ -143,6 +143,15 @@ at these spacings).
   stated tolerance and every netlist-derived word exactly.
 
 ## CI time (2 cores, the brief's hour)
+- **Measured 2026-12-17**: `.ci/run` on a fresh clone held to 2 cores
+  (`taskset -c 0,1`, other work on the other six) took **3018 s**; the
+  CI machine's last run took 1914 s. Inside the hour, not well inside:
+  ixsteer6's chain (its extracted transient at tt 27 at three supplies,
+  15–25 min on one core) is the critical path while ixsteer's chain
+  ends after ~20 min. An earlier attempt at a pool of workers over all
+  steps (the block chains' steps interleaved, the corner decks split by
+  supply) measured 33 min on 2 cores but was lost with its branch; it is
+  the next thing to do for CI time.
 - **The last CI try ran out of time** (over 2 h): ixsteer6's transient
   bench at three corners × three supplies × two views, each supply
   through the whole sequence, and its clocked staircases in every Monte
