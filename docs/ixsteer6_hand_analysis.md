@@ -471,6 +471,16 @@ named):
   point late at the slow-p corners. With the buffers the lines' edges
   stay sharp.
 
+**The schematic now leads the other way.** The buffers delay the binary
+lines to meet a unary line that carries its wiring; the schematic has no
+wiring, so there the binary lines arrive ~80 ps late and the boundaries
+read ±(10..17) pV·s with the sign of the step (1.62 V: tt 27 −16.7,
+ss 125 −15.7, ff −40 −11.5 in `make test`; fs 125 −16.9, sf −40 −17.5,
+**ss −40 −20.4**, over the limit). The lines' wiring cannot enter the
+block's schematic as capacitors (no R/C stand-in in a signed-off block);
+what would reconcile the two views is a smaller line-to-line coupling
+(shielded tracks), so that the buffers are not needed.
+
 **Left for sign-off:** the full form (15 corners × 3 supplies, both
 views) has not been run on this design; `make test` holds tt 27 at the
 three supplies on the extracted view, tt 27 / ss 125 / ff −40 on the

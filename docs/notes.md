@@ -124,6 +124,10 @@ at these spacings).
   the extracted netlist, but **the full sign-off form (15 corners × 3
   supplies) has not been run on this design**, so no ixsteer6 datasheet
   is committed yet. sf −40 has the least margin (6 %).
+- **The schematic's glitch at ss −40, 1.62 V is −20.4 pV·s** (limit 20):
+  the binary lines' delay buffers compensate wiring the schematic does
+  not have (hand analysis 7.2). `make test`'s schematic corners read
+  −16.7 / −15.7 / −11.5; the full form would fail this corner.
 - **Switch L 0.3 would help the glitch by 2–4 pV·s** but takes the
   source's headroom at sf −40, 1.62 V (INL 0.33 LSB against 0.25):
   not used.
