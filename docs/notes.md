@@ -128,6 +128,11 @@ at these spacings).
   the binary lines' delay buffers compensate wiring the schematic does
   not have (hand analysis 7.2). `make test`'s schematic corners read
   −16.7 / −15.7 / −11.5; the full form would fail this corner.
+- **Thin margins in ixsteer6's CI form** (extracted view, tt 27):
+  settling 14.79 ns at 1.62 V (limit 15; the schematic 10.4: the output
+  nets' extracted capacitance, ~0.3 pF each, with Magic's doubled
+  coupling, `blocks/ixsteer6/extraction.md`), supply current 0.376 mA
+  (limit 0.4). The full form's slow corners may cross either.
 - **Switch L 0.3 would help the glitch by 2–4 pV·s** but takes the
   source's headroom at sf −40, 1.62 V (INL 0.33 LSB against 0.25):
   not used.
