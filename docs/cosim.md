@@ -258,17 +258,22 @@ What is left after the line skew (ΔG − ΔS) at the carries is −0.41 /
 Full scale, from the CLK edge, the transistor view settles later by
 0.28 / 0.35 / 0.23 ns (tt / ss / ff): its clock-to-Q minus the bridge's.
 
-**After the x8 flip-flop output** (`docs/ixsteer6_hand_analysis.md`
-7.2; `make cosim BLOCK=ixsteer6`, 2026-12-17): DC and every boundary step
-agree as before, and `cosim_short` passes, but the full form **fails** at
-the full-scale steps' settling from tsw: +6.0 / +7.1 ps against limits of
-5.9 / 4.6 ps (tt 0→63 / 63→0), +7.3 / +5.9 against 7.0 / 5.8 (ss), +7.6
-against 5.1 (ff 0→63). The flip-flop's edge is now 38–72 ps (10–90 %)
-instead of ~130 ps, and the limit's edge-shape term scales with it; the
-difference itself did not (5.3–9.1 ps before, with the slower edge). So
-the full-scale settling difference has a part that is not the edge
-shape, which the limit does not model: not yet explained. Open (the
-limit stays).
+**After the glitch changes of `docs/ixsteer6_hand_analysis.md` 7.2**
+(x8 flip-flop output; the binary lines behind two inverters; 2026-12-17,
+`make cosim BLOCK=ixsteer6`: PASS, 5.6 min at load ~8). The Verilog
+model has no delay for the binary lines' buffers (it is the function of
+`ixsteer6_digital`, not its timing), so the transistor view's lines now
+spread by 50–80 ps (tt: 378..440 ps after the edge) while the bridges'
+do not. Both limits allow that by their definition (the line-skew
+impulse of each view is measured and its difference allowed; settling
+allows the tcq spread): at full scale the glitch differs by −18.3 /
++18.6 pV·s against limits of 23.0 (tt), settling by +17 ps against
+80–91 ps; at the major carry the glitch differs by −10.5 pV·s (limit
+12.4), of which the line-skew part is 10.4. The first run with the x8
+output alone (before the buffers) failed the full-scale settling by
+0.1–2.5 ps: the edge-shape term of the limit scales with the flip-flop's
+edge (now 39–83 ps), the difference there (6–7.6 ps) did not. That part
+of the full-scale settling difference is not explained.
 
 **Decoder alone.** In d_cosim, all 64 codes × 10 lines match Icarus and
 the one expected file.
