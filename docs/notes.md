@@ -141,22 +141,6 @@ at these spacings).
   does not delay them; the limit allows each view's own line spread):
   with the x8 output alone it failed by 0.1–2.5 ps, a 6–7.6 ps
   difference that the edge-shape term does not explain (docs/cosim.md).
-- **The schematic's glitch at ss −40, 1.62 V is −20.4 pV·s** (limit 20):
-  the binary lines' delay buffers compensate wiring the schematic does
-  not have (hand analysis 7.2). `make test`'s schematic corners read
-  −16.7 / −15.7 / −11.5; the full form would fail this corner.
-- **Thin margins in ixsteer6's CI form** (extracted view, tt 27):
-  settling 14.79 ns at 1.62 V (limit 15; the schematic 10.4: the output
-  nets' extracted capacitance, ~0.3 pF each, with Magic's doubled
-  coupling, `blocks/ixsteer6/extraction.md`), supply current 0.376 mA
-  (limit 0.4). The full form's slow corners may cross either.
-- **Switch L 0.3 would help the glitch by 2–4 pV·s** but takes the
-  source's headroom at sf −40, 1.62 V (INL 0.33 LSB against 0.25):
-  not used.
-- **`make cosim` fails at full scale since the x8 flip-flop output**:
-  settling from tsw differs by 6–7.6 ps against limits of 4.1–7.0 ps
-  (the edge-shape term shrank with the faster edge, the difference did
-  not; `docs/cosim.md`). The boundary steps, DC and the short form pass.
 - **ixsteer6's netlists still give no ad/as/pd/ps**: its schematic runs
   without junction capacitance (ixsteer's carry the drawn values).
 - **blocks/ixsteer6/hand/device_params.tcl** studies the first sizing
