@@ -141,6 +141,6 @@ when missing.
 | the same, on the CI machine (last run on record) | 2 cores | 1914 s (31.9 min) |
 | `make signoff` (ixsteer, before M6/M8) from a clean `build/` | 4 cores | 19–21 min |
 | `make kpex` (ixsteer) on a fresh clone | 8 cores shared (load 6–10) | 12.9–13.8 min; its quick form in `make test` 91 s |
-| `make cosim BLOCK=ixsteer6` | 8 cores shared (load 5–13) | 16.6 min on a fresh clone incl. set-up; short form in `make test` 157 s |
+| `make cosim BLOCK=ixsteer6` | 8 cores shared (load 5–13) | 16.6 min on a fresh clone incl. set-up; 5.6 min on 6 cores (load ~8, 2026-12-17, model already built); short form in `make test` 40–62 s |
 
 Notes on what we noticed and left alone: `docs/notes.md`.
