@@ -437,9 +437,9 @@ x8 flip-flop output, the state before the last two changes below):
 The last row, extracted, worst over the 14 boundaries (1.62 V unless
 named):
 
-| corner | tt 27 | tt 27, 1.8 V | tt 27, 1.98 V | ff −40 | fs 125 | ss 125 | sf −40 |
-|---|---|---|---|---|---|---|---|
-| worst G, pV·s | −12.9 | −11.8 | +11.4 | −12.7 | +16.6 | +14.0 | −18.8 |
+| corner | tt 27 | tt 27, 1.8 V | tt 27, 1.98 V | ff −40 | fs 125 | ss 125 | sf −40 | fs −40 | sf 125 | ss −40 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| worst G, pV·s | −12.9 | −11.8 | +11.4 | −12.7 | +16.6 | +14.0 | −18.8 | +13.5 | −15.8 | −11.7 |
 
 * **MI1 n 1.26 / p 0.42**: DB falls fast (MSP on) and rises slowly (MSP
   off), so MSP stays on until DD has fallen: make before break in both
