@@ -137,7 +137,7 @@ when missing.
 ## Run times (measured here)
 | what | machine | wall time |
 |---|---|---|
-| `make test` (`.ci/run`) on a fresh clone, both blocks | 2 cores (`taskset -c 0,1`; other work on the other six) | 3018 s (50.3 min), 2026-12-17; the critical path is ixsteer6's chain (its extracted transient at tt 27, 3 supplies: 15–25 min) |
+| `make test` (`.ci/run`) on a fresh clone, both blocks | 2 cores (`taskset -c 0,1`; other work on the other six) | 3263 s (54.4 min), 64 passed, 0 failed, 2026-12-17 (the final commit's design; 3018 s on the morning's); the critical path is ixsteer6's chain (its extracted transient at tt 27, 3 supplies: 15–25 min) |
 | the same, on the CI machine (last run on record) | 2 cores | 1914 s (31.9 min) |
 | `make signoff` (ixsteer, before M6/M8) from a clean `build/` | 4 cores | 19–21 min |
 | `make kpex` (ixsteer) on a fresh clone | 8 cores shared (load 6–10) | 12.9–13.8 min; its quick form in `make test` 91 s |

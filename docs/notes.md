@@ -154,8 +154,9 @@ at these spacings).
 
 ## CI time (2 cores, the brief's hour)
 - **Measured 2026-12-17**: `.ci/run` on a fresh clone held to 2 cores
-  (`taskset -c 0,1`, other work on the other six) took **3018 s**; the
-  CI machine's last run took 1914 s. Inside the hour, not well inside:
+  (`taskset -c 0,1`, other work on the other six) took **3263 s** on the
+  final design (64 passed, 0 failed; 3018 s earlier in the day); the CI
+  machine's last run took 1914 s. Inside the hour, not well inside:
   ixsteer6's chain (its extracted transient at tt 27 at three supplies,
   15–25 min on one core) is the critical path while ixsteer's chain
   ends after ~20 min. An earlier attempt at a pool of workers over all
