@@ -97,14 +97,15 @@ proc ix::block {} {
                 if {$dl ne "metal4"} { error "sw dplane needs the data tracks on metal4 (sw dlayer)" }
                 set ys [lmap b [ix::rowlines $r] {ix::busy $b $r}]
                 # (the plane is wide metal3: 0.4 from other metal3, met3.3d)
+                set ymax [tcl::mathfunc::max {*}$ys]
                 set p0 [expr {[tcl::mathfunc::min {*}$ys] - $dw2 - 0.15}]
-                set p1 [expr {[tcl::mathfunc::max {*}$ys] + $dw2 + 0.25}]
+                set p1 [expr {$ymax + $dw2 + 0.25}]
                 # 0.4 below the metal3 tracks above the data band (SH1,
                 # OUTN, OUTP: a shield 0.1 above the plane is a met3.3d
                 # error, merging the two makes OUTN's neighbour wide metal)
                 foreach t [concat [ix::shields] {OUTN OUTP}] {
                     set yt [expr {[ix::busy $t] - 0.25}]
-                    if {$yt > [tcl::mathfunc::max {*}$ys]} { set p1 [expr {min($p1, $yt - 0.4)}] }
+                    if {$yt > $ymax} { set p1 [expr {min($p1, $yt - 0.4)}] }
                 }
                 ix::R metal3 [expr {[ix::strapx VSS]-0.25}] $p0 $xr $p1
                 ix::v2 [ix::strapx VSS] [expr {($p0+$p1)/2.0}]

@@ -152,10 +152,9 @@ proc model_block {path {new {}}} {
     return 1
 }
 # committed parameter block vs the regenerated text: same words, and each
-# number equal within two units of its last printed digit
-# a committed parameter block is stale when a value differs from the
-# regenerated one by more than 2 units of its last digit and, for the
-# measured figures (INL per code, gain error, offset: in LSB or relative),
+# number equal within its tolerance. A block is stale when a value differs
+# from the regenerated one by more than 2 units of its last digit and, for
+# the measured figures (INL per code, gain error, offset: in LSB or relative),
 # by more than 1e-4. The model is held to TOL_LSB (0.01 LSB) against the
 # measured currents; 1e-4 is 1/100 of that, and the transient of a clocked
 # block moves these figures by ~1e-5 between machines (gain error 1.434e-3
