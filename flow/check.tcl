@@ -7,15 +7,25 @@
 #         [-mcviews {mc mc_ext}]    (the Monte-Carlo views that must hold the
 #                                    "mc" rows: mc = schematic, mc_ext =
 #                                    extracted; each one missing is a FAIL)
+#         [-dut {sch NET ext NET}]  (the netlist each view must have run on;
+#                                    default: the block's schematic and its
+#                                    Magic RC extraction)
+# Then the set-up of every characterised run it holds (without -metrics):
+# the models and temperature the deck really simulated, the view's netlist
+# and the bench conditions against the table's spec::conditions
+# (flow/char/audit.tcl). A run whose set-up is not the one its name
+# says fails, whatever its figures.
 # Prints one line per spec row and view: brief figure, our limit, worst value
 # over the corners, where it occurs and the margin. Exit 1 on any violation,
 # on any missing metric (a corner that did not report it), and on any run
 # that failed (run_ok 0). Nothing missing is ever counted as a pass.
 source [file join [file dirname [info script]] common.tcl]
 source [ix::tool spec.tcl]
+source [ix::tool audit.tcl]
 
-array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc}] \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}?"]
+array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
+    -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]]] \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}?"]
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -45,7 +55,7 @@ proc expected_corners {view where} {
 }
 
 set res [load_results $opt(-results)]
-set fails 0; set nform 0; set lines {}
+set fails 0; set npass 0; set nform 0; set lines {}
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 
@@ -94,15 +104,38 @@ foreach row $spec::rows {
         } elseif {[lindex $worst 1] < 0} {
             set verdict FAIL
         } else { set verdict pass }
-        if {$verdict ne "pass"} { incr fails }
+        if {$verdict ne "pass"} { incr fails } else { incr npass }
         set mtxt [expr {$worst eq {} ? "-" : [fmtv [lindex $worst 1]]}]
         lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
             [string range [dict get $row brief] 0 29] [limit_text $row] \
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }
 }
-lappend lines "" "[expr {$fails ? {FAIL} : {PASS}}] spec check: [expr {[llength $lines] - 2 - $fails - $nform}] rows pass, $fails rows fail[expr {$nform ? ", $nform sign-off rows not in the $opt(-set) form" : {}}]"
+# the set-up of every run held above (flow/char/audit.tcl)
+set nsetup 0; set setupfail 0
+if {$opt(-metrics) eq ""} {
+    lappend lines "" "bench set-up of each run (flow/char/audit.tcl: models, temperature, view's netlist, fixture against spec::conditions):"
+    foreach view $views {
+        set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
+        set dut [expr {[dict exists $opt(-dut) $view] ? [dict get $opt(-dut) $view] : ""}]
+        foreach ct [expected_corners $view all] {
+            lassign $ct c t
+            set s [expr {[dict exists $vd "$c $t"] ? [dict get $vd "$c $t"] : {}}]
+            set why [audit::hold $view $c $t $s $spec::conditions $dut]
+            incr nsetup
+            if {[llength $why]} {
+                incr setupfail
+                lappend lines [format "setup %-6s %-10s FAIL (%s)" $view "$c $t" [join $why "; "]]
+            } else {
+                lappend lines [format "setup %-6s %-10s pass (%s, %s C, witness n %.4g / p %.4g A, %s)" $view "$c $t" \
+                    [dict get $s setup_lib] [dict get $s setup_temp] [dict get $s setup_wit_n] [dict get $s setup_wit_p] \
+                    [expr {[audit::view_needs $view] ne "" ? "[dict get $s setup_dut_r] R / [dict get $s setup_dut_c] C" : [file tail [dict get $s setup_dut]]}]]
+            }
+        }
+    }
+}
+lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $npass rows pass, $fails rows fail[expr {$nform ? ", $nform sign-off rows not in the $opt(-set) form" : {}}][expr {$nsetup ? "; set-up of $nsetup runs: [expr {$nsetup - $setupfail}] as named, $setupfail not" : {}}]"
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }
-exit [expr {$fails ? 1 : 0}]
+exit [expr {$fails || $setupfail ? 1 : 0}]

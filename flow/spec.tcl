@@ -19,7 +19,13 @@
 #            full form only (its bench's short form does not measure it,
 #            flow/char/stimulus.tcl stim::plan) is printed by the CI check as
 #            such, never counted as passed
-namespace eval spec { variable rows {} }
+# The bench conditions the rows state (spec::conditions, in the block's
+# table) are held against what each run simulated (flow/char/audit.tcl):
+#   vdd  the nominal supply (V)      supplies  every supply a bench may set
+#   iref the reference current (A)   rload / cload  load of each output
+#   period / edge  data update period and edge (s)
+#   clk_period / clk_edge  the clock's (clocked blocks)
+namespace eval spec { variable rows {}; variable conditions {} }
 
 # limit as text, e.g. "9..11", "|x|<=0.25"; sep goes around the operator
 proc spec::fmt {v} { return [expr {$v eq {} ? "-" : [format %.4g $v]}] }
@@ -67,6 +73,11 @@ proc spec::limit_rows {settle_cond} {
             spec::row {*}$r
         }
     }
+}
+
+proc spec::conditions {args} {
+    variable conditions
+    set conditions [dict merge $conditions $args]
 }
 
 proc spec::row {args} {

@@ -2,6 +2,12 @@
 # figure (row format: flow/spec.tcl). Fixed at milestone M1 (see
 # docs/hand_analysis.md for every derived limit).
 
+# the bench conditions the rows below state (held against every run's
+# deck by flow/check.tcl, flow/char/audit.tcl): 1.8 V (1.62..1.98 V),
+# IREF 10 uA, 2 kOhm || 1 pF on each output, 50 MS/s with 300 ps data edges
+spec::conditions vdd 1.8 supplies {1.62 1.8 1.98} iref 10e-6 rload 2000 cload 1e-12 \
+    period 20e-9 edge 300e-12
+
 # ---- the brief's rows (every one stays) -----------------------------------
 spec::row metric lsb_ua unit uA min 9.0 max 11.0 bench dc_transfer \
     brief "10 uA +-10 % over corners" \

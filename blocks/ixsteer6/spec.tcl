@@ -4,6 +4,13 @@
 # (section numbers below); "brief" is the 5-bit brief's figure where one
 # exists, printed beside ours.
 
+# the bench conditions the rows below state (held against every run's
+# deck by flow/check.tcl, flow/char/audit.tcl): 1.8 V (1.62..1.98 V),
+# IREF 10 uA, 2 kOhm || 1 pF on each output, CLK 50 MHz, 300 ps data and
+# clock edges
+spec::conditions vdd 1.8 supplies {1.62 1.8 1.98} iref 10e-6 rload 2000 cload 1e-12 \
+    period 20e-9 edge 300e-12 clk_period 20e-9 clk_edge 300e-12
+
 # ---- the issue's rows --------------------------------------------------------
 spec::row metric lsb_ua unit uA min 4.5 max 5.5 bench dc_transfer \
     brief "10 uA +-10 % over corners (5-bit)" \

@@ -4,6 +4,7 @@
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] stimulus.tcl]
 source [file join [file dirname [info script]] codes.tcl]
+source [file join [file dirname [info script]] audit.tcl]
 
 namespace eval deck {
     # benches run in this order: the block's list (blocks/<block>/block.tcl,
@@ -102,7 +103,11 @@ proc deck::build {dut lib temp form} {
     append text ".options method=gear\n"
     append text ".include [file normalize $dut]\n"
     append text $circ
+    # the model witness: what the checker holds the corner's name against
+    # (flow/char/audit.tcl)
+    append text "\n[audit::witness_circuit]"
     append text ".control\n"
+    append text [audit::witness_control]
     append text "set tr_step = 10p\nset tr_max = [dict get $tr_max $form]\n"
     foreach {v sfx} {1.8 1v8 1.62 1v62 1.98 1v98} {
         set parts [stim::parts $form $v]

@@ -14,6 +14,7 @@
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] metrics.tcl]
+source [file join [file dirname [info script]] audit.tcl]
 source [file join [file dirname [info script]] .. jobs.tcl]
 
 array set opt [ix::opts [list -view sch -dut {} -set full -form full -out [ix::bld char] -jobs 0 -benches {} -corners {} -benchdir {} -dcsup {} -collect 0] \
@@ -93,6 +94,8 @@ foreach ct $corners {
         lappend keep [join [list $opt(-view) $c $t run_error [string trim [ix::slurp [file join $dir FAIL]]]] \t]
     }
     dict for {m v} [metrics::of_run $dir] { lappend keep [join [list $opt(-view) $c $t $m $v] \t] }
+    # what the run simulated: models, DUT, fixture (flow/char/audit.tcl)
+    dict for {m v} [audit::of_run $dir] { lappend keep [join [list $opt(-view) $c $t $m $v] \t] }
 }
 ix::spit $tsv "[join $keep \n]\n"
 puts "results: $tsv ([expr {[clock seconds] - $t0}] s)"
