@@ -10,7 +10,10 @@
 #         [-dut {sch NET ext NET}]  (the netlist each view must have run on;
 #                                    default: the block's schematic and its
 #                                    Magic RC extraction)
-# Then the set-up of every characterised run it holds (without -metrics):
+#         [-brief FILE]             (the brief's rows, default flow/brief_rows.tsv)
+# Without -metrics it also holds the table itself against the brief's rows
+# (spec::against_brief: no brief row dropped, no limit looser than the
+# brief's), then the set-up of every characterised run it holds (without -metrics):
 # the models and temperature the deck really simulated, the view's netlist
 # and the bench conditions against the table's spec::conditions
 # (flow/char/audit.tcl). A run whose set-up is not the one its name
@@ -24,8 +27,10 @@ source [ix::tool spec.tcl]
 source [ix::tool audit.tcl]
 
 array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
-    -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]]] \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}?"]
+    -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
+    -brief [file join $ix::root flow brief_rows.tsv]] \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE?"]
+if {![file exists $opt(-brief)]} { ix::die "no brief rows file $opt(-brief)" }
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -111,9 +116,14 @@ foreach row $spec::rows {
             [fmtv [lindex $worst 0]] $at $mtxt $verdict]
     }
 }
-# the set-up of every run held above (flow/char/audit.tcl)
+# the table against the brief's rows, then the set-up of every run held
+# above (flow/char/audit.tcl)
 set nsetup 0; set setupfail 0
 if {$opt(-metrics) eq ""} {
+    set bwhy [spec::against_brief $opt(-brief)]
+    lappend lines "" "the table against the brief's rows ([file tail $opt(-brief)]): [expr {[llength $bwhy] ? "FAIL" : "pass"}]"
+    foreach w $bwhy { lappend lines "brief  FAIL $w" }
+    incr fails [llength $bwhy]
     lappend lines "" "bench set-up of each run (flow/char/audit.tcl: models, temperature, view's netlist, fixture against spec::conditions):"
     foreach view $views {
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]

@@ -15,6 +15,10 @@
 #            for a row that needs the three supplies): in the short set
 #            it is held at the block's supply corners only (flow/common.tcl
 #            ix::ci supply_corners)
+#   briefrow the quantity of the brief's table this row holds (the
+#            "quantity" column of flow/brief_rows.tsv): such a row's limit
+#            may be stricter than the brief's, never looser
+#            (spec::against_brief; flow/brief.tcl, flow/check.tcl)
 #   forms    the forms that hold it (default {full short}); a row of the
 #            full form only (its bench's short form does not measure it,
 #            flow/char/stimulus.tcl stim::plan) is printed by the CI check as
@@ -56,14 +60,15 @@ proc spec::margin {row v} {
 proc spec::limit_rows {settle_cond} {
     variable rows
     set lims [dict create]
-    foreach r $rows { dict set lims [dict get $r metric] [list [dict get $r min] [dict get $r max]] }
+    foreach r $rows { dict set lims [dict get $r metric] $r }
     foreach {sfx v} {_1v62 1.62 _1v98 1.98} {
         foreach {m unit abs cond} [list settle_ns ns 0 [string map [list @V@ $v] $settle_cond] \
                 sndr_db dB 0 "as SNDR, VDD $v V" lsb_ua uA 0 "as LSB, VDD $v V" fs_ua uA 0 "as full scale, VDD $v V" \
                 dnl_lsb LSB 1 "as DNL, VDD $v V" inl_lsb LSB 1 "as INL, VDD $v V"] {
-            lassign [dict get $lims $m] min max
+            set min [dict get $lims $m min]; set max [dict get $lims $m max]
             set what [dict get {settle_ns settling sndr_db SNDR lsb_ua LSB fs_ua FS dnl_lsb DNL inl_lsb INL} $m]
             set r [list metric $m$sfx vdd $v unit $unit min $min max $max abs $abs cond $cond \
+                briefrow [dict get $lims $m briefrow] \
                 bench [expr {$m in {settle_ns sndr_db} ? "transient" : "dc_transfer"}] \
                 reason "supply-limit check of the $what row"]
             if {$m eq "sndr_db"} {
@@ -82,8 +87,54 @@ proc spec::conditions {args} {
 
 proc spec::row {args} {
     variable rows
-    set r [dict merge {min {} max {} abs 0 where all brief - reason {} forms {full short} vdd {}} $args]
+    set r [dict merge {min {} max {} abs 0 where all brief - reason {} forms {full short} vdd {} briefrow {}} $args]
     lappend rows $r
 }
 
-source [file join $ix::root blocks $ix::block spec.tcl]
+# ---- the brief's rows ----------------------------------------------------------
+# flow/brief_rows.tsv: the customer's table, one row per limit (block,
+# quantity, side, abs, limit, unit, brief's words; a verbatim copy of the
+# case c-brief-rows). Each row of the current block must be held by at
+# least one row of its table (briefrow = quantity), every such row on
+# the same side, in the same unit, equal or stricter. Returns the
+# problems, one line each naming the brief's row (empty = the table keeps
+# the brief).
+proc spec::brief_rows {path} {
+    set out {}
+    foreach line [split [ix::slurp $path] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        set f [split $line \t]
+        if {[llength $f] < 6} { error "$path: not a brief row: $line" }
+        lappend out [lrange $f 0 6]
+    }
+    return $out
+}
+proc spec::against_brief {path} {
+    variable rows
+    set why {}
+    foreach b [spec::brief_rows $path] {
+        lassign $b blk q side babs lim unit words
+        if {$blk ne $ix::block} continue
+        set name "brief row '$q' ($side [expr {$babs ? "|x|" : "x"}] [expr {$side eq "max" ? "<=" : ">="}] $lim $unit)"
+        set held [lmap r $rows {expr {[dict get $r briefrow] eq $q ? $r : [continue]}}]
+        if {![llength $held]} { lappend why "$name: no row of the table holds it (briefrow)"; continue }
+        foreach r $held {
+            set m [dict get $r metric]; set v [dict get $r $side]; set abs [dict get $r abs]
+            if {[dict get $r unit] ne $unit} { lappend why "$name: row $m is in [dict get $r unit], not $unit"; continue }
+            if {$v eq {}} { lappend why "$name: row $m has no $side limit"; continue }
+            # |x| <= L is stricter than x <= L; x >= L stricter than |x| >= L
+            if {$side eq "max" && $babs && !$abs} { lappend why "$name: row $m holds x, not |x|"; continue }
+            if {$side eq "min" && !$babs && $abs} { lappend why "$name: row $m holds |x|, not x"; continue }
+            set tol [expr {1e-9 * abs($lim)}]
+            if {($side eq "max" && $v > $lim + $tol) || ($side eq "min" && $v < $lim - $tol)} {
+                lappend why "$name: row $m's limit $v is looser"
+            }
+        }
+    }
+    return $why
+}
+
+# the table: blocks/<block>/spec.tcl, or the file a script names first
+# (spec::table, e.g. a planted copy in tests/test_brief_rows.tcl)
+if {![info exists spec::table]} { set spec::table [file join $ix::root blocks $ix::block spec.tcl] }
+source $spec::table

@@ -19,6 +19,7 @@ set common {
     lint           {make lint}
     unit_lint      {tclsh tests/test_lint.tcl}
     unit_check     {tclsh tests/test_check.tcl}
+    brief_rows     {tclsh tests/test_brief_rows.tcl}
     unit_metrics   {tclsh tests/test_metrics.tcl}
     unit_dynamic   {tclsh tests/test_dynamic.tcl}
     unit_pinorder  {tclsh tests/test_pinorder.tcl}

@@ -9,29 +9,29 @@ spec::conditions vdd 1.8 supplies {1.62 1.8 1.98} iref 10e-6 rload 2000 cload 1e
     period 20e-9 edge 300e-12
 
 # ---- the brief's rows (every one stays) -----------------------------------
-spec::row metric lsb_ua unit uA min 9.0 max 11.0 bench dc_transfer \
+spec::row metric lsb_ua briefrow {LSB current} unit uA min 9.0 max 11.0 bench dc_transfer \
     brief "10 uA +-10 % over corners" \
     cond "IREF = 10 uA, VDD 1.8 V, 2 kOhm loads, (I31-I0)/31"
-spec::row metric fs_ua unit uA min 279.0 max 341.0 bench dc_transfer \
+spec::row metric fs_ua briefrow {full-scale current} unit uA min 279.0 max 341.0 bench dc_transfer \
     brief "310 uA +-10 % over corners" cond "code 31, I(OUTP), VDD 1.8 V"
-spec::row metric dnl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+spec::row metric dnl_lsb briefrow {DNL} unit LSB max 0.25 abs 1 bench dc_transfer \
     brief "|DNL| <= 0.25 LSB at typical" cond "endpoint fit, all 31 steps" \
     reason "brief holds it at typical; we hold it at every corner (stricter)"
-spec::row metric inl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+spec::row metric inl_lsb briefrow {INL} unit LSB max 0.25 abs 1 bench dc_transfer \
     brief "|INL| <= 0.25 LSB at typical" cond "endpoint fit, all 32 codes" \
     reason "brief holds it at typical; we hold it at every corner (stricter)"
-spec::row metric mc_worst_lsb unit LSB max 0.5 abs 1 where mc bench mc \
+spec::row metric mc_worst_lsb briefrow {Monte Carlo worst DNL/INL (30 runs, fixed seed)} unit LSB max 0.5 abs 1 where mc bench mc \
     brief "30-run fixed-seed MC, every run within 0.5 LSB" \
     cond "tt_mm, 27 C, worst of |DNL| and |INL| over all runs"
-spec::row metric settle_ns unit ns max 15.0 bench transient \
+spec::row metric settle_ns briefrow {settling to +-0.5 LSB into 2 kOhm || 1 pF at 50 MS/s} unit ns max 15.0 bench transient \
     brief "+-0.5 LSB within 15 ns into 2 kOhm || 1 pF at 50 MS/s" \
     cond "steps 0->31, 31->0, 15->16, 16->15, each output, to the DC value"
-spec::row metric sndr_db unit dB min 29.0 bench transient \
+spec::row metric sndr_db briefrow {SNDR, coherent 64-point record} unit dB min 29.0 bench transient \
     brief ">= 29 dB, coherent 64-point FFT" \
     cond "fin = 3/64 x 50 MS/s, differential, no window; ideal record 31.4 dB"
-spec::row metric idd_ma unit mA max 0.4 bench dc_transfer \
+spec::row metric idd_ma briefrow {supply current} unit mA max 0.4 bench dc_transfer \
     brief "<= 0.4 mA" cond "DC, worst code, includes the 10 uA reference"
-spec::row metric area_mm2 unit mm2 max 0.015 where layout bench layout \
+spec::row metric area_mm2 briefrow {area} unit mm2 max 0.015 where layout bench layout \
     brief "<= 0.015 mm2" cond "bounding box of the generated layout"
 
 # ---- rows a designer expects of this block (limits: hand analysis) --------
@@ -50,7 +50,7 @@ spec::row metric gain_err_pct unit % max 3.0 abs 1 bench dc_transfer \
 spec::row metric sfdr_db unit dB min 35.0 bench transient \
     cond "same record as SNDR" \
     reason "ideal 5-bit record gives 37.3 dB; 2.3 dB left for nonlinearity"
-spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
+spec::row metric idd_tran_avg_ma briefrow {supply current} unit mA max 0.4 bench transient \
     cond "average supply current during the 50 MS/s record"
 # the supply-limit rows: the 1.8 V rows' limits at 1.62 and 1.98 V
 spec::limit_rows "as settling, VDD @V@ V (data levels 0 / VDD)"

@@ -19,17 +19,17 @@ spec::row metric lsb_ua unit uA min 4.5 max 5.5 bench dc_transfer \
 spec::row metric fs_ua unit uA min 283.5 max 346.5 bench dc_transfer \
     brief "310 uA +-10 % over corners (5-bit)" cond "code 63, I(OUTP), VDD 1.8 V" \
     reason "issue M8: 315 uA +-10 %"
-spec::row metric dnl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+spec::row metric dnl_lsb briefrow {DNL} unit LSB max 0.25 abs 1 bench dc_transfer \
     brief "|DNL| <= 0.25 LSB at typical" cond "endpoint fit, all 63 steps" \
     reason "held at every corner (issue M8); systematic <= 0.006 LSB (hand 8)"
-spec::row metric inl_lsb unit LSB max 0.25 abs 1 bench dc_transfer \
+spec::row metric inl_lsb briefrow {INL} unit LSB max 0.25 abs 1 bench dc_transfer \
     brief "|INL| <= 0.25 LSB at typical" cond "endpoint fit, all 64 codes" \
     reason "held at every corner (issue M8); systematic <= 0.089 LSB (hand 8)"
-spec::row metric mc_worst_lsb unit LSB max 0.5 abs 1 where mc bench mc \
+spec::row metric mc_worst_lsb briefrow {Monte Carlo worst DNL/INL (30 runs, fixed seed)} unit LSB max 0.5 abs 1 where mc bench mc \
     brief "30-run fixed-seed MC, every run within 0.5 LSB" \
     cond "tt_mm 27, ss_mm 125, ff_mm -40; worst of |DNL| and |INL| over all runs" \
     reason "expected worst of 30: 0.09 LSB (hand 3, 4)"
-spec::row metric settle_ns unit ns max 15.0 bench transient \
+spec::row metric settle_ns briefrow {settling to +-0.5 LSB into 2 kOhm || 1 pF at 50 MS/s} unit ns max 15.0 bench transient \
     brief "+-0.5 LSB within 15 ns into 2 kOhm || 1 pF at 50 MS/s" \
     cond "from the CLK edge; steps 0->63, 63->0, 31->32, 32->31, each output, to the DC value" \
     reason "counted from the CLK edge (issue M8); hand 10.1 ns (hand 10)"
@@ -37,10 +37,10 @@ spec::row metric sndr_db unit dB min 35.0 bench transient \
     brief ">= 29 dB, coherent 64-point FFT (5-bit)" \
     cond "fin = 3/64 x 50 MS/s, differential, no window; ideal 6-bit record 36.57 dB" \
     reason "issue M8: 35 dB leaves 0.22 LSB rms to the DAC (hand 11)"
-spec::row metric idd_tran_avg_ma unit mA max 0.4 bench transient \
+spec::row metric idd_tran_avg_ma briefrow {supply current} unit mA max 0.4 bench transient \
     brief "<= 0.4 mA" cond "average supply current with the clock and the full-scale sine record running" \
     reason "issue M8: the average with the clock running (a clocked block has no DC operating current); hand 336 uA typ (hand 12)"
-spec::row metric area_mm2 unit mm2 max 0.015 where layout bench layout \
+spec::row metric area_mm2 briefrow {area} unit mm2 max 0.015 where layout bench layout \
     brief "<= 0.015 mm2" cond "bounding box of the generated layout" \
     reason "estimate 0.0116 mm2 (hand 9)"
 spec::row metric setup_ns unit ns max 2.0 bench setup_hold \

@@ -1,0 +1,22 @@
+#!/usr/bin/env tclsh
+# flow/brief.tcl -- does a block's specification table keep the brief's
+# rows? Every row of the brief's table (flow/brief_rows.tsv, or -rows
+# FILE) that names the block must be held by a row of the table
+# (blocks/<block>/spec.tcl, or -table FILE) on the same side, in the same
+# unit, with an equal or stricter limit (spec::against_brief).
+#   tclsh flow/brief.tcl ?-block NAME? ?-rows FILE? ?-table FILE?
+# One line per problem naming the brief's row; last line PASS/FAIL; exit 1
+# on any problem.
+source [file join [file dirname [info script]] common.tcl]
+array set opt [ix::opts [list -rows [file join $ix::root flow brief_rows.tsv] -table {}] \
+    "tclsh flow/brief.tcl ?-block NAME? ?-rows FILE? ?-table FILE?"]
+foreach k {-rows -table} {
+    if {$opt($k) ne "" && ![file exists $opt($k)]} { ix::die "no such file: $opt($k)" }
+}
+if {$opt(-table) ne ""} { namespace eval spec [list variable table [file normalize $opt(-table)]] }
+source [ix::tool spec.tcl]
+set why [spec::against_brief $opt(-rows)]
+foreach w $why { puts "FAIL brief: $ix::block: $w" }
+set n [llength [lsearch -all -index 0 -exact [spec::brief_rows $opt(-rows)] $ix::block]]
+puts "[expr {[llength $why] ? "FAIL" : "PASS"}] brief: $ix::block's table ([file tail [file dirname $spec::table]]/[file tail $spec::table]) against $n rows of [file tail $opt(-rows)]: [llength $why] problem(s)"
+exit [expr {[llength $why] ? 1 : 0}]

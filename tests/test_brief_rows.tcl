@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+# tests/test_brief_rows.tcl -- the specification tables keep the brief's
+# rows (case c-brief-rows). The brief's rows: the shared case's
+# brief_rows.tsv when this checkout sits beside it
+# (../shared/cases/c-brief-rows/), else the project's copy
+# (flow/brief_rows.tsv).
+#   1. every block's committed table passes flow/brief.tcl, and every block
+#      the rows name exists;
+#   2. for every brief row and every table row that holds it, a scratch copy
+#      of the table with only that limit moved 1 % looser than the brief's
+#      figure fails, naming the brief's row;
+#   3. a copy in which that row no longer holds the brief's quantity
+#      (its briefrow removed) fails, naming the brief's row.
+# No simulation; seconds.
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root flow common.tcl]
+source [ix::tool spec.tcl]
+set shared [file normalize [file join $root .. shared cases c-brief-rows brief_rows.tsv]]
+set rows [expr {[file exists $shared] ? $shared : [file join $root flow brief_rows.tsv]}]
+puts "brief rows: $rows"
+set work [file join $root build tests brief]
+file delete -force $work; file mkdir $work
+set nfail 0
+proc check {name ok detail} {
+    global nfail
+    puts "[expr {$ok ? {PASS} : {FAIL}}] brief.$name: $detail"
+    if {!$ok} { incr nfail }
+}
+proc brief {block args} {
+    set rc [catch {exec tclsh [ix::tool brief.tcl] -block $block -rows $::rows {*}$args 2>@1} out]
+    return [list $rc $out]
+}
+# the commands of a table file: {start end text} of each complete command
+proc commands {text} {
+    set out {}; set cur {}; set start 0; set pos 0
+    foreach line [split $text \n] {
+        if {$cur eq {}} { set start $pos }
+        append cur $line \n
+        incr pos [expr {[string length $line] + 1}]
+        if {[info complete $cur]} { lappend out [list $start [expr {$pos - 1}] $cur]; set cur {} }
+    }
+    return $out
+}
+# the table rows (spec::row commands) of a file that hold quantity q:
+# {start end text}
+proc holders {text q} {
+    set out {}
+    foreach c [commands $text] {
+        set cmd [string trim [regsub -all {\\\n\s*} [lindex $c 2] { }]]
+        if {[catch {lrange $cmd 0 end} w] || [lindex $w 0] ne "spec::row"} continue
+        set d [lrange $w 1 end]
+        if {[llength $d] % 2 == 0 && [dict exists $d briefrow] && [dict get $d briefrow] eq $q} { lappend out $c }
+    }
+    return $out
+}
+
+set brows [spec::brief_rows $rows]
+# 1. the committed tables
+foreach b [lsort -unique [lmap r $brows {lindex $r 0}]] {
+    if {$b ni [ix::blocks]} { check table.$b 0 "the brief's rows name block '$b', which is not in blocks/"; continue }
+    lassign [brief $b] rc out
+    check table.$b [expr {$rc == 0}] [lindex [split $out \n] end]
+}
+# 2. and 3. planted copies
+set n 0
+foreach r $brows {
+    lassign $r b q side babs lim unit
+    if {$b ni [ix::blocks]} continue
+    set table [file join $root blocks $b spec.tcl]
+    set text [ix::slurp $table]
+    set hs [holders $text $q]
+    if {![llength $hs]} { check plant.$b.$n 0 "no spec::row of $table holds '$q' to plant in"; incr n; continue }
+    set loose [expr {$side eq "max" ? $lim + 0.01 * abs($lim) : $lim - 0.01 * abs($lim)}]
+    foreach h $hs {
+        lassign $h s e cmd
+        set m [lindex [regexp -inline {metric\s+(\S+)} $cmd] 1]
+        # 2. only this limit moved 1 % looser than the brief's figure
+        if {![regexp -indices "\\m$side\\s+(\[-+0-9.eE\]+)" $cmd -> vi]} {
+            check plant.$b.$m.$side 0 "row $m of $table has no literal $side limit to move"; continue
+        }
+        set planted [string replace $cmd {*}$vi [format %.6g $loose]]
+        set f [file join $work ${b}_${n}_${m}_$side.tcl]
+        ix::spit $f [string replace $text $s $e $planted]
+        lassign [brief $b -table $f] rc out
+        check loose.$b.$m.$side [expr {$rc == 1 && [string first "brief row '$q'" $out] >= 0 && [string match "*looser*" $out]}] \
+            "$m $side [format %.6g $loose] (brief $lim): [lindex [split $out \n] 0]"
+        # 3. the row no longer holds the quantity
+        set untagged [regsub "briefrow\\s+(\\{\[^\}\]*\\}|\\S+)\\s*" $cmd {}]
+        set f [file join $work ${b}_${n}_${m}_untagged.tcl]
+        ix::spit $f [string replace $text $s $e $untagged]
+        lassign [brief $b -table $f] rc out
+        # another row may still hold it (e.g. two supply-current rows): then
+        # the copy must pass; else fail naming the brief's row
+        set others [expr {[llength $hs] > 1}]
+        set ok [expr {$others ? $rc == 0 : ($rc == 1 && [string first "brief row '$q'" $out] >= 0)}]
+        check untagged.$b.$m.$side $ok "[expr {$others ? "still held by another row" : "dropped"}]: [lindex [split $out \n] 0]"
+    }
+    incr n
+}
+puts "test_brief_rows: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
+exit [expr {$nfail ? 1 : 0}]
