@@ -1,6 +1,7 @@
 # ixsteer IP -- front door. Everything generated goes to build/<block>/.
 #   make signoff      full sign-off of every block: 15 corners, schematic +
-#                     extracted, MC, DRC, LVS, views, datasheet
+#                     extracted, MC, DRC, LVS, views, datasheet; the rows it
+#                     does not meet go into docs/unmet.tsv and the README
 #   make test         CI short form of every block (tt 27, ss 125, ff -40),
 #                     faults, views (tests/run.tcl)
 #   make faults       planted faults, one row per fault
@@ -82,9 +83,15 @@ MCOK    := $(B)/mc/results.tsv
 MCEXTOK := $(B)/mc_ext/results.tsv
 MCSRC   := $(wildcard flow/mc/*.tcl) flow/char/metrics.tcl flow/jobs.tcl $(wildcard netlist/*.spice) $(BLKSRC)
 
+# the check's verdicts do not stop the sign-off: every row unmet or not
+# measured goes into docs/unmet.tsv and the README (flow/signoff.tcl), the
+# views and the datasheet are written, and the sign-off is complete (exit
+# 0) only when that list has no row of the block
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext check views datasheet
-	@echo "signoff $(BLOCK) complete: see $(B)/check.txt and $(BD)/datasheet.md"
+signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext
+	$(TCLSH) flow/check.tcl -views "sch ext" -set full -require "mc layout" -mcviews "mc mc_ext" -report $(B)/check.txt -unmet $(B)/unmet.tsv || true
+	$(MAKE) --no-print-directory views datasheet SET=full
+	$(TCLSH) flow/signoff.tcl -record $(B)/unmet.tsv
 
 # file targets: the layout and its extraction are remade only when their
 # sources change (every check below reads the same GDS)

@@ -11,6 +11,11 @@
 #                                    default: the block's schematic and its
 #                                    Magic RC extraction)
 #         [-brief FILE]             (the brief's rows, default flow/brief_rows.tsv)
+#         [-unmet FILE]             (writes every row, view and corner that
+#                                    failed or was not measured, one per
+#                                    line: metric view corner supply value
+#                                    limit margin status; the sign-off's list,
+#                                    flow/signoff.tcl)
 # Without -metrics it also holds the table itself against the brief's rows
 # (spec::against_brief: no brief row dropped, no limit looser than the
 # brief's), then the set-up of every characterised run it holds (without -metrics):
@@ -28,8 +33,8 @@ source [ix::tool audit.tcl]
 
 array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
-    -brief [file join $ix::root flow brief_rows.tsv]] \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE?"]
+    -brief [file join $ix::root flow brief_rows.tsv] -unmet {}] \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE?"]
 if {![file exists $opt(-brief)]} { ix::die "no brief rows file $opt(-brief)" }
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
@@ -59,6 +64,23 @@ proc expected_corners {view where} {
     return [ix::set_corners $::opt(-set) $view]
 }
 
+# the supply at which a row's value v was measured: the row's own, else
+# the supply whose per-supply figure (<metric>_1v62, _1v8, _1v98) is v,
+# else the nominal 1.8 V
+proc supply_of {row cd v} {
+    if {[dict get $row vdd] ne ""} { return [dict get $row vdd] }
+    foreach {sfx sup} {_1v62 1.62 _1v8 1.8 _1v98 1.98} {
+        set k [dict get $row metric]$sfx
+        if {[dict exists $cd $k] && [string is double -strict [dict get $cd $k]] && [dict get $cd $k] == $v} { return $sup }
+    }
+    return 1.8
+}
+# every row, view and corner not met or not measured (-unmet)
+set unmet {}
+proc unmet {metric view ct supply value limit margin status} {
+    lappend ::unmet [join [list $metric $view [expr {$ct eq "" ? "*" : $ct}] $supply $value $limit $margin $status] \t]
+}
+
 set res [load_results $opt(-results)]
 set fails 0; set npass 0; set nform 0; set lines {}
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
@@ -86,22 +108,25 @@ foreach row $spec::rows {
             set cl [lmap c $cl {expr {[join $c " "] in $sc ? $c : [continue]}}]
         }
         if {$where in {mc layout}} { set cl [dict keys $vd] }
-        if {![llength $cl]} { lappend why "no results for view '$view'" }
+        if {![llength $cl]} { lappend why "no results for view '$view'"; unmet $metric $view * - - [limit_text $row] - "not measured: no results for view $view" }
         foreach ct $cl {
             set ct [join $ct " "]
-            if {![dict exists $vd $ct]} { lappend why "no run at $ct"; continue }
+            if {![dict exists $vd $ct]} { lappend why "no run at $ct"; unmet $metric $view $ct - - [limit_text $row] - "not measured: no run"; continue }
             set cd [dict get $vd $ct]
             set rerr {}
             if {[dict exists $cd run_ok] && ![dict get $cd run_ok]} {
                 set rerr [expr {[dict exists $cd run_error] ? [dict get $cd run_error] : "?"}]
             }
             if {![dict exists $cd $metric]} {
-                lappend why "missing at $ct[expr {$rerr ne {} ? " (run failed: $rerr)" : {}}]"; continue
+                lappend why "missing at $ct[expr {$rerr ne {} ? " (run failed: $rerr)" : {}}]"
+                unmet $metric $view $ct - - [limit_text $row] - "not measured: missing[expr {$rerr ne {} ? " (run failed: $rerr)" : {}}]"
+                continue
             }
-            if {$rerr ne {}} { lappend why "run failed at $ct: $rerr"; continue }
+            if {$rerr ne {}} { lappend why "run failed at $ct: $rerr"; unmet $metric $view $ct - - [limit_text $row] - "not measured: run failed: $rerr"; continue }
             set v [dict get $cd $metric]
-            if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; continue }
+            if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; unmet $metric $view $ct - $v [limit_text $row] - "not measured: unparsable"; continue }
             set m [spec::margin $row $v]
+            if {$m < 0} { unmet $metric $view $ct [supply_of $row $cd $v] [fmtv $v] [limit_text $row] [fmtv $m] unmet }
             if {$worst eq {} || $m < [lindex $worst 1]} { set worst [list $v $m]; set at $ct }
         }
         if {[llength $why]} {
@@ -122,25 +147,35 @@ set nsetup 0; set setupfail 0
 if {$opt(-metrics) eq ""} {
     set bwhy [spec::against_brief $opt(-brief)]
     lappend lines "" "the table against the brief's rows ([file tail $opt(-brief)]): [expr {[llength $bwhy] ? "FAIL" : "pass"}]"
-    foreach w $bwhy { lappend lines "brief  FAIL $w" }
+    foreach w $bwhy { lappend lines "brief  FAIL $w"; unmet (table) - * - - - - "looser than the brief: $w" }
     incr fails [llength $bwhy]
     lappend lines "" "bench set-up of each run (flow/char/audit.tcl: models, temperature, view's netlist, fixture against spec::conditions):"
-    foreach view $views {
+    # the Monte Carlo's DC decks: model section, temperature, netlist and
+    # DC fixture (no witness: their model file keeps only the DUT's bins)
+    set held {}
+    foreach view $views { foreach ct [expected_corners $view all] { lappend held $view $ct {} } }
+    if {"mc" in $opt(-require)} {
+        foreach view $opt(-mcviews) {
+            set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
+            foreach ct [dict keys $vd] { lappend held $view $ct {witness cload period edge clk_period clk_edge supplies} }
+        }
+    }
+    foreach {view ct skip} $held {
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
         set dut [expr {[dict exists $opt(-dut) $view] ? [dict get $opt(-dut) $view] : ""}]
-        foreach ct [expected_corners $view all] {
-            lassign $ct c t
-            set s [expr {[dict exists $vd "$c $t"] ? [dict get $vd "$c $t"] : {}}]
-            set why [audit::hold $view $c $t $s $spec::conditions $dut]
-            incr nsetup
-            if {[llength $why]} {
-                incr setupfail
-                lappend lines [format "setup %-6s %-10s FAIL (%s)" $view "$c $t" [join $why "; "]]
-            } else {
-                lappend lines [format "setup %-6s %-10s pass (%s, %s C, witness n %.4g / p %.4g A, %s)" $view "$c $t" \
-                    [dict get $s setup_lib] [dict get $s setup_temp] [dict get $s setup_wit_n] [dict get $s setup_wit_p] \
-                    [expr {[audit::view_needs $view] ne "" ? "[dict get $s setup_dut_r] R / [dict get $s setup_dut_c] C" : [file tail [dict get $s setup_dut]]}]]
-            }
+        lassign $ct c t
+        set s [expr {[dict exists $vd "$c $t"] ? [dict get $vd "$c $t"] : {}}]
+        set why [audit::hold $view $c $t $s $spec::conditions $dut $skip]
+        incr nsetup
+        if {[llength $why]} {
+            incr setupfail
+            unmet (set-up) $view "$c $t" - - - - "not measured: the run did not simulate its name: [join $why {; }]"
+            lappend lines [format "setup %-6s %-12s FAIL (%s)" $view "$c $t" [join $why "; "]]
+        } else {
+            lappend lines [format "setup %-6s %-12s pass (%s, %s C, %s, %s)" $view "$c $t" \
+                [dict get $s setup_lib] [dict get $s setup_temp] \
+                [expr {"witness" in $skip ? "no witness (DC Monte Carlo)" : [format "witness n %.4g / p %.4g A" [dict get $s setup_wit_n] [dict get $s setup_wit_p]]}] \
+                [expr {[audit::view_needs $view] ne "" ? "[dict get $s setup_dut_r] R / [dict get $s setup_dut_c] C" : [file tail [dict get $s setup_dut]]}]]
         }
     }
 }
@@ -148,4 +183,5 @@ lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $n
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }
+if {$opt(-unmet) ne ""} { ix::spit $opt(-unmet) [expr {[llength $unmet] ? "[join $unmet \n]\n" : ""}] }
 exit [expr {$fails || $setupfail ? 1 : 0}]

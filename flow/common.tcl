@@ -77,7 +77,7 @@ proc ix::b {key} {
 # with the replica at L 0.2: ss -40 C, 1.62 V, IREF -43 V instead of
 # 0.62 V; the transient then stops at node NSR, 'Timestep too small'). A
 # real sink cannot pull the pin below ground: a bench diode from ground to
-# the pin (off, reverse-biased by the pin's 0.58..1.34 V: ~1e-14 A) takes
+# the pin (off, reverse-biased by the pin's 0.57..1.36 V: ~1e-14 A) takes
 # that branch away. Bench only, never in the block.
 proc ix::iref_sink {name node} {
     return "$name $node 0 [ix::b iref]\nd${name}_floor 0 $node dfloor\n.model dfloor d\n"
@@ -125,6 +125,35 @@ proc ix::takes {stage} {
 proc ix::bpath {args} { variable root; variable block; return [file join $root blocks $block {*}$args] }
 proc ix::bnet {} { return [ix::bpath netlist [ix::b netlist]] }
 proc ix::bld {args} { variable root; variable block; return [file join $root build $block {*}$args] }
+
+# fingerprints of the block's design: md5 of the schematic netlists
+# (blocks/<block>/netlist/*.spice) and of the Magic RC extraction, each
+# without comment and blank lines (a comment is not a new design; a device,
+# net or parasitic is). A sign-off record and every document generated from
+# measurements carry them (flow/signoff.tcl, tests/test_docs_current.tcl).
+# ext is "none" before the layout is extracted.
+proc ix::fingerprints {} {
+    set sch [ix::content_md5 [lsort [glob [ix::bpath netlist *.spice]]]]
+    set rc [ix::bld layout rc [ix::b subckt]_rc.spice]
+    return [list sch $sch ext [expr {[file exists $rc] ? [ix::content_md5 [list $rc]] : "none"}]]
+}
+proc ix::content_md5 {files} {
+    set t ""
+    foreach f $files {
+        append t "== [file tail $f]\n"
+        foreach l [split [ix::slurp $f] \n] {
+            set l [string trim $l]
+            if {$l eq "" || [string match {\**} $l]} continue
+            append t $l \n
+        }
+    }
+    return [lindex [exec md5sum << $t] 0]
+}
+# the line a generated document carries to say which design it describes
+proc ix::design_line {} {
+    set fp [ix::fingerprints]
+    return "<!-- design: sch [dict get $fp sch] ext [dict get $fp ext] (ix::fingerprints; tests/test_docs_current.tcl) -->"
+}
 
 # a folder outside the repository for run-time copies of the kit's files
 # (the kit's text stays where it lies; no copy of it inside the checkout):

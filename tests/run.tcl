@@ -70,9 +70,11 @@ set perblock {
     mc_short       mc              {tclsh flow/mc/mc.tcl -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -yield_min 10 -corners @MCCORNERS@}
     mc_ext_short   mc-ext-ci       {tclsh flow/mc/mc.tcl -view ext -runs @MCEXTRUNS@ -seed 1 -short 1 -jobs 3 -corners @MCCORNERS@}
     spec_check     check           {make check SET=short}
+    signoff_record extract         {tclsh flow/signoff.tcl -check 1}
     faults         faults          {make faults}
     views          views           {tclsh tests/test_views.tcl}
     datasheet      datasheet       {tclsh tests/test_datasheet.tcl}
+    docs_current   views           {tclsh tests/test_docs_current.tcl}
     cosim_decoder  cosim           {tclsh flow/cosim/decoder_cosim.tcl}
     cosim_short    cosim           {tclsh flow/cosim/cosim.tcl -form short -jobs 3}
     cosim_fault    cosim           {tclsh tests/test_cosim_fault.tcl}
@@ -185,7 +187,7 @@ foreach {name cmd blk} $steps {
         incr pass
         puts [format "PASS %-24s %4d s" $name $dt]
     }
-    if {[string match *spec_check $name]} { puts $out }
+    if {[string match *spec_check $name] || [string match *signoff_record $name]} { puts $out }
 }
 set nskip 0
 # (chained blocks print their own skipped steps)
@@ -195,6 +197,8 @@ foreach {name why} $skipped {
     puts [format "SKIP %-24s %s" $name $why]; incr nskip
 }
 if {$nskip} { puts "$nskip step(s) skipped: their block does not take the stage (not counted as passed)" }
+# the rows the last full sign-offs left unmet or unmeasured, on every run
+if {!$chain} { catch {exec tclsh flow/signoff.tcl -print 1 2>@1} list; puts $list }
 puts "total [expr {[clock seconds] - $t00}] s"
 set f [open [file join $logdir summary.txt] w]; puts $f "$pass passed, $fail failed"; close $f
 puts "$pass passed, $fail failed"

@@ -12,6 +12,8 @@
 #   period      the stimulus at 25 MS/s instead of 50
 #   witness     (no simulation) the deck's text names ss but the witness
 #               drew the typical currents
+#   mc_lib      (no simulation) a Monte Carlo deck of ss_mm 125 that loaded
+#               tt_mm (the Monte Carlo's DC decks are held without witness)
 # Each planted run must fail the set-up check naming what is wrong; a
 # planted run that does not complete is an error, never a catch.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -110,6 +112,10 @@ set tt [audit::reference tt 125]
 set s [dict merge $s [list setup_wit_n [dict get $tt n] setup_wit_p [dict get $tt p]]]
 set why [audit::hold sch ss 125 $s $spec::conditions {}]
 check witness [expr {[llength $why] == 2 && [string match "*witness drew*" [lindex $why 0]]}] [join $why "; "]
+
+set m [dict merge $s {setup_lib tt_mm setup_temp 125}]
+set why [audit::hold mc ss_mm 125 $m $spec::conditions {} {witness cload period edge clk_period clk_edge supplies}]
+check mc_lib [expr {[llength $why] == 1 && [string match "*model section 'tt_mm', not 'ss_mm'*" [lindex $why 0]]}] [join $why "; "]
 
 puts "test_audit: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
 exit [expr {$nfail ? 1 : 0}]

@@ -189,8 +189,12 @@ proc audit::root {cls n} {
 }
 
 # ---- the set-up of one run --------------------------------------------------
-# dict setup_* -> value of the run in dir (deck.spice, ngspice.log)
-proc audit::of_run {dir} {
+# dict setup_* -> value of the run in dir (deck.spice, ngspice.log); sub
+# and pins: the DUT's subckt and its pins (default the block's; the
+# Monte Carlo of a clocked block's schematic runs its analog core)
+proc audit::of_run {dir {sub {}} {pins {}}} {
+    if {$sub eq ""} { set sub [ix::b subckt] }
+    if {$pins eq ""} { set pins [ix::b pins] }
     set deck [file join $dir deck.spice]
     if {![file exists $deck]} { return {} }
     set st [audit::parse $deck]
@@ -203,7 +207,7 @@ proc audit::of_run {dir} {
     }
     set top [dict get $st top]
     # the DUT: the instance of the block's subckt, the file that defines it
-    set sub [string tolower [ix::b subckt]]
+    set sub [string tolower $sub]
     set duts [lsearch -all -inline -index end -exact $top $sub]
     if {[dict exists $st subckts $sub]} {
         lassign [dict get $st subckts $sub] f nr nc
@@ -232,7 +236,7 @@ proc audit::of_run {dir} {
     set pinnode [dict create]
     if {[llength $duts] == 1} {
         set d [lindex $duts 0]
-        foreach p [ix::b pins] n [lrange $d 1 end-1] { dict set pinnode $p $n }
+        foreach p $pins n [lrange $d 1 end-1] { dict set pinnode $p $n }
     }
     foreach {pin key} {VDD vdd IREF iref} {
         if {![dict exists $pinnode $pin]} continue
@@ -245,7 +249,7 @@ proc audit::of_run {dir} {
         }
         dict set out setup_$key [join $vals ,]
     }
-    foreach pin [lsearch -all -inline -glob [ix::b pins] OUT*] {
+    foreach pin [lsearch -all -inline -glob $pins OUT*] {
         if {![dict exists $pinnode $pin]} continue
         set n [dict get $pinnode $pin]
         set p [string tolower $pin]
@@ -324,7 +328,7 @@ proc audit::of_run {dir} {
 # C); the other extracted views of the comparison flows at least C
 proc audit::view_needs {view} {
     switch -- $view {
-        ext { return {r c} }
+        ext - mc_ext { return {r c} }
         extc - kpex - kpexth { return {c} }
         default { return {} }
     }
@@ -338,14 +342,17 @@ proc audit::same {a b} {
 # problems (empty list = the run simulated what its name says) of the run
 # of view at corner c, temperature t, whose setup_* values are in s;
 # conds: the block's stated bench conditions (spec::conditions); dut: the
-# netlist the view must be ("" = any)
-proc audit::hold {view c t s conds dut} {
+# netlist the view must be ("" = any); skip: items not held (the Monte
+# Carlo's DC decks: witness cload period edge clk supplies)
+proc audit::hold {view c t s conds dut {skip {}}} {
     set why {}
+    foreach k $skip { dict unset conds $k }
     set lib [audit::get $s setup_lib]
     if {$lib ne $c} { lappend why "deck loaded model section '$lib', not '$c'" }
     set temp [audit::get $s setup_temp]
     if {![string is double -strict $temp] || abs($temp - $t) > 1e-9} { lappend why "deck ran at .temp '$temp', not $t C" }
-    if {[catch {audit::reference $c $t} ref]} {
+    if {"witness" in $skip} {
+    } elseif {[catch {audit::reference $c $t} ref]} {
         lappend why $ref
     } else {
         foreach k {n p} {

@@ -34,6 +34,7 @@ source [file join [file dirname [info script]] mc_block.tcl]
 source [file join [file dirname [info script]] .. char metrics.tcl]
 source [file join [file dirname [info script]] mc_variant.tcl]
 source [file join [file dirname [info script]] mc_deck.tcl]
+source [file join [file dirname [info script]] .. char audit.tcl]
 source [file join [file dirname [info script]] .. jobs.tcl]
 source [file join [file dirname [info script]] mc_stats.tcl]
 source [file join [file dirname [info script]] mc_predict.tcl]
@@ -236,6 +237,9 @@ foreach ct $corners {
     set d [load_set $name]
     row $c $t mc_runs_asked $opt(-runs)
     row $c $t mc_seed $opt(-seed)
+    # what the decks simulated (flow/char/audit.tcl; flow/check.tcl holds
+    # the model section, temperature, netlist and DC fixture of mc views)
+    dict for {m v} [audit::of_run [file join $out $name chunk1] [dict get $B subckt] [dict get $B pins]] { row $c $t $m $v }
     if {$d eq {}} { row $c $t run_ok 0; row $c $t mc_runs 0; continue }
     set rl [list "# run\tlsb_ua\tmax_dnl\tmax_inl\tworst\tdnl_carry_${mid0}_$mid1\tinl_$mid0\tinl_$mid1\tgain_err_pct\tfs_ua\tidd_ma\toffset_lsb"]
     set ll [list "# run\tkind\tvalues (DNL: steps 1..$M, INL: codes 0..$M)"]

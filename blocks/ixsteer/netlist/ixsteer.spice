@@ -1,8 +1,10 @@
 * ixsteer -- 5-bit binary-weighted current-steering DAC, SKY130, 1.8 V.
 * Interface contract (pin order): VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
 *   IREF  10 uA drawn OUT of this pin by the user (diode-connected reference);
-*         the pin sits at VDD - |Vgs(ref)|: 0.58..1.34 V over corners and
-*         1.62..1.98 V (docs/hand_analysis.md, section 12)
+*         the pin sits at VDD - |Vgs(ref)|: 0.57..1.35 V over corners and
+*         1.62..1.98 V (measured 0.575 V at sf -40 C, 1.62 V .. 1.341 V at
+*         fs 125 C, 1.98 V: datasheet, "IREF interface";
+*         docs/hand_analysis.md, section 12)
 *   D0    LSB; code 31 steers all 31 units to OUTP
 * 31 real unit instances: bit k has 2^k units (ngspice m= on subcircuits is
 * not relied upon). 32 dummy sources complete the 8x8 common-centroid array
@@ -17,7 +19,8 @@
 * drain NSR sits where each unit's NS sits, so reference and unit run at the
 * same Vds and the mirror ratio does not move with VDD (hand analysis 12.2).
 * Low Vt (pfet_01v8_lvt) lowers |Vgs| from 1.47 V to 1.04 V at the worst
-* corner, so the IREF pin stays >= 0.58 V at VDD 1.62 V (section 12.1).
+* corner, so the IREF pin stays >= 0.57 V at VDD 1.62 V (0.575 V measured at
+* sf -40 C; section 12.1).
 XMREF NSR IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 pd=28.58 as=4.06 ps=28.58
 XMRS IREF VSS NSR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.2 ad=0.29 pd=2.58 as=0.29 ps=2.58
 XU0_0 VDD VSS IREF D0 OUTP OUTN ixsteer_unit

@@ -8,7 +8,7 @@
 *      in ixsteer is the same device, so |Vgs| at 10 uA sets the IREF pin
 *      voltage VDD - |Vgs|: 14/5 standard Vt needs 1.47 V at sf -40 C and
 *      leaves the pin at 0.15 V at VDD 1.62 V, below what a user's nfet
-*      sink needs (0.45 V); low Vt needs 1.04 V (pin >= 0.58 V).
+*      sink needs (0.45 V); low Vt needs 1.04 V (pin >= 0.57 V: 0.575 V measured).
 *      (docs/hand_analysis.md, sections 1 and 12). W/L 14/5 stays: the
 *      array pitch and area do not change, L = 5 keeps the output
 *      resistance high. The kit's low-Vt Vt mismatch is 10.89 mV um

@@ -5,8 +5,9 @@
 * through d_cosim) can drive it in co-simulation (issue M9).
 * Ports: VDD VSS IREF B0 B1 B2 T1 T2 T3 T4 T5 T6 T7 OUTP OUTN
 *   IREF   10 uA drawn OUT of the pin by the user; the pin sits at
-*          VDD - |Vgs(ref)| (hand analysis 5: same range as ixsteer's,
-*          0.58..1.34 V)
+*          VDD - |Vgs(ref)|: 0.58..1.36 V over corners and 1.62..1.98 V
+*          (measured on the schematic: 0.583 V at sf -40 C, 1.62 V ..
+*          1.356 V at fs 125 C, 1.98 V; hand analysis 5)
 *   B0..B2 binary LSB segment: line Bk drives 2^k units (1, 2, 4)
 *   T1..T7 unary MSB segment: each line drives one element of 8 units
 *   D = 1 on a line steers its units to OUTP: all lines high (code 63)

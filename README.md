@@ -1,7 +1,11 @@
 # ixsteer — current-steering DAC IP on SKY130
 
-Two IP blocks, each carried from a written specification to extracted
-sign-off on one block-generic flow (1.8 V, all devices 1.8 V, sky130A):
+Two IP blocks on one block-generic flow (1.8 V, all devices 1.8 V,
+sky130A), each carried from a written specification through layout,
+extraction and characterisation of both views. A block is signed off only
+when its last full sign-off (`make signoff`) meets every row of its table
+at every corner; neither block is yet: the rows they miss, and by how
+much, are under "Sign-off state" below.
 
 | block | what | contract |
 |---|---|---|
@@ -9,8 +13,10 @@ sign-off on one block-generic flow (1.8 V, all devices 1.8 V, sky130A):
 | `ixsteer6` | 6-bit segmented, clocked: 3 binary LSBs + 3 thermometer-decoded MSBs (7 × 8 units), a flip-flop in front of every switch-driver line, transistor-level decoder; LSB 5 µA = IREF/2 | `.subckt ixsteer6 VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN` |
 
 IREF: 10 µA drawn out of the pin by the user; the pin sits at VDD − |Vgs| of
-a diode-connected low-Vt reference (≥ 0.58 V over corners and supplies; the
-user's sink must stay saturated there). The gain is IREF's. D0 is the LSB;
+a diode-connected low-Vt reference: ≥ 0.57 V over corners and supplies
+(ixsteer 0.575..1.341 V, ixsteer6 0.583..1.356 V; lowest at sf −40 °C,
+1.62 V, highest at fs 125 °C, 1.98 V; each block's datasheet, "IREF
+interface"); the user's sink must stay saturated there. The gain is IREF's. D0 is the LSB;
 full scale steers every unit to OUTP. ixsteer6 samples D0..D5 on the rising
 CLK edge and its output follows that edge.
 
@@ -23,7 +29,7 @@ g++/make/verilator for the co-simulation) is installed by its own set-up
 step (`flow/setup.tcl`, run by both commands, as root).
 
 ```
-make signoff     # every block: 15 corners x 3 supplies, schematic + extracted, MC, DRC, LVS, views, datasheet
+make signoff     # every block: 15 corners x 3 supplies, schematic + extracted, MC, DRC, LVS, views, datasheet; the unmet rows into docs/unmet.tsv
 make test        # CI short form of every block: tt 27 / ss 125 / ff -40, short MC, faults, views, co-simulation
 ```
 
@@ -79,7 +85,27 @@ mid-period and of the held output in continuous time against the ideal
 record (`flow/char/dynamic.tcl`). `flow/check.tcl` holds every figure
 against the block's table and prints brief figure, our limit, worst value,
 corner and margin. A crashed or non-converged run, a missing metric or an
-unparsable value is a FAIL naming corner and bench.
+unparsable value is a FAIL naming corner and bench. The check also holds
+the table itself against the brief's rows (`flow/brief_rows.tsv`, each
+row of the table tagged `briefrow`): a brief row dropped, or a limit
+looser than the brief's, fails it naming the row (`flow/brief.tcl`).
+
+What each run simulated is checked, not assumed (`flow/char/audit.tcl`):
+every deck carries a model witness (an nfet and a pfet of the kit at
+fixed bias, solved in the same process as the benches), and each run
+records its `.lib` section, `.temp`, the witness currents, the netlist
+its DUT came from with its R and C count, the load on each output, the
+VDD and IREF sources, the data period and edges, the clock, and the
+supplies the benches set. `flow/check.tcl` holds them against the corner's
+name (the witness against the checker's own deck at that section and
+temperature), the view (`ext` must be the Magic RC extraction, with
+parasitics) and the bench conditions the table states
+(`spec::conditions` in `blocks/<block>/spec.tcl`): a run that is not what
+its name says fails whatever its figures. The Monte Carlo's DC decks are
+held on their model section, temperature, netlist (the extracted view's
+with parasitics), supply, IREF and loads, without a witness (their model
+file keeps only the DUT's size bins); the co-simulation writes decks of
+its own that this audit does not read (docs/notes.md).
 
 The extracted view (`flow/phys/extract.tcl`: Magic, flattened, extresist)
 is checked for pin order (`flow/phys/pinorder.tcl`) before any bench uses
@@ -116,6 +142,36 @@ ixsteer6's period costs about six times ixsteer's in ngspice (940 devices,
 the clock running every period; the extracted view twice the schematic):
 its whole form at three corners on both views would not fit the brief's
 hour on two cores. `make signoff` runs every view at the 15 corners.
+
+CI also prints the sign-off state on every run: `flow/signoff.tcl -check`
+per block (the record in `docs/unmet.tsv` must be of the committed design:
+fingerprints of the schematic netlists and of the Magic RC extraction,
+comments aside; a record of another design fails, since a row it met may
+be missed now) and the whole list before the summary line.
+`tests/test_docs_current.tcl` holds the committed generated documents
+(datasheet, mismatch study, extractor comparison) to the committed design
+(the same fingerprints) and to this run's own figures at its corners
+(datasheet: typ column and min..max; mismatch study: run for run, same
+seed), and the hand-over table below to the files.
+
+## Sign-off state
+`make signoff` writes every row its full form did not meet or did not
+measure into `docs/unmet.tsv` (block, row, view, corner, supply, value,
+limit, margin, the best value reached in the sign-offs on record) and
+rewrites this list; the sign-off is complete only when the list holds no
+row of the block.
+
+<!-- unmet rows: generated by flow/signoff.tcl from docs/unmet.tsv; do not edit -->
+* **ixsteer**: no sign-off on record: **not signed off**.
+* **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI measures the schematic at tt 27, ss 125, ff -40 and the extracted view at tt 27; recorded 2026-12-17 08:20 UTC, commit 269bc4c+changes).
+<!-- end of unmet rows -->
+
+Hand-over views (the brief's four), each a file or missing with the reason:
+
+| block | symbol | LEF | Verilog | datasheet |
+|---|---|---|---|---|
+| `ixsteer` | `blocks/ixsteer/views/ixsteer.sym` | `blocks/ixsteer/views/ixsteer.lef` | `blocks/ixsteer/views/ixsteer.v` | `blocks/ixsteer/datasheet.md` |
+| `ixsteer6` | `blocks/ixsteer6/views/ixsteer6.sym` | `blocks/ixsteer6/views/ixsteer6.lef` | `blocks/ixsteer6/views/ixsteer6.v` | missing: the datasheet comes from a full sign-off, which has not been run on the final design |
 
 ## Mixed-signal co-simulation (ixsteer6, issue M9)
 `make cosim BLOCK=ixsteer6` runs the Verilog of the digital part

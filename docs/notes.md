@@ -4,7 +4,7 @@
   diode-connected standard-Vt 14/5 pfet) left the IREF pin at 0.15 V at
   sf −40 °C, VDD 1.62 V, where no realistic sink is saturated. M6 moved the
   sources, the reference and the dummies to pfet_01v8_lvt (same W/L): the
-  pin sits at 0.58..1.34 V; the spec row iref_v holds ≥ 0.45 V (an nfet
+  pin sits at 0.575..1.341 V (ixsteer6: 0.583..1.356 V); the spec row iref_v holds ≥ 0.45 V (an nfet
   4/2 mirror's saturation knee, 0.38 V, + 70 mV), and bench/iref.spice
   runs the block from such a sink (docs/hand_analysis.md section 12). Costs:
   unit sigma 0.52 % instead of 0.39 % (the kit's low-Vt A_VT is 1.9 ×), and
@@ -183,3 +183,40 @@ at these spacings).
   faster, glitch 3.5 pV·s off); `option bypass=1` (1.4 × faster device
   load, but the staircase's DC currents moved by 370 nA, 0.07 LSB, at
   code 37); `method=gear` (slower).
+
+## Checks of what is claimed (issues 17–21)
+- **Unmet rows are a committed list.** `make signoff` no longer stops at
+  the check: every row, view, corner and supply the full form did not meet
+  or did not measure goes into `docs/unmet.tsv` (`flow/check.tcl -unmet`,
+  `flow/signoff.tcl -record`), the README's "Sign-off state" is rewritten
+  from it, and the sign-off is complete only when the list has no row of
+  the block. CI prints the list on every run and fails when a block's
+  record is not of the committed design (fingerprints of the schematic
+  netlists and of the Magic RC extraction, comments aside). What CI cannot
+  do: rerun the 12 corners its short form leaves out. A row met at such a
+  corner can only be missed after a change of the design (the fingerprint
+  then fails CI until `make signoff` is rerun) or of the benches (CI's own
+  corners, and the committed documents' agreement with them, see the next
+  item).
+- **Generated documents carry the design they describe** (a design line,
+  `ix::design_line`) and `tests/test_docs_current.tcl` holds them to the
+  committed design and to CI's own figures at its corners (datasheet typ
+  column and min..max with stated tolerances; the mismatch study run for
+  run, same seed). It found the mismatch study of an earlier design (run 0
+  at tt_mm 27: |DNL| 0.0288 in the study, 0.0254 measured) and a datasheet
+  whose Monte Carlo column disagreed with the study (0.0596 vs 0.0831).
+- **What a run simulated is recorded and held** (`flow/char/audit.tcl`): a
+  witness nfet and pfet in every characterisation deck, solved in the
+  same process, against the checker's own deck at the corner's section and
+  temperature (tt/ss/ff/sf/fs differ by 5–40 %, 27 vs 125 °C by ~20 % and
+  more), the DUT's netlist and its parasitics, loads, sources, stimulus
+  period and edges against `spec::conditions`. Not covered: the
+  co-simulation's decks (flow/cosim/ writes its own, checked by
+  `flow/cosim/deckcheck.tcl` for the d_cosim instance only), and the
+  Monte Carlo's decks only by text (no witness: their trimmed model file
+  keeps only the DUT's bins; a witness of the unit's own size in a
+  mismatch-free wrapper would close it).
+- **The brief's rows are data** (`flow/brief_rows.tsv`, the case
+  c-brief-rows): each brief limit is tagged on the row(s) that hold it
+  (`briefrow`); a dropped row or a looser limit fails `flow/check.tcl` and
+  `tests/test_brief_rows.tcl` (which plants every limit 1 % looser).

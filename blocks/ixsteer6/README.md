@@ -1,4 +1,4 @@
-# ixsteer6 — 6-bit segmented current-steering DAC (issue M8, circuit design)
+# ixsteer6 — 6-bit segmented current-steering DAC (issue M8)
 
 ```
 .subckt ixsteer6 VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN
@@ -9,11 +9,22 @@ steers 63 × 5 µA = 315 µA to OUTP. 3 binary LSBs + 3 thermometer-decoded
 MSBs (7 elements of 8 units), a flip-flop in front of each of the ten
 switch-driver lines. Design and numbers: `docs/ixsteer6_hand_analysis.md`.
 
-Layout and the shared flow's integration are not part of this folder yet
-(the hand analysis, section 13, lists what the flow must learn).
+The block runs on the shared flow like ixsteer (`make ... BLOCK=ixsteer6`:
+layout, DRC, LVS, extraction, characterisation, Monte Carlo, faults,
+views, co-simulation); its sign-off state, the rows it does not meet and
+its hand-over views are in the top README ("Sign-off state").
+`tests/test_docs_current.tcl` fails when a file of this folder is not in
+the table below.
 
 | file | what |
 |---|---|
+| `block.tcl` | the descriptor the shared flow reads (pins, bits, segmentation, clock, benches, CI form, Monte Carlo, co-simulation) |
+| `spec.tcl` | the specification table (limits and their reasons; bench conditions) |
+| `layout.tcl` | layout parameters, map and top procedure for the generator library `layout/` (docs/layout.md) |
+| `faults.tcl` | the planted faults (`make faults BLOCK=ixsteer6`) |
+| `datasheet.tcl` | the datasheet's words (`flow/views/datasheet.tcl`) |
+| `pex_explain.tcl` | why Magic and klayout-pex differ here (`make kpex`) |
+| `extraction.md` | generated from the extracted netlists (`make extraction-doc`; CI checks it) |
 | `netlist/ixsteer6.spice` | the top (contract pins), includes the cells below |
 | `netlist/ixsteer6_core.spice` | analog part: reference (2 legs + replica switches), 63 units, load pads, 40 dummies; driven by the retimed lines B0..B2, T1..T7 (the d_cosim boundary of M9) |
 | `netlist/ixsteer6_digital.spice` | clock buffer, decoder, 10 flip-flops |
