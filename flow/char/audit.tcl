@@ -238,13 +238,16 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
         set d [lindex $duts 0]
         foreach p $pins n [lrange $d 1 end-1] { dict set pinnode $p $n }
     }
-    foreach {pin key} {VDD vdd IREF iref} {
+    # the supply: the voltage sources on the VDD pin; the reference: the
+    # current sources on the IREF pin (a bench's other sources hanging off
+    # VDD, e.g. the sink mirror's feed, are not the supply)
+    foreach {pin key type} {VDD vdd v IREF iref i} {
         if {![dict exists $pinnode $pin]} continue
         set n [dict get $pinnode $pin]
         set vals {}
         foreach e $top {
             set t [string index [lindex $e 0] 0]
-            if {$t ni {v i} || $n ni [lrange $e 1 2]} continue
+            if {$t ne $type || $n ni [lrange $e 1 2]} continue
             lappend vals [audit::dc_of [lrange $e 3 end]]
         }
         dict set out setup_$key [join $vals ,]
