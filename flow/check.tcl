@@ -18,11 +18,11 @@
 #                                    flow/signoff.tcl)
 # Without -metrics it also holds the table itself against the brief's rows
 # (spec::against_brief: no brief row dropped, no limit looser than the
-# brief's), then the set-up of every characterised run it holds (without -metrics):
-# the models and temperature the deck really simulated, the view's netlist
-# and the bench conditions against the table's spec::conditions
-# (flow/char/audit.tcl). A run whose set-up is not the one its name
-# says fails, whatever its figures.
+# brief's), then the set-up of every run it holds: the models and
+# temperature the deck really simulated, the view's netlist and the bench
+# conditions against the table's spec::conditions (flow/char/audit.tcl).
+# A run whose set-up is not the one its name says fails, whatever its
+# figures.
 # Prints one line per spec row and view: brief figure, our limit, worst value
 # over the corners, where it occurs and the margin. Exit 1 on any violation,
 # on any missing metric (a corner that did not report it), and on any run
