@@ -152,7 +152,14 @@ be missed now) and the whole list before the summary line.
 (datasheet, mismatch study, extractor comparison) to the committed design
 (the same fingerprints) and to this run's own figures at its corners
 (datasheet: typ column and min..max; mismatch study: run for run, same
-seed), and the hand-over table below to the files.
+seed), the README's IREF range to the datasheets, and the hand-over table
+below to the files. `tests/test_brief_rows.tcl` holds every block's table
+to the brief's rows (the shared case `c-brief-rows` when the checkout sits
+beside it, else `flow/brief_rows.tsv`), and plants each limit 1 % looser;
+`tests/test_ixsteer_audit.tcl` plants set-up errors (typical models under
+a corner's name, another temperature, an "extracted" view without
+parasitics, half the load capacitance, half the sample rate) and must see
+each one fail the check.
 
 ## Sign-off state
 `make signoff` writes every row its full form did not meet or did not
