@@ -16,8 +16,14 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root flow common.tcl]
 source [ix::tool spec.tcl]
-set shared [file normalize [file join $root .. shared cases c-brief-rows brief_rows.tsv]]
-set rows [expr {[file exists $shared] ? $shared : [file join $root flow brief_rows.tsv]}]
+# the shared cases: $IX_SHARED_CASES, else beside the checkout, else the
+# workplace's folder
+set rows [file join $root flow brief_rows.tsv]
+foreach d [list [expr {[info exists ::env(IX_SHARED_CASES)] ? $::env(IX_SHARED_CASES) : ""}] \
+               [file join $root .. shared cases] /work/shared/cases] {
+    set f [file join $d c-brief-rows brief_rows.tsv]
+    if {$d ne "" && [file exists $f]} { set rows [file normalize $f]; break }
+}
 puts "brief rows: $rows"
 set work [file join $root build tests brief]
 file delete -force $work; file mkdir $work
