@@ -8,6 +8,8 @@
 #         reached in earlier sign-offs), rewrites the README's section and
 #         exits 1 unless the list is empty for the block ("signoff
 #         complete" only then)
+#         (-commit REV: the commit the sign-off ran on, when it is not
+#         this checkout's HEAD)
 #   tclsh flow/signoff.tcl -record none -why TEXT
 #         records that the design has no full sign-off (every row not
 #         measured, TEXT says why)
@@ -20,8 +22,8 @@
 # one, and a row it met may be missed now (run make signoff BLOCK=name).
 source [file join [file dirname [info script]] common.tcl]
 
-array set opt [ix::opts {-record {} -why {} -check 0 -print 0 -list {} -readme {}} \
-    "tclsh flow/signoff.tcl (-record FILE|none ?-why TEXT? | -check 1 | -print 1) ?-block NAME? ?-list FILE? ?-readme FILE?"]
+array set opt [ix::opts {-record {} -why {} -check 0 -print 0 -list {} -readme {} -commit {}} \
+    "tclsh flow/signoff.tcl (-record FILE|none ?-why TEXT? ?-commit REV? | -check 1 | -print 1) ?-block NAME? ?-list FILE? ?-readme FILE?"]
 if {$opt(-list) eq ""} { set opt(-list) [file join $ix::root docs unmet.tsv] }
 if {$opt(-readme) eq ""} { set opt(-readme) [file join $ix::root README.md] }
 set cols {block metric view corner supply value limit margin best status}
@@ -128,8 +130,12 @@ if {$opt(-print)} {
 if {$opt(-record) ne ""} {
     set fp [ix::fingerprints]
     if {[dict get $fp ext] eq "none"} { ix::die "no extracted netlist of $b: run make extract first" }
-    set commit [expr {[catch {exec git -C $ix::root rev-parse --short HEAD} c] ? "none" : $c}]
-    if {![catch {exec git -C $ix::root status --porcelain --untracked-files=no} st] && $st ne ""} { append commit "+changes" }
+    if {$opt(-commit) ne ""} {
+        set commit $opt(-commit)
+    } else {
+        set commit [expr {[catch {exec git -C $ix::root rev-parse --short HEAD} c] ? "none" : $c}]
+        if {![catch {exec git -C $ix::root status --porcelain --untracked-files=no} st] && $st ne ""} { append commit "+changes" }
+    }
     set head [list "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" "commit $commit" \
         "sch [dict get $fp sch]" "ext [dict get $fp ext]"]
     set old [expr {[dict exists $d $b rows] ? [dict get $d $b rows] : {}}]
