@@ -74,7 +74,8 @@ foreach line [split $chk \n] {
 }
 if {![dict size $verdict]} { puts "datasheet: flow/check.tcl gave no verdicts:\n$chk" }
 # the runs' set-up (flow/char/audit.tcl) and the table against the brief
-set setup_text [expr {[regexp {set-up of (\d+) runs: (\d+) as named, (\d+) not} $chk -> sn sok sbad]
+set setup_ok [expr {[regexp {set-up of (\d+) runs: (\d+) as named, (\d+) not} $chk -> sn sok sbad] && $sbad == 0}]
+set setup_text [expr {[info exists sbad]
     ? "Bench set-up (models, temperature, netlist, fixture; flow/char/audit.tcl): $sok of $sn runs as named[expr {$sbad ? ", **$sbad not** (flow/check.tcl lists them)" : ""}]." : "Bench set-up: **not checked** (no verdict from flow/check.tcl)."}]
 set brief_text [expr {[regexp -line {^the table against the brief's rows \(\S+\): (\S+)} $chk -> bv]
     ? "The table against the brief's rows (flow/brief_rows.tsv): $bv." : "The table against the brief's rows: **not checked**."}]
@@ -365,7 +366,12 @@ append D "Corner set: **$opt(-set)** ([llength $corners] corners: [join [lmap c 
 append D "min / max over those corners, typ = tt 27 C; sch = schematic, ext = extracted (Magic, extresist).\n"
 append D "Verdicts are flow/check.tcl's; \"missing\" means no measured value and is never a pass.\n"
 append D "**$nrow rows, [expr {$nrow - $nbad}] pass in every view, $nbad with a FAIL or missing value.**\n"
-append D "$setup_text $brief_text\n\n$T\n"
+append D "$setup_text $brief_text\n"
+if {$nbad || !$setup_ok} {
+    append D "**Not signed off**: a block is signed off only when every row passes at every corner in both views\n"
+    append D "(`docs/unmet.tsv` lists each row, view, corner and supply its last full sign-off did not meet or measure).\n"
+}
+append D "\n$T\n"
 append D "### Conditions\n\n$C\n"
 append D "## IREF interface\n\n$I\n"
 if {[lsearch $ds::sections gain_psrr] >= 0} { append D "## Gain, supply rejection and output resistance\n\n$G\n" }
