@@ -3,7 +3,8 @@
 # rows? Every row of the brief's table (flow/brief_rows.tsv, or -rows
 # FILE) that names the block must be held by a row of the table
 # (blocks/<block>/spec.tcl, or -table FILE) on the same side, in the same
-# unit, with an equal or stricter limit (spec::against_brief).
+# unit, with an equal or stricter limit (spec::against_brief); and the
+# table's bench conditions must be the brief's (flow/brief_conditions.tsv).
 #   tclsh flow/brief.tcl ?-block NAME? ?-rows FILE? ?-table FILE?
 # One line per problem naming the brief's row; last line PASS/FAIL; exit 1
 # on any problem.
@@ -15,7 +16,10 @@ foreach k {-rows -table} {
 }
 if {$opt(-table) ne ""} { namespace eval spec [list variable table [file normalize $opt(-table)]] }
 source [ix::tool spec.tcl]
-set why [spec::against_brief $opt(-rows)]
+# the brief's conditions: flow/brief_conditions.tsv (the rows file of a
+# case carries none)
+set why [concat [spec::against_brief $opt(-rows)] \
+    [spec::conditions_against_brief [file join $ix::root flow brief_conditions.tsv]]]
 foreach w $why { puts "FAIL brief: $ix::block: $w" }
 set n [llength [lsearch -all -index 0 -exact [spec::brief_rows $opt(-rows)] $ix::block]]
 puts "[expr {[llength $why] ? "FAIL" : "PASS"}] brief: $ix::block's table ([file tail [file dirname $spec::table]]/[file tail $spec::table]) against $n rows of [file tail $opt(-rows)]: [llength $why] problem(s)"

@@ -10,7 +10,8 @@
 #         [-dut {sch NET ext NET}]  (the netlist each view must have run on;
 #                                    default: the block's schematic and its
 #                                    Magic RC extraction)
-#         [-brief FILE]             (the brief's rows, default flow/brief_rows.tsv)
+#         [-brief FILE]             (the brief's rows, default flow/brief_rows.tsv;
+#                                    its conditions: brief_conditions.tsv beside it)
 #         [-unmet FILE]             (writes every row, view and corner that
 #                                    failed or was not measured, one per
 #                                    line: metric view corner supply value
@@ -35,7 +36,9 @@ array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
     -brief [file join $ix::root flow brief_rows.tsv] -unmet {}] \
     "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE?"]
-if {![file exists $opt(-brief)]} { ix::die "no brief rows file $opt(-brief)" }
+foreach f [list $opt(-brief) [file join [file dirname $opt(-brief)] brief_conditions.tsv]] {
+    if {![file exists $f]} { ix::die "no brief file $f" }
+}
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
 
 # results: dict view -> "corner temp" -> metric -> value
@@ -145,7 +148,8 @@ foreach row $spec::rows {
 # above (flow/char/audit.tcl)
 set nsetup 0; set setupfail 0
 if {$opt(-metrics) eq ""} {
-    set bwhy [spec::against_brief $opt(-brief)]
+    set bwhy [concat [spec::against_brief $opt(-brief)] \
+        [spec::conditions_against_brief [file join [file dirname $opt(-brief)] brief_conditions.tsv]]]
     lappend lines "" "the table against the brief's rows ([file tail $opt(-brief)]): [expr {[llength $bwhy] ? "FAIL" : "pass"}]"
     foreach w $bwhy { lappend lines "brief  FAIL $w"; unmet (table) - * - - - - "looser than the brief: $w" }
     incr fails [llength $bwhy]

@@ -134,6 +134,24 @@ proc spec::against_brief {path} {
     return $why
 }
 
+# the bench conditions the brief states (flow/brief_conditions.tsv: key,
+# value, the brief's words) against the table's spec::conditions: returns
+# the problems, one line each naming the condition
+proc spec::conditions_against_brief {path} {
+    variable conditions
+    set why {}
+    foreach line [split [ix::slurp $path] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        lassign [split $line \t] k v words
+        if {![dict exists $conditions $k]} { lappend why "brief condition $k = $v ($words): the table states none"; continue }
+        set c [dict get $conditions $k]
+        if {![string is double -strict $c] || abs($c - $v) > 1e-9 * abs($v)} {
+            lappend why "brief condition $k = $v ($words): the table states $c"
+        }
+    }
+    return $why
+}
+
 # the table: blocks/<block>/spec.tcl, or the file a script names first
 # (spec::table, e.g. a planted copy in tests/test_brief_rows.tcl)
 if {![info exists spec::table]} { set spec::table [file join $ix::root blocks $ix::block spec.tcl] }

@@ -10,7 +10,10 @@
 #      of the table with only that limit moved 1 % looser than the brief's
 #      figure fails, naming the brief's row;
 #   3. a copy in which that row no longer holds the brief's quantity
-#      (its briefrow removed) fails, naming the brief's row.
+#      (its briefrow removed) fails, naming the brief's row;
+#   4. a copy whose spec::conditions moves one of the brief's conditions
+#      (flow/brief_conditions.tsv: load, supply, rate, reference) by 1 %
+#      fails, naming the condition.
 # No simulation; seconds.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -104,5 +107,22 @@ foreach r $brows {
     }
     incr n
 }
+# 4. the brief's conditions
+foreach b [ix::blocks] {
+    set table [file join $root blocks $b spec.tcl]
+    set text [ix::slurp $table]
+    foreach line [split [ix::slurp [file join $root flow brief_conditions.tsv]] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        lassign [split $line \t] k v
+        if {![regexp -indices "spec::conditions\[^\n\]*(?:\\\\\n\[^\n\]*)*\\m$k\\s+(\\S+)" $text -> vi]} {
+            check cond.$b.$k 0 "$table states no $k in spec::conditions"; continue
+        }
+        set f [file join $work ${b}_cond_$k.tcl]
+        ix::spit $f [string replace $text {*}$vi [format %.6g [expr {[string range $text {*}$vi] * 1.01}]]]
+        lassign [brief $b -table $f] rc out
+        check cond.$b.$k [expr {$rc == 1 && [string match "*brief condition $k = *" $out]}] "$k 1 % off: [lindex [split $out \n] 0]"
+    }
+}
+
 puts "test_brief_rows: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
 exit [expr {$nfail ? 1 : 0}]

@@ -88,7 +88,9 @@ corner and margin. A crashed or non-converged run, a missing metric or an
 unparsable value is a FAIL naming corner and bench. The check also holds
 the table itself against the brief's rows (`flow/brief_rows.tsv`, each
 row of the table tagged `briefrow`): a brief row dropped, or a limit
-looser than the brief's, fails it naming the row (`flow/brief.tcl`).
+looser than the brief's, fails it naming the row (`flow/brief.tcl`); so
+does a table whose bench conditions (`spec::conditions`) are not the
+brief's (`flow/brief_conditions.tsv`: 1.8 V, 2 kΩ ‖ 1 pF, 50 MS/s).
 
 What each run simulated is checked, not assumed (`flow/char/audit.tcl`):
 every deck carries a model witness (an nfet and a pfet of the kit at
