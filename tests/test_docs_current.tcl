@@ -21,8 +21,8 @@
 #             holds (img/ aside): a README that no longer describes its
 #             folder fails;
 #   iref      the README's IREF pin range of the block ("<block> lo..hi V")
-#             holds the datasheet's lowest and highest V(IREF) of both
-#             views (3 decimals, so within 0.0006 V), and the README's floor
+#             is the datasheet's lowest and highest V(IREF) of both views
+#             rounded to 3 decimals, and the README's floor
 #             ("≥ x V") lies at or below it, within 0.01 V;
 #   views     the README's hand-over table names, for every block, each of
 #             the four views (symbol, LEF, Verilog, datasheet) as a file that
@@ -203,7 +203,7 @@ if {[file exists $ds]} {
         check readme.iref 0 "README.md's IREF paragraph gives no '$b lo..hi V' range or no '≥ x V' floor"
     } else {
         set dlo [tcl::mathfunc::min {*}$lo]; set dhi [tcl::mathfunc::max {*}$hi]
-        set ok [expr {abs($rlo - $dlo) <= 6e-4 && abs($rhi - $dhi) <= 6e-4 && $floor <= $dlo && $floor > $dlo - 0.01}]
+        set ok [expr {[format %.3f $dlo] eq $rlo && [format %.3f $dhi] eq $rhi && $floor <= $dlo && $floor > $dlo - 0.01}]
         check readme.iref $ok "README: $b $rlo..$rhi V, floor ≥ $floor V; datasheet: $dlo..$dhi V"
     }
 }
