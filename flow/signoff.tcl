@@ -134,7 +134,15 @@ if {$opt(-record) ne ""} {
         set commit $opt(-commit)
     } else {
         set commit [expr {[catch {exec git -C $ix::root rev-parse --short HEAD} c] ? "none" : $c}]
-        if {![catch {exec git -C $ix::root status --porcelain --untracked-files=no} st] && $st ne ""} { append commit "+changes" }
+        # sources changed since that commit (what the sign-off itself writes
+        # aside: the block's generated documents and plots, this list, README)
+        if {![catch {exec git -C $ix::root status --porcelain --untracked-files=no} st]} {
+            set gen {blocks/*/datasheet.md blocks/*/mismatch.md blocks/*/extraction.md blocks/*/extraction_compare.md blocks/*/img/* docs/unmet.tsv README.md}
+            foreach l [split $st \n] {
+                set f [string range $l 3 end]
+                if {$f ne "" && ![llength [lmap g $gen {expr {[string match $g $f] ? 1 : [continue]}}]]} { append commit "+changes"; break }
+            }
+        }
     }
     set head [list "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" "commit $commit" \
         "sch [dict get $fp sch]" "ext [dict get $fp ext]"]
