@@ -127,15 +127,20 @@ proc ix::bnet {} { return [ix::bpath netlist [ix::b netlist]] }
 proc ix::bld {args} { variable root; variable block; return [file join $root build $block {*}$args] }
 
 # fingerprints of the block's design: md5 of the schematic netlists
-# (blocks/<block>/netlist/*.spice) and of the Magic RC extraction, each
-# without comment and blank lines (a comment is not a new design; a device,
-# net or parasitic is). A sign-off record and every document generated from
-# measurements carry them (flow/signoff.tcl, tests/test_docs_current.tcl).
-# ext is "none" before the layout is extracted.
+# (blocks/<block>/netlist/*.spice, without comment and blank lines: a
+# comment is not a new design, a device or net is) and of the generated
+# layout (build/<block>/layout/<block>.gds, every record but the dates
+# of BGNLIB and BGNSTR). The layout and not its extraction: Magic writes
+# the same GDS on every run, but its extracted netlist lists the
+# couplings in another order, names some nets after another of their
+# labels and rounds a few in the last digit from run to run. A sign-off
+# record and every document generated from measurements carry them
+# (flow/signoff.tcl, tests/test_docs_current.tcl); gds is "none" before
+# the layout is generated.
 proc ix::fingerprints {} {
     set sch [ix::content_md5 [lsort [glob [ix::bpath netlist *.spice]]]]
-    set rc [ix::bld layout rc [ix::b subckt]_rc.spice]
-    return [list sch $sch ext [expr {[file exists $rc] ? [ix::content_md5 [list $rc]] : "none"}]]
+    set gds [ix::bld layout [ix::b subckt].gds]
+    return [list sch $sch gds [expr {[file exists $gds] ? [ix::gds_md5 $gds] : "none"}]]
 }
 proc ix::content_md5 {files} {
     set t ""
@@ -149,10 +154,32 @@ proc ix::content_md5 {files} {
     }
     return [lindex [exec md5sum << $t] 0]
 }
+# md5 of a GDS stream with the modification/access dates of the library
+# (BGNLIB, record type 0x01) and of every structure (BGNSTR, 0x05) left out
+proc ix::gds_md5 {path} {
+    set f [open $path rb]; set d [read $f]; close $f
+    set out [file join [file dirname $path] .fingerprint.gds]
+    set o [open $out wb]
+    set i 0; set n [string length $d]
+    while {$i + 4 <= $n} {
+        binary scan $d @${i}Sucu len rt
+        if {$len < 4} break
+        if {$rt == 1 || $rt == 5} {
+            puts -nonewline $o [string range $d $i [expr {$i + 3}]]
+        } else {
+            puts -nonewline $o [string range $d $i [expr {$i + $len - 1}]]
+        }
+        incr i $len
+    }
+    close $o
+    set h [lindex [exec md5sum $out] 0]
+    file delete $out
+    return $h
+}
 # the line a generated document carries to say which design it describes
 proc ix::design_line {} {
     set fp [ix::fingerprints]
-    return "<!-- design: sch [dict get $fp sch] ext [dict get $fp ext] (ix::fingerprints; tests/test_docs_current.tcl) -->"
+    return "<!-- design: sch [dict get $fp sch] gds [dict get $fp gds] (ix::fingerprints; tests/test_docs_current.tcl) -->"
 }
 
 # a folder outside the repository for run-time copies of the kit's files

@@ -7,8 +7,8 @@
 # For the block's generated documents (datasheet.md: make signoff;
 # mismatch.md: make mismatch-doc; extraction_compare.md: make kpex):
 #   design    the document's design line (ix::design_line) names the
-#             fingerprints of the current schematic netlists and Magic RC
-#             extraction (a generated document without one fails);
+#             fingerprints of the current schematic netlists and layout
+#             (a generated document without one fails);
 #   datasheet its typ (tt 27 C) column agrees with this run's tt 27 figures
 #             of both views, and this run's other corners lie within its
 #             min..max, within the tolerances below;
@@ -59,13 +59,13 @@ proc tol {row v} {
 }
 
 # ---- design lines -------------------------------------------------------------
-set want [regexp -inline {sch \S+ ext \S+} [ix::design_line]]
+set want [regexp -inline {sch \S+ gds \S+} [ix::design_line]]
 set docs {}
 foreach {f cmd} {datasheet.md "make signoff" mismatch.md "make mismatch-doc" extraction_compare.md "make kpex"} {
     set p [ix::bpath $f]
     if {![file exists $p]} continue
     lappend docs $f
-    set have [regexp -inline -line {^<!-- design: (sch \S+ ext \S+)} [ix::slurp $p]]
+    set have [regexp -inline -line {^<!-- design: (sch \S+ gds \S+)} [ix::slurp $p]]
     if {![llength $have]} {
         check design.$f 0 "blocks/$b/$f carries no design line: it cannot say which design it describes (regenerate: $cmd BLOCK=$b)"
     } else {

@@ -147,8 +147,8 @@ hour on two cores. `make signoff` runs every view at the 15 corners.
 
 CI also prints the sign-off state on every run: `flow/signoff.tcl -check`
 per block (the record in `docs/unmet.tsv` must be of the committed design:
-fingerprints of the schematic netlists and of the Magic RC extraction,
-comments aside; a record of another design fails, since a row it met may
+fingerprints of the schematic netlists, comments aside, and of the
+generated GDS, dates aside; a record of another design fails, since a row it met may
 be missed now) and the whole list before the summary line.
 `tests/test_docs_current.tcl` holds the committed generated documents
 (datasheet, mismatch study, extractor comparison) to the committed design

@@ -192,7 +192,10 @@ at these spacings).
   from it, and the sign-off is complete only when the list has no row of
   the block. CI prints the list on every run and fails when a block's
   record is not of the committed design (fingerprints of the schematic
-  netlists and of the Magic RC extraction, comments aside). What CI cannot
+  netlists, comments aside, and of the GDS, dates aside; not of the
+  extracted netlist: Magic lists its couplings in another order, names
+  some nets after another label and rounds a few values in the last digit
+  from run to run, while its GDS is the same). What CI cannot
   do: rerun the 12 corners its short form leaves out. A row met at such a
   corner can only be missed after a change of the design (the fingerprint
   then fails CI until `make signoff` is rerun) or of the benches (CI's own
