@@ -182,6 +182,16 @@ row of the block.
 * **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI measures the schematic at tt 27, ss 125, ff -40 and the extracted view at tt 27; recorded 2026-12-17 11:16 UTC, commit 6aa5179).
 <!-- end of unmet rows -->
 
+ixsteer6's full form was started on the final design on 2026-12-17 and
+stopped: one schematic corner (tt 125 °C) took 11 466 s of wall time on
+the shared 8-core machine, so its 15 corners × 2 views and the 30-run
+Monte Carlo of both views need a machine of their own for many hours.
+Expected there, not measured by the project: the schematic's glitch at
+ss −40 °C, 1.62 V (−20.4 pV·s against 20, measured once with the transient
+bench alone, docs/notes.md) and the extracted view's settling at the slow
+corners (an independent bench, issue 17: 15.02 ns at ss 125 °C and
+15.06 ns at ss −40 °C, 1.62 V, against 15 ns).
+
 Hand-over views (the brief's four), each a file or missing with the reason:
 
 | block | symbol | LEF | Verilog | datasheet |

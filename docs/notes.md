@@ -123,7 +123,15 @@ at these spacings).
   fs 125, ss 125, sf −40 (1.62 V): measured with the transient bench on
   the extracted netlist, but **the full sign-off form (15 corners × 3
   supplies) has not been run on this design**, so no ixsteer6 datasheet
-  is committed yet. sf −40 has the least margin (6 %).
+  is committed yet (docs/unmet.tsv records "no full sign-off"; the README
+  lists the datasheet as missing). A start on 2026-12-17 was stopped after
+  one schematic corner (tt 125 °C) took 11 466 s of wall time at low
+  priority beside other sign-off work on the 8 cores: the full form needs
+  a machine of its own for many hours. sf −40 has the least margin (6 %).
+- **Settling of the extracted view at the slow corners** (issue 17): an
+  independent bench reads 15.02 ns at ss 125 °C and 15.06 ns at ss −40 °C,
+  1.62 V (63→0, OUTN), against 15 ns, and agrees with ours within 0.03 ns
+  at tt 27. Expected to be an unmet row of ixsteer6's sign-off.
 - **The schematic's glitch at ss −40, 1.62 V is −20.4 pV·s** (limit 20):
   the binary lines' delay buffers compensate wiring the schematic does
   not have (hand analysis 7.2). `make test`'s schematic corners read
