@@ -59,7 +59,7 @@ proc tol {row v} {
 }
 
 # ---- design lines -------------------------------------------------------------
-set want [regexp -inline {sch \S+ gds \S+} [ix::design_line]]
+set want [lindex [regexp -inline {sch \S+ gds \S+} [ix::design_line]] 0]
 set docs {}
 foreach {f cmd} {datasheet.md "make signoff" mismatch.md "make mismatch-doc" extraction_compare.md "make kpex"} {
     set p [ix::bpath $f]

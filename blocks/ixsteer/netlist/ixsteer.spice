@@ -2,7 +2,7 @@
 * Interface contract (pin order): VDD VSS IREF D0 D1 D2 D3 D4 OUTP OUTN
 *   IREF  10 uA drawn OUT of this pin by the user (diode-connected reference);
 *         the pin sits at VDD - |Vgs(ref)|: 0.57..1.35 V over corners and
-*         1.62..1.98 V (measured 0.575 V at sf -40 C, 1.62 V .. 1.341 V at
+*         1.62..1.98 V (measured 0.575 V at sf -40 C, 1.62 V .. 1.340 V at
 *         fs 125 C, 1.98 V: datasheet, "IREF interface";
 *         docs/hand_analysis.md, section 12)
 *   D0    LSB; code 31 steers all 31 units to OUTP

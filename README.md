@@ -14,7 +14,7 @@ much, are under "Sign-off state" below.
 
 IREF: 10 µA drawn out of the pin by the user; the pin sits at VDD − |Vgs| of
 a diode-connected low-Vt reference: ≥ 0.57 V over corners and supplies
-(ixsteer 0.575..1.341 V, ixsteer6 0.583..1.356 V; lowest at sf −40 °C,
+(ixsteer 0.575..1.340 V, ixsteer6 0.583..1.356 V; lowest at sf −40 °C,
 1.62 V, highest at fs 125 °C, 1.98 V; each block's datasheet, "IREF
 interface"); the user's sink must stay saturated there. The gain is IREF's. D0 is the LSB;
 full scale steers every unit to OUTP. ixsteer6 samples D0..D5 on the rising

@@ -551,7 +551,7 @@ a mirror pair sigma(I)/I = 0.77 % -> single device 0.54 %; with gm/Id 5.49
 Bench `iref`: the nfet 4/2 mirror (diode fed by an ideal 10 uA) draws IREF.
 Its copy sits at Vds = V(IREF), its diode at Vgs ~0.75 V, so with
 gds/Id ~0.05 /V it delivers 10 uA x (1 + 0.05 (V(IREF) - Vgs)): 9.88 uA at
-V(IREF) = 0.575 V (sf -40, 1.62 V) .. 10.27 uA at 1.341 V (fs 125, 1.98 V).
+V(IREF) = 0.575 V (sf -40, 1.62 V) .. 10.27 uA at 1.340 V (fs 125, 1.98 V).
 The LSB follows it 1:1 (the gain is IREF's): lsb_sink_ua 9.88..10.38 uA,
 fs_sink_ua 306..322 uA over 15 corners x 3 supplies; limits as the brief's
 LSB/FS rows (9..11, 279..341 uA). The error is the user's sink's, and the
@@ -649,7 +649,7 @@ LSB, both rows FAIL.
 | iref_sens | 0.95..1.05 | ~0.99 | 0.991 (sf -40) | iref_leaker: 0.73 |
 | gain_sys_pct | <= 1.4 % | -0.04..+1.2 | 1.23 (fs 125, 1.98 V) | no_replica: -1.81 % |
 
-Changes to figures of sections 1-11: IREF pin 0.575..1.341 V (was
+Changes to figures of sections 1-11: IREF pin 0.575..1.340 V (was
 0.15..~0.8 V); unit sigma 0.52 % (was 0.39 %); gain error range
 -0.04..+1.23 % over all supplies (was -1.5..-0.1 %); compliance at
 1.62 V >= 1.04 V (was 1.18 V); INL into 2 kOhm <= 0.041 LSB at 1.62 V

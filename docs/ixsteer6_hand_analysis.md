@@ -59,7 +59,7 @@ Kit facts used are as in `docs/hand_analysis.md`:
 | glitch | ≤ ½ ixsteer's at the major carry and every segment boundary, same edges | **limit 13.4 pV·s** (½ × 26.7 pV·s, ixsteer measured by the same definition) (7) |
 | IDD | ≤ 0.4 mA average, clock + full-scale sine | kept; hand 336 µA typ., 352 µA worst corner, 385 µA with IREF + 10 % (12) |
 | area | ≤ 0.015 mm² | kept; estimate 0.0116 mm² (9) |
-| IREF pin | at least ixsteer's 0.575..1.341 V (measured) | 0.586..1.356 V (5) |
+| IREF pin | at least ixsteer's 0.575..1.340 V (measured) | 0.586..1.356 V (5) |
 | setup/hold | measured later | hand estimate only (6) |
 
 ## 2. Unit sizing: why 7.5/5 at 5 µA

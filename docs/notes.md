@@ -4,7 +4,7 @@
   diode-connected standard-Vt 14/5 pfet) left the IREF pin at 0.15 V at
   sf −40 °C, VDD 1.62 V, where no realistic sink is saturated. M6 moved the
   sources, the reference and the dummies to pfet_01v8_lvt (same W/L): the
-  pin sits at 0.575..1.341 V (ixsteer6: 0.583..1.356 V); the spec row iref_v holds ≥ 0.45 V (an nfet
+  pin sits at 0.575..1.340 V (ixsteer6: 0.583..1.356 V); the spec row iref_v holds ≥ 0.45 V (an nfet
   4/2 mirror's saturation knee, 0.38 V, + 70 mV), and bench/iref.spice
   runs the block from such a sink (docs/hand_analysis.md section 12). Costs:
   unit sigma 0.52 % instead of 0.39 % (the kit's low-Vt A_VT is 1.9 ×), and
