@@ -14,10 +14,11 @@ much, are under "Sign-off state" below.
 
 IREF: 10 µA drawn out of the pin by the user; the pin sits at VDD − |Vgs| of
 a diode-connected low-Vt reference: ≥ 0.57 V over corners and supplies
-(ixsteer 0.575..1.340 V, ixsteer6 0.583..1.356 V; lowest at sf −40 °C,
-1.62 V, highest at fs 125 °C, 1.98 V; each block's datasheet, "IREF
-interface"); the user's sink must stay saturated there. The gain is IREF's. D0 is the LSB;
-full scale steers every unit to OUTP. ixsteer6 samples D0..D5 on the rising
+(ixsteer 0.575..1.340 V, its datasheet, "IREF interface"; ixsteer6
+0.583..1.356 V, bench `iref` on the schematic at the 15 corners, no
+datasheet yet; lowest at sf −40 °C, 1.62 V, highest at fs 125 °C, 1.98 V);
+the user's sink must stay saturated there. The gain is IREF's. D0 is the
+LSB; full scale steers every unit to OUTP. ixsteer6 samples D0..D5 on the rising
 CLK edge and its output follows that edge.
 
 ## Set-up: two commands
@@ -55,11 +56,11 @@ regenerates and compares it, `-update 1` rewrites it).
 | folder | what |
 |---|---|
 | `blocks/<block>/` | what is the block's own: `block.tcl` (the descriptor the flow reads: pins, bits, segmentation, clock, LSB, benches, lines, co-simulation), `spec.tcl` (its specification table: the brief's figure beside our limit, the reason for each limit), `netlist/` (hand-written SPICE), `layout.tcl` (layout parameters, map, fault knobs, top procedure), `faults.tcl` (its planted faults), `datasheet.tcl` (its words in the datasheet), `views/` (xschem symbol + test schematic, LEF, behavioural Verilog), and what the flow generates for it: `datasheet.md`, `mismatch.md`, `extraction.md`, `extraction_compare.md`, `img/` |
-| `flow/` | the shared flow, tclsh: `common.tcl` (the one library: block layer, options, failure format), `check.tcl`, `faults.tcl` (fault engine), `lint.tcl`, `setup.tcl`, `jobs.tcl`, `spec.tcl`; by stage: `char/` (corner engine, decks, code application for clocked and unclocked blocks, metrics, glitch/SNDR figures), `mc/` (Monte Carlo), `phys/` (layout, DRC, LVS, extraction, pin order, well/guard, coupling, full-R comparison), `kpex/` (klayout-pex), `views/` (LEF, views check, datasheet, plots), `cosim/` (d_cosim + Verilator) |
+| `flow/` | the shared flow, tclsh: `common.tcl` (the one library: block layer, options, failure format, design fingerprints), `check.tcl`, `faults.tcl` (fault engine), `lint.tcl`, `setup.tcl`, `jobs.tcl`, `spec.tcl`, `brief.tcl` with `brief_rows.tsv` and `brief_conditions.tsv` (the brief's table and conditions as data), `signoff.tcl` (the unmet rows: `docs/unmet.tsv`); by stage: `char/` (corner engine, decks, code application for clocked and unclocked blocks, metrics, glitch/SNDR figures, `audit.tcl`: what each run simulated), `mc/` (Monte Carlo), `phys/` (layout, DRC, LVS, extraction, pin order, well/guard, coupling, full-R comparison), `kpex/` (klayout-pex), `views/` (LEF, views check, datasheet, plots), `cosim/` (d_cosim + Verilator) |
 | `bench/` | ngspice deck fragments shared by the blocks, filled from the descriptor (`@BITS@`, `@DCSWEEP@`, `@CLOCK@` …): `fixture`, `dc_transfer`, `compliance`, `iref`, `iref_sink`, `psrr`, `rout`, `iref_sens`, `setup_hold`, `transient` |
 | `layout/` | Magic Tcl generator library (`gen.tcl` runs it on a block's `layout.tcl`) |
 | `netlist/` | the mismatch-free device wrappers of the mismatch study |
-| `docs/` | hand analyses (`hand_analysis.md` ixsteer, `ixsteer6_hand_analysis.md`), layout notes, co-simulation, notes; `docs/hand/` the device studies they quote |
+| `docs/` | hand analyses (`hand_analysis.md` ixsteer, `ixsteer6_hand_analysis.md`), layout notes, co-simulation, notes, `unmet.tsv` (the rows each block's last full sign-off did not meet or measure); `docs/hand/` the device studies they quote |
 | `tests/` | test runner (`run.tcl`), unit tests, block tests (`test_<block>_*.tcl`); `tests/cases/` inputs we wrote |
 
 Everything generated goes to `build/<block>/` (git-ignored): GDS, .mag,
