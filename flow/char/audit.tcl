@@ -210,7 +210,7 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
     set sub [string tolower $sub]
     set duts [lsearch -all -inline -index end -exact $top $sub]
     if {[dict exists $st subckts $sub]} {
-        lassign [dict get $st subckts $sub] f nr nc
+        set f [lindex [dict get $st subckts $sub] 0]
         # a flat extraction holds its parasitics in the top subckt; a
         # hierarchical netlist in its children (counted over the file)
         set nr 0; set nc 0
@@ -272,6 +272,14 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
         dict set out setup_cload_$p $c
         dict set out setup_other_$p [expr {[llength $other] ? [join $other ,] : "none"}]
     }
+    return [dict merge $out [audit::stimulus $top [dict get $st control]]]
+}
+
+# the stimulus of a deck's top-level elements and control lines: data
+# period and edges (the data sources' pwl), the clock's pulse, the supply
+# values the control section sets
+proc audit::stimulus {top control} {
+    set out [dict create]
     # data stimulus: ramps of the data sources' pwl
     set starts {}; set edges {}
     foreach e $top {
@@ -316,7 +324,7 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
     }
     # supplies the control section sets
     set sup {}
-    foreach l [dict get $st control] {
+    foreach l $control {
         if {[regexp -nocase {^alter\s+vvdd\s+dc\s*=\s*(\S+)} $l -> v] && [audit::num $v] ne ""} { lappend sup [audit::num $v] }
         if {[regexp -nocase {^foreach\s+vsup\s+(.*)$} $l -> vs]} {
             foreach v $vs { if {[audit::num $v] ne ""} { lappend sup [audit::num $v] } }
