@@ -11,7 +11,9 @@
 * time) are computed by flow/char/metrics.tcl and flow/char/dynamic.tcl. The
 * engine sets tr_step, tr_max (finer in the full form), the stop time of
 * each supply's run (tr_stop_1v8, tr_stop_1v62, tr_stop_1v98: how far the
-* form takes it, stim::plan; tr_run_1v62 / tr_run_1v98 = 0: not at all) and the record's span (tr_rec_from, tr_rec_to:
+* form takes it, stim::plan; tr_run_1v8 / tr_run_1v62 / tr_run_1v98 = 0: not
+* in this deck: another part of the corner's run has it, or the form has
+* no run at that supply) and the record's span (tr_rec_from, tr_rec_to:
 * lead-in start to record end) for the average supply current.
 .control
 * ---- transient ----
@@ -19,6 +21,8 @@
 * timestep control must be tight (trtol 1, reltol 1e-4; flow/char/deck.tcl has
 * the measured comparison against a 5 ps reference run); set after every
 * reset, which restores the deck's options
+let tr_do = $tr_run_1v8
+if tr_do = 1
 alterparam vsup = 1.8
 reset
 option trtol=1 reltol=1e-4
@@ -31,6 +35,7 @@ let idd_avg = -tr_idd_avg * 1e3
 echo "@@ idd_tran_avg_ma $&idd_avg"
 destroy all
 delete all
+end
 let tr_do = $tr_run_1v62
 if tr_do = 1
 alterparam vsup = 1.62

@@ -105,10 +105,24 @@ foreach row $spec::rows {
         set worst {}; set at -; set why {}
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
         set cl [expected_corners $view $where]
-        # a supply-limit row in the short set: the block's supply corners
-        if {$opt(-set) eq "short" && [dict get $row vdd] ne "" && $opt(-corners) eq ""} {
-            set sc [lmap c [ix::ci supply_corners] {join $c " "}]
-            set cl [lmap c $cl {expr {[join $c " "] in $sc ? $c : [continue]}}]
+        # the short set: a supply-limit row at the block's supply corners
+        # on its supply views; a row of a bench at the corners where the
+        # view runs that bench (blocks/<block>/block.tcl, ci)
+        if {$opt(-set) eq "short" && $opt(-corners) eq "" && $where ni {mc layout}} {
+            set n0 [llength $cl]
+            if {[dict get $row vdd] ne ""} {
+                set sc [lmap c [ix::ci supply_corners] {join $c " "}]
+                set cl [lmap c $cl {expr {[join $c " "] in $sc && $view in [ix::ci supply_views] ? $c : [continue]}}]
+            }
+            if {[dict exists $row bench] && [dict get $row bench] in [ix::b benches]} {
+                set cl [lmap c $cl {expr {[dict get $row bench] in [ix::corner_benches $view $c] ? $c : [continue]}}]
+            }
+            if {$n0 && ![llength $cl]} {
+                lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
+                    [string range [dict get $row brief] 0 29] [limit_text $row] - - - "not on this view in the short form (block.tcl ci)"]
+                incr nform
+                continue
+            }
         }
         if {$where in {mc layout}} { set cl [dict keys $vd] }
         if {![llength $cl]} { lappend why "no results for view '$view'"; unmet $metric $view * - - [limit_text $row] - "not measured: no results for view $view" }
@@ -183,7 +197,7 @@ if {$opt(-metrics) eq ""} {
         }
     }
 }
-lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $npass rows pass, $fails rows fail[expr {$nform ? ", $nform sign-off rows not in the $opt(-set) form" : {}}][expr {$nsetup ? "; set-up of $nsetup runs: [expr {$nsetup - $setupfail}] as named, $setupfail not" : {}}]"
+lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $npass rows pass, $fails rows fail[expr {$nform ? ", $nform row(s) or view(s) of a row left to the sign-off (not in the $opt(-set) form)" : {}}][expr {$nsetup ? "; set-up of $nsetup runs: [expr {$nsetup - $setupfail}] as named, $setupfail not" : {}}]"
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }

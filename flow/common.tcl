@@ -34,9 +34,14 @@ namespace eval ix {
 #     tr_max_short  the transient bench's maximum step in the short form
 #             (default 200p; flow/char/deck.tcl)
 #     ci      what the CI short form (make test) runs of the block: the
-#             corners of the extracted view (ext_corners) and the corners
-#             that run the supply limits 1.62/1.98 V (supply_corners); the
-#             others run 1.8 V only (default for both: the CI corners)
+#             corners of the extracted view (ext_corners), the corners
+#             that run the supply limits 1.62/1.98 V (supply_corners) and
+#             the views that run them there (supply_views); the others
+#             run 1.8 V only (defaults: the CI corners, both views);
+#             corner_benches {{VIEW C T} {BENCH ..} ..}: a view and corner
+#             that runs only those benches (the rows of the others are
+#             held at the block's other CI corners); signoff_only: stages
+#             of make test that only make signoff runs for the block
 proc ix::blocks {} {
     variable root
     set l {}
@@ -98,14 +103,26 @@ proc ix::set_corners {set view} {
 # the block's CI choice (ci key) or its default, the CI corners
 proc ix::ci {key} {
     variable corners_short
-    return [dict get [dict merge [list ext_corners $corners_short supply_corners $corners_short] [ix::bd ci {}]] $key]
+    return [dict get [dict merge [list ext_corners $corners_short supply_corners $corners_short \
+        supply_views {sch ext} corner_benches {} signoff_only {}] [ix::bd ci {}]] $key]
 }
 # the form a corner of a characterisation runs in: full and short as
 # asked, except that a short-form corner outside the block's
-# supply_corners runs 1.8 V only (form "nominal": flow/char/stimulus.tcl)
-proc ix::corner_form {form ct} {
-    if {$form eq "short" && [lsearch -exact [lmap c [ix::ci supply_corners] {join $c " "}] [join $ct " "]] < 0} { return nominal }
+# supply_corners, or of a view outside its supply_views, runs 1.8 V only
+# (form "nominal": flow/char/stimulus.tcl)
+proc ix::corner_form {form ct {view {}}} {
+    if {$form ne "short"} { return $form }
+    if {[lsearch -exact [lmap c [ix::ci supply_corners] {join $c " "}] [join $ct " "]] < 0} { return nominal }
+    if {$view ne "" && $view ni [ix::ci supply_views]} { return nominal }
     return $form
+}
+# the benches a view runs at a corner in the short form: the block's, or
+# those the ci key's corner_benches names for that view and corner
+proc ix::corner_benches {view ct} {
+    foreach {k b} [ix::ci corner_benches] {
+        if {[lindex $k 0] eq $view && [join [lrange $k 1 2] " "] eq [join $ct " "]} { return $b }
+    }
+    return [ix::b benches]
 }
 # does the block take a per-block stage (make target)? Returns "" when it
 # does, else the reason why not (printed by flow/stage.tcl and tests/run.tcl)
@@ -118,6 +135,10 @@ proc ix::takes {stage} {
     # make signoff only)
     if {$stage eq "mc-ext-ci" && [dict exists $desc mc ci_ext_runs] && [dict get $desc mc ci_ext_runs] == 0} {
         return "blocks/$block/block.tcl: mc ci_ext_runs 0 (the extracted view's Monte Carlo runs in make signoff)"
+    }
+    # a make test step the block leaves to make signoff (ci signoff_only)
+    if {[string match *-ci $stage] && [string range $stage 0 end-3] in [ix::ci signoff_only]} {
+        return "blocks/$block/block.tcl: ci signoff_only (make [string range $stage 0 end-3] runs it; make signoff)"
     }
     return ""
 }

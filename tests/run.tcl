@@ -50,8 +50,8 @@ set final {
 # device, reproducibility, trimmed models, a planted mismatch fault) run
 # once, on ixsteer (the final steps).
 # Each names the stage (make target) it belongs to: a block whose
-# descriptor does not take that stage (a block without a co-simulation)
-# skips it (ix::takes; printed as SKIP, counted neither as passed nor as
+# descriptor does not take that stage (a block without a co-simulation;
+# a "-ci" stage the block's ci key leaves to make signoff) skips it (ix::takes; printed as SKIP, counted neither as passed nor as
 # failed).
 set perblock {
     layout         layout          {make layout}
@@ -62,9 +62,9 @@ set perblock {
     pinorder       pinorder        {make pinorder}
     coupling       coupling        {make coupling}
     lef            lef             {make lef}
-    rcfull         rcfull          {make rcfull}
-    extraction_doc extraction-doc  {tclsh flow/phys/extraction_doc.tcl -check 1}
-    kpex_quick     kpex-quick      {make kpex-quick}
+    rcfull         rcfull-ci       {make rcfull}
+    extraction_doc extraction-doc-ci {tclsh flow/phys/extraction_doc.tcl -check 1}
+    kpex_quick     kpex-quick-ci   {make kpex-quick}
     char_sch       char-sch        {make char-sch SET=short}
     char_ext       char-ext        {make char-ext SET=short}
     mc_short       mc              {tclsh flow/mc/mc.tcl -runs @MCRUNS@ -seed 1 -short 1 -jobs 3 -yield_min 10 -corners @MCCORNERS@}

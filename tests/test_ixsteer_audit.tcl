@@ -12,6 +12,8 @@
 #   period      the stimulus at 25 MS/s instead of 50
 #   witness     (no simulation) the deck's text names ss but the witness
 #               drew the typical currents
+#   part_lib    (no simulation) a corner run in parts, one of which loaded
+#               the typical models and drew their currents
 #   mc_lib      (no simulation) a Monte Carlo deck of ss_mm 125 that loaded
 #               tt_mm (the Monte Carlo's DC decks are held without witness)
 # Each planted run must fail the set-up check naming what is wrong; a
@@ -112,6 +114,23 @@ set tt [audit::reference tt 125]
 set s [dict merge $s [list setup_wit_n [dict get $tt n] setup_wit_p [dict get $tt p]]]
 set why [audit::hold sch ss 125 $s $spec::conditions {}]
 check witness [expr {[llength $why] == 2 && [string match "*witness drew*" [lindex $why 0]]}] [join $why "; "]
+
+# a corner run in parts (flow/char/deck.tcl, deck::parts), one of which
+# loaded the typical models (its deck and its witness): the parts are
+# held one by one, never the first alone
+set a [file join $work part_lib ss_125]
+file delete -force $a
+foreach pn {main tr_1v8} {
+    file mkdir [file join $a part_$pn]
+    foreach f {deck.spice ngspice.log tr_stim.spice} { file copy [file join $g sch ss_125 $f] [file join $a part_$pn $f] }
+}
+edit [file join $a part_tr_1v8 deck.spice] [list "sky130.lib.spice ss\n" "sky130.lib.spice tt\n"]
+set lf [file join $a part_tr_1v8 ngspice.log]
+set txt [ix::slurp $lf]
+foreach k {n p} { regsub -all -line "^@@audit wit_$k \\S+" $txt "@@audit wit_$k [dict get $tt $k]" txt }
+ix::spit $lf $txt
+set why [audit::hold sch ss 125 [dict merge $s [audit::of_run $a]] $spec::conditions {}]
+check part_lib [expr {[llength $why] == 3 && [string match "*model section 'ss|tt', not 'ss'*" [lindex $why 0]] && [string match "*parts of the run drew different n witness*" [lindex $why 1]]}] [join $why "; "]
 
 set m [dict merge $s {setup_lib tt_mm setup_temp 125}]
 set why [audit::hold mc ss_mm 125 $m $spec::conditions {} {witness cload period edge clk_period clk_edge supplies}]

@@ -10,13 +10,21 @@
 # 100 ps run (schematic, tt 27, 1.8 V; 200 ps: within 0.05), settling and
 # the record's figures likewise (docs/ixsteer6_hand_analysis.md 7); 1 ns
 # takes 0.8 x the time of 200 ps.
-# ci: the CI form (make test) of this block: the schematic at the three
-# CI corners (tt 27, ss 125, ff -40), the supply limits 1.62/1.98 V and
-# the extracted view at tt 27 only. A transient period of this block costs
-# ~6x ixsteer's (940 devices with the clock running every period; the
-# extracted view twice the schematic), and the whole form at the three
-# corners and both views does not fit the brief's hour on two cores
-# (docs/notes.md). make signoff runs all of it at the 15 corners.
+# ci: the CI form (make test) of this block holds every row at typical
+# and at two extreme corners: the typical corner on the extracted view
+# (tt 27, all three supplies: settling at 1.62 V has the least margin),
+# the extremes on the schematic (ss 125 and ff -40, 1.8 V); the
+# schematic at tt 27 runs its DC transfer and IREF benches only (the
+# views' model parameters). Measured on one core (2026-12-17): the 1.8 V
+# transient (settling, glitch, 64-point record) ~9 min on either view, a
+# supply limit's transient ~4 min, set-up/hold ~5 min, a staircase 2-3
+# min; the earlier form (the schematic's transient at tt 27 and its
+# supply limits too) did not end inside the brief's hour on two cores
+# (docs/notes.md). The reduced extraction's justification (rcfull, with
+# its document) and the klayout-pex quick form run for ixsteer in make
+# test (the same scripts); for this block in make signoff / make kpex
+# (the full-R staircase alone took 10 min). make signoff runs all of it
+# at the 15 corners.
 # mc: the unit source as the extractor writes it; the schematic's DC
 # transfer read on the analog core (sch_core: an operating point per code,
 # the retimed lines driven from the decoder's expected-output file,
@@ -61,7 +69,9 @@ set ix::desc {
     benches {dc_transfer iref setup_hold transient}
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     tr_max_short 1n
-    ci      {ext_corners {{tt 27}} supply_corners {{tt 27}}}
+    ci      {ext_corners {{tt 27}} supply_corners {{tt 27}} supply_views {ext}
+             corner_benches {{sch tt 27} {dc_transfer iref}}
+             signoff_only {rcfull extraction-doc kpex-quick}}
     netlist ixsteer6.spice
     mc {
         unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5

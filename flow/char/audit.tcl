@@ -191,8 +191,34 @@ proc audit::root {cls n} {
 # ---- the set-up of one run --------------------------------------------------
 # dict setup_* -> value of the run in dir (deck.spice, ngspice.log); sub
 # and pins: the DUT's subckt and its pins (default the block's; the
-# Monte Carlo of a clocked block's schematic runs its analog core)
+# Monte Carlo of a clocked block's schematic runs its analog core).
+# A corner run in parts (flow/char/deck.tcl, deck::parts: dir/part_*/, each
+# with its own deck and log) is held part by part: the supplies its
+# control sections set are joined, and every other item must be the same
+# in every part -- where parts differ the values are joined with "|", which
+# no check accepts (a part that loaded other models is caught like a
+# whole run that did).
 proc audit::of_run {dir {sub {}} {pins {}}} {
+    set pds [glob -nocomplain -type d [file join $dir part_*]]
+    if {![llength $pds]} { return [audit::of_deck $dir $sub $pins] }
+    set all [dict create]
+    foreach pd [lsort $pds] {
+        dict for {k v} [audit::of_deck $pd $sub $pins] { dict lappend all $k $v }
+    }
+    set out [dict create]
+    dict for {k vs} $all {
+        if {[llength $vs] != [llength $pds]} { lappend vs "(missing in a part)" }
+        if {$k eq "setup_supplies"} {
+            set nums [lsearch -all -inline -not -exact [split [join $vs ,] ,] ""]
+            set bad [lmap v $nums {expr {[string is double -strict $v] ? [continue] : $v}}]
+            dict set out $k [join [concat [lsort -real -unique [lmap v $nums {expr {[string is double -strict $v] ? $v : [continue]}}]] $bad] ,]
+        } else {
+            dict set out $k [join [lsort -unique $vs] |]
+        }
+    }
+    return $out
+}
+proc audit::of_deck {dir {sub {}} {pins {}}} {
     if {$sub eq ""} { set sub [ix::b subckt] }
     if {$pins eq ""} { set pins [ix::b pins] }
     set deck [file join $dir deck.spice]
@@ -369,7 +395,9 @@ proc audit::hold {view c t s conds dut {skip {}}} {
         foreach k {n p} {
             set v [audit::get $s setup_wit_$k]
             set r [dict get $ref $k]
-            if {![string is double -strict $v]} {
+            if {[string first | $v] >= 0} {
+                lappend why "the parts of the run drew different $k witness currents ([string map {| " / "} $v] A)"
+            } elseif {![string is double -strict $v]} {
                 lappend why "no $k witness current in the log"
             } elseif {abs($v - $r) > $audit::wit_tol * abs($r)} {
                 lappend why [format "the %s witness drew %.5g A where the kit's %s models at %s C give %.5g A (%+.1f %%)" \

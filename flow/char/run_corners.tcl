@@ -6,7 +6,8 @@
 #         [-dcsup {1.8 ...}]  (supplies of the DC transfer; default all three)
 #         [-collect 1]   (no simulation: recompute the metrics of the runs
 #                         already in <out>/<view>, e.g. after a metric change)
-# One ngspice process per corner (models loaded once), corners in parallel.
+# One ngspice process per corner and part (flow/char/deck.tcl, deck::parts:
+# models loaded once per process), all of them in parallel up to -jobs.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
 # view (replacing earlier rows of the same view). A run that crashes, does
 # not converge or does not reach its end marker gets the row run_ok 0 and
@@ -33,18 +34,24 @@ if {$opt(-benchdir) ne ""} { set deck::benchdir [file normalize $opt(-benchdir)]
 set jobs $opt(-jobs)
 if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
 
+# name of a part directory of a corner's run ("" for a run of one part)
+proc partname {dir pd} { return [expr {$pd eq $dir ? "" : [string range [file tail $pd] 5 end]}] }
 set queue {}
 foreach ct $corners {
     lassign $ct c t
     set dir [file normalize [file join $opt(-out) $opt(-view) ${c}_$t]]
+    set parts {}
     if {!$opt(-collect)} {
         file delete -force $dir
         # a short-form corner outside the block's supply corners: 1.8 V only
-        set form [ix::corner_form $opt(-form) $ct]
+        set form [ix::corner_form $opt(-form) $ct $opt(-view)]
         set deck::dc_supplies [expr {$form eq "nominal" ? {1.8} : $dcsup}]
-        deck::write $dir $opt(-dut) $c $t $form
+        # the short set: the benches the block's ci key gives this view and
+        # corner (unless -benches names them)
+        if {$opt(-benches) eq "" && $opt(-set) eq "short"} { set deck::benches [ix::corner_benches $opt(-view) $ct] }
+        set parts [deck::write $dir $opt(-dut) $c $t $form]
     }
-    lappend queue [list $c $t $dir]
+    lappend queue [list $c $t $dir $parts]
 }
 
 # one ngspice process per corner, polled through its exit-code file
@@ -59,16 +66,59 @@ if {$opt(-collect)} {
         file delete [file join $dir FAIL]
     }
 } else {
-    puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners, $jobs in parallel"
+    # every part of every corner is a job; the long ones first (the 1.8 V
+    # transient with its record, then the supply limits' staircase and
+    # transient), so that the short ones fill the other cores at the end
     set jl {}
-    foreach job $queue { lassign $job c t dir; lappend jl [list "$c $t" $dir] }
-    set res [mcjobs::run $jl $jobs]
+    foreach rank {tr_1v8 s_* *} {
+        foreach job $queue {
+            lassign $job c t dir parts
+            foreach pd $parts {
+                set pn [partname $dir $pd]
+                if {[string match $rank $pn] && [lsearch -exact -index 1 $jl $pd] < 0} { lappend jl [list [string trim "$c $t $pn"] $pd] }
+            }
+        }
+    }
+    puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners ([llength $jl] runs), $jobs in parallel"
+    set res [dict create]
+    dict for {name v} [mcjobs::run $jl $jobs] {
+        # results per corner: the worst exit code of its parts
+        set ct [lrange $name 0 1]
+        set rc [expr {[dict exists $res $ct] ? max([lindex [dict get $res $ct] 0], [lindex $v 0]) : [lindex $v 0]}]
+        dict set res $ct [list $rc 0]
+        dict set res $name $v
+    }
+    # a corner run in parts: its logs joined (part by part) into the
+    # corner's ngspice.log, its waveform files moved up beside it
+    foreach job $queue {
+        lassign $job c t dir parts
+        if {[llength $parts] < 2} continue
+        set log ""
+        foreach pd $parts {
+            set pn [partname $dir $pd]
+            set lf [file join $pd ngspice.log]
+            append log "* ==== part $pn ====\n" [expr {[file exists $lf] ? [ix::slurp $lf] : ""}] "\n"
+            foreach w [glob -nocomplain -directory $pd tr_wave*.txt] { file rename -force $w [file join $dir [file tail $w]] }
+        }
+        ix::spit [file join $dir ngspice.log] $log
+        ix::spit [file join $dir ngspice.rc] "[lindex [dict get $res "$c $t"] 0]\n"
+    }
 }
 foreach job $queue {
-    lassign $job c t dir
-    set lf [file join $dir ngspice.log]
-    set log [expr {[file exists $lf] ? [ix::slurp $lf] : ""}]
-    set why [ix::log_problems $log [lindex [dict get $res "$c $t"] 0]]
+    lassign $job c t dir parts
+    if {$opt(-collect)} { set parts [deck::part_dirs $dir] }
+    # each part's log held on its own (a part that stopped must not hide
+    # behind another part's end marker)
+    set why {}
+    foreach pd [expr {[llength $parts] > 1 ? $parts : [list $dir]}] {
+        set lf [file join $pd ngspice.log]
+        set log [expr {[file exists $lf] ? [ix::slurp $lf] : ""}]
+        set rcf [file join $pd ngspice.rc]
+        set rc [expr {[file exists $rcf] ? [string trim [ix::slurp $rcf]] : 255}]
+        if {![string is integer -strict $rc]} { set rc 255 }
+        set pn [expr {$pd eq $dir ? "" : "part [partname $dir $pd]: "}]
+        foreach w [ix::log_problems $log $rc] { lappend why "$pn$w" }
+    }
     if {[llength $why]} {
         ix::spit [file join $dir FAIL] "[join $why {; }]\n"
         puts "  FAIL $c $t: [join $why {; }]"
