@@ -20,11 +20,10 @@
 # supply limit's transient ~4 min, set-up/hold ~5 min, a staircase 2-3
 # min; the earlier form (the schematic's transient at tt 27 and its
 # supply limits too) did not end inside the brief's hour on two cores
-# (docs/notes.md). The reduced extraction's justification (rcfull, with
-# its document) and the klayout-pex quick form run for ixsteer in make
-# test (the same scripts); for this block in make signoff / make kpex
-# (the full-R staircase alone took 10 min). make signoff runs all of it
-# at the 15 corners.
+# (docs/notes.md). The klayout-pex quick form runs for ixsteer in make
+# test (the same script: its plumbing and device comparison); for this
+# block in make kpex (its 2.5D extraction alone takes ~4 min of one core).
+# make signoff runs all of the rest at the 15 corners.
 # mc: the unit source as the extractor writes it; the schematic's DC
 # transfer read on the analog core (sch_core: an operating point per code,
 # the retimed lines driven from the decoder's expected-output file,
@@ -71,7 +70,7 @@ set ix::desc {
     tr_max_short 1n
     ci      {ext_corners {{tt 27}} supply_corners {{tt 27}} supply_views {ext}
              corner_benches {{sch tt 27} {dc_transfer iref}}
-             signoff_only {rcfull extraction-doc kpex-quick}}
+             signoff_only {kpex-quick}}
     netlist ixsteer6.spice
     mc {
         unit_model sky130_fd_pr__pfet_01v8_lvt unit_w 7.5 unit_l 5

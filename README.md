@@ -69,9 +69,14 @@ corner, temp, metric, value) and `check.txt`.
 
 ## How the characterisation runs
 For each corner (tt, ss, ff, sf, fs × −40, 27, 125 °C) `flow/char/deck.tcl`
-writes one deck that loads the models once and runs the block's benches on
-one DUT instance; corners run in parallel, one ngspice process each
-(`num_threads=1`, KLU). An unclocked block is read in operating points; a
+writes the decks of the block's benches on one DUT instance, in parts that
+run side by side, each loading the models once (`deck::parts`: the 1.8 V
+transient alone, each supply limit's DC transfer and transient together,
+every other bench with the 1.8 V DC transfer; a run without the transient
+bench is one deck); corners and parts run in parallel, one ngspice process
+each (`num_threads=1`, KLU), and the parts' logs and waveforms are joined
+into the corner's run directory. Each part's log is held on its own (a part
+that stopped fails its corner) and so is each part's set-up (below). An unclocked block is read in operating points; a
 clocked block's flip-flops hold no defined state in an operating point, so
 its DC transfer is a clocked staircase (one transient per supply, each code
 read just before the next clock edge, `flow/char/codes.tcl`) and its set-up
@@ -99,7 +104,8 @@ fixed bias, solved in the same process as the benches), and each run
 records its `.lib` section, `.temp`, the witness currents, the netlist
 its DUT came from with its R and C count, the load on each output, the
 VDD and IREF sources, the data period and edges, the clock, and the
-supplies the benches set. `flow/check.tcl` holds them against the corner's
+supplies the benches set; a run in parts records each part's set-up and
+fails where two parts differ. `flow/check.tcl` holds them against the corner's
 name (the witness against the checker's own deck at that section and
 temperature), the view (`ext` must be the Magic RC extraction, with
 parasitics) and the bench conditions the table states
@@ -139,12 +145,19 @@ beyond that is its descriptor's `ci` key:
 | block | schematic | extracted view | supply limits 1.62/1.98 V | short MC |
 |---|---|---|---|---|
 | ixsteer | tt 27, ss 125, ff −40 | the same | every CI corner | 10 runs × 3 corners, both views |
-| ixsteer6 | tt 27, ss 125, ff −40 | tt 27 | tt 27 | 10 runs at tt_mm 27, schematic (on its analog core) |
+| ixsteer6 | ss 125, ff −40 (every bench); tt 27 DC transfer and IREF only | tt 27 (every bench) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
 
-ixsteer6's period costs about six times ixsteer's in ngspice (940 devices,
-the clock running every period; the extracted view twice the schematic):
-its whole form at three corners on both views would not fit the brief's
-hour on two cores. `make signoff` runs every view at the 15 corners.
+ixsteer6's CI form holds every row at typical on the extracted view and at
+the two extremes on the schematic; its rows at the supply limits on the
+extracted view at tt 27 only, and its transient and set-up/hold rows on the
+schematic at ss 125 and ff −40 only (the check prints the views it leaves
+to the sign-off). Its klayout-pex quick form runs in `make kpex` only (its
+`ci` key, `signoff_only`; the same script runs for ixsteer in CI). Measured on one core: ixsteer6's 1.8 V transient takes ~9
+min on either view, a supply limit's ~4 min, set-up/hold ~5 min, a
+staircase 2–3 min — 6 to 10 times ixsteer's (940 devices, the clock running
+every period); with the schematic's transient and supply limits at tt 27
+as well, and one deck per corner, `make test` took over 100 min on two
+cores. `make signoff` runs every view at the 15 corners.
 
 CI also prints the sign-off state on every run: `flow/signoff.tcl -check`
 per block (the record in `docs/unmet.tsv` must be of the committed design:
