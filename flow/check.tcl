@@ -31,6 +31,7 @@
 source [file join [file dirname [info script]] common.tcl]
 source [ix::tool spec.tcl]
 source [ix::tool audit.tcl]
+source [ix::tool stimulus.tcl]
 
 array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
@@ -116,6 +117,10 @@ foreach row $spec::rows {
             }
             if {[dict exists $row bench] && [dict get $row bench] in [ix::b benches]} {
                 set cl [lmap c $cl {expr {[dict get $row bench] in [ix::corner_benches $view $c] ? $c : [continue]}}]
+            }
+            # a figure of the transient's record: where the form has one
+            if {$metric in $stim::record_rows} {
+                set cl [lmap c $cl {expr {[ix::corner_form short $c $view] ne "spec" ? $c : [continue]}}]
             }
             if {$n0 && ![llength $cl]} {
                 lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \

@@ -37,7 +37,9 @@ namespace eval ix {
 #             corners of the extracted view (ext_corners), the corners
 #             that run the supply limits 1.62/1.98 V (supply_corners) and
 #             the views that run them there (supply_views); the others
-#             run 1.8 V only (defaults: the CI corners, both views);
+#             run 1.8 V only (defaults: the CI corners, both views), and
+#             those outside record_corners without the transient's record
+#             (its rows, stim::record_rows, held at the record corners);
 #             corner_benches {{VIEW C T} {BENCH ..} ..}: a view and corner
 #             that runs only those benches (the rows of the others are
 #             held at the block's other CI corners); signoff_only: stages
@@ -104,7 +106,7 @@ proc ix::set_corners {set view} {
 proc ix::ci {key} {
     variable corners_short
     return [dict get [dict merge [list ext_corners $corners_short supply_corners $corners_short \
-        supply_views {sch ext} corner_benches {} signoff_only {}] [ix::bd ci {}]] $key]
+        supply_views {sch ext} record_corners $corners_short corner_benches {} signoff_only {}] [ix::bd ci {}]] $key]
 }
 # the form a corner of a characterisation runs in: full and short as
 # asked, except that a short-form corner outside the block's
@@ -112,9 +114,12 @@ proc ix::ci {key} {
 # (form "nominal": flow/char/stimulus.tcl)
 proc ix::corner_form {form ct {view {}}} {
     if {$form ne "short"} { return $form }
-    if {[lsearch -exact [lmap c [ix::ci supply_corners] {join $c " "}] [join $ct " "]] < 0} { return nominal }
-    if {$view ne "" && $view ni [ix::ci supply_views]} { return nominal }
-    return $form
+    if {[ix::ci_has supply_corners $ct] && ($view eq "" || $view in [ix::ci supply_views])} { return short }
+    return [expr {[ix::ci_has record_corners $ct] ? "nominal" : "spec"}]
+}
+# is corner ct ({c t}) in the ci key's corner list
+proc ix::ci_has {key ct} {
+    return [expr {[lsearch -exact [lmap c [ix::ci $key] {join $c " "}] [join $ct " "]] >= 0}]
 }
 # the benches a view runs at a corner in the short form: the block's, or
 # those the ci key's corner_benches names for that view and corner
@@ -138,7 +143,7 @@ proc ix::takes {stage} {
     }
     # a make test step the block leaves to make signoff (ci signoff_only)
     if {[string match *-ci $stage] && [string range $stage 0 end-3] in [ix::ci signoff_only]} {
-        return "blocks/$block/block.tcl: ci signoff_only (make [string range $stage 0 end-3] runs it; make signoff)"
+        return "blocks/$block/block.tcl: ci signoff_only (make test leaves it to make [string range $stage 0 end-3])"
     }
     return ""
 }

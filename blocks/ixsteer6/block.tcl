@@ -10,12 +10,17 @@
 # 100 ps run (schematic, tt 27, 1.8 V; 200 ps: within 0.05), settling and
 # the record's figures likewise (docs/ixsteer6_hand_analysis.md 7); 1 ns
 # takes 0.8 x the time of 200 ps.
-# ci: the CI form (make test) of this block holds every row at typical
-# and at two extreme corners: the typical corner on the extracted view
-# (tt 27, all three supplies: settling at 1.62 V has the least margin),
-# the extremes on the schematic (ss 125 and ff -40, 1.8 V); the
-# schematic at tt 27 runs its DC transfer and IREF benches only (the
-# views' model parameters). Measured on one core (2026-12-17): the 1.8 V
+# ci: the CI form (make test) of this block holds its rows at typical and
+# at two extreme corners: the typical corner on the extracted view (tt
+# 27, all three supplies: settling at 1.62 V has the least margin), the
+# extremes on the schematic (ss 125 and ff -40, 1.8 V); the schematic at
+# tt 27 runs its DC transfer and IREF benches only (the views' model
+# parameters). The rows of the 64-point record (SNDR, SFDR, the SNDR
+# losses, the average supply current with the record running;
+# stim::record_rows) are held at typical only: at the extremes the
+# transient runs settling and glitch (what the record's figures are made
+# of, with the DC transfer held there too), and make signoff holds the
+# record at every corner and supply. Measured on one core (2026-12-17): the 1.8 V
 # transient (settling, glitch, 64-point record) ~9 min on either view, a
 # supply limit's transient ~4 min, set-up/hold ~5 min, a staircase 2-3
 # min; the earlier form (the schematic's transient at tt 27 and its
@@ -69,7 +74,7 @@ set ix::desc {
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     tr_max_short 1n
     ci      {ext_corners {{tt 27}} supply_corners {{tt 27}} supply_views {ext}
-             corner_benches {{sch tt 27} {dc_transfer iref}}
+             record_corners {{tt 27}} corner_benches {{sch tt 27} {dc_transfer iref}}
              signoff_only {kpex-quick}}
     netlist ixsteer6.spice
     mc {

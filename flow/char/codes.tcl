@@ -14,6 +14,7 @@
 namespace eval codes {
     variable Ts 20e-9      ;# staircase period (the 50 MS/s update period)
     variable edge 300e-12  ;# data and clock edges of the bench drivers
+    variable sh_steps 7    ;# bisection steps of set-up/hold (deck::build sets it per form)
 }
 
 # the bench's clock source for a clocked block (else ""): rising edges at
@@ -130,6 +131,11 @@ proc codes::sweep_clocked {vsups} {
 #   hold:   D_b (high since 0) falls th after tc; the old 1 must stay
 #           captured; the hold time is the smallest th that keeps it
 #           (over [-2, 2] ns, 7 steps: 31 ps)
+# The CI forms (short, nominal) bisect in 4 steps (188 / 250 ps): the
+# passing end is an upper bound of the set-up or hold time, so the rows'
+# 2 ns maximum is held with the coarser figure (ixsteer6: 0.05..0.16 ns
+# at 7 steps); 6 short transients per figure instead of 9 (each bisection
+# ~5 min of one core per corner at 7 steps).
 # (ok passes through a shell variable: `destroy all` removes the tran
 # plot and the vectors made in it.) Both ends of each interval are simulated first: a set-up that does not
 # fail at -1 ns or pass at 2 ns prints nothing (the figure is missing, a
@@ -139,7 +145,7 @@ proc codes::sweep_clocked {vsups} {
 # hold at 1.98 V (fastest); every corner of the run.
 #   @@ setup_d<b> <ns>     @@ hold_d<b> <ns>
 proc codes::setup_hold {} {
-    variable edge
+    variable edge; variable sh_steps
     if {[ix::b clock] eq ""} { return "* unclocked block: no set-up or hold\n" }
     set clk [string tolower [ix::b clock]]
     set nb [ix::b bits]; set lsb [ix::b lsb]
@@ -171,7 +177,7 @@ proc codes::setup_hold {} {
             append t "let x = $lo\n[join $trial \n]\nlet oklo = ok\n"
             append t "let x = $hi\n[join $trial \n]\nlet okhi = ok\n"
             append t "let lo = $lo\nlet hi = $hi\nlet it = 0\n"
-            append t "if okhi = 1\n if oklo = 0\n  while it < 7\n   let x = (lo + hi) / 2\n[join $trial \n]\n"
+            append t "if okhi = 1\n if oklo = 0\n  while it < $sh_steps\n   let x = (lo + hi) / 2\n[join $trial \n]\n"
             append t "   if ok = 1\n    let hi = x\n   else\n    let lo = x\n   end\n   let it = it + 1\n  end\n"
             append t "  let res = hi * 1e9\n  echo \"@@ ${kind}_d$b \$&res\"\n end\nend\n"
         }

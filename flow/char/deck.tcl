@@ -26,7 +26,7 @@ namespace eval deck {
     # A block may set its own short-form step (descriptor key tr_max_short):
     # ixsteer6's glitch impulses at 1 ns are within 0.06 pV.s of its 100 ps
     # run at every boundary (schematic, tt 27; docs/ixsteer6_hand_analysis.md)
-    variable tr_max  [list full 100p short [ix::bd tr_max_short 200p] nominal [ix::bd tr_max_short 200p]]
+    variable tr_max  [list full 100p short [ix::bd tr_max_short 200p] nominal [ix::bd tr_max_short 200p] spec [ix::bd tr_max_short 200p]]
     # how far each supply's run goes: flow/char/stimulus.tcl (stim::plan)
     # bench leakage of every node to ground (see deck::build)
     variable rshunt 1e12
@@ -103,6 +103,7 @@ proc deck::build {dut lib temp form {part {}}} {
     lassign $part pname benches dcsup trsup
     set keep $deck::dc_supplies
     set deck::dc_supplies $dcsup
+    set codes::sh_steps [expr {$form eq "full" ? 7 : 4}]
     set circ "\n* ==== bench/fixture.spice ====\n[deck::fill [ix::slurp [file join $benchdir fixture.spice]]]"
     set ctrl {}
     foreach b $benches {

@@ -37,12 +37,20 @@ namespace eval stim {
     # through settling and the glitch part (the rows that need the record
     # at 1.62/1.98 V are sign-off rows: spec row field forms). A CI
     # corner outside the block's supply corners (flow/common.tcl,
-    # ix::corner_form) runs 1.8 V only: form nominal
+    # ix::corner_form) runs 1.8 V only: form nominal; one outside its
+    # record corners too runs 1.8 V to the end of the glitch part: form
+    # spec (the record's rows, stim::record_rows, are held at the others)
     variable plan {
         full    {1.8 all 1.62 record 1.98 record}
         short   {1.8 record 1.62 spec 1.98 spec}
         nominal {1.8 record 1.62 none 1.98 none}
+        spec    {1.8 spec 1.62 none 1.98 none}
     }
+    # the rows whose figure comes from the record (flow/char/metrics.tcl,
+    # flow/char/dynamic.tcl): SNDR and SFDR at the end of the period, the
+    # mid-period and continuous-time SNDR losses, the average supply
+    # current while the record runs
+    variable record_rows {sndr_db sfdr_db idd_tran_avg_ma sndr_mid_loss_db sndr_ct_loss_db}
 }
 
 proc stim::ncodes {} { variable bits; return [expr {1 << $bits}] }

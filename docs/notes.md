@@ -161,36 +161,38 @@ at these spacings).
   stated tolerance and every netlist-derived word exactly.
 
 ## CI time (2 cores, the brief's hour)
-- **Measured 2026-12-17**: `.ci/run` on a fresh clone held to 2 cores
-  (`taskset -c 0,1`, other work on the other six) took **3263 s** on the
-  final design (64 passed, 0 failed; 3018 s earlier in the day); the CI
-  machine's last run took 1914 s. Inside the hour, not well inside:
-  ixsteer6's chain (its extracted transient at tt 27 at three supplies,
-  15–25 min on one core) is the critical path while ixsteer's chain
-  ends after ~20 min. An earlier attempt at a pool of workers over all
-  steps (the block chains' steps interleaved, the corner decks split by
-  supply) measured 33 min on 2 cores but was lost with its branch; it is
-  the next thing to do for CI time.
-- **The last CI try ran out of time** (over 2 h): ixsteer6's transient
-  bench at three corners × three supplies × two views, each supply
-  through the whole sequence, and its clocked staircases in every Monte
-  Carlo run. Measured here (one core): a 20 ns period of ixsteer6 costs
-  ~3 s on the schematic and ~6 s on the extracted view at the glitch
-  tolerances (trtol 1, reltol 1e-4), against ~0.6 s for ixsteer; a
-  64-code clocked staircase ~110 s (schematic).
-- **What changed** (README, "What make test runs"): the block chains run
-  side by side; the short form runs the record at 1.8 V only (the
-  sequence is now settling | glitch | record | sweep, so every run holds
-  the glitch rows); a clocked block's skewed steps are the major carry
-  only (its flip-flops retime the data: ±25 ps changed no boundary's
-  impulse by more than 0.06 pV·s); ixsteer6's short step is 1 ns (within
-  0.06 pV·s of 100 ps); ixsteer6's extracted view and supply limits at
-  tt 27 in CI; ixsteer6's schematic MC on its analog core (an operating
-  point per code instead of a staircase: 0.001 LSB apart at tt 27).
-- **Tried and not used**: ngspice's default tolerances on ixsteer6 (3 ×
-  faster, glitch 3.5 pV·s off); `option bypass=1` (1.4 × faster device
-  load, but the staircase's DC currents moved by 370 nA, 0.07 LSB, at
-  code 37); `method=gear` (slower).
+- **The landing of issues 17–21 took 5979 s on the CI machine** (the run
+  before it 2460 s). Measured here on a fresh clone of that commit held
+  to 2 cores: ixsteer's chain ended after ~36 min; ixsteer6's schematic
+  characterisation took 32 min (three one-deck corners, two of them at
+  1.8 V only) and its extracted tt 27 deck 31 min alone on one core while
+  the other core had nothing to do — 12 s short of the 2700 s run limit
+  of `flow/jobs.tcl` on a slower machine. Nothing of issues 17–21 made the
+  decks slower (the model witness's operating point: 107 vs 112 s on a
+  staircase, within run-to-run spread).
+- **Costs measured on one core** (ixsteer6, schematic / extracted view,
+  tt 27): the 1.8 V transient (settling, glitch, 64-point record, 2.03 µs
+  at trtol 1, reltol 1e-4) 543 s / ~520 s; a supply limit's transient
+  (0.71 µs) 210 s / 270 s; set-up/hold (36 short transients) 300 s /
+  316 s; a 64-code staircase 110 s / 152 s; the full-R comparison 167 s.
+- **What changed**: a corner's run is split into parts that run side by
+  side (`deck::parts`, README "How the characterisation runs"), so the
+  two cores stay busy to the end; ixsteer6's CI form holds typical on the
+  extracted view (all supplies) and the extremes on the schematic (1.8 V),
+  the schematic at tt 27 runs its DC transfer and IREF benches only;
+  ixsteer6's klayout-pex quick form is `make kpex`'s only.
+- **Tried and not used**: ngspice's default tolerances on ixsteer6's
+  transient (2.4 × faster over settling and glitch, but settling 9.26
+  instead of 10.32 ns and the fitted output pole 1.73 instead of 2.00 ns);
+  trtol 7 with reltol 1e-4, or reltol 1e-3 / 3e-4 with trtol 1 (1.1–1.6 ×
+  faster, settling 0.07–0.24 ns off, against a 0.2 ns margin at 1.62 V on
+  the extracted view); `.options bypass=1` (1.15 × faster, figures moved);
+  no KLU on the schematic (slower); earlier: `method=gear` (slower).
+- **Earlier measurements**: 3263 s (2 cores here, 2026-12-17 morning) and
+  1914 s / 2460 s on the CI machine for the design before issues 17–21,
+  whose decks are the same but for the witness; today the same commit's
+  decks ran about twice as long here. We did not find why (machine load
+  and speed differ between sessions); the figures below are today's.
 
 ## Checks of what is claimed (issues 17–21)
 - **Unmet rows are a committed list.** `make signoff` no longer stops at
