@@ -145,13 +145,19 @@ beyond that is its descriptor's `ci` key:
 | block | schematic | extracted view | supply limits 1.62/1.98 V | short MC |
 |---|---|---|---|---|
 | ixsteer | tt 27, ss 125, ff −40 | the same | every CI corner | 10 runs × 3 corners, both views |
-| ixsteer6 | ss 125, ff −40 (every bench); tt 27 DC transfer and IREF only | tt 27 (every bench) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
+| ixsteer6 | ss 125, ff −40 (every bench; the transient through settling and glitch, without the record); tt 27 DC transfer and IREF only | tt 27 (every bench) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
 
-ixsteer6's CI form holds every row at typical on the extracted view and at
-the two extremes on the schematic; its rows at the supply limits on the
-extracted view at tt 27 only, and its transient and set-up/hold rows on the
-schematic at ss 125 and ff −40 only (the check prints the views it leaves
-to the sign-off). Its klayout-pex quick form runs in `make kpex` only (its
+ixsteer6's CI form holds its rows at typical on the extracted view and at
+the two extremes on the schematic: its rows at the supply limits on the
+extracted view at tt 27 only, its transient and set-up/hold rows on the
+schematic at ss 125 and ff −40 only, and the rows of the 64-point record
+(SNDR, the SNDR losses, the average supply current with the record
+running: `stim::record_rows`) at typical only — at the extremes the
+transient stops after settling and glitch (form `spec`); the DC transfer
+and the glitch, of which SNDR is made, are held there. The check prints
+each row or view it leaves to the sign-off. In every CI form set-up and
+hold are bisected in 4 steps instead of 7 (the passing end, an upper
+bound, 188/250 ps coarse, held against the 2 ns limit). Its klayout-pex quick form runs in `make kpex` only (its
 `ci` key, `signoff_only`; the same script runs for ixsteer in CI). Measured on one core: ixsteer6's 1.8 V transient takes ~9
 min on either view, a supply limit's ~4 min, set-up/hold ~5 min, a
 staircase 2–3 min — 6 to 10 times ixsteer's (940 devices, the clock running

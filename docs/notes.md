@@ -178,9 +178,14 @@ at these spacings).
 - **What changed**: a corner's run is split into parts that run side by
   side (`deck::parts`, README "How the characterisation runs"), so the
   two cores stay busy to the end; ixsteer6's CI form holds typical on the
-  extracted view (all supplies) and the extremes on the schematic (1.8 V),
-  the schematic at tt 27 runs its DC transfer and IREF benches only;
-  ixsteer6's klayout-pex quick form is `make kpex`'s only.
+  extracted view (all supplies) and the extremes on the schematic (1.8 V,
+  the transient through settling and glitch: the record's rows at
+  typical only), the schematic at tt 27 runs its DC transfer and IREF
+  benches only; set-up/hold bisected in 4 steps in the CI forms;
+  ixsteer6's klayout-pex quick form is `make kpex`'s only. What this
+  gives up in CI: ixsteer6's SNDR, SNDR losses and record-time supply
+  current at ss 125 / ff −40, its schematic's supply limits, its
+  schematic's dynamic rows at tt 27 (all held by `make signoff`).
 - **Tried and not used**: ngspice's default tolerances on ixsteer6's
   transient (2.4 × faster over settling and glitch, but settling 9.26
   instead of 10.32 ns and the fitted output pole 1.73 instead of 2.00 ns);
