@@ -14,7 +14,9 @@
 * form takes it, stim::plan; tr_run_1v8 / tr_run_1v62 / tr_run_1v98 = 0: not
 * in this deck: another part of the corner's run has it, or the form has
 * no run at that supply) and the record's span (tr_rec_from, tr_rec_to:
-* lead-in start to record end) for the average supply current.
+* lead-in start to record end) for the average supply current, measured
+* when the 1.8 V run covers the record (tr_rec_1v8 = 1; form spec stops
+* after the glitch part).
 .control
 * ---- transient ----
 * glitch accuracy: the impulse is a few pV.s out of a 0.3 V waveform, so the
@@ -30,9 +32,12 @@ alter vvdd dc = 1.8
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v8 0 $tr_max
 wrdata tr_wave.txt v(outp) v(outn) i(vvdd)
+let tr_rec = $tr_rec_1v8
+if tr_rec = 1
 meas tran tr_idd_avg avg i(vvdd) from=$tr_rec_from to=$tr_rec_to
 let idd_avg = -tr_idd_avg * 1e3
 echo "@@ idd_tran_avg_ma $&idd_avg"
+end
 destroy all
 delete all
 end

@@ -150,6 +150,7 @@ proc deck::build {dut lib temp form {part {}}} {
         append text "set tr_run_$sfx = [expr {$v in $trsup && [stim::runs $form $v]}]\n"
         append text "set tr_stop_$sfx = [format %.4e [stim::stop_time [expr {[llength $parts] ? [lindex $parts end] : "spec"}]]]\n"
     }
+    append text "set tr_rec_1v8 = [expr {"record" in [stim::parts $form 1.8]}]\n"
     append text "set tr_rec_from = [format %.4e [stim::tu [stim::lead_start]]]\n"
     append text "set tr_rec_to = [format %.4e [stim::stop_time record]]\n"
     append text $ctrl
