@@ -199,10 +199,10 @@ proc audit::root {cls n} {
 # no check accepts (a part that loaded other models is caught like a
 # whole run that did).
 proc audit::of_run {dir {sub {}} {pins {}}} {
-    set pds [glob -nocomplain -type d [file join $dir part_*]]
+    set pds [audit::part_dirs $dir]
     if {![llength $pds]} { return [audit::of_deck $dir $sub $pins] }
     set all [dict create]
-    foreach pd [lsort $pds] {
+    foreach pd $pds {
         dict for {k v} [audit::of_deck $pd $sub $pins] { dict lappend all $k $v }
     }
     set out [dict create]
@@ -218,6 +218,9 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
     }
     return $out
 }
+# the part directories of a corner's run (flow/char/deck.tcl, deck::write;
+# none: the run is one deck in dir itself)
+proc audit::part_dirs {dir} { return [lsort [glob -nocomplain -type d [file join $dir part_*]]] }
 proc audit::of_deck {dir {sub {}} {pins {}}} {
     if {$sub eq ""} { set sub [ix::b subckt] }
     if {$pins eq ""} { set pins [ix::b pins] }

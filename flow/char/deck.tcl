@@ -160,7 +160,8 @@ proc deck::build {dut lib temp form {part {}}} {
 
 # write the decks + stimulus of one corner into dir; returns the list of
 # {part directory}: dir itself for a run of one part, else dir/part_<name>
-# for each (flow/char/run_corners.tcl joins them into dir)
+# for each (flow/char/run_corners.tcl joins them into dir; audit::part_dirs
+# finds them again)
 proc deck::write {dir dut lib temp form} {
     file mkdir $dir
     # the form tells the metrics which parts each supply's run covers
@@ -176,5 +177,3 @@ proc deck::write {dir dut lib temp form} {
     }
     return $dirs
 }
-# the part directories of a corner's run (none: the run is one part)
-proc deck::part_dirs {dir} { return [lsort [glob -nocomplain -type d [file join $dir part_*]]] }

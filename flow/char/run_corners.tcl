@@ -54,17 +54,16 @@ foreach ct $corners {
     lappend queue [list $c $t $dir $parts]
 }
 
-# one ngspice process per corner, polled through its exit-code file
+# one ngspice process per corner and part, polled through its exit-code file
+proc rc_of {pd} {
+    set rcf [file join $pd ngspice.rc]
+    set rc [expr {[file exists $rcf] ? [string trim [ix::slurp $rcf]] : 255}]
+    return [expr {[string is integer -strict $rc] ? $rc : 255}]
+}
 set t0 [clock seconds]
 if {$opt(-collect)} {
     puts "collecting view '$opt(-view)' at [llength $queue] corners (no simulation)"
-    set res [dict create]
-    foreach job $queue {
-        lassign $job c t dir
-        set rcf [file join $dir ngspice.rc]
-        dict set res "$c $t" [list [expr {[file exists $rcf] ? [string trim [ix::slurp $rcf]] : 255}] 0]
-        file delete [file join $dir FAIL]
-    }
+    foreach job $queue { file delete [file join [lindex $job 2] FAIL] }
 } else {
     # every part of every corner is a job; the long ones first (the 1.8 V
     # transient with its record, then the supply limits' staircase and
@@ -80,42 +79,35 @@ if {$opt(-collect)} {
         }
     }
     puts "characterising view '$opt(-view)' ($opt(-form) form) at [llength $queue] corners ([llength $jl] runs), $jobs in parallel"
-    set res [dict create]
-    dict for {name v} [mcjobs::run $jl $jobs] {
-        # results per corner: the worst exit code of its parts
-        set ct [lrange $name 0 1]
-        set rc [expr {[dict exists $res $ct] ? max([lindex [dict get $res $ct] 0], [lindex $v 0]) : [lindex $v 0]}]
-        dict set res $ct [list $rc 0]
-        dict set res $name $v
-    }
+    mcjobs::run $jl $jobs
     # a corner run in parts: its logs joined (part by part) into the
-    # corner's ngspice.log, its waveform files moved up beside it
+    # corner's ngspice.log, its waveform files moved up beside it, its exit
+    # code the worst of its parts'
     foreach job $queue {
         lassign $job c t dir parts
         if {[llength $parts] < 2} continue
-        set log ""
+        set log ""; set rc 0
         foreach pd $parts {
+            set rc [expr {max($rc, [rc_of $pd])}]
             set pn [partname $dir $pd]
             set lf [file join $pd ngspice.log]
             append log "* ==== part $pn ====\n" [expr {[file exists $lf] ? [ix::slurp $lf] : ""}] "\n"
             foreach w [glob -nocomplain -directory $pd tr_wave*.txt] { file rename -force $w [file join $dir [file tail $w]] }
         }
         ix::spit [file join $dir ngspice.log] $log
-        ix::spit [file join $dir ngspice.rc] "[lindex [dict get $res "$c $t"] 0]\n"
+        ix::spit [file join $dir ngspice.rc] "$rc\n"
     }
 }
 foreach job $queue {
     lassign $job c t dir parts
-    if {$opt(-collect)} { set parts [deck::part_dirs $dir] }
+    if {$opt(-collect)} { set parts [audit::part_dirs $dir] }
     # each part's log held on its own (a part that stopped must not hide
     # behind another part's end marker)
     set why {}
     foreach pd [expr {[llength $parts] > 1 ? $parts : [list $dir]}] {
         set lf [file join $pd ngspice.log]
         set log [expr {[file exists $lf] ? [ix::slurp $lf] : ""}]
-        set rcf [file join $pd ngspice.rc]
-        set rc [expr {[file exists $rcf] ? [string trim [ix::slurp $rcf]] : 255}]
-        if {![string is integer -strict $rc]} { set rc 255 }
+        set rc [rc_of $pd]
         set pn [expr {$pd eq $dir ? "" : "part [partname $dir $pd]: "}]
         foreach w [ix::log_problems $log $rc] { lappend why "$pn$w" }
     }
