@@ -33,9 +33,10 @@ set common {
     broken_netlist {tclsh tests/test_broken_netlist.tcl}
     centroid       {tclsh tests/centroid.tcl}
 }
-# after the blocks: the Monte Carlo machinery's own tests (draws per device,
+# the Monte Carlo machinery's own tests (draws per device,
 # reproducibility, trimmed models, a planted mismatch fault), once, on
-# ixsteer (they read its extracted netlist, made by its block steps)
+# ixsteer, after its block steps (they read its extracted netlist and its
+# short Monte Carlo)
 set final {
     mc_repro       {tclsh tests/test_mc_repro.tcl -block ixsteer}
     mc_draws       {tclsh tests/test_mc_draws.tcl -block ixsteer}
@@ -113,13 +114,15 @@ foreach b $blocks {
         set mcextruns [expr {[dict exists $mc ci_ext_runs] ? [dict get $mc ci_ext_runs] : $mcruns}]
         lappend steps $b:$name [string map [list @B@ build/$b @MCRUNS@ $mcruns @MCEXTRUNS@ $mcextruns @MCCORNERS@ [list $mccorners]] $cmd] $b
     }
+    # the Monte Carlo machinery's tests at the end of ixsteer's own steps
+    # (its chain ends well before ixsteer6's: they no longer wait for it)
+    if {$b eq "ixsteer"} { foreach {name cmd} $final { lappend steps $name $cmd $b } }
 }
-
-if {"ixsteer" in $blocks && !$chain} { foreach {name cmd} $final { lappend steps $name $cmd {} } }
 
 # Blocks in parallel: with more than one block, each block's steps run as
 # one chain (a child "tests/run.tcl -block B -chain"), the chains at the
-# same time, after the project steps and before the final ones. A chain
+# same time, after the project steps (ixsteer's chain ends with the Monte
+# Carlo machinery's tests). A chain
 # is a sequence of steps that mostly keep one core busy (DRC, extraction,
 # one ngspice process); two chains keep a 2-core machine busy. -serial
 # runs everything in one sequence.
