@@ -199,7 +199,7 @@ row of the block.
   | glitch_skew_ps | ext | fs 27 | 1.62 | 7.923 | x>=20 | -12.08 | 7.923 | unmet |
   | glitch_skew_ps | ext | fs 125 | 1.62 | 3.102 | x>=20 | -16.9 | 3.102 | unmet |
 
-* **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI measures the schematic at tt 27, ss 125, ff -40 and the extracted view at tt 27; recorded 2026-12-17 11:16 UTC, commit 6aa5179).
+* **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI holds typical on the extracted view (tt 27, three supplies) and the extremes on the schematic (ss 125, ff -40, 1.8 V); recorded 2026-12-17 18:45 UTC, commit ce88f8b).
 <!-- end of unmet rows -->
 
 ixsteer6's full form was started on the final design on 2026-12-17 and
