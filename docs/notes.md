@@ -193,11 +193,28 @@ at these spacings).
   faster, settling 0.07–0.24 ns off, against a 0.2 ns margin at 1.62 V on
   the extracted view); `.options bypass=1` (1.15 × faster, figures moved);
   no KLU on the schematic (slower); earlier: `method=gear` (slower).
+- **Measured after the changes** (fresh clone, 2 cores here, commit
+  066d433): **4344 s, 69 passed, 0 failed — still over the brief's hour**.
+  ixsteer's chain ended after 47 min; ixsteer6's after 69 min (its
+  full-R comparison 514 s, schematic characterisation 1313 s, extracted
+  1240 s, faults 387 s, co-simulation 305 s), then the Monte Carlo tests
+  (4 min, now inside ixsteer's chain: expected ~69 min, not measured).
+  What is left: the simulation work still fills both cores for most of
+  the run. Estimated from the per-run times above, its largest pieces
+  are ixsteer6's extracted tt 27 view (~29 core-min), ixsteer6's
+  schematic extremes (~18), and ixsteer's characterisation and faults
+  (~25). `times` in `.ci/run` could not measure the total: the
+  background ngspice runs are not its children. Reaching well inside the hour means
+  leaving more of ixsteer6 to the sign-off: for example its set-up/hold
+  and supply-limit staircases on the extracted view, or its schematic
+  extremes. Another option is a CI machine with more cores; the flow
+  spreads over any number (parts, corners, faults in parallel). Both
+  need a decision on what CI must hold. Not done here.
 - **Earlier measurements**: 3263 s (2 cores here, 2026-12-17 morning) and
   1914 s / 2460 s on the CI machine for the design before issues 17–21,
   whose decks are the same but for the witness; today the same commit's
   decks ran about twice as long here. We did not find why (machine load
-  and speed differ between sessions); the figures below are today's.
+  and speed differ between sessions).
 
 ## Checks of what is claimed (issues 17–21)
 - **Unmet rows are a committed list.** `make signoff` no longer stops at
