@@ -25,8 +25,9 @@
 # supply limit's transient ~4 min, set-up/hold ~5 min, a staircase 2-3
 # min; the earlier form (the schematic's transient at tt 27 and its
 # supply limits too) took over 100 min of make test on two cores, this
-# one 72 min (still over the brief's hour: docs/notes.md). The klayout-pex quick form runs for ixsteer in make
-# test (the same script: its plumbing and device comparison); for this
+# one 72 min (still over the brief's hour: docs/notes.md). The
+# klayout-pex quick form runs for ixsteer in make test (the same script:
+# its plumbing and device comparison); for this
 # block in make kpex (its 2.5D extraction alone takes ~4 min of one core).
 # make signoff runs all of the rest at the 15 corners.
 # mc: the unit source as the extractor writes it; the schematic's DC
