@@ -112,8 +112,7 @@ foreach row $spec::rows {
         if {$opt(-set) eq "short" && $opt(-corners) eq "" && $where ni {mc layout}} {
             set n0 [llength $cl]
             if {[dict get $row vdd] ne ""} {
-                set sc [lmap c [ix::ci supply_corners] {join $c " "}]
-                set cl [lmap c $cl {expr {[join $c " "] in $sc && $view in [ix::ci supply_views] ? $c : [continue]}}]
+                set cl [lmap c $cl {expr {[ix::corner_form short $c $view] eq "short" ? $c : [continue]}}]
             }
             if {[dict exists $row bench] && [dict get $row bench] in [ix::b benches]} {
                 set cl [lmap c $cl {expr {[dict get $row bench] in [ix::corner_benches $view $c] ? $c : [continue]}}]

@@ -43,9 +43,10 @@ foreach ct $corners {
     set parts {}
     if {!$opt(-collect)} {
         file delete -force $dir
-        # a short-form corner outside the block's supply corners: 1.8 V only
+        # a short-form corner outside the block's supply corners (or
+        # views): 1.8 V only, the DC transfer as the transient
         set form [ix::corner_form $opt(-form) $ct $opt(-view)]
-        set deck::dc_supplies [expr {$form eq "nominal" ? {1.8} : $dcsup}]
+        set deck::dc_supplies [expr {[stim::runs $form 1.62] || [stim::runs $form 1.98] ? $dcsup : {1.8}}]
         # the short set: the benches the block's ci key gives this view and
         # corner (unless -benches names them)
         if {$opt(-benches) eq "" && $opt(-set) eq "short"} { set deck::benches [ix::corner_benches $opt(-view) $ct] }
