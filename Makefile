@@ -24,7 +24,7 @@
 SHELL   := /bin/bash
 TCLSH   := tclsh
 BLOCKS  := $(patsubst blocks/%/block.tcl,%,$(wildcard blocks/*/block.tcl))
-PERBLOCK := signoff faults mc mc-ext mismatch-doc mc-bench datasheet layout drc lvs wellcheck extract pinorder lef png \
+PERBLOCK := signoff faults mc mc-ext mismatch-doc mc-bench datasheet layout drc lvs wellcheck placement extract pinorder lef png \
             char-sch char-ext check views rcfull coupling extraction-doc kpex kpex-quick \
             cosim
 SET     ?= full
@@ -88,7 +88,7 @@ MCSRC   := $(wildcard flow/mc/*.tcl) flow/char/metrics.tcl flow/jobs.tcl $(wildc
 # views and the datasheet are written, and the sign-off is complete (exit
 # 0) only when that list has no row of the block
 signoff: SET = full
-signoff: setup lint layout drc lvs wellcheck extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext
+signoff: setup lint layout drc lvs wellcheck placement extract pinorder coupling lef rcfull extraction-doc char-sch char-ext mc mc-ext
 	$(TCLSH) flow/check.tcl -views "sch ext" -set full -require "mc layout" -mcviews "mc mc_ext" -report $(B)/check.txt -unmet $(B)/unmet.tsv || true
 	$(MAKE) --no-print-directory views datasheet SET=full
 	$(TCLSH) flow/signoff.tcl -record $(B)/unmet.tsv
@@ -114,6 +114,11 @@ lvs: layout
 
 wellcheck: layout
 	$(TCLSH) flow/phys/wellcheck.tcl $(GDS)
+
+# the common-centroid placement of the generated layout: every unit traced
+# in the extraction to its data line, against the map (flow/phys/placement.tcl)
+placement: layout
+	$(TCLSH) flow/phys/placement.tcl $(GDS)
 
 extract: $(RC)
 

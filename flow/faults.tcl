@@ -29,9 +29,12 @@ set SCH [ix::bnet]
 #           the merged port from both drivers through 100 Ohm each), or
 #           {proc NAME}  f_NAME builds the faulty copy, returns a context, or
 #           {patch EDITS}  copies of the schematic netlists with edits
-#           {file regexp replacement}, each of which must hit
+#           {file regexp replacement}, each of which must hit, or
+#           {rewire {R1 C1} {R2 C2}}  a generator bug: a copy of the
+#           generator library whose switch rows read the lines of two
+#           array cells exchanged (the map and the array untouched)
 #   CHECKS: list of {CHECK EXPECT REASON}; CHECK is lvs, drc, wellcheck,
-#           lint, pinorder, {spec VIEW METRICS ?-step S? ?-stepkey K?
+#           lint, pinorder, placement, {spec VIEW METRICS ?-step S? ?-stepkey K?
 #           ?-benches B? ?-corner {C T}? ?-form full|short? ?-alsopass ROWS?
 #           ?-dcsup {1.8 ..}?} (-step: regexp the metric K, default
 #           dnl_worst_step, must match; -alsopass: rows that must pass in the
@@ -73,6 +76,30 @@ proc src_layout {name knob args} {
     set ctx [dict create dir $dir gds $dir/[ix::b subckt].gds]
     if {[lindex $args 0] eq "-merged"} { dict set ctx merged [lindex $args 1] }
     return $ctx
+}
+# a copy of the generator library (layout/) in the fault's folder whose
+# layout/block.tcl -- the switch rows and their data tracks, not the array
+# or the map -- reads the line of cell a for cell b and the other way
+# round: the two units are wired to each other's line (issue 28). The
+# netlist is the same, so LVS passes; only a trace of the layout sees it.
+proc src_rewire {name a b} {
+    set dir [file join $::B $name]
+    file delete -force $dir; file mkdir $dir/lib
+    foreach f [glob [file join $::R layout *.tcl]] { file copy $f $dir/lib }
+    set t [ix::slurp $dir/lib/block.tcl]
+    if {[regsub -all {\[ix::cell } $t {[ix::cell_wired } t] < 1} { error "layout/block.tcl reads no ix::cell: nothing to rewire" }
+    append t [string map [list @A@ $a @B@ $b] {
+# planted fault (flow/faults.tcl rewire): cells @A@ and @B@ exchanged
+proc ix::cell_wired {r c} {
+    set rc [list $r $c]
+    if {$rc eq {@A@}} { set rc {@B@} } elseif {$rc eq {@B@}} { set rc {@A@} }
+    return [ix::cell {*}$rc]
+}
+}]
+    ix::spit $dir/lib/block.tcl $t
+    set r [step tclsh [ix::tool layout.tcl] --lib $dir/lib --out $dir]
+    if {[lindex $r 0]} { error "generator failed for rewire $a $b: [lindex $r 1]" }
+    return [dict create dir $dir gds $dir/[ix::b subckt].gds]
 }
 # copies of the block's netlists (blocks/<block>/netlist/*.spice) with
 # edits {file regexp replacement}: every edit must hit at least once (a
@@ -123,6 +150,7 @@ proc need {ctx key what} {
 proc chk_lvs {ctx} { outcome [step tclsh [ix::tool lvs.tcl] [need $ctx gds GDS] $::SCH] lvs }
 proc chk_drc {ctx} { outcome [step tclsh [ix::tool drc.tcl] [need $ctx gds GDS]] drc }
 proc chk_wellcheck {ctx} { outcome [step tclsh [ix::tool wellcheck.tcl] [need $ctx gds GDS]] wellcheck }
+proc chk_placement {ctx} { outcome [step tclsh [ix::tool placement.tcl] [need $ctx gds GDS]] placement }
 proc chk_lint {ctx} { outcome [step tclsh [ix::tool lint.tcl] [need $ctx file "netlist file"]] lint }
 proc chk_pinorder {ctx} {
     upvar 1 ctx c
@@ -239,6 +267,8 @@ proc run_fault {entry} {
     if {[catch {
         if {[lindex $source 0] eq "layout"} {
             set ctx [src_layout $name {*}[lrange $source 1 end]]
+        } elseif {[lindex $source 0] eq "rewire"} {
+            set ctx [src_rewire $name {*}[lrange $source 1 end]]
         } else {
             file delete -force $dir; file mkdir $dir
             if {[lindex $source 0] eq "patch"} {

@@ -59,6 +59,7 @@ set perblock {
     drc            drc             {make drc}
     lvs            lvs             {make lvs}
     wellcheck      wellcheck       {make wellcheck}
+    placement      placement       {make placement}
     extract        extract         {make extract}
     pinorder       pinorder        {make pinorder}
     coupling       coupling        {make coupling}

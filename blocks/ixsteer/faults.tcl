@@ -14,6 +14,14 @@ fault gate_short_b34 "data buses D3 and D4 shorted on metal3 (layout)" {layout g
     {lvs fail {^FAIL lvs: LVS kit setup: net D4: nfet_01v8 gate 24 layout vs 16 schematic.*schematic net D3 has no layout net}}
     {{spec ext inl_lsb} fail {^inl_lsb ext \S+ FAIL }}
 }
+# issue 28: row r4's bit-4 unit (column 1) and bit-3 unit (column 2) wired
+# to each other's bit by the generator. Same netlist: LVS passes. The trace
+# of the extraction: bit 3's centroid at x 20.750, bit 4's at 21.875 um,
+# against 21.500 (the array centre) for every bit of the clean layout
+fault cc_wired_b34 "units r4c1 (bit 4), r4c2 (bit 3) wired to each other's bit (generator)" {rewire {4 1} {4 2}} {
+    {placement fail {^FAIL placement: ixsteer: bit 3 \(D3\): 8 units, at r4c1 not the map's r4c2; centroid \(20\.750, 52\.500\) um, the map's \(21\.500, 52\.500\): offset \(-0\.750, \+0\.000\) um; bit 4 \(D4\): 16 units, at r4c2 not the map's r4c1; centroid \(21\.875, 52\.500\) um, the map's \(21\.500, 52\.500\): offset \(\+0\.375, \+0\.000\) um$}}
+    {lvs pass {}}
+}
 fault poly_space_cut "poly spacing 0.17 below one source (layout)" {layout poly_space_cut} {
     {drc fail {^FAIL drc: DRC magic=[1-9]\d* klayout=[1-9]\d* rules: .*poly\.2}}
 }

@@ -28,6 +28,14 @@ fault decoder_stuck "decoder output T4 stuck at 0 (schematic)" {patch {
 fault decoder_stuck_lay "decoder output T4 tied to VSS (layout)" {layout decoder_stuck} {
     {lvs fail {^FAIL lvs: LVS kit setup: net VSS: .*nfet_01v8 gate 1 layout vs 0 schematic}}
 }
+# a unit of binary line B1 (r3c2) and one of unary element T5 (r3c1)
+# wired to each other's line by the generator (issue 28). Same netlist:
+# LVS passes. B1's two units move 6.0 um apart in x: its centroid 3.0 um
+# left of the array centre (44.0, 25.5); T5's (8 units) 0.75 um right
+fault cc_wired_b1t5 "units r3c1 (T5), r3c2 (B1) wired to each other's line (generator)" {rewire {3 1} {3 2}} {
+    {placement fail {^FAIL placement: ixsteer6: B1: 2 units, at r3c1 not the map's r3c2; centroid \(41\.000, 25\.500\) um, the map's \(44\.000, 25\.500\): offset \(-3\.000, \+0\.000\) um; T5: 8 units, at r3c2 not the map's r3c1; centroid \(44\.750, 25\.500\) um, the map's \(44\.000, 25\.500\): offset \(\+0\.750, \+0\.000\) um$}}
+    {lvs pass {}}
+}
 fault poly_space_cut "poly spacing cut below one source (layout)" {layout poly_space_cut} {
     {drc fail {^FAIL drc: DRC magic=[1-9]\d* klayout=[1-9]\d* rules: .*poly\.2}}
 }
