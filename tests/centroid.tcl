@@ -2,6 +2,8 @@
 # tests/centroid.tcl -- centroid of each bit in ixsteer's map (blocks/ixsteer/layout.tcl; array pitch
 # units, centre (3.5,3.5)); bits 1..4 must sit exactly on the centre, bit0
 # and the reference are single devices next to it (offset reported).
+# The map only (the intended placement); the generated layout is held to
+# the map by flow/phys/placement.tcl (make placement).
 set root [file join [file dirname [info script]] ..]
 # (the block file reads its switch cell sizes from its netlist: spice.tcl, su.tcl)
 foreach f {layout/param.tcl layout/map.tcl layout/spice.tcl layout/su.tcl blocks/ixsteer/layout.tcl} { source [file join $root $f] }

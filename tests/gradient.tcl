@@ -14,6 +14,8 @@
 # Checks (exit 1 on failure): every unary element and every bit of 2 or
 # more units has zero linear error in x and y; every unary element also
 # zero xy; the unary elements are all of one size.
+# The map only: that the generated layout's units are where the map puts
+# them is checked by flow/phys/placement.tcl (make placement).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set block [expr {[llength $argv] ? [lindex $argv 0] : "ixsteer"}]
 foreach f {param map ccmap array su spice} { source [file join $root layout $f.tcl] }

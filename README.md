@@ -39,8 +39,9 @@ without it a per-block target runs for every block in `blocks/`. Targets:
 `make faults` (the planted faults of the block's table, one row each, each
 caught by its named check for its named reason), `make mc RUNS=N SEED=S`,
 `make cosim` (blocks with a co-simulation), `make kpex` (second extractor),
-`make datasheet`, and each step alone (`layout drc lvs wellcheck extract
-pinorder coupling lef rcfull extraction-doc char-sch char-ext check views`).
+`make datasheet`, and each step alone (`layout drc lvs wellcheck placement
+extract pinorder coupling lef rcfull extraction-doc char-sch char-ext check
+views`).
 Every target builds what it needs (file and stamp targets under
 `build/<block>/`), so any of them works on a clean clone. `JOBS=N`
 (default 3) limits the ngspice processes at once. Every `flow/` script takes
@@ -56,7 +57,7 @@ regenerates and compares it, `-update 1` rewrites it).
 | folder | what |
 |---|---|
 | `blocks/<block>/` | what is the block's own: `block.tcl` (the descriptor the flow reads: pins, bits, segmentation, clock, LSB, benches, lines, co-simulation), `spec.tcl` (its specification table: the brief's figure beside our limit, the reason for each limit), `netlist/` (hand-written SPICE), `layout.tcl` (layout parameters, map, fault knobs, top procedure), `faults.tcl` (its planted faults), `datasheet.tcl` (its words in the datasheet), `views/` (xschem symbol + test schematic, LEF, behavioural Verilog), and what the flow generates for it: `datasheet.md`, `mismatch.md`, `extraction.md`, `extraction_compare.md`, `img/` |
-| `flow/` | the shared flow, tclsh: `common.tcl` (the one library: block layer, options, failure format, design fingerprints), `check.tcl`, `faults.tcl` (fault engine), `lint.tcl`, `setup.tcl`, `jobs.tcl`, `spec.tcl`, `brief.tcl` with `brief_rows.tsv` and `brief_conditions.tsv` (the brief's table and conditions as data), `signoff.tcl` (the unmet rows: `docs/unmet.tsv`); by stage: `char/` (corner engine, decks, code application for clocked and unclocked blocks, metrics, glitch/SNDR figures, `audit.tcl`: what each run simulated), `mc/` (Monte Carlo), `phys/` (layout, DRC, LVS, extraction, pin order, well/guard, coupling, full-R comparison), `kpex/` (klayout-pex), `views/` (LEF, views check, datasheet, plots), `cosim/` (d_cosim + Verilator) |
+| `flow/` | the shared flow, tclsh: `common.tcl` (the one library: block layer, options, failure format, design fingerprints), `check.tcl`, `faults.tcl` (fault engine), `lint.tcl`, `setup.tcl`, `jobs.tcl`, `spec.tcl`, `brief.tcl` with `brief_rows.tsv` and `brief_conditions.tsv` (the brief's table and conditions as data), `signoff.tcl` (the unmet rows: `docs/unmet.tsv`); by stage: `char/` (corner engine, decks, code application for clocked and unclocked blocks, metrics, glitch/SNDR figures, `audit.tcl`: what each run simulated), `mc/` (Monte Carlo), `phys/` (layout, DRC, LVS, common-centroid placement traced in the extraction, extraction, pin order, well/guard, coupling, full-R comparison), `kpex/` (klayout-pex), `views/` (LEF, views check, datasheet, plots), `cosim/` (d_cosim + Verilator) |
 | `bench/` | ngspice deck fragments shared by the blocks, filled from the descriptor (`@BITS@`, `@DCSWEEP@`, `@CLOCK@` …): `fixture`, `dc_transfer`, `compliance`, `iref`, `iref_sink`, `psrr`, `rout`, `iref_sens`, `setup_hold`, `transient` |
 | `layout/` | Magic Tcl generator library (`gen.tcl` runs it on a block's `layout.tcl`) |
 | `netlist/` | the mismatch-free device wrappers of the mismatch study |
@@ -131,7 +132,15 @@ device, its location and both sizes.
 ## What `make test` (CI) runs
 The short form of every bench, held against the table at tt 27, ss 125 and
 ff −40, the short Monte Carlo, DRC/LVS/well/pin-order, extraction, the
-planted faults, the views and the co-simulation. `tests/run.tcl` runs the
+planted faults, the views and the co-simulation. The common-centroid
+placement is checked twice: on the map (`tests/centroid.tcl`: ixsteer's
+bit centroids; `tests/gradient.tcl`, every block: linear gradients cancel
+in every bit of two units or more and every unary element) and on the
+generated layout (`placement`, `flow/phys/placement.tcl`: every unit
+source of the GDS's Magic extraction traced through its switch pair and
+drivers to its data line; a unit off the map fails naming its line and
+the line's centroid offset in um; planted in `make faults` as a generator
+bug that LVS passes). `tests/run.tcl` runs the
 project's own steps, then each block's steps as one chain, the chains of
 the blocks side by side (most steps keep one core busy: DRC, extraction,
 one ngspice process), then the Monte Carlo machinery's tests;

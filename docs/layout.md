@@ -102,7 +102,27 @@ Bit0 and R are single devices in the centre 2x2, the closest possible
 positions: bit0 is offset (+0.5 row, -0.5 column) = (+7.5 um in y, -3.5 um
 in x) from the centre, R by (-7.5 um, +3.5 um). A linear gradient therefore
 cancels for bits 1..4 and leaves bit0 with a first-order error of half a
-pitch (its weight is 1 LSB). `tests/centroid.tcl` recomputes all of this.
+pitch (its weight is 1 LSB). `tests/centroid.tcl` recomputes all of this
+from the map, the intended placement; it never reads the layout.
+
+The generated layout is held to the map on the product:
+`flow/phys/placement.tcl` (`make placement`, a `make test` step of every
+block) extracts the GDS flat with Magic, takes every device of the unit's
+model and W/L as the array device of the cell its gate lies on, and traces
+each one: a dummy has drain and source on the supply, the reference's
+switch leads back to its own gate, and a unit's drain leads through its
+switch pair to the pair's gates and back through the inverters that drive
+them to the one data line (D0..D4) that steers it. Each line's traced
+cells must be the map's and its traced centroid the map's; every line of
+two units or more must sit on the array centre (a linear gradient
+cancels). A failure names the line, the cells off the map and the centroid
+offset in um (the extraction's device point, the gate's lower-left corner:
+bits 1..4 of the clean layout at (21.500, 52.500)). DRC, LVS and the well
+check cannot see two switch cells that read each other's line (the netlist
+is the same); the fault table's `cc_wired_b34` plants that generator bug
+(row r4: the bit-4 unit of column 1 and the bit-3 unit of column 2): the
+trace puts bit 3 at x 20.750 (-0.750) and bit 4 at 21.875 (+0.375), LVS
+passes.
 
 Wiring symmetry: lane length is linear in the array row (23.4 r + 4.3 um)
 and every bit 1..4 has mean row 3.5, so the mean NS lane length (metal2 cap
@@ -226,8 +246,12 @@ layout: the resize changes the switch rows on purpose.
 
 `flow/faults.tcl` (`make faults`) builds every knob and requires each check
 of the fault table to end FAIL with the named reason; a crash, a singular
-matrix or a missing file is an ERROR, not a catch. The default layout passes
-DRC, LVS (both runs) and wellcheck in `make test`.
+matrix or a missing file is an ERROR, not a catch. A generator bug is
+planted without a knob (fault source `rewire`): a copy of `layout/` under
+`build/<block>/faults/<name>/lib` whose switch rows read the lines of two
+cells exchanged (`cc_wired_b34`: caught by `flow/phys/placement.tcl`, LVS
+passes). The default layout passes DRC, LVS (both runs), wellcheck and
+the placement trace in `make test`.
 
 DRC options: Magic `drc(full)` on the cell read back from the GDS; KLayout
 `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1 seal=0 floating_met=0` (the
@@ -400,6 +424,9 @@ five rows the y^2 errors come in steps of 0.5 (rows at y^2 = 0, 1/4, 1),
 so 0.5 is the floor. For comparison, a raster placement (the elements
 filling the rows in turn) leaves the linear y gradient at 16 unit
 currents of INL and the quadratic at 6.2 (the test fails on it).
+These are the map's figures (`tests/gradient.tcl` reads the map, not the
+layout); that the generated layout's units are the map's is checked by
+`flow/phys/placement.tcl` (Results below).
 
 ## Coupling of data to the outputs
 
@@ -421,6 +448,7 @@ left of them.
 | area | 96.59 x 137.85 um = 0.01331 mm^2 |
 | DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
 | LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
+| placement (`flow/phys/placement.tcl GDS`, `make placement`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
 | well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
 | extraction (`flow/extract.tcl --nosmoke --cell ixsteer6 GDS`) | flattened, extresist: 4406 resistors, 1898 capacitors |
 | pin order (`flow/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
