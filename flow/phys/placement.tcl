@@ -50,7 +50,8 @@ if {![string match *EXT_DONE* $out] || ![file exists $extf]} { ix::die "Magic ex
 set ext [ix::slurp $extf]
 if {[regexp -line {^use } $ext]} { ix::die "$extf is hierarchical (use lines): the trace reads one flat cell" }
 if {![regexp -line {^scale \S+ \S+ (\S+)$} $ext -> lscale]} { ix::die "no scale line in $extf" }
-# lscale: the extraction's length unit in 1e-8 um (sky130, snap internal: 0.005 um)
+# lscale / 1e8 um per unit of the file (500000: 0.005 um, the internal grid
+# under snap internal); a wrong unit puts no device on the map (FAIL below)
 set um [expr {$lscale * 1e-8}]
 
 # ---- devices and nets ----------------------------------------------------------
