@@ -75,13 +75,16 @@ LVSNET  := $(B)/layout/lvs/$(BLOCK).spice
 SCH     := $(BD)/netlist/$(BLOCK).spice
 RCFULL  := $(B)/layout/rcfull/compare.log
 BLKSRC  := $(BD)/block.tcl $(wildcard $(BD)/netlist/*.spice)
-CHARSRC := $(BLKSRC) $(wildcard netlist/*.spice) $(wildcard bench/*.spice) $(wildcard flow/char/*.tcl) flow/common.tcl
+# what makes the figures (ix::flow_files, the runs' made_flow): a run is
+# remade whenever its fingerprint would change
+FLOWSRC := $(shell $(TCLSH) flow/flow_files.tcl -block $(BLOCK) flow)
+CHARSRC := $(BLKSRC) $(FLOWSRC)
 # stamps: one characterisation per view and corner set, one MC run
 SCHOK   := $(B)/char/sch.$(SET).ok
 EXTOK   := $(B)/char/ext.$(SET).ok
 MCOK    := $(B)/mc/results.tsv
 MCEXTOK := $(B)/mc_ext/results.tsv
-MCSRC   := $(wildcard flow/mc/*.tcl) flow/char/metrics.tcl flow/jobs.tcl $(wildcard netlist/*.spice) $(BLKSRC)
+MCSRC   := $(FLOWSRC) $(BLKSRC)
 
 # the check's verdicts do not stop the sign-off: every row unmet or not
 # measured goes into docs/unmet.tsv and the README (flow/signoff.tcl), the

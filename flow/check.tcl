@@ -16,7 +16,14 @@
 #                                    failed or was not measured, one per
 #                                    line: metric view corner supply value
 #                                    limit margin status; the sign-off's list,
-#                                    flow/signoff.tcl)
+#                                    flow/signoff.tcl). Its first line,
+#                                    "#check", says what the check held:
+#                                    block, set, views, corners, rows, the
+#                                    results' flows (made_flow) and the
+#                                    fingerprints it was judged under; a
+#                                    row left out of the form is listed
+#                                    "not measured". flow/signoff.tcl
+#                                    -record takes only a full check's list.
 # Without -metrics it also holds the table itself against the brief's rows
 # (spec::against_brief: no brief row dropped, no limit looser than the
 # brief's), then the set-up of every run it holds: the models and
@@ -33,7 +40,8 @@ source [ix::tool spec.tcl]
 source [ix::tool audit.tcl]
 source [ix::tool stimulus.tcl]
 
-array set opt [ix::opts [list -results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]] -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
+set default_results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]]
+array set opt [ix::opts [list -results $default_results -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
     -brief [file join $ix::root flow brief_rows.tsv] -unmet {}] \
     "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE?"]
@@ -97,6 +105,7 @@ foreach row $spec::rows {
     set rviews [expr {$where eq "mc" ? $opt(-mcviews) : ($where eq "layout" ? {layout} : $views)}]
     if {$where in {mc layout} && $where ni $opt(-require)} continue
     if {$opt(-set) ni [dict get $row forms]} {
+        unmet $metric [join $rviews ,] * - - [limit_text $row] - "not measured: not in the $opt(-set) form"
         lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric [join $rviews ,] \
             [string range [dict get $row brief] 0 29] [limit_text $row] - - - "not in the $opt(-set) form (sign-off row)"]
         incr nform
@@ -122,6 +131,7 @@ foreach row $spec::rows {
                 set cl [lmap c $cl {expr {[ix::corner_form short $c $view] ne "spec" ? $c : [continue]}}]
             }
             if {$n0 && ![llength $cl]} {
+                unmet $metric $view * - - [limit_text $row] - "not measured: not on this view in the $opt(-set) form"
                 lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
                     [string range [dict get $row brief] 0 29] [limit_text $row] - - - "not on this view in the short form (block.tcl ci)"]
                 incr nform
@@ -205,5 +215,25 @@ lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $n
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }
-if {$opt(-unmet) ne ""} { ix::spit $opt(-unmet) [expr {[llength $unmet] ? "[join $unmet \n]\n" : ""}] }
+if {$opt(-unmet) ne ""} {
+    # what this check held, for flow/signoff.tcl -record: the flows the
+    # held runs were made by (made_flow of every char and MC corner held)
+    set made {}
+    foreach view [concat $views [expr {"mc" in $opt(-require) ? $opt(-mcviews) : {}}]] {
+        set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
+        dict for {ct cd} $vd {
+            set mf [expr {[dict exists $cd made_flow] ? [dict get $cd made_flow] : "unknown"}]
+            if {$mf ni $made} { lappend made $mf }
+        }
+    }
+    set fp [ix::fingerprints]
+    set head [list #check "block $ix::block" "set $opt(-set)" "views [join $views ,]" "require [join $opt(-require) ,]" \
+        "mcviews [join $opt(-mcviews) ,]" "corners [expr {$opt(-corners) eq "" ? "set" : "given"}]" \
+        "rows [expr {$opt(-metrics) eq "" ? "all" : "given"}]" "left $nform" \
+        "results [expr {[lsort $opt(-results)] eq [lsort $default_results] ? "default" : "given"}]" \
+        "made_flow [expr {[llength $made] ? [join [lsort $made] ,] : "none"}]" \
+        "sch [dict get $fp sch]" "gds [dict get $fp gds]" "flow [dict get $fp flow]" "check [dict get $fp check]" \
+        "listed [llength $unmet]"]
+    ix::spit $opt(-unmet) "[join $head \t]\n[expr {[llength $unmet] ? "[join $unmet \n]\n" : ""}]"
+}
 exit [expr {$fails || $setupfail ? 1 : 0}]

@@ -163,18 +163,48 @@ proc ix::bld {args} { variable root; variable block; return [file join $root bui
 # record and every document generated from measurements carry them
 # (flow/signoff.tcl, tests/test_docs_current.tcl); gds is "none" before
 # the layout is generated.
+# flow: md5 of what else makes the block's figures (ix::flow_files: the
+# benches, the characterisation, Monte Carlo and extraction scripts, the
+# block's descriptor and table); check: of what judges them (the checker,
+# the margin rules, the brief's rows). Comments aside both. A figure is
+# made by the netlists, the layout and the flow together: a record of the
+# same design measured by another bench or judged by another check is not
+# what the committed flow makes (flow/signoff.tcl). Every characterisation
+# and Monte Carlo run writes the flow it ran with into its results
+# (made_flow), so a list checked from results of another flow is refused.
 proc ix::fingerprints {} {
     set sch [ix::content_md5 [lsort [glob [ix::bpath netlist *.spice]]]]
     set gds [ix::bld layout [ix::b subckt].gds]
-    return [list sch $sch gds [expr {[file exists $gds] ? [ix::gds_md5 $gds] : "none"}]]
+    return [list sch $sch gds [expr {[file exists $gds] ? [ix::gds_md5 $gds] : "none"}] \
+        flow [ix::made_flow] check [ix::content_md5 [ix::flow_files check]]]
 }
+# the flow fingerprint alone (the runs' made_flow)
+proc ix::made_flow {} { return [ix::content_md5 [ix::flow_files flow]] }
+proc ix::flow_files {part} {
+    variable root
+    set g [dict get {
+        flow  {bench/*.spice netlist/*.spice flow/common.tcl flow/jobs.tcl flow/char/*.tcl flow/mc/*.tcl
+               flow/phys/extract.tcl flow/phys/magic_rc.tcl flow/phys/magic_ext.tcl}
+        check {flow/spec.tcl flow/check.tcl flow/brief_rows.tsv flow/brief_conditions.tsv}
+    } $part]
+    set l {}
+    foreach p $g { lappend l {*}[lsort [glob -nocomplain -directory $root $p]] }
+    # the Monte Carlo's document and histogram writers make no figure
+    set l [lmap p $l {expr {[file tail $p] in {mismatch_doc.tcl mc_hist.tcl} ? [continue] : $p}}]
+    # the block's table is both: the check holds it, and the glitch bench
+    # reads its limit (flow/char/dynamic.tcl)
+    return [concat $l [expr {$part eq "flow" ? [list [ix::bpath block.tcl] [ix::bpath spec.tcl]] : [list [ix::bpath spec.tcl]]}]]
+}
+# md5 of files' contents without blank and comment lines (SPICE "*", Tcl
+# and TSV "#": a comment is not a new design or flow, a line of code is)
 proc ix::content_md5 {files} {
     set t ""
     foreach f $files {
+        set cm [expr {[file extension $f] eq ".spice" ? {\**} : {#*}}]
         append t "== [file tail $f]\n"
         foreach l [split [ix::slurp $f] \n] {
             set l [string trim $l]
-            if {$l eq "" || [string match {\**} $l]} continue
+            if {$l eq "" || [string match $cm $l]} continue
             append t $l \n
         }
     }
@@ -184,7 +214,7 @@ proc ix::content_md5 {files} {
 # (BGNLIB, record type 0x01) and of every structure (BGNSTR, 0x05) left out
 proc ix::gds_md5 {path} {
     set f [open $path rb]; set d [read $f]; close $f
-    set out [file join [file dirname $path] .fingerprint.gds]
+    set out [file join [file dirname $path] .fingerprint.[pid].gds]
     set o [open $out wb]
     set i 0; set n [string length $d]
     while {$i + 4 <= $n} {
@@ -318,6 +348,37 @@ proc ix::run_magic {script log} {
     ix::need magic
     set rc [file join [ix::kit] libs.tech magic sky130A.magicrc]
     catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} out
+    ix::spit $log "$out\n"
+    return $out
+}
+# ix::run_magic_repro SCRIPT LOG GDS ENV OUTDIR: a Magic run whose output
+# is the same on every run and every checkout. Magic's extraction keys some
+# tables by address, so the order of the parasitics, the numbering of
+# extresist's taps and the last digit of some couplings follow the heap
+# layout: the environment's size, the script's and the GDS's paths, address
+# randomisation. Run to run the extracted netlist was another matrix for
+# ngspice, and a marginal transient could converge on one and stop on
+# another. Here Magic runs with randomisation off (setarch -R), an
+# environment of its own (ENV: a dict of IX_* variables, plus the kit and a
+# fixed PATH), and the script and the GDS copied into a temporary folder
+# whose path has a fixed length; every file it writes is moved to OUTDIR.
+# ENV's values must not hold paths (their lengths would differ).
+proc ix::run_magic_repro {script log gds envd outdir} {
+    ix::need magic
+    ix::need setarch
+    set tmp [exec mktemp -d /tmp/ixmagic.XXXXXXXX]
+    file copy $gds [file join $tmp in.gds]
+    file copy $script [file join $tmp run.tcl]
+    set e [list HOME=/tmp PDK_ROOT=$::env(PDK_ROOT) PATH=[file dirname [auto_execok magic]]:/usr/bin:/bin IX_GDS=[file join $tmp in.gds]]
+    dict for {k v} $envd { lappend e $k=$v }
+    set rc [file join [ix::kit] libs.tech magic sky130A.magicrc]
+    set cwd [pwd]; cd $tmp
+    catch {exec env -i {*}$e setarch [exec uname -m] -R magic -dnull -noconsole -rcfile $rc [file join $tmp run.tcl] </dev/null 2>@1} out
+    cd $cwd
+    foreach f [glob -nocomplain -directory $tmp *] {
+        if {[file tail $f] ni {in.gds run.tcl}} { file rename -force $f [file join $outdir [file tail $f]] }
+    }
+    file delete -force $tmp
     ix::spit $log "$out\n"
     return $out
 }

@@ -7,25 +7,41 @@
 #         block's part of docs/unmet.tsv (keeping the best value each row
 #         reached in earlier sign-offs), rewrites the README's section and
 #         exits 1 unless the list is empty for the block ("signoff
-#         complete" only then)
+#         complete" only then). Only a full sign-off's list is taken (its
+#         "#check" line, flow/check.tcl -unmet): every row of the table,
+#         both views at every corner of the full set, both Monte Carlo
+#         views and the layout, from results made by this flow (made_flow)
+#         and judged under this design's fingerprints; anything else
+#         (an empty file, a short form's list, a list of other corners or
+#         of another flow) is refused and nothing is written
 #         (-commit REV: the commit the sign-off ran on, when it is not
 #         this checkout's HEAD)
 #   tclsh flow/signoff.tcl -record none -why TEXT
 #         records that the design has no full sign-off (every row not
 #         measured, TEXT says why)
 #   tclsh flow/signoff.tcl -check 1       CI: the block's record is of this
-#         design (fingerprints of the schematic netlists, comments aside,
-#         and of the generated GDS, dates aside: ix::fingerprints), the README's section is what the
-#         list makes; prints the block's rows
+#         design and flow (ix::fingerprints: the schematic netlists,
+#         comments aside; the generated GDS, dates aside; the benches and
+#         scripts that make the figures, and the checker and tables that
+#         judge them, comments aside), the README's section is what the
+#         list makes, and the block's datasheet (made by the same make
+#         signoff) agrees with it row for row: the rows and views it marks
+#         FAIL or missing are the record's, and it says "Not signed off"
+#         exactly when the record lists a row; prints the block's rows
+#         (-datasheet FILE: another datasheet, for tests)
 #   tclsh flow/signoff.tcl -print 1       the whole list, every block
 # A record of another design fails -check: its rows say nothing of this
 # one, and a row it met may be missed now (run make signoff BLOCK=name).
 source [file join [file dirname [info script]] common.tcl]
 
-array set opt [ix::opts {-record {} -why {} -check 0 -print 0 -list {} -readme {} -commit {}} \
-    "tclsh flow/signoff.tcl (-record FILE|none ?-why TEXT? ?-commit REV? | -check 1 | -print 1) ?-block NAME? ?-list FILE? ?-readme FILE?"]
+array set opt [ix::opts {-record {} -why {} -check 0 -print 0 -list {} -readme {} -commit {} -datasheet {}} \
+    "tclsh flow/signoff.tcl (-record FILE|none ?-why TEXT? ?-commit REV? | -check 1 | -print 1) ?-block NAME? ?-list FILE? ?-readme FILE? ?-datasheet FILE?"]
 if {$opt(-list) eq ""} { set opt(-list) [file join $ix::root docs unmet.tsv] }
 if {$opt(-readme) eq ""} { set opt(-readme) [file join $ix::root README.md] }
+if {$opt(-datasheet) eq ""} { set opt(-datasheet) [ix::bpath datasheet.md] }
+# the fingerprints a record carries and -check holds (ix::fingerprints)
+set fpkeys {sch gds flow check}
+set fpwhat {sch "schematic netlists" gds "layout (GDS)" flow "benches and characterisation scripts (made_flow)" check "checker and tables"}
 set cols {block metric view corner supply value limit margin best status}
 
 # ---- the list ---------------------------------------------------------------------
@@ -51,7 +67,8 @@ proc write_list {path d} {
     append t "# A block is signed off only when it has no row here; CI prints this list and\n"
     append t "# fails when a block's record is not of its current design (flow/signoff.tcl -check).\n"
     append t "# #signoff lines: block, date, commit, fingerprints (sch: schematic netlists, comments\n"
-    append t "# aside; gds: the generated layout, dates aside), rows listed.\n"
+    append t "# aside; gds: the generated layout, dates aside; flow: the benches and scripts that make\n"
+    append t "# the figures; check: the checker and tables that judge them), rows listed.\n"
     append t "# best: the best value the row reached at that view, corner and supply in the sign-offs\n"
     append t "# recorded here (this one included). margin < 0: outside the limit by that much.\n"
     append t "# [join $::cols \t]\n"
@@ -127,9 +144,58 @@ if {$opt(-print)} {
     exit 0
 }
 
+# the "#check" line of a check's -unmet list (dict), {} when it has none
+proc check_head {text} {
+    set f [split [lindex [split $text \n] 0] \t]
+    if {[lindex $f 0] ne "#check"} { return {} }
+    set d [dict create]
+    foreach x [lrange $f 1 end] {
+        set i [string first " " $x]
+        if {$i < 0} { dict set d $x "" } else { dict set d [string range $x 0 [expr {$i - 1}]] [string range $x [expr {$i + 1}] end] }
+    }
+    return $d
+}
+# why a check's list is not the list of a full sign-off of this design and
+# flow (empty: it is)
+proc hv {h k} { expr {[dict exists $h $k] ? [dict get $h $k] : "(none)"} }
+proc not_full {h nrows fp} {
+    if {![dict size $h]} { return [list "it has no #check line: not a list that flow/check.tcl -unmet wrote"] }
+    set why {}
+    foreach {k want what} [list block $ix::block "block" set full "corner set" corners set "corners (given by -corners, not the full set's)" \
+            rows all "rows (given by -metrics, not the whole table)" left 0 "rows or views left out of its form" \
+            results default "results (given by -results, not the sign-off's own)"] {
+        if {[hv $h $k] ne $want} { lappend why "$what: [hv $h $k], a full sign-off has $want" }
+    }
+    foreach {k need} {views {sch ext} require {mc layout} mcviews {mc mc_ext}} {
+        set have [split [hv $h $k] ,]
+        foreach n $need { if {$n ni $have} { lappend why "$k [hv $h $k]: $n not held" } }
+    }
+    if {[hv $h made_flow] ne [dict get $fp flow]} {
+        lappend why "its results were made by flow [hv $h made_flow], this flow is [dict get $fp flow] (the benches or scripts changed since: rerun make signoff)"
+    }
+    foreach k $::fpkeys {
+        if {[hv $h $k] ne [dict get $fp $k]} { lappend why "judged under $k [hv $h $k], this checkout's $k is [dict get $fp $k] ([dict get $::fpwhat $k])" }
+    }
+    if {[hv $h listed] ne $nrows} { lappend why "its #check line lists [hv $h listed] row(s), the file holds $nrows" }
+    return $why
+}
+
 if {$opt(-record) ne ""} {
     set fp [ix::fingerprints]
     if {[dict get $fp gds] eq "none"} { ix::die "no layout of $b: run make layout first" }
+    # the list: a full sign-off's, of this design and flow, or nothing is written
+    set lrows {}
+    if {$opt(-record) ne "none"} {
+        if {![file exists $opt(-record)]} { ix::die "no unmet list $opt(-record) (flow/check.tcl -unmet)" }
+        set text [ix::slurp $opt(-record)]
+        foreach l [split $text \n] { if {$l ne "" && ![string match #* $l]} { lappend lrows $l } }
+        set why [not_full [check_head $text] [llength $lrows] $fp]
+        if {[llength $why]} {
+            foreach w $why { puts "FAIL signoff: $opt(-record) is not a full sign-off's list of this design: $w" }
+            puts "FAIL signoff $b: nothing recorded (make signoff BLOCK=$b writes and records the full form's list)"
+            exit 1
+        }
+    }
     if {$opt(-commit) ne ""} {
         set commit $opt(-commit)
     } else {
@@ -144,8 +210,8 @@ if {$opt(-record) ne ""} {
             }
         }
     }
-    set head [list "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" "commit $commit" \
-        "sch [dict get $fp sch]" "gds [dict get $fp gds]"]
+    set head [list "date [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC" "commit $commit"]
+    foreach k $fpkeys { lappend head "$k [dict get $fp $k]" }
     set old [expr {[dict exists $d $b rows] ? [dict get $d $b rows] : {}}]
     set rows {}
     if {$opt(-record) eq "none"} {
@@ -153,20 +219,17 @@ if {$opt(-record) ne ""} {
         lappend head "form none" "why $opt(-why)"
         lappend rows [list block $b metric * view * corner * supply - value - limit - margin - best - status "not measured: $opt(-why)"]
     } else {
-        if {![file exists $opt(-record)]} { ix::die "no unmet list $opt(-record) (flow/check.tcl -unmet)" }
         source [ix::tool spec.tcl]
         lappend head "form full"
-        foreach l [split [string trim [ix::slurp $opt(-record)]] \n] {
-            if {$l eq ""} continue
+        foreach l $lrows {
             lassign [split $l \t] metric view corner supply value limit margin status
             # best: this value or a better one an earlier sign-off reached
+            # at the same row, view, corner and supply (spec::better)
             set best $value
+            set row [lsearch -inline -index 1 [lmap r $spec::rows {list $r [dict get $r metric]}] $metric]
             foreach o $old {
                 if {[dict get $o metric] ne $metric || [dict get $o view] ne $view || [dict get $o corner] ne $corner || [dict get $o supply] ne $supply} continue
-                set ob [dict get $o best]
-                set row [lsearch -inline -index 1 [lmap r $spec::rows {list $r [dict get $r metric]}] $metric]
-                if {$row ne "" && [string is double -strict $ob] && ([string is double -strict $best] == 0 ||
-                        [spec::margin [lindex $row 0] $ob] > [spec::margin [lindex $row 0] $best])} { set best $ob }
+                if {$row ne ""} { set best [spec::better [lindex $row 0] $best [dict get $o best]] }
             }
             lappend rows [list block $b metric $metric view $view corner $corner supply $supply value $value \
                 limit $limit margin $margin best $best status $status]
@@ -184,6 +247,48 @@ if {$opt(-record) ne ""} {
     exit 1
 }
 
+# why the block's datasheet and its record disagree (empty: they agree):
+# the rows and views the datasheet marks FAIL or missing against the
+# record's rows, and its "Not signed off" against the record's count
+proc doc_disagree {path head rows} {
+    if {![file exists $path]} { return {} }
+    set text [ix::slurp $path]
+    if {[head_get $head form] eq "none"} {
+        return [list "[file tail $path] describes a full sign-off, but the record holds none of this design ([head_get $head why])"]
+    }
+    source [ix::tool spec.tcl]
+    set metrics [lmap r $spec::rows {dict get $r metric}]
+    # the datasheet's verdict cells: "sch pass; ext FAIL", "mc pass; mc_ext FAIL", "pass"
+    set ds {}
+    set seen {}
+    foreach l [split $text \n] {
+        if {![string match "| *" $l]} continue
+        set c [lmap x [split [string map {\\| \x01} $l] |] {string trim $x}]
+        set m [lindex $c 1]
+        if {$m ni $metrics || [llength $c] < 14} continue
+        lappend seen $m
+        foreach part [split [lindex $c end-1] \;] {
+            set part [string trim $part]
+            set v [expr {[llength $part] > 1 && ![string match FAIL* $part] ? [lindex $part 0] : "layout"}]
+            if {[string match "*FAIL*" $part] || [string match "*missing*" $part]} { lappend ds "$m $v" }
+        }
+    }
+    if {![llength $seen]} { return [list "[file tail $path] has no table of the spec rows: cannot compare it with the record"] }
+    set rec {}
+    foreach r $rows {
+        if {[dict get $r metric] ni $metrics} continue
+        foreach v [split [dict get $r view] ,] { if {"[dict get $r metric] $v" ni $rec} { lappend rec "[dict get $r metric] $v" } }
+    }
+    set why {}
+    foreach x [lsort -unique $ds] { if {$x ni $rec} { lappend why "[file tail $path] marks $x FAIL or missing; the record does not list it" } }
+    foreach x $rec { if {$x ni $ds} { lappend why "the record lists $x unmet or not measured; [file tail $path] marks it pass" } }
+    set dsnot [string match "*\\*\\*Not signed off\\*\\**" $text]
+    if {$dsnot != ([llength $rows] > 0)} {
+        lappend why "[file tail $path] says [expr {$dsnot ? "Not signed off" : "nothing of a failed sign-off"}]; the record lists [llength $rows] row(s)"
+    }
+    return $why
+}
+
 if {$opt(-check)} {
     set why {}
     if {![dict exists $d $b]} {
@@ -191,11 +296,12 @@ if {$opt(-check)} {
     } else {
         set head [dict get $d $b head]
         set fp [ix::fingerprints]
-        foreach k {sch gds} what {"schematic netlists" "layout (GDS)"} {
+        foreach k $fpkeys {
             if {[head_get $head $k] ne [dict get $fp $k]} {
-                lappend why "the record of [head_get $head date] (commit [head_get $head commit]) is of another design: its $what changed since (fingerprint [head_get $head $k] -> [dict get $fp $k]); its rows say nothing of this design: run make signoff BLOCK=$b"
+                lappend why "the record of [head_get $head date] (commit [head_get $head commit]) is not what this checkout makes: its [dict get $fpwhat $k] changed since (fingerprint [expr {[head_get $head $k] eq "" ? "none" : [head_get $head $k]}] -> [dict get $fp $k]); its rows say nothing of this design and flow: run make signoff BLOCK=$b"
             }
         }
+        foreach w [doc_disagree $opt(-datasheet) $head [dict get $d $b rows]] { lappend why "the documents of the sign-off disagree with its record: $w" }
     }
     set text [ix::slurp $opt(-readme)]
     set want [readme_with $text $d]

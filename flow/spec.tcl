@@ -156,3 +156,15 @@ proc spec::conditions_against_brief {path} {
 # (spec::table, e.g. a planted copy in tests/test_brief_rows.tcl)
 if {![info exists spec::table]} { set spec::table [file join $ix::root blocks $ix::block spec.tcl] }
 source $spec::table
+
+# the better of two values of a row (the one with the larger margin; a
+# value that is no number loses): "best reached" of the sign-off record
+proc spec::better {row a b} {
+    if {![spec::finite $a]} { return [expr {[spec::finite $b] ? $b : $a}] }
+    if {![spec::finite $b]} { return $a }
+    return [expr {[spec::margin $row $b] > [spec::margin $row $a] ? $b : $a}]
+}
+# a figure that is a finite number ("nan", "inf", "8.6x" and "" are not)
+proc spec::finite {v} {
+    expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e308}} ok] && $ok}
+}

@@ -73,6 +73,7 @@ set perblock {
     mc_ext_short   mc-ext-ci       {tclsh flow/mc/mc.tcl -view ext -runs @MCEXTRUNS@ -seed 1 -short 1 -jobs 3 -corners @MCCORNERS@}
     spec_check     check           {make check SET=short}
     signoff_record extract         {tclsh flow/signoff.tcl -check 1}
+    signoff_gate   layout          {tclsh tests/test_signoff.tcl}
     faults         faults          {make faults}
     views          views           {tclsh tests/test_views.tcl}
     datasheet      datasheet       {tclsh tests/test_datasheet.tcl}

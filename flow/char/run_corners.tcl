@@ -9,7 +9,8 @@
 # One ngspice process per corner and part (flow/char/deck.tcl, deck::parts:
 # models loaded once per process), all of them in parallel up to -jobs.
 # Appends rows "view corner temp metric value" to <out>/results.tsv for this
-# view (replacing earlier rows of the same view). A run that crashes, does
+# view (replacing earlier rows of the same view), made_flow among them: the
+# flow fingerprint the decks were written with (ix::fingerprints). A run that crashes, does
 # not converge or does not reach its end marker gets the row run_ok 0 and
 # the reason in <out>/<view>/<corner>_<temp>/FAIL; the checker fails it.
 source [file join [file dirname [info script]] .. common.tcl]
@@ -36,6 +37,7 @@ if {$jobs <= 0} { set jobs [expr {[catch {exec nproc} n] ? 2 : $n}] }
 
 # name of a part directory of a corner's run ("" for a run of one part)
 proc partname {dir pd} { return [expr {$pd eq $dir ? "" : [string range [file tail $pd] 5 end]}] }
+set flowfp [ix::made_flow]
 set queue {}
 foreach ct $corners {
     lassign $ct c t
@@ -51,6 +53,9 @@ foreach ct $corners {
         # corner (unless -benches names them)
         if {$opt(-benches) eq "" && $opt(-set) eq "short"} { set deck::benches [ix::corner_benches $opt(-view) $ct] }
         set parts [deck::write $dir $opt(-dut) $c $t $form]
+        # the flow these decks are written by (ix::fingerprints): the
+        # sign-off record refuses figures of another flow
+        ix::spit [file join $dir made_flow] "$flowfp\n"
     }
     lappend queue [list $c $t $dir $parts]
 }
@@ -131,6 +136,8 @@ foreach ct $corners {
     set dir [file join $opt(-out) $opt(-view) ${c}_$t]
     set ok [expr {![file exists [file join $dir FAIL]]}]
     lappend keep [join [list $opt(-view) $c $t run_ok $ok] \t]
+    set mf [file join $dir made_flow]
+    lappend keep [join [list $opt(-view) $c $t made_flow [expr {[file exists $mf] ? [string trim [ix::slurp $mf]] : "unknown"}]] \t]
     # metrics of a failed run are still collected (so the checker can name
     # what is missing), but run_ok 0 fails every row of that corner anyway
     if {!$ok} {

@@ -156,6 +156,9 @@ proc loadavg {} { return [expr {[catch {lindex [ix::slurp /proc/loadavg] 0} l] ?
 puts "[dict get $B name] MC ($view view): runs $opt(-runs), seed $opt(-seed), corners [join [lmap ct $corners {join $ct :}] { }], short $opt(-short), models $opt(-models)"
 puts "  $total draws in [llength $joblist] ngspice processes of <= $chunk runs, $jobs at once (load [loadavg])"
 set load0 [loadavg]
+# the flow the decks are run with (ix::fingerprints; the sign-off record
+# refuses figures of another flow)
+set flowfp [ix::made_flow]
 set t0 [clock milliseconds]
 set res [mcjobs::run $joblist $jobs]
 set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -237,6 +240,7 @@ foreach ct $corners {
     set d [load_set $name]
     row $c $t mc_runs_asked $opt(-runs)
     row $c $t mc_seed $opt(-seed)
+    row $c $t made_flow $flowfp
     # what the decks simulated (flow/char/audit.tcl; flow/check.tcl holds
     # the model section, temperature, netlist and DC fixture of mc views)
     dict for {m v} [audit::of_run [file join $out $name chunk1] [dict get $B subckt] [dict get $B pins]] { row $c $t $m $v }

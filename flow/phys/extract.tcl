@@ -24,11 +24,11 @@ set gds [file normalize $gds]
 if {$dir eq ""} { set dir [file join [file dirname $gds] rc] }
 file mkdir $dir; set dir [file normalize $dir]
 set p [ix::kit]
-set ::env(IX_GDS) $gds; set ::env(IX_CELL) $cell
-set cwd [pwd]; cd $dir
-file delete -force ${cell}_rc.spice
-set out [ix::run_magic [ix::tool magic_rc.tcl] [file join $dir extract.log]]
-cd $cwd
+file delete -force [file join $dir ${cell}_rc.spice]
+# reproducible: the same netlist, in the same order, on every run
+# (ix::run_magic_repro)
+set out [ix::run_magic_repro [ix::tool magic_rc.tcl] [file join $dir extract.log] $gds \
+    [list IX_CELL $cell IX_NORES $::env(IX_NORES) IX_RES_IGNORE $ignore] $dir]
 set net [file join $dir ${cell}_rc.spice]
 if {![string match *RC_DONE* $out] || ![file exists $net]} { ix::die "RC extraction failed (see $dir/extract.log)" }
 set f [open $net]; set txt [read $f]; close $f
