@@ -11,7 +11,9 @@
 #                                    default: the block's schematic and its
 #                                    Magic RC extraction)
 #         [-brief FILE]             (the brief's rows, default flow/brief_rows.tsv;
-#                                    its conditions: brief_conditions.tsv beside it)
+#                                    its conditions: brief_conditions.tsv, and
+#                                    where each row is held: brief_scope.tsv,
+#                                    beside it)
 #         [-unmet FILE]             (writes every row, view and corner that
 #                                    failed or was not measured, one per
 #                                    line: metric view corner supply value
@@ -39,13 +41,14 @@ source [file join [file dirname [info script]] common.tcl]
 source [ix::tool spec.tcl]
 source [ix::tool audit.tcl]
 source [ix::tool stimulus.tcl]
+source [ix::tool record.tcl]
 
 set default_results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]]
 array set opt [ix::opts [list -results $default_results -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
     -brief [file join $ix::root flow brief_rows.tsv] -unmet {}] \
     "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE?"]
-foreach f [list $opt(-brief) [file join [file dirname $opt(-brief)] brief_conditions.tsv]] {
+foreach f [list $opt(-brief) [file join [file dirname $opt(-brief)] brief_conditions.tsv] [file join [file dirname $opt(-brief)] brief_scope.tsv]] {
     if {![file exists $f]} { ix::die "no brief file $f" }
 }
 if {$opt(-set) ni {full short}} { ix::usage "tclsh flow/check.tcl ... -set full|short" "-set '$opt(-set)'" }
@@ -94,7 +97,13 @@ proc unmet {metric view ct supply value limit margin status} {
 }
 
 set res [load_results $opt(-results)]
-set fails 0; set npass 0; set nform 0; set lines {}
+set fails 0; set npass 0; set nform 0; set nrec 0; set lines {}
+# the misses the block's record lists (docs/unmet.tsv, flow/signoff.tcl):
+# the CI form holds each not to get worse than its recorded value (the
+# record must be of this design and flow: flow/signoff.tcl -check). The
+# full form holds every row to its limit.
+set recorded [dict create]
+if {$opt(-set) eq "short"} { set recorded [record::misses $ix::block] }
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 
@@ -112,24 +121,16 @@ foreach row $spec::rows {
         continue
     }
     foreach view $rviews {
-        set worst {}; set at -; set why {}
+        set worst {}; set at -; set why {}; set recd {}; set plain 0
         set vd [expr {[dict exists $res $view] ? [dict get $res $view] : {}}]
         set cl [expected_corners $view $where]
         # the short set: a supply-limit row at the block's supply corners
         # on its supply views; a row of a bench at the corners where the
         # view runs that bench (blocks/<block>/block.tcl, ci)
+        # (spec::held_short)
         if {$opt(-set) eq "short" && $opt(-corners) eq "" && $where ni {mc layout}} {
             set n0 [llength $cl]
-            if {[dict get $row vdd] ne ""} {
-                set cl [lmap c $cl {expr {[ix::corner_form short $c $view] eq "short" ? $c : [continue]}}]
-            }
-            if {[dict exists $row bench] && [dict get $row bench] in [ix::b benches]} {
-                set cl [lmap c $cl {expr {[dict get $row bench] in [ix::corner_benches $view $c] ? $c : [continue]}}]
-            }
-            # a figure of the transient's record: where the form has one
-            if {$metric in $stim::record_rows} {
-                set cl [lmap c $cl {expr {[ix::corner_form short $c $view] ne "spec" ? $c : [continue]}}]
-            }
+            set cl [spec::held_short $row $view]
             if {$n0 && ![llength $cl]} {
                 unmet $metric $view * - - [limit_text $row] - "not measured: not on this view in the $opt(-set) form"
                 lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
@@ -157,15 +158,31 @@ foreach row $spec::rows {
             set v [dict get $cd $metric]
             if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; unmet $metric $view $ct - $v [limit_text $row] - "not measured: unparsable"; continue }
             set m [spec::margin $row $v]
-            if {$m < 0} { unmet $metric $view $ct [supply_of $row $cd $v] [fmtv $v] [limit_text $row] [fmtv $m] unmet }
+            if {$m < 0} {
+                set sup [supply_of $row $cd $v]
+                unmet $metric $view $ct $sup [fmtv $v] [limit_text $row] [fmtv $m] unmet
+                # a miss the record lists (CI form): held not to get worse
+                set key [list $metric $view $ct $sup]
+                if {[dict exists $recorded $key]} {
+                    set rv [dict get $recorded $key]
+                    if {$m >= [spec::margin $row $rv] - [record::tol $row $rv]} {
+                        lappend recd "$ct $sup V: [fmtv $v], recorded [fmtv $rv]"
+                    } else {
+                        lappend why "worse than recorded at $ct $sup V: [fmtv $v] against [fmtv $rv] (docs/unmet.tsv)"
+                    }
+                } else { set plain 1 }
+            }
             if {$worst eq {} || $m < [lindex $worst 1]} { set worst [list $v $m]; set at $ct }
         }
         if {[llength $why]} {
             set verdict "FAIL ([join [lrange $why 0 2] {; }][expr {[llength $why] > 3 ? {; ...} : {}}])"
-        } elseif {[lindex $worst 1] < 0} {
+        } elseif {[lindex $worst 1] < 0 && $plain} {
             set verdict FAIL
+        } elseif {[llength $recd]} {
+            set verdict "unmet as recorded, no worse (docs/unmet.tsv: [join $recd {; }])"
+            incr nrec
         } else { set verdict pass }
-        if {$verdict ne "pass"} { incr fails } else { incr npass }
+        if {$verdict eq "pass"} { incr npass } elseif {![llength $recd] || [llength $why] || $plain} { incr fails }
         set mtxt [expr {$worst eq {} ? "-" : [fmtv [lindex $worst 1]]}]
         lappend lines [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" $metric $view \
             [string range [dict get $row brief] 0 29] [limit_text $row] \
@@ -177,7 +194,8 @@ foreach row $spec::rows {
 set nsetup 0; set setupfail 0
 if {$opt(-metrics) eq ""} {
     set bwhy [concat [spec::against_brief $opt(-brief)] \
-        [spec::conditions_against_brief [file join [file dirname $opt(-brief)] brief_conditions.tsv]]]
+        [spec::conditions_against_brief [file join [file dirname $opt(-brief)] brief_conditions.tsv]] \
+        [spec::scope_against_brief [file join [file dirname $opt(-brief)] brief_scope.tsv]]]
     lappend lines "" "the table against the brief's rows ([file tail $opt(-brief)]): [expr {[llength $bwhy] ? "FAIL" : "pass"}]"
     foreach w $bwhy { lappend lines "brief  FAIL $w"; unmet (table) - * - - - - "looser than the brief: $w" }
     incr fails [llength $bwhy]
@@ -211,7 +229,7 @@ if {$opt(-metrics) eq ""} {
         }
     }
 }
-lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $npass rows pass, $fails rows fail[expr {$nform ? ", $nform row(s) or view(s) of a row left to the sign-off (not in the $opt(-set) form)" : {}}][expr {$nsetup ? "; set-up of $nsetup runs: [expr {$nsetup - $setupfail}] as named, $setupfail not" : {}}]"
+lappend lines "" "[expr {$fails || $setupfail ? {FAIL} : {PASS}}] spec check: $npass rows pass, $fails rows fail[expr {$nrec ? ", $nrec row(s) unmet as recorded in docs/unmet.tsv (no worse; not signed off)" : {}}][expr {$nform ? ", $nform row(s) or view(s) of a row left to the sign-off (not in the $opt(-set) form)" : {}}][expr {$nsetup ? "; set-up of $nsetup runs: [expr {$nsetup - $setupfail}] as named, $setupfail not" : {}}]"
 set text [join $lines \n]
 puts $text
 if {$opt(-report) ne ""} { ix::spit $opt(-report) "$text\n" }
@@ -228,7 +246,7 @@ if {$opt(-unmet) ne ""} {
     }
     set fp [ix::fingerprints]
     set head [list #check "block $ix::block" "set $opt(-set)" "views [join $views ,]" "require [join $opt(-require) ,]" \
-        "mcviews [join $opt(-mcviews) ,]" "corners [expr {$opt(-corners) eq "" ? "set" : "given"}]" \
+        "mcviews [join $opt(-mcviews) ,]" "corners [expr {$opt(-corners) eq "" ? "set" : "given"}]" "at [join [lmap c [expr {$opt(-corners) eq "" ? [ix::set_corners $opt(-set) sch] : $opt(-corners)}] {join $c " "}] ,]" \
         "rows [expr {$opt(-metrics) eq "" ? "all" : "given"}]" "left $nform" \
         "results [expr {[lsort $opt(-results)] eq [lsort $default_results] ? "default" : "given"}]" \
         "made_flow [expr {[llength $made] ? [join [lsort $made] ,] : "none"}]" \

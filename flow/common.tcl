@@ -156,10 +156,10 @@ proc ix::bld {args} { variable root; variable block; return [file join $root bui
 # (blocks/<block>/netlist/*.spice, without comment and blank lines: a
 # comment is not a new design, a device or net is) and of the generated
 # layout (build/<block>/layout/<block>.gds, every record but the dates
-# of BGNLIB and BGNSTR). The layout and not its extraction: Magic writes
-# the same GDS on every run, but its extracted netlist lists the
-# couplings in another order, names some nets after another of their
-# labels and rounds a few in the last digit from run to run. A sign-off
+# of BGNLIB and BGNSTR). The layout and not its extraction: the
+# extraction follows from the layout and the extraction scripts (in the
+# flow's fingerprint; ix::run_magic_repro makes it the same on every
+# run). A sign-off
 # record and every document generated from measurements carry them
 # (flow/signoff.tcl, tests/test_docs_current.tcl); gds is "none" before
 # the layout is generated.
@@ -185,7 +185,7 @@ proc ix::flow_files {part} {
     set g [dict get {
         flow  {bench/*.spice netlist/*.spice flow/common.tcl flow/jobs.tcl flow/char/*.tcl flow/mc/*.tcl
                flow/phys/extract.tcl flow/phys/magic_rc.tcl flow/phys/magic_ext.tcl}
-        check {flow/spec.tcl flow/check.tcl flow/brief_rows.tsv flow/brief_conditions.tsv}
+        check {flow/spec.tcl flow/check.tcl flow/record.tcl flow/brief_rows.tsv flow/brief_conditions.tsv flow/brief_scope.tsv}
     } $part]
     set l {}
     foreach p $g { lappend l {*}[lsort [glob -nocomplain -directory $root $p]] }

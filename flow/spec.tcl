@@ -168,3 +168,80 @@ proc spec::better {row a b} {
 proc spec::finite {v} {
     expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e308}} ok] && $ok}
 }
+
+# ---- where the CI form holds a row ---------------------------------------------
+# the corners at which the short form (make test) holds a row on a view,
+# as the block's CI form runs (flow/common.tcl, ci key): the short set of
+# the view (typ rows: tt 27), a supply-limit row at the corners whose form
+# runs that supply on that view, a row of a bench at the corners where the
+# view runs that bench, a figure of the transient's record where the form
+# has the record (stim::record_rows). mc and layout rows: {}.
+proc spec::held_short {row view} {
+    if {![info exists ::stim::record_rows]} { uplevel #0 [list source [ix::tool stimulus.tcl]] }
+    set where [dict get $row where]
+    if {$where in {mc layout} || "short" ni [dict get $row forms]} { return {} }
+    set cl [expr {$where eq "typ" ? {{tt 27}} : [ix::set_corners short $view]}]
+    if {[dict get $row vdd] ne ""} {
+        set cl [lmap c $cl {expr {[ix::corner_form short $c $view] eq "short" ? $c : [continue]}}]
+    }
+    if {[dict exists $row bench] && [dict get $row bench] in [ix::b benches]} {
+        set cl [lmap c $cl {expr {[dict get $row bench] in [ix::corner_benches $view $c] ? $c : [continue]}}]
+    }
+    if {[dict get $row metric] in $::stim::record_rows} {
+        set cl [lmap c $cl {expr {[ix::corner_form short $c $view] ne "spec" ? $c : [continue]}}]
+    }
+    return $cl
+}
+
+# ---- the brief's scope -------------------------------------------------------------
+# flow/brief_scope.tsv (a copy of the case c-brief-scope): where and in
+# which form each of the brief's rows must be held. For every line of the
+# current block, some row of the table that holds the quantity (briefrow)
+# at the nominal supply must be held
+#   full  by the full form (make signoff): "all" = at every corner of the
+#         full set in both views (where all), "typ" = at least tt 27;
+#   ci    by the CI form as the block's ci key runs it (spec::held_short):
+#         "typ+2" = at tt 27 and at two or more other corners, a corner
+#         counting when either view holds the row there.
+# Returns the problems, one line each naming the brief's row.
+proc spec::scope_rows {path} {
+    set out {}
+    foreach line [split [ix::slurp $path] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        set f [split $line \t]
+        if {[llength $f] < 4} { error "$path: not a scope row: $line" }
+        lappend out [lrange $f 0 4]
+    }
+    if {![llength $out]} { error "$path: no scope row (an empty scope holds nothing)" }
+    return $out
+}
+proc spec::scope_against_brief {path} {
+    variable rows
+    set why {}
+    foreach s [spec::scope_rows $path] {
+        lassign $s blk q full ci
+        if {$blk ne $ix::block} continue
+        if {$full ni {all typ} || $ci ni {typ+2}} { lappend why "brief row '$q': unknown scope '$full' / '$ci' in [file tail $path]"; continue }
+        set name "brief row '$q' (full: $full, CI: $ci)"
+        set held [lmap r $rows {expr {[dict get $r briefrow] eq $q && [dict get $r vdd] eq "" ? $r : [continue]}}]
+        if {![llength $held]} { lappend why "$name: no row of the table holds it at the nominal supply"; continue }
+        # full form
+        set ok [llength [lmap r $held {expr {"full" in [dict get $r forms] &&
+            ([dict get $r where] eq "all" || ($full eq "typ" && [dict get $r where] eq "typ")) ? 1 : [continue]}}]]
+        if {!$ok} {
+            lappend why "$name: no row [join [lmap r $held {dict get $r metric}] /] is held by the full form [expr {$full eq "all" ? "at every corner (where all)" : "at tt 27"}]"
+        }
+        # CI form: the corners either view holds some row at
+        set best {}
+        foreach r $held {
+            set cs {}
+            foreach view {sch ext} { foreach c [spec::held_short $r $view] { if {[join $c " "] ni $cs} { lappend cs [join $c " "] } } }
+            if {[llength $cs] > [llength $best] || ("tt 27" in $cs && "tt 27" ni $best)} { set best $cs }
+            if {"tt 27" in $cs && [llength $cs] >= 3} { set best $cs; break }
+        }
+        if {"tt 27" ni $best || [llength $best] < 3} {
+            lappend why "$name: the CI form holds [join [lmap r $held {dict get $r metric}] /] at [expr {[llength $best] ? [join $best {, }] : "no corner"}]; the brief's CI rule needs tt 27 and two extreme corners (blocks/$ix::block/block.tcl ci, spec row forms/where)"
+        }
+    }
+    return $why
+}

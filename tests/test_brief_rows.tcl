@@ -13,7 +13,15 @@
 #      (its briefrow removed) fails, naming the brief's row;
 #   4. a copy whose spec::conditions moves one of the brief's conditions
 #      (flow/brief_conditions.tsv: load, supply, rate, reference) by 1 %
-#      fails, naming the condition.
+#      fails, naming the condition;
+#   5. where the rows are held (case c-brief-scope: its brief_scope.tsv
+#      beside the rows, else flow/brief_scope.tsv): the committed tables
+#      pass (1. runs it), and for every scope row a copy in which only that
+#      row's scope is narrowed fails, naming the brief's row: every row
+#      holding it held at tt 27 only (where typ; for a row the full form
+#      must hold at every corner), every row holding it left to the full
+#      form (forms full; the CI form must hold it at typical and two
+#      extreme corners).
 # No simulation; seconds.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -27,7 +35,10 @@ foreach d [list [expr {[info exists ::env(IX_SHARED_CASES)] ? $::env(IX_SHARED_C
     set f [file join $d c-brief-rows brief_rows.tsv]
     if {$d ne "" && [file exists $f]} { set rows [file normalize $f]; break }
 }
-puts "brief rows: $rows"
+set scope [file join $root flow brief_scope.tsv]
+set f [file join [file dirname [file dirname $rows]] c-brief-scope brief_scope.tsv]
+if {[file exists $f]} { set scope [file normalize $f] }
+puts "brief rows: $rows\nbrief scope: $scope"
 set work [file join $root build tests brief]
 file delete -force $work; file mkdir $work
 set nfail 0
@@ -37,7 +48,7 @@ proc check {name ok detail} {
     if {!$ok} { incr nfail }
 }
 proc brief {block args} {
-    set rc [catch {exec tclsh [ix::tool brief.tcl] -block $block -rows $::rows {*}$args 2>@1} out]
+    set rc [catch {exec tclsh [ix::tool brief.tcl] -block $block -rows $::rows -scope $::scope {*}$args 2>@1} out]
     return [list $rc $out]
 }
 # the commands of a table file: {start end text} of each complete command
@@ -123,6 +134,41 @@ foreach b [ix::blocks] {
         check cond.$b.$k [expr {$rc == 1 && [string match "*brief condition $k = *" $out]}] "$k 1 % off: [lindex [split $out \n] 0]"
     }
 }
+
+# 5. each scope row narrowed in a copy of its block's table
+set nscope 0
+foreach srow [spec::scope_rows $scope] {
+    lassign $srow b q full ci
+    if {$b ni [ix::blocks]} { check scope.$b 0 "the scope names block '$b', which is not in blocks/"; continue }
+    incr nscope
+    set table [file join $root blocks $b spec.tcl]
+    set text [ix::slurp $table]
+    set hs [holders $text $q]
+    if {![llength $hs]} { check scope.$b.$nscope 0 "no spec::row of $table holds '$q'"; continue }
+    set plants {}
+    if {$full eq "all"} { lappend plants where typ }
+    lappend plants forms full
+    foreach {k v} $plants {
+        # every holder of q gets "k v" (replacing its own k), from the last
+        # so the earlier offsets hold
+        set t $text
+        foreach h [lreverse $hs] {
+            lassign $h s e cmd
+            if {[regexp "\\m$k\\s+(\\{\[^\}\]*\\}|\\S+)" $cmd]} {
+                set cmd [regsub "\\m$k\\s+(\\{\[^\}\]*\\}|\\S+)" $cmd "$k [list $v]"]
+            } else {
+                set cmd [regsub {^(\s*spec::row)} $cmd "\\1 $k [list $v]"]
+            }
+            set t [string replace $t $s $e $cmd]
+        }
+        set f [file join $work ${b}_scope_${nscope}_$k.tcl]
+        ix::spit $f $t
+        lassign [brief $b -table $f] rc out
+        check scope.$b.$nscope.$k [expr {$rc == 1 && [string first "brief row '$q'" $out] >= 0}] \
+            "'$q' with $k $v in every row holding it: [lindex [split $out \n] 0]"
+    }
+}
+if {!$nscope} { check scope.rows 0 "$scope holds no scope row: nothing was held" }
 
 puts "test_brief_rows: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
 exit [expr {$nfail ? 1 : 0}]

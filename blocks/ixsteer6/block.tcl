@@ -15,17 +15,21 @@
 # 27, all three supplies: settling at 1.62 V has the least margin), the
 # extremes on the schematic (ss 125 and ff -40, 1.8 V); the schematic at
 # tt 27 runs its DC transfer and IREF benches only (the views' model
-# parameters). The rows of the 64-point record (SNDR, SFDR, the SNDR
+# parameters). The extracted view also runs its 1.8 V transient at ff 125
+# C: the corner of the largest supply current (the fastest edges into the
+# extraction's wiring, and leakage), where the average supply current
+# misses the brief's 0.4 mA (0.4011 mA: docs/unmet.tsv; CI holds it not
+# to get worse). The rows of the 64-point record (SNDR, SFDR, the SNDR
 # losses, the average supply current with the record running;
-# stim::record_rows) are held at typical only: at the extremes the
-# transient runs settling and glitch (what the record's figures are made
-# of, with the DC transfer held there too), and make signoff holds the
-# record at every corner and supply. Measured on one core (2026-12-17): the 1.8 V
+# stim::record_rows) are held where the 1.8 V transient runs (record
+# corners: tt 27, the schematic's extremes, the extracted ff 125; the
+# brief's CI rule for the supply current, flow/brief_scope.tsv: typical
+# and two extreme corners), and make signoff holds the record at every
+# corner and supply. Measured on one core (2026-12-17): the 1.8 V
 # transient (settling, glitch, 64-point record) ~9 min on either view, a
 # supply limit's transient ~4 min, set-up/hold ~5 min, a staircase 2-3
 # min; the earlier form (the schematic's transient at tt 27 and its
-# supply limits too) took over 100 min of make test on two cores, this
-# one 72 min (still over the brief's hour: docs/notes.md). The
+# supply limits too) took over 100 min of make test on two cores. The
 # klayout-pex quick form runs for ixsteer in make test (the same script:
 # its plumbing and device comparison); for this
 # block in make kpex (its 2.5D extraction alone takes ~4 min of one core).
@@ -74,8 +78,9 @@ set ix::desc {
     benches {dc_transfer iref setup_hold transient}
     lines   {B0 B1 B2 T1 T2 T3 T4 T5 T6 T7}
     tr_max_short 1n
-    ci      {ext_corners {{tt 27}} supply_corners {{tt 27}} supply_views {ext}
-             record_corners {{tt 27}} corner_benches {{sch tt 27} {dc_transfer iref}}
+    ci      {ext_corners {{tt 27} {ff 125}} supply_corners {{tt 27}} supply_views {ext}
+             record_corners {{tt 27} {ss 125} {ff -40} {ff 125}}
+             corner_benches {{sch tt 27} {dc_transfer iref} {ext ff 125} {transient}}
              signoff_only {kpex-quick}}
     netlist ixsteer6.spice
     mc {

@@ -1,0 +1,47 @@
+# flow/record.tcl -- reading the sign-off record (docs/unmet.tsv; written
+# by flow/signoff.tcl): the list of rows each block's last full sign-off did
+# not meet or did not measure. flow/signoff.tcl writes and holds it;
+# flow/check.tcl holds a recorded miss in the CI form (record::miss).
+namespace eval record { variable cols {block metric view corner supply value limit margin best status} }
+
+# dict block -> {head {key value ..} rows {{col value ..} ..}}
+proc record::read {path} {
+    set d [dict create]
+    if {![file exists $path]} { return $d }
+    foreach l [split [ix::slurp $path] \n] {
+        set f [split $l \t]
+        if {[lindex $f 0] eq "#signoff"} {
+            dict set d [lindex $f 1] head [lrange $f 2 end]
+            if {![dict exists $d [lindex $f 1] rows]} { dict set d [lindex $f 1] rows {} }
+        } elseif {$l ne "" && ![string match #* $l]} {
+            set r {}; foreach c $record::cols v $f { lappend r $c $v }
+            dict update d [dict get $r block] b { dict lappend b rows $r }
+        }
+    }
+    return $d
+}
+# a field of a record's #signoff line ("" when it has none)
+proc record::head_get {head k} {
+    foreach f $head { if {[string match "$k *" $f]} { return [string range $f [string length $k]+1 end] } }
+    return ""
+}
+
+# the misses a block's record lists (status unmet, a value), as a dict
+# {metric view corner supply} -> recorded value; {} when the record is not
+# of this design and flow (its fingerprints: flow/signoff.tcl -check fails
+# then, and the CI form holds every row to its limit)
+proc record::misses {block {path {}}} {
+    if {$path eq ""} { set path [file join $ix::root docs unmet.tsv] }
+    set d [record::read $path]
+    if {![dict exists $d $block]} { return {} }
+    set fp [ix::fingerprints]
+    foreach k {sch gds flow check} {
+        if {[record::head_get [dict get $d $block head] $k] ne [dict get $fp $k]} { return {} }
+    }
+    set out [dict create]
+    foreach r [dict get $d $block rows] {
+        if {[dict get $r status] ne "unmet" || ![string is double -strict [dict get $r value]]} continue
+        dict set out [list [dict get $r metric] [dict get $r view] [dict get $r corner] [dict get $r supply]] [dict get $r value]
+    }
+    return $out
+}
