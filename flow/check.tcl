@@ -145,7 +145,7 @@ foreach row $spec::rows {
             }
             if {$rerr ne {}} { lappend why "run failed at $ct: $rerr"; unmet $metric $view $ct - - [limit_text $row] - "not measured: run failed: $rerr"; continue }
             set v [dict get $cd $metric]
-            if {![string is double -strict $v]} { lappend why "unparsable '$v' at $ct"; unmet $metric $view $ct - $v [limit_text $row] - "not measured: unparsable"; continue }
+            if {![ix::finite $v]} { lappend why "unparsable '$v' at $ct"; unmet $metric $view $ct - $v [limit_text $row] - "not measured: unparsable"; continue }
             set m [spec::margin $row $v]
             if {$m < 0} { unmet $metric $view $ct [supply_of $row $cd $v] [fmtv $v] [limit_text $row] [fmtv $m] unmet }
             if {$worst eq {} || $m < [lindex $worst 1]} { set worst [list $v $m]; set at $ct }

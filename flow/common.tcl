@@ -334,6 +334,13 @@ proc ix::log_problems {log rc {endmark 1}} {
     return $why
 }
 
+# a figure that can be judged: a finite number. Tcl reads "nan", "inf",
+# "-inf" and 1e999 as doubles (string is double), but arithmetic on them
+# stops with a domain error and comparisons with NaN are silently false
+proc ix::finite {v} {
+    expr {[string is double -strict $v] && ![catch {expr {$v - $v}}]}
+}
+
 proc ix::slurp {path} { set f [open $path]; set s [read $f]; close $f; return $s }
 proc ix::spit {path text} {
     file mkdir [file dirname $path]

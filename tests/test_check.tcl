@@ -1,9 +1,16 @@
 # tests/test_check.tcl -- the checker must pass a complete in-limit result
 # set, and fail (a) a missing metric, (b) an out-of-limit value, (c) a
-# failed run, naming the row, and (d) a run whose recorded set-up is not
-# its corner's (flow/char/audit.tcl). Results are synthesised in
-# build/test/; a good run's set-up is the corner's own (its witness
-# currents from audit::reference) and the table's spec::conditions.
+# failed run, naming the row, (d) a run whose recorded set-up is not
+# its corner's (flow/char/audit.tcl), and (e) a figure written as nan, inf
+# or -inf (unparsable, naming the corner). Then every limit of every row
+# of the block's table (one-sided minimum, one-sided maximum, both sides of
+# a two-sided row, both signs of an |x| row): a value 0.1 % just past it at
+# one corner, the other corners in limit, must fail that row naming the
+# value and the corner; 0.1 % inside must pass. And the worst corner: two
+# corners at unequal values, in both orders, must name the one nearer to
+# (or farther past) the limit. Results are synthesised in build/test/; a
+# good run's set-up is the corner's own (its witness currents from
+# audit::reference) and the table's spec::conditions.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow common.tcl]
 source [ix::tool spec.tcl]
@@ -71,5 +78,102 @@ if {!$rc || ![regexp {run failed at tt 27} $out]} { puts "FAIL failed run not ca
 write_results $d/setup.tsv {} {{setup_lib ss 125} tt}
 lassign [check $d/setup.tsv] rc out
 if {!$rc || ![regexp {setup sch\s+ss 125\s+FAIL \(deck loaded model section 'tt', not 'ss'} $out]} { puts "FAIL a run with another corner's models not caught:\n$out"; set bad 1 }
+foreach nv {nan inf -inf} {
+    write_results $d/nan.tsv {} [list {settle_ns ss 125} $nv]
+    lassign [check $d/nan.tsv] rc out
+    if {!$rc || ![regexp "settle_ns\\s+sch.*FAIL \\(unparsable '$nv' at ss 125\\)" $out]} { puts "FAIL a figure '$nv' not failed as unparsable:\n$out"; set bad 1 }
+}
+
+# ---- every limit of every row, just past and just inside ------------------
+# the rows the short set holds at every corner (the block's short corners)
+set lrows [lmap r $spec::rows {expr {[dict get $r where] eq "all" && "short" in [dict get $r forms] ? $r : [continue]}}]
+set byname [dict create]; foreach r $lrows { dict set byname [dict get $r metric] $r }
+# a value 0.1 % of the limit (1e-3 at a zero limit) past (dir 1) or inside
+# (dir -1) a limit; sign -1: the negative side of an |x| row
+proc near {lim side dir {sign 1}} {
+    set e [expr {$lim == 0 ? 1e-3 : 1e-3 * abs($lim)}]
+    set v [expr {$side eq "max" ? $lim + $dir * $e : $lim - $dir * $e}]
+    return [expr {$sign * $v}]
+}
+# cases of a row: {value expected} -- FAIL just past each limit, pass just
+# inside; an |x| row on both signs
+proc cases {row} {
+    set out {}
+    foreach side {min max} {
+        set lim [dict get $row $side]
+        if {$lim eq {}} continue
+        foreach sign [expr {[dict get $row abs] ? {1 -1} : {1}}] {
+            lappend out [list [near $lim $side 1 $sign] FAIL] [list [near $lim $side -1 $sign] pass]
+        }
+    }
+    return $out
+}
+# the checker's line of a row: {worst at verdict}
+proc rowline {out metric} {
+    foreach l [split $out \n] {
+        if {[regexp "^$metric\\s+sch\\s.*\\s(\\S+)\\s+(\\S+ -?\\d+)\\s+\\S+\\s+(pass|FAIL)\$" $l -> w at v]} { return [list $w $at $v] }
+    }
+    return {}
+}
+# case file k: each row's k-th case at one corner (a different corner for
+# each row and file), the other corners good
+set ncases [tcl::mathfunc::max {*}[lmap r $lrows {llength [cases $r]}]]
+set nlim 0
+for {set k 0} {$k < $ncases} {incr k} {
+    set ov {}; set want {}; set i 0
+    foreach r $lrows {
+        set c [lindex [cases $r] $k]
+        if {$c ne {}} {
+            set ct [join [lindex $ix::corners_short [expr {($i + $k) % [llength $ix::corners_short]}]] " "]
+            dict set ov "[dict get $r metric] $ct" [lindex $c 0]
+            lappend want [dict get $r metric] [list [spec::fmt [lindex $c 0]] $ct [lindex $c 1]]
+        }
+        incr i
+    }
+    write_results $d/limits_$k.tsv {} $ov
+    lassign [check $d/limits_$k.tsv] rc out
+    set anyfail 0
+    foreach {m w} $want {
+        lassign $w v ct verdict
+        incr nlim
+        if {$verdict eq "FAIL"} { set anyfail 1 }
+        set got [rowline $out $m]
+        # a pass names the corner nearest the limit; a fail the corner past it
+        if {$got ne [list $v $ct $verdict]} {
+            puts "FAIL $m at $v ([spec::limit_text [dict get $byname $m]]) at $ct: want $verdict there, the checker says '$got'"
+            set bad 1
+        }
+    }
+    if {$rc != $anyfail} { puts "FAIL limits_$k: checker exit $rc, want $anyfail"; set bad 1 }
+}
+# ---- the worst corner: unequal values at two corners, both orders ---------
+# (a) both inside: the one nearer the limit; (b) both past: the farther
+set nord 0
+foreach {kind near far} {inside -1 {} past 1 3} {
+    foreach order {0 1} {
+        set ov {}; set want {}
+        foreach r $lrows {
+            set side [expr {[dict get $r max] ne {} ? "max" : "min"}]
+            set lim [dict get $r $side]
+            set a [near $lim $side $near]
+            set b [expr {$far eq {} ? [good $r] : $lim + $far * ($a - $lim)}]
+            # worst: a when inside (nearer the limit), b when past (farther)
+            set w [expr {$kind eq "inside" ? $a : $b}]
+            lassign [lrange $ix::corners_short 0 1] c1 c2
+            if {$order} { lassign [list $c1 $c2] c2 c1 }
+            set m [dict get $r metric]
+            dict set ov "$m [join $c1 { }]" $a
+            dict set ov "$m [join $c2 { }]" $b
+            lappend want $m [list [spec::fmt $w] [join [expr {$w == $a ? $c1 : $c2}] " "] [expr {$kind eq "inside" ? "pass" : "FAIL"}]]
+        }
+        write_results $d/order.tsv {} $ov
+        lassign [check $d/order.tsv] rc out
+        foreach {m w} $want {
+            incr nord
+            set got [rowline $out $m]
+            if {$got ne $w} { puts "FAIL worst corner of $m ($kind, order $order): want '$w', the checker says '$got'"; set bad 1 }
+        }
+    }
+}
 if {$bad} { exit 1 }
-puts "PASS checker: passes a good set, fails missing metric, out-of-limit value, failed run, a run set up for another corner"
+puts "PASS checker: passes a good set, fails missing metric, out-of-limit value, failed run, a run set up for another corner, nan/inf figures; $nlim limit cases of [llength $lrows] rows (0.1 % past fails at its corner, 0.1 % inside passes); worst corner named right in $nord cases (both orders)"
