@@ -120,7 +120,16 @@ proc need {ctx key what} {
     if {![dict exists $ctx $key]} { error "this fault has no $what for the check" }
     return [dict get $ctx $key]
 }
-proc chk_lvs {ctx} { outcome [step tclsh [ix::tool lvs.tcl] [need $ctx gds GDS] $::SCH] lvs }
+# LVS of the fault's layout against the block's schematic; a schematic
+# patch (a .subckt line, a device's W) against a copy of the block's
+# committed layout (make faults builds it)
+proc chk_lvs {ctx} {
+    if {[dict exists $ctx gds]} { return [outcome [step tclsh [ix::tool lvs.tcl] [dict get $ctx gds] $::SCH] lvs] }
+    set gds [ix::bld layout [ix::b subckt].gds]
+    if {![file exists $gds]} { error "no layout $gds (make layout)" }
+    file copy -force $gds [file join [dict get $ctx dir] [file tail $gds]]
+    outcome [step tclsh [ix::tool lvs.tcl] [file join [dict get $ctx dir] [file tail $gds]] [need $ctx net "schematic netlist"]] lvs
+}
 proc chk_drc {ctx} { outcome [step tclsh [ix::tool drc.tcl] [need $ctx gds GDS]] drc }
 proc chk_wellcheck {ctx} { outcome [step tclsh [ix::tool wellcheck.tcl] [need $ctx gds GDS]] wellcheck }
 proc chk_lint {ctx} { outcome [step tclsh [ix::tool lint.tcl] [need $ctx file "netlist file"]] lint }

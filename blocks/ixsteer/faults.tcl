@@ -36,6 +36,18 @@ fault dummy_w12 "one dummy drawn W 12 instead of 14 (layout)" {layout dummy_w12}
     {lvs fail {^FAIL lvs: LVS devices setup: property w: layout pfet_01v8_lvt X\d+ at \(0\.00,0\.00\) um w=12 vs schematic MDUM\d+ w=14}}
     {wellcheck pass {}}
 }
+# LVS just past its limits: a W 1.07 % off (netgen's MOS tolerance is
+# 1 %, the kit's sky130A_setup.tcl), and two ports swapped in the
+# schematic's .subckt line (netgen pairs pins by name: lvs.tcl's own
+# port-order comparison), each against the committed layout
+fault ref_w_1pct "reference drawn W 14, schematic W 14.15 (+1.07 %)" {patch {
+        {ixsteer.spice {^(XMREF .*)w=14 } {\1w=14.15 }}}} {
+    {lvs fail {^FAIL lvs: LVS kit setup: property w: layout pfet_01v8_lvt X\d+ at \(\S+\) um w=14 vs schematic MREF w=14\.15 \| devices setup: property w: .* w=14 vs schematic MREF w=14\.15}}
+}
+fault sch_ports_d3d4 "schematic .subckt line with D3 and D4 swapped" {patch {
+        {ixsteer.spice {^(\.subckt ixsteer .*)\mD3 D4\M} {\1D4 D3}}}} {
+    {lvs fail {^FAIL lvs: LVS port order of \.subckt ixsteer \(netgen pairs pins by name\): port position 7: schematic 'D4', layout 'D3'; port position 8: schematic 'D3', layout 'D4'}}
+}
 fault dummy_gate_bias "a dummy's gate tied to IREF, the bias net (layout)" {layout dummy_gate_bias} {
     {lvs fail {^FAIL lvs: LVS kit setup: net IREF: pfet_01v8_lvt gate 33 layout vs 32 schematic}}
 }

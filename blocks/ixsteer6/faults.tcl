@@ -25,6 +25,17 @@ fault decoder_stuck "decoder output T4 stuck at 0 (schematic)" {patch {
     {decoder fail {^FAIL test_ixsteer6_decoder_spice: .*code 32: line T4}}
     {{spec sch dnl_lsb -step 32 -dcsup 1.8} fail {^dnl_lsb sch \S+ FAIL .*dnl_worst_step 32$}}
 }
+# LVS just past its limits (as ixsteer's ref_w_1pct, sch_ports_d3d4):
+# W 1.07 % off netgen's 1 % tolerance, two ports swapped in the
+# schematic's .subckt line; against the committed layout
+fault ref_w_1pct "reference XMREF0 drawn W 7.5, schematic W 7.58 (+1.07 %)" {patch {
+        {ixsteer6_core.spice {^(XMREF0 .*)w=7\.5 } {\1w=7.58 }}}} {
+    {lvs fail {^FAIL lvs: LVS kit setup: property w: .* w=7\.5 vs schematic \S+ w=7\.58 .*\| devices setup: property w: .* w=7\.5 vs schematic \S+ w=7\.58}}
+}
+fault sch_ports_d3d4 "schematic .subckt line with D3 and D4 swapped" {patch {
+        {ixsteer6.spice {^(\.subckt ixsteer6 .*)\mD3 D4\M} {\1D4 D3}}}} {
+    {lvs fail {^FAIL lvs: LVS port order of \.subckt ixsteer6 \(netgen pairs pins by name\): port position 8: schematic 'D4', layout 'D3'; port position 9: schematic 'D3', layout 'D4'}}
+}
 fault decoder_stuck_lay "decoder output T4 tied to VSS (layout)" {layout decoder_stuck} {
     {lvs fail {^FAIL lvs: LVS kit setup: net VSS: .*nfet_01v8 gate 1 layout vs 0 schematic}}
 }

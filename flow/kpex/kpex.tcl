@@ -22,6 +22,7 @@
 #    against the schematic, as for the Magic netlist, before any bench.
 source [file join [file dirname [info script]] .. common.tcl]
 source [file join [file dirname [info script]] kpex_env.tcl]
+source [ix::tool ports.tcl]
 
 array set opt {-gds {} -cell {} -sch {} -out {} -mode CC -halo {} -subst VSS -substname sky130_gnd -raw {}}
 array set opt [ix::opts [array get opt] "tclsh flow/kpex/kpex.tcl -option value ... (see the header)"]
@@ -70,20 +71,7 @@ if {$opt(-raw) ne ""} {
     puts [format "kpex 2.5D (%s mode) on %s: %.0f s" $opt(-mode) [file tail $opt(-gds)] $dt]
 }
 # ---- conversion ---------------------------------------------------------------
-proc sch_ports {file cell} {
-    set txt [ix::slurp $file]
-    regsub -all {\n\+} $txt { } txt
-    foreach line [split $txt \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set p {}
-            foreach t [lrange $w 2 end] { if {[string match *=* $t]} break; lappend p $t }
-            return $p
-        }
-    }
-    ix::die "no .subckt $cell in $file"
-}
-set want [sch_ports $opt(-sch) $cell]
+set want [ports::of $opt(-sch) $cell]
 if {$opt(-subst) ni $want} { ix::die "substrate target '$opt(-subst)' is not a port of $cell" }
 
 set txt [ix::slurp $raw]

@@ -10,7 +10,14 @@
 # found: devices per class, nets whose connections differ (with the counts
 # per device terminal), pins that do not correspond, and property errors
 # with both device names, the layout device's location and both sizes.
+# Then the port order: netgen pairs pins by name, so a schematic whose
+# .subckt line lists two ports swapped (D3 D4 -> D4 D3) matches the layout
+# "uniquely"; the layout's extracted port order (its `port make` indices)
+# must be the schematic's, position by position (flow/phys/ports.tcl, as
+# flow/phys/pinorder.tcl holds the RC extraction), else FAIL naming the
+# positions and pins.
 source [file join [file dirname [info script]] .. common.tcl]
+source [ix::tool ports.tcl]
 set root $ix::root
 lassign [lindex [ix::posargs "tclsh flow/phys/lvs.tcl GDS ?SCHEMATIC?" 1 2] 1] gds sch
 if {$sch eq ""} { set sch [ix::bnet] }
@@ -166,5 +173,8 @@ foreach {name setup} $runs {
     foreach w $why { puts "  $name: $w" }
     lappend bad "$name setup: [join $why {; }]"
 }
+# the port order, which netgen's pairing by name does not see
+set po [ports::differ [ports::of $sch $cell] schematic [ports::of $lay $cell] layout]
+if {[llength $po]} { lappend bad "port order of .subckt $cell (netgen pairs pins by name): [join $po {; }]" }
 if {[llength $bad]} { puts "FAIL lvs: LVS [join $bad { | }] (reports $dir/lvs_*.report)"; exit 1 }
-puts "PASS LVS $cell matches $sch uniquely in both runs (kit setup; device by device, no parallel merging): no property or port errors"
+puts "PASS LVS $cell matches $sch uniquely in both runs (kit setup; device by device, no parallel merging): no property or port errors; the same port order"

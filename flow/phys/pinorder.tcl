@@ -10,32 +10,10 @@
 # level cell failed pin matching") and so does the spec (LSB -9.9 uA, offset
 # -31 LSB on the extracted view). flow/faults.tcl: outpn_labels.
 source [file join [file dirname [info script]] .. common.tcl]
-proc ports {file cell} {
-    if {![file exists $file]} { ix::die "missing $file" }
-    set f [open $file]; set txt [read $f]; close $f
-    # join SPICE continuation lines
-    regsub -all {\n\+} $txt { } txt
-    foreach line [split $txt \n] {
-        set w [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $w 0]] eq ".subckt" && [lindex $w 1] eq $cell} {
-            set p {}
-            foreach t [lrange $w 2 end] {
-                if {[string match *=* $t]} break
-                lappend p $t
-            }
-            return $p
-        }
-    }
-    ix::die "no .subckt $cell in $file"
-}
+source [ix::tool ports.tcl]
 lassign [lindex [ix::posargs "tclsh flow/phys/pinorder.tcl SCHEM.spice EXTRACTED.spice ?CELL?" 2 3] 1] sch ext cell
 if {$cell eq ""} { set cell [ix::b subckt] }
-set a [ports $sch $cell]; set b [ports $ext $cell]
-set n [expr {max([llength $a], [llength $b])}]
-for {set i 0} {$i < $n} {incr i} {
-    set x [lindex $a $i]; set y [lindex $b $i]
-    if {![string equal -nocase $x $y]} {
-        ix::die "port position [expr {$i+1}]: schematic '$x', extracted '$y'"
-    }
-}
+set a [ports::of $sch $cell]
+set d [ports::differ $a schematic [ports::of $ext $cell] extracted]
+if {[llength $d]} { ix::die [join $d "; "] }
 puts "PASS pin order $cell: $a"

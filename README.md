@@ -126,7 +126,14 @@ from the extracted netlists (`make test` fails when it no longer matches).
 LVS (`flow/phys/lvs.tcl`) runs netgen twice: with the kit's setup as it is,
 and with the kit setup plus no parallel merging of MOS devices, so every
 device, dummies included, is compared one to one and a failure names the
-device, its location and both sizes.
+device, its location and both sizes (netgen's MOS tolerance, the kit's: 1 %
+in W and L). netgen pairs pins by name, so LVS then holds the port order
+of the schematic's `.subckt` line against the layout's extracted ports,
+position by position (`flow/phys/ports.tcl`, shared with the pin-order
+check), and fails naming the positions and pins. The planted faults of
+each block hold LVS just past both: `ref_w_1pct` (the schematic's
+reference device W 1.07 % off the drawn one) and `sch_ports_d3d4` (D3 and
+D4 swapped in the schematic's `.subckt` line), each failed by LVS itself.
 
 ## What `make test` (CI) runs
 The short form of every bench, held against the table at tt 27, ss 125 and

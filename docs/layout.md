@@ -224,6 +224,14 @@ layout: the resize changes the switch rows on purpose.
 | `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
 | `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/pinorder.tcl` passes: the port order by name is intact |
 
+Two schematic patches of the fault table hold LVS just past its limits,
+against the committed layout: `ref_w_1pct` (the reference device W 14.15
+in the schematic, 14 drawn: 1.07 %, past netgen's 1 % MOS tolerance; both
+runs name the device) and `sch_ports_d3d4` (D3 and D4 swapped in the
+schematic's `.subckt` line: netgen pairs pins by name and reports a unique
+match; `flow/phys/lvs.tcl`'s own port-order comparison fails it, naming
+positions 7 and 8). ixsteer6 has the same two (XMREF0 W 7.58 against 7.5).
+
 `flow/faults.tcl` (`make faults`) builds every knob and requires each check
 of the fault table to end FAIL with the named reason; a crash, a singular
 matrix or a missing file is an ERROR, not a catch. The default layout passes
