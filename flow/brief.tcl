@@ -7,7 +7,9 @@
 # table's bench conditions must be the brief's (flow/brief_conditions.tsv).
 #   tclsh flow/brief.tcl ?-block NAME? ?-rows FILE? ?-table FILE?
 # One line per problem naming the brief's row; last line PASS/FAIL; exit 1
-# on any problem.
+# on any problem. A rows file that cannot be read (emptied to its header
+# comments, cut off, a row garbled) is a problem naming the file and line
+# (spec::brief_rows), never a pass.
 source [file join [file dirname [info script]] common.tcl]
 array set opt [ix::opts [list -rows [file join $ix::root flow brief_rows.tsv] -table {}] \
     "tclsh flow/brief.tcl ?-block NAME? ?-rows FILE? ?-table FILE?"]
@@ -21,6 +23,7 @@ source [ix::tool spec.tcl]
 set why [concat [spec::against_brief $opt(-rows)] \
     [spec::conditions_against_brief [file join $ix::root flow brief_conditions.tsv]]]
 foreach w $why { puts "FAIL brief: $ix::block: $w" }
-set n [llength [lsearch -all -index 0 -exact [spec::brief_rows $opt(-rows)] $ix::block]]
+# (an unreadable file is one of the problems above: 0 rows read)
+set n [expr {[catch {spec::brief_rows $opt(-rows)} br] ? 0 : [llength [lsearch -all -index 0 -exact $br $ix::block]]}]
 puts "[expr {[llength $why] ? "FAIL" : "PASS"}] brief: $ix::block's table ([file tail [file dirname $spec::table]]/[file tail $spec::table]) against $n rows of [file tail $opt(-rows)]: [llength $why] problem(s)"
 exit [expr {[llength $why] ? 1 : 0}]

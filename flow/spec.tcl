@@ -98,21 +98,53 @@ proc spec::row {args} {
 # least one row of its table (briefrow = quantity), every such row on
 # the same side, in the same unit, equal or stricter. Returns the
 # problems, one line each naming the brief's row (empty = the table keeps
-# the brief).
-proc spec::brief_rows {path} {
-    set out {}
-    foreach line [split [ix::slurp $path] \n] {
+# the brief). The table's rows that hold a quantity (briefrow) must find
+# it in the file, and the file must list rows of the block.
+# The brief's files are read strictly: an error naming the file, line and
+# field for a row that cannot be read (a field missing, a side that is not
+# min/max, a limit that is not a finite number), for a file with no rows
+# (emptied: only its header comments) and for a file whose last line has
+# no newline (cut off). Such an input is never a pass.
+proc spec::tsv_rows {path nf} {
+    if {![file exists $path]} { error "$path: no such file" }
+    set text [ix::slurp $path]
+    if {$text ne "" && [string index $text end] ne "\n"} { error "$path: truncated (its last line has no newline)" }
+    set out {}; set n 0
+    foreach line [split $text \n] {
+        incr n
         if {[string match #* $line] || [string trim $line] eq ""} continue
         set f [split $line \t]
-        if {[llength $f] < 6} { error "$path: not a brief row: $line" }
-        lappend out [lrange $f 0 6]
+        if {[llength $f] != $nf} { error "$path line $n: [llength $f] tab-separated fields, not $nf: '$line'" }
+        lappend out [list $n {*}$f]
+    }
+    if {![llength $out]} { error "$path: no rows (only comments or blank lines)" }
+    return $out
+}
+proc spec::brief_rows {path} {
+    set out {}
+    foreach r [spec::tsv_rows $path 7] {
+        lassign $r n blk q side abs lim unit words
+        foreach {ok what} [list [expr {$blk ne "" && $q ne "" && $unit ne ""}] "an empty block, quantity or unit" \
+                [expr {$side in {min max}}] "side '$side' (min or max)" [expr {$abs in {0 1}}] "abs '$abs' (0 or 1)" \
+                [ix::finite $lim] "limit '$lim' (a number)"] {
+            if {!$ok} { error "$path line $n: cannot read $what" }
+        }
+        lappend out [lrange $r 1 end]
     }
     return $out
 }
 proc spec::against_brief {path} {
     variable rows
+    if {[catch {spec::brief_rows $path} brows]} { return [list "the brief's rows unreadable: $brows"] }
     set why {}
-    foreach b [spec::brief_rows $path] {
+    # rows lost from the file: the block's, or a quantity the table holds
+    set qs [lsort -unique [lmap b $brows {lindex $b 1}]]
+    if {$ix::block ni [lmap b $brows {lindex $b 0}]} { lappend why "[file tail $path] lists no row of block $ix::block" }
+    foreach r $rows {
+        set q [dict get $r briefrow]
+        if {$q ne "" && $q ni $qs} { lappend why "row [dict get $r metric] holds brief row '$q', which [file tail $path] does not list" }
+    }
+    foreach b $brows {
         lassign $b blk q side babs lim unit words
         if {$blk ne $ix::block} continue
         set name "brief row '$q' ($side [expr {$babs ? "|x|" : "x"}] [expr {$side eq "max" ? "<=" : ">="}] $lim $unit)"
@@ -139,10 +171,11 @@ proc spec::against_brief {path} {
 # the problems, one line each naming the condition
 proc spec::conditions_against_brief {path} {
     variable conditions
+    if {[catch {spec::tsv_rows $path 3} crows]} { return [list "the brief's conditions unreadable: $crows"] }
     set why {}
-    foreach line [split [ix::slurp $path] \n] {
-        if {[string match #* $line] || [string trim $line] eq ""} continue
-        lassign [split $line \t] k v words
+    foreach r $crows {
+        lassign $r n k v words
+        if {![ix::finite $v]} { lappend why "[file tail $path] line $n: cannot read the value '$v' of $k"; continue }
         if {![dict exists $conditions $k]} { lappend why "brief condition $k = $v ($words): the table states none"; continue }
         set c [dict get $conditions $k]
         if {![string is double -strict $c] || abs($c - $v) > 1e-9 * abs($v)} {

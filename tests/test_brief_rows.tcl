@@ -13,7 +13,14 @@
 #      (its briefrow removed) fails, naming the brief's row;
 #   4. a copy whose spec::conditions moves one of the brief's conditions
 #      (flow/brief_conditions.tsv: load, supply, rate, reference) by 1 %
-#      fails, naming the condition.
+#      fails, naming the condition;
+#   5. copies of the brief's rows emptied (only the header comments), cut
+#      off mid-line, cut after a whole row (the rows after it lost), and
+#      garbled (a limit written nan, a field dropped, a side that is not
+#      min/max) fail flow/brief.tcl for every block they touch, naming
+#      what could not be read; so do flow/check.tcl's comparison of the
+#      table with such a copy, and with an emptied or garbled copy of the
+#      brief's conditions. An emptied input is never a pass.
 # No simulation; seconds.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -64,7 +71,7 @@ proc holders {text q} {
     return $out
 }
 
-set brows [spec::brief_rows $rows]
+if {[catch {spec::brief_rows $rows} brows]} { check read 0 "the brief's rows: $brows"; puts "test_brief_rows: FAIL (1)"; exit 1 }
 # 1. the committed tables
 foreach b [lsort -unique [lmap r $brows {lindex $r 0}]] {
     if {$b ni [ix::blocks]} { check table.$b 0 "the brief's rows name block '$b', which is not in blocks/"; continue }
@@ -122,6 +129,44 @@ foreach b [ix::blocks] {
         lassign [brief $b -table $f] rc out
         check cond.$b.$k [expr {$rc == 1 && [string match "*brief condition $k = *" $out]}] "$k 1 % off: [lindex [split $out \n] 0]"
     }
+}
+
+# 5. unreadable copies of the brief's files
+set text [ix::slurp $rows]
+set lines [split [string trimright $text \n] \n]
+set hdr [join [lsearch -all -inline -glob $lines #*] \n]\n
+set body [lsearch -all -inline -not -glob $lines #*]
+# the first row of a block, and the first row of the last block (cut after
+# the row before it: the rest of the file lost)
+set first [lsearch -inline -glob $lines "[lindex $body 0 0]\t*"]
+set lastb [lindex [split [lindex $body end] \t] 0]
+set cutat [lsearch -exact $lines [lsearch -inline -glob $body "$lastb\t*"]]
+set garble [list \
+    emptied   $hdr                                                       {*} "no rows (only comments or blank lines)" \
+    cut       [string range $text 0 [expr {[string first $first $text] + [string length $first] / 2}]] {*} "truncated (its last line has no newline)" \
+    rowslost  "[join [lrange $lines 0 [expr {$cutat - 1}]] \n]\n"      $lastb "lists no row of block $lastb" \
+    rowslost2 "$hdr$first\n"                                            [lindex $body 0 0] "which rows_rowslost2.tsv does not list" \
+    nan       [regsub -line {^([^\t#]*\t[^\t]*\t[^\t]*\t[^\t]*\t)[^\t]*} $text {\1nan}] {*} "cannot read limit 'nan'" \
+    field     [regsub -line {^([^\t#]*\t[^\t]*\t[^\t]*\t[^\t]*)\t[^\t]*} $text {\1}] {*} "6 tab-separated fields, not 7" \
+    side      [regsub -line {^([^\t#]*\t[^\t]*\t)m(ax|in)} $text {\1s\2}] {*} "cannot read side"]
+foreach {name copy blocks why} $garble {
+    set f [file join $work rows_$name.tsv]
+    ix::spit $f $copy
+    foreach b [expr {$blocks eq "*" ? [ix::blocks] : $blocks}] {
+        set rc [catch {exec tclsh [ix::tool brief.tcl] -block $b -rows $f 2>@1} out]
+        check unreadable.$name.$b [expr {$rc == 1 && [string match "FAIL brief: *$why*" [lindex [split $out \n] 0]]}] [lindex [split $out \n] 0]
+    }
+}
+# flow/check.tcl's comparison of the table with the brief (no results: its
+# rows fail as missing; only its brief lines are read here)
+foreach {name rcopy ccopy why} [list emptied $hdr [ix::slurp [file join $root flow brief_conditions.tsv]] "the brief's rows unreadable: *no rows" \
+        cond_emptied $text "#key\tvalue\tbrief\n" "the brief's conditions unreadable: *no rows" \
+        cond_nan $text [regsub -line {^([^\t#]*)\t[^\t]*} [ix::slurp [file join $root flow brief_conditions.tsv]] "\\1\tnan"] "cannot read the value 'nan'"] {
+    set d [file join $work check_$name]; file mkdir $d
+    ix::spit $d/brief_rows.tsv $rcopy; ix::spit $d/brief_conditions.tsv $ccopy
+    set rc [catch {exec tclsh [ix::tool check.tcl] -results $d/none.tsv -brief $d/brief_rows.tsv -set short 2>@1} out]
+    set l [lsearch -inline -glob [split $out \n] "brief  FAIL *"]
+    check check.$name [expr {$rc == 1 && [string match "*$why*" $l] && [string match "*the table against the brief's rows (brief_rows.tsv): FAIL*" $out]}] $l
 }
 
 puts "test_brief_rows: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"

@@ -91,12 +91,17 @@ mid-period and of the held output in continuous time against the ideal
 record (`flow/char/dynamic.tcl`). `flow/check.tcl` holds every figure
 against the block's table and prints brief figure, our limit, worst value,
 corner and margin. A crashed or non-converged run, a missing metric or an
-unparsable value is a FAIL naming corner and bench. The check also holds
+unparsable value (`nan` and `inf` included) is a FAIL naming corner and bench. The check also holds
 the table itself against the brief's rows (`flow/brief_rows.tsv`, each
 row of the table tagged `briefrow`): a brief row dropped, or a limit
 looser than the brief's, fails it naming the row (`flow/brief.tcl`); so
 does a table whose bench conditions (`spec::conditions`) are not the
-brief's (`flow/brief_conditions.tsv`: 1.8 V, 2 kΩ ‖ 1 pF, 50 MS/s).
+brief's (`flow/brief_conditions.tsv`: 1.8 V, 2 kΩ ‖ 1 pF, 50 MS/s), and
+so does a brief file that cannot be read — emptied to its header
+comments, cut off mid-line, a row garbled (a field missing, a limit or
+value that is not a finite number, a side that is not min/max), no row of
+the block, or a quantity the table holds (`briefrow`) not listed — naming
+the file, line and field.
 
 What each run simulated is checked, not assumed (`flow/char/audit.tcl`):
 every deck carries a model witness (an nfet and a pfet of the kit at
@@ -184,7 +189,8 @@ be missed now) and the whole list before the summary line.
 seed), the README's IREF range to the datasheets, and the hand-over table
 below to the files. `tests/test_brief_rows.tcl` holds every block's table
 to the brief's rows (the shared case `c-brief-rows` when the checkout sits
-beside it, else `flow/brief_rows.tsv`), and plants each limit 1 % looser;
+beside it, else `flow/brief_rows.tsv`), plants each limit 1 % looser, and
+must see emptied, cut and garbled copies of the brief's files fail;
 `tests/test_ixsteer_audit.tcl` plants set-up errors (typical models under
 a corner's name, another temperature, an "extracted" view without
 parasitics, half the load capacitance, half the sample rate) and must see
