@@ -6,7 +6,9 @@
 # 2. a second run gives the same document (stamp line aside) and the same
 #    PNGs (deterministic);
 # 3. with no characterisation results every measured row reads "missing"
-#    and FAIL and no plot is linked: nothing invented.
+#    and FAIL and no plot is linked: nothing invented;
+# 4. the sch min and max columns on values unequal over the corners, in
+#    both orders, with a nan figure at one corner (missing, counted).
 # One PASS/FAIL line per check; exit 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -119,6 +121,30 @@ foreach r $spec::rows {
 set imgs [llength [regexp -all -inline {!\[[^]]*\]\(img/} $t3]]
 check datasheet.missing_inputs [expr {$rc3 == 0 && ![llength $leak] && $imgs == 0}] \
     " (rows with a number or without FAIL: [expr {[llength $leak] ? $leak : {none}}]; $imgs plots linked)"
+
+# 4. min and max columns: unequal values at the corners, in both orders
+#    (the smaller at one corner, then at another), and a figure written
+#    nan at a third corner (read as missing, counted, never printed)
+set wrong {}
+foreach {order vals} {0 {tt 10.0 ss 9.5 ff 10.5} 1 {tt 10.0 ss 10.5 ff 9.5}} {
+    set d [file join $work minmax$order]; file mkdir $d
+    set l {}
+    foreach ct $ix::corners_short {
+        lassign $ct c t
+        lappend l [join [list sch $c $t run_ok 1] \t] [join [list sch $c $t lsb_ua [dict get $vals $c]] \t]
+        lappend l [join [list sch $c $t offset_lsb [expr {[dict get $vals $c] - 10.0}]] \t]
+        lappend l [join [list sch $c $t fs_ua [expr {$c eq "ff" ? "nan" : 31 * [dict get $vals $c]}]] \t]
+    }
+    ix::spit $d/results.tsv "[join $l \n]\n"
+    lassign [gen [file join $work minmax_out$order] -char $d -mc $empty -mcext $empty -layout $empty] rc4 out4
+    set t4 [expr {$rc4 == 0 ? [slurp [file join $work minmax_out$order datasheet.md]] : ""}]
+    set fs [expr {$order ? {{310 (1 missing)} 310 {325.5 (1 missing)}} : {{294.5 (1 missing)} 310 {310 (1 missing)}}}]
+    foreach {m want} [list lsb_ua {9.5 10 10.5} offset_lsb {-0.5 0 0.5} fs_ua $fs] {
+        set cells [lmap c [split [string map {\\| \x01} [row_of $t4 $m]] |] {string trim $c}]
+        if {[lrange $cells 5 7] ne $want} { lappend wrong "order $order $m: sch min/typ/max '[join [lrange $cells 5 7] { / }]', want '[join $want { / }]'" }
+    }
+}
+check datasheet.min_max [expr {![llength $wrong]}] " (wrong: [expr {[llength $wrong] ? [join $wrong {; }] : {none}}])"
 
 puts "test_datasheet: [expr {$nfail ? "FAIL ($nfail)" : "PASS"}]"
 exit [expr {$nfail ? 1 : 0}]

@@ -50,9 +50,12 @@ foreach path [list [file join $opt(-char) results.tsv] [file join $opt(-mc) resu
     }
     lappend inputs "$path: $n rows"
 }
+# a figure that is not a finite number (nan, inf, a garbled value) reads
+# as missing: it cannot be printed or ranked (flow/check.tcl fails it as
+# unparsable)
 proc val {view ct m} {
     global res
-    if {[dict exists $res $view $ct $m]} { return [dict get $res $view $ct $m] }
+    if {[dict exists $res $view $ct $m] && [ix::finite [dict get $res $view $ct $m]]} { return [dict get $res $view $ct $m] }
     return {}
 }
 proc ok_run {view ct} { expr {[val $view $ct run_ok] eq "1"} }
