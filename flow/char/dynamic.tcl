@@ -414,10 +414,15 @@ proc dyn::of_run {dir} {
         dict set out glitch_worst_step [lindex $wd 1]
         dict set out glitch_worst_skew_ps [lindex $wd 2]
     }
-    # rows over the supplies: the worst value (largest |glitch|, largest
-    # loss, lowest CT SNDR) over every supply whose run covers the part the
-    # figure needs (glitch: all three; record: those the form gives it,
-    # stim::plan); missing if any of those is missing
+    return [dyn::over_supplies $out $dir]
+}
+# rows over the supplies: the worst value (largest |glitch|, largest
+# loss, lowest CT SNDR, shortest skew tolerance) over every supply whose
+# run in dir covers the part the figure needs (glitch: all three; record:
+# those the form gives it, stim::plan); missing if any of those is missing.
+# out: the per-supply figures (<metric><suffix>); returns out with the rows
+proc dyn::over_supplies {out dir} {
+    variable supplies
     foreach {m how part} {glitch_diff_pvs absmax spec glitch_se_pvs absmax spec glitch_skew_ps min spec
                           sndr_mid_loss_db max record sndr_ct_db min record sfdr_ct_db min record sndr_ct_loss_db max record} {
         set vals {}; set need 0

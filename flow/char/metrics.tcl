@@ -17,14 +17,18 @@ namespace eval metrics {
 
 # ---- DC transfer -------------------------------------------------------
 # raw: dict vsup -> list of {code ip in idd}
+# A value that is not a finite number (ngspice's nan or inf, a garbled
+# field) is left out: the code's supply then lacks a code (codes_of gives
+# no transfer), a scalar is missing, and the checker fails what it feeds.
 proc metrics::parse_log {log} {
     set raw [dict create]; set scalars [dict create]
     foreach line [split $log \n] {
         if {[regexp {^@@raw dc (\S+) (\d+) (\S+) (\S+) (\S+)} $line -> v k ip in idd]} {
+            if {![ix::finite $ip] || ![ix::finite $in] || ![ix::finite $idd]} continue
             # the bench prints currents in nA
             dict lappend raw $v [list $k [expr {$ip * 1e-9}] [expr {$in * 1e-9}] [expr {$idd * 1e-9}]]
         } elseif {[regexp {^@@ ([\w.]+) (\S+)\s*$} $line -> name val]} {
-            if {[string is double -strict $val]} { dict set scalars $name $val }
+            if {[ix::finite $val]} { dict set scalars $name $val }
         }
     }
     return [list $raw $scalars]
@@ -103,6 +107,8 @@ proc metrics::dc {raw} {
 
 # ---- transient -----------------------------------------------------------
 # wrdata columns: t v(outp) t v(outn) t i(vdd)
+# a sample that is not a finite number (nan, inf) voids the waveform (no
+# samples returned: its figures stay missing, the checker fails them)
 proc metrics::read_wave {path} {
     set t {}; set p {}; set n {}
     set f [open $path]
@@ -112,6 +118,10 @@ proc metrics::read_wave {path} {
         lappend t [lindex $w 0]; lappend p [lindex $w 1]; lappend n [lindex $w 3]
     }
     close $f
+    # one sum per column: a nan or inf sample leaves it not finite
+    foreach col [list $t $p $n] {
+        if {[catch {tcl::mathop::+ 0.0 {*}$col} sum] || ![ix::finite $sum]} { return {{} {} {}} }
+    }
     return [list $t $p $n]
 }
 
@@ -258,7 +268,7 @@ proc metrics::parse_extra {log} {
         if {[regexp {^@@raw (sink|rout|sens) (.*)$} $line -> kind rest]} {
             set f [regexp -all -inline {\S+} $rest]
             set ok 1
-            foreach v $f { if {![string is double -strict $v]} { set ok 0 } }
+            foreach v $f { if {![ix::finite $v]} { set ok 0 } }
             if {$ok} { dict lappend x $kind $f }
         }
     }
