@@ -2,7 +2,8 @@
 # set, and fail (a) a missing metric, (b) an out-of-limit value, (c) a
 # failed run, naming the row, (d) a run whose recorded set-up is not
 # its corner's (flow/char/audit.tcl), and (e) a figure written as nan, inf
-# or -inf (unparsable, naming the corner). Then every limit of every row
+# or -inf (unparsable, naming the corner), or a set-up value so written
+# (the run's set-up fails, naming it). Then every limit of every row
 # of the block's table (one-sided minimum, one-sided maximum, both sides of
 # a two-sided row, both signs of an |x| row): a value 0.1 % just past it at
 # one corner, the other corners in limit, must fail that row naming the
@@ -82,6 +83,12 @@ foreach nv {nan inf -inf} {
     write_results $d/nan.tsv {} [list {settle_ns ss 125} $nv]
     lassign [check $d/nan.tsv] rc out
     if {!$rc || ![regexp "settle_ns\\s+sch.*FAIL \\(unparsable '$nv' at ss 125\\)" $out]} { puts "FAIL a figure '$nv' not failed as unparsable:\n$out"; set bad 1 }
+    # and in a run's recorded set-up (flow/char/audit.tcl)
+    write_results $d/nan.tsv {} [list {setup_temp ss 125} $nv {setup_wit_n ff -40} $nv {setup_rload_outp tt 27} $nv]
+    lassign [check $d/nan.tsv] rc out
+    foreach {ct re} [list {ss 125} "deck ran at .temp '$nv'" {ff -40} "no n witness current in the log \\('$nv'\\)" {tt 27} "OUTP load resistance '$nv'"] {
+        if {!$rc || ![regexp "setup sch\\s+$ct\\s+FAIL \\(.*$re" $out]} { puts "FAIL a set-up value '$nv' at $ct not failed:\n$out"; set bad 1 }
+    }
 }
 
 # ---- every limit of every row, just past and just inside ------------------

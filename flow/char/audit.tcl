@@ -71,7 +71,7 @@ proc audit::witness_control {} {
 proc audit::witness_of_log {log} {
     set d [dict create]
     foreach {- k v} [regexp -all -inline -line {^@@audit wit_(\w+) (\S+)\s*$} $log] {
-        if {[string is double -strict $v]} { dict set d $k $v }
+        if {[ix::finite $v]} { dict set d $k $v }
     }
     return $d
 }
@@ -162,7 +162,7 @@ proc audit::parse_file {path stv} {
 
 # a SPICE number (1.8, 10u, 2k, 1p, 3e-9) as a double, or "" if it is not
 proc audit::num {s} {
-    if {[string is double -strict $s]} { return [expr {double($s)}] }
+    if {[ix::finite $s]} { return [expr {double($s)}] }
     if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$} $s -> m sfx]} {
         set mul [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 mil 25.4e-6 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18} [string tolower $sfx]]
         return [expr {$m * $mul}]
@@ -210,8 +210,8 @@ proc audit::of_run {dir {sub {}} {pins {}}} {
         if {[llength $vs] != [llength $pds]} { lappend vs "(missing in a part)" }
         if {$k eq "setup_supplies"} {
             set nums [lsearch -all -inline -not -exact [split [join $vs ,] ,] ""]
-            set bad [lmap v $nums {expr {[string is double -strict $v] ? [continue] : $v}}]
-            dict set out $k [join [concat [lsort -real -unique [lmap v $nums {expr {[string is double -strict $v] ? $v : [continue]}}]] $bad] ,]
+            set bad [lmap v $nums {expr {[ix::finite $v] ? [continue] : $v}}]
+            dict set out $k [join [concat [lsort -real -unique [lmap v $nums {expr {[ix::finite $v] ? $v : [continue]}}]] $bad] ,]
         } else {
             dict set out $k [join [lsort -unique $vs] |]
         }
@@ -373,11 +373,12 @@ proc audit::view_needs {view} {
         default { return {} }
     }
 }
-# a setup value, or "missing"
-proc audit::get {s k} { expr {[dict exists $s $k] ? [dict get $s $k] : "missing"} }
-# two numbers equal to 1 ppm
+# a setup value as recorded, or "missing" (not through expr, which would
+# stop on a value "nan" and rewrite "-inf" as "-Inf")
+proc audit::get {s k} { if {[dict exists $s $k]} { return [dict get $s $k] }; return missing }
+# two numbers equal to 1 ppm (nan, inf: not a number, never equal)
 proc audit::same {a b} {
-    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a - $b) <= 1e-6 * abs($b)}
+    expr {[ix::finite $a] && [ix::finite $b] && abs($a - $b) <= 1e-6 * abs($b)}
 }
 # problems (empty list = the run simulated what its name says) of the run
 # of view at corner c, temperature t, whose setup_* values are in s;
@@ -390,7 +391,7 @@ proc audit::hold {view c t s conds dut {skip {}}} {
     set lib [audit::get $s setup_lib]
     if {$lib ne $c} { lappend why "deck loaded model section '$lib', not '$c'" }
     set temp [audit::get $s setup_temp]
-    if {![string is double -strict $temp] || abs($temp - $t) > 1e-9} { lappend why "deck ran at .temp '$temp', not $t C" }
+    if {![ix::finite $temp] || abs($temp - $t) > 1e-9} { lappend why "deck ran at .temp '$temp', not $t C" }
     if {"witness" in $skip} {
     } elseif {[catch {audit::reference $c $t} ref]} {
         lappend why $ref
@@ -400,8 +401,8 @@ proc audit::hold {view c t s conds dut {skip {}}} {
             set r [dict get $ref $k]
             if {[string first | $v] >= 0} {
                 lappend why "the parts of the run drew different $k witness currents ([string map {| " / "} $v] A)"
-            } elseif {![string is double -strict $v]} {
-                lappend why "no $k witness current in the log"
+            } elseif {![ix::finite $v]} {
+                lappend why "no $k witness current in the log[expr {$v eq "missing" ? "" : " ('$v')"}]"
             } elseif {abs($v - $r) > $audit::wit_tol * abs($r)} {
                 lappend why [format "the %s witness drew %.5g A where the kit's %s models at %s C give %.5g A (%+.1f %%)" \
                     $k $v $c $t $r [expr {($v - $r) / $r * 100}]]

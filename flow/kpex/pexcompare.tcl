@@ -284,8 +284,8 @@ foreach row $spec::rows {
         foreach view {ext extc kpex kpexth} {
             set ok [expr {[dict exists $res $view $ct run_ok] && [dict get $res $view $ct run_ok]}]
             if {!$ok} { lappend fails "$view run at $ct failed or missing"; lappend vals ""; continue }
-            if {![dict exists $res $view $ct $metric] || ![string is double -strict [dict get $res $view $ct $metric]]} {
-                lappend fails "$metric missing at $ct ($view)"; lappend vals ""; continue
+            if {![dict exists $res $view $ct $metric] || ![ix::finite [dict get $res $view $ct $metric]]} {
+                lappend fails "$metric missing or unparsable (nan, inf) at $ct ($view)"; lappend vals ""; continue
             }
             lappend vals [dict get $res $view $ct $metric]
         }
