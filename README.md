@@ -91,8 +91,8 @@ mid-period and of the held output in continuous time against the ideal
 record (`flow/char/dynamic.tcl`). `flow/check.tcl` holds every figure
 against the block's table and prints brief figure, our limit, worst value,
 corner and margin. A crashed or non-converged run, a missing metric or an
-unparsable value (`nan` and `inf` included) is a FAIL naming corner and bench. The check also holds
-the table itself against the brief's rows (`flow/brief_rows.tsv`, each
+unparsable value (`nan` and `inf` included) is a FAIL naming corner and
+bench. The check also holds the table itself against the brief's rows (`flow/brief_rows.tsv`, each
 row of the table tagged `briefrow`): a brief row dropped, or a limit
 looser than the brief's, fails it naming the row (`flow/brief.tcl`); so
 does a table whose bench conditions (`spec::conditions`) are not the
@@ -191,6 +191,9 @@ below to the files. `tests/test_brief_rows.tcl` holds every block's table
 to the brief's rows (the shared case `c-brief-rows` when the checkout sits
 beside it, else `flow/brief_rows.tsv`), plants each limit 1 % looser, and
 must see emptied, cut and garbled copies of the brief's files fail;
+`tests/test_check.tcl` holds the checker to every limit of the table (a
+value 0.1 % past it at one corner fails there, 0.1 % inside passes; both
+signs of an |x| row) and to the worst corner in both orders;
 `tests/test_ixsteer_audit.tcl` plants set-up errors (typical models under
 a corner's name, another temperature, an "extracted" view without
 parasitics, half the load capacitance, half the sample rate) and must see
