@@ -92,9 +92,9 @@ record (`flow/char/dynamic.tcl`). `flow/check.tcl` holds every figure
 against the block's table and prints brief figure, our limit, worst value,
 corner and margin. A crashed or non-converged run, a missing metric or an
 unparsable value (`nan` and `inf` included) is a FAIL naming corner and
-bench. The check also holds the table itself against the brief's rows (`flow/brief_rows.tsv`, each
-row of the table tagged `briefrow`): a brief row dropped, or a limit
-looser than the brief's, fails it naming the row (`flow/brief.tcl`); so
+bench. The check also holds the table itself against the brief's rows
+(`flow/brief_rows.tsv`, each row of the table tagged `briefrow`): a brief
+row dropped, or a limit looser than the brief's, fails it naming the row (`flow/brief.tcl`); so
 does a table whose bench conditions (`spec::conditions`) are not the
 brief's (`flow/brief_conditions.tsv`: 1.8 V, 2 kΩ ‖ 1 pF, 50 MS/s), and
 so does a brief file that cannot be read — emptied to its header
