@@ -102,7 +102,16 @@ so does a brief file that cannot be read — emptied to its header
 comments, cut off mid-line, a row garbled (a field missing, a limit or
 value that is not a finite number, a side that is not min/max), no row of
 the block, or a quantity the table holds (`briefrow`) not listed — naming
-the file, line and field.
+the file, line and field. A table that keeps a brief row's limit but
+narrows where it is held fails the same way: each brief row must be held
+at the nominal supply by the full form at the corners the brief's words
+put it (every corner of both views for "over corners", settling, SNDR and
+the supply current; at least tt 27 for "at typical") and by the CI form,
+as the block's `ci` key really runs it (its corners, views, benches and
+the transient's form at each corner), at tt 27 and at two or more extreme
+corners (`flow/brief_scope.tsv`, a copy of the case `c-brief-scope`;
+`spec::scope_against_brief`, with `spec::held_short`, the same corner
+filter the check uses).
 
 What each run simulated is checked, not assumed (`flow/char/audit.tcl`):
 every deck carries a model witness (an nfet and a pfet of the kit at
@@ -166,17 +175,20 @@ beyond that is its descriptor's `ci` key:
 | block | schematic | extracted view | supply limits 1.62/1.98 V | short MC |
 |---|---|---|---|---|
 | ixsteer | tt 27, ss 125, ff −40 | the same | every CI corner | 10 runs × 3 corners, both views |
-| ixsteer6 | ss 125, ff −40 (every bench; the transient through settling and glitch, without the record); tt 27 DC transfer and IREF only | tt 27 (every bench) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
+| ixsteer6 | ss 125, ff −40 (every bench; the transient at 1.8 V with the record); tt 27 DC transfer and IREF only | tt 27 (every bench); ff 125 (the 1.8 V transient with the record) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
 
 ixsteer6's CI form holds its rows at typical on the extracted view and at
 the two extremes on the schematic: its rows at the supply limits on the
-extracted view at tt 27 only, its transient and set-up/hold rows on the
-schematic at ss 125 and ff −40 only, and the rows of the 64-point record
-(SNDR, the SNDR losses, the average supply current with the record
-running: `stim::record_rows`) at typical only — at the extremes the
-transient stops after settling and glitch (form `spec`); the DC transfer
-and the glitch, of which SNDR is made, are held there. The check prints
-each row or view it leaves to the sign-off. In every CI form set-up and
+extracted view at tt 27 only, its set-up/hold and DC rows on the
+schematic at ss 125 and ff −40 only, its transient rows (settling,
+glitch and the rows of the 64-point record: SNDR, the SNDR losses, the
+average supply current with the record running, `stim::record_rows`) at
+1.8 V on the schematic at ss 125 and ff −40 and on the extracted view at
+tt 27 and ff 125 °C. ff 125 is the corner of the largest supply current
+(the fastest edges into the extraction's wiring, and leakage): there the
+extracted view draws 0.4011 mA against the brief's 0.4 mA (issue 26), a
+miss the record lists and CI holds not to get worse (below). The check
+prints each row or view it leaves to the sign-off. In every CI form set-up and
 hold are bisected in 4 steps instead of 7 (the passing end, an upper
 bound, 188/250 ps coarse, held against the 2 ns limit). Its klayout-pex quick form runs in `make kpex` only (its
 `ci` key, `signoff_only`; the same script runs for ixsteer in CI). Measured on one core: ixsteer6's 1.8 V transient takes ~9
@@ -187,10 +199,23 @@ as well, and one deck per corner, `make test` took over 100 min on two
 cores. `make signoff` runs every view at the 15 corners.
 
 CI also prints the sign-off state on every run: `flow/signoff.tcl -check`
-per block (the record in `docs/unmet.tsv` must be of the committed design:
-fingerprints of the schematic netlists, comments aside, and of the
-generated GDS, dates aside; a record of another design fails, since a row it met may
-be missed now) and the whole list before the summary line.
+per block and the whole list before the summary line. The record in
+`docs/unmet.tsv` must be what the committed flow makes: it carries the
+fingerprints (`ix::fingerprints`) of the schematic netlists (comments
+aside), of the generated GDS (dates aside), of the flow that makes the
+figures (benches, characterisation, Monte Carlo and extraction scripts,
+the block's descriptor and table: `ix::flow_files`, comments aside) and
+of what judges them (checker, margin rules, the brief's files); a record
+of another design or flow fails, since a row it met may be missed now.
+And the block's datasheet, made by the same `make signoff`, must agree
+with it row for row: the rows and views it marks FAIL or missing are the
+record's, and it says "Not signed off" exactly when the record lists a
+row. A miss the record lists is held by CI's own check not to get worse
+than its recorded value (beyond the two forms' difference,
+`record::tol`); any other figure outside its limit fails.
+`tests/test_signoff.tcl` holds this gate: "best reached" in both orders
+for every kind of limit, the refusals below, and the datasheet against
+the record.
 `tests/test_docs_current.tcl` holds the committed generated documents
 (datasheet, mismatch study, extractor comparison) to the committed design
 (the same fingerprints) and to this run's own figures at its corners
@@ -213,7 +238,20 @@ each one fail the check.
 measure into `docs/unmet.tsv` (block, row, view, corner, supply, value,
 limit, margin, the best value reached in the sign-offs on record) and
 rewrites this list; the sign-off is complete only when the list holds no
-row of the block.
+row of the block. `flow/signoff.tcl -record` takes only the list of a
+full sign-off (its `#check` line, written by `flow/check.tcl -unmet`:
+the whole table, both views at every corner of the full set, both Monte
+Carlo views and the layout, from results that every run stamps with the
+flow it was made by, `made_flow`, judged under this checkout's
+fingerprints); an empty file, a short form's list, a list of given
+corners or rows, of another flow or with a row removed is refused and
+nothing is written. A block without a full sign-off is recorded as such
+(`-record none -why`), with the rows that the full form's own bench and
+check measured outside their limits at the corners it was run at
+(`-misses`: such a list, of this flow and design). Magic's RC extraction
+is the same on every run and checkout (`ix::run_magic_repro`: address
+randomisation off, an environment and paths of fixed length), so the
+extracted figures of a sign-off are what `make signoff` makes again.
 
 <!-- unmet rows: generated by flow/signoff.tcl from docs/unmet.tsv; do not edit -->
 * **ixsteer**: **not signed off**: the full sign-off of 2026-12-17 11:16 UTC, commit 828bd6d leaves 3 row(s) unmet or not measured (3 unmet):

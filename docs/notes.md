@@ -224,10 +224,8 @@ at these spacings).
   from it, and the sign-off is complete only when the list has no row of
   the block. CI prints the list on every run and fails when a block's
   record is not of the committed design (fingerprints of the schematic
-  netlists, comments aside, and of the GDS, dates aside; not of the
-  extracted netlist: Magic lists its couplings in another order, names
-  some nets after another label and rounds a few values in the last digit
-  from run to run, while its GDS is the same). What CI cannot
+  netlists, comments aside, and of the GDS, dates aside; since issue 25
+  also of the flow that makes and judges the figures, see below). What CI cannot
   do: rerun the 12 corners its short form leaves out. A row met at such a
   corner can only be missed after a change of the design (the fingerprint
   then fails CI until `make signoff` is rerun) or of the benches (CI's own
@@ -255,3 +253,65 @@ at these spacings).
   c-brief-rows): each brief limit is tagged on the row(s) that hold it
   (`briefrow`); a dropped row or a looser limit fails `flow/check.tcl` and
   `tests/test_brief_rows.tcl` (which plants every limit 1 % looser).
+
+## Checks of what is claimed (issues 25–29)
+- **The record is what the committed flow makes** (issue 25). The record
+  of 828bd6d was made before the decks were split into parts and before
+  the transient bench changed, and its fingerprints covered the netlists
+  and the GDS only, so CI called it current. Now the record carries the
+  fingerprints of the flow (`ix::flow_files flow`: benches, the
+  characterisation, Monte Carlo and extraction scripts, the block's
+  descriptor and table) and of the check (checker, margin rules, the
+  brief's files); every run writes the flow it was made with into its
+  results (`made_flow`), the Makefile remakes a run whenever that would
+  change, `-record` takes only a full sign-off's list (`#check` line) of
+  this design and flow, and `-check` fails when the datasheet disagrees
+  with the record about a row.
+- **The extracted ss 125 °C stop could not be reproduced here.** The
+  issue's `make signoff` stopped the extracted view's 1.8 V transient at
+  ss 125 °C at t = 660.325 ns ("Timestep too small", the end of the D3
+  edge skewed +25 ps). Here the same deck ran through on the committed
+  extraction, on 12 copies with the parasitics' lines shuffled, on 6
+  extractions made with environments of other sizes, and with glibc's
+  FMA/AVX2 code paths turned off. What did reproduce: Magic's extraction
+  differed from run to run (the order of the couplings, the numbering of
+  extresist's taps, the last digit of some values) with the size of its
+  environment, the script's path and address randomisation, so each
+  checkout simulated another matrix. The extraction now runs under
+  `ix::run_magic_repro` (randomisation off, its own environment, the
+  script and the GDS copied into a temporary folder of fixed path length)
+  and is the same file on every run and checkout (md5 checked from two
+  paths and two environments), so a sign-off's extracted figures are what
+  `make signoff` makes again; the sign-off recorded with it measured the
+  ss 125 °C corner (below). A marginal transient on another machine's
+  arithmetic stays possible; it would stop the run as a FAIL naming the
+  corner, never pass.
+- **ixsteer6's supply current at ff 125 °C** (issue 26). The average
+  supply current with the clock and the record running, extracted view,
+  ff 125 °C, 1.8 V, is 0.4011 mA against the brief's 0.4 mA; the other
+  extremes hold (ff −40 0.3751, ff 27 0.3771, tt 125 0.3826, fs 125
+  0.3930 mA, tt 27 0.3759). The steered current is ~0.328 mA with the
+  reference; the rest is the clocked logic and leakage, which the
+  extraction's wiring raises by ~70 %. Not mended in the design (the
+  flip-flops' clock load and the x8 line drivers set the glitch timing of
+  hand analysis 7.2; a smaller clock tree is a redesign with its own
+  sign-off). The miss is in the record (`-record none -misses`: the full
+  form's own bench and check at that corner), the README names it, and
+  CI runs the extracted view's 1.8 V transient at ff 125 and holds the
+  figure not to get worse than recorded.
+- **The brief's rows are held where its words put them** (issue 27,
+  case c-brief-scope): a row "over corners" held at typical only, or a
+  brief row the CI form does not hold at typical and two extreme
+  corners, fails `flow/brief.tcl` and the check naming the row. ixsteer6's
+  CI form held the supply current at tt 27 only; it now holds the record's
+  rows at the schematic's extremes and at the extracted ff 125.
+- **The placement is checked on the layout** (issue 28):
+  `flow/phys/placement.tcl` traces every unit of the GDS's extraction to
+  its data line; the map tests (`tests/centroid.tcl`, `tests/gradient.tcl`)
+  check the intended map only.
+- **The gates' own tests** (issue 29): every limit 0.1 % past and inside,
+  the worst corner and the worst over the supplies in both orders,
+  unreadable inputs (`nan`, emptied and garbled files) and LVS plants just
+  past netgen's 1 % and of a port swap in the schematic's `.subckt` line,
+  which `flow/phys/lvs.tcl` now fails itself (`flow/phys/ports.tcl`).
+
