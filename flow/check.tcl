@@ -14,6 +14,9 @@
 #                                    its conditions: brief_conditions.tsv, and
 #                                    where each row is held: brief_scope.tsv,
 #                                    beside it)
+#         [-recorded FILE]          (the sign-off record, default
+#                                    docs/unmet.tsv: in the short form a
+#                                    miss it lists is held not to get worse)
 #         [-unmet FILE]             (writes every row, view and corner that
 #                                    failed or was not measured, one per
 #                                    line: metric view corner supply value
@@ -46,8 +49,8 @@ source [ix::tool record.tcl]
 set default_results [list [ix::bld char results.tsv] [ix::bld mc results.tsv] [ix::bld mc_ext results.tsv] [ix::bld layout results.tsv]]
 array set opt [ix::opts [list -results $default_results -views {sch} -set full -require {} -report {} -metrics {} -corners {} -mcviews {mc} \
     -dut [list sch [ix::bnet] ext [ix::bld layout rc [ix::b subckt]_rc.spice]] \
-    -brief [file join $ix::root flow brief_rows.tsv] -unmet {}] \
-    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE?"]
+    -brief [file join $ix::root flow brief_rows.tsv] -unmet {} -recorded [file join $ix::root docs unmet.tsv]] \
+    "tclsh flow/check.tcl ?-results FILES? ?-views {sch ext}? ?-set full|short? ?-require {mc layout}? ?-report FILE? ?-metrics LIST? ?-corners LIST? ?-mcviews {mc mc_ext}? ?-dut {VIEW NET ..}? ?-brief FILE? ?-unmet FILE? ?-recorded FILE?"]
 foreach f [list $opt(-brief) [file join [file dirname $opt(-brief)] brief_conditions.tsv] [file join [file dirname $opt(-brief)] brief_scope.tsv]] {
     if {![file exists $f]} { ix::die "no brief file $f" }
 }
@@ -103,7 +106,7 @@ set fails 0; set npass 0; set nform 0; set nrec 0; set lines {}
 # record must be of this design and flow: flow/signoff.tcl -check). The
 # full form holds every row to its limit.
 set recorded [dict create]
-if {$opt(-set) eq "short"} { set recorded [record::misses $ix::block] }
+if {$opt(-set) eq "short"} { set recorded [record::misses $ix::block $opt(-recorded)] }
 set hdr [format "%-16s %-6s %-30s %-14s %-11s %-10s %-10s %s" metric view brief "our limit" worst "at" margin verdict]
 lappend lines $hdr [string repeat - [string length $hdr]]
 

@@ -58,8 +58,10 @@ proc write_results {path {drop {}} {override {}} {runfail {}}} {
     }
     ix::spit $path "[join $lines \n]\n"
 }
-proc check {path} {
-    set rc [catch {exec tclsh [ix::tool check.tcl] -results $path -views sch -set short 2>@1} out]
+# (the sign-off record: none, unless a case gives one)
+proc check {path {recorded {}}} {
+    if {$recorded eq ""} { set recorded [file join $::d no_record.tsv] }
+    set rc [catch {exec tclsh [ix::tool check.tcl] -results $path -views sch -set short -recorded $recorded 2>@1} out]
     return [list $rc $out]
 }
 set d [file join $root build test]; file mkdir $d
@@ -182,5 +184,37 @@ foreach {kind near far} {inside -1 {} past 1 3} {
         }
     }
 }
+# ---- a miss the sign-off record lists (CI form: not to get worse) ----------
+# a record of this design and flow listing one row's miss at one corner
+# (flow/record.tcl); the figure at the recorded value passes as "unmet as
+# recorded", a figure worse by more than record::tol fails, and so do the
+# same miss at a corner the record does not list and a record of another
+# design
+source [ix::tool record.tcl]
+set r [lindex $lrows [lsearch -exact [lmap x $lrows {expr {[dict get $x max] ne {} && [dict get $x min] eq {} && ![dict get $x abs] && [dict get $x vdd] eq {}}}] 1]]
+set m [dict get $r metric]; set mx [dict get $r max]
+set rv [expr {$mx * 1.02}]
+lassign [lrange $ix::corners_short 0 1] c1 c2
+proc record_file {path fpsch} {
+    global m rv c1 mx r
+    set fp [ix::fingerprints]
+    set h [list #signoff $ix::block "date -" "commit -" "sch $fpsch" "gds [dict get $fp gds]" "flow [dict get $fp flow]" "check [dict get $fp check]" "form full" "listed 1"]
+    ix::spit $path "[join $h \t]\n[join [list $ix::block $m sch [join $c1 { }] 1.8 $rv [spec::limit_text $r] [spec::fmt [expr {$mx - $rv}]] $rv unmet] \t]\n"
+}
+record_file $d/record.tsv [dict get [ix::fingerprints] sch]
+record_file $d/record_other.tsv 0123456789abcdef0123456789abcdef
+set worse [expr {$rv + 2 * [record::tol $r $rv] + 1e-3 * $mx}]
+foreach {name ov rec want re} [list \
+    as_recorded [list "$m [join $c1 { }]" $rv] $d/record.tsv 0 "unmet as recorded, no worse" \
+    better      [list "$m [join $c1 { }]" [expr {$mx * 1.01}]] $d/record.tsv 0 "unmet as recorded, no worse" \
+    worse       [list "$m [join $c1 { }]" $worse] $d/record.tsv 1 "FAIL \\(worse than recorded at [join $c1 { }]" \
+    other_corner [list "$m [join $c2 { }]" $rv] $d/record.tsv 1 "FAIL$" \
+    other_design [list "$m [join $c1 { }]" $rv] $d/record_other.tsv 1 "FAIL$" \
+] {
+    write_results $d/rec.tsv {} $ov
+    lassign [check $d/rec.tsv $rec] rc out
+    set l [lsearch -inline -regexp [split $out \n] "^$m\\s+sch"]
+    if {$rc != $want || ![regexp -- $re $l]} { puts "FAIL recorded miss, $name: want exit $want and '$re', got $rc: $l"; set bad 1 }
+}
 if {$bad} { exit 1 }
-puts "PASS checker: passes a good set, fails missing metric, out-of-limit value, failed run, a run set up for another corner, nan/inf figures; $nlim limit cases of [llength $lrows] rows (0.1 % past fails at its corner, 0.1 % inside passes); worst corner named right in $nord cases (both orders)"
+puts "PASS checker: passes a good set, fails missing metric, out-of-limit value, failed run, a run set up for another corner, nan/inf figures; $nlim limit cases of [llength $lrows] rows (0.1 % past fails at its corner, 0.1 % inside passes); worst corner named right in $nord cases (both orders); a recorded miss held not to get worse (5 cases)"
