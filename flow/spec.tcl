@@ -120,15 +120,18 @@ proc spec::tsv_rows {path nf} {
     if {![llength $out]} { error "$path: no rows (only comments or blank lines)" }
     return $out
 }
+# a row of a brief file read: error naming the file, line and the first
+# field that is not what it must be (pairs: condition, what)
+proc spec::readable {path n pairs} {
+    foreach {ok what} $pairs { if {!$ok} { error "$path line $n: cannot read $what" } }
+}
 proc spec::brief_rows {path} {
     set out {}
     foreach r [spec::tsv_rows $path 7] {
         lassign $r n blk q side abs lim unit words
-        foreach {ok what} [list [expr {$blk ne "" && $q ne "" && $unit ne ""}] "an empty block, quantity or unit" \
-                [expr {$side in {min max}}] "side '$side' (min or max)" [expr {$abs in {0 1}}] "abs '$abs' (0 or 1)" \
-                [ix::finite $lim] "limit '$lim' (a number)"] {
-            if {!$ok} { error "$path line $n: cannot read $what" }
-        }
+        spec::readable $path $n [list [expr {$blk ne "" && $q ne "" && $unit ne ""}] "an empty block, quantity or unit" \
+            [expr {$side in {min max}}] "side '$side' (min or max)" [expr {$abs in {0 1}}] "abs '$abs' (0 or 1)" \
+            [ix::finite $lim] "limit '$lim' (a number)"]
         lappend out [lrange $r 1 end]
     }
     return $out
@@ -241,9 +244,8 @@ proc spec::scope_rows {path} {
     set out {}
     foreach r [spec::tsv_rows $path 5] {
         lassign $r n blk q full ci
-        if {$blk eq "" || $q eq ""} { error "$path line $n: cannot read an empty block or quantity" }
-        if {$full ni {all typ}} { error "$path line $n: cannot read full '$full' (all or typ)" }
-        if {$ci ni {typ+2}} { error "$path line $n: cannot read ci '$ci' (typ+2)" }
+        spec::readable $path $n [list [expr {$blk ne "" && $q ne ""}] "an empty block or quantity" \
+            [expr {$full in {all typ}}] "full '$full' (all or typ)" [expr {$ci in {typ+2}}] "ci '$ci' (typ+2)"]
         lappend out [lrange $r 1 end]
     }
     return $out

@@ -29,17 +29,9 @@
 #             exists or as "missing: <why>" where it does not.
 # Needs this run's results (make test: char_sch, char_ext, mc_short,
 # mc_ext_short before it).
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-source [file join $root flow common.tcl]
-source [ix::tool spec.tcl]
+set check_prefix docs
+source [file join [file dirname [info script]] check_lib.tcl]
 set b $ix::block
-set nfail 0
-proc check {name ok detail} {
-    global nfail
-    puts "[expr {$ok ? {PASS} : {FAIL}}] docs.$name: $detail"
-    if {!$ok} { incr nfail }
-}
 # the cells of a markdown table row ("\|" inside a cell kept as "|")
 proc cells {line} { lmap c [split [string map {\\| \x01} $line] |] {string trim [string map {\x01 |} $c]} }
 

@@ -17,17 +17,9 @@
 # the #check lines are written here with this checkout's fingerprints (the
 # gate's logic is under test, not a sign-off). Needs the block's GDS.
 #   tclsh tests/test_signoff.tcl ?-block NAME?
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-source [file join $root flow common.tcl]
-source [ix::tool spec.tcl]
+set check_prefix signoff
+source [file join [file dirname [info script]] check_lib.tcl]
 set b $ix::block
-set nfail 0
-proc check {name ok detail} {
-    global nfail
-    puts "[expr {$ok ? {PASS} : {FAIL}}] signoff.$name: $detail"
-    if {!$ok} { incr nfail }
-}
 proc row_of {m} { foreach r $spec::rows { if {[dict get $r metric] eq $m} { return $r } }; error "no row $m" }
 # a row of each kind: from the block's table where it has one, else made here
 proc kind_row {kind} {
