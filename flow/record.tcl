@@ -49,11 +49,13 @@ proc record::misses {block {path {}}} {
 # how much worse than its recorded value a miss may read in the CI form:
 # the record comes from the full form (transient step 100 ps), CI's figure
 # from the short form (200 ps; ixsteer6 1 ns) at the same corner, with the
-# same extraction (ix::run_magic_repro). Measured difference of the two
-# forms (ixsteer6, extracted, ff 125 C, 1.8 V): see docs/notes.md; the
-# allowance is that difference with a margin, by unit, else 0.
+# same extraction (ix::run_magic_repro). Measured, ixsteer6 extracted at ff
+# 125 C, 1.8 V, full form against CI's: the average supply current 0.401092
+# against 0.401090 mA (2 nA), the glitch impulses within 0.72 pV.s, SNDR
+# within 0.01 dB. The allowance is that difference with a margin (the
+# supply current's 0.05 uA is 1/20 of ixsteer6's miss), by unit, else 0.
 proc record::tol {row rv} {
-    set t {mA 2e-4 ns 0.05 dB 0.1 pV.s 0.1 ps 3.0}
+    set t {mA 5e-5 pV.s 1.0 ns 0.05 dB 0.1 ps 3.0}
     set u [dict get $row unit]
     return [expr {[dict exists $t $u] ? [dict get $t $u] : 0.0}]
 }
