@@ -217,11 +217,14 @@ shields are the same for any n.
   L from the netlist (`sw lsw`, 0.15..0.5), everything of the pair right of
   its first gate moves right by L − 0.15 (NS diffusion and riser), right of
   the second by twice that (OUTN diffusion and riser); same height.
-* **ixsteer6**: its unit keeps MI1 p 1 / n 0.5 and the pair at 0.5: n = 0,
-  row pitch 8.0; its GDS is identical to the one before this change
-  (KLayout XOR, `tests/gds_xor.py`: 0 differences on 24 layers). Were its
-  nfets widened, its digital rows would move down with the switch rows
-  (`blocks/ixsteer6/layout.tcl`).
+* **ixsteer6**: its unit (`blocks/ixsteer6/netlist/ixsteer6_unit.spice`)
+  has MI1P 0.42/0.15, MI1N 1.26/0.15, MI2P 1/0.15, MI2N 0.5/0.15, the
+  pair 0.5/0.2: n = 0.76, row pitch 8.0 -> **8.76 um**, five rows: +3.80
+  um height (bbox 96.59 x 141.65, 0.01368 mm^2); its digital rows move
+  down with the switch rows (`blocks/ixsteer6/layout.tcl`). While its
+  unit still had MI1 p 1 / n 0.5 (n = 0, row pitch 8.0) its GDS was
+  identical to the one before the parametrisation (KLayout XOR,
+  `tests/gds_xor.py`: 0 differences on 24 layers).
 
 Check of the parametrisation: the generator run on ixsteer with the unit's
 previous sizes (p 1 / n 0.5) gives a GDS identical to the one before this
@@ -309,15 +312,15 @@ their router).
 # ixsteer6 layout (issue M8)
 
 Generator: the same library, run on `blocks/ixsteer6/layout.tcl`
-(`tclsh flow/layout.tcl --block ixsteer6`, output `build/ixsteer6/layout/`).
-Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice` (designer's, branch
-ix6-design). Bounding box 96.59 x 137.85 um = **0.01331 mm^2** (limit
-0.015 mm^2). Everything is painted from kit layers: no kit cell, no
+(`make layout BLOCK=ixsteer6`: `tclsh flow/phys/layout.tcl -block ixsteer6`,
+output `build/ixsteer6/layout/`). Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice`
+(the top; it includes the other netlists of that folder). Bounding box
+96.59 x 141.65 um = **0.01368 mm^2** (limit 0.015 mm^2). Everything is painted from kit layers: no kit cell, no
 Magic device generator.
 
 ## Floorplan (top to bottom)
 
-* **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.15)
+* **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.2)
   above the array, each in its own n-well with its own tap (as ixsteer's).
 * **Source array**: 15 x 7 low-Vt pfet W 7.5 L 5 (inner 13 x 5 = 63 units +
   the 2 reference legs; 40 dummies in the ring, as the netlist has them).
@@ -335,10 +338,12 @@ Magic device generator.
   pin sits on the right spine's top.
 * **Switch rows**: one per inner array row (5), one switch/driver cell per
   unit below its column (ixsteer's cell with the switch pair at W 0.5 and
-  its well half lifted by `dy` 0.5), row pitch 8.0. The lines of the
+  its well half lifted by `dy` 0.5), row pitch 8.76 (8.0 + the lift n =
+  0.76 of its MI1N 1.26, see "Switch/driver cell"). The lines of the
   units in a row get a **metal4 track over the cell** (0.33 wide, 0.63
-  pitch, y 0.45..4.23 in the cell: over the nfets and driver pfets, below
-  the switch pair's OUT diffusion at 4.5); 7 lines in rows 1 and 5, 6 in
+  pitch, y 0.45..4.23 in the cell: the lift leaves the data tracks in
+  place, over the nfets and below the pfets, whose diffusion now starts
+  at 4.76); 7 lines in rows 1 and 5, 6 in
   rows 2 and 4, 4 in row 3 (`rowtracks`). Under them a **metal3 VSS
   plane** as in ixsteer (`sw dplane`): the drain lanes of the rows below
   cross the data bands above theirs, and the plane takes the data edges'
@@ -453,7 +458,7 @@ left of them.
 
 | check | result |
 |---|---|
-| area | 96.59 x 137.85 um = 0.01331 mm^2 |
+| area (`make layout BLOCK=ixsteer6`) | 96.59 x 141.65 um = 0.01368 mm^2 |
 | DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
 | LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
 | placement (`flow/phys/placement.tcl GDS`, `make placement`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
