@@ -6,7 +6,7 @@ block) run on ixsteer's parameters and top procedure
 are painted (pdiff/pfet/poly/contacts), no kit cell is instantiated. Output
 goes to `build/` only. Bounding box 51.48 x 179.60 um = **0.00925 mm^2** (limit
 0.015 mm^2; 173.60 um tall before the MI1 resize of M6, see "Switch/driver
-cell"); `flow/layout.tcl` fails if it is over.
+cell"); `flow/phys/layout.tcl` fails if it is over.
 
 ![layout](../blocks/ixsteer/img/layout.png)
 
@@ -71,7 +71,7 @@ Ports (`port make` 1..10): VDD (met2, bottom right), VSS (met2, bottom left),
 IREF (met2, top), D0..D4 (met3, bottom left), OUTP, OUTN (met4, bottom
 right). The extracted `.subckt` order is `VDD VSS IREF D0 D1 D2 D3 D4 OUTP
 OUTN`; Magic adds **no** substrate (VSUBS) port — the p-taps tie the
-substrate to VSS (checked by `flow/pinorder.tcl` on both extractions).
+substrate to VSS (checked by `flow/phys/pinorder.tcl` on both extractions).
 
 ## Common-centroid map
 
@@ -160,7 +160,7 @@ next to, over or under an OUT line:
   through the same stubs and vias, so the routing is the same per bit.
 
 Coupling from D<k> and from each bit's DB/DD to OUTP/OUTN in the extracted
-netlist (`build/layout/rc/ixsteer_rc.spice`, fF, summed over all the
+netlist (`build/ixsteer/layout/rc/ixsteer_rc.spice`, fF, summed over all the
 resistor-split subnodes of each net; ext2spice `cthresh` 0.1 fF). DB/DD
 were found as the nfet inverter outputs driven by D<k> and by DB<k>.
 
@@ -174,7 +174,7 @@ were found as the nfet inverter outputs driven by D<k> and by DB<k>.
 | DB0..DB4, DD0..DD4 | 0 | 0 | 0 | 0 |
 
 "0" means no capacitor of 0.1 fF or more between the two nets in the
-netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/run_corners.tcl
+netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/char/run_corners.tcl
 -view ext -form short`): 33.43 pV.s before, 9.31 pV.s after (limit 20;
 schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
 
@@ -234,18 +234,18 @@ layout: the resize changes the switch rows on purpose.
 
 ## Checks and fault knobs
 
-| knob (`flow/layout.tcl --fault`; `knobs` in `blocks/ixsteer/layout.tcl`) | what it does | caught by (reason) |
+| knob (`flow/phys/layout.tcl --fault`; `knobs` in `blocks/ixsteer/layout.tcl`) | what it does | caught by (reason) |
 |---|---|---|
-| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
-| `gate_short_b34` | metal3 bridge between D3 and D4 buses (block row 3) | `flow/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
-| `short_d2d3` | metal3 bridge between D2 and D3 buses (block row 4) | `flow/lvs.tcl` (net D3 has 12 gates vs 8; schematic D2 unmatched), INL and DNL (extracted) |
-| `poly_space_cut` | poly piece 0.17 um below device (0,0) | `flow/drc.tcl` (Magic + KLayout poly.2) |
-| `no_guardring` | no n-tap ring / centre strip | `flow/wellcheck.tcl` (guard ring missing) |
-| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/wellcheck.tcl` (nsdm not covered, enclosure short) |
-| `dummy_w12` | dummy (0,0) drawn W 12 instead of 14 | `flow/lvs.tcl` device-by-device run (property w: layout X.. at (0,0) w=12 vs schematic MDUM.. w=14); the kit-setup run alone passes it (parallel dummies merge, 446 vs 448 is inside 1 %) |
-| `dummy_gate_bias` | dummy (1,1)'s gate bar run on to the IREF bar, its drain tied to the VDD tie below | `flow/lvs.tcl` (net IREF has 33 gates vs 32); no DC effect, so no spec row sees it |
-| `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
-| `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/pinorder.tcl` passes: the port order by name is intact |
+| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/phys/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
+| `gate_short_b34` | metal4 bridge between the D3 and D4 tracks (block row 3) | `flow/phys/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
+| `short_d2d3` | metal4 bridge between the D2 and D3 tracks (block row 4) | `flow/phys/lvs.tcl` (net D3 has 12 gates vs 8; schematic D2 unmatched), INL and DNL (extracted) |
+| `poly_space_cut` | poly piece 0.17 um below device (0,0) | `flow/phys/drc.tcl` (Magic + KLayout poly.2) |
+| `no_guardring` | no n-tap ring / centre strip | `flow/phys/wellcheck.tcl` (guard ring missing) |
+| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/phys/wellcheck.tcl` (nsdm not covered, enclosure short) |
+| `dummy_w12` | dummy (0,0) drawn W 12 instead of 14 | `flow/phys/lvs.tcl` device-by-device run (property w: layout X.. at (0,0) w=12 vs schematic MDUM.. w=14); the kit-setup run alone passes it (parallel dummies merge, 446 vs 448 is inside 1 %) |
+| `dummy_gate_bias` | dummy (1,1)'s gate bar run on to the IREF bar, its drain tied to the VDD tie below | `flow/phys/lvs.tcl` (net IREF has 33 gates vs 32); no DC effect, so no spec row sees it |
+| `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/phys/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
+| `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/phys/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/phys/pinorder.tcl` passes: the port order by name is intact |
 
 Two schematic patches of the fault table hold LVS just past its limits,
 against the committed layout: `ref_w_1pct` (the reference device W 14.15
@@ -291,8 +291,10 @@ cell sizes `wsw wi1p wi1n wi2p wi2n` that `ix::su_netlist` sets), `tracks`,
 are therefore generic: a block names where a knob strikes, the library
 draws it.
 
-`flow/layout.tcl ?--block NAME? ?--fault KNOB? ?--out DIR?` (default block
-ixsteer, out `build/layout` for ixsteer and `build/<NAME>/layout` otherwise).
+`flow/phys/layout.tcl ?-block NAME? ?--fault KNOB? ?--out DIR? ?--lib DIR?`
+(block: `-block`, else `$BLOCK`, else ixsteer; out `build/<NAME>/layout`;
+`--lib` a copy of the library, for the planted generator bugs of
+`flow/faults.tcl`).
 
 The refactor from the hard-wired generator left ixsteer's geometry
 unchanged: `tclsh tests/layout_xor.tcl` takes the old generator from git
@@ -331,7 +333,7 @@ Magic device generator.
   after columns 2, 5, 8, 11 (symmetric about the centre column): every
   pdiff lies within ~10 um of an n-tap (LU.3, 15 um). One n-well covers
   the array, the n-tap guard ring and the ring's nsdm (0.4 beyond the tap;
-  `flow/wellcheck.tcl ... ixsteer6` passes). IREF: the gate bars of the
+  `make wellcheck BLOCK=ixsteer6`: `flow/phys/wellcheck.tcl` passes). IREF: the gate bars of the
   five inner rows, two metal2 spines on columns 6 and 8 (the reference
   legs' columns); no metal2 join at the top (the left leg's drain lane
   comes up between the spines; the bars join them): `array join 0`; the
@@ -464,7 +466,7 @@ left of them.
 | placement (`flow/phys/placement.tcl GDS`, `make placement`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
 | well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
 | extraction (`flow/extract.tcl --nosmoke --cell ixsteer6 GDS`) | flattened, extresist: 4406 resistors, 1898 capacitors |
-| pin order (`flow/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
+| pin order (`flow/phys/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
 | smoke (`tests/ixsteer6_smoke.tcl`) | tt 27, codes 0 21 42 63 31 32 clocked at 50 MHz: schematic and extracted within 0.1 % of code x 5 uA on both outputs |
 
 ## Fault knobs (ixsteer6)
