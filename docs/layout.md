@@ -178,10 +178,13 @@ netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/char/run
 -view ext -form short`): 33.43 pV.s before, 9.31 pV.s after (limit 20;
 schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
 
-After the MI1 resize (8.4 um rows, same track order, shields unchanged,
-`make coupling BLOCK=ixsteer`): D4-OUTP 0.134 fF, D4-OUTN 0.135 fF, every
-other D, DB and DD net 0 (< 0.1 fF); limit 2 fF. The extracted glitch
-figure above was not re-measured in the layout branch.
+The current layout (8.4 um rows since the MI1 resize, same track order,
+shields unchanged; `make coupling BLOCK=ixsteer`, `flow/phys/coupling.tcl`,
+at commit a1bf01f): D0-OUTP 0.672 fF, D0-OUTN 0.380, D4-OUTP 0.317,
+D4-OUTN 0.512, every other D, DB and DD net 0 (< 0.1 fF); limit 2 fF. The
+extracted glitch figures above predate the MI1 resize; the current
+extracted glitch is the `glitch_diff_pvs` row of
+`blocks/ixsteer/datasheet.md`.
 
 ## Switch/driver cell (`layout/su.tcl`)
 
@@ -445,13 +448,16 @@ layout); that the generated layout's units are the map's is checked by
 
 ## Coupling of data to the outputs
 
-`tests/outcoupling.tcl build/ixsteer6/layout/rc/ixsteer6_rc.spice` sums
-the extracted coupling (ext2spice cthresh 0.1 fF) from every net to OUTP
-and OUTN. Named data nets: T7-OUTN 1.105 fF (T7 has the top metal4 track
-of rows 1 and 5, nearest the OUT region), B2-OUTP 0.674, T7-OUTP 0.577,
-T6-OUTN 0.563, B2-OUTN 0.374, T1-OUTP 0.372, T6-OUTP 0.348, B0-OUTP 0.337,
-T1-OUTN 0.232, B0-OUTN 0.187; CLK and D0..D5: none (< 0.1 fF). All below
-the 2 fF that `flow/coupling.tcl` holds for ixsteer (ixsteer's D4: 0.3 fF).
+`make coupling BLOCK=ixsteer6` (`flow/phys/coupling.tcl
+build/ixsteer6/layout/rc/ixsteer6_rc.spice`) sums the extracted coupling
+(ext2spice cthresh 0.1 fF) from each data net (the pins CLK, D0..D5, the
+retimed lines B0..T7 and their DB/DD drive nets) to OUTP and OUTN. At
+commit a1bf01f: T7-OUTN 0.495 fF (T7 has the top metal4 track of rows 1
+and 5, nearest the OUT region), B2-OUTP 0.486, T7-OUTP 0.304, B2-OUTN
+0.261, T1-OUTP 0.257, T6-OUTN 0.238, B0-OUTP 0.159, T1-OUTN 0.149,
+T6-OUTP 0.149; every other pair of a data net and an output (CLK,
+D0..D5 and every DB/DD net among them): none (< 0.1 fF). All below the 2 fF limit that the script holds for every
+block (ixsteer's worst: D0-OUTP 0.672 fF).
 No data wire crosses an OUT wire: the data tracks end below SH1, the data
 straps are left of the rows, the OUT straps right, the digital rows end
 left of them.
