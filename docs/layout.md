@@ -462,40 +462,60 @@ No data wire crosses an OUT wire: the data tracks end below SH1, the data
 straps are left of the rows, the OUT straps right, the digital rows end
 left of them.
 
-## Results (this branch)
+## Results
+
+Each check is a `make` target on the generated GDS
+(`build/ixsteer6/layout/ixsteer6.gds`); figures of commit a1bf01f.
 
 | check | result |
 |---|---|
 | area (`make layout BLOCK=ixsteer6`) | 96.59 x 141.65 um = 0.01368 mm^2 |
-| DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
-| LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
-| placement (`flow/phys/placement.tcl GDS`, `make placement`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
-| well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
-| extraction (`flow/extract.tcl --nosmoke --cell ixsteer6 GDS`) | flattened, extresist: 4406 resistors, 1898 capacitors |
-| pin order (`flow/phys/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
-| smoke (`tests/ixsteer6_smoke.tcl`) | tt 27, codes 0 21 42 63 31 32 clocked at 50 MHz: schematic and extracted within 0.1 % of code x 5 uA on both outputs |
+| DRC (`make drc BLOCK=ixsteer6`: `flow/phys/drc.tcl GDS`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
+| LVS (`make lvs BLOCK=ixsteer6`: `flow/phys/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 939 devices (353 nfet_01v8, 481 pfet_01v8, 105 pfet_01v8_lvt), 371 nets (device by device; the kit setup merges parallel devices to 822) |
+| placement (`make placement BLOCK=ixsteer6`: `flow/phys/placement.tcl GDS`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
+| well/guard (`make wellcheck BLOCK=ixsteer6`: `flow/phys/wellcheck.tcl GDS`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
+| extraction (`make extract BLOCK=ixsteer6`: `flow/phys/extract.tcl GDS`) | flattened, extresist (VDD/VSS resistance left out, `--full` for it): 4406 resistors, 1881 capacitors |
+| pin order (`make pinorder BLOCK=ixsteer6`: `flow/phys/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
+| smoke (inside `flow/phys/extract.tcl`, skipped with `--nosmoke`) | the extracted netlist only, tt (27 C): code 21 (D0, D2, D4 high), one CLK edge at 5 ns, currents read at 40 ns: I(OUTP) 104.71 uA, I(OUTN) 210.22 uA against code x 5 uA = 105 and (63 - code) x 5 uA = 210; the limit is 10 % |
 
 ## Fault knobs (ixsteer6)
 
-`tclsh tests/ixsteer6_faults.tcl` builds each and requires its check to
-fail for the named reason (the clean layout passes LVS, DRC, wellcheck):
+The knobs are `knobs` in `blocks/ixsteer6/layout.tcl` (`tclsh
+flow/phys/layout.tcl -block ixsteer6 --fault KNOB`). `make faults
+BLOCK=ixsteer6` (`flow/faults.tcl`) runs the block's fault table
+`blocks/ixsteer6/faults.tcl`: it builds each fault and requires every
+check its entry names to end FAIL for the named reason (or PASS where
+the entry says so); the clean layout passes DRC, LVS, wellcheck and the
+placement trace. Each knob is planted by the entry named in the second
+column:
 
-| knob | what it does | caught by |
-|---|---|---|
-| `unary_w25` | the 8 sources of element T4 drawn W 2.5 | LVS (property w 2.5 vs 7, both runs) |
-| `unary_drain_open` | no via1 from one T4 unit's drain jog to its lane | LVS (a layout net with one S/D and no schematic net) |
-| `short_therm` | metal4 bridge between the T1 and T2 tracks of switch row 1 | LVS (net T1: 16 nfet gates vs 8; T2 unmatched) |
-| `poly_space_cut` | poly 0.17 below dummy (0,0) | DRC (Magic and KLayout poly.2) |
-| `no_guardring` | no n-tap ring or strips | wellcheck (guard ring missing) |
-| `no_nwell_overlap` | n-well inside the ring: nsdm uncovered | wellcheck (nsdm not covered, enclosure short) |
-| `decoder_stuck` | the decoder's T4 output (XDEC/XT4, an inverter) tied to VSS by li | LVS (net VSS gains the inverter's output) |
-| `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond) |
+| knob | entry | what it does | caught by (the entry's expected catches) |
+|---|---|---|---|
+| `unary_w25` | `unary_w25_lay` | the 8 sources of element T4 drawn W 2.5 | LVS (property w: layout w=2.5 vs schematic w=7.5) |
+| `unary_drain_open` | `unary_drain_open` | no via1 from one T4 unit's drain jog to its lane | LVS kit setup (a layout net with one pfet_01v8_lvt S/D and no schematic net); DNL on the extracted view, worst at step 32 (`dnl_lsb`, supply 1.8 V) |
+| `short_therm` | `short_therm` | metal4 bridge between the T1 and T2 tracks of switch row 1 | LVS kit setup (net T1: 16 gates vs 8; schematic T2 has no layout net); INL on the extracted view (`inl_lsb`, supply 1.8 V) |
+| `poly_space_cut` | `poly_space_cut` | poly 0.17 below dummy (0,0) | DRC (Magic and KLayout poly.2) |
+| `no_guardring` | `no_guardring` | no n-tap ring or strips | wellcheck (guard ring missing) |
+| `no_nwell_overlap` | `no_nwell_overlap` | n-well inside the ring: nsdm uncovered | wellcheck (nsdm not covered, enclosure short) |
+| `decoder_stuck` | `decoder_stuck_lay` | the decoder's T4 output (XDIG/XDEC/XT4, an inverter; net DT4) tied to VSS by li | LVS kit setup (net VSS: 1 nfet_01v8 gate layout vs 0 schematic; the schematic's DT4 has no layout net) |
+| `outpn_labels` | `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond); the pin-order check passes (the port order by name is intact) |
 
-The spec-side catches (DNL/INL on the extracted view) need the ixsteer6
-benches and spec table, which are not in this branch. What the extracted
-`unary_w25` layout does (`tests/ixsteer6_smoke.tcl RC` on it, tt 27):
-code 31 gives 155.09 uA, code 32 134.13 uA (the step from 31 to 32, which
-turns T4 on and the binary segment off, goes down by 4.2 LSB: DNL -5.2
-LSB), code 42 184.16 uA instead of 210, full scale 289.21 instead of 315;
-the smoke test fails on four values. The clean extracted layout gives
-155.09 and 160.09 uA at codes 31 and 32.
+The same faults planted in the schematic are further entries of the
+table: `unary_w25` (T4's 8 sources at W 2.5 in `ixsteer6_core.spice`)
+is caught by DNL on the schematic view, worst at step 32;
+`decoder_stuck` (XT4's input on VDD: T4 stuck at 0) by
+`tests/test_ixsteer6_decoder_spice.tcl` (code 32, line T4) and by DNL on
+the schematic view at step 32. The table also holds `ref_w_1pct` and
+`sch_ports_d3d4` (LVS just past its limits, see "Checks and fault
+knobs"), `cc_wired_b1t5` (placement, Results), `pins_swapped` (pin
+order, position 11) and `lint_w_u` (lint).
+
+Measured on 2026-12-16 (commit e5d2562, the layout of 96.59 x 137.85 um,
+before the MI1 resize, the L 0.2 switch pair and the delay buffers on the
+binary lines), with a smoke script no longer in the repository, on the
+extracted `unary_w25` layout at tt 27: code 31 gave 155.09 uA, code 32
+134.13 uA (the step from 31 to 32, which turns T4 on and the binary
+segment off, went down by 4.2 LSB: DNL -5.2 LSB), code 42 184.16 uA
+instead of 210, full scale 289.21 instead of 315; the clean extracted
+layout gave 155.09 and 160.09 uA at codes 31 and 32. Not re-measured on
+the current design.
