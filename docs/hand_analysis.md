@@ -943,8 +943,8 @@ helper's):**
    against the schematic's 20.4) above the schematic; the glitch-skew row
    needs the layout to add at most ~3 pV·s at the worst corner
    (22.4 + 0.62 × 20 = 34.8 of 40 leaves ~5). `make char-ext` with the new
-   rows finds the rest; `build/layout/rc` per-net coupling lists
-   (`flow/coupling.tcl` checks only direct D → OUT coupling, which is
+   rows finds the rest; `build/ixsteer/layout/rc` per-net coupling lists
+   (`flow/phys/coupling.tcl` checks only direct D → OUT coupling, which is
    0.3 fF and not the path).
 
 ### 13.8 The extracted glitch found: the on-switch's DIBL and the drain lane

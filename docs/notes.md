@@ -34,7 +34,7 @@
   36 licon.2 errors (p-tap end-closure contact area 0.115 µm from the rail's)
   that the GDS read-back and KLayout did not, because the written cuts were
   far enough apart. The generator now keeps the contact areas 0.17 µm apart,
-  and flow/drc.tcl checks the .mag as well as the GDS (both must be 0).
+  and flow/phys/drc.tcl checks the .mag as well as the GDS (both must be 0).
 - **Behavioural Verilog model is static**: no settling, glitch or compliance
   behaviour; its per-code currents come from the tt 27 °C schematic run.
 - **Not started (the brief's "Later")**: the segmented 6-bit option and its
