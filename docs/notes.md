@@ -54,8 +54,8 @@
   sits anywhere between the rails; the bench's 0 V is one such value.
 
 ## Findings of the second extractor (klayout-pex, `make kpex`)
-`flow/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
-capacitance only) and writes `docs/extraction_compare.md`: device lists
+`flow/kpex/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
+capacitance only) and writes `blocks/<block>/extraction_compare.md`: device lists
 (equal), net capacitances, and every spec figure at tt 27 / ss 125 / ff −40
 on the Magic netlist, a Magic capacitance-only netlist and the kpex netlist.
 Two findings concern this sign-off view:
