@@ -6,7 +6,7 @@ block) run on ixsteer's parameters and top procedure
 are painted (pdiff/pfet/poly/contacts), no kit cell is instantiated. Output
 goes to `build/` only. Bounding box 51.48 x 179.60 um = **0.00925 mm^2** (limit
 0.015 mm^2; 173.60 um tall before the MI1 resize of M6, see "Switch/driver
-cell"); `flow/layout.tcl` fails if it is over.
+cell"); `flow/phys/layout.tcl` fails if it is over.
 
 ![layout](../blocks/ixsteer/img/layout.png)
 
@@ -71,7 +71,7 @@ Ports (`port make` 1..10): VDD (met2, bottom right), VSS (met2, bottom left),
 IREF (met2, top), D0..D4 (met3, bottom left), OUTP, OUTN (met4, bottom
 right). The extracted `.subckt` order is `VDD VSS IREF D0 D1 D2 D3 D4 OUTP
 OUTN`; Magic adds **no** substrate (VSUBS) port — the p-taps tie the
-substrate to VSS (checked by `flow/pinorder.tcl` on both extractions).
+substrate to VSS (checked by `flow/phys/pinorder.tcl` on both extractions).
 
 ## Common-centroid map
 
@@ -160,7 +160,7 @@ next to, over or under an OUT line:
   through the same stubs and vias, so the routing is the same per bit.
 
 Coupling from D<k> and from each bit's DB/DD to OUTP/OUTN in the extracted
-netlist (`build/layout/rc/ixsteer_rc.spice`, fF, summed over all the
+netlist (`build/ixsteer/layout/rc/ixsteer_rc.spice`, fF, summed over all the
 resistor-split subnodes of each net; ext2spice `cthresh` 0.1 fF). DB/DD
 were found as the nfet inverter outputs driven by D<k> and by DB<k>.
 
@@ -174,14 +174,17 @@ were found as the nfet inverter outputs driven by D<k> and by DB<k>.
 | DB0..DB4, DD0..DD4 | 0 | 0 | 0 | 0 |
 
 "0" means no capacitor of 0.1 fF or more between the two nets in the
-netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/run_corners.tcl
+netlist. Glitch at the 15<->16 transition, extracted view, tt 27 (`flow/char/run_corners.tcl
 -view ext -form short`): 33.43 pV.s before, 9.31 pV.s after (limit 20;
 schematic 2.9). Area is unchanged (the shields fit in the 7.4 um row pitch).
 
-After the MI1 resize (8.4 um rows, same track order, shields unchanged,
-`make coupling BLOCK=ixsteer`): D4-OUTP 0.134 fF, D4-OUTN 0.135 fF, every
-other D, DB and DD net 0 (< 0.1 fF); limit 2 fF. The extracted glitch
-figure above was not re-measured in the layout branch.
+The current layout (8.4 um rows since the MI1 resize, same track order,
+shields unchanged; `make coupling BLOCK=ixsteer`, `flow/phys/coupling.tcl`,
+at commit a1bf01f): D0-OUTP 0.672 fF, D0-OUTN 0.380, D4-OUTP 0.317,
+D4-OUTN 0.512, every other D, DB and DD net 0 (< 0.1 fF); limit 2 fF. The
+extracted glitch figures above predate the MI1 resize; the current
+extracted glitch is the `glitch_diff_pvs` row of
+`blocks/ixsteer/datasheet.md`.
 
 ## Switch/driver cell (`layout/su.tcl`)
 
@@ -217,11 +220,14 @@ shields are the same for any n.
   L from the netlist (`sw lsw`, 0.15..0.5), everything of the pair right of
   its first gate moves right by L − 0.15 (NS diffusion and riser), right of
   the second by twice that (OUTN diffusion and riser); same height.
-* **ixsteer6**: its unit keeps MI1 p 1 / n 0.5 and the pair at 0.5: n = 0,
-  row pitch 8.0; its GDS is identical to the one before this change
-  (KLayout XOR, `tests/gds_xor.py`: 0 differences on 24 layers). Were its
-  nfets widened, its digital rows would move down with the switch rows
-  (`blocks/ixsteer6/layout.tcl`).
+* **ixsteer6**: its unit (`blocks/ixsteer6/netlist/ixsteer6_unit.spice`)
+  has MI1P 0.42/0.15, MI1N 1.26/0.15, MI2P 1/0.15, MI2N 0.5/0.15, the
+  pair 0.5/0.2: n = 0.76, row pitch 8.0 -> **8.76 um**, five rows: +3.80
+  um height (bbox 96.59 x 141.65, 0.01368 mm^2); its digital rows move
+  down with the switch rows (`blocks/ixsteer6/layout.tcl`). While its
+  unit still had MI1 p 1 / n 0.5 (n = 0, row pitch 8.0) its GDS was
+  identical to the one before the parametrisation (KLayout XOR,
+  `tests/gds_xor.py`: 0 differences on 24 layers).
 
 Check of the parametrisation: the generator run on ixsteer with the unit's
 previous sizes (p 1 / n 0.5) gives a GDS identical to the one before this
@@ -231,18 +237,18 @@ layout: the resize changes the switch rows on purpose.
 
 ## Checks and fault knobs
 
-| knob (`flow/layout.tcl --fault`; `knobs` in `blocks/ixsteer/layout.tcl`) | what it does | caught by (reason) |
+| knob (`flow/phys/layout.tcl --fault`; `knobs` in `blocks/ixsteer/layout.tcl`) | what it does | caught by (reason) |
 |---|---|---|
-| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
-| `gate_short_b34` | metal3 bridge between D3 and D4 buses (block row 3) | `flow/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
-| `short_d2d3` | metal3 bridge between D2 and D3 buses (block row 4) | `flow/lvs.tcl` (net D3 has 12 gates vs 8; schematic D2 unmatched), INL and DNL (extracted) |
-| `poly_space_cut` | poly piece 0.17 um below device (0,0) | `flow/drc.tcl` (Magic + KLayout poly.2) |
-| `no_guardring` | no n-tap ring / centre strip | `flow/wellcheck.tcl` (guard ring missing) |
-| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/wellcheck.tcl` (nsdm not covered, enclosure short) |
-| `dummy_w12` | dummy (0,0) drawn W 12 instead of 14 | `flow/lvs.tcl` device-by-device run (property w: layout X.. at (0,0) w=12 vs schematic MDUM.. w=14); the kit-setup run alone passes it (parallel dummies merge, 446 vs 448 is inside 1 %) |
-| `dummy_gate_bias` | dummy (1,1)'s gate bar run on to the IREF bar, its drain tied to the VDD tie below | `flow/lvs.tcl` (net IREF has 33 gates vs 32); no DC effect, so no spec row sees it |
-| `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
-| `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/pinorder.tcl` passes: the port order by name is intact |
+| `drain_open` | no via1 from unit (r1,c2)'s drain jog to its lane | `flow/phys/lvs.tcl` (a layout net with one S/D and no schematic net), DNL (extracted) |
+| `gate_short_b34` | metal4 bridge between the D3 and D4 tracks (block row 3) | `flow/phys/lvs.tcl` (net D4 has 24 gates vs 16; schematic D3 unmatched), INL (extracted) |
+| `short_d2d3` | metal4 bridge between the D2 and D3 tracks (block row 4) | `flow/phys/lvs.tcl` (net D3 has 12 gates vs 8; schematic D2 unmatched), INL and DNL (extracted) |
+| `poly_space_cut` | poly piece 0.17 um below device (0,0) | `flow/phys/drc.tcl` (Magic + KLayout poly.2) |
+| `no_guardring` | no n-tap ring / centre strip | `flow/phys/wellcheck.tcl` (guard ring missing) |
+| `no_nwell_overlap` | n-well stops inside the ring: ring nsdm uncovered | `flow/phys/wellcheck.tcl` (nsdm not covered, enclosure short) |
+| `dummy_w12` | dummy (0,0) drawn W 12 instead of 14 | `flow/phys/lvs.tcl` device-by-device run (property w: layout X.. at (0,0) w=12 vs schematic MDUM.. w=14); the kit-setup run alone passes it (parallel dummies merge, 446 vs 448 is inside 1 %) |
+| `dummy_gate_bias` | dummy (1,1)'s gate bar run on to the IREF bar, its drain tied to the VDD tie below | `flow/phys/lvs.tcl` (net IREF has 33 gates vs 32); no DC effect, so no spec row sees it |
+| `gate_open_msb` | MSB unit (1,2) without its poly contact: floating gate | `flow/phys/lvs.tcl` (IREF 31 gates vs 32, a one-gate net unmatched), DNL at step 16 (extracted, the bench's 1 TΩ rshunt holds the floating gate) |
+| `outpn_labels` | the OUTP and OUTN labels/ports on each other's strap | `flow/phys/lvs.tcl` (pins do not correspond), LSB and offset (extracted); `flow/phys/pinorder.tcl` passes: the port order by name is intact |
 
 Two schematic patches of the fault table hold LVS just past its limits,
 against the committed layout: `ref_w_1pct` (the reference device W 14.15
@@ -288,8 +294,10 @@ cell sizes `wsw wi1p wi1n wi2p wi2n` that `ix::su_netlist` sets), `tracks`,
 are therefore generic: a block names where a knob strikes, the library
 draws it.
 
-`flow/layout.tcl ?--block NAME? ?--fault KNOB? ?--out DIR?` (default block
-ixsteer, out `build/layout` for ixsteer and `build/<NAME>/layout` otherwise).
+`flow/phys/layout.tcl ?-block NAME? ?--fault KNOB? ?--out DIR? ?--lib DIR?`
+(block: `-block`, else `$BLOCK`, else ixsteer; out `build/<NAME>/layout`;
+`--lib` a copy of the library, for the planted generator bugs of
+`flow/faults.tcl`).
 
 The refactor from the hard-wired generator left ixsteer's geometry
 unchanged: `tclsh tests/layout_xor.tcl` takes the old generator from git
@@ -309,15 +317,15 @@ their router).
 # ixsteer6 layout (issue M8)
 
 Generator: the same library, run on `blocks/ixsteer6/layout.tcl`
-(`tclsh flow/layout.tcl --block ixsteer6`, output `build/ixsteer6/layout/`).
-Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice` (designer's, branch
-ix6-design). Bounding box 96.59 x 137.85 um = **0.01331 mm^2** (limit
-0.015 mm^2). Everything is painted from kit layers: no kit cell, no
+(`make layout BLOCK=ixsteer6`: `tclsh flow/phys/layout.tcl -block ixsteer6`,
+output `build/ixsteer6/layout/`). Netlist: `blocks/ixsteer6/netlist/ixsteer6.spice`
+(the top; it includes the other netlists of that folder). Bounding box
+96.59 x 141.65 um = **0.01368 mm^2** (limit 0.015 mm^2). Everything is painted from kit layers: no kit cell, no
 Magic device generator.
 
 ## Floorplan (top to bottom)
 
-* **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.15)
+* **Replicas** of the two reference legs (XMRS0/1, pfet_01v8 0.5/0.2)
   above the array, each in its own n-well with its own tap (as ixsteer's).
 * **Source array**: 15 x 7 low-Vt pfet W 7.5 L 5 (inner 13 x 5 = 63 units +
   the 2 reference legs; 40 dummies in the ring, as the netlist has them).
@@ -328,17 +336,19 @@ Magic device generator.
   after columns 2, 5, 8, 11 (symmetric about the centre column): every
   pdiff lies within ~10 um of an n-tap (LU.3, 15 um). One n-well covers
   the array, the n-tap guard ring and the ring's nsdm (0.4 beyond the tap;
-  `flow/wellcheck.tcl ... ixsteer6` passes). IREF: the gate bars of the
+  `make wellcheck BLOCK=ixsteer6`: `flow/phys/wellcheck.tcl` passes). IREF: the gate bars of the
   five inner rows, two metal2 spines on columns 6 and 8 (the reference
   legs' columns); no metal2 join at the top (the left leg's drain lane
   comes up between the spines; the bars join them): `array join 0`; the
   pin sits on the right spine's top.
 * **Switch rows**: one per inner array row (5), one switch/driver cell per
   unit below its column (ixsteer's cell with the switch pair at W 0.5 and
-  its well half lifted by `dy` 0.5), row pitch 8.0. The lines of the
+  its well half lifted by `dy` 0.5), row pitch 8.76 (8.0 + the lift n =
+  0.76 of its MI1N 1.26, see "Switch/driver cell"). The lines of the
   units in a row get a **metal4 track over the cell** (0.33 wide, 0.63
-  pitch, y 0.45..4.23 in the cell: over the nfets and driver pfets, below
-  the switch pair's OUT diffusion at 4.5); 7 lines in rows 1 and 5, 6 in
+  pitch, y 0.45..4.23 in the cell: the lift leaves the data tracks in
+  place, over the nfets and below the pfets, whose diffusion now starts
+  at 4.76); 7 lines in rows 1 and 5, 6 in
   rows 2 and 4, 4 in row 3 (`rowtracks`). Under them a **metal3 VSS
   plane** as in ixsteer (`sw dplane`): the drain lanes of the rows below
   cross the data bands above theirs, and the plane takes the data edges'
@@ -438,51 +448,74 @@ layout); that the generated layout's units are the map's is checked by
 
 ## Coupling of data to the outputs
 
-`tests/outcoupling.tcl build/ixsteer6/layout/rc/ixsteer6_rc.spice` sums
-the extracted coupling (ext2spice cthresh 0.1 fF) from every net to OUTP
-and OUTN. Named data nets: T7-OUTN 1.105 fF (T7 has the top metal4 track
-of rows 1 and 5, nearest the OUT region), B2-OUTP 0.674, T7-OUTP 0.577,
-T6-OUTN 0.563, B2-OUTN 0.374, T1-OUTP 0.372, T6-OUTP 0.348, B0-OUTP 0.337,
-T1-OUTN 0.232, B0-OUTN 0.187; CLK and D0..D5: none (< 0.1 fF). All below
-the 2 fF that `flow/coupling.tcl` holds for ixsteer (ixsteer's D4: 0.3 fF).
+`make coupling BLOCK=ixsteer6` (`flow/phys/coupling.tcl
+build/ixsteer6/layout/rc/ixsteer6_rc.spice`) sums the extracted coupling
+(ext2spice cthresh 0.1 fF) from each data net (the pins CLK, D0..D5, the
+retimed lines B0..T7 and their DB/DD drive nets) to OUTP and OUTN. At
+commit a1bf01f: T7-OUTN 0.495 fF (T7 has the top metal4 track of rows 1
+and 5, nearest the OUT region), B2-OUTP 0.486, T7-OUTP 0.304, B2-OUTN
+0.261, T1-OUTP 0.257, T6-OUTN 0.238, B0-OUTP 0.159, T1-OUTN 0.149,
+T6-OUTP 0.149; every other pair of a data net and an output (CLK,
+D0..D5 and every DB/DD net among them): none (< 0.1 fF). All below the 2 fF limit that the script holds for every
+block (ixsteer's worst: D0-OUTP 0.672 fF).
 No data wire crosses an OUT wire: the data tracks end below SH1, the data
 straps are left of the rows, the OUT straps right, the digital rows end
 left of them.
 
-## Results (this branch)
+## Results
+
+Each check is a `make` target on the generated GDS
+(`build/ixsteer6/layout/ixsteer6.gds`); figures of commit a1bf01f.
 
 | check | result |
 |---|---|
-| area | 96.59 x 137.85 um = 0.01331 mm^2 |
-| DRC (`flow/drc.tcl GDS ixsteer6`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
-| LVS (`flow/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice ixsteer6`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 849 devices (308 nfet_01v8, 436 pfet_01v8, 105 pfet_01v8_lvt), 365 nets |
-| placement (`flow/phys/placement.tcl GDS`, `make placement`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
-| well/guard (`flow/wellcheck.tcl GDS ixsteer6`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
-| extraction (`flow/extract.tcl --nosmoke --cell ixsteer6 GDS`) | flattened, extresist: 4406 resistors, 1898 capacitors |
-| pin order (`flow/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
-| smoke (`tests/ixsteer6_smoke.tcl`) | tt 27, codes 0 21 42 63 31 32 clocked at 50 MHz: schematic and extracted within 0.1 % of code x 5 uA on both outputs |
+| area (`make layout BLOCK=ixsteer6`) | 96.59 x 141.65 um = 0.01368 mm^2 |
+| DRC (`make drc BLOCK=ixsteer6`: `flow/phys/drc.tcl GDS`) | Magic drc(full) 0 on the GDS read-back and 0 on the .mag; KLayout sky130A_mr.drc 0 |
+| LVS (`make lvs BLOCK=ixsteer6`: `flow/phys/lvs.tcl GDS blocks/ixsteer6/netlist/ixsteer6.spice`) | "Circuits match uniquely" in both runs (kit setup; device by device), no property or port errors: 939 devices (353 nfet_01v8, 481 pfet_01v8, 105 pfet_01v8_lvt), 371 nets (device by device; the kit setup merges parallel devices to 822) |
+| placement (`make placement BLOCK=ixsteer6`: `flow/phys/placement.tcl GDS`) | the extraction's 63 units traced to their lines B0..T7 as the map puts them, the 2 reference legs and 40 dummies on the map's cells; every line's centroid at the array centre (44.000, 25.500) um. Planted `cc_wired_b1t5` (B1's unit r3c2 and T5's r3c1 wired to each other's line): B1 offset -3.000 um, T5 +0.750 um in x; LVS passes |
+| well/guard (`make wellcheck BLOCK=ixsteer6`: `flow/phys/wellcheck.tcl GDS`) | ring closed around all 105 p-diffusions of the array well, n-well covers the ring's nsdm, encloses the tap by >= 0.18 |
+| extraction (`make extract BLOCK=ixsteer6`: `flow/phys/extract.tcl GDS`) | flattened, extresist (VDD/VSS resistance left out, `--full` for it): 4406 resistors, 1881 capacitors |
+| pin order (`make pinorder BLOCK=ixsteer6`: `flow/phys/pinorder.tcl`) | VDD VSS IREF CLK D0 D1 D2 D3 D4 D5 OUTP OUTN on the LVS and the RC netlist |
+| smoke (inside `flow/phys/extract.tcl`, skipped with `--nosmoke`) | the extracted netlist only, tt (27 C): code 21 (D0, D2, D4 high), one CLK edge at 5 ns, currents read at 40 ns: I(OUTP) 104.71 uA, I(OUTN) 210.22 uA against code x 5 uA = 105 and (63 - code) x 5 uA = 210; the limit is 10 % |
 
 ## Fault knobs (ixsteer6)
 
-`tclsh tests/ixsteer6_faults.tcl` builds each and requires its check to
-fail for the named reason (the clean layout passes LVS, DRC, wellcheck):
+The knobs are `knobs` in `blocks/ixsteer6/layout.tcl` (`tclsh
+flow/phys/layout.tcl -block ixsteer6 --fault KNOB`). `make faults
+BLOCK=ixsteer6` (`flow/faults.tcl`) runs the block's fault table
+`blocks/ixsteer6/faults.tcl`: it builds each fault and requires every
+check its entry names to end FAIL for the named reason (or PASS where
+the entry says so); the clean layout passes DRC, LVS, wellcheck and the
+placement trace. Each knob is planted by the entry named in the second
+column:
 
-| knob | what it does | caught by |
-|---|---|---|
-| `unary_w25` | the 8 sources of element T4 drawn W 2.5 | LVS (property w 2.5 vs 7, both runs) |
-| `unary_drain_open` | no via1 from one T4 unit's drain jog to its lane | LVS (a layout net with one S/D and no schematic net) |
-| `short_therm` | metal4 bridge between the T1 and T2 tracks of switch row 1 | LVS (net T1: 16 nfet gates vs 8; T2 unmatched) |
-| `poly_space_cut` | poly 0.17 below dummy (0,0) | DRC (Magic and KLayout poly.2) |
-| `no_guardring` | no n-tap ring or strips | wellcheck (guard ring missing) |
-| `no_nwell_overlap` | n-well inside the ring: nsdm uncovered | wellcheck (nsdm not covered, enclosure short) |
-| `decoder_stuck` | the decoder's T4 output (XDEC/XT4, an inverter) tied to VSS by li | LVS (net VSS gains the inverter's output) |
-| `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond) |
+| knob | entry | what it does | caught by (the entry's expected catches) |
+|---|---|---|---|
+| `unary_w25` | `unary_w25_lay` | the 8 sources of element T4 drawn W 2.5 | LVS (property w: layout w=2.5 vs schematic w=7.5) |
+| `unary_drain_open` | `unary_drain_open` | no via1 from one T4 unit's drain jog to its lane | LVS kit setup (a layout net with one pfet_01v8_lvt S/D and no schematic net); DNL on the extracted view, worst at step 32 (`dnl_lsb`, supply 1.8 V) |
+| `short_therm` | `short_therm` | metal4 bridge between the T1 and T2 tracks of switch row 1 | LVS kit setup (net T1: 16 gates vs 8; schematic T2 has no layout net); INL on the extracted view (`inl_lsb`, supply 1.8 V) |
+| `poly_space_cut` | `poly_space_cut` | poly 0.17 below dummy (0,0) | DRC (Magic and KLayout poly.2) |
+| `no_guardring` | `no_guardring` | no n-tap ring or strips | wellcheck (guard ring missing) |
+| `no_nwell_overlap` | `no_nwell_overlap` | n-well inside the ring: nsdm uncovered | wellcheck (nsdm not covered, enclosure short) |
+| `decoder_stuck` | `decoder_stuck_lay` | the decoder's T4 output (XDIG/XDEC/XT4, an inverter; net DT4) tied to VSS by li | LVS kit setup (net VSS: 1 nfet_01v8 gate layout vs 0 schematic; the schematic's DT4 has no layout net) |
+| `outpn_labels` | `outpn_labels` | OUTP/OUTN labels on each other's strap | LVS (pins do not correspond); the pin-order check passes (the port order by name is intact) |
 
-The spec-side catches (DNL/INL on the extracted view) need the ixsteer6
-benches and spec table, which are not in this branch. What the extracted
-`unary_w25` layout does (`tests/ixsteer6_smoke.tcl RC` on it, tt 27):
-code 31 gives 155.09 uA, code 32 134.13 uA (the step from 31 to 32, which
-turns T4 on and the binary segment off, goes down by 4.2 LSB: DNL -5.2
-LSB), code 42 184.16 uA instead of 210, full scale 289.21 instead of 315;
-the smoke test fails on four values. The clean extracted layout gives
-155.09 and 160.09 uA at codes 31 and 32.
+The same faults planted in the schematic are further entries of the
+table: `unary_w25` (T4's 8 sources at W 2.5 in `ixsteer6_core.spice`)
+is caught by DNL on the schematic view, worst at step 32;
+`decoder_stuck` (XT4's input on VDD: T4 stuck at 0) by
+`tests/test_ixsteer6_decoder_spice.tcl` (code 32, line T4) and by DNL on
+the schematic view at step 32. The table also holds `ref_w_1pct` and
+`sch_ports_d3d4` (LVS just past its limits, see "Checks and fault
+knobs"), `cc_wired_b1t5` (placement, Results), `pins_swapped` (pin
+order, position 11) and `lint_w_u` (lint).
+
+Measured on 2026-12-16 (commit e5d2562, the layout of 96.59 x 137.85 um,
+before the MI1 resize, the L 0.2 switch pair and the delay buffers on the
+binary lines), with a smoke script no longer in the repository, on the
+extracted `unary_w25` layout at tt 27: code 31 gave 155.09 uA, code 32
+134.13 uA (the step from 31 to 32, which turns T4 on and the binary
+segment off, went down by 4.2 LSB: DNL -5.2 LSB), code 42 184.16 uA
+instead of 210, full scale 289.21 instead of 315; the clean extracted
+layout gave 155.09 and 160.09 uA at codes 31 and 32. Not re-measured on
+the current design.

@@ -34,7 +34,7 @@
   36 licon.2 errors (p-tap end-closure contact area 0.115 µm from the rail's)
   that the GDS read-back and KLayout did not, because the written cuts were
   far enough apart. The generator now keeps the contact areas 0.17 µm apart,
-  and flow/drc.tcl checks the .mag as well as the GDS (both must be 0).
+  and flow/phys/drc.tcl checks the .mag as well as the GDS (both must be 0).
 - **Behavioural Verilog model is static**: no settling, glitch or compliance
   behaviour; its per-code currents come from the tt 27 °C schematic run.
 - **Not started (the brief's "Later")**: the segmented 6-bit option and its
@@ -54,8 +54,8 @@
   sits anywhere between the rails; the bench's 0 V is one such value.
 
 ## Findings of the second extractor (klayout-pex, `make kpex`)
-`flow/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
-capacitance only) and writes `docs/extraction_compare.md`: device lists
+`flow/kpex/kpex_flow.tcl` extracts the same GDS with klayout-pex (KPEX/2.5D,
+capacitance only) and writes `blocks/<block>/extraction_compare.md`: device lists
 (equal), net capacitances, and every spec figure at tt 27 / ss 125 / ff −40
 on the Magic netlist, a Magic capacitance-only netlist and the kpex netlist.
 Two findings concern this sign-off view:
