@@ -7,7 +7,7 @@
 #   dev   {{r c} {w W  gcon 0|1  drainvia 0|1  dummybias 0|1} ...}
 #         one array device drawn differently (width, gate contact, drain
 #         via, a dummy's gate bar run on to the bias bar)
-#   short {{row x trackA trackB} ...}  metal3 bridge between two bus tracks
+#   short {{row x trackA trackB} ...}  a bridge on the data layer (sw dlayer) between two bus tracks
 #   guard 0           no n-tap guard ring
 #   wellover 0        n-well pulled inside the ring (nsdm uncovered)
 #   paint {{layer x1 y1 x2 y2} ...}    extra rectangles (e.g. a poly cut)

@@ -273,8 +273,8 @@ spacing, L + poly contact bar + drain lane) makes 8 x 6 x 8 x 15 ~
 48 x 120 um = 5760 um^2 (78 % gate utilisation), plus guard ring and
 n-well overlap (~2 um each side) and the 31 switch/inverter cells
 (~31 x 10 um^2) and routing below the array: ~50 x 170 um =
-**0.0085 mm^2**. Generated: 51.48 x 170.60 um = 0.00878 mm^2 (limit
-0.015 mm^2, 41 % margin). At 3.5/5 the array would be about 4 x smaller
+**0.0085 mm^2**. Generated: 51.48 x 179.60 um = 0.00925 mm^2 (limit
+0.015 mm^2, 38 % margin; `make layout BLOCK=ixsteer`). At 3.5/5 the array would be about 4 x smaller
 (~0.003 mm^2); at 28/5 it would be ~0.016 mm^2, over the limit.
 
 ## 9. Brief's rows: derivations behind the checks
@@ -402,7 +402,7 @@ The brief's 0.4 mA applied to the average. Justified.
 | settle_ns | 15 ns | <= 15 | 8.35 (sch), 10.3 (ext, C_par 0.22 pF); budget allows C_par <= 0.8 pF | 8.48 / 10.81 |
 | sndr_db | >= 29 | >= 29 | 31.37 ideal record (31.86 - 0.28 - 0.21); extra error < 0.02 LSB rms vs 0.25 allowed | 31.39 / 31.44 |
 | idd_ma | <= 0.4 | <= 0.4 | 0.318 typ, 0.320 worst corner | 0.318 / 0.318 |
-| area_mm2 | <= 0.015 | <= 0.015 | ~0.0085 | 0.00878 (layout) |
+| area_mm2 | <= 0.015 | <= 0.015 | ~0.0085 | 0.00925 (layout) |
 | compliance_v | - | >= 0.75 | 1.19 V worst (ss 125, 1.62 V; bench runs only 1.8 V), 1.42 V typ | 1.413 / 1.407 |
 | offset_lsb | - | <= 0.1 | 2e-5 (model GIDL-like floor); real leakage negligible | 1.0e-5 / 1.0e-5 |
 | gain_err_pct | - | <= 3 | -0.78 typ, -1.1 worst corner (1.8 V) systematic, +-1.3 % 3 sigma mismatch | -0.63 / -0.59 |

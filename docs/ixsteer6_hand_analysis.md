@@ -674,7 +674,7 @@ staircase.
    Still to add: the decoder faults of the two tests, a mis-sized MSB
    element (DNL at 8k boundaries), and one flop's clock inverted (that
    line moves on the falling edge: settling and glitch).
-8. **MC wrapper.** `flow/mc_variant.tcl` knows only `XU<b>_<n>` of
+8. **MC wrapper.** `flow/mc/mc_variant.tcl` knows only `XU<b>_<n>` of
    ixsteer. ixsteer6's units are `XUB<k>_<n>` / `XUT<k>_<n>` inside
    `ixsteer6_core`, and the reference is `XMREF0/1`.
 9. **Co-simulation (M9).** The d_cosim instance wraps

@@ -37,9 +37,10 @@
   and flow/phys/drc.tcl checks the .mag as well as the GDS (both must be 0).
 - **Behavioural Verilog model is static**: no settling, glitch or compliance
   behaviour; its per-code currents come from the tt 27 °C schematic run.
-- **Not started (the brief's "Later")**: the segmented 6-bit option and its
-  thermometer decoder, d_cosim/Verilator co-simulation, the klayout-pex
-  comparison. No issue asks for them yet.
+- **The brief's "Later"** was done since: the segmented 6-bit option with
+  its thermometer decoder (ixsteer6, M8), the d_cosim/Verilator
+  co-simulation (M9, `make cosim`) and the klayout-pex comparison (`make
+  kpex`).
 - **One flow library (M7).** `flow/lib.tcl` was merged into `flow/common.tcl`:
   every script fails with one line `FAIL <script>: <reason>` on stdout and
   exit 1, and checks its whole command line (unknown option, missing value,
