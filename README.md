@@ -269,7 +269,11 @@ ixsteer6's full form was started on the final design on 2026-12-17 and
 stopped: one schematic corner (tt 125 °C) took 11 466 s of wall time on
 the shared 8-core machine, so its 15 corners × 2 views and the 30-run
 Monte Carlo of both views need a machine of their own for many hours.
-Expected there, not measured by the project: the schematic's glitch at
+Measured by the full form's own bench and check, and listed above: the
+extracted view's average supply current at ff 125 °C, 1.8 V (issue 26:
+the same bench at the other corners the issue ran holds, ff −40 0.3751,
+ff 27 0.3771, tt 125 0.3826, fs 125 0.3930, tt 27 0.3759 mA). Expected
+there, not measured by the project: the schematic's glitch at
 ss −40 °C, 1.62 V (−20.4 pV·s against 20, measured once with the transient
 bench alone, docs/notes.md) and the extracted view's settling at the slow
 corners (an independent bench, issue 17: 15.02 ns at ss 125 °C and
