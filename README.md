@@ -262,7 +262,13 @@ extracted figures of a sign-off are what `make signoff` makes again.
   | glitch_skew_ps | ext | fs 27 | 1.62 | 7.923 | x>=20 | -12.08 | 7.923 | unmet |
   | glitch_skew_ps | ext | fs 125 | 1.62 | 3.102 | x>=20 | -16.9 | 3.102 | unmet |
 
-* **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI holds typical on the extracted view (tt 27, three supplies) and the extremes on the schematic (ss 125, ff -40, 1.8 V); recorded 2026-12-17 18:45 UTC, commit ce88f8b).
+* **ixsteer6**: **not signed off**: no full sign-off of this design (the full sign-off form (15 corners x 3 supplies, both views, 30-run Monte Carlo) has not been run on the final design; CI holds typical on the extracted view (tt 27, three supplies), the extremes on the schematic (ss 125, ff -40, 1.8 V) and the extracted view's 1.8 V transient at ff 125; recorded 2026-12-17 22:32 UTC, commit 20c9c6f).
+  Measured misses (full-form runs at ext ff 125, not a sign-off; CI holds each not to get worse):
+
+  | row | view | corner | supply (V) | value | limit | misses by | best reached | status |
+  |---|---|---|---|---|---|---|---|---|
+  | idd_tran_avg_ma | ext | ff 125 | 1.8 | 0.4011 | x<=0.4 | -0.001092 | 0.4011 | unmet |
+
 <!-- end of unmet rows -->
 
 ixsteer6's full form was started on the final design on 2026-12-17 and
