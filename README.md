@@ -313,7 +313,7 @@ when missing.
 | what | machine | wall time |
 |---|---|---|
 | `make test` (`.ci/run`) on a fresh clone, both blocks | 2 cores (`taskset -c 0,1`, the other six idle) | **4344 s (72.4 min), 69 passed, 0 failed**, 2026-12-17 evening (commit 066d433). Over the brief's hour. ixsteer's chain ended after 47 min, ixsteer6's after 69 min (rcfull 514 s, schematic characterisation 1313 s, extracted 1240 s, faults 387 s, co-simulation 305 s), then the Monte Carlo tests, 4 min; the final commit runs those inside ixsteer's chain (not measured; expected ~69 min). The landed commit of issues 17–21, one deck per corner: over 110 min here, not finished |
-| the same, on the CI machine (last runs on record) | 2 cores | 5979 s (the landing of issues 17–21); 2460 s and 1914 s before it |
+| the same, on the CI machine (last runs on record) | 2 cores | 2473 s (the landing of stop 23, commit f44da81); 5979 s (issues 17–21) and 2460 s before it |
 | `make signoff` (ixsteer, before M6/M8) from a clean `build/` | 4 cores | 19–21 min |
 | `make kpex` (ixsteer) on a fresh clone | 8 cores shared (load 6–10) | 12.9–13.8 min; its quick form in `make test` 91 s |
 | `make cosim BLOCK=ixsteer6` | 8 cores shared (load 5–13) | 16.6 min on a fresh clone incl. set-up; 5.6 min on 6 cores (load ~8, 2026-12-17, model already built); short form in `make test` 40–62 s |
