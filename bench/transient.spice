@@ -22,12 +22,20 @@
 * glitch accuracy: the impulse is a few pV.s out of a 0.3 V waveform, so the
 * timestep control must be tight (trtol 1, reltol 1e-4; flow/char/deck.tcl has
 * the measured comparison against a 5 ps reference run); set after every
-* reset, which restores the deck's options
+* reset, which restores the deck's options. vntol 0.1 uV (default 1 uV): a
+* truncation error that tight asks for charges cleaner than Newton's default
+* voltage tolerance solves them at the small internal nodes; at the end of a
+* skewed data edge (a slope break, order reset to 1) the estimate made of
+* that noise kept asking for a smaller step until ngspice stopped ("Timestep
+* too small", extracted ixsteer at ff 27 and ss 125 C) or stalled. With the
+* Newton tolerance 10x tighter both run through; the glitch figures move by
+* <= 1.0 pV.s and SNDR by < 0.001 dB against the 1 uV runs (tt 27, both
+* views, docs/notes.md).
 let tr_do = $tr_run_1v8
 if tr_do = 1
 alterparam vsup = 1.8
 reset
-option trtol=1 reltol=1e-4
+option trtol=1 reltol=1e-4 vntol=1e-7
 alter vvdd dc = 1.8
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v8 0 $tr_max
@@ -45,7 +53,7 @@ let tr_do = $tr_run_1v62
 if tr_do = 1
 alterparam vsup = 1.62
 reset
-option trtol=1 reltol=1e-4
+option trtol=1 reltol=1e-4 vntol=1e-7
 alter vvdd dc = 1.62
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v62 0 $tr_max
@@ -57,7 +65,7 @@ let tr_do = $tr_run_1v98
 if tr_do = 1
 alterparam vsup = 1.98
 reset
-option trtol=1 reltol=1e-4
+option trtol=1 reltol=1e-4 vntol=1e-7
 alter vvdd dc = 1.98
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v98 0 $tr_max

@@ -268,25 +268,34 @@ at these spacings).
   change, `-record` takes only a full sign-off's list (`#check` line) of
   this design and flow, and `-check` fails when the datasheet disagrees
   with the record about a row.
-- **The extracted ss 125 °C stop could not be reproduced here.** The
-  issue's `make signoff` stopped the extracted view's 1.8 V transient at
-  ss 125 °C at t = 660.325 ns ("Timestep too small", the end of the D3
-  edge skewed +25 ps). Here the same deck ran through on the committed
-  extraction, on 12 copies with the parasitics' lines shuffled, on 6
-  extractions made with environments of other sizes, and with glibc's
-  FMA/AVX2 code paths turned off. What did reproduce: Magic's extraction
+- **The extracted view's transient stopped at a skewed edge** (issue 25).
+  The issue's `make signoff` stopped the extracted view's 1.8 V transient
+  at ss 125 °C at t = 660.325 ns ("Timestep too small ... trouble with
+  node vaud_gp#branch"), the end of the D3 edge skewed +25 ps. Here that
+  deck ran through on the committed extraction, on 12 copies with the
+  parasitics' lines shuffled, on 6 extractions made with environments of
+  other sizes and with glibc's FMA/AVX2 paths off: Magic's extraction
   differed from run to run (the order of the couplings, the numbering of
-  extresist's taps, the last digit of some values) with the size of its
-  environment, the script's path and address randomisation, so each
-  checkout simulated another matrix. The extraction now runs under
-  `ix::run_magic_repro` (randomisation off, its own environment, the
-  script and the GDS copied into a temporary folder of fixed path length)
-  and is the same file on every run and checkout (md5 checked from two
-  paths and two environments), so a sign-off's extracted figures are what
-  `make signoff` makes again; the sign-off recorded with it measured the
-  ss 125 °C corner (below). A marginal transient on another machine's
-  arithmetic stays possible; it would stop the run as a FAIL naming the
-  corner, never pass.
+  extresist's taps, the last digit of some values: its tables follow the
+  heap layout), so each checkout simulated another matrix. Made
+  reproducible (`ix::run_magic_repro`: address randomisation off, an
+  environment and paths of fixed length; the same md5 from two paths and
+  two environments), the extraction stopped the same way at ff 27 °C,
+  t = 2.5804 µs: the end of the D3 edge skewed +100 ps, the same message;
+  without the witness the run stalls there, the step shrinking without
+  end. The cause is the transient's tolerance: trtol 1 and reltol 1e-4
+  (for the glitch's accuracy) ask the truncation-error estimate for
+  charges cleaner than Newton solves them at ngspice's default vntol
+  (1 µV); after a slope break (order reset to 1) the estimate made of that
+  noise asks for an ever smaller step. The same deck runs through with
+  trtol 7 or reltol 1e-3 (too loose for the glitch, deck.tcl), with
+  chgtol 1e-13 (moves the glitch by up to 12 pV·s: rejected), with
+  abstol 1e-13, with a 50 ps maximum step, and with vntol 0.1 µV. The
+  bench now sets vntol 1e-7: against the 1 µV runs at tt 27 the glitch
+  figures move by at most 0.89 pV·s (schematic) and 1.0 pV·s (extracted,
+  the −100 ps skew of the sweep), the single-ended ones by 0.12, SNDR by
+  < 0.001 dB, settling and the supply current not at all. The full
+  sign-off recorded after it measured every corner of both views.
 - **ixsteer6's supply current at ff 125 °C** (issue 26). The average
   supply current with the clock and the record running, extracted view,
   ff 125 °C, 1.8 V, is 0.4011 mA against the brief's 0.4 mA; the other
