@@ -22,20 +22,21 @@
 * glitch accuracy: the impulse is a few pV.s out of a 0.3 V waveform, so the
 * timestep control must be tight (trtol 1, reltol 1e-4; flow/char/deck.tcl has
 * the measured comparison against a 5 ps reference run); set after every
-* reset, which restores the deck's options. vntol 0.1 uV (default 1 uV): a
-* truncation error that tight asks for charges cleaner than Newton's default
-* voltage tolerance solves them at the small internal nodes; at the end of a
-* skewed data edge (a slope break, order reset to 1) the estimate made of
-* that noise kept asking for a smaller step until ngspice stopped ("Timestep
-* too small", extracted ixsteer at ff 27 and ss 125 C) or stalled. With the
-* Newton tolerance 10x tighter both run through; the glitch figures move by
-* <= 1.0 pV.s and SNDR by < 0.001 dB against the 1 uV runs (tt 27, both
-* views, docs/notes.md).
+* reset, which restores the deck's options. Newton's tolerances 100x and
+* 10x tighter than ngspice's (vntol 10 nV, abstol 1e-13 A): a truncation
+* error that tight asks for charges cleaner than Newton solves them at the
+* small internal nodes with the defaults; at the end of a data edge (a slope
+* break, the order reset to 1) the estimate made of that noise kept asking
+* for a smaller step until ngspice stopped ("Timestep too small": extracted
+* ixsteer at ff 27 and tt 125 C, 1.98 V, and ss 125 C on another machine)
+* or stalled. vntol 0.1 uV alone cured ff 27, not tt 125. The glitch figures
+* move by <= 1.4 pV.s and SNDR by < 0.001 dB against the default
+* tolerances, run time +8 % (docs/notes.md).
 let tr_do = $tr_run_1v8
 if tr_do = 1
 alterparam vsup = 1.8
 reset
-option trtol=1 reltol=1e-4 vntol=1e-7
+option trtol=1 reltol=1e-4 vntol=1e-8 abstol=1e-13
 alter vvdd dc = 1.8
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v8 0 $tr_max
@@ -53,7 +54,7 @@ let tr_do = $tr_run_1v62
 if tr_do = 1
 alterparam vsup = 1.62
 reset
-option trtol=1 reltol=1e-4 vntol=1e-7
+option trtol=1 reltol=1e-4 vntol=1e-8 abstol=1e-13
 alter vvdd dc = 1.62
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v62 0 $tr_max
@@ -65,7 +66,7 @@ let tr_do = $tr_run_1v98
 if tr_do = 1
 alterparam vsup = 1.98
 reset
-option trtol=1 reltol=1e-4 vntol=1e-7
+option trtol=1 reltol=1e-4 vntol=1e-8 abstol=1e-13
 alter vvdd dc = 1.98
 save v(outp) v(outn) i(vvdd)
 tran $tr_step $tr_stop_1v98 0 $tr_max
