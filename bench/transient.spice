@@ -29,9 +29,10 @@
 * break, the order reset to 1) the estimate made of that noise kept asking
 * for a smaller step until ngspice stopped ("Timestep too small": extracted
 * ixsteer at ff 27 and tt 125 C, 1.98 V, and ss 125 C on another machine)
-* or stalled. vntol 0.1 uV alone cured ff 27, not tt 125. The glitch figures
-* move by <= 1.4 pV.s and SNDR by < 0.001 dB against the default
-* tolerances, run time +8 % (docs/notes.md).
+* or stalled. vntol 0.1 uV alone cured ff 27, not tt 125. Against the
+* default tolerances (extracted, tt 27 and 125 C): the glitch rows move by
+* <= 0.14 pV.s and the skew row by 0.4 ps, the sweep's +-200 ps points by up
+* to 2.1 of ~150 pV.s, SNDR by < 0.001 dB; run time +8 % (docs/notes.md).
 let tr_do = $tr_run_1v8
 if tr_do = 1
 alterparam vsup = 1.8

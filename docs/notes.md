@@ -290,12 +290,19 @@ at these spacings).
   noise asks for an ever smaller step. The same deck runs through with
   trtol 7 or reltol 1e-3 (too loose for the glitch, deck.tcl), with
   chgtol 1e-13 (moves the glitch by up to 12 pV·s: rejected), with
-  abstol 1e-13, with a 50 ps maximum step, and with vntol 0.1 µV. The
-  bench now sets vntol 1e-7: against the 1 µV runs at tt 27 the glitch
-  figures move by at most 0.89 pV·s (schematic) and 1.0 pV·s (extracted,
-  the −100 ps skew of the sweep), the single-ended ones by 0.12, SNDR by
-  < 0.001 dB, settling and the supply current not at all. The full
-  sign-off recorded after it measured every corner of both views.
+  abstol 1e-13, with a 50 ps maximum step, and with vntol 0.1 µV. With
+  vntol 0.1 µV the full sign-off then stopped at tt 125 °C, 1.98 V
+  (t = 1.8203 µs, the end of a record's edge), which vntol 10 nV, or
+  vntol 0.1 µV with abstol 1e-13, or a 50 ps step ran through. The bench
+  now sets vntol 1e-8 and abstol 1e-13 (Newton 100x and 10x tighter than
+  the defaults: only tighter, never looser). Against the default
+  tolerances (extracted, tt 27 and tt 125 °C) the glitch rows move by at
+  most 0.14 pV·s and the skew row by 0.4 ps, the skew sweep's ±200 ps
+  points by up to 2.1 of ~150 pV·s, SNDR by < 0.001 dB, settling and the
+  supply current not at all; ixsteer's short-form transient takes 8 %
+  longer. Each such fix is a tolerance that another machine's arithmetic
+  may still find marginal: a run that stops is a FAIL naming its corner
+  and part, never a pass.
 - **ixsteer6's supply current at ff 125 °C** (issue 26). The average
   supply current with the clock and the record running, extracted view,
   ff 125 °C, 1.8 V, is 0.4011 mA against the brief's 0.4 mA; the other
