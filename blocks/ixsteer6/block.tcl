@@ -16,7 +16,8 @@
 # extremes on the schematic (ss 125 and ff -40, 1.8 V); the schematic at
 # tt 27 runs its DC transfer and IREF benches only (the views' model
 # parameters). The extracted view also runs its 1.8 V transient at ff 125
-# C: the corner of the largest supply current (the fastest edges into the
+# C, with the DC transfer at 1.8 V that settling and SNDR are measured
+# against: the corner of the largest supply current (the fastest edges into the
 # extraction's wiring, and leakage), where the average supply current
 # misses the brief's 0.4 mA (0.4011 mA: docs/unmet.tsv; CI holds it not
 # to get worse). The rows of the 64-point record (SNDR, SFDR, the SNDR
@@ -80,7 +81,7 @@ set ix::desc {
     tr_max_short 1n
     ci      {ext_corners {{tt 27} {ff 125}} supply_corners {{tt 27}} supply_views {ext}
              record_corners {{tt 27} {ss 125} {ff -40} {ff 125}}
-             corner_benches {{sch tt 27} {dc_transfer iref} {ext ff 125} {transient}}
+             corner_benches {{sch tt 27} {dc_transfer iref} {ext ff 125} {dc_transfer transient}}
              signoff_only {kpex-quick}}
     netlist ixsteer6.spice
     mc {

@@ -175,7 +175,7 @@ beyond that is its descriptor's `ci` key:
 | block | schematic | extracted view | supply limits 1.62/1.98 V | short MC |
 |---|---|---|---|---|
 | ixsteer | tt 27, ss 125, ff −40 | the same | every CI corner | 10 runs × 3 corners, both views |
-| ixsteer6 | ss 125, ff −40 (every bench; the transient at 1.8 V with the record); tt 27 DC transfer and IREF only | tt 27 (every bench); ff 125 (the 1.8 V transient with the record) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
+| ixsteer6 | ss 125, ff −40 (every bench; the transient at 1.8 V with the record); tt 27 DC transfer and IREF only | tt 27 (every bench); ff 125 (the DC transfer and the transient with the record, 1.8 V) | tt 27, extracted view only | 10 runs at tt_mm 27, schematic (on its analog core) |
 
 ixsteer6's CI form holds its rows at typical on the extracted view and at
 the two extremes on the schematic: its rows at the supply limits on the
