@@ -302,7 +302,11 @@ at these spacings).
   supply current not at all; ixsteer's short-form transient takes 8 %
   longer. Each such fix is a tolerance that another machine's arithmetic
   may still find marginal: a run that stops is a FAIL naming its corner
-  and part, never a pass.
+  and part, never a pass. The full sign-off of ixsteer on this flow
+  (commit 1f8bf56, 2026-12-18) measured every row at all 15 corners of
+  both views, ss 125 °C extracted included; it leaves the three
+  `glitch_skew_ps` rows of the extracted view at fs, 1.62 V (16.01 / 7.763
+  / 3.538 ps against 20).
 - **ixsteer6's supply current at ff 125 °C** (issue 26). The average
   supply current with the clock and the record running, extracted view,
   ff 125 °C, 1.8 V, is 0.4011 mA against the brief's 0.4 mA; the other
