@@ -196,13 +196,9 @@ source $spec::table
 # the better of two values of a row (the one with the larger margin; a
 # value that is no number loses): "best reached" of the sign-off record
 proc spec::better {row a b} {
-    if {![spec::finite $a]} { return [expr {[spec::finite $b] ? $b : $a}] }
-    if {![spec::finite $b]} { return $a }
+    if {![ix::finite $a]} { return [expr {[ix::finite $b] ? $b : $a}] }
+    if {![ix::finite $b]} { return $a }
     return [expr {[spec::margin $row $b] > [spec::margin $row $a] ? $b : $a}]
-}
-# a figure that is a finite number ("nan", "inf", "8.6x" and "" are not)
-proc spec::finite {v} {
-    expr {[string is double -strict $v] && ![catch {expr {abs($v) < 1e308}} ok] && $ok}
 }
 
 # ---- where the CI form holds a row ---------------------------------------------
