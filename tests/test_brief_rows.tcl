@@ -30,10 +30,8 @@
 #      form (forms full; the CI form must hold it at typical and two
 #      extreme corners).
 # No simulation; seconds.
-set root [file normalize [file join [file dirname [info script]] ..]]
-cd $root
-source [file join $root flow common.tcl]
-source [ix::tool spec.tcl]
+set check_prefix brief
+source [file join [file dirname [info script]] check_lib.tcl]
 # the shared cases: $IX_SHARED_CASES, else beside the checkout, else the
 # workplace's folder
 set rows [file join $root flow brief_rows.tsv]
@@ -48,12 +46,6 @@ if {[file exists $f]} { set scope [file normalize $f] }
 puts "brief rows: $rows\nbrief scope: $scope"
 set work [file join $root build tests brief]
 file delete -force $work; file mkdir $work
-set nfail 0
-proc check {name ok detail} {
-    global nfail
-    puts "[expr {$ok ? {PASS} : {FAIL}}] brief.$name: $detail"
-    if {!$ok} { incr nfail }
-}
 proc brief {block args} {
     set rc [catch {exec tclsh [ix::tool brief.tcl] -block $block -rows $::rows -scope $::scope {*}$args 2>@1} out]
     return [list $rc $out]

@@ -171,15 +171,15 @@ check accept.complete [expr {!$rc && [string match "*PASS signoff $b complete*" 
 # (-record none -misses): a list of given corners and views is taken, its
 # unmet rows listed; one of another flow is refused
 set rmax [kind_row max]; set mm [dict get $rmax metric]
+set partial {corners given at {ff 125} views ext results given require {} mcviews {}}
+set miss [list [list $mm ext {ff 125} 1.8 [expr {[dict get $rmax max] * 1.01}]]]
 fresh
-set p [list_file partial {corners given at {ff 125} views ext results given require {} mcviews {}} \
-    [list [list $mm ext {ff 125} 1.8 [expr {[dict get $rmax max] * 1.01}]]]]
+set p [list_file partial $partial $miss]
 lassign [signoff -record none -why "test" -misses $p] rc out
 check misses.taken [expr {$rc && [string match "*measured misses*" $out] && [record_best $mm ext {ff 125} 1.8] ne ""}] \
     "-record none -misses records the measured miss of $mm at ext ff 125: [lindex [split [string trim $out] \n] 1]"
 fresh
-set p [list_file partial_other {corners given at {ff 125} views ext results given require {} mcviews {} made_flow 0123456789abcdef0123456789abcdef} \
-    [list [list $mm ext {ff 125} 1.8 [expr {[dict get $rmax max] * 1.01}]]]]
+set p [list_file partial_other [concat $partial {made_flow 0123456789abcdef0123456789abcdef}] $miss]
 set before [ix::slurp [file join $dir unmet.tsv]]
 lassign [signoff -record none -why "test" -misses $p] rc out
 check misses.other_flow [expr {$rc && [ix::slurp [file join $dir unmet.tsv]] eq $before}] "a list of another flow given to -misses: [lindex [split [string trim $out] \n] 0]"
