@@ -312,7 +312,7 @@ when missing.
 ## Run times (measured here)
 | what | machine | wall time |
 |---|---|---|
-| `make test` (`.ci/run`) on a fresh clone, both blocks | 2 cores (`taskset -c 0,1`, the other six idle) | **2653 s (44.2 min), 73 passed, 0 failed**, 2026-12-18 (commit bd73123, issues 25–29). ixsteer6's chain is the longer: rcfull 337 s, schematic characterisation 636 s, extracted 1142 s (tt 27 at three supplies; ff 125: DC transfer and the 1.8 V transient), faults ~250 s, co-simulation ~190 s. The final commit (f9932a9: the same steps, the records remade) ran green in **3861 s** on the same 2 cores, every step slower for unchanged code (ixsteer6's rcfull 542 s against 337, its schematic characterisation 1109 s against 636): this host's speed varies from run to run by that much, so the hour is not held with a wide margin here. With the other six cores busy with a sign-off: 3015 s (commit 0b694bb). Earlier: 4344 s (commit 066d433), over 110 min (the landing of issues 17–21) |
+| `make test` (`.ci/run`) on a fresh clone, both blocks | 2 cores (`taskset -c 0,1`, the other six idle) | **3188 s (53.1 min), 73 passed, 0 failed**, 2026-12-18 (commit 015ad83, the final commit of issues 25–29). ixsteer6's chain is the longer: ixsteer's ended after 41 min; ixsteer6's rcfull took 556 s, its schematic characterisation 1095 s, its extracted view 978 s (tt 27 at three supplies; ff 125: DC transfer and the 1.8 V transient), faults 188 s. Earlier runs of the same steps: **2653 s** (commit bd73123: rcfull 337 s, schematic 636 s, extracted 1142 s) and **3861 s** (commit f9932a9: rcfull 542 s, schematic 1109 s), all 73 passed, 0 failed: this host's speed for unchanged code varies from run to run by up to 1.7x, so the hour is not held with a wide margin here. With the other six cores busy with a sign-off: 3015 s (commit 0b694bb). Earlier: 4344 s (commit 066d433), over 110 min (the landing of issues 17–21) |
 | the same, on the CI machine (last runs on record) | 2 cores | 2473 s (the landing of stop 23, commit f44da81); 5979 s (issues 17–21) and 2460 s before it |
 | `make signoff` (ixsteer, before M6/M8) from a clean `build/` | 4 cores | 19–21 min |
 | `make signoff BLOCK=ixsteer JOBS=4` on a fresh clone (commit 1f8bf56) | 6 cores (`taskset -c 2-7`, CI on the other two) | 35 min (15 corners x 2 views in parts, the 30-run Monte Carlo of both views) |

@@ -219,7 +219,10 @@ at these spacings).
   steps) 3861 s, 73 passed, with each unchanged step up to 1.7x slower
   than in the 2653 s run (ixsteer6's schematic characterisation 1109 s
   against 636): the host's speed varies that much between runs, so the
-  brief's hour is met here with little margin on a slow run. The
+  brief's hour is met here with little margin on a slow run. A fresh
+  clone of 015ad83 (the same steps; tests only changed since) after a
+  reboot of this machine: **3188 s, 73 passed, 0 failed** (ixsteer6's
+  rcfull 556 s, schematic 1095 s, extracted 978 s). The
   paragraph above is of 066d433.
 - **Earlier measurements**: 3263 s (2 cores here, 2026-12-17 morning) and
   1914 s / 2460 s on the CI machine for the design before issues 17–21,
