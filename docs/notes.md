@@ -320,6 +320,10 @@ at these spacings).
   both views, ss 125 °C extracted included; it leaves the three
   `glitch_skew_ps` rows of the extracted view at fs, 1.62 V (16.01 / 7.763
   / 3.538 ps against 20).
+  Run again from a fresh clone of 015ad83 after a reboot of this machine
+  (`make signoff BLOCK=ixsteer JOBS=8`, 20 min on 8 cores): the same
+  record (the same three rows and values, the same four fingerprints),
+  datasheet and plots, but for the date line and the results' paths.
 - **ixsteer6's supply current at ff 125 °C** (issue 26). The average
   supply current with the clock and the record running, extracted view,
   ff 125 °C, 1.8 V, is 0.4011 mA against the brief's 0.4 mA; the other
