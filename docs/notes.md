@@ -211,7 +211,7 @@ at these spacings).
   extremes. Another option is a CI machine with more cores; the flow
   spreads over any number (parts, corners, faults in parallel). Both
   need a decision on what CI must hold. Not done here.
-- **Measured since**: the CI machine took 2473 s for commit f44da81
+- **Measured since** (the paragraph above is of 066d433): the CI machine took 2473 s for commit f44da81
   (stop 23). The commit of issues 25–29 (bd73123: ixsteer6's extracted
   ff 125 and the record at the schematic's extremes added, the transient's
   tighter Newton tolerances) took **2653 s here, 73 passed, 0 failed**
@@ -222,8 +222,7 @@ at these spacings).
   brief's hour is met here with little margin on a slow run. A fresh
   clone of 015ad83 (the same steps; tests only changed since) after a
   reboot of this machine: **3188 s, 73 passed, 0 failed** (ixsteer6's
-  rcfull 556 s, schematic 1095 s, extracted 978 s). The
-  paragraph above is of 066d433.
+  rcfull 556 s, schematic 1095 s, extracted 978 s).
 - **Earlier measurements**: 3263 s (2 cores here, 2026-12-17 morning) and
   1914 s / 2460 s on the CI machine for the design before issues 17–21,
   whose decks are the same but for the witness; today the same commit's
